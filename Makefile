@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------
 # Makefile  Tests, sign-off and plots for kaiden-clock
 # ----------------------------------------------------------------------
-PYTHON ?= build/venv/bin/python
-SIGNOFF_JOBS ?= $(shell nproc)
+PYTHON        ?= build/venv/bin/python
+SYSTEM_PYTHON ?= /usr/bin/python3
+SIGNOFF_JOBS  ?= $(shell nproc)
 
 .PHONY: all venv test signoff pending plots clean
 
@@ -12,7 +13,7 @@ all: test
 venv: build/venv/.done
 
 build/venv/.done: requirements.txt
-	python3 -m venv build/venv
+	$(SYSTEM_PYTHON) -m venv build/venv
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 

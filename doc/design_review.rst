@@ -1,0 +1,154 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  Review findings of the plan and their cover
+.. ----------------------------------------------------------------------
+
+=================================
+kaiden-clock design review record
+=================================
+
+1 Findings of the first review
+==============================
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan. Each finding below came with a failing case worked
+by hand. The table gives the case, its severity, the fix carried into the plan
+and the test or run that keeps it from coming back. A finding whose cover is
+not built yet is marked pending and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR-1
+     - A three-step binary search can end a whole step plus one count from
+       6.4 GHz; at ss_hot the control range above vpark reaches only 1.3%, so
+       vctrl rails and lock never comes. Code 000 is chosen uncounted.
+     - serious
+     - A fourth step counts the neighbouring band and keeps the nearer count.
+     - Pending: the control logic and its bench are not built yet.
+   * - DR-2
+     - Count-only lock detection declares a loop railed 0.16 to 0.5% short
+       locked, and never loses lock; no timeout exists.
+     - serious
+     - Count error summed over three windows, vwin rail flags, lock timeout
+       that searches once more and then raises fail.
+     - vwin thresholds: vwin bench. Logic cases pending with the logic.
+   * - DR-3
+     - At 65 degrees, delays and a third pole give 1.5 to 1.9 dB of peaking.
+     - serious
+     - Filter designed for about 75 degrees with the delays and third pole.
+     - Loop filter design script (model/loop_design.py). The model bench row
+       pending with the model.
+   * - DR-4
+     - One MOS varactor's slope falls from 420 to 185 MHz/V within 0.29 V, so
+       Kvco spreads beyond the bandwidth window.
+     - serious
+     - Segmented varactor at staggered bias; Kvco printed at vpark and
+       vpark +/- 0.25 V.
+     - vco bench (kvco_mhz_v). Bandwidth at each lock point pending with the
+       model.
+   * - DR-5
+     - Only I carries the next divider, giving 3 to 6 degrees of I/Q error.
+     - serious
+     - Identical dummy clock input on Q inside div2q.
+     - iq bench, both outputs loaded as in the IP, under mismatch.
+   * - DR-6
+     - The band set misses 6.56 GHz at ss_hot and has no margin at 6.24 GHz.
+     - serious
+     - Typical range 5.88 to 6.99 GHz, 3.6% bands on 1.9% steps.
+     - vco bench at every corner.
+   * - DR-7
+     - A closed loop with a behavioural oscillator that still emits 6.4 GHz
+       keeps the step count and overruns the time limit.
+     - serious
+     - Phase-domain oscillator and divider stand-in emitting only feedback
+       edges (settle), and ten cycles on the whole deck (cycles).
+     - settle and cycles benches; CI wall time in the README.
+   * - DR-8
+     - A starved stage of 750 ps per tap swallows the 0.33 ns lock pulses.
+     - serious
+     - Each tap is a chain of stages of at most 150 ps.
+     - interp bench: per-tap pulse transfer for 0.3 to 1 ns pulses, UP and DN,
+       at ff_cold and ss_hot.
+   * - DR-9
+     - Beta-multiplier tails move VCO amplitude and CML swing twofold; a
+       cross-coupled device sees 1.7 V at ss, 105 C, 1.26 V.
+     - moderate
+     - VCO, CML and pump currents from iref (supply over rppd).
+     - vco bench device_v row. The ss, 105 C, 1.26 V crossing is pending.
+   * - DR-10
+     - Stacked CML clock pairs leave saturation at 1.14 V.
+     - moderate
+     - Clock inputs biased lower.
+     - divider bench prints the stacked devices' margin.
+   * - DR-11
+     - On loss of reference vctrl reaches 0 V and overstresses the varactors.
+     - moderate
+     - Clamps on vctrl at 0.25 V and vdd - 0.25 V.
+     - Pending: the loss-of-reference case at ff_cold comes with the logic.
+   * - DR-12
+     - In bypass the outputs cannot stop when the reference stops high.
+     - moderate
+     - lor clears the reference-side enables asynchronously.
+     - outmux bench cases in bypass.
+   * - DR-13
+     - Bypass and status hang when the VCO-derived clock is dead.
+     - moderate
+     - APB slave and mode register in the pclk domain, pclk watchdog.
+     - Pending: the control logic is not built yet.
+   * - DR-14
+     - Kit flip-flops cannot retime at 3.2 GHz at the slow library.
+     - moderate
+     - Custom TSPC retiming latches on the clock they gate.
+     - outmux bench, stop_pulse row.
+   * - DR-15
+     - Converter offset gives about 4 degrees of I/Q error at 3 sigma between
+       clk_i and clk_q, which the divider bench never sees.
+     - moderate
+     - A row for I/Q phase at clk_i and clk_q under mismatch.
+     - Pending: the output I/Q row under mismatch.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan found the cases below, again without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R2-1
+     - A band chosen at one end of the temperature range leaves about 20 mV
+       of control range before the rail flag when the chip moves to the other
+       end, so a working clock is declared unlocked.
+     - serious
+     - Budget drift after lock in the band width and Kvco.
+     - Pending: needs the model's drift case.
+   * - R2-2
+     - Pull-in from a large phase error drives vctrl onto a clamp, below the
+       rail flag, for several logic clocks, and the sequencer ends in fail.
+     - serious
+     - Act on a rail flag before lock only if it persists for a whole count
+       window after pull-in.
+     - Pending: comes with the logic and the model's lock bench.
+   * - R2-3
+     - Each outmux retimes sel alone, so Q can start a cycle before I.
+     - moderate
+     - Retime sel once in the I mux and pass its enable to the Q mux.
+     - Pending: outmux order bench.
+   * - R2-4
+     - The asynchronous lor clear landing just after a rising reference edge
+       cuts a pulse under 125 ps.
+     - moderate
+     - Clear through a latch open only while ref is low.
+     - Pending: outmux bench against a resumed reference.
