@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------
+# divider_measure.py  Division check, I/Q phase and headroom margin
+# ----------------------------------------------------------------------
+"""Figures of the divider and iq benches, from ngspice wrdata files."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import waves  # noqa: E402
+
+PERIOD_TOLERANCE = 0.1
+MIN_SWING = 0.1
+
+
+# ----------------------------------------------------------------------
+# Signals
+# ----------------------------------------------------------------------
+
+def differential(wave, positive, negative):
+    """v(positive) - v(negative) from a waves.read() table."""
+    for name in (positive, negative):
+        if name not in wave:
+            raise waves.WaveError(f"no vector {name!r} in the waveform file")
+    return wave[positive] - wave[negative]
+
+
+def rising(t, v, start):
+    edges = waves.crossings(t, v, 0.0, "rise")
+    return edges[edges >= start]
+
+
+# ----------------------------------------------------------------------
+# Division
+# ----------------------------------------------------------------------
+
+def divides(t, clock, output, start, ratio=2):
+    """True when every output period after start is ratio input periods and the swing is real."""
+    clock_edges = rising(t, clock, start)
+    output_edges = rising(t, output, start)
+    if clock_edges.size < 2 * ratio + 1:
+        raise waves.WaveError(f"only {clock_edges.size} clock edges after {start:g} s")
+    if output_edges.size < 3:
+        return False
+
+    window = t >= start
+    if np.ptp(output[window]) < 2 * MIN_SWING:
+        return False
+
+    expected = ratio * np.mean(np.diff(clock_edges))
+    periods = np.diff(output_edges)
+    if np.any(np.abs(periods - expected) > PERIOD_TOLERANCE * expected):
+        return False
+
+    # count check over the span both signals cover
+    inside = output_edges[(output_edges >= clock_edges[0]) & (output_edges <= clock_edges[-1])]
+    wanted = (clock_edges.size - 1) / ratio
+    return abs(inside.size - wanted) <= 1
+
+
+# ----------------------------------------------------------------------
+# Quadrature
+# ----------------------------------------------------------------------
+
+def iq_error_deg(t, i_signal, q_signal, start):
+    """Mean phase of Q behind I, less 90 degrees, from differential rising zero crossings."""
+    i_edges = rising(t, i_signal, start)
+    q_edges = rising(t, q_signal, start)
+    if i_edges.size < 3 or q_edges.size < 2:
+        raise waves.WaveError(f"too few I or Q edges after {start:g} s for a phase")
+
+    period = np.mean(np.diff(i_edges))
+    phases = []
+    for edge in i_edges[:-1]:
+        later = q_edges[q_edges > edge]
+        if later.size == 0:
+            break
+        phases.append(360.0 * (later[0] - edge) / period)
+    if not phases:
+        raise waves.WaveError("no Q edge follows an I edge")
+    return float(np.mean(phases)) - 90.0
+
+
+# ----------------------------------------------------------------------
+# Headroom
+# ----------------------------------------------------------------------
+
+def margin_mv(wave, devices, start, conducting=0.5):
+    """Worst Vds - Vdsat in mV over devices, taken while each carries over half its peak current."""
+    t = wave["time"]
+    window = t >= start
+    worst = []
+    for device in devices:
+        names = [f"@n.{device}.nsg13_lv_nmos[{item}]" for item in ("vds", "vdss", "ids")]
+        missing = [name for name in names if name not in wave]
+        if missing:
+            raise waves.WaveError(f"no vector {missing[0]!r} in the waveform file")
+        vds, vdss, ids = (wave[name][window] for name in names)
+        on = ids >= conducting * ids.max()
+        worst.append(1000.0 * float(np.min(vds[on] - vdss[on])))
+    return waves.worst(worst)
+
+
+# ----------------------------------------------------------------------
+# Post script of the iq bench
+# ----------------------------------------------------------------------
+
+def main(arguments):
+    if len(arguments) != 2:
+        sys.exit("usage: divider_measure.py WAVEFILE START_SECONDS")
+    try:
+        path = Path(arguments[0])
+        if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
+            path = Path(os.environ["SIGNOFF_DIR"]) / path
+        wave = waves.read(path)
+        start = float(arguments[1])
+        i_signal = differential(wave, "v(i_p)", "v(i_n)")
+        q_signal = differential(wave, "v(q_p)", "v(q_n)")
+        error = iq_error_deg(wave["time"], i_signal, q_signal, start)
+    except (waves.WaveError, ValueError) as failure:
+        sys.exit(f"divider_measure: {failure}")
+    print(f"error_deg = {error:.4f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
