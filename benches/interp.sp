@@ -1,0 +1,64 @@
+interp pulse transfer, UP and DN at 0.3, 0.5 and 1.0 ns
+
+* ----------------------------------------------------------------------
+* interp.sp  Per-tap pulse transfer of the interpolator
+* ----------------------------------------------------------------------
+
+Vdd   vdd  0  {vdd}
+
+* bias stand-in
+* Holds half of vdd across rppd and mirrors that current into the kit diode,
+* so nbias follows supply over rppd as the bias block will.
+Ehalf  half   0      vdd  0  0.5
+XRREF  half   sense  0    rppd w=0.5u l=57u b=0
+Vsense sense  0      0
+Fbias  vdd    nbias  Vsense  1
+XMD    nbias  nbias  0  0  sg13_lv_nmos w=2u l=0.5u
+
+* detector outputs
+* UP and DN in turn at 0.3, 0.5 and 1.0 ns, then both together as in lock.
+* Pulses of one line are 5 ns apart so the last tap clears before the next.
+Vup   up_src  0  PWL(0 0  1.000n 0  1.020n {vdd}  1.320n {vdd}  1.340n 0
++                       6.000n 0  6.020n {vdd}  6.520n {vdd}  6.540n 0
++                      11.000n 0 11.020n {vdd} 12.020n {vdd} 12.040n 0
++                      18.500n 0 18.520n {vdd} 18.820n {vdd} 18.840n 0)
+Vdn   dn_src  0  PWL(0 0  3.500n 0  3.520n {vdd}  3.820n {vdd}  3.840n 0
++                       8.500n 0  8.520n {vdd}  9.020n {vdd}  9.040n 0
++                      13.500n 0 13.520n {vdd} 14.520n {vdd} 14.540n 0
++                      18.500n 0 18.520n {vdd} 18.820n {vdd} 18.840n 0)
+XBUP  up  up_src  vdd 0 sg13g2_buf_4
+XBDN  dn  dn_src  vdd 0 sg13g2_buf_4
+
+* device under test
+XDUT  vdd 0 nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3 interp
+
+* pump switch loads
+XLU0  lu0 up0 vdd 0 sg13g2_inv_1
+XLU1  lu1 up1 vdd 0 sg13g2_inv_1
+XLU2  lu2 up2 vdd 0 sg13g2_inv_1
+XLU3  lu3 up3 vdd 0 sg13g2_inv_1
+XLD0  ld0 dn0 vdd 0 sg13g2_inv_1
+XLD1  ld1 dn1 vdd 0 sg13g2_inv_1
+XLD2  ld2 dn2 vdd 0 sg13g2_inv_1
+XLD3  ld3 dn3 vdd 0 sg13g2_inv_1
+CU0   up0 0 20f
+CU1   up1 0 20f
+CU2   up2 0 20f
+CU3   up3 0 20f
+CD0   dn0 0 20f
+CD1   dn1 0 20f
+CD2   dn2 0 20f
+CD3   dn3 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran 5p 23n
+let bias = mean(i(vsense)) * 1e6
+echo "bias_ua = $&bias"
+wrdata interp.txt v(up) v(dn) v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3)
+.endc
+
+.end

@@ -1,0 +1,101 @@
+pfd gain and reset width at -200, 0 and +200 ps offset
+
+* ----------------------------------------------------------------------
+* pfd.sp  Detector reset width and gain at 400 MHz
+* ----------------------------------------------------------------------
+
+Vdd   vdd  0  {vdd}
+
+* clock sources
+* Feedback takes the same buffer and RC as the reference, so the offset
+* at the pins is the programmed one. It is measured there all the same.
+Vref  ref_src  0  PULSE(0 {vdd} 1n 20p 20p 1.23n 2.5n)
+
+* fb 200 ps early
+Vfb_m200   fb_src_m200  0  PULSE(0 {vdd} 0.8n 20p 20p 1.23n 2.5n)
+XBF_m200   fb_buf_m200  fb_src_m200  vdd 0 sg13g2_buf_4
+RF_m200    fb_buf_m200  fb_m200  100
+CF_m200    fb_m200  0  100f
+XBR_m200   ref_buf_m200  ref_src  vdd 0 sg13g2_buf_4
+RR_m200    ref_buf_m200  ref_m200  100
+CR_m200    ref_m200  0  100f
+XDUT_m200  vdd 0 ref_m200 fb_m200 up_m200 dn_m200 pfd
+* interp input load
+XLA_up_m200  la_up_m200  up_m200  vdd 0 sg13g2_inv_1
+XLB_up_m200  lb_up_m200  up_m200  vdd 0 sg13g2_buf_2
+CL_up_m200   up_m200  0  5f
+XLA_dn_m200  la_dn_m200  dn_m200  vdd 0 sg13g2_inv_1
+XLB_dn_m200  lb_dn_m200  dn_m200  vdd 0 sg13g2_buf_2
+CL_dn_m200   dn_m200  0  5f
+
+* fb aligned
+Vfb_zero   fb_src_zero  0  PULSE(0 {vdd} 1n 20p 20p 1.23n 2.5n)
+XBF_zero   fb_buf_zero  fb_src_zero  vdd 0 sg13g2_buf_4
+RF_zero    fb_buf_zero  fb_zero  100
+CF_zero    fb_zero  0  100f
+XBR_zero   ref_buf_zero  ref_src  vdd 0 sg13g2_buf_4
+RR_zero    ref_buf_zero  ref_zero  100
+CR_zero    ref_zero  0  100f
+XDUT_zero  vdd 0 ref_zero fb_zero up_zero dn_zero pfd
+* interp input load
+XLA_up_zero  la_up_zero  up_zero  vdd 0 sg13g2_inv_1
+XLB_up_zero  lb_up_zero  up_zero  vdd 0 sg13g2_buf_2
+CL_up_zero   up_zero  0  5f
+XLA_dn_zero  la_dn_zero  dn_zero  vdd 0 sg13g2_inv_1
+XLB_dn_zero  lb_dn_zero  dn_zero  vdd 0 sg13g2_buf_2
+CL_dn_zero   dn_zero  0  5f
+
+* fb 200 ps late
+Vfb_p200   fb_src_p200  0  PULSE(0 {vdd} 1.2n 20p 20p 1.23n 2.5n)
+XBF_p200   fb_buf_p200  fb_src_p200  vdd 0 sg13g2_buf_4
+RF_p200    fb_buf_p200  fb_p200  100
+CF_p200    fb_p200  0  100f
+XBR_p200   ref_buf_p200  ref_src  vdd 0 sg13g2_buf_4
+RR_p200    ref_buf_p200  ref_p200  100
+CR_p200    ref_p200  0  100f
+XDUT_p200  vdd 0 ref_p200 fb_p200 up_p200 dn_p200 pfd
+* interp input load
+XLA_up_p200  la_up_p200  up_p200  vdd 0 sg13g2_inv_1
+XLB_up_p200  lb_up_p200  up_p200  vdd 0 sg13g2_buf_2
+CL_up_p200   up_p200  0  5f
+XLA_dn_p200  la_dn_p200  dn_p200  vdd 0 sg13g2_inv_1
+XLB_dn_p200  lb_dn_p200  dn_p200  vdd 0 sg13g2_buf_2
+CL_dn_p200   dn_p200  0  5f
+
+.control
+set num_threads=1
+tran 5p 9n
+let half = v(vdd)[0] / 2
+meas tran tref_m200 when v(ref_m200)=$&half rise=1 td=5.5n
+meas tran tfb_m200  when v(fb_m200)=$&half rise=1 td=5.5n
+meas tran wup_m200 trig v(up_m200) val=$&half rise=1 td=5.5n targ v(up_m200) val=$&half fall=1 td=5.5n
+meas tran wdn_m200 trig v(dn_m200) val=$&half rise=1 td=5.5n targ v(dn_m200) val=$&half fall=1 td=5.5n
+meas tran tref_zero when v(ref_zero)=$&half rise=1 td=5.5n
+meas tran tfb_zero  when v(fb_zero)=$&half rise=1 td=5.5n
+meas tran wup_zero trig v(up_zero) val=$&half rise=1 td=5.5n targ v(up_zero) val=$&half fall=1 td=5.5n
+meas tran wdn_zero trig v(dn_zero) val=$&half rise=1 td=5.5n targ v(dn_zero) val=$&half fall=1 td=5.5n
+meas tran tref_p200 when v(ref_p200)=$&half rise=1 td=5.5n
+meas tran tfb_p200  when v(fb_p200)=$&half rise=1 td=5.5n
+meas tran wup_p200 trig v(up_p200) val=$&half rise=1 td=5.5n targ v(up_p200) val=$&half fall=1 td=5.5n
+meas tran wdn_p200 trig v(dn_p200) val=$&half rise=1 td=5.5n targ v(dn_p200) val=$&half fall=1 td=5.5n
+
+* reset width at zero offset
+let reset = (wup_zero + wdn_zero) / 2 * 1e12
+echo "reset_ps = $&reset"
+
+* gain against the offset at the pins
+let ok = 1
+let offset_m200 = tfb_m200 - tref_m200
+let gain_m200 = (wup_m200 - wdn_m200) / offset_m200
+if abs(gain_m200 - 1) > 0.1
+  let ok = 0
+end
+let offset_p200 = tfb_p200 - tref_p200
+let gain_p200 = (wup_p200 - wdn_p200) / offset_p200
+if abs(gain_p200 - 1) > 0.1
+  let ok = 0
+end
+echo "gain_ok = $&ok"
+.endc
+
+.end

@@ -1,0 +1,146 @@
+# ----------------------------------------------------------------------
+# test_interp_measure.py  Tests of the interpolator tap figures
+# ----------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import interp_measure as im  # noqa: E402
+import waves  # noqa: E402
+
+VDD = 1.2
+EDGE = 20e-12
+STEP = 1e-12
+STOP = 24e-9
+SOURCE = {"up": [(1e-9, 0.3e-9), (6e-9, 0.5e-9), (11e-9, 1.0e-9)],
+          "dn": [(3.5e-9, 0.3e-9), (8.5e-9, 0.5e-9), (13.5e-9, 1.0e-9)]}
+DELAYS = (60e-12, 685e-12, 1310e-12, 1935e-12)
+
+
+def trace(t, pulses):
+    """Trapezoid pulses of (start, width), width taken at half swing."""
+    v = np.zeros_like(t)
+    for start, width in pulses:
+        rise = np.clip((t - start + EDGE / 2) / EDGE, 0, 1)
+        fall = np.clip((t - start - width + EDGE / 2) / EDGE, 0, 1)
+        v += VDD * (rise - fall)
+    return v
+
+
+def vectors(delays=DELAYS, widen=None, drop=None):
+    """Bench vectors with each tap a delayed copy of its input.
+
+    widen maps (signal, tap) to extra width in s; drop is a (signal, tap, pulse) to leave out.
+    """
+    widen = widen or {}
+    t = np.arange(0, STOP, STEP)
+    found = {"time": t}
+    for signal, pulses in SOURCE.items():
+        found[f"v({signal})"] = trace(t, pulses)
+        for tap, delay in enumerate(delays):
+            extra = widen.get((signal, tap), 0.0)
+            shifted = [(start + delay, width + extra) for index, (start, width) in enumerate(pulses)
+                       if drop != (signal, tap, index)]
+            found[f"v({signal}{tap})"] = trace(t, shifted)
+    return found
+
+
+# ----------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------
+
+def test_clean_taps_give_spacing_and_no_width_error():
+    result = im.figures(vectors())
+    assert result["width_error_ps"] == pytest.approx(0.0, abs=0.5)
+    assert result["tap_min_ps"] == pytest.approx(625.0, abs=0.5)
+    assert result["tap_max_ps"] == pytest.approx(625.0, abs=0.5)
+    assert result["mean_delay_ps"] == pytest.approx(997.5, abs=0.5)
+
+
+def test_unequal_spacing_gives_min_and_max():
+    result = im.figures(vectors(delays=(50e-12, 550e-12, 1250e-12, 1900e-12)))
+    assert result["tap_min_ps"] == pytest.approx(500.0, abs=0.5)
+    assert result["tap_max_ps"] == pytest.approx(700.0, abs=0.5)
+
+
+def test_swapped_taps_give_negative_spacing():
+    result = im.figures(vectors(delays=(60e-12, 1310e-12, 685e-12, 1935e-12)))
+    assert result["tap_min_ps"] == pytest.approx(-625.0, abs=0.5)
+    assert result["tap_max_ps"] == pytest.approx(1250.0, abs=0.5)
+
+
+@pytest.mark.parametrize("larger", ["up", "dn"])
+def test_width_error_takes_the_worst_of_up_and_dn(larger):
+    smaller = "dn" if larger == "up" else "up"
+    widen = {(larger, 2): -80e-12, (smaller, 1): 30e-12}
+    result = im.figures(vectors(widen=widen))
+    assert result["width_error_ps"] == pytest.approx(80.0, abs=0.5)
+
+
+def test_widened_and_narrowed_taps_count_alike():
+    narrowed = im.figures(vectors(widen={("up", 3): -45e-12}))
+    widened = im.figures(vectors(widen={("up", 3): 45e-12}))
+    assert narrowed["width_error_ps"] == pytest.approx(45.0, abs=0.5)
+    assert widened["width_error_ps"] == pytest.approx(45.0, abs=0.5)
+
+
+def test_swallowed_pulse_counts_its_whole_width():
+    result = im.figures(vectors(drop=("dn", 3, 1)))
+    assert result["width_error_ps"] == pytest.approx(500.0, abs=0.5)
+    assert result["tap_min_ps"] == pytest.approx(625.0, abs=0.5)
+
+
+# ----------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------
+
+def test_missing_tap_vector_is_refused():
+    found = vectors()
+    del found["v(dn2)"]
+    with pytest.raises(im.MeasureError, match="dn2"):
+        im.figures(found)
+
+
+def test_flat_input_is_refused():
+    found = vectors()
+    found["v(up)"] = np.zeros_like(found["time"])
+    with pytest.raises(im.MeasureError, match="swings"):
+        im.figures(found)
+
+
+def test_dead_line_is_refused():
+    found = vectors()
+    for signal in ("up", "dn"):
+        for tap in range(4):
+            found[f"v({signal}{tap})"] = np.zeros_like(found["time"])
+    with pytest.raises(im.MeasureError, match="spacing"):
+        im.figures(found)
+
+
+def test_missing_file_exits_non_zero(tmp_path, capsys):
+    assert im.main(["interp_measure.py", str(tmp_path / "absent.txt")]) != 0
+    assert "no such waveform file" in capsys.readouterr().err
+
+
+def test_garbled_file_exits_non_zero(tmp_path, capsys):
+    path = tmp_path / "interp.txt"
+    path.write_text("time v(up)\n0 0\n1e-9 oops\n2e-9 0\n")
+    assert im.main(["interp_measure.py", str(path)]) != 0
+    assert "unreadable" in capsys.readouterr().err
+
+
+def test_written_file_prints_figures(tmp_path, capsys):
+    found = vectors()
+    names = list(found)
+    path = tmp_path / "interp.txt"
+    table = np.column_stack([found[name] for name in names])
+    np.savetxt(path, table[::4], header=" ".join(names), comments="")
+    assert im.main(["interp_measure.py", str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert "width_error_ps = " in printed
+    assert "tap_min_ps = 625.00" in printed
