@@ -26,10 +26,10 @@ XCONV  vdd 0 nbias in_p in_n clk cml2cmos
 Cclk   clk    0  10f
 
 * ----------------------------------------------------------------------
-* Reference, 400 MHz, stops high at 70.8 ns
+* Reference, 400 MHz, stops high at 80.8 ns
 * ----------------------------------------------------------------------
 Vrp    ref_run  0  PULSE(0 {vdd} 0.3n 40p 40p 1.21n 2.5n)
-Bref   ref_gen  0  V = time < 70.8n ? v(ref_run) : {vdd}
+Bref   ref_gen  0  V = time < 80.8n ? v(ref_run) : {vdd}
 XBREF  ref_buf  ref_gen  vdd 0  sg13g2_buf_4
 Rref   ref_buf  ref  100
 Cref   ref      0    100f
@@ -37,14 +37,16 @@ Cref   ref      0    100f
 * ----------------------------------------------------------------------
 * Select and loss of reference through kit buffers
 * ----------------------------------------------------------------------
+* The converter needs about 9 ns at ss_hot to settle its self-bias from
+* the initial point, so nothing is selected before 14 ns.
 * The four clock-side changes land 0, 80, 160 and 240 ps into the clock cycle.
-* stop 4.06 clk 12.27 ref 24.13 stop 30.19 ref 42.35 clk 54.30 stop 60.37 ref
-Vs0    sel0_src  0  PWL(0 0  4.06n 0  4.10n {vdd}  12.27n {vdd}  12.31n 0
-+                        42.35n 0  42.39n {vdd}  54.30n {vdd}  54.34n 0)
-Vs1    sel1_src  0  PWL(0 0  12.27n 0  12.31n {vdd}  24.13n {vdd}  24.17n 0
-+                        30.19n 0  30.23n {vdd}  42.35n {vdd}  42.39n 0
-+                        60.37n 0  60.41n {vdd})
-Vlor   lor_src   0  PWL(0 0  73.00n 0  73.04n {vdd}  75.00n {vdd}  75.04n 0)
+* stop 14.06 clk 22.27 ref 34.13 stop 40.19 ref 52.35 clk 64.30 stop 70.37 ref
+Vs0    sel0_src  0  PWL(0 0  14.06n 0  14.10n {vdd}  22.27n {vdd}  22.31n 0
++                        52.35n 0  52.39n {vdd}  64.30n {vdd}  64.34n 0)
+Vs1    sel1_src  0  PWL(0 0  22.27n 0  22.31n {vdd}  34.13n {vdd}  34.17n 0
++                        40.19n 0  40.23n {vdd}  52.35n {vdd}  52.39n 0
++                        70.37n 0  70.41n {vdd})
+Vlor   lor_src   0  PWL(0 0  83.00n 0  83.04n {vdd}  85.00n {vdd}  85.04n 0)
 XBS0   sel0  sel0_src  vdd 0  sg13g2_buf_1
 XBS1   sel1  sel1_src  vdd 0  sg13g2_buf_1
 XBLOR  lor   lor_src   vdd 0  sg13g2_buf_1
@@ -61,7 +63,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-tran 6p 77n 0 6p
+tran 6p 87n 0 6p
 wrdata outmux.txt v(vdd) v(clk) v(ref) v(sel0) v(sel1) v(lor) v(out) v(xdut.en_clk) v(xdut.en_ref)
 .endc
 

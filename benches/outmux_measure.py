@@ -16,8 +16,8 @@ import waves  # noqa: E402
 WAVE_FILE = "outmux.txt"
 
 # PLL clock window for the duty cycle, inside the second clock selection
-DUTY_START = 48e-9
-DUTY_STOP = 54e-9
+DUTY_START = 58e-9
+DUTY_STOP = 64e-9
 
 
 class MeasureError(Exception):

@@ -16,43 +16,63 @@ XAND2  want_ref  sel1 sel0_n lor_n  vdd vss  sg13g2_and3_1
 * break before make
 XAND3  req_clk   want_clk en_ref_n  vdd vss  sg13g2_and2_1
 XAND4  req_ref   want_ref en_clk_n  vdd vss  sg13g2_and2_1
+XINV4  en_clk_n  en_clk             vdd vss  sg13g2_inv_1
 
 * ----------------------------------------------------------------------
-* Clock side, two negative-edge TSPC flops on clk
+* Clock side, two TSPC flops on the rising edge of clk
 * ----------------------------------------------------------------------
-* Complementary TSPC capturing on the falling edge of clk with no clock
-* inverter, so the enable settles within the 156 ps low phase.
-
 * first flop, output inverted
-XM1   a1      req_clk vdd     vdd sg13_lv_pmos w=1u   l=0.13u  $ single pull-up
-XM2   a1      clk     a1_s    vss sg13_lv_nmos w=1u   l=0.13u  $ stacked, same as XM3
-XM3   a1_s    req_clk vss     vss sg13_lv_nmos w=1u   l=0.13u  $ stacked pull-down
-XM4   b1      clk     vss     vss sg13_lv_nmos w=1u   l=0.13u  $ discharge while clk is high
-XM5   b1      a1      b1_s    vdd sg13_lv_pmos w=2u   l=0.13u  $ stacked, same as XM6
-XM6   b1_s    clk     vdd     vdd sg13_lv_pmos w=2u   l=0.13u  $ stacked pull-up
-XM7   q1      b1      vss     vss sg13_lv_nmos w=1u   l=0.13u  $ one gate of load
-XM8   q1      clk     q1_s    vdd sg13_lv_pmos w=2u   l=0.13u  $ stacked, same as XM9
-XM9   q1_s    b1      vdd     vdd sg13_lv_pmos w=2u   l=0.13u  $ stacked pull-up
+XM1   a1          req_clk  a1_p    vdd  sg13_lv_pmos w=1.5u l=0.13u       $ stacked pull-up
+XM2   a1_p        clk      vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ same as XM1
+XM3   a1          req_clk  vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ single pull-down
+XM4   b1          clk      vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ precharge over a whole low phase
+XM5   b1          a1       b1_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ discharge ahead of stage three
+XM6   b1_n        clk      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ same as XM5
+XM7   q1          b1       vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ single pull-up
+XM8   q1          clk      q1_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ weak, keeps the precharge dip small
+XM9   q1_n        b1       vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ same as XM8
 
-* second flop, restores polarity and drives the gate
-XM10 a2      q1      vdd     vdd sg13_lv_pmos w=1u   l=0.13u  $ copy of XM1
-XM11 a2      clk     a2_s    vss sg13_lv_nmos w=1u   l=0.13u  $ copy of XM2
-XM12 a2_s    q1      vss     vss sg13_lv_nmos w=1u   l=0.13u  $ copy of XM3
-XM13 b2      clk     vss     vss sg13_lv_nmos w=1u   l=0.13u  $ copy of XM4
-XM14 b2      a2      b2_s    vdd sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM5, b2 rises within 60 ps
-XM15 b2_s    clk     vdd     vdd sg13_lv_pmos w=4u   l=0.13u ng=2  $ same as XM14
-XM16 en_clk  b2      vss     vss sg13_lv_nmos w=3u   l=0.13u ng=2  $ 10 fF of gate load
-XM17 en_clk  clk     en_s    vdd sg13_lv_pmos w=4u   l=0.13u ng=2  $ stack of three, twice XM16
-XM18 en_s    b2      en_t    vdd sg13_lv_pmos w=4u   l=0.13u ng=2  $ same as XM17
-XM19 en_t    a2_n    vdd     vdd sg13_lv_pmos w=4u   l=0.13u ng=2  $ same as XM17
+* second flop, restores polarity
+XM10  a2          q1       a2_p    vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM1
+XM11  a2_p        clk      vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM2
+XM12  a2          q1       vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM3
+XM13  b2          clk      vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM4
+XM14  b2          a2       b2_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM5
+XM15  b2_n        clk      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM6
+XM16  q2          b2       vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM7
+XM17  q2          clk      q2_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM8
+XM18  q2_n        b2       vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM9
 
-* The third stage would pull en_clk up for a moment on every falling clock
-* edge while b2 is still discharged. XM19 blocks that path unless the
-* captured value is high.
-XM20 a2_n    a2      vss     vss sg13_lv_nmos w=0.5u l=0.13u       $ light load on a2
-XM21 a2_n    a2      vdd     vdd sg13_lv_pmos w=1u   l=0.13u       $ balanced with XM20
+* ----------------------------------------------------------------------
+* Local clock inverters
+* ----------------------------------------------------------------------
+* The gate takes clk_buf, two inverters behind clk, so the enable from
+* the latch below changes inside the low phase of clk_buf at every corner.
+XM19  clk_n       clk      vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ 6 um of gate on clk
+XM20  clk_n       clk      vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM19
+XM21  clk_buf     clk_n    vss     vss  sg13_lv_nmos w=4u   l=0.13u ng=2  $ fan-out of 2
+XM22  clk_buf     clk_n    vdd     vdd  sg13_lv_pmos w=8u   l=0.13u ng=2  $ twice XM21
 
-XINV4  en_clk_n  en_clk    vdd vss  sg13g2_inv_1
+* ----------------------------------------------------------------------
+* Enable latch, open while clk is low
+* ----------------------------------------------------------------------
+* A static C2MOS latch with a clocked keeper switches the enable rail to
+* rail in one low phase. It closes on the falling edge of clk_n, so the
+* TSPC clock-to-q must stay longer than one inverter delay.
+XM23  hold_p      q2       vdd     vdd  sg13_lv_pmos w=3u   l=0.13u       $ stacked pull-up
+XM24  latched_n   clk      hold_p  vdd  sg13_lv_pmos w=3u   l=0.13u       $ same as XM23
+XM25  latched_n   clk_n    hold_n  vss  sg13_lv_nmos w=2u   l=0.13u       $ stacked pull-down
+XM26  hold_n      q2       vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ same as XM25
+
+* keeper, on while clk is high
+XM27  keep_p      en_clk   vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ minimum, never fights the latch
+XM28  latched_n   clk_n    keep_p  vdd  sg13_lv_pmos w=0.5u l=0.13u       $ same as XM27
+XM29  latched_n   clk      keep_n  vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM27
+XM30  keep_n      en_clk   vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM27
+
+* enable driver
+XM31  en_clk      latched_n vss    vss  sg13_lv_nmos w=2u   l=0.13u       $ 15 fF of gate and wire
+XM32  en_clk      latched_n vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM31
 
 * ----------------------------------------------------------------------
 * Reference side, two flops on the falling edge of ref
@@ -65,28 +85,38 @@ XFF1   r1  r1_n  ref_n  req_ref  clear_n  vdd vss  sg13g2_dfrbp_1
 XFF2   en_ref  en_ref_n  ref_n  r1  clear_n  vdd vss  sg13g2_dfrbp_1
 
 * ----------------------------------------------------------------------
-* Gate and output driver
+* NAND-NAND gate and output
 * ----------------------------------------------------------------------
-* reference gated ahead, so a running reference never loads the clock edges
-XAND5  ref_gated  ref en_ref        vdd vss  sg13g2_and2_2
+* XM35 and XM43 set the duty cycle. The gate shortens the high phase by
+* 1.1 to 1.6 points at every corner, against the 1 to 2 points that the
+* converter ahead of it adds.
 
-* AND-OR as one stage, so both clock edges pass through two stacked devices
-XM22 merged_n clk       or_s_n  vss sg13_lv_nmos w=2u l=0.13u ng=2  $ clock nearest the output
-XM23 or_s_n   en_clk    vss     vss sg13_lv_nmos w=2u l=0.13u ng=2  $ same as XM22
-XM24 merged_n ref_gated vss     vss sg13_lv_nmos w=1u l=0.13u       $ single device, half of the stack
-XM25 or_s_p   clk       vdd     vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ stack of two, twice XM22
-XM26 or_s_p   en_clk    vdd     vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ same as XM25
-XM27 merged_n ref_gated or_s_p  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ same as XM25
+* clock gate, enable at the foot of the stack
+* XM36 is kept weak because a full-size device would speed up the rising
+* edge that a falling enable lands on and cut the last pulse short.
+XM33  clk_gated_n clk_buf  clk_s   vss  sg13_lv_nmos w=8u   l=0.13u ng=2  $ stacked, fan-out of 2
+XM34  clk_s       en_clk   vss     vss  sg13_lv_nmos w=8u   l=0.13u ng=2  $ same as XM33
+XM35  clk_gated_n clk_buf  vdd     vdd  sg13_lv_pmos w=11u  l=0.13u ng=2  $ sets the duty with XM43
+XM36  clk_gated_n en_clk   vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ holds the node only
 
-* output driver
-XM28 out      merged_n vss     vss sg13_lv_nmos w=3u l=0.13u ng=2  $ kit buf_8 and 50 fF in 20 ps
-XM29 out      merged_n vdd     vdd sg13_lv_pmos w=5.5u l=0.13u ng=2  $ trimmed for 50% duty at tt
+* reference gate
+XM37  ref_gated_n ref      ref_s   vss  sg13_lv_nmos w=8u   l=0.13u ng=2  $ copy of XM33
+XM38  ref_s       en_ref   vss     vss  sg13_lv_nmos w=8u   l=0.13u ng=2  $ copy of XM34
+XM39  ref_gated_n ref      vdd     vdd  sg13_lv_pmos w=11u  l=0.13u ng=2  $ copy of XM35
+XM40  ref_gated_n en_ref   vdd     vdd  sg13_lv_pmos w=8u   l=0.13u ng=2  $ sole pull-up when lor clears a stuck reference
+
+* output stage, clock nearest the output
+XM41  out         clk_gated_n out_s vss sg13_lv_nmos w=10u  l=0.13u ng=2  $ kit buf_8 and 50 fF, fan-out of 3
+XM42  out_s       ref_gated_n vss  vss  sg13_lv_nmos w=10u  l=0.13u ng=2  $ same as XM41
+XM43  out         clk_gated_n vdd  vdd  sg13_lv_pmos w=12u  l=0.13u ng=2  $ sets the duty with XM35
+XM44  out         ref_gated_n vdd  vdd  sg13_lv_pmos w=12u  l=0.13u ng=2  $ same as XM43
 
 * wire estimates
-C1   clk       vss  4f
-C2   q1        vss  1f
-C3   b2        vss  1f
-C4   en_clk    vss  2f
-C5   merged_n  vss  3f
+C1    clk          vss  3f
+C2    clk_buf      vss  3f
+C3    q2           vss  1f
+C4    en_clk       vss  2f
+C5    clk_gated_n  vss  3f
+C6    ref_gated_n  vss  3f
 
 .ends outmux

@@ -12,7 +12,7 @@ import outmux_measure  # noqa: E402
 import waves  # noqa: E402
 
 STEP = 1e-12
-STOP = 77e-9
+STOP = 87e-9
 
 
 def timeline():
@@ -30,12 +30,12 @@ def vectors(out, lor):
 
 
 def lor_pulse(t):
-    return np.where((t >= 73e-9) & (t < 75e-9), 1.2, 0.0)
+    return np.where((t >= 83e-9) & (t < 85e-9), 1.2, 0.0)
 
 
 def test_clean_clock():
     t = timeline()
-    out = clock(t, 45e-9, 55e-9)
+    out = clock(t, 55e-9, 65e-9)
     values = outmux_measure.figures(vectors(out, lor_pulse(t)))
     assert values["min_pulse_ps"] == pytest.approx(156.25, abs=2)
     assert values["duty_pct"] == pytest.approx(50.0, abs=0.5)
@@ -44,31 +44,31 @@ def test_clean_clock():
 
 def test_runt_found_either_order():
     t = timeline()
-    base = clock(t, 45e-9, 55e-9)
+    base = clock(t, 55e-9, 65e-9)
     early = base.copy()
-    early[(t >= 10e-9) & (t < 10.06e-9)] = 1.2
+    early[(t >= 20e-9) & (t < 20.06e-9)] = 1.2
     late = base.copy()
-    late[(t >= 60e-9) & (t < 60.09e-9)] = 1.2
-    late[(t >= 62e-9) & (t < 62.06e-9)] = 1.2
+    late[(t >= 70e-9) & (t < 70.09e-9)] = 1.2
+    late[(t >= 72e-9) & (t < 72.06e-9)] = 1.2
     assert outmux_measure.figures(vectors(early, lor_pulse(t)))["min_pulse_ps"] == pytest.approx(60, abs=2)
     assert outmux_measure.figures(vectors(late, lor_pulse(t)))["min_pulse_ps"] == pytest.approx(60, abs=2)
 
 
 def test_duty_not_inverted():
     t = timeline()
-    out = clock(t, 45e-9, 55e-9, duty=0.4)
+    out = clock(t, 55e-9, 65e-9, duty=0.4)
     assert outmux_measure.figures(vectors(out, lor_pulse(t)))["duty_pct"] == pytest.approx(40.0, abs=0.5)
 
 
 def test_reference_stuck_high_until_lor():
     t = timeline()
-    out = np.where((t >= 70.6e-9) & (t < 73.5e-9), 1.2, 0.0) + clock(t, 45e-9, 55e-9)
+    out = np.where((t >= 80.6e-9) & (t < 83.5e-9), 1.2, 0.0) + clock(t, 55e-9, 65e-9)
     assert outmux_measure.figures(vectors(out, lor_pulse(t)))["lor_stop_ns"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_output_never_stops():
     t = timeline()
-    out = np.where(t >= 70.6e-9, 1.2, 0.0) + clock(t, 45e-9, 55e-9)
+    out = np.where(t >= 80.6e-9, 1.2, 0.0) + clock(t, 55e-9, 65e-9)
     assert outmux_measure.figures(vectors(out, lor_pulse(t)))["lor_stop_ns"] == pytest.approx(4.0, abs=0.01)
 
 
@@ -80,7 +80,7 @@ def test_silent_output_fails():
 
 def test_missing_vector_fails():
     t = timeline()
-    data = vectors(clock(t, 45e-9, 55e-9), lor_pulse(t))
+    data = vectors(clock(t, 55e-9, 65e-9), lor_pulse(t))
     del data["v(lor)"]
     with pytest.raises(outmux_measure.MeasureError):
         outmux_measure.figures(data)
