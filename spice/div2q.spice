@@ -16,34 +16,42 @@ XMB2  pd     pd     vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
 XMB3  vb     pd     vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
 XMB4  vb     vb     vss  vss  sg13_lv_nmos w=2u l=0.13u         ; replica of the clock device at 20 uA/um
 XCB   vb     vss    cap_cmim w=14u l=14u                        ; 290 fF, holds vb against kickback
-XRB1  vb     ck_p   vss  rppd w=0.5u l=19u b=0                  ; 10 kohm, corner near 120 MHz with the coupling cap
+XRB1  vb     ck_p   vss  rppd w=0.5u l=19u b=0                  ; 10 kohm, corner near 50 MHz with the coupling cap
 XRB2  vb     ck_n   vss  rppd w=0.5u l=19u b=0
-XCK1  tank_p ck_p   cap_cmim w=7u l=7u                          ; 73 fF, about a third of the tank swing at the gates
-XCK2  tank_n ck_n   cap_cmim w=7u l=7u
+
+* Keep the coupling caps large. With about 40% of the tank swing at the
+* gates the tails steer harder, so a latch offset moves the I and Q edges
+* much less than with a small clock.
+XCK1  tank_p ck_p   cap_cmim w=10u l=10u                        ; 150 fF
+XCK2  tank_n ck_n   cap_cmim w=10u l=10u
 
 * ----------------------------------------------------------------------
 * Master latch (I), transparent while tank_p is high
 * ----------------------------------------------------------------------
-XM1   sm     ck_p   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=8   ; 0.8 mA at vb, 40 units of current
-XM2   hm     ck_n   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=8
-XM3   i_n    q_n    sm   vss  sg13_lv_nmos w=20u l=0.13u ng=4   ; master takes the inverted slave
-XM4   i_p    q_p    sm   vss  sg13_lv_nmos w=20u l=0.13u ng=4
-XM5   i_n    i_p    hm   vss  sg13_lv_nmos w=12u l=0.13u ng=4   ; loop gain near 2 while holding
-XM6   i_p    i_n    hm   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XRL1  vdd    i_p    vss  rppd w=4u l=3.6u b=0                   ; 250 ohm, 0.4 V swing at 1.6 mA
-XRL2  vdd    i_n    vss  rppd w=4u l=3.6u b=0
+
+* Data and hold pairs are at l=0.2u, where the halo implant makes the drain
+* current nearly independent of length. At l=0.13u the kit's length
+* mismatch alone gives about 1.5 mV of offset whatever the width.
+XM1   sm     ck_p   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8   ; 0.96 mA at vb, 48 units of current
+XM2   hm     ck_n   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+XM3   i_n    q_n    sm   vss  sg13_lv_nmos w=44u l=0.2u ng=4    ; master takes the inverted slave, 1.3 mV offset sigma
+XM4   i_p    q_p    sm   vss  sg13_lv_nmos w=44u l=0.2u ng=4
+XM5   i_n    i_p    hm   vss  sg13_lv_nmos w=32u l=0.2u ng=4    ; 1.5 mV offset sigma, wide enough to regenerate at ss_hot
+XM6   i_p    i_n    hm   vss  sg13_lv_nmos w=32u l=0.2u ng=4
+XRL1  vdd    i_p    vss  rppd w=8u l=7.2u b=0                   ; 240 ohm, 0.45 V swing at 1.9 mA, 0.3% mismatch
+XRL2  vdd    i_n    vss  rppd w=8u l=7.2u b=0
 
 * ----------------------------------------------------------------------
 * Slave latch (Q), transparent while tank_n is high
 * ----------------------------------------------------------------------
-XM7   ss     ck_n   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=8
-XM8   hs     ck_p   vss  vss  sg13_lv_nmos w=40u l=0.13u ng=8
-XM9   q_n    i_p    ss   vss  sg13_lv_nmos w=20u l=0.13u ng=4
-XM10  q_p    i_n    ss   vss  sg13_lv_nmos w=20u l=0.13u ng=4
-XM11  q_n    q_p    hs   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XM12  q_p    q_n    hs   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XRL3  vdd    q_p    vss  rppd w=4u l=3.6u b=0
-XRL4  vdd    q_n    vss  rppd w=4u l=3.6u b=0
+XM7   ss     ck_n   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+XM8   hs     ck_p   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+XM9   q_n    i_p    ss   vss  sg13_lv_nmos w=44u l=0.2u ng=4
+XM10  q_p    i_n    ss   vss  sg13_lv_nmos w=44u l=0.2u ng=4
+XM11  q_n    q_p    hs   vss  sg13_lv_nmos w=32u l=0.2u ng=4
+XM12  q_p    q_n    hs   vss  sg13_lv_nmos w=32u l=0.2u ng=4
+XRL3  vdd    q_p    vss  rppd w=8u l=7.2u b=0
+XRL4  vdd    q_n    vss  rppd w=8u l=7.2u b=0
 
 * ----------------------------------------------------------------------
 * Dummy divider clock input on Q
