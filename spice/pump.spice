@@ -1,0 +1,128 @@
+* ----------------------------------------------------------------------
+* pump.spice  Four-unit current-steering charge pump
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Rail-to-rail input OTA
+* ----------------------------------------------------------------------
+* An NMOS-pair and a PMOS-pair five-transistor stage sum into out, so one
+* pair or the other has gain across the whole control range.
+.subckt pump_ota vdd vss nbias pbl inp inn out units=1
+
+* nmos pair
+XN1   n1   inp  tn   vss  sg13_lv_nmos w=2u  l=0.5u m={units}      $ strong inversion widens the output range
+XN2   out  inn  tn   vss  sg13_lv_nmos w=2u  l=0.5u m={units}
+XNT   tn   nbias vss vss  sg13_lv_nmos w=2u  l=0.5u m={units}      $ 20 uA a unit
+XL1   n1   n1   vdd  vdd  sg13_lv_pmos w=4u  l=0.5u m={units}
+XL2   out  n1   vdd  vdd  sg13_lv_pmos w=4u  l=0.5u m={units}
+
+* pmos pair
+* The bulk is tied to the common source to drop the body effect, which
+* keeps the pair on higher into mid-rail at 1.14 V.
+XP3   p3   inp  tp   tp   sg13_lv_pmos w=4u  l=0.5u m={units}      $ strong inversion widens the output range
+XP4   out  inn  tp   tp   sg13_lv_pmos w=4u  l=0.5u m={units}
+XPT   tp   pbl  vdd  vdd  sg13_lv_pmos w=4u  l=0.5u m={units}      $ 20 uA a unit
+XM3   p3   p3   vss  vss  sg13_lv_nmos w=2u  l=0.5u m={units}
+XM4   out  p3   vss  vss  sg13_lv_nmos w=2u  l=0.5u m={units}
+.ends pump_ota
+
+* ----------------------------------------------------------------------
+* Steering unit
+* ----------------------------------------------------------------------
+.subckt pump_unit vdd vss nbias vgp up dn en vctrl dump
+
+* switch drive
+XGU   upb  up   en   vdd  vss  sg13g2_nand2_1
+XIU   upg  upb  vdd  vss       sg13g2_inv_1
+XGD   dnb  dn   en   vdd  vss  sg13g2_nand2_1
+XID   dng  dnb  vdd  vss       sg13g2_inv_1
+
+* tails
+XPT   sp   vgp   vdd  vdd  sg13_lv_pmos w=5u l=0.5u m=2  $ 40 uA, vgp kept inside the servo output range
+XNT   sn   nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2  $ 40 uA, two nbias units
+
+* steering switches
+XSU   vctrl upb  sp   vdd  sg13_lv_pmos w=4u l=0.13u     $ under 60 mV at vctrl = vdd - 0.25 V
+XSUD  dump  upg  sp   vdd  sg13_lv_pmos w=4u l=0.13u
+XSD   vctrl dng  sn   vss  sg13_lv_nmos w=1u l=0.13u     $ under 40 mV at vctrl = 0.25 V
+XSDD  dump  dnb  sn   vss  sg13_lv_nmos w=1u l=0.13u
+
+* wire estimate
+Cwsp  sp   vss  3f
+Cwsn  sn   vss  3f
+.ends pump_unit
+
+* ----------------------------------------------------------------------
+* Charge pump
+* ----------------------------------------------------------------------
+.subckt pump vdd vss nbias up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl vpark
+
+* enable
+XIP   parkb park    vdd  vss        sg13g2_inv_1
+XAE   en    pump_en parkb vdd  vss  sg13g2_and2_1
+
+* local pmos bias
+XBN   pbl  nbias vss  vss  sg13_lv_nmos w=2u l=0.5u      $ 20 uA
+XBP   pbl  pbl   vdd  vdd  sg13_lv_pmos w=4u l=0.5u
+
+* units
+XU0   vdd vss nbias vgp up0 dn0 en vctrl dump  pump_unit
+XU1   vdd vss nbias vgp up1 dn1 en vctrl dump  pump_unit
+XU2   vdd vss nbias vgp up2 dn2 en vctrl dump  pump_unit
+XU3   vdd vss nbias vgp up3 dn3 en vctrl dump  pump_unit
+
+* ----------------------------------------------------------------------
+* Replica bias
+* ----------------------------------------------------------------------
+* An always-on unit is servoed so that its middle node sits at vctrl.
+* The PMOS tails then source what the NMOS tails sink at the present
+* vctrl, which holds up/down match where the tails leave saturation.
+XRPT  rsp  vgp   vdd  vdd  sg13_lv_pmos w=5u l=0.5u m=2
+XRPS  rep  vss   rsp  vdd  sg13_lv_pmos w=4u l=0.13u
+XRNS  rep  vdd   rsn  vss  sg13_lv_nmos w=1u l=0.13u
+XRNT  rsn  nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2
+
+* Narrow input pairs keep the amplifier output range wide enough to reach
+* vgp (0.5 to 0.77 V over corners) with vctrl anywhere from 0.3 V to
+* vdd - 0.3 V.
+XAR   vdd vss nbias pbl rep vctrl vgp  pump_ota
+XCR1  vgp  vdd  cap_cmim w=75u l=75u                    $ 17 pF in two plates, dominant pole of the servo
+XCR2  vgp  vdd  cap_cmim w=75u l=75u
+
+* ----------------------------------------------------------------------
+* Dump buffer
+* ----------------------------------------------------------------------
+* The buffer must source or sink a whole 160 uA while one side of every
+* unit is on, or dump collapses and the tail drains kick nbias.
+XAD   vdd vss nbias pbl vctrl dump dump  pump_ota units=6
+XCD   dump vss  cap_cmim w=30u l=30u                    $ 1.35 pF holds dump through one-sided pulses
+Cwd   dump vss  10f
+
+* ----------------------------------------------------------------------
+* Clamps
+* ----------------------------------------------------------------------
+* ladder 5 : 14 : 5 gives 0.25 V and vdd - 0.25 V at 1.2 V
+XRL1  vdd     vref_hi vss  rppd w=0.5u l=50u  b=0         $ 10 uA through the ladder
+XRL2  vref_hi vref_lo vss  rppd w=0.5u l=140u b=0
+XRL3  vref_lo vss     vss  rppd w=0.5u l=50u  b=0
+
+* Each comparator drives a gain stage whose output swings rail to rail,
+* so the clamp device is fully off inside the range and adds no leakage
+* to vctrl in lock. The loop is left uncompensated because the pump moves
+* vctrl by its current times R1 within a few ns.
+XAL   vdd vss nbias pbl vref_lo vctrl clo  pump_ota
+XGL   qlo  clo  vss  vss  sg13_lv_nmos w=4u l=0.5u       $ outruns the pull-up at 0.5 V
+XLL   qlo  pbl  vdd  vdd  sg13_lv_pmos w=4u l=0.5u       $ 20 uA pull-up
+XCL   vctrl qlo vdd  vdd  sg13_lv_pmos w=4u l=0.13u      $ sources 160 uA with half the gate drive
+
+XAH   vdd vss nbias pbl vref_hi vctrl chi  pump_ota
+XGH   qhi  chi  vdd  vdd  sg13_lv_pmos w=8u l=0.5u       $ outruns the pull-down at 0.6 V
+XLH   qhi  nbias vss vss  sg13_lv_nmos w=2u l=0.5u       $ 20 uA pull-down
+XCH   vctrl qhi vss  vss  sg13_lv_nmos w=2u l=0.13u      $ sinks 160 uA with half the gate drive
+
+* ----------------------------------------------------------------------
+* Park switch
+* ----------------------------------------------------------------------
+XKN   vctrl park  vpark vss  sg13_lv_nmos w=4u l=0.2u    $ about 1 kohm, small beside R1 of the filter
+XKP   vctrl parkb vpark vdd  sg13_lv_pmos w=8u l=0.2u
+.ends pump
