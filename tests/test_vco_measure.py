@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------
+# test_vco_measure.py  Known answers for the VCO measurements
+# ----------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import vco_measure as vm  # noqa: E402
+
+
+def tank(frequency, amplitude=0.4, stop=6e-9, steps_per_cycle=50, vdd=1.2):
+    t = np.arange(0.0, stop, 1.0 / (frequency * steps_per_cycle))
+    swing = amplitude * np.sin(2 * np.pi * frequency * t)
+    return {"time": t, "v(tank_p)": vdd + swing, "v(tank_n)": vdd - swing}
+
+
+def rows_of(band, points):
+    return [{"band": band, "vtune": vtune, "hz": hz} for vtune, hz in points]
+
+
+# ----------------------------------------------------------------------
+# Frequency and swing
+# ----------------------------------------------------------------------
+
+def test_frequency_known():
+    hz, swing = vm.oscillation(tank(6.4e9))
+    assert hz == pytest.approx(6.4e9, rel=1e-4)
+    assert swing == pytest.approx(0.8, rel=1e-2)
+
+
+def test_frequency_not_doubled():
+    hz, _ = vm.oscillation(tank(3.2e9))
+    assert hz == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_dead_tank_refused():
+    with pytest.raises(vm.MeasureError, match="no oscillation"):
+        vm.oscillation(tank(6.4e9, amplitude=0.01))
+
+
+def test_missing_vector_refused():
+    data = tank(6.4e9)
+    del data["v(tank_n)"]
+    with pytest.raises(vm.MeasureError, match="tank_n"):
+        vm.oscillation(data)
+
+
+# ----------------------------------------------------------------------
+# Device stress
+# ----------------------------------------------------------------------
+
+def test_device_voltage_picks_worst_either_order():
+    data = tank(6.4e9, amplitude=0.3)
+    data["v(xvco.tail)"] = np.full_like(data["time"], 0.5)
+    ports = {"tank_p": "tank_p", "tank_n": "tank_n", "vss": "0"}
+    pair = ("xm1", ["tank_p", "tank_n", "tail", "vss"])     # drain to bulk reaches 1.5 V
+    tail = ("xmt", ["tail", "tail", "vss", "vss"])          # 0.5 V
+    for devices in ([pair, tail], [tail, pair]):
+        volts, name = vm.device_voltage(data, devices, ports)
+        assert volts == pytest.approx(1.5, abs=0.01)
+        assert name == "xm1"
+
+
+def test_device_voltage_needs_every_terminal():
+    ports = {"tank_p": "tank_p", "vss": "0"}
+    with pytest.raises(vm.MeasureError, match="xvco.gap"):
+        vm.device_voltage(tank(6.4e9), [("xvap", ["vtune", "gap", "vtune", "vss"])],
+                          {**ports, "vtune": "tank_p"})
+
+
+def test_devices_parsed_from_netlist():
+    text = """
+.subckt other a b
+XM9 a b a b sg13_lv_nmos w=1u l=0.13u
+.ends other
+.subckt vco vdd vss nbias tank_p tank_n vtune band0 band1 band2
+XM1   tank_p tank_n tail vss  sg13_lv_nmos w=64u l=0.13u ng=32   ; comment
+XCF   tank_p tank_n cap_cmim w=11u l=11u
+XIB0  en0 band0 vdd vss sg13g2_inv_1
+.ends vco
+"""
+    devices = vm.vco_devices(text)
+    assert devices == [("xm1", ["tank_p", "tank_n", "tail", "vss"]),
+                       ("xib0", ["en0", "band0", "vdd", "vss"])]
+
+
+def test_no_vco_in_netlist_refused():
+    with pytest.raises(vm.MeasureError):
+        vm.vco_devices(".subckt pump a b\n.ends pump\n")
+
+
+# ----------------------------------------------------------------------
+# Band tables
+# ----------------------------------------------------------------------
+
+def test_overlap_known_both_orders():
+    # widths 100 and 80 MHz sharing 50 MHz, then widths 100 and 100 sharing 40 MHz
+    ranges = {0: (6.00e9, 6.10e9), 1: (6.05e9, 6.13e9), 2: (6.09e9, 6.19e9)}
+    assert vm.overlap_pct(ranges) == pytest.approx(40.0)
+    swapped = {0: (6.00e9, 6.10e9), 1: (6.06e9, 6.16e9), 2: (6.11e9, 6.19e9)}
+    assert vm.overlap_pct(swapped) == pytest.approx(40.0)
+    gap = {0: (6.00e9, 6.10e9), 1: (6.12e9, 6.22e9)}
+    assert vm.overlap_pct(gap) == pytest.approx(-20.0)
+
+
+def test_kvco_and_vtune_for():
+    rows = rows_of(4, [(0.3, 6.2e9), (0.6, 6.32e9), (0.9, 6.44e9)])
+    assert vm.kvco(rows, 4, 0.6) == pytest.approx(400e6)
+    assert vm.vtune_for(rows, 4, 6.35e9) == pytest.approx(0.675)
+    with pytest.raises(vm.MeasureError, match="outside"):
+        vm.vtune_for(rows, 4, 6.5e9)
+
+
+def test_kvco_sign_kept():
+    rows = rows_of(2, [(0.3, 6.44e9), (0.9, 6.2e9)])
+    assert vm.kvco(rows, 2, 0.6) == pytest.approx(-400e6)
+
+
+def test_nearest_band_either_order():
+    low = rows_of(3, [(0.3, 6.20e9), (0.9, 6.36e9)])
+    high = rows_of(4, [(0.3, 6.33e9), (0.9, 6.49e9)])
+    assert vm.nearest_band(low + high, 6.4e9, 0.6) == 4
+    assert vm.nearest_band(high + low, 6.4e9, 0.6) == 4
+
+
+def test_table_round_trip(tmp_path):
+    rows = rows_of(1, [(0.3, 6.1e9), (0.9, 6.3e9)])
+    path = tmp_path / "vco_table.csv"
+    vm.write_table(path, rows)
+    back = vm.read_table(path)
+    assert [row["hz"] for row in back] == pytest.approx([6.1e9, 6.3e9])
+
+
+def test_table_missing_or_garbled(tmp_path):
+    with pytest.raises(vm.MeasureError, match="no such table"):
+        vm.read_table(tmp_path / "absent.csv")
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("band,vtune_v,freq_ghz\n1,0.3,fast\n")
+    with pytest.raises(vm.MeasureError, match="unreadable"):
+        vm.read_table(garbled)
+
+
+def test_control_points():
+    assert vm.base_points(1.2) == pytest.approx([0.3, 0.35, 0.6, 0.85, 0.9])
+    assert vm.base_points(1.14) == pytest.approx([0.3, 0.32, 0.57, 0.82, 0.84])
