@@ -1,0 +1,498 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# loop.py  Closed-loop benches of the PLL
+# ----------------------------------------------------------------------
+"""Closed-loop benches, run from the project root by signoff.
+
+    build/venv/bin/python benches/loop.py settle
+    build/venv/bin/python benches/loop.py cycles
+
+Each mode measures the blocks it needs at the corner first, writes its
+decks into $SIGNOFF_DIR and prints its figures as "name = number".
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(BENCHES))
+
+import loop_measure as lm  # noqa: E402
+import waves  # noqa: E402
+
+# ----------------------------------------------------------------------
+# Loop plan
+# ----------------------------------------------------------------------
+REF_FREQUENCY  = 400e6
+REF_PERIOD     = 1 / REF_FREQUENCY
+VCO_TARGET     = 6.4e9
+RATIO          = 16
+PUMP_CURRENT   = 160e-6
+NOMINAL_BAND   = 4
+RANGE_MARGIN   = 0.3
+
+# settle run
+SETTLE_ERROR   = 250e-12
+SETTLE_STOP    = 1.5e-6
+SETTLE_CYCLES  = 10
+
+# cycles run
+CYCLES_ERROR   = 50e-12
+CYCLES_COUNT   = 10
+STARTUP_TIME   = 10e-9
+VCO_STEP       = 1 / (50 * VCO_TARGET)
+
+TOP_NETLIST    = ROOT / "spice" / "kaiden_clock.spice"
+STAND_INS      = BENCHES / "behavioural.spice"
+KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Blocks that each run puts on transistors
+SETTLE_BLOCKS  = ["bias", "refbuf", "pfd", "interp", "pump", "lpf", "vwin"]
+CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco", "div2q", "cml_div2", "cml2cmos", "tspc_div2", "outmux"]
+BENCH_KIT      = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo"]
+HELPERS        = {"interp": ["interp_line"]}
+
+
+class BenchError(Exception):
+    """A run that cannot give its figures."""
+
+
+# ----------------------------------------------------------------------
+# Corner and netlists
+# ----------------------------------------------------------------------
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"not started by signoff: {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.directory = Path(os.environ["SIGNOFF_DIR"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path}: missing")
+        self.directory.mkdir(parents=True, exist_ok=True)
+
+
+def subcircuits(text):
+    """Name -> (text, number of element lines) of every .subckt in a netlist."""
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.M | re.S | re.I):
+        body = match.group(0).splitlines()[1:-1]
+        elements = [line for line in body if line.strip() and line.lstrip()[0] not in "*+."]
+        found[match.group(1).lower()] = (match.group(0), len(elements))
+    return found
+
+
+def support_file(corner, blocks, stand_ins, extra=()):
+    """Write the cells a deck needs beyond the netlist; return the files to include."""
+    cells = subcircuits(corner.netlist.read_text())
+    missing = [block for block in blocks if cells.get(block, ("", 0))[1] == 0]
+    if missing and not stand_ins:
+        raise BenchError(f"blocks missing or empty in the netlist: {' '.join(missing)}; "
+                         "list them in the bench's cell")
+
+    behavioural = subcircuits(STAND_INS.read_text())
+    wanted = list(extra)
+    for block in missing:
+        if block not in behavioural:
+            raise BenchError(f"{block} is missing and has no behavioural stand-in")
+        wanted += HELPERS.get(block, []) + [block]
+        print(f"note: {block} is a behavioural stand-in in this run")
+    text = [behavioural[name][0] for name in wanted]
+
+    kit = subcircuits(KIT_CELLS.read_text())
+    for name in BENCH_KIT:
+        if name not in cells:
+            text.append(kit[name][0])
+
+    netlist = corner.netlist
+    if missing:
+        netlist = corner.directory / "cells.loop.spice"
+        kept = corner.netlist.read_text()
+        for block in missing:
+            if block in cells:
+                kept = kept.replace(cells[block][0], "")
+        netlist.write_text(kept)
+    support = corner.directory / "support.loop.spice"
+    support.write_text("\n\n".join(text) + "\n")
+    return [corner.header, netlist, support]
+
+
+def includes(files):
+    return "\n".join(f".include {path}" for path in files)
+
+
+# ----------------------------------------------------------------------
+# Running ngspice
+# ----------------------------------------------------------------------
+
+def simulate(corner, name, deck, outputs):
+    """Run one deck in the corner's folder; return (seconds, time points)."""
+    path = corner.directory / f"{name}.sp"
+    log = corner.directory / f"{name}.log"
+    path.write_text(deck)
+    for output in outputs:
+        (corner.directory / output).unlink(missing_ok=True)
+
+    began = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)],
+                            cwd=corner.directory, stdout=subprocess.DEVNULL,
+                            stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - began
+
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    fault = re.search(r"^.*(error|timestep too small|singular matrix|aborted).*$", text, re.M | re.I)
+    if result.returncode != 0 or fault:
+        reason = fault.group(0).strip() if fault else f"exit status {result.returncode}"
+        raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
+    for output in outputs:
+        if not (corner.directory / output).is_file():
+            raise BenchError(f"{name}: ngspice wrote no {output}; see {log}")
+    points = re.search(r"transient timepoints\s*=\s*(\d+)", text, re.I)
+    steps = int(points.group(1)) if points else 0
+    print(f"note: {name} took {seconds:.0f} s for {steps} time points")
+    return seconds, steps
+
+
+CONTROL_HEAD = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+"""
+
+CONTROL_TAIL = """rusage all
+.endc
+"""
+
+
+# ----------------------------------------------------------------------
+# Oscillator gain at the corner
+# ----------------------------------------------------------------------
+
+def vco_curve(corner, stand_ins):
+    """(band, vtune points, frequencies) near 6.4 GHz at this corner."""
+    low, high = RANGE_MARGIN, corner.vdd - RANGE_MARGIN
+    cells = subcircuits(corner.netlist.read_text())
+    if cells.get("vco", ("", 0))[1] == 0:
+        if not stand_ins:
+            raise BenchError("vco missing or empty in the netlist, so f(vtune) cannot be measured")
+        print("note: f(vtune) is the nominal plan, 380 MHz/V through 6.4 GHz at vpark")
+        vtune = np.linspace(low, high, 5)
+        return NOMINAL_BAND, vtune, VCO_TARGET + 380e6 * (vtune - corner.vdd / 2)
+
+    try:
+        import vco_measure
+    except ImportError as error:
+        raise BenchError(f"benches/vco_measure.py is needed for f(vtune): {error}") from None
+    band = NOMINAL_BAND
+    tried = set()
+    while True:
+        tried.add(band)
+        try:
+            vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5))
+        except (vco_measure.MeasureError, waves.WaveError) as error:
+            raise BenchError(f"VCO sweep of band {band}: {error}") from None
+        if frequency.min() <= VCO_TARGET <= frequency.max():
+            return band, np.asarray(vtune), np.asarray(frequency)
+        step = 1 if frequency.max() < VCO_TARGET else -1
+        if band + step in tried or not 0 <= band + step <= 7:
+            raise BenchError(f"no band reaches {VCO_TARGET / 1e9:g} GHz at {corner.name}")
+        band += step
+
+
+def lock_point(vtune, frequency):
+    """The vtune that gives 6.4 GHz, and the Taylor terms of f(vtune) there in Hz/V^n."""
+    degree = min(3, len(vtune) - 1)
+    fit = np.polynomial.Polynomial.fit(vtune, frequency, degree)
+    roots = [root.real for root in (fit - VCO_TARGET).roots()
+             if abs(root.imag) < 1e-9 and vtune.min() <= root.real <= vtune.max()]
+    if not roots:
+        raise BenchError("f(vtune) does not cross 6.4 GHz inside the control range")
+    vlock = min(roots, key=lambda root: abs(root - np.mean(vtune)))
+    terms = [float(fit.deriv(order)(vlock)) / factorial for order, factorial in ((1, 1), (2, 2), (3, 6))]
+    return float(vlock), terms
+
+
+# ----------------------------------------------------------------------
+# Bench pieces
+# ----------------------------------------------------------------------
+
+def reference_source(delay, period):
+    """Reference from a kit buffer through 100 ohm and 100 fF."""
+    half = period / 2 - 50e-12
+    return f"""
+* reference
+Vrefsrc  refsrc 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {half:.6e} {period:.6e})
+Xrefdrv  refdrv refsrc vddb 0 sg13g2_buf_4
+Rref     refdrv ref 100
+Cref     ref 0 100f
+"""
+
+
+SUPPLIES = """
+* supplies
+Vdd      vdd  0 {vdd}
+Vddb     vddb 0 {vdd}
+"""
+
+
+# ----------------------------------------------------------------------
+# settle
+# ----------------------------------------------------------------------
+
+def settle(corner, options):
+    stand_ins, stop = options.stand_ins, options.stop_us * 1e-6
+    band, vtune, frequency = vco_curve(corner, stand_ins)
+    vlock, (k1, k2, k3) = lock_point(vtune, frequency)
+    print(f"note: band {band}, lock at vtune {vlock:.4f} V, "
+          f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
+
+    # Start the feedback edge SETTLE_ERROR after the reference edge at
+    # the detector. The reference path (kit buffer, RC, refbuf) and the fb
+    # buffer differ by roughly 60 ps, so the start error is near, not at, 250 ps.
+    ref_delay = 1e-9
+    phase0 = -(ref_delay + SETTLE_ERROR + 60e-12) / REF_PERIOD
+    files = support_file(corner, SETTLE_BLOCKS, stand_ins, extra=["fb_model"])
+
+    deck = f"""Settling run, transistor detector and pump, phase-domain oscillator
+{includes(files)}
+.option method=trap
+{SUPPLIES}
+{reference_source(ref_delay, REF_PERIOD)}
+* detector, interpolator, pump, filter
+Xbias    vdd 0 nbias pbias vpark                               bias
+Xrefbuf  vdd 0 ref ref_buf                                     refbuf
+Xpfd     vdd 0 ref_buf fb up dn                                pfd
+Xinterp  vdd 0 nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3     interp
+Xpump    vdd 0 nbias up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl vpark pump
+Xlpf     vctrl vtune 0                                         lpf
+Xvwin    vdd 0 nbias vctrl low high                            vwin
+
+* loop controls
+Xen      pump_en vdd 0                                         sg13g2_tiehi
+Xpark    park    vdd 0                                         sg13g2_tielo
+
+* phase-domain oscillator and dividers
+Xfb      vdd 0 vtune fb fb_model fbase={VCO_TARGET / RATIO:.9e} ratio={RATIO}
++        vlock={vlock:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e} phase0={phase0:.9f}
+
+* loads: two outmux reference inputs, the control logic, the varactor bias
+Xlref1   nc1 ref_buf vddb 0 sg13g2_buf_8
+Xlref2   nc2 ref_buf vddb 0 sg13g2_buf_8
+Xlfb     nc3 fb      vddb 0 sg13g2_buf_1
+Xllow    nc4 low     vddb 0 sg13g2_buf_1
+Xlhigh   nc5 high    vddb 0 sg13g2_buf_1
+Cwref    ref_buf 0 50f
+Cwfb     fb      0 10f
+Cvtune   vtune   0 1p
+
+.ic v(vctrl)={vlock:.6f} v(vtune)={vlock:.6f}
+.tran 10p {stop:.6e} 0 {REF_PERIOD / 50:.6e}
+{CONTROL_HEAD}wrdata settle_waves.txt v(ref_buf) v(fb) v(vctrl) v(vtune)
+{CONTROL_TAIL}.end
+"""
+    simulate(corner, "settle", deck, ["settle_waves.txt"])
+
+    wave = waves.read(corner.directory / "settle_waves.txt")
+    level = corner.vdd / 2
+    reference = waves.crossings(wave["time"], wave["v(ref_buf)"], level, "rise")
+    feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
+    times, errors = lm.phase_errors(reference, feedback, REF_PERIOD)
+
+    with open(corner.directory / "settle_phase.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cycle", "reference_ns", "error_ps", "vctrl_v"])
+        for cycle, (moment, error) in enumerate(zip(times, errors)):
+            table.writerow([cycle, f"{moment * 1e9:.4f}", f"{error * 1e12:.3f}",
+                            f"{np.interp(moment, wave['time'], wave['v(vctrl)']):.5f}"])
+
+    print(f"note: start error {errors[0] * 1e12:.1f} ps, {errors.size} cycles")
+    print(f"lock_error_ps = {abs(lm.peak_error(errors, SETTLE_CYCLES)) * 1e12:.3f}")
+
+
+# ----------------------------------------------------------------------
+# cycles
+# ----------------------------------------------------------------------
+
+def probed_top():
+    """The top netlist with a sense source between the pump and vctrl."""
+    text = TOP_NETLIST.read_text()
+    text = re.sub(r"\n\+", " ", text)
+    lines = []
+    found = False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            words[1] = "kaiden_clock_probed"
+            line = " ".join(words)
+        elif words and words[0].lower() == "xpump":
+            if len(words) < 17 or words[14].lower() != "vctrl":
+                raise BenchError(f"{TOP_NETLIST}: Xpump does not end on vctrl vpark pump")
+            words[14] = "vctrl_pump"
+            line = " ".join(words) + "\nVpump vctrl_pump vctrl 0"
+            found = True
+        lines.append(line)
+    if not found:
+        raise BenchError(f"{TOP_NETLIST}: no Xpump instance")
+    path = TOP_NETLIST.name.replace(".spice", ".probed.spice")
+    return path, "\n".join(lines) + "\n"
+
+
+def cycles_deck(files, top, vlock, band, ref_delay, ref_period, enable, stop, probes):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    ties = "\n".join(
+        f"Xband{bit}   band{bit} vdd 0 {'sg13g2_tiehi' if value else 'sg13g2_tielo'}"
+        for bit, value in enumerate(bits))
+    return f"""Ten reference cycles on the transistor deck
+{includes(files)}
+.include {top}
+.option method=trap
+{SUPPLIES}
+{reference_source(ref_delay, ref_period)}
+* IP
+Xip      vdd 0 ref band0 band1 band2 pump_en park sel0 sel1 lor clk_i clk_q fb vctrl low high
++        kaiden_clock_probed
+
+* controls: band, PLL clock selected, pump enabled late
+{ties}
+Xpark    park vdd 0  sg13g2_tielo
+Xsel0    sel0 vdd 0  sg13g2_tiehi
+Xsel1    sel1 vdd 0  sg13g2_tielo
+Xlor     lor  vdd 0  sg13g2_tielo
+Vensrc   ensrc 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})
+Xendrv   pump_en ensrc vddb 0 sg13g2_buf_1
+
+* loads: output buffers and wire, control logic
+Xlci     nc1 clk_i vddb 0 sg13g2_buf_8
+Xlcq     nc2 clk_q vddb 0 sg13g2_buf_8
+Cwci     clk_i 0 50f
+Cwcq     clk_q 0 50f
+Xlfb     nc3 fb   vddb 0 sg13g2_buf_1
+Xllow    nc4 low  vddb 0 sg13g2_buf_1
+Xlhigh   nc5 high vddb 0 sg13g2_buf_1
+
+* start-up
+* The kick is a charge pulse across the tank, because a voltage preset
+* fights the coil in the operating point. The divider latches are preset
+* off their metastable point, and vctrl and vtune at the lock point.
+Ikick    xip.tank_n xip.tank_p pwl(0 0 10p 2m 60p 2m 70p 0)
+.ic v(vctrl)={vlock:.6f} v(xip.vtune)={vlock:.6f}
++   v(xip.q_p)=1.1 v(xip.q_n)=0.8 v(xip.d4_p)=1.1 v(xip.d4_n)=0.8
+.tran 1p {stop:.6e} 0 {VCO_STEP:.6e}
+{CONTROL_HEAD}wrdata cycles_waves.txt {' '.join(probes)}
+{CONTROL_TAIL}.end
+"""
+
+
+def cycles(corner, options):
+    stand_ins = options.stand_ins
+    band, vtune, frequency = vco_curve(corner, stand_ins)
+    vlock, _ = lock_point(vtune, frequency)
+    print(f"note: band {band}, lock at vtune {vlock:.4f} V at {corner.name}")
+
+    files = support_file(corner, CYCLES_BLOCKS, stand_ins)
+    top_name, top_text = probed_top()
+    top = corner.directory / top_name
+    top.write_text(top_text)
+    level = corner.vdd / 2
+    probes = ["v(xip.ref_buf)", "v(fb)", "v(clk_i)", "v(clk_q)", "v(vctrl)",
+              "i(vdd)", "i(v.xip.vpump)"]
+
+    # start-up: find the phase and period of fb with the pump off
+    startup_stop = STARTUP_TIME + 3 * REF_PERIOD
+    ref_delay = 0.5e-9
+    simulate(corner, "cycles_startup",
+             cycles_deck(files, top, vlock, band, ref_delay, REF_PERIOD,
+                         startup_stop, startup_stop, probes[:2]),
+             ["cycles_waves.txt"])
+    wave = waves.read(corner.directory / "cycles_waves.txt")
+    feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
+    reference = waves.crossings(wave["time"], wave["v(xip.ref_buf)"], level, "rise")
+    late = feedback[feedback > STARTUP_TIME - REF_PERIOD]
+    if late.size < 3:
+        raise BenchError(f"fb gave {feedback.size} edges in {startup_stop * 1e9:.1f} ns, "
+                         "so the oscillator or the dividers did not start")
+    period = float(np.mean(np.diff(late)))
+    print(f"note: free-running fb period {period * 1e12:.2f} ps, "
+          f"VCO {RATIO / period / 1e9:.4f} GHz")
+    path_delay = float(reference[0] - ref_delay)
+
+    # aligned run: the reference leads fb by CYCLES_ERROR at the detector
+    first = float(late[late > STARTUP_TIME][0])
+    lead = first - CYCLES_ERROR - path_delay
+    delay = lead - np.floor(lead / period) * period
+    enable = first - 2 * period
+    window = (first - period / 8, first - period / 8 + CYCLES_COUNT * period)
+    stop = window[1] + period / 4
+    simulate(corner, "cycles",
+             cycles_deck(files, top, vlock, band, delay, period, enable, stop, probes),
+             ["cycles_waves.txt"])
+
+    wave = waves.read(corner.directory / "cycles_waves.txt")
+    t = wave["time"]
+    reference = waves.crossings(t, wave["v(xip.ref_buf)"], level, "rise")
+    feedback = waves.crossings(t, wave["v(fb)"], level, "rise")
+    inside = (reference >= window[0]) & (reference < window[1])
+    times, errors = lm.phase_errors(reference[inside], feedback, period)
+    if times.size != CYCLES_COUNT:
+        raise BenchError(f"{times.size} paired cycles in the window, not {CYCLES_COUNT}")
+    delivered = lm.charge(t, wave["i(v.xip.vpump)"], *window)
+
+    print(f"note: phase errors (ps) {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
+    print(f"note: pump charge {delivered * 1e15:.2f} fC in the window")
+    print(f"count_error = {lm.count_error(reference, feedback, *window)}")
+    print(f"correction_ratio = {lm.correction_ratio(delivered, errors, PUMP_CURRENT):.4f}")
+    power = lm.average_power(t, -wave["i(vdd)"], corner.vdd, *window)
+    print(f"power_mw = {power * 1e3:.3f}")
+    for side in ("i", "q"):
+        duty = waves.duty(t, wave[f"v(clk_{side})"], level, start=window[0])
+        print(f"duty_{side}_pct = {duty * 100:.2f}")
+    i_rises = waves.crossings(t, wave["v(clk_i)"], level, "rise")
+    q_rises = waves.crossings(t, wave["v(clk_q)"], level, "rise")
+    i_rises = i_rises[i_rises >= window[0]]
+    q_rises = q_rises[q_rises >= i_rises[0]]
+    print(f"iq_error_deg = {lm.iq_error_deg(i_rises, q_rises[q_rises < i_rises[-1]]):.3f}")
+
+
+# ----------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------
+
+MODES = {"settle": settle, "cycles": cycles}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed-loop benches of the PLL")
+    parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--stand-ins", action="store_true",
+                        help="replace missing blocks by the behavioural stand-ins")
+    parser.add_argument("--stop-us", type=float, default=SETTLE_STOP * 1e6,
+                        help="length of the settling run in us, for trial runs")
+    arguments = parser.parse_args()
+    try:
+        MODES[arguments.mode](Corner(), arguments)
+    except (BenchError, waves.WaveError) as error:
+        print(f"loop {arguments.mode}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
