@@ -42,7 +42,8 @@ RANGE_MARGIN   = 0.3
 
 # settle run
 SETTLE_ERROR   = 250e-12
-SETTLE_STOP    = 1.5e-6
+SETTLE_STOP    = 1.0e-6
+REF_PATH_EXCESS = 200e-12
 SETTLE_CYCLES  = 10
 
 # cycles run
@@ -265,10 +266,12 @@ def settle(corner, options):
           f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
 
     # Start the feedback edge SETTLE_ERROR after the reference edge at
-    # the detector. The reference path (kit buffer, RC, refbuf) and the fb
-    # buffer differ by roughly 60 ps, so the start error is near, not at, 250 ps.
+    # the detector. The reference path (kit buffer, RC, refbuf) is about
+    # 200 ps longer than the fb buffer, so the start error is near, not at,
+    # 250 ps; the run prints the error it started from.
     ref_delay = 1e-9
-    phase0 = -(ref_delay + SETTLE_ERROR + 60e-12) / REF_PERIOD
+    phase0 = (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD
+    enable = ref_delay + 1.5 * REF_PERIOD
     files = support_file(corner, SETTLE_BLOCKS, stand_ins, extra=["fb_model"])
 
     deck = f"""Settling run, transistor detector and pump, phase-domain oscillator
@@ -286,7 +289,11 @@ Xlpf     vctrl vtune 0                                         lpf
 Xvwin    vdd 0 nbias vctrl low high                            vwin
 
 * loop controls
-Xen      pump_en vdd 0                                         sg13g2_tiehi
+* The pump is enabled one reference period after the first reference edge,
+* because the detector's flip-flops come out of the operating point in an
+* arbitrary state and the interpolator would spread that into vctrl.
+Vensrc   ensrc   0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})
+Xendrv   pump_en ensrc vddb 0                                  sg13g2_buf_1
 Xpark    park    vdd 0                                         sg13g2_tielo
 
 * phase-domain oscillator and dividers

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# plots.py  Datasheet plots from a sign-off run
+# ----------------------------------------------------------------------
+"""Draw the tuning curves and the lock transient of a run into doc/plots."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def read_csv(path):
+    if not path.is_file():
+        sys.exit(f"plots: {path} is missing; run the sign-off first")
+    with open(path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def tuning(run, corners, name, out):
+    figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.0), sharey=True, dpi=90)
+    for axis, corner in zip(axes, corners):
+        rows = read_csv(run / "spec" / "vco" / corner / "vco_table.csv")
+        for band in sorted({int(row["band"]) for row in rows}):
+            points = sorted((float(row["vtune_v"]), float(row["freq_ghz"])) for row in rows if int(row["band"]) == band)
+            axis.plot(*zip(*points), marker=".", label=str(band))
+        axis.axhspan(6.24, 6.56, color="0.9")
+        axis.set_title(corner)
+        axis.set_xlabel("vtune (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("f (GHz)")
+    axes[-1].legend(title="band", fontsize=6, title_fontsize=7)
+    figure.suptitle(f"VCO tuning, schematic, {name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "tuning.png")
+
+
+def lock(run, corner, name, out):
+    rows = read_csv(run / "spec" / "settle" / corner / "settle_phase.csv")
+    time = [float(row["reference_ns"]) / 1e3 for row in rows]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.0), sharex=True, dpi=90)
+    upper.plot(time, [float(row["error_ps"]) for row in rows], ".-", markersize=2)
+    upper.axhspan(-10, 10, color="0.9")
+    upper.set_ylabel("phase error (ps)")
+    lower.plot(time, [float(row["vctrl_v"]) for row in rows], ".-", markersize=2)
+    lower.set_ylabel("vctrl (V)")
+    lower.set_xlabel("time (us)")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"Settling from a 250 ps phase error, {corner}, {name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / f"lock_{corner}.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default="build/signoff/pll", help="folder of the sign-off run")
+    parser.add_argument("--name", required=True, help="name of the run, printed on each plot")
+    parser.add_argument("--out", default="doc/plots")
+    options = parser.parse_args()
+    run, out = Path(options.run), Path(options.out)
+    out.mkdir(parents=True, exist_ok=True)
+    tuning(run, ["tt", "ss_hot", "ff_cold"], options.name, out)
+    lock(run, "tt", options.name, out)
+
+
+if __name__ == "__main__":
+    main()

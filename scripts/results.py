@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# results.py  Results table for the README from a sign-off run
+# ----------------------------------------------------------------------
+"""Write the README's results table from a run's spec/values.csv and the configuration's rows."""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+BEGIN = "<!-- results: written by scripts/results.py, do not edit by hand -->"
+END = "<!-- end of results -->"
+
+
+def rows(config):
+    """Every [[spec]] row of the configuration and the files it includes, in order."""
+    found = []
+    text = tomllib.loads(Path(config).read_text())
+    for include in ([text["include"]] if isinstance(text.get("include"), str) else text.get("include", [])):
+        found += rows(include)
+    return found + text.get("spec", [])
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def worst(row, values):
+    """The value furthest outside, or nearest to, the row's bounds, with its corner."""
+    def slack(value):
+        edges = [value - row["min"]] if "min" in row else []
+        edges += [row["max"] - value] if "max" in row else []
+        return min(edges) if edges else 0.0
+    return min(values, key=lambda item: slack(item[1]))
+
+
+def three_sigma(found):
+    """Mean less and plus three standard deviations of the samples at each corner."""
+    corners = {}
+    for where, value, netlist in found:
+        corners.setdefault(where.split("_sample")[0], []).append(value)
+    spread = []
+    for corner, values in corners.items():
+        mean = sum(values) / len(values)
+        sigma = (sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1)) ** 0.5
+        spread += [(f"{corner}, 3 sigma", mean - 3 * sigma, found[0][2]), (f"{corner}, 3 sigma", mean + 3 * sigma, found[0][2])]
+    return spread
+
+
+def table(config, values_csv, run):
+    measured = {}
+    with open(values_csv, newline="") as handle:
+        for entry in csv.DictReader(handle):
+            measured.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
+    lines = ["| Row | Limit | Figure | Unit | Corner | Source | Run |", "|---|---|---|---|---|---|---|"]
+    for row in rows(config):
+        unit = row.get("unit", "")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if row["name"] not in measured:
+            lines.append(f"| {name} | {limit(row)} | not measured | {unit} | | | |")
+            continue
+        found = measured[row["name"]]
+        if row.get("statistic") == "3sigma":
+            found = three_sigma(found)
+        where, value, netlist = worst(row, found)
+        source = {"schematic": "schematic", "extracted": "extracted"}.get(netlist, netlist)
+        if row["figure"].startswith("model."):
+            source = "model"
+        lines.append(f"| {name} | {limit(row)} | {value:.4g} | {unit} | {where} | {source} | {run} |")
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/pll.toml")
+    parser.add_argument("--values", default="build/signoff/pll/spec/values.csv")
+    parser.add_argument("--run", required=True, help="name of the run that made the values")
+    parser.add_argument("--readme", default="README.md")
+    options = parser.parse_args()
+    if not Path(options.values).is_file():
+        sys.exit(f"results: {options.values} is missing; run the sign-off first")
+    readme = Path(options.readme)
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit(f"results: {readme} has no results markers")
+    body = table(options.config, options.values, options.run)
+    readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S))
+
+
+if __name__ == "__main__":
+    main()
