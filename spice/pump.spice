@@ -27,25 +27,57 @@ XM4   out  p3   vss  vss  sg13_lv_nmos w=2u  l=0.5u m={units}
 .ends pump_ota
 
 * ----------------------------------------------------------------------
+* Switch driver
+* ----------------------------------------------------------------------
+* The NAND output reaches the output stage through an inverter on one path
+* and an always-on pass gate of equal delay on the other. The output
+* inverters are skewed so that the edge which turns a switch on leads the
+* edge which turns its partner off. Both switches of a pair then conduct
+* through every crossing, and the tail node stays put instead of being
+* recharged from vctrl.
+.subckt pump_drive vdd vss in en true comp wn=1u wp=1u
+
+XG    inb   in    en   vdd  vss  sg13g2_nand2_1
+
+* matched split
+XI    pos   inb   vdd  vss       sg13g2_inv_1
+XPN   neg   vdd   inb  vss  sg13_lv_nmos w=0.74u l=0.13u   $ inv_1 sizes, close to its delay
+XPP   neg   vss   inb  vdd  sg13_lv_pmos w=1.12u l=0.13u
+
+* skewed output stage
+XOTN  true  neg   vss  vss  sg13_lv_nmos w={wn} l=0.13u
+XOTP  true  neg   vdd  vdd  sg13_lv_pmos w={wp} l=0.13u
+XOCN  comp  pos   vss  vss  sg13_lv_nmos w={wn} l=0.13u
+XOCP  comp  pos   vdd  vdd  sg13_lv_pmos w={wp} l=0.13u
+
+.ends pump_drive
+
+* ----------------------------------------------------------------------
 * Steering unit
 * ----------------------------------------------------------------------
 .subckt pump_unit vdd vss nbias vgp up dn en vctrl dump
 
 * switch drive
-XGU   upb  up   en   vdd  vss  sg13g2_nand2_1
-XIU   upg  upb  vdd  vss       sg13g2_inv_1
-XGD   dnb  dn   en   vdd  vss  sg13g2_nand2_1
-XID   dng  dnb  vdd  vss       sg13g2_inv_1
+XDU   vdd vss up en upt upc  pump_drive wn=3u   wp=1u     $ fast fall, PMOS pair
+XDD   vdd vss dn en dnt dnc  pump_drive wn=0.7u wp=4.5u   $ fast rise, NMOS pair
 
 * tails
 XPT   sp   vgp   vdd  vdd  sg13_lv_pmos w=5u l=0.5u m=2  $ 40 uA, vgp kept inside the servo output range
 XNT   sn   nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2  $ 40 uA, two nbias units
 
 * steering switches
-XSU   vctrl upb  sp   vdd  sg13_lv_pmos w=4u l=0.13u     $ under 60 mV at vctrl = vdd - 0.25 V
-XSUD  dump  upg  sp   vdd  sg13_lv_pmos w=4u l=0.13u
-XSD   vctrl dng  sn   vss  sg13_lv_nmos w=1u l=0.13u     $ under 40 mV at vctrl = 0.25 V
-XSDD  dump  dnb  sn   vss  sg13_lv_nmos w=1u l=0.13u
+XSU   vctrl upc  sp   vdd  sg13_lv_pmos w=4u l=0.13u     $ under 60 mV at vctrl = vdd - 0.25 V
+XSUD  dump  upt  sp   vdd  sg13_lv_pmos w=4u l=0.13u
+XSD   vctrl dnt  sn   vss  sg13_lv_nmos w=1u l=0.13u     $ under 40 mV at vctrl = 0.25 V
+XSDD  dump  dnc  sn   vss  sg13_lv_nmos w=1u l=0.13u
+
+* dummy switch gates
+* Every driver output carries one PMOS and one NMOS switch gate, so the
+* source and sink drivers see the same load.
+XXUT  vss   upt  vss  vss  sg13_lv_nmos w=1u l=0.13u     $ as XSD
+XXUC  vss   upc  vss  vss  sg13_lv_nmos w=1u l=0.13u
+XXDT  vdd   dnt  vdd  vdd  sg13_lv_pmos w=4u l=0.13u     $ as XSU
+XXDC  vdd   dnc  vdd  vdd  sg13_lv_pmos w=4u l=0.13u
 
 * wire estimate
 Cwsp  sp   vss  3f
