@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # interp_measure.py  Interpolator tap widths, delays and spacing
 # ----------------------------------------------------------------------
-"""Turn the interp bench waveforms into width error and tap spacing figures."""
+"""Turn the interp bench waveforms into width, spacing, skew and stage delay figures."""
 
 import os
 import sys
@@ -16,6 +16,9 @@ import waves  # noqa: E402
 SIGNALS = ("up", "dn")
 TAPS = 4
 WAVE_FILE = "interp.txt"
+LINE_PREFIX = "v(xdut.xup."
+TOGETHER = 20e-12
+STAGE_WINDOW = 1e-9
 
 
 class MeasureError(Exception):
@@ -82,8 +85,54 @@ def spacings(rows):
     return found
 
 
+def updn_skew(t, vectors, level):
+    """Worst UP less DN width change at any tap, over the pulse pairs that start together.
+
+    A pulse that a tap swallowed has width 0, as in the width error.
+    """
+    ups = waves.pulses(t, vectors["v(up)"], level)
+    dns = waves.pulses(t, vectors["v(dn)"], level)
+    pairs = [(up, dn) for up in ups for dn in dns if abs(up[0] - dn[0]) < TOGETHER]
+    if not pairs:
+        raise MeasureError("UP and DN carry no pulses that start together, so no UP-to-DN skew")
+    worst = 0.0
+    for tap in range(TAPS):
+        up_out = waves.pulses(t, vectors[f"v(up{tap})"], level)
+        dn_out = waves.pulses(t, vectors[f"v(dn{tap})"], level)
+        for up, dn in pairs:
+            widths = []
+            for source, output in ((up, up_out), (dn, dn_out)):
+                found = match([source, (np.inf, 0.0)], output)[0]
+                widths.append(0.0 if found is None else found[1])
+            skew = (widths[0] - up[1]) - (widths[1] - dn[1])
+            worst = max(worst, abs(skew))
+    return worst
+
+
+def stage_max(t, vectors, level):
+    """Slowest delay between neighbouring nodes of the UP line, or None without line nodes.
+
+    Every stage inverts, so each crossing of a node is followed by the next node's crossing
+    of either direction.
+    """
+    nodes = [name for name in vectors if name.startswith(LINE_PREFIX)]
+    if not nodes:
+        return None
+    chain = ["v(up)"] + nodes
+    worst = 0.0
+    for early, late in zip(chain, chain[1:]):
+        edges = np.sort(np.concatenate([waves.crossings(t, vectors[late], level, edge)
+                                        for edge in ("rise", "fall")]))
+        for edge in ("rise", "fall"):
+            for start in waves.crossings(t, vectors[early], level, edge):
+                after = edges[(edges > start) & (edges < start + STAGE_WINDOW)]
+                if after.size:
+                    worst = max(worst, after[0] - start)
+    return worst
+
+
 def figures(vectors):
-    """Width error, smallest and largest tap spacing and mean tap delay, in ps."""
+    """Width error, tap spacing, mean tap delay, UP-to-DN skew and slowest stage, in ps."""
     t = vectors["time"]
     errors, gaps, delays = [], [], []
     for signal in SIGNALS:
@@ -98,12 +147,18 @@ def figures(vectors):
         gaps += spacings(rows)
     if not gaps:
         raise MeasureError("no pulse passed two neighbouring taps, so no tap spacing")
-    return {
+    level = half_swing(vectors["v(up)"])
+    results = {
         "width_error_ps": max(errors) * 1e12,
         "tap_min_ps": min(gaps) * 1e12,
         "tap_max_ps": max(gaps) * 1e12,
         "mean_delay_ps": float(np.mean(delays)) * 1e12,
+        "updn_skew_ps": updn_skew(t, vectors, level) * 1e12,
     }
+    stage = stage_max(t, vectors, level)
+    if stage is not None:
+        results["stage_max_ps"] = stage * 1e12
+    return results
 
 
 # ----------------------------------------------------------------------

@@ -17,8 +17,9 @@ VDD = 1.2
 EDGE = 20e-12
 STEP = 1e-12
 STOP = 24e-9
-SOURCE = {"up": [(1e-9, 0.3e-9), (6e-9, 0.5e-9), (11e-9, 1.0e-9)],
-          "dn": [(3.5e-9, 0.3e-9), (8.5e-9, 0.5e-9), (13.5e-9, 1.0e-9)]}
+SOURCE = {"up": [(1e-9, 0.3e-9), (6e-9, 0.5e-9), (11e-9, 1.0e-9), (18.5e-9, 0.47e-9)],
+          "dn": [(3.5e-9, 0.3e-9), (8.5e-9, 0.5e-9), (13.5e-9, 1.0e-9), (18.5e-9, 0.47e-9)]}
+STAGES = (40e-12, 110e-12, 95e-12)
 DELAYS = (60e-12, 685e-12, 1310e-12, 1935e-12)
 
 
@@ -32,20 +33,23 @@ def trace(t, pulses):
     return v
 
 
-def vectors(delays=DELAYS, widen=None, drop=None):
+def vectors(delays=DELAYS, widen=None, drop=None, pair_widen=None):
     """Bench vectors with each tap a delayed copy of its input.
 
-    widen maps (signal, tap) to extra width in s; drop is a (signal, tap, pulse) to leave out.
+    widen maps (signal, tap) to extra width in s; drop is a (signal, tap, pulse) to leave out;
+    pair_widen maps (signal, tap) to extra width of the last pulse only, the UP and DN pair.
     """
     widen = widen or {}
+    pair_widen = pair_widen or {}
     t = np.arange(0, STOP, STEP)
     found = {"time": t}
     for signal, pulses in SOURCE.items():
         found[f"v({signal})"] = trace(t, pulses)
         for tap, delay in enumerate(delays):
             extra = widen.get((signal, tap), 0.0)
-            shifted = [(start + delay, width + extra) for index, (start, width) in enumerate(pulses)
-                       if drop != (signal, tap, index)]
+            last = len(pulses) - 1
+            shifted = [(start + delay, width + extra + (pair_widen.get((signal, tap), 0.0) if index == last else 0.0))
+                       for index, (start, width) in enumerate(pulses) if drop != (signal, tap, index)]
             found[f"v({signal}{tap})"] = trace(t, shifted)
     return found
 
@@ -95,9 +99,63 @@ def test_swallowed_pulse_counts_its_whole_width():
     assert result["tap_min_ps"] == pytest.approx(625.0, abs=0.5)
 
 
+def line_nodes(found, stages=STAGES):
+    """Add UP line nodes, each an inverted copy of the one before, delayed by its stage."""
+    t = found["time"]
+    delay = 0.0
+    for index, stage in enumerate(stages, start=1):
+        delay += stage
+        copy = trace(t, [(start + delay, width) for start, width in SOURCE["up"]])
+        found[f"v(xdut.xup.n{index})"] = VDD - copy if index % 2 else copy
+    return found
+
+
+def test_equal_lines_give_no_skew():
+    assert im.figures(vectors())["updn_skew_ps"] == pytest.approx(0.0, abs=0.5)
+
+
+@pytest.mark.parametrize("wider", ["up", "dn"])
+def test_skew_takes_the_worst_tap_in_either_direction(wider):
+    narrower = "dn" if wider == "up" else "up"
+    result = im.figures(vectors(pair_widen={(wider, 1): 7e-12, (narrower, 3): 3e-12}))
+    assert result["updn_skew_ps"] == pytest.approx(7.0, abs=0.5)
+
+
+def test_skew_ignores_pulses_that_do_not_come_together():
+    result = im.figures(vectors(widen={("up", 2): 30e-12}, pair_widen={("up", 2): -30e-12}))
+    assert result["updn_skew_ps"] == pytest.approx(0.0, abs=0.5)
+    assert result["width_error_ps"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_swallowed_pair_pulse_counts_its_whole_width():
+    result = im.figures(vectors(drop=("up", 2, 3)))
+    assert result["updn_skew_ps"] == pytest.approx(470.0, abs=0.5)
+
+
+def test_slowest_stage_is_found():
+    result = im.figures(line_nodes(vectors()))
+    assert result["stage_max_ps"] == pytest.approx(110.0, abs=0.5)
+
+
+def test_slowest_stage_in_either_position():
+    result = im.figures(line_nodes(vectors(), stages=(130e-12, 60e-12, 90e-12)))
+    assert result["stage_max_ps"] == pytest.approx(130.0, abs=0.5)
+
+
+def test_no_line_nodes_gives_no_stage_figure():
+    assert "stage_max_ps" not in im.figures(vectors())
+
+
 # ----------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------
+
+def test_lines_without_a_common_pulse_are_refused():
+    found = vectors()
+    found["v(dn)"] = trace(found["time"], SOURCE["dn"][:3])
+    with pytest.raises(im.MeasureError, match="together"):
+        im.figures(found)
+
 
 def test_missing_tap_vector_is_refused():
     found = vectors()

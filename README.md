@@ -28,7 +28,53 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 <!-- results: written by scripts/results.py, do not edit by hand -->
 <!-- end of results -->
 
-## 3 Use
+## 3 Blocks
+
+Every analog block is one subcircuit in spice/, with the reason for each size beside its device. The blocks and their ports are listed below.
+
+| Block | Ports | Function |
+|---|---|---|
+| bias | vdd vss nbias pbias vpark | beta multiplier on rppd with start-up leg, amplifier holding vdd/4 across rppd for the unit current (20 uA into nbias and pbias), vpark at vdd/2 |
+| refbuf | vdd vss ref ref_buf | two-inverter reference buffer |
+| pfd | vdd vss ref fb up dn | tri-state detector of two kit flip-flops with delayed reset |
+| interp | vdd vss nbias up dn up0..up3 dn0..dn3 | four taps a quarter reference period apart, chains of current-starved stages |
+| pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps, park switch |
+| lpf | vctrl vtune vss | passive third-order filter, R1 4.54 kohm, C1 130 pF, C2 0.65 pF, R3 1.47 kohm, C3 1 pF |
+| vwin | vdd vss nbias vctrl low high | window comparator, flags below 0.35 V and above vdd - 0.35 V |
+| vco | vdd vss nbias tank_p tank_n vtune band0 band1 band2 | NMOS cross-coupled LC oscillator, three varactor segments at staggered bias, 3-bit cap_cmim bank (a set bit raises the frequency) |
+| coil | tank_p tank_n ct vss | 1 nH centre-tapped pi model with Q from coil_q, in models/coil.spice |
+| div2q | vdd vss nbias tank_p tank_n i_p i_n q_p q_n | AC-coupled clock input and CML master-slave divide-by-2, dummy clock input on Q |
+| cml_div2 | vdd vss nbias clk_p clk_n out_p out_n | CML divide-by-2 at 3.2 and 1.6 GHz |
+| cml2cmos | vdd vss nbias in_p in_n out | CML preamplifier and inverter chain with duty-cycle correction |
+| tspc_div2 | vdd vss in out | TSPC divide-by-2, 800 MHz to 400 MHz |
+| outmux | vdd vss clk ref sel0 sel1 lor out | glitch-free select of clock, reference or stop, TSPC and C2MOS retiming on the clock it gates |
+
+The loop is planned for 160 uA of pump current, about 380 MHz/V of Kvco at 6.4 GHz, N = 16 and a 3.5 MHz closed-loop bandwidth. model/loop_design.py sizes the filter from these figures for about 75 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole.
+
+## 4 Verification
+
+The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot (ss, 1.14 V, 105 C, passives wcs, coil_q 10) and ff_cold (ff, 1.26 V, -40 C, passives bcs, coil_q 12).
+
+| Bench | Blocks | Figures |
+|---|---|---|
+| vco | vco, div2q, bias | band set range, overlap, Kvco at vpark and vpark +/- 0.25 V, device voltage |
+| divider | div2q, cml_div2, cml2cmos | division range from 6.4 GHz down and up, stacked-device margin |
+| iq | div2q, cml_div2, cml2cmos | I/Q phase error at 3.2 GHz under mismatch |
+| cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
+| tspc | tspc_div2, cml2cmos | highest input frequency divided |
+| pfd | pfd | reset overlap, gain sign |
+| interp | interp | per-tap pulse transfer for 0.3 to 1 ns pulses, tap spacing |
+| pump | pump | up and down current and match over the control range |
+| clamp | pump, lpf | vctrl clamp levels, park accuracy |
+| spur | bias, pfd, interp, pump, lpf | reference spur from the pump current in lock, under mismatch |
+| bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
+| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO | peak phase error over the last ten reference cycles after a 250 ps start error |
+| cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
+| outmux | outmux, cml2cmos | narrowest output pulse across select changes, duty, lor stop |
+
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. Measurement scripts in benches/ have unit tests in tests/. A planted fault in tests/faults/ crosses UP and DN at the pump and must fail the pump_up row.
+
+## 5 Use
 
 Two commands, run from the project's root on a fresh machine, give the tests and the sign-off:
 
