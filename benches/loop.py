@@ -49,7 +49,7 @@ SETTLE_CYCLES  = 10
 # cycles run
 CYCLES_ERROR   = 50e-12
 CYCLES_COUNT   = 10
-STARTUP_TIME   = 10e-9
+STARTUP_TIME   = 7.5e-9
 VCO_STEP       = 1 / (50 * VCO_TARGET)
 
 TOP_NETLIST    = ROOT / "spice" / "kaiden_clock.spice"
@@ -362,28 +362,31 @@ def probed_top():
     return path, "\n".join(lines) + "\n"
 
 
-def cycles_deck(files, top, vlock, band, ref_delay, ref_period, enable, stop, probes):
+def cycles_deck(files, top, vlock, band, align, stop, probes, vdd):
+    """One run: start-up with the pump off, a pause to align the reference to fb, then the measured cycles."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     ties = "\n".join(
         f"Xband{bit}   band{bit} vdd 0 {'sg13g2_tiehi' if value else 'sg13g2_tielo'}"
         for bit, value in enumerate(bits))
+    level = vdd / 2
+    look = align - 2.6 * REF_PERIOD
     return f"""Ten reference cycles on the transistor deck
 {includes(files)}
 .include {top}
 .option method=trap
 {SUPPLIES}
-{reference_source(ref_delay, ref_period)}
+{reference_source(0.5e-9, REF_PERIOD)}
 * IP
 Xip      vdd 0 ref band0 band1 band2 pump_en park sel0 sel1 lor clk_i clk_q fb vctrl low high
 +        kaiden_clock_probed
 
-* controls: band, PLL clock selected, pump enabled late
+* controls: band, PLL clock selected, pump enabled after the alignment
 {ties}
 Xpark    park vdd 0  sg13g2_tielo
 Xsel0    sel0 vdd 0  sg13g2_tiehi
 Xsel1    sel1 vdd 0  sg13g2_tielo
 Xlor     lor  vdd 0  sg13g2_tielo
-Vensrc   ensrc 0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})
+Vensrc   ensrc 0 pwl(0 0 {stop:.6e} 0)
 Xendrv   pump_en ensrc vddb 0 sg13g2_buf_1
 
 * loads: output buffers and wire, control logic
@@ -403,8 +406,39 @@ Ikick    xip.tank_n xip.tank_p pwl(0 0 10p 2m 60p 2m 70p 0)
 .ic v(vctrl)={vlock:.6f} v(xip.vtune)={vlock:.6f}
 +   v(xip.q_p)=1.1 v(xip.q_n)=0.8 v(xip.d4_p)=1.1 v(xip.d4_n)=0.8
 .tran 1p {stop:.6e} 0 {VCO_STEP:.6e}
-{CONTROL_HEAD}wrdata cycles_waves.txt {' '.join(probes)}
-{CONTROL_TAIL}.end
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* start-up with the pump off, then pause
+stop when time > {align:.6e}
+run
+meas tran fb_first when v(fb)={level:.4f} rise=1 td={look:.6e}
+meas tran fb_second when v(fb)={level:.4f} rise=2 td={look:.6e}
+meas tran ref_seen when v(xip.ref_buf)={level:.4f} rise=1
+let period = fb_second - fb_first
+let path = ref_seen - 0.5e-9
+
+* The reference restarts so that its edge at the detector leads the third
+* fb edge after the pause by the injected error. Its source jumps at the
+* pause, so the pump stays off until the reference edge before that.
+let target = fb_second + 3 * period
+let delay = target - {CYCLES_ERROR:.6e} - path - period
+let width = period / 2 - 50e-12
+let enable = delay + path + 0.3 * period
+let enable_end = enable + 50e-12
+echo alignment period $&period path $&path delay $&delay enable $&enable
+alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 50p 50p $&width $&period ]
+alter @vensrc[pwl] = [ 0 0 $&enable 0 $&enable_end {vdd} ]
+delete all
+resume
+wrdata cycles_waves.txt {' '.join(probes)}
+rusage all
+.endc
+.end
 """
 
 
@@ -419,43 +453,36 @@ def cycles(corner, options):
     top = corner.directory / top_name
     top.write_text(top_text)
     level = corner.vdd / 2
-    probes = ["v(xip.ref_buf)", "v(fb)", "v(clk_i)", "v(clk_q)", "v(vctrl)",
+    probes = ["v(xip.ref_buf)", "v(fb)", "v(clk_i)", "v(clk_q)", "v(vctrl)", "v(pump_en)",
               "i(vdd)", "i(v.xip.vpump)"]
 
-    # start-up: find the phase and period of fb with the pump off
-    startup_stop = STARTUP_TIME + 3 * REF_PERIOD
-    ref_delay = 0.5e-9
-    simulate(corner, "cycles_startup",
-             cycles_deck(files, top, vlock, band, ref_delay, REF_PERIOD,
-                         startup_stop, startup_stop, probes[:2]),
+    align = STARTUP_TIME + 3 * REF_PERIOD
+    stop = align + (CYCLES_COUNT + 2.6) * REF_PERIOD
+    simulate(corner, "cycles", cycles_deck(files, top, vlock, band, align, stop, probes, corner.vdd),
              ["cycles_waves.txt"])
-    wave = waves.read(corner.directory / "cycles_waves.txt")
-    feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
-    reference = waves.crossings(wave["time"], wave["v(xip.ref_buf)"], level, "rise")
-    late = feedback[feedback > STARTUP_TIME - REF_PERIOD]
-    if late.size < 3:
-        raise BenchError(f"fb gave {feedback.size} edges in {startup_stop * 1e9:.1f} ns, "
-                         "so the oscillator or the dividers did not start")
-    period = float(np.mean(np.diff(late)))
-    print(f"note: free-running fb period {period * 1e12:.2f} ps, "
-          f"VCO {RATIO / period / 1e9:.4f} GHz")
-    path_delay = float(reference[0] - ref_delay)
-
-    # aligned run: the reference leads fb by CYCLES_ERROR at the detector
-    first = float(late[late > STARTUP_TIME][0])
-    lead = first - CYCLES_ERROR - path_delay
-    delay = lead - np.floor(lead / period) * period
-    enable = first - 2 * period
-    window = (first - period / 8, first - period / 8 + CYCLES_COUNT * period)
-    stop = window[1] + period / 4
-    simulate(corner, "cycles",
-             cycles_deck(files, top, vlock, band, delay, period, enable, stop, probes),
-             ["cycles_waves.txt"])
+    log = (corner.directory / "cycles.log").read_text(errors="replace")
+    if not re.search(r"^alignment period", log, re.M):
+        raise BenchError(f"cycles: the alignment step printed nothing; see {corner.directory / 'cycles.log'}")
 
     wave = waves.read(corner.directory / "cycles_waves.txt")
     t = wave["time"]
-    reference = waves.crossings(t, wave["v(xip.ref_buf)"], level, "rise")
     feedback = waves.crossings(t, wave["v(fb)"], level, "rise")
+    late = feedback[(feedback > align - 3 * REF_PERIOD) & (feedback < align)]
+    if late.size < 2:
+        raise BenchError(f"fb gave {feedback.size} edges in {align * 1e9:.1f} ns, "
+                         "so the oscillator or the dividers did not start")
+    period = float(np.mean(np.diff(late)))
+    print(f"note: free-running fb period {period * 1e12:.2f} ps, VCO {RATIO / period / 1e9:.4f} GHz")
+
+    enabled = waves.crossings(t, wave["v(pump_en)"], level, "rise")
+    reference = waves.crossings(t, wave["v(xip.ref_buf)"], level, "rise")
+    if enabled.size != 1:
+        raise BenchError(f"pump_en rose {enabled.size} times, not once")
+    after = reference[reference > enabled[0]]
+    if after.size < CYCLES_COUNT:
+        raise BenchError(f"{after.size} reference edges after the pump was enabled, not {CYCLES_COUNT}")
+    window = (after[0] - period / 8, after[0] - period / 8 + CYCLES_COUNT * period)
+
     inside = (reference >= window[0]) & (reference < window[1])
     times, errors = lm.phase_errors(reference[inside], feedback, period)
     if times.size != CYCLES_COUNT:
