@@ -42,7 +42,7 @@ RANGE_MARGIN   = 0.3
 
 # settle run
 SETTLE_ERROR   = 250e-12
-SETTLE_STOP    = 1.0e-6
+SETTLE_STOP    = 0.5e-6
 REF_PATH_EXCESS = 200e-12
 SETTLE_CYCLES  = 10
 
@@ -276,7 +276,7 @@ def settle(corner, options):
 
     deck = f"""Settling run, transistor detector and pump, phase-domain oscillator
 {includes(files)}
-.option method=trap
+.option method=trap {options.options}
 {SUPPLIES}
 {reference_source(ref_delay, REF_PERIOD)}
 * detector, interpolator, pump, filter
@@ -519,6 +519,8 @@ def main():
                         help="replace missing blocks by the behavioural stand-ins")
     parser.add_argument("--stop-us", type=float, default=SETTLE_STOP * 1e6,
                         help="length of the settling run in us, for trial runs")
+    parser.add_argument("--options", default="",
+                        help="more ngspice options for the settling run, for trial runs")
     arguments = parser.parse_args()
     try:
         MODES[arguments.mode](Corner(), arguments)
