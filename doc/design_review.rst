@@ -37,65 +37,74 @@ not built yet is marked pending and is listed in signoff/pending.
      - serious
      - Count error summed over three windows, vwin rail flags, lock timeout
        that searches once more and then raises fail.
-     - vwin thresholds: vwin bench. Logic cases pending with the logic.
+     - vwin bench (rows vwin_low and vwin_high). The logic cases are
+       pending with the logic.
    * - DR-3
      - At 65 degrees, delays and a third pole give 1.5 to 1.9 dB of peaking.
      - serious
      - Filter designed for about 75 degrees with the delays and third pole.
-     - Loop filter design script (model/loop_design.py). The model bench row
-       pending with the model.
+     - model/loop_design.py gives 73.6 degrees and 0.66 dB at nominal Kvco
+       from the filter values. The model bench's peaking row at every
+       corner and lock point is pending with the model.
    * - DR-4
      - One MOS varactor's slope falls from 420 to 185 MHz/V within 0.29 V, so
        Kvco spreads beyond the bandwidth window.
      - serious
      - Segmented varactor at staggered bias; Kvco printed at vpark and
        vpark +/- 0.25 V.
-     - vco bench (kvco_mhz_v). Bandwidth at each lock point pending with the
-       model.
+     - vco bench prints Kvco at vpark and vpark +/- 0.25 V. Bandwidth at each
+       lock point is pending with the model.
    * - DR-5
      - Only I carries the next divider, giving 3 to 6 degrees of I/Q error.
      - serious
      - Identical dummy clock input on Q inside div2q.
-     - iq bench, both outputs loaded as in the IP, under mismatch.
+     - iq bench (iq_phase row), both outputs loaded as in the IP, ten
+       mismatch samples at every corner.
    * - DR-6
      - The band set misses 6.56 GHz at ss_hot and has no margin at 6.24 GHz.
      - serious
      - Typical range 5.88 to 6.99 GHz, 3.6% bands on 1.9% steps.
-     - vco bench at every corner.
+     - vco bench at every corner (rows vco_low, vco_high, vco_overlap).
    * - DR-7
      - A closed loop with a behavioural oscillator that still emits 6.4 GHz
        keeps the step count and overruns the time limit.
      - serious
      - Phase-domain oscillator and divider stand-in emitting only feedback
        edges (settle), and ten cycles on the whole deck (cycles).
-     - settle and cycles benches; CI wall time in the README.
+     - settle and cycles benches. Both run longer than the planned 15
+       minutes a corner, which is listed as pending.
    * - DR-8
      - A starved stage of 750 ps per tap swallows the 0.33 ns lock pulses.
      - serious
      - Each tap is a chain of stages of at most 150 ps.
-     - interp bench: per-tap pulse transfer for 0.3 to 1 ns pulses, UP and DN,
-       at ff_cold and ss_hot.
+     - interp bench (rows interp_width, interp_tap_min, interp_tap_max):
+       per-tap pulse transfer for 0.3 to 1 ns pulses, UP and DN, at every
+       corner.
    * - DR-9
      - Beta-multiplier tails move VCO amplitude and CML swing twofold; a
        cross-coupled device sees 1.7 V at ss, 105 C, 1.26 V.
      - moderate
      - VCO, CML and pump currents from iref (supply over rppd).
-     - vco bench device_v row. The ss, 105 C, 1.26 V crossing is pending.
+     - device_voltage row on the vco bench. The ss, 105 C, 1.26 V crossing
+       is pending.
    * - DR-10
      - Stacked CML clock pairs leave saturation at 1.14 V.
      - moderate
      - Clock inputs biased lower.
-     - divider bench prints the stacked devices' margin.
+     - divider_margin row on the divider bench. It is not met: the
+       clock-driven tails reach triode at the clock peak, and it is pending.
    * - DR-11
      - On loss of reference vctrl reaches 0 V and overstresses the varactors.
      - moderate
      - Clamps on vctrl at 0.25 V and vdd - 0.25 V.
-     - Pending: the loss-of-reference case at ff_cold comes with the logic.
+     - clamp bench (rows clamp_low and clamp_high), not met, pending. The
+       loss-of-reference case at ff_cold comes with the logic.
    * - DR-12
      - In bypass the outputs cannot stop when the reference stops high.
      - moderate
      - lor clears the reference-side enables asynchronously.
-     - outmux bench cases in bypass.
+     - outmux bench, lor in bypass with the reference stopped high (row
+       lor_stop).
    * - DR-13
      - Bypass and status hang when the VCO-derived clock is dead.
      - moderate
@@ -105,13 +114,15 @@ not built yet is marked pending and is listed in signoff/pending.
      - Kit flip-flops cannot retime at 3.2 GHz at the slow library.
      - moderate
      - Custom TSPC retiming latches on the clock they gate.
-     - outmux bench, stop_pulse row.
+     - outmux bench (stop_pulse row) at every corner.
    * - DR-15
      - Converter offset gives about 4 degrees of I/Q error at 3 sigma between
        clk_i and clk_q, which the divider bench never sees.
      - moderate
      - A row for I/Q phase at clk_i and clk_q under mismatch.
-     - Pending: the output I/Q row under mismatch.
+     - cml2cmos bench (row cml2cmos_iq) under mismatch, out of reach after
+       three attempts and pending; iq_clk on the cycles bench at nominal
+       devices.
 
 2 Findings of the second review
 ===============================
@@ -145,10 +156,13 @@ A second reading of the plan found the cases below, again without simulation.
      - Each outmux retimes sel alone, so Q can start a cycle before I.
      - moderate
      - Retime sel once in the I mux and pass its enable to the Q mux.
-     - Pending: outmux order bench.
+     - Pending: it needs a port that carries the retimed enable from the I
+       mux to the Q mux, and a bench that sweeps sel over one output cycle.
    * - R2-4
      - The asynchronous lor clear landing just after a rising reference edge
        cuts a pulse under 125 ps.
      - moderate
      - Clear through a latch open only while ref is low.
-     - Pending: outmux bench against a resumed reference.
+     - Pending. The suggested latch never opens when the reference stops
+       high, which is the case of DR-12, so the gate must also accept the
+       clear once ref has been high for longer than a pulse.
