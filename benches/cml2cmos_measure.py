@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 """Read cml2cmos.txt written by cml2cmos.sp and print the cml2cmos figures."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -117,21 +116,7 @@ def figures(vectors):
 # ----------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / WAVE_FILE
-    else:
-        print("cml2cmos_measure: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        results = figures(waves.read(path))
-    except (waves.WaveError, MeasureError) as error:
-        print(f"cml2cmos_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:.3f}")
-    return 0
+    return waves.post("cml2cmos_measure", WAVE_FILE, figures, (MeasureError,), argv, digits=3)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 """Turn the interp bench waveforms into width, spacing, skew and stage delay figures."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -166,21 +165,7 @@ def figures(vectors):
 # ----------------------------------------------------------------------
 
 def main(argv):
-    if len(argv) > 1:
-        path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / WAVE_FILE
-    else:
-        print("interp_measure: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        results = figures(waves.read(path))
-    except (waves.WaveError, MeasureError) as error:
-        print(f"interp_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.2f}")
-    return 0
+    return waves.post("interp_measure", WAVE_FILE, figures, (MeasureError,), argv)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@
 """Read ngspice wrdata files and measure edges, frequency, duty and pulses."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -104,3 +106,27 @@ def worst(values, key=min):
     if not values or any(math.isnan(value) for value in values):
         raise WaveError("no figure, or a nan among them, to pick the worst from")
     return key(values)
+
+
+# ----------------------------------------------------------------------
+# Post scripts
+# ----------------------------------------------------------------------
+
+def post(program, wave_file, figures, errors=(), argv=None, digits=2):
+    """Read a bench's waveform file (argument, or wave_file in $SIGNOFF_DIR) and print its figures; exit status."""
+    argv = sys.argv if argv is None else argv
+    if len(argv) > 1:
+        path = Path(argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        path = Path(os.environ["SIGNOFF_DIR"]) / wave_file
+    else:
+        print(f"{program}: give the waveform file or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        results = figures(read(path))
+    except (WaveError, *errors) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in (results.items() if isinstance(results, dict) else results):
+        print(f"{name} = {value:.{digits}f}")
+    return 0
