@@ -49,7 +49,7 @@ SETTLE_CYCLES  = 10
 # cycles run
 CYCLES_ERROR   = 50e-12
 CYCLES_COUNT   = 10
-STARTUP_TIME   = 7.5e-9
+STARTUP_TIME   = 12.5e-9
 VCO_STEP       = 1 / (50 * VCO_TARGET)
 
 TOP_NETLIST    = ROOT / "spice" / "kaiden_clock.spice"
