@@ -5,7 +5,10 @@ PYTHON        ?= build/venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
 SIGNOFF_JOBS  ?= $(shell nproc)
 
-.PHONY: all venv test signoff pending plots clean
+RUN      ?= build/signoff/pll
+RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
+
+.PHONY: all venv test signoff pending results plots clean
 
 all: test
 
@@ -27,6 +30,13 @@ signoff: venv
 
 pending:
 	@cat signoff/pending
+
+# Datasheet table and plots from a finished run
+results: venv
+	$(PYTHON) scripts/results.py --values $(RUN)/spec/values.csv --run "$(RUN_NAME)"
+
+plots: venv
+	$(PYTHON) scripts/plots.py --run $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

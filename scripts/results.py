@@ -42,39 +42,24 @@ def worst(row, values):
     return min(values, key=lambda item: slack(item[1]))
 
 
-def three_sigma(found):
-    """Mean less and plus three standard deviations of the samples at each corner."""
-    corners = {}
-    for where, value, netlist in found:
-        corners.setdefault(where.split("_sample")[0], []).append(value)
-    spread = []
-    for corner, values in corners.items():
-        mean = sum(values) / len(values)
-        sigma = (sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1)) ** 0.5
-        spread += [(f"{corner}, 3 sigma", mean - 3 * sigma, found[0][2]), (f"{corner}, 3 sigma", mean + 3 * sigma, found[0][2])]
-    return spread
-
-
 def table(config, values_csv, run):
     measured = {}
     with open(values_csv, newline="") as handle:
         for entry in csv.DictReader(handle):
             measured.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
-    lines = ["| Row | Limit | Figure | Unit | Corner | Source | Run |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Figure | Unit | Corner | Source | Met | Run |", "|---|---|---|---|---|---|---|---|"]
     for row in rows(config):
         unit = row.get("unit", "")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if row["name"] not in measured:
-            lines.append(f"| {name} | {limit(row)} | not measured | {unit} | | | |")
+            lines.append(f"| {name} | {limit(row)} | not measured | {unit} | | | no | |")
             continue
-        found = measured[row["name"]]
-        if row.get("statistic") == "3sigma":
-            found = three_sigma(found)
-        where, value, netlist = worst(row, found)
+        where, value, netlist = worst(row, measured[row["name"]])
         source = {"schematic": "schematic", "extracted": "extracted"}.get(netlist, netlist)
         if row["figure"].startswith("model."):
             source = "model"
-        lines.append(f"| {name} | {limit(row)} | {value:.4g} | {unit} | {where} | {source} | {run} |")
+        met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+        lines.append(f"| {name} | {limit(row)} | {value:.4g} | {unit} | {where} | {source} | {'yes' if met else 'no'} | {run} |")
     return "\n".join(lines)
 
 
