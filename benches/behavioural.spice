@@ -13,8 +13,10 @@
 * 1 s time constant) because a 1 F node with a 1 Tohm leak defeats the
 * operating point. The integrator is held off at time zero, because its
 * DC gain from vtune would otherwise close the loop through the
-* detector's undefined state in the operating point. The edge is a steep function of the phase,
-* squared up by a kit buffer so the detector sees a real edge.
+* detector's undefined state in the operating point. The edge is a steep
+* function of the phase, inverted here and restored by a copy of the
+* output of tspc_div2 (the node that holds its state and the two
+* inverters after it), so the detector sees the edge and load of the IP.
 .subckt fb_model vdd vss vtune fb
 + fbase=400e6 ratio=16 vlock=0.6 k1=380e6 k2=0 k3=0 phase0=0 delay=0
 
@@ -25,10 +27,20 @@ Cdev    dev   vss   1u
 Rdev    dev   vss   1meg
 
 * edge generator
-Bedge   raw   vss   v = v(vdd,vss)*0.5*(1 + tanh(30*sin(6.283185307*(fbase*(time-delay) + v(dev,vss) - phase0))))
+Bedge   raw   vss   v = v(vdd,vss)*0.5*(1 - tanh(30*sin(6.283185307*(fbase*(time-delay) + v(dev,vss) - phase0))))
 Redge   raw   soft  1k
 Cedge   soft  vss   10f
-XBUF    fb    soft  vdd   vss  sg13g2_buf_1
+
+* output of tspc_div2
+XM7     state   soft    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u
+XM8     state   soft    state_s vss  sg13_lv_nmos w=1u   l=0.13u
+XM9     state_s soft    vss     vss  sg13_lv_nmos w=1u   l=0.13u
+XM10    state_n state   vss     vss  sg13_lv_nmos w=0.5u l=0.13u
+XM11    state_n state   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u
+XM12    fb      state_n vss     vss  sg13_lv_nmos w=1.5u l=0.13u
+XM13    fb      state_n vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
+C1      state   vss     2f
+C2      state_n vss     2f
 .ends fb_model
 
 * ----------------------------------------------------------------------

@@ -25,7 +25,9 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
+sys.path.insert(0, str(ROOT / "model"))
 
+import loop_design  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import waves  # noqa: E402
 
@@ -41,8 +43,9 @@ NOMINAL_BAND   = 4
 RANGE_MARGIN   = 0.3
 
 # settle run
-SETTLE_ERROR   = 250e-12
-SETTLE_STOP    = 0.5e-6
+SETTLE_ERROR   = 110e-12
+SETTLE_WITHIN  = 3e-12
+SETTLE_MARGIN  = 1.2
 REF_PATH_EXCESS = 200e-12
 SETTLE_CYCLES  = 10
 
@@ -258,8 +261,20 @@ Vddb     vddb 0 {vdd}
 # settle
 # ----------------------------------------------------------------------
 
+def settle_length(kvco):
+    """Reference cycles from pump enable to the end of the settling run.
+
+    The planned loop with the corner's measured VCO gain settles within
+    SETTLE_WITHIN of a SETTLE_ERROR start; SETTLE_MARGIN covers the pump
+    current and passives of the corner, which the run does not measure.
+    """
+    cycles = loop_design.settle_cycles(loop_design.design(), SETTLE_ERROR, SETTLE_WITHIN,
+                                       kvco=kvco)
+    return int(np.ceil(SETTLE_MARGIN * cycles)) + SETTLE_CYCLES, cycles
+
+
 def settle(corner, options):
-    stand_ins, stop = options.stand_ins, options.stop_us * 1e-6
+    stand_ins = options.stand_ins
     band, vtune, frequency = vco_curve(corner, stand_ins)
     vlock, (k1, k2, k3) = lock_point(vtune, frequency)
     print(f"note: band {band}, lock at vtune {vlock:.4f} V, "
@@ -272,6 +287,12 @@ def settle(corner, options):
     ref_delay = 1e-9
     phase0 = (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD
     enable = ref_delay + 1.5 * REF_PERIOD
+    length, model_cycles = settle_length(k1)
+    stop = enable + (length + 1) * REF_PERIOD
+    if options.stop_us:
+        stop = options.stop_us * 1e-6
+    print(f"note: the planned loop settles within {SETTLE_WITHIN * 1e12:g} ps in "
+          f"{model_cycles} cycles at this gain; the run lasts {stop * 1e6:.3f} us")
     files = support_file(corner, SETTLE_BLOCKS, stand_ins, extra=["fb_model"])
 
     deck = f"""Settling run, transistor detector and pump, phase-domain oscillator
@@ -310,7 +331,7 @@ Cwref    ref_buf 0 50f
 Cwfb     fb      0 10f
 Cvtune   vtune   0 1p
 
-.ic v(vctrl)={vlock:.6f} v(vtune)={vlock:.6f}
+.ic v(vctrl)={vlock:.6f} v(vtune)={vlock:.6f} v(xlpf.zero)={vlock:.6f}
 .tran 10p {stop:.6e} 0 {REF_PERIOD / 50:.6e}
 {CONTROL_HEAD}wrdata settle_waves.txt v(ref_buf) v(fb) v(vctrl) v(vtune)
 {CONTROL_TAIL}.end
@@ -517,7 +538,7 @@ def main():
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--stand-ins", action="store_true",
                         help="replace missing blocks by the behavioural stand-ins")
-    parser.add_argument("--stop-us", type=float, default=SETTLE_STOP * 1e6,
+    parser.add_argument("--stop-us", type=float, default=None,
                         help="length of the settling run in us, for trial runs")
     parser.add_argument("--options", default="",
                         help="more ngspice options for the settling run, for trial runs")

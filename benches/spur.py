@@ -19,6 +19,9 @@ SETTLE_PERIODS = 8
 RECORD_PERIODS = 8
 MAX_STEP = 10e-12           # 250 points a reference period
 EDGE = 50e-12
+CLOCK_DELAY = 1.5e-9        # s, room to move the feedback clock either way
+ALIGN_PERIODS = 5
+ALIGN_TOLERANCE = 1e-12     # s, left between fb and ref_buf at the pins
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
                 "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -33,20 +36,42 @@ DECK = """spur bench: detector, interpolator and pump in lock
 vdd    vdd  0  {vdd}
 xbias  vdd 0 nbias pbias vpark  bias
 
-* reference and feedback from kit buffers through the spine impedance
+* reference through the spine impedance and refbuf, loaded as in the IP
 vref   ref_src 0  pulse(0 {vdd} {delay} {edge} {edge} {high} {period})
 xbr    ref_drv ref_src vdd 0  sg13g2_buf_4
 rref   ref_drv ref  100
 cref   ref 0  100f
-vfb    fb_src 0  pulse(0 {vdd} {delay} {edge} {edge} {high} {period})
-xbf    fb_drv fb_src vdd 0  sg13g2_buf_4
-rfb    fb_drv fb  100
-cfb    fb 0  100f
+xrefb  vdd 0 ref ref_buf  refbuf
+xlr1   nc1 ref_buf vdd 0  sg13g2_buf_8
+xlr2   nc2 ref_buf vdd 0  sg13g2_buf_8
+cwr    ref_buf 0  50f
 
-* detector, interpolator and pump
+* feedback from tspc_div2 clocked at twice the rate, loaded as in the IP
+vclk   clk_src 0  pulse(0 {vdd} {clock_delay} {edge} {edge} {clock_high} {clock_period})
+xbc    clk clk_src vdd 0  sg13g2_buf_4
+xtspc  vdd 0 clk fb  tspc_div2
+xlf    nc3 fb vdd 0  sg13g2_buf_1
+cwf    fb 0  10f
+
+* detector
+xpfd   vdd 0 ref_buf fb up dn  pfd
+{loop}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop} {start} {step}
+wrdata {wave} v(ref_buf) v(fb) {probes}
+{impedance}
+.endc
+.end
+"""
+
+LOOP = """
+* interpolator and pump
 vpe    pump_en 0  {vdd}
 vpa    park 0  0
-xpfd   vdd 0 ref fb up dn  pfd
 xint   vdd 0 nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3  interp
 xpump  vdd 0 nbias up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl_pump vpark  pump
 
@@ -58,19 +83,11 @@ xlpf   vctrl vtune 0  lpf
 * filter impedance at the reference rate
 iac    0 zin  dc 0 ac 1
 xlpfz  zin ztune 0  lpf
+"""
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran {step} {stop} {start} {step}
-wrdata {wave} i(vsense) v(vctrl) v(up) v(dn) v(up0) v(dn0)
-ac lin 1 {fref} {fref}
+IMPEDANCE = """ac lin 1 {fref} {fref}
 let z400 = abs(v(ztune))
 echo "z400_ohm = $&z400"
-.endc
-.end
 """
 
 
@@ -83,33 +100,51 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def main():
-    header, netlist, folder, vdd = environment()
-    started = time.time()
-    start = SETTLE_PERIODS * PERIOD
-    stop = (SETTLE_PERIODS + RECORD_PERIODS) * PERIOD + 0.2 * PERIOD
-
-    # deck
-    wave = folder / "spur.txt"
-    if wave.exists():
-        wave.unlink()
-    deck = folder / "spur.sp"
-    deck.write_text(DECK.format(
-        header=header, netlist=netlist, stdcells=STDCELLS, vdd=vdd, vpark=vdd / 2,
-        delay=0.5 * PERIOD, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD,
-        step=MAX_STEP, stop=stop, start=start - 0.1 * PERIOD, wave=wave.name, fref=sm.F_REF))
-
-    # simulation
-    log = folder / "spur.log"
+def simulate(folder, name, values):
+    """Run the deck with these values; return the waveforms and the log text."""
+    wave = folder / f"{name}.txt"
+    wave.unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(DECK.format(wave=wave.name, **values).format(**values))
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*error|aborted", text, re.IGNORECASE | re.MULTILINE):
         raise sm.MeasureError(f"ngspice failed, see {log}")
+    return waves.read(wave), text
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    started = time.time()
+    start = SETTLE_PERIODS * PERIOD
+    stop = (SETTLE_PERIODS + RECORD_PERIODS) * PERIOD + 0.2 * PERIOD
+    values = dict(header=header, netlist=netlist, stdcells=STDCELLS, vdd=vdd, vpark=vdd / 2,
+                  delay=0.5 * PERIOD, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD,
+                  clock_delay=CLOCK_DELAY, clock_high=PERIOD / 4 - EDGE, clock_period=PERIOD / 2,
+                  step=MAX_STEP, fref=sm.F_REF)
+
+    # The two driver paths differ in delay, so a short run of the drivers
+    # and detector finds the clock delay that brings fb onto ref_buf at the
+    # detector pins.
+    data, _ = simulate(folder, "align", dict(values, stop=ALIGN_PERIODS * PERIOD, start=0,
+                                             loop="", probes="", impedance=""))
+    offset = sm.pin_offset(data, vdd / 2, (ALIGN_PERIODS - 2) * PERIOD)
+    shift = -((offset + PERIOD / 2) % PERIOD - PERIOD / 2)
+    values["clock_delay"] = CLOCK_DELAY + shift
+
+    data, text = simulate(folder, "spur", dict(values, stop=stop, start=start - 0.1 * PERIOD,
+                                               loop=LOOP, impedance=IMPEDANCE,
+                                               probes="i(vsense) v(vctrl) v(up) v(dn) v(up0) v(dn0)"))
+    residual = sm.pin_offset(data, vdd / 2, start)
+    print(f"* fb less ref_buf at the detector pins: {offset * 1e12:.1f} ps in the first run, "
+          f"{residual * 1e12:.2f} ps after alignment")
+    if abs(residual) > ALIGN_TOLERANCE:
+        raise sm.MeasureError(f"fb and ref_buf are {residual * 1e12:.1f} ps apart after alignment")
 
     # figures
-    data = waves.read(wave)
     impedance = sm.log_value(text, "z400_ohm")
     for name, value in sm.figures(data, impedance, start, RECORD_PERIODS).items():
         print(f"{name} = {value:.4g}")

@@ -89,6 +89,20 @@ def log_value(text, name):
     return value
 
 
+def pin_offset(data, level, after):
+    """First fb rise less first ref_buf rise after a time, at the detector pins."""
+    edges = []
+    for name in ("v(ref_buf)", "v(fb)"):
+        if name not in data:
+            raise MeasureError(f"the waveform holds no {name}")
+        rises = waves.crossings(data["time"], data[name], level, "rise")
+        rises = rises[rises > after]
+        if rises.size == 0:
+            raise MeasureError(f"{name} has no rising edge after {after:.3e} s")
+        edges.append(rises[0])
+    return float(edges[1] - edges[0])
+
+
 def figures(data, impedance, start, periods):
     """Spur figures from the wrdata vectors and the filter impedance at F_REF."""
     if CURRENT not in data:

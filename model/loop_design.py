@@ -8,6 +8,7 @@ L(s) = Icp Kvco Z(s) exp(-s Td) / (N s), with Kvco in Hz/V.
 """
 
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import brentq
 
 # ----------------------------------------------------------------------
@@ -17,6 +18,7 @@ ICP = 160e-6                # A, four units of 40 uA
 KVCO = 380e6                # Hz/V at 6.4 GHz
 N = 16
 TD = 1.25e-9 + 0.94e-9      # s, sampling delay plus mean interpolator delay
+F_REF = 400e6               # Hz
 
 F_CROSS = 2.7e6             # Hz, open-loop crossover target
 ZERO_RATIO = 10.0           # crossover over zero
@@ -76,6 +78,56 @@ def figures(parts, **gains):
         "bandwidth_mhz": bandwidth / 1e6,
         "peaking_db": peaking,
     }
+
+
+# ----------------------------------------------------------------------
+# Phase step in the time domain
+# ----------------------------------------------------------------------
+def filter_matrix(r1, c1, c2, r3, c3):
+    """d/dt of (v_zero, v_ctrl, v_tune, integral of v_tune), all about the lock point."""
+    return np.array([
+        [-1 / (r1 * c1), 1 / (r1 * c1), 0, 0],
+        [1 / (r1 * c2), -1 / (r1 * c2) - 1 / (r3 * c2), 1 / (r3 * c2), 0],
+        [0, 1 / (r3 * c3), -1 / (r3 * c3), 0],
+        [0, 0, 1, 0],
+    ])
+
+
+def phase_step(parts, start_error, cycles, icp=ICP, kvco=KVCO, n=N, td=TD, f_ref=F_REF):
+    """Phase error at each reference edge after a start error, filter at its lock state.
+
+    The error is the feedback edge less the reference edge. Each error
+    sends a charge icp * error into vctrl td after its reference edge, and
+    the feedback edge moves by the VCO frequency error integrated over the
+    period, divided by n.
+    """
+    period = 1 / f_ref
+    if not 0 <= td < period:
+        raise ValueError(f"td must lie within one reference period, not {td!r}")
+    c2 = parts[2]
+    a = filter_matrix(*parts)
+    before, after = expm(a * td), expm(a * (period - td))
+    state = np.zeros(4)
+    errors = np.empty(cycles)
+    error = start_error
+    for cycle in range(cycles):
+        errors[cycle] = error
+        state = before @ state
+        state[1] += icp * error / c2
+        state = after @ state
+        error -= kvco / (n * f_ref) * state[3]
+        state[3] = 0.0
+    return errors
+
+
+def settle_cycles(parts, start_error, within, **gains):
+    """Reference cycles until the error stays within the bound for good."""
+    cycles = 4000
+    errors = phase_step(parts, start_error, cycles, **gains)
+    outside = np.nonzero(np.abs(errors) > within)[0]
+    if outside.size and outside[-1] >= cycles - 1:
+        raise ValueError(f"the loop does not settle within {within} in {cycles} cycles")
+    return int(outside[-1] + 1) if outside.size else 0
 
 
 # ----------------------------------------------------------------------

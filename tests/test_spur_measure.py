@@ -138,3 +138,35 @@ def test_main_prints_the_spur(tmp_path, capsys):
     output = capsys.readouterr().out
     value = float(output.split("spur_dbc = ")[1].split()[0])
     assert value == pytest.approx(-92.49, abs=0.05)
+
+
+# ----------------------------------------------------------------------
+# Alignment at the detector pins
+# ----------------------------------------------------------------------
+
+def square(t, delay, period=PERIOD, edge=30e-12):
+    """A 0 to 1.2 V clock with linear edges, first rising at delay."""
+    phase = np.mod(t - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return 1.2 * (rise - fall) * (t >= delay)
+
+
+def test_pin_offset_of_a_late_feedback_edge():
+    t = uneven_time(4 * PERIOD, step=2e-12)
+    data = {"time": t, "v(ref_buf)": square(t, 1.000e-9), "v(fb)": square(t, 1.037e-9)}
+    assert sm.pin_offset(data, 0.6, 2e-9) == pytest.approx(37e-12, abs=0.5e-12)
+
+
+def test_pin_offset_keeps_its_sign_when_the_inputs_swap():
+    t = uneven_time(4 * PERIOD, step=2e-12)
+    data = {"time": t, "v(ref_buf)": square(t, 1.037e-9), "v(fb)": square(t, 1.000e-9)}
+    assert sm.pin_offset(data, 0.6, 2e-9) == pytest.approx(-37e-12, abs=0.5e-12)
+
+
+def test_pin_offset_needs_both_pins_and_an_edge():
+    t = uneven_time(4 * PERIOD, step=2e-12)
+    with pytest.raises(sm.MeasureError):
+        sm.pin_offset({"time": t, "v(ref_buf)": square(t, 1e-9)}, 0.6, 2e-9)
+    with pytest.raises(sm.MeasureError):
+        sm.pin_offset({"time": t, "v(ref_buf)": square(t, 1e-9), "v(fb)": 0 * t}, 0.6, 2e-9)
