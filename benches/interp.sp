@@ -59,9 +59,10 @@ tran 5p 23n
 let bias = mean(i(vsense)) * 1e6
 echo "bias_ua = $&bias"
 wrdata interp.txt v(up) v(dn) v(up0) v(up1) v(up2) v(up3) v(dn0) v(dn1) v(dn2) v(dn3)
-+ v(xdut.xup.s1) v(xdut.xup.n1) v(xdut.xup.n2) v(xdut.xup.n3) v(xdut.xup.n4) v(xdut.xup.n5)
-+ v(xdut.xup.s2) v(xdut.xup.n6) v(xdut.xup.n7) v(xdut.xup.n8) v(xdut.xup.n9) v(xdut.xup.n10)
-+ v(xdut.xup.s3) v(xdut.xup.n11) v(xdut.xup.n12) v(xdut.xup.n13) v(xdut.xup.n14) v(xdut.xup.n15)
++ v(xdut.xup.n1)
++ v(xdut.xup.n3) v(xdut.xup.n4) v(xdut.xup.n5) v(xdut.xup.n6) v(xdut.xup.n7) v(xdut.xup.n8) v(xdut.xup.n9) v(xdut.xup.n10) v(xdut.xup.n11)
++ v(xdut.xup.n13) v(xdut.xup.n14) v(xdut.xup.n15) v(xdut.xup.n16) v(xdut.xup.n17) v(xdut.xup.n18) v(xdut.xup.n19) v(xdut.xup.n20) v(xdut.xup.n21)
++ v(xdut.xup.n23) v(xdut.xup.n24) v(xdut.xup.n25) v(xdut.xup.n26) v(xdut.xup.n27) v(xdut.xup.n28) v(xdut.xup.n29) v(xdut.xup.n30) v(xdut.xup.n31)
 .endc
 
 .end

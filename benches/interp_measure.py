@@ -108,13 +108,35 @@ def updn_skew(t, vectors, level):
     return worst
 
 
+def first_edge(t, v, level, after):
+    """Time of the first crossing of either direction after a given time, or inf without one."""
+    edges = np.concatenate([waves.crossings(t, v, level, edge) for edge in ("rise", "fall")])
+    edges = edges[edges > after]
+    return float(np.min(edges)) if edges.size else np.inf
+
+
+def line_order(t, vectors, level):
+    """UP line nodes and UP taps in the order that the first UP pulse reaches them.
+
+    The taps are nodes of the line as well, so they take their place between the inner nodes.
+    """
+    nodes = [name for name in vectors if name.startswith(LINE_PREFIX)]
+    if not nodes:
+        return []
+    nodes += [f"v(up{tap})" for tap in range(TAPS)]
+    starts = waves.crossings(t, vectors["v(up)"], level, "rise")
+    if not starts.size:
+        raise MeasureError("UP has no rising edge, so the line nodes cannot be put in order")
+    return sorted(nodes, key=lambda name: first_edge(t, vectors[name], level, starts[0]))
+
+
 def stage_max(t, vectors, level):
     """Slowest delay between neighbouring nodes of the UP line, or None without line nodes.
 
     Every stage inverts, so each crossing of a node is followed by the next node's crossing
     of either direction.
     """
-    nodes = [name for name in vectors if name.startswith(LINE_PREFIX)]
+    nodes = line_order(t, vectors, level)
     if not nodes:
         return None
     chain = ["v(up)"] + nodes

@@ -1,89 +1,81 @@
 * ----------------------------------------------------------------------
-* interp.spice  Four-tap pulse interpolator on starved delay lines
+* interp.spice  Four-tap pulse interpolator on inverter chains
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
-* Delay stages
+* Stages
 * ----------------------------------------------------------------------
 
-.subckt interp_starved vdd vss nbias pbias in out
+* Each stage is loaded by the gate of the next one, so the delay follows
+* gate length and needs no capacitor. Widths are twice those of the first
+* sizing that met the rows, to cut threshold mismatch along the line.
+.subckt interp_slow vdd vss in out
+* 0.255 um puts a tap step of ten stages at 577 ps at tt
+XMN   out  in  vss  vss  sg13_lv_nmos w=4u   l=0.255u
+* 1.9 times the NMOS width, a little strong, so a 0.3 ns pulse loses
+* little at ss_hot and long pulses widen slowly at tt and ff_cold
+XMP   out  in  vdd  vdd  sg13_lv_pmos w=7.6u l=0.255u
+.ends interp_slow
 
-* 100 uA from 5 pbias units
-XMPS  source_p  pbias  vdd       vdd  sg13_lv_pmos w=4u   l=0.5u  m=5
-* small switches keep the input load of a stage light
-XMP   out       in     source_p  vdd  sg13_lv_pmos w=1u   l=0.13u
-XMN   out       in     source_n  vss  sg13_lv_nmos w=0.5u l=0.13u
-* 100 uA from 5 nbias units
-XMNS  source_n  nbias  vss       vss  sg13_lv_nmos w=2u   l=0.5u  m=5
-
-* wire estimate
-CW    out       vss    1f
-
-.ends interp_starved
-
-* The unit inverts, so consecutive starved stages see opposite pulse
-* polarities and their rise and fall errors cancel in pairs. The two plain
-* inverters give the next starved stage a sharp edge, which keeps a 0.3 ns
-* pulse from shrinking at ss_hot.
-.subckt interp_unit vdd vss nbias pbias in out
-
-XS    vdd vss nbias pbias in ramp interp_starved
-
-* edge restore
-* near-minimum inverters, so the ramp node carries little more than wire
-XMP1  sharp     ramp   vdd       vdd  sg13_lv_pmos w=1u   l=0.13u
-XMN1  sharp     ramp   vss       vss  sg13_lv_nmos w=0.5u l=0.13u
-XMP2  out       sharp  vdd       vdd  sg13_lv_pmos w=1u   l=0.13u
-XMN2  out       sharp  vss       vss  sg13_lv_nmos w=0.5u l=0.13u
-
-* wire estimate
-CW    out       vss    1f
-
-.ends interp_unit
+.subckt interp_drive vdd vss in out
+* output stage of sg13g2_buf_4, for the pump unit gates and the next slow stage
+XMN   out  in  vss  vss  sg13_lv_nmos w=2.96u l=0.13u
+XMP   out  in  vdd  vdd  sg13_lv_pmos w=4.48u l=0.13u
+.ends interp_drive
 
 * ----------------------------------------------------------------------
 * Tapped delay line
 * ----------------------------------------------------------------------
 
-* A tap step is one lone starved stage and five units. The lone stage makes
-* the count of starved stages even, so every tap keeps the input polarity
-* and the rise and fall errors of a step cancel.
-.subckt interp_line vdd vss nbias pbias in tap0 tap1 tap2 tap3
+* A tap step is nine slow stages and one drive stage, so every tap keeps
+* the input polarity. The drive stage restores a sharp edge once a step
+* and drives the tap and the next slow stage together.
+.subckt interp_line vdd vss in tap0 tap1 tap2 tap3
+
+* tap 0
+XS1   vdd vss in   n1   interp_slow
+XD0   vdd vss n1   tap0 interp_drive
 
 * tap step 1
-XS1   vdd vss nbias pbias in   s1   interp_starved
-XU1   vdd vss nbias pbias s1   n1   interp_unit
-XU2   vdd vss nbias pbias n1   n2   interp_unit
-XU3   vdd vss nbias pbias n2   n3   interp_unit
-XU4   vdd vss nbias pbias n3   n4   interp_unit
-XU5   vdd vss nbias pbias n4   n5   interp_unit
+XS3   vdd vss tap0 n3   interp_slow
+XS4   vdd vss n3   n4   interp_slow
+XS5   vdd vss n4   n5   interp_slow
+XS6   vdd vss n5   n6   interp_slow
+XS7   vdd vss n6   n7   interp_slow
+XS8   vdd vss n7   n8   interp_slow
+XS9   vdd vss n8   n9   interp_slow
+XS10  vdd vss n9   n10  interp_slow
+XS11  vdd vss n10  n11  interp_slow
+XD1   vdd vss n11  tap1 interp_drive
 
 * tap step 2
-XS2   vdd vss nbias pbias n5   s2   interp_starved
-XU6   vdd vss nbias pbias s2   n6   interp_unit
-XU7   vdd vss nbias pbias n6   n7   interp_unit
-XU8   vdd vss nbias pbias n7   n8   interp_unit
-XU9   vdd vss nbias pbias n8   n9   interp_unit
-XU10  vdd vss nbias pbias n9   n10  interp_unit
+XS13  vdd vss tap1 n13  interp_slow
+XS14  vdd vss n13  n14  interp_slow
+XS15  vdd vss n14  n15  interp_slow
+XS16  vdd vss n15  n16  interp_slow
+XS17  vdd vss n16  n17  interp_slow
+XS18  vdd vss n17  n18  interp_slow
+XS19  vdd vss n18  n19  interp_slow
+XS20  vdd vss n19  n20  interp_slow
+XS21  vdd vss n20  n21  interp_slow
+XD2   vdd vss n21  tap2 interp_drive
 
 * tap step 3
-XS3   vdd vss nbias pbias n10  s3   interp_starved
-XU11  vdd vss nbias pbias s3   n11  interp_unit
-XU12  vdd vss nbias pbias n11  n12  interp_unit
-XU13  vdd vss nbias pbias n12  n13  interp_unit
-XU14  vdd vss nbias pbias n13  n14  interp_unit
-XU15  vdd vss nbias pbias n14  n15  interp_unit
+XS23  vdd vss tap2 n23  interp_slow
+XS24  vdd vss n23  n24  interp_slow
+XS25  vdd vss n24  n25  interp_slow
+XS26  vdd vss n25  n26  interp_slow
+XS27  vdd vss n26  n27  interp_slow
+XS28  vdd vss n27  n28  interp_slow
+XS29  vdd vss n28  n29  interp_slow
+XS30  vdd vss n29  n30  interp_slow
+XS31  vdd vss n30  n31  interp_slow
+XD3   vdd vss n31  tap3 interp_drive
 
 * dummy load
-* The last tap node drives one more starved input, as the others do, to
-* keep the last tap step equal to the first two.
-XS4   vdd vss nbias pbias n15  idle interp_starved
-
-* tap drivers
-XT0   tap0  in   vdd vss sg13g2_buf_2
-XT1   tap1  n5   vdd vss sg13g2_buf_2
-XT2   tap2  n10  vdd vss sg13g2_buf_2
-XT3   tap3  n15  vdd vss sg13g2_buf_2
+* The last tap has no slow stage after it. A MIM of about one slow-stage
+* gate keeps the last drive stage as loaded as the others.
+XCD   tap3 vss cap_cmim w=4.4u l=4.4u
 
 .ends interp_line
 
@@ -91,22 +83,11 @@ XT3   tap3  n15  vdd vss sg13g2_buf_2
 * Interpolator
 * ----------------------------------------------------------------------
 
+* nbias is kept on the port list for the pump and bias wiring. The plain
+* inverter chains draw no bias current.
 .subckt interp vdd vss nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3
 
-* local pbias
-* one nbias unit, 20 uA, into the PMOS diode that the stages mirror
-XMB   pbias  nbias  vss   vss  sg13_lv_nmos w=2u l=0.5u
-XMBD  pbias  pbias  vdd   vdd  sg13_lv_pmos w=4u l=0.5u
-
-* bias decoupling
-* Every unit kicks the bias lines through gate overlap as it switches, so
-* both lines are held by MIM to keep the delay free of pulse history.
-* 600 fF each holds the kick under 10 mV.
-XCN   nbias  vss    cap_cmim w=20u l=20u
-XCP   pbias  vdd    cap_cmim w=20u l=20u
-
-* delay lines
-XUP   vdd vss nbias pbias up  up0 up1 up2 up3 interp_line
-XDN   vdd vss nbias pbias dn  dn0 dn1 dn2 dn3 interp_line
+XUP   vdd vss up  up0 up1 up2 up3 interp_line
+XDN   vdd vss dn  dn0 dn1 dn2 dn3 interp_line
 
 .ends interp

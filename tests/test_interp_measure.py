@@ -19,7 +19,8 @@ STEP = 1e-12
 STOP = 24e-9
 SOURCE = {"up": [(1e-9, 0.3e-9), (6e-9, 0.5e-9), (11e-9, 1.0e-9), (18.5e-9, 0.47e-9)],
           "dn": [(3.5e-9, 0.3e-9), (8.5e-9, 0.5e-9), (13.5e-9, 1.0e-9), (18.5e-9, 0.47e-9)]}
-STAGES = (40e-12, 110e-12, 95e-12)
+STAGES = (40e-12, 20e-12) + (62.5e-12,) * 30
+TAP_NODES = (2, 12, 22, 32)
 DELAYS = (60e-12, 685e-12, 1310e-12, 1935e-12)
 
 
@@ -99,14 +100,24 @@ def test_swallowed_pulse_counts_its_whole_width():
     assert result["tap_min_ps"] == pytest.approx(625.0, abs=0.5)
 
 
-def line_nodes(found, stages=STAGES):
-    """Add UP line nodes, each an inverted copy of the one before, delayed by its stage."""
+def line(stages, swallow_from=None):
+    """Bench vectors with UP line nodes, each an inverted copy of the one before, delayed by its stage.
+
+    The taps are the even nodes TAP_NODES of the line, as in the interpolator, and the DN taps
+    follow the UP taps. From node swallow_from on, the first UP pulse is gone.
+    """
+    delays = np.cumsum(stages)
+    found = vectors(delays=tuple(delays[node - 1] for node in TAP_NODES))
     t = found["time"]
-    delay = 0.0
-    for index, stage in enumerate(stages, start=1):
-        delay += stage
-        copy = trace(t, [(start + delay, width) for start, width in SOURCE["up"]])
-        found[f"v(xdut.xup.n{index})"] = VDD - copy if index % 2 else copy
+    for node, delay in enumerate(delays, start=1):
+        pulses = SOURCE["up"]
+        if swallow_from is not None and node >= swallow_from:
+            pulses = pulses[1:]
+        copy = trace(t, [(start + delay, width) for start, width in pulses])
+        if node in TAP_NODES:
+            found[f"v(up{TAP_NODES.index(node)})"] = copy
+        else:
+            found[f"v(xdut.xup.n{node})"] = VDD - copy if node % 2 else copy
     return found
 
 
@@ -133,13 +144,28 @@ def test_swallowed_pair_pulse_counts_its_whole_width():
 
 
 def test_slowest_stage_is_found():
-    result = im.figures(line_nodes(vectors()))
-    assert result["stage_max_ps"] == pytest.approx(110.0, abs=0.5)
+    stages = list(STAGES)
+    stages[5] = 110e-12
+    assert im.figures(line(stages))["stage_max_ps"] == pytest.approx(110.0, abs=0.5)
 
 
-def test_slowest_stage_in_either_position():
-    result = im.figures(line_nodes(vectors(), stages=(130e-12, 60e-12, 90e-12)))
-    assert result["stage_max_ps"] == pytest.approx(130.0, abs=0.5)
+def test_stage_into_a_tap_counts():
+    stages = list(STAGES)
+    stages[21] = 130e-12
+    assert im.figures(line(stages))["stage_max_ps"] == pytest.approx(130.0, abs=0.5)
+
+
+def test_line_order_follows_the_edges_not_the_file():
+    found = line(STAGES)
+    shuffled = {name: found[name] for name in reversed(list(found))}
+    assert im.figures(shuffled)["stage_max_ps"] == pytest.approx(62.5, abs=0.5)
+
+
+def test_swallowed_pulse_keeps_the_line_order():
+    stages = list(STAGES)
+    stages[17] = 90e-12
+    found = line(stages, swallow_from=7)
+    assert im.figures(found)["stage_max_ps"] == pytest.approx(90.0, abs=0.5)
 
 
 def test_no_line_nodes_gives_no_stage_figure():
