@@ -54,7 +54,7 @@ starved       tt, 3 MC  13.6 to 27.6  579 to 599  5.4 to 28.0  119 to 122  h2b_m
 inverter      tt        23.6          577 to 577  0            75          wide_tt
 inverter      ss_hot    27.9          797 to 803  0            101         wide_ss_hot
 inverter      ff_cold   36.9          419 to 422  0            57          wide_ff_cold
-inverter      tt, 3 MC  27.4 to 28.0  574 to 583  4.9 to 10.7  76 to 76   wide_tt
+inverter      tt, 3 MC  27.4 to 28.0  574 to 583  4.9 to 10.7  76         wide_tt
 ============  ========  ============  ==========  ===========  ==========  =======================
 
 The slowest figure is the worst delay between neighbouring nodes of the UP
@@ -69,7 +69,34 @@ was not separated from that of the slow stages.
 The bench runs in about 30 s a corner (32.9 s at ss_hot, wall time of
 signoff sim), against 63 s for the starved line at tt.
 
-3. Earlier attempt
+3. Supply charge
+----------------
+
+A plain inverter line switches its full gate load on every edge, where the
+starved line held its current at 100 uA a stage. The charge drawn from vdd
+was integrated over the whole tt bench (copies of the tt deck of the
+starved line, light_tt and wide_tt with one added measurement, schematic,
+2026-12-20, not a signoff run). About 2.5 pC of each figure is the bench's
+own buffers, tap loads and bias. The line power in lock assumes one UP and
+one DN traversal a reference period at 400 MHz and 1.2 V.
+
+The charge figures are given in the table below.
+
+=================  ==============  ===============  ==================
+Line               Bench, pC       Per pulse, pC    Line power, mW
+=================  ==============  ===============  ==================
+starved            5.4             0.36             0.35
+inverter, half     9.4             0.86             0.8
+inverter           17.4            1.86             1.8
+=================  ==============  ===============  ==================
+
+The committed line uses most of the 2.0 mW that section 3.2 of the
+architecture gives to the detector, interpolator, pump, reference buffer
+and bias together. The half-width line gives 13.4 ps of skew at about
+0.8 mW. Doubling the widths bought 20% of skew for about twice the power,
+so the 5 ps row is not in reach by width alone.
+
+4. Earlier attempt
 ------------------
 
 A line of bare starved inverters was tried at 150 devices for the whole

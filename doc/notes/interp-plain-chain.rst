@@ -21,3 +21,9 @@ stages of 0.255 um around it. The PMOS of the slow stage was trimmed
 until a 1.0 ns pulse kept its width at tt. The 0.3 ns pulse now leaves tap 3
 at ss_hot 28 ps or less off its input width (signoff sim interp at ss_hot,
 wide_ss_hot, schematic).
+
+A step of seven slow stages of 0.3 um and one drive stage, which would
+bring the block to 104 transistors, was run the same way. It gave 556 ps
+at tt and 770 ps at ss_hot, below the centre of the window, and the 0.3 ns
+pulse still fell to 221 ps at tap 3 at ss_hot, so the step stays at ten
+stages.
