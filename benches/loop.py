@@ -46,7 +46,7 @@ RANGE_MARGIN   = 0.3
 SETTLE_ERROR   = 110e-12
 SETTLE_WITHIN  = 3e-12
 SETTLE_MARGIN  = 1.2
-REF_PATH_EXCESS = 200e-12
+REF_PATH_EXCESS = 145e-12
 SETTLE_CYCLES  = 10
 
 # cycles run
@@ -282,8 +282,9 @@ def settle(corner, options):
 
     # Start the feedback edge SETTLE_ERROR after the reference edge at
     # the detector. The reference path (kit buffer, RC, refbuf) is about
-    # 200 ps longer than the fb buffer, so the start error is near, not at,
-    # 250 ps; the run prints the error it started from.
+    # 145 ps longer than the fb stand-in's edge and output stage, so the
+    # start error is near, not at, 110 ps; the run prints the error it
+    # started from.
     ref_delay = 1e-9
     phase0 = (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD
     enable = ref_delay + 1.5 * REF_PERIOD
