@@ -1,7 +1,7 @@
-pfd gain and reset width at -200, 0 and +200 ps offset
+pfd gain and reset width at -200, 0 and +200 ps offset, skew with the IP drivers
 
 * ----------------------------------------------------------------------
-* pfd.sp  Detector reset width and gain at 400 MHz
+* pfd.sp  Detector reset width, gain and input skew at 400 MHz
 * ----------------------------------------------------------------------
 
 Vdd   vdd  0  {vdd}
@@ -62,8 +62,49 @@ XLA_dn_p200  la_dn_p200  dn_p200  vdd 0 sg13g2_inv_1
 XLB_dn_p200  lb_dn_p200  dn_p200  vdd 0 sg13g2_buf_2
 CL_dn_p200   dn_p200  0  5f
 
+* IP drivers
+* ref through refbuf and fb from tspc_div2, with the loads of the top
+* netlist, so the two clock pins see different edges. The 800 MHz clock is
+* moved on the second run to bring fb onto ref_buf, because UP less DN
+* width is not exactly linear within a few tens of ps of zero.
+.param tclk = 1.025n
+XBR_ip     ref_drv_ip  ref_src  vdd 0 sg13g2_buf_4
+RR_ip      ref_drv_ip  ref_in_ip  100
+CR_ip      ref_in_ip  0  100f
+XREF_ip    vdd 0 ref_in_ip ref_ip refbuf
+* output mux and logic load on ref_buf
+XLA_ref_ip  la_ref_ip  ref_ip  vdd 0 sg13g2_buf_8
+XLB_ref_ip  lb_ref_ip  ref_ip  vdd 0 sg13g2_buf_8
+CL_ref_ip   ref_ip  0  50f
+Vclk_ip    clk_src_ip  0  PULSE(0 {vdd} {tclk} 20p 20p 0.605n 1.25n)
+XBC_ip     clk_ip  clk_src_ip  vdd 0 sg13g2_buf_4
+XDIV_ip    vdd 0 clk_ip fb_ip tspc_div2
+* fb rises on the 800 MHz edges that line up with ref
+.ic v(xdiv_ip.state)=0
+* output buffer and wire load on fb
+XLA_fb_ip   la_fb_ip  fb_ip  vdd 0 sg13g2_buf_1
+CL_fb_ip    fb_ip  0  10f
+XDUT_ip    vdd 0 ref_ip fb_ip up_ip dn_ip pfd
+* interp input load
+XLA_up_ip  la_up_ip  up_ip  vdd 0 sg13g2_inv_1
+XLB_up_ip  lb_up_ip  up_ip  vdd 0 sg13g2_buf_2
+CL_up_ip   up_ip  0  5f
+XLA_dn_ip  la_dn_ip  dn_ip  vdd 0 sg13g2_inv_1
+XLB_dn_ip  lb_dn_ip  dn_ip  vdd 0 sg13g2_buf_2
+CL_dn_ip   dn_ip  0  5f
+
 .control
 set num_threads=1
+
+* align fb with ref_buf
+tran 5p 9n
+let half = v(vdd)[0] / 2
+meas tran tref_first when v(ref_ip)=$&half rise=1 td=5.5n
+meas tran tfb_first  when v(fb_ip)=$&half rise=1 td=5.5n
+let tclk_new = 1.025e-9 - (tfb_first - tref_first)
+alterparam tclk = $&tclk_new
+reset
+
 tran 5p 9n
 let half = v(vdd)[0] / 2
 meas tran tref_m200 when v(ref_m200)=$&half rise=1 td=5.5n
@@ -96,6 +137,16 @@ if abs(gain_p200 - 1) > 0.1
   let ok = 0
 end
 echo "gain_ok = $&ok"
+
+* skew between the two paths with the IP drivers
+meas tran tref_ip when v(ref_ip)=$&half rise=1 td=5.5n
+meas tran tfb_ip  when v(fb_ip)=$&half rise=1 td=5.5n
+meas tran wup_ip trig v(up_ip) val=$&half rise=1 td=5.5n targ v(up_ip) val=$&half fall=1 td=5.5n
+meas tran wdn_ip trig v(dn_ip) val=$&half rise=1 td=5.5n targ v(dn_ip) val=$&half fall=1 td=5.5n
+let offset_ip = (tfb_ip - tref_ip) * 1e12
+let skew = (wup_ip - wdn_ip) * 1e12 - offset_ip
+echo "offset_ps = $&offset_ip"
+echo "skew_ps = $&skew"
 .endc
 
 .end

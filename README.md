@@ -110,7 +110,7 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 |---|---|---|
 | bias | vdd vss nbias pbias vpark | beta multiplier on rppd with start-up leg, amplifier holding vdd/4 across rppd for the unit current (20 uA into nbias and pbias), vpark at vdd/2 |
 | refbuf | vdd vss ref ref_buf | two-inverter reference buffer |
-| pfd | vdd vss ref fb up dn | tri-state detector of two kit flip-flops with delayed reset |
+| pfd | vdd vss ref fb up dn | tri-state detector of two kit flip-flops, an inverter pair on each clock input, symmetric reset NAND without added delay |
 | interp | vdd vss nbias up dn up0..up3 dn0..dn3 | four taps a quarter reference period apart, chains of current-starved stages |
 | pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps, park switch |
 | lpf | vctrl vtune vss | passive third-order filter, R1 4.54 kohm, C1 130 pF, C2 0.65 pF, R3 1.47 kohm, C3 1 pF |
