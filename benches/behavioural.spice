@@ -35,10 +35,10 @@ Cedge   soft  vss   10f
 XM7     state   soft    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u
 XM8     state   soft    state_s vss  sg13_lv_nmos w=1u   l=0.13u
 XM9     state_s soft    vss     vss  sg13_lv_nmos w=1u   l=0.13u
-XM10    state_n state   vss     vss  sg13_lv_nmos w=0.5u l=0.13u
-XM11    state_n state   vdd     vdd  sg13_lv_pmos w=1u   l=0.13u
-XM12    fb      state_n vss     vss  sg13_lv_nmos w=1.5u l=0.13u
-XM13    fb      state_n vdd     vdd  sg13_lv_pmos w=3u   l=0.13u
+XM10    state_n state   vss     vss  sg13_lv_nmos w=1u   l=0.13u
+XM11    state_n state   vdd     vdd  sg13_lv_pmos w=2u   l=0.13u
+XM12    fb      state_n vss     vss  sg13_lv_nmos w=3u   l=0.13u
+XM13    fb      state_n vdd     vdd  sg13_lv_pmos w=6u   l=0.13u
 C1      state   vss     2f
 C2      state_n vss     2f
 .ends fb_model

@@ -20,10 +20,10 @@ XM8  state    in       state_s vss sg13_lv_nmos w=1u l=0.13u $ stacked, matched 
 XM9  state_s  second   vss vss sg13_lv_nmos w=1u   l=0.13u  $ stacked pull-down
 
 * output buffer
-XM10 state_n  state    vss vss sg13_lv_nmos w=0.5u l=0.13u  $ light load on the dynamic node
-XM11 state_n  state    vdd vdd sg13_lv_pmos w=1u   l=0.13u  $ balanced with XM10
-XM12 out      state_n  vss vss sg13_lv_nmos w=1.5u l=0.13u  $ flip-flop clock pin and 20 fF of wire
-XM13 out      state_n  vdd vdd sg13_lv_pmos w=3u   l=0.13u  $ balanced with XM12
+XM10 state_n  state    vss vss sg13_lv_nmos w=1u   l=0.13u  $ fanout about 3 into the output stage
+XM11 state_n  state    vdd vdd sg13_lv_pmos w=2u   l=0.13u  $ balanced with XM10
+XM12 out      state_n  vss vss sg13_lv_nmos w=3u   l=0.13u  $ edge as fast as ref_buf's into the detector, logic and wire
+XM13 out      state_n  vdd vdd sg13_lv_pmos w=6u   l=0.13u  $ balanced with XM12
 
 * wire estimates
 C1   state    vss      2f

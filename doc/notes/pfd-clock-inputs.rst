@@ -122,3 +122,24 @@ symmetric NAND 2.22u, dfrbpq_2                    273.8 ps  197.6 ps
 An output stage with a slow rising edge would shorten the overlap further,
 but its added delay would enter the UP to DN timing with its own mismatch,
 so it was not tried.
+
+6 Faster fb edge from tspc_div2
+-------------------------------
+
+The output stage of tspc_div2 was doubled (1u/2u into 3u/6u, from
+0.5u/1u into 1.5u/3u), so fb reaches the detector with an edge close to
+ref_buf's. The settling bench's fb stand-in carries the same stage. The
+tspc bench still divides up to 3.6 GHz at ss_hot. The skew of the pfd
+bench's IP-driven instance then fell to within 0.75 ps at every corner,
+and the project row pfd_skew holds it within 3 ps.
+
+==========  ===============  ================
+corner      skew, 1.5u/3u    skew, 3u/6u
+==========  ===============  ================
+tt          3.11 ps          -0.71 ps
+ss_hot      4.99 ps          -0.74 ps
+ff_cold     1.72 ps          -0.63 ps
+==========  ===============  ================
+
+Runs: signoff sim pfd at each corner and signoff sim tspc at ss_hot,
+2026-12-20, schematic.
