@@ -66,16 +66,19 @@ XPT   sp   vgp   vdd  vdd  sg13_lv_pmos w=5u l=0.5u m=2  $ 40 uA, vgp kept insid
 XNT   sn   nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2  $ 40 uA, two nbias units
 
 * steering switches
+* Each switch leaves part of its channel charge in vctrl as it turns off.
+* The sink switches are sized so that their share cancels the source
+* switches' near the middle of the control range.
 XSU   vctrl upc  sp   vdd  sg13_lv_pmos w=4u l=0.13u     $ under 60 mV at vctrl = vdd - 0.25 V
 XSUD  dump  upt  sp   vdd  sg13_lv_pmos w=4u l=0.13u
-XSD   vctrl dnt  sn   vss  sg13_lv_nmos w=1u l=0.13u     $ under 40 mV at vctrl = 0.25 V
-XSDD  dump  dnc  sn   vss  sg13_lv_nmos w=1u l=0.13u
+XSD   vctrl dnt  sn   vss  sg13_lv_nmos w=2u l=0.13u     $ its channel charge cancels XSU's at the lock point
+XSDD  dump  dnc  sn   vss  sg13_lv_nmos w=2u l=0.13u
 
 * dummy switch gates
 * Every driver output carries one PMOS and one NMOS switch gate, so the
 * source and sink drivers see the same load.
-XXUT  vss   upt  vss  vss  sg13_lv_nmos w=1u l=0.13u     $ as XSD
-XXUC  vss   upc  vss  vss  sg13_lv_nmos w=1u l=0.13u
+XXUT  vss   upt  vss  vss  sg13_lv_nmos w=2u l=0.13u     $ as XSD
+XXUC  vss   upc  vss  vss  sg13_lv_nmos w=2u l=0.13u
 XXDT  vdd   dnt  vdd  vdd  sg13_lv_pmos w=4u l=0.13u     $ as XSU
 XXDC  vdd   dnc  vdd  vdd  sg13_lv_pmos w=4u l=0.13u
 
@@ -111,7 +114,7 @@ XU3   vdd vss nbias vgp up3 dn3 en vctrl dump  pump_unit
 * vctrl, which holds up/down match where the tails leave saturation.
 XRPT  rsp  vgp   vdd  vdd  sg13_lv_pmos w=5u l=0.5u m=2
 XRPS  rep  vss   rsp  vdd  sg13_lv_pmos w=4u l=0.13u
-XRNS  rep  vdd   rsn  vss  sg13_lv_nmos w=1u l=0.13u
+XRNS  rep  vdd   rsn  vss  sg13_lv_nmos w=2u l=0.13u        $ as XSD
 XRNT  rsn  nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2
 
 * Narrow input pairs keep the amplifier output range wide enough to reach
