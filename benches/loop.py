@@ -44,6 +44,7 @@ RANGE_MARGIN   = 0.3
 
 # settle run
 SETTLE_ERROR   = 110e-12
+SETTLE_LEAST   = 100e-12
 SETTLE_WITHIN  = 3e-12
 SETTLE_MARGIN  = 1.2
 REF_PATH_EXCESS = 145e-12
@@ -282,9 +283,9 @@ def settle(corner, options):
 
     # Start the feedback edge SETTLE_ERROR after the reference edge at
     # the detector. The reference path (kit buffer, RC, refbuf) is about
-    # 145 ps longer than the fb stand-in's edge and output stage, so the
-    # start error is near, not at, 110 ps; the run prints the error it
-    # started from.
+    # 145 ps longer than the fb stand-in's edge and output stage at tt, and
+    # a short run before the pump is enabled measures the corner's own
+    # difference.
     ref_delay = 1e-9
     phase0 = (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD
     enable = ref_delay + 1.5 * REF_PERIOD
@@ -296,7 +297,8 @@ def settle(corner, options):
           f"{model_cycles} cycles at this gain; the run lasts {stop * 1e6:.3f} us")
     files = support_file(corner, SETTLE_BLOCKS, stand_ins, extra=["fb_model"])
 
-    deck = f"""Settling run, transistor detector and pump, phase-domain oscillator
+    def deck(phase0, stop, record):
+        return f"""Settling run, transistor detector and pump, phase-domain oscillator
 {includes(files)}
 .option method=trap {options.options}
 {SUPPLIES}
@@ -334,16 +336,28 @@ Cvtune   vtune   0 1p
 
 .ic v(vctrl)={vlock:.6f} v(vtune)={vlock:.6f} v(xlpf.zero)={vlock:.6f}
 .tran 10p {stop:.6e} 0 {REF_PERIOD / 50:.6e}
-{CONTROL_HEAD}wrdata settle_waves.txt v(ref_buf) v(fb) v(vctrl) v(vtune)
+{CONTROL_HEAD}wrdata {record} v(ref_buf) v(fb) v(vctrl) v(vtune)
 {CONTROL_TAIL}.end
 """
-    simulate(corner, "settle", deck, ["settle_waves.txt"])
 
-    wave = waves.read(corner.directory / "settle_waves.txt")
-    level = corner.vdd / 2
-    reference = waves.crossings(wave["time"], wave["v(ref_buf)"], level, "rise")
-    feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
-    times, errors = lm.phase_errors(reference, feedback, REF_PERIOD)
+    def errors_of(record):
+        wave = waves.read(corner.directory / record)
+        level = corner.vdd / 2
+        reference = waves.crossings(wave["time"], wave["v(ref_buf)"], level, "rise")
+        feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
+        return wave, lm.phase_errors(reference, feedback, REF_PERIOD)
+
+    simulate(corner, "settle_start", deck(phase0, enable - 0.2 * REF_PERIOD, "settle_start.txt"),
+             ["settle_start.txt"])
+    _, (_, first) = errors_of("settle_start.txt")
+    phase0 += (SETTLE_ERROR - first[0]) / REF_PERIOD
+    print(f"note: {first[0] * 1e12:.1f} ps before the start was aligned")
+
+    simulate(corner, "settle", deck(phase0, stop, "settle_waves.txt"), ["settle_waves.txt"])
+    wave, (times, errors) = errors_of("settle_waves.txt")
+    if errors[0] < SETTLE_LEAST:
+        raise BenchError(f"the run started {errors[0] * 1e12:.1f} ps off, under "
+                         f"{SETTLE_LEAST * 1e12:g} ps")
 
     with open(corner.directory / "settle_phase.csv", "w", newline="") as handle:
         table = csv.writer(handle)

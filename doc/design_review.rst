@@ -166,3 +166,59 @@ A second reading of the plan found the cases below, again without simulation.
      - Pending. The suggested latch never opens when the reference stops
        high, which is the case of DR-12, so the gate must also accept the
        clear once ref has been high for longer than a pulse.
+
+3 Findings of the review of the first loop
+==========================================
+
+The first closed loop was reviewed by reading its netlists and benches and
+rerunning CI. The table gives the findings covered so far. The others
+(FL-3, FL-4, FL-6, FL-7, FL-9, FL-10, FL-11) stand in signoff/pending
+under the rows they move.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - FL-1
+     - The settling run stopped at 0.5 us, while the filter's slow mode still
+       carried 13 to 24 ps of a 250 ps step.
+     - serious
+     - Start about 110 ps off with the filter at its lock state and run until
+       the planned loop at the corner's measured gain has settled within
+       3 ps, times 1.2, plus ten cycles (doc/notes/settle-length.rst).
+     - settle bench, rows lock_typical and lock_corners; unit tests of the
+       step response in tests/test_loop_design.py.
+   * - FL-2
+     - The detector's flip-flops took ref_buf and fb from unequal drivers,
+       about 13 ps of static error that no bench saw.
+     - serious
+     - An inverter pair on each clock input inside pfd, a faster tspc_div2
+       output stage, and the settle bench's fb stand-in ending in a copy of
+       that stage (doc/notes/pfd-clock-inputs.rst).
+     - pfd bench, row pfd_skew; spur bench row static_offset with ref
+       through refbuf and fb from tspc_div2.
+   * - FL-5
+     - The reset overlap was 470 ps at tt, and the source and sink switch
+       drivers did not track.
+     - serious
+     - Overlap cut to 280 ps at tt (392 ps at ss_hot, 203 ps at ff_cold,
+       held above 150 ps by the pfd_reset row). Matched drivers were tried
+       and set aside because the switch channel charge, not the driver
+       timing, set the offset at the lock point; the sink switches now
+       cancel it there (doc/notes/pump-static-offset.rst).
+     - pfd bench, row pfd_reset; spur bench, row static_offset; settle
+       bench. Overlap near 200 ps at ss_hot is pending.
+   * - FL-8
+     - The settling deck held about 700 transistors and ran 15 to 21
+       minutes a corner for 0.5 us.
+     - serious
+     - Interpolator on inverter chains, 128 transistors instead of 306
+       (doc/notes/interp-device-count.rst); CI prints each bench's minutes
+       at each corner and their sum.
+     - .ci/run output, scripts/bench_minutes.py with its tests; row
+       bench_minutes pending.

@@ -37,3 +37,38 @@ pair's current pulse now depends on the pass-gate path against the
 inverter path, whose delays do not track over corners. Current mismatch at
 vdd/2 adds about 0.3 uA at ss_hot (151.3 uA against 150.9 uA) over the
 470 ps overlap, which a shorter detector reset would reduce.
+
+Sink switch size
+----------------
+
+The settling loop at tt locks near vctrl = 0.535 V, not at vdd/2, so the
+spur deck was rerun with the filter preset there, ref through refbuf and
+fb from tspc_div2, aligned at the detector pins. The net current predicts
+the static error of the closed loop as net times the reference period over
+160 uA. The trial copies of the spur deck below (plain ngspice, tt,
+2026-12-20, schematic, with the buffered detector and the inverter-chain
+interpolator) vary only the pump.
+
+====================================================  ========  ========  =========
+pump                                                  vctrl     net (uA)  predicted
+====================================================  ========  ========  =========
+as before, sink switches 1u                           0.535 V   +0.662    -10.4 ps
+source switches 2u instead of 4u                      0.535 V   +1.146    -17.9 ps
+matched drivers, 2u source switches (set aside)       0.535 V   +0.944    -14.8 ps
+sink switches 1.5u                                    0.535 V   +0.402    -6.3 ps
+sink switches 2u (chosen)                             0.535 V   +0.108    -1.7 ps
+sink switches 2.5u                                    0.535 V   -0.194    +3.0 ps
+sink switches 2u                                      0.45 V    +0.103    -1.6 ps
+sink switches 2u                                      0.65 V    -0.223    +3.5 ps
+====================================================  ========  ========  =========
+
+The net charge falls by about 0.57 uA per um of sink switch width, so
+the offset left at the lock point is the channel charge that the source
+switches leave in vctrl as they turn off, not the drivers' timing. A
+driver of matched topology for both pairs (equal gate crossings within
+0.5 ps at tt) made it worse with the narrower source switches it needed,
+and its closed-loop run held -14 ps at tt (settle bench at tt, 2026-12-20),
+against -10 ps with the old pump, so it was set aside. The sink switches,
+their dummy gates on the source drivers and the replica's sink switch are
+now 2u. The dependence on vctrl (about -3 uA/V between 0.45 V and 0.65 V)
+remains, so the offset is smallest near the middle of the range.

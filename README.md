@@ -136,17 +136,17 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | iq | div2q, cml_div2, cml2cmos | I/Q phase error at 3.2 GHz under mismatch |
 | cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
 | tspc | tspc_div2, cml2cmos | highest input frequency divided |
-| pfd | pfd | reset overlap, gain sign |
+| pfd | pfd, refbuf, tspc_div2 | reset overlap, gain sign, skew between the two clock paths with ref through refbuf and fb from tspc_div2 |
 | interp | interp | per-tap pulse transfer for 0.3 to 1 ns pulses, tap spacing |
 | pump | pump | up and down current and match over the control range |
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
-| spur | bias, pfd, interp, pump, lpf | reference spur from the pump current in lock, under mismatch |
+| spur | bias, refbuf, pfd, interp, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
-| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO | peak phase error over the last ten reference cycles after a 250 ps start error |
+| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of about 110 ps with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, times 1.2, plus ten cycles |
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
 | outmux | outmux, cml2cmos | narrowest output pulse across select changes, duty, lor stop |
 
-The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. Measurement scripts in benches/ have unit tests in tests/. A planted fault in tests/faults/ crosses UP and DN at the pump and must fail the pump_up row.
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. model/loop_design.py gives the run's length from a cycle-by-cycle step response of the planned loop (doc/notes/settle-length.rst). Measurement scripts in benches/ have unit tests in tests/. A planted fault in tests/faults/ crosses UP and DN at the pump and must fail the pump_up row.
 
 ## 5 Use
 
