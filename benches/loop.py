@@ -43,10 +43,9 @@ NOMINAL_BAND   = 4
 RANGE_MARGIN   = 0.3
 
 # settle run
-SETTLE_ERROR   = 110e-12
+SETTLE_ERROR   = 103e-12
 SETTLE_LEAST   = 100e-12
 SETTLE_WITHIN  = 3e-12
-SETTLE_MARGIN  = 1.2
 REF_PATH_EXCESS = 145e-12
 SETTLE_CYCLES  = 10
 
@@ -266,12 +265,11 @@ def settle_length(kvco):
     """Reference cycles from pump enable to the end of the settling run.
 
     The planned loop with the corner's measured VCO gain settles within
-    SETTLE_WITHIN of a SETTLE_ERROR start; SETTLE_MARGIN covers the pump
-    current and passives of the corner, which the run does not measure.
+    SETTLE_WITHIN of a SETTLE_ERROR start, and SETTLE_CYCLES more follow.
     """
     cycles = loop_design.settle_cycles(loop_design.design(), SETTLE_ERROR, SETTLE_WITHIN,
                                        kvco=kvco)
-    return int(np.ceil(SETTLE_MARGIN * cycles)) + SETTLE_CYCLES, cycles
+    return cycles + SETTLE_CYCLES, cycles
 
 
 def settle(corner, options):

@@ -37,7 +37,8 @@ The run itself now lasts until the planned loop has settled
 (doc/notes/settle-length.rst).
 
 The settle bench at tt (schematic, 2026-12-20, each run 0.975 us from
-about 102 ps) gave these figures.
+about 102 ps, before the run was shortened to 0.78 us) gave these
+figures.
 
 =====================================================  ==============
 blocks                                                 lock_error_ps

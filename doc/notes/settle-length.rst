@@ -12,17 +12,27 @@ filter as built still carries -13 ps at 0.5 us from 250 ps at 380 MHz/V.
 The peak error of the last ten cycles then mixed that tail with the
 detector and pump offset.
 
-The run now starts about 110 ps off, with vctrl, vtune and the zero node
-of the filter at the lock point, and lasts until the planned loop at the
-corner's measured VCO gain has settled within 3 ps, times 1.2, then ten
-cycles more. The 1.2 covers the pump current and the passives of the
-corner, which the run does not measure. model/loop_design.py gives the
+The run now starts 103 ps off, with vctrl, vtune and the zero node of
+the filter at the lock point, and lasts until the planned loop at the
+corner's measured VCO gain has settled within 3 ps, then ten cycles more.
+A short run before the pump is enabled measures the offset between the
+reference path and the feedback stand-in at the corner, and the start is
+moved by it, so every corner starts at least 100 ps off (the first ss_hot
+run, with a fixed offset, started only 27 ps off). model/loop_design.py gives the
 settling count from a cycle-by-cycle step response (the charge of each
 phase error enters vctrl 2.2 ns after its reference edge, and the VCO
 frequency error moves the next feedback edge). From 100 ps it gives
 0.81 us at 380 MHz/V and 1.08 us at 250 MHz/V. Nothing presets the slow
 mode away.
 
-At tt (426 MHz/V) the model needs 314 cycles, so the run lasts 0.975 us.
-The tt runs of 2026-12-20 (settle bench, schematic) took 1160 to 1690 s
-on a loaded machine, for 34,500 to 55,900 time points.
+The first runs of 2026-12-20 (settle bench, schematic) started about
+110 ps off and added a margin of 1.2 to the model's count, for 0.975 us
+at tt. They took 1160 to 1690 s at tt on a loaded machine for 34,500 to
+55,900 time points, and the ff_cold run (1.03 us) did not finish within
+its 30 minutes. The tt trace was within 1 ps of its final error after
+about 200 cycles, sooner than the model's 314, so the margin was dropped
+and the start moved to 103 ps. At tt (426 MHz/V) the model then needs
+300 cycles, and the run lasts 0.78 us. Looser solver tolerances
+(reltol 2e-3 or trtol 14) cut the time points by a third in a 0.1 us
+trial but left 5 to 10 ps of scatter from cycle to cycle, against under
+1 ps with the defaults, so they were not taken.

@@ -142,7 +142,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
 | spur | bias, refbuf, pfd, interp, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
-| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of about 110 ps with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, times 1.2, plus ten cycles |
+| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of 103 ps with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, plus ten cycles |
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
 | outmux | outmux, cml2cmos | narrowest output pulse across select changes, duty, lor stop |
 
