@@ -295,7 +295,7 @@ def settle(corner, options):
           f"{model_cycles} cycles at this gain; the run lasts {stop * 1e6:.3f} us")
     files = support_file(corner, SETTLE_BLOCKS, stand_ins, extra=["fb_model"])
 
-    def deck(phase0, stop, record):
+    def deck(ref_delay, stop, record):
         return f"""Settling run, transistor detector and pump, phase-domain oscillator
 {includes(files)}
 .option method=trap {options.options}
@@ -345,13 +345,16 @@ Cvtune   vtune   0 1p
         feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
         return wave, lm.phase_errors(reference, feedback, REF_PERIOD)
 
-    simulate(corner, "settle_start", deck(phase0, enable - 0.2 * REF_PERIOD, "settle_start.txt"),
+    # The reference moves, not the feedback edge, because the phase of
+    # the behavioural edge at time zero sets the operating point, which
+    # then fails to converge at some corners.
+    simulate(corner, "settle_start", deck(ref_delay, enable - 0.2 * REF_PERIOD, "settle_start.txt"),
              ["settle_start.txt"])
     _, (_, first) = errors_of("settle_start.txt")
-    phase0 += (SETTLE_ERROR - first[0]) / REF_PERIOD
     print(f"note: {first[0] * 1e12:.1f} ps before the start was aligned")
 
-    simulate(corner, "settle", deck(phase0, stop, "settle_waves.txt"), ["settle_waves.txt"])
+    aligned = ref_delay - (SETTLE_ERROR - first[0])
+    simulate(corner, "settle", deck(aligned, stop, "settle_waves.txt"), ["settle_waves.txt"])
     wave, (times, errors) = errors_of("settle_waves.txt")
     if errors[0] < SETTLE_LEAST:
         raise BenchError(f"the run started {errors[0] * 1e12:.1f} ps off, under "

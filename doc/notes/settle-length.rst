@@ -16,9 +16,11 @@ The run now starts 103 ps off, with vctrl, vtune and the zero node of
 the filter at the lock point, and lasts until the planned loop at the
 corner's measured VCO gain has settled within 3 ps, then ten cycles more.
 A short run before the pump is enabled measures the offset between the
-reference path and the feedback stand-in at the corner, and the start is
-moved by it, so every corner starts at least 100 ps off (the first ss_hot
-run, with a fixed offset, started only 27 ps off). model/loop_design.py gives the
+reference path and the feedback stand-in at the corner, and the reference
+source is moved by it, so every corner starts at least 100 ps off (the
+first ss_hot run, with a fixed offset, started only 27 ps off). Moving
+the feedback edge instead changed its level at time zero, and the
+operating point then failed to converge at ff_cold (CI run of eca2eed). model/loop_design.py gives the
 settling count from a cycle-by-cycle step response (the charge of each
 phase error enters vctrl 2.2 ns after its reference edge, and the VCO
 frequency error moves the next feedback edge). From 100 ps it gives
