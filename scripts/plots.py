@@ -52,7 +52,8 @@ def lock(run, corner, name, out):
     lower.set_xlabel("time (us)")
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Settling from a 250 ps phase error, {corner}, {name}", fontsize=8)
+    start = float(rows[0]["error_ps"])
+    figure.suptitle(f"Settling from a {start:.0f} ps phase error, {corner}, {name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / f"lock_{corner}.png")
 
