@@ -188,7 +188,7 @@ under the rows they move.
      - The settling run stopped at 0.5 us, while the filter's slow mode still
        carried 13 to 24 ps of a 250 ps step.
      - serious
-     - Start 103 ps off with the filter at its lock state and run until
+     - Start at least 100 ps off with the filter at its lock state and run until
        the planned loop at the corner's measured gain has settled within
        3 ps, plus ten cycles (doc/notes/settle-length.rst).
      - settle bench, rows lock_typical and lock_corners; unit tests of the

@@ -28,65 +28,65 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 <!-- results: written by scripts/results.py, do not edit by hand -->
 | Row | Limit | Figure | Unit | Corner | Source | Met | Run |
 |---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.996 | GHz | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| vco_high | >= 6.56 | 6.905 | GHz | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| vco_overlap | >= 33.34 | 39.29 | % | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| divider_low | <= 5.9 | 4.4 | GHz | tt | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| divider_high | >= 6.9 | 7.7 | GHz | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| iq_phase | >= -2.5 and <= 2.5 | 2.237 | deg | ff_cold, 3sigma of 10 samples | schematic | yes | CI run of eca2eed on 2026-12-20 |
+| vco_low | <= 6.24 | 5.996 | GHz | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| vco_high | >= 6.56 | 6.905 | GHz | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| vco_overlap | >= 33.34 | 39.29 | % | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| divider_low | <= 5.9 | 4.4 | GHz | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| divider_high | >= 6.9 | 7.7 | GHz | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| iq_phase | >= -2.5 and <= 2.5 | 2.237 | deg | ff_cold, 3sigma of 10 samples | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
 | spur | <= -45 | not measured | dBc | | | no | |
 | spur_stretch (stretch) | <= -48 | not measured | dBc | | | no | |
-| spur_mismatch | <= -45 | -93 | dBc | tt sample 6 | schematic | yes | CI run of eca2eed on 2026-12-20 |
+| spur_mismatch | <= -45 | -93 | dBc | tt sample 6 | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
 | bandwidth | >= 2.5 and <= 5 | not measured | MHz | | | no | |
 | peaking | <= 1.5 | not measured | dB | | | no | |
 | lock_time | <= 10 | not measured | us | | | no | |
 | lor_flag | <= 200 | not measured | ns | | | no | |
 | jitter | <= 1.5 | not measured | ps | | | no | |
 | jitter_stretch (stretch) | <= 1.1 | not measured | ps | | | no | |
-| power | <= 36 | 30.02 | mW | tt | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| lock_typical | <= 10 | 3.14 | ps | tt | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| lock_corners | <= 10 | not measured | ps | | | no | |
+| power | <= 36 | 30.02 | mW | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| lock_typical | <= 10 | 3.437 | ps | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| lock_corners | <= 10 | 13.15 | ps | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
 | lock_count | <= 0 | not measured |  | | | no | |
 | lock_sign | >= 0.5 and <= 2 | not measured |  | | | no | |
 | model_agreement | <= 20 | not measured | % | | | no | |
-| stop_pulse | >= 125 | 159 | ps | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
+| stop_pulse | >= 125 | 159 | ps | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
 | logic_failures | <= 0 | not measured |  | | | no | |
 | logic_unknown | <= 0 | not measured |  | | | no | |
 | setup_slack | >= 0 | not measured | ns | | | no | |
 | hold_slack | >= 0 | not measured | ns | | | no | |
 | route_violations | <= 0 | not measured |  | | | no | |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of eca2eed on 2026-12-20 |
-| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| pump_up | >= 128 and <= 192 | 144 | uA | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| pump_dn | >= 128 and <= 192 | 144 | uA | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| pump_match | <= 2 | 1.722 | % | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| clamp_low | >= 0.25 | 0.1389 | V | ss_hot | schematic | no | CI run of eca2eed on 2026-12-20 |
-| clamp_high | >= 0.25 | 0.1343 | V | ss_hot | schematic | no | CI run of eca2eed on 2026-12-20 |
-| park | <= 5 | 1.222 | mV | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| static_offset | >= -0.3 and <= 0.3 | -0.3986 | uA | ff_cold | schematic | no | CI run of eca2eed on 2026-12-20 |
-| spur_corners | <= -45 | -91.99 | dBc | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| device_voltage | <= 1.65 | 1.629 | V | ff_cold | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| divider_margin | >= 0 | -182.4 | mV | ss_hot | schematic | no | CI run of eca2eed on 2026-12-20 |
-| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of eca2eed on 2026-12-20 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of eca2eed on 2026-12-20 |
-| outmux_duty | >= 47 and <= 53 | 52.69 | % | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of 5dbadbc on 2026-12-21 |
+| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| pump_up | >= 128 and <= 192 | 144 | uA | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| pump_dn | >= 128 and <= 192 | 144 | uA | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| pump_match | <= 2 | 1.722 | % | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| clamp_low | >= 0.25 | 0.1389 | V | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
+| clamp_high | >= 0.25 | 0.1343 | V | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
+| park | <= 5 | 1.222 | mV | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| static_offset | >= -0.3 and <= 0.3 | -0.3986 | uA | ff_cold | schematic | no | CI run of 5dbadbc on 2026-12-21 |
+| spur_corners | <= -45 | -91.99 | dBc | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| device_voltage | <= 1.65 | 1.629 | V | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| divider_margin | >= 0 | -182.4 | mV | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
+| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of 5dbadbc on 2026-12-21 |
+| outmux_duty | >= 47 and <= 53 | 52.69 | % | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
 | duty_clk_i | >= 47 and <= 53 | not measured | % | | | no | |
 | duty_clk_q | >= 47 and <= 53 | not measured | % | | | no | |
 | iq_clk | >= -2.5 and <= 2.5 | not measured | deg | | | no | |
-| lor_stop | <= 2 | 0.67 | ns | ss_hot | schematic | yes | CI run of eca2eed on 2026-12-20 |
+| lor_stop | <= 2 | 0.67 | ns | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
 <!-- end of results -->
 
-The rows of the ten-cycle bench (lock_count, lock_sign, duty_clk_i, duty_clk_q, iq_clk) show no figure in the table because the bench gave none at ss_hot, where the feedback chain stops before its alignment. The same CI run printed the figures below at the other two corners (schematic, build/signoff/pll/spec/cycles).
+The rows of the ten-cycle bench (lock_count, lock_sign, duty_clk_i, duty_clk_q, iq_clk) show no figure in the table because the bench gave none at ss_hot, where the feedback chain stops before its alignment. The same CI run (the ten-cycle figures were the same in the CI run of eca2eed) printed the figures below at the other two corners (schematic, build/signoff/pll/spec/cycles).
 
 | Figure | tt | ff_cold |
 |---|---|---|
@@ -97,9 +97,9 @@ The rows of the ten-cycle bench (lock_count, lock_sign, duty_clk_i, duty_clk_q, 
 | duty_q_pct | 52.24 | 51.29 |
 | iq_error_deg | 0.239 | 0.418 |
 
-On the whole transistor deck, started in lock at tt, the loop therefore keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.1 ps off (doc/plots/lock_tt.png). The same run gave 10.4 ps at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, and no figure at ff_cold, whose operating point failed to converge; the start alignment that caused this was changed after the run (doc/notes/settle-length.rst), so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
+On the whole transistor deck, started in lock at tt, the loop therefore keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
 
-The CI run of eca2eed took 1930 s on 8 cores, with 199 bench minutes in all. The settle bench took 23 minutes at tt and 16 at ss_hot, within its 30, and the cycles bench 15 to 18 minutes a corner, against the 15 planned; this is listed in signoff/pending. The tuning curves (doc/plots/tuning.png) and the tt settling transient (doc/plots/lock_tt.png) are drawn by scripts/plots.py from the same run.
+The CI run of 5dbadbc took 2145 s on 8 cores, with 213 bench minutes in all. The settle bench took 15 to 25 minutes a corner, within its 30, and the cycles bench 14 to 17 minutes a corner, against the 15 planned; this is listed in signoff/pending. The tuning curves (doc/plots/tuning.png) and the tt settling transient (doc/plots/lock_tt.png) are drawn by scripts/plots.py from the same run.
 
 The rows are judged on schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the divider and iq rows, whose source is the extracted div2q, stand on its schematic until it is drawn.
 
@@ -143,7 +143,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
 | spur | bias, refbuf, pfd, interp, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
-| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of 103 ps with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, plus ten cycles |
+| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, plus ten cycles |
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
 | outmux | outmux, cml2cmos | narrowest output pulse across select changes, duty, lor stop |
 
