@@ -11,16 +11,16 @@
 * sizing that met the rows, to cut threshold mismatch along the line.
 .subckt interp_slow vdd vss in out
 * 0.255 um puts a tap step of ten stages at 577 ps at tt
-XMN   out  in  vss  vss  sg13_lv_nmos w=4u   l=0.255u
+XMN   out  in  vss  vss  sg13_lv_nmos w=4u   l=0.255u  $ length sets the stage delay, width the mismatch
 * 1.9 times the NMOS width, a little strong, so a 0.3 ns pulse loses
 * little at ss_hot and long pulses widen slowly at tt and ff_cold
-XMP   out  in  vdd  vdd  sg13_lv_pmos w=7.6u l=0.255u
+XMP   out  in  vdd  vdd  sg13_lv_pmos w=7.6u l=0.255u  $ 1.9 x NMOS, short pulses survive ss_hot
 .ends interp_slow
 
 .subckt interp_drive vdd vss in out
 * output stage of sg13g2_buf_4, for the pump unit gates and the next slow stage
-XMN   out  in  vss  vss  sg13_lv_nmos w=2.96u l=0.13u
-XMP   out  in  vdd  vdd  sg13_lv_pmos w=4.48u l=0.13u
+XMN   out  in  vss  vss  sg13_lv_nmos w=2.96u l=0.13u  $ buf_4 output NMOS, drives tap and next stage
+XMP   out  in  vdd  vdd  sg13_lv_pmos w=4.48u l=0.13u  $ buf_4 output PMOS
 .ends interp_drive
 
 * ----------------------------------------------------------------------

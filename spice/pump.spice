@@ -72,13 +72,13 @@ XNT   sn   nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2  $ 40 uA, two nbias unit
 XSU   vctrl upc  sp   vdd  sg13_lv_pmos w=4u l=0.13u     $ under 60 mV at vctrl = vdd - 0.25 V
 XSUD  dump  upt  sp   vdd  sg13_lv_pmos w=4u l=0.13u
 XSD   vctrl dnt  sn   vss  sg13_lv_nmos w=2u l=0.13u     $ its channel charge cancels XSU's at the lock point
-XSDD  dump  dnc  sn   vss  sg13_lv_nmos w=2u l=0.13u
+XSDD  dump  dnc  sn   vss  sg13_lv_nmos w=2u l=0.13u     $ as XSD, so the tail sees one switch either way
 
 * dummy switch gates
 * Every driver output carries one PMOS and one NMOS switch gate, so the
 * source and sink drivers see the same load.
 XXUT  vss   upt  vss  vss  sg13_lv_nmos w=2u l=0.13u     $ as XSD
-XXUC  vss   upc  vss  vss  sg13_lv_nmos w=2u l=0.13u
+XXUC  vss   upc  vss  vss  sg13_lv_nmos w=2u l=0.13u     $ as XSD
 XXDT  vdd   dnt  vdd  vdd  sg13_lv_pmos w=4u l=0.13u     $ as XSU
 XXDC  vdd   dnc  vdd  vdd  sg13_lv_pmos w=4u l=0.13u
 

@@ -97,7 +97,7 @@ The rows of the ten-cycle bench (lock_count, lock_sign, duty_clk_i, duty_clk_q, 
 | duty_q_pct | 52.24 | 51.29 |
 | iq_error_deg | 0.239 | 0.418 |
 
-On the whole transistor deck, started in lock at tt, the loop therefore keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
+On the whole transistor deck, started in lock at tt, the loop therefore keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run (schematic, settle bench in the CI run of 5dbadbc) meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
 
 The CI run of 5dbadbc took 2145 s on 8 cores, with 213 bench minutes in all. The settle bench took 15 to 25 minutes a corner, within its 30, and the cycles bench 14 to 17 minutes a corner, against the 15 planned; this is listed in signoff/pending. The tuning curves (doc/plots/tuning.png) and the tt settling transient (doc/plots/lock_tt.png) are drawn by scripts/plots.py from the same run.
 
