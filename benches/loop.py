@@ -13,6 +13,7 @@ decks into $SIGNOFF_DIR and prints its figures as "name = number".
 
 import argparse
 import csv
+import json
 import os
 import re
 import subprocess
@@ -29,6 +30,11 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop_design  # noqa: E402
 import loop_measure as lm  # noqa: E402
+import model_fit  # noqa: E402
+import pll  # noqa: E402
+import spur  # noqa: E402
+import spur_measure  # noqa: E402
+import vco_measure  # noqa: E402
 import waves  # noqa: E402
 
 # ----------------------------------------------------------------------
@@ -61,7 +67,7 @@ KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Blocks that each run puts on transistors
-SETTLE_BLOCKS  = ["bias", "refbuf", "pfd", "interp", "pump", "lpf", "vwin"]
+SETTLE_BLOCKS  = ["bias", "refbuf", "pfd", "interp", "pump_trim", "pump", "lpf", "vwin"]
 CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco", "div2q", "cml_div2", "cml2cmos", "tspc_div2", "outmux"]
 BENCH_KIT      = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo"]
 HELPERS        = {"interp": ["interp_line"]}
@@ -201,24 +207,17 @@ def vco_curve(corner, stand_ins):
         vtune = np.linspace(low, high, 5)
         return NOMINAL_BAND, vtune, VCO_TARGET + 380e6 * (vtune - corner.vdd / 2)
 
+    bands = model_fit.band_frequencies(corner, corner.vdd / 2)
+    band = pll.search_band({"band_hz": bands})
+    print(f"note: band {band} is nearest {VCO_TARGET / 1e9:g} GHz at vpark, as the band search leaves it "
+          f"({' '.join(f'{hz / 1e9:.4f}' for hz in bands)} GHz)")
     try:
-        import vco_measure
-    except ImportError as error:
-        raise BenchError(f"benches/vco_measure.py is needed for f(vtune): {error}") from None
-    band = NOMINAL_BAND
-    tried = set()
-    while True:
-        tried.add(band)
-        try:
-            vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5))
-        except (vco_measure.MeasureError, waves.WaveError) as error:
-            raise BenchError(f"VCO sweep of band {band}: {error}") from None
-        if frequency.min() <= VCO_TARGET <= frequency.max():
-            return band, np.asarray(vtune), np.asarray(frequency)
-        step = 1 if frequency.max() < VCO_TARGET else -1
-        if band + step in tried or not 0 <= band + step <= 7:
-            raise BenchError(f"no band reaches {VCO_TARGET / 1e9:g} GHz at {corner.name}")
-        band += step
+        vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5))
+    except (vco_measure.MeasureError, waves.WaveError) as error:
+        raise BenchError(f"VCO sweep of band {band}: {error}") from None
+    if not frequency.min() <= VCO_TARGET <= frequency.max():
+        raise BenchError(f"band {band} does not reach {VCO_TARGET / 1e9:g} GHz at {corner.name}")
+    return band, np.asarray(vtune), np.asarray(frequency)
 
 
 def lock_point(vtune, frequency):
@@ -261,14 +260,14 @@ Vddb     vddb 0 {vdd}
 # settle
 # ----------------------------------------------------------------------
 
-def settle_length(kvco):
+def settle_length(parts, icp, kvco):
     """Reference cycles from pump enable to the end of the settling run.
 
-    The planned loop with the corner's measured VCO gain settles within
-    SETTLE_WITHIN of a SETTLE_ERROR start, and SETTLE_CYCLES more follow.
+    The loop fitted at the corner (filter, pump current and VCO gain)
+    settles within SETTLE_WITHIN of a SETTLE_ERROR start, and SETTLE_CYCLES
+    more follow.
     """
-    cycles = loop_design.settle_cycles(loop_design.design(), SETTLE_ERROR, SETTLE_WITHIN,
-                                       kvco=kvco)
+    cycles = loop_design.settle_cycles(parts, SETTLE_ERROR, SETTLE_WITHIN, icp=icp, kvco=kvco)
     return cycles + SETTLE_CYCLES, cycles
 
 
@@ -287,11 +286,13 @@ def settle(corner, options):
     ref_delay = 1e-9
     phase0 = (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD
     enable = ref_delay + 1.5 * REF_PERIOD
-    length, model_cycles = settle_length(k1)
+    icp, _ = model_fit.pump_current(corner, vlock)
+    parts, _ = model_fit.filter_parts(corner, loop_design.design())
+    length, model_cycles = settle_length(parts, icp, k1)
     stop = enable + (length + 1) * REF_PERIOD
     if options.stop_us:
         stop = options.stop_us * 1e-6
-    print(f"note: the planned loop settles within {SETTLE_WITHIN * 1e12:g} ps in "
+    print(f"note: the fitted loop settles within {SETTLE_WITHIN * 1e12:g} ps in "
           f"{model_cycles} cycles at this gain; the run lasts {stop * 1e6:.3f} us")
     files = support_file(corner, SETTLE_BLOCKS, stand_ins, extra=["fb_model"])
 
@@ -306,7 +307,8 @@ Xbias    vdd 0 nbias pbias vpark                               bias
 Xrefbuf  vdd 0 ref ref_buf                                     refbuf
 Xpfd     vdd 0 ref_buf fb up dn                                pfd
 Xinterp  vdd 0 nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3     interp
-Xpump    vdd 0 nbias up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl vpark pump
+Xptrim   vdd 0 nbias trim0 trim1 ntrim                         pump_trim
+Xpump    vdd 0 ntrim up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl vpark pump
 Xlpf     vctrl vtune 0                                         lpf
 Xvwin    vdd 0 nbias vctrl low high                            vwin
 
@@ -317,6 +319,8 @@ Xvwin    vdd 0 nbias vctrl low high                            vwin
 Vensrc   ensrc   0 pwl(0 0 {enable:.6e} 0 {enable + 50e-12:.6e} {{vdd}})
 Xendrv   pump_en ensrc vddb 0                                  sg13g2_buf_1
 Xpark    park    vdd 0                                         sg13g2_tielo
+Xtrim0   trim0   vdd 0                                         sg13g2_tielo
+Xtrim1   trim1   vdd 0                                         sg13g2_tielo
 
 * phase-domain oscillator and dividers
 Xfb      vdd 0 vtune fb fb_model fbase={VCO_TARGET / RATIO:.9e} ratio={RATIO}
@@ -334,7 +338,7 @@ Cvtune   vtune   0 1p
 
 .ic v(vctrl)={vlock:.6f} v(vtune)={vlock:.6f} v(xlpf.zero)={vlock:.6f}
 .tran 10p {stop:.6e} 0 {REF_PERIOD / 50:.6e}
-{CONTROL_HEAD}wrdata {record} v(ref_buf) v(fb) v(vctrl) v(vtune)
+{CONTROL_HEAD}wrdata {record} v(ref_buf) v(fb) v(vctrl) v(vtune) {' '.join(model_fit.TAPS)}
 {CONTROL_TAIL}.end
 """
 
@@ -369,6 +373,22 @@ Cvtune   vtune   0 1p
 
     print(f"note: start error {errors[0] * 1e12:.1f} ps, {errors.size} cycles")
     print(f"lock_error_ps = {abs(lm.peak_error(errors, SETTLE_CYCLES)) * 1e12:.3f}")
+
+    # the model fitted at this corner, from the first reference edge with the pump on
+    taps = model_fit.tap_delays(wave, corner.vdd / 2, times[-SETTLE_CYCLES], REF_PERIOD)
+    fitted = {"icp": icp, "filter": dict(zip(("r1", "c1", "c2", "r3", "c3"), parts)),
+              "tap_delays_s": taps}
+    begin = int(np.nonzero(times > enable)[0][0])
+    predicted = pll.phase_step(fitted, k1, errors[begin], errors.size - begin)
+    with open(corner.directory / "settle_model.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cycle", "measured_ps", "model_ps"])
+        for cycle, (measured, model_error) in enumerate(zip(errors[begin:], predicted)):
+            table.writerow([cycle, f"{measured * 1e12:.3f}", f"{model_error * 1e12:.3f}"])
+    print(f"note: model with pump {icp * 1e6:.1f} uA, Kvco {k1 / 1e6:.0f} MHz/V, taps "
+          + " ".join(f"{tap * 1e12:.0f}" for tap in taps) + " ps, from cycle "
+          f"{begin} ({errors[begin] * 1e12:.1f} ps)")
+    print(f"model_error_pct = {pll.model_error_pct(predicted, errors[begin:]):.2f}")
 
 
 # ----------------------------------------------------------------------
@@ -414,12 +434,15 @@ def cycles_deck(files, top, vlock, band, align, stop, probes, vdd):
 {SUPPLIES}
 {reference_source(0.5e-9, REF_PERIOD)}
 * IP
-Xip      vdd 0 ref band0 band1 band2 pump_en park sel0 sel1 lor clk_i clk_q fb vctrl low high
+Xip      vdd 0 ref band0 band1 band2 pump_en park trim0 trim1 sel0 sel1 lor clk_i clk_q fb vctrl
++        low high
 +        kaiden_clock_probed
 
 * controls: band, PLL clock selected, pump enabled after the alignment
 {ties}
 Xpark    park vdd 0  sg13g2_tielo
+Xtrim0   trim0 vdd 0 sg13g2_tielo
+Xtrim1   trim1 vdd 0 sg13g2_tielo
 Xsel0    sel0 vdd 0  sg13g2_tiehi
 Xsel1    sel1 vdd 0  sg13g2_tielo
 Xlor     lor  vdd 0  sg13g2_tielo
@@ -543,10 +566,97 @@ def cycles(corner, options):
 
 
 # ----------------------------------------------------------------------
-# Entry
+# model
 # ----------------------------------------------------------------------
 
-MODES = {"settle": settle, "cycles": cycles}
+CLAMP_MARGIN   = 0.25       # V from each rail, the clamp levels of the plan
+VWIN_MARGIN    = 0.35       # V from each rail, the window flags of the plan
+DRIFT_BAND     = 4
+TRIMS          = {"up": (1, 0), "down": (0, 1)}
+CURVE_OFFSETS  = (-0.2, 0.0, 0.2)
+
+
+def fit_corner(corner, stand_ins=False):
+    """Measure the blocks at the corner and return the model's parameter dict."""
+    vpark = corner.vdd / 2
+    low, high = RANGE_MARGIN, corner.vdd - RANGE_MARGIN
+    fitted = {"vdd": corner.vdd, "vpark": vpark,
+              "clamp_low": CLAMP_MARGIN, "clamp_high": corner.vdd - CLAMP_MARGIN,
+              "vwin_low": VWIN_MARGIN, "vwin_high": corner.vdd - VWIN_MARGIN}
+
+    # oscillator: each band at vpark, the chosen band's curve, drift
+    fitted["band_hz"] = model_fit.band_frequencies(corner, vpark)
+    band = pll.search_band(fitted)
+    points = sorted({round(low, 4), round(high, 4)} |
+                    {round(vpark + offset, 4) for offset in CURVE_OFFSETS})
+    fitted["curve_band"] = band
+    fitted["curve_vctrl"], fitted["curve_hz"] = model_fit.tuning_curve(corner, band, points)
+    fitted["drift_hz"], ends = model_fit.drift(corner, DRIFT_BAND, vpark)
+    print(f"note: band {band} is nearest {VCO_TARGET / 1e9:g} GHz at vpark; band {DRIFT_BAND} at "
+          f"vpark {ends[model_fit.COLD] / 1e9:.4f} GHz at {model_fit.COLD} C, "
+          f"{ends[model_fit.HOT] / 1e9:.4f} GHz at {model_fit.HOT} C")
+
+    # pump, filter, detector and interpolator at the corner's lock point
+    middle = [point for point in pll.lock_points(dict(fitted, icp=0, filter={}, delay_s=0))
+              if point[0] == "middle"][0]
+    vlock = middle[2]
+    fitted["icp"], currents = model_fit.pump_current(corner, vlock)
+    fitted["icp_trim"] = {"none": fitted["icp"]}
+    for name, bits in TRIMS.items():
+        fitted["icp_trim"][name], _ = model_fit.pump_current(corner, vlock, bits)
+    nominal = loop_design.design()
+    parts, misfit = model_fit.filter_parts(corner, nominal)
+    fitted["filter"] = dict(zip(("r1", "c1", "c2", "r3", "c3"), parts))
+    data, text, start = spur.locked_run(corner.header, corner.netlist, corner.directory,
+                                        corner.vdd, vlock, " ".join(model_fit.TAPS), "model_lock")
+    fitted["tap_delays_s"] = model_fit.tap_delays(data, corner.vdd / 2, start, REF_PERIOD)
+    fitted["delay_s"] = REF_PERIOD / 2 + float(np.mean(fitted["tap_delays_s"]))
+    impedance = spur_measure.log_value(text, "z400_ohm")
+    ripple = spur_measure.figures(data, impedance, start, spur.RECORD_PERIODS)
+    fitted["i400_a"] = ripple["i400_ua"] * 1e-6
+    fitted["z400_ohm"] = impedance
+
+    print(f"note: lock point {vlock:.4f} V; pump {currents['up'] * 1e6:.2f} uA up, "
+          f"{-currents['dn'] * 1e6:.2f} uA down; filter "
+          + "  ".join(f"{name} {value:.4g}" for name, value in fitted["filter"].items())
+          + f" (fit within {misfit * 100:.2f}%); trimmed "
+          + "  ".join(f"{name} {value * 1e6:.1f} uA" for name, value in fitted["icp_trim"].items()))
+    print("note: tap delays after the reference edge "
+          + " ".join(f"{delay * 1e12:.0f}" for delay in fitted["tap_delays_s"]) + " ps; "
+          f"ripple {ripple['i400_ua']:.3f} uA at 400 MHz, net {ripple['net_ua']:.3f} uA")
+    return fitted
+
+
+def model(corner, options):
+    fitted = fit_corner(corner, options.stand_ins)
+    record = corner.directory / "model_corner.json"
+    record.write_text(json.dumps({"corner": corner.name, "values": fitted}, indent=1) + "\n")
+
+    points = pll.lock_points(fitted)
+    for label, band, vctrl, kvco, residual in points:
+        icp = pll.pump_current(fitted, residual)
+        figures = pll.loop_figures(fitted, kvco, icp)
+        print(f"note: {label} lock point, band {band} {residual * 100:+.2f}% at vpark, locks at "
+              f"{vctrl:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V, trim {pll.trim_for(residual)} "
+              f"{icp * 1e6:.1f} uA: crossover {figures['crossover_mhz']:.2f} MHz, "
+              f"margin {figures['phase_margin_deg']:.1f} deg")
+        print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f}")
+        print(f"peaking_db = {figures['peaking_db']:.3f}")
+
+    # The lock run's ripple scales with the pump current that each lock point's trim sets.
+    spurs = [spur_measure.sideband_dbc(fitted["i400_a"] * pll.pump_current(fitted, residual)
+                                       / fitted["icp"], fitted["z400_ohm"], kvco=kvco)
+             for _, _, _, kvco, residual in points]
+    print(f"note: spur at the lock points {' '.join(f'{value:.1f}' for value in spurs)} dBc")
+    print(f"spur_dbc = {max(spurs):.2f}")
+
+
+# ----------------------------------------------------------------------
+# Entry
+
+# ----------------------------------------------------------------------
+
+MODES = {"settle": settle, "cycles": cycles, "model": model}
 
 
 def main():
@@ -561,7 +671,8 @@ def main():
     arguments = parser.parse_args()
     try:
         MODES[arguments.mode](Corner(), arguments)
-    except (BenchError, waves.WaveError) as error:
+    except (BenchError, waves.WaveError, model_fit.FitError, spur_measure.MeasureError,
+            vco_measure.MeasureError, ValueError) as error:
         print(f"loop {arguments.mode}: {error}", file=sys.stderr)
         return 1
     return 0

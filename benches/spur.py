@@ -73,12 +73,15 @@ LOOP = """
 vpe    pump_en 0  {vdd}
 vpa    park 0  0
 xint   vdd 0 nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3  interp
-xpump  vdd 0 nbias up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl_pump vpark  pump
+vtr0   trim0 0  {trim0}
+vtr1   trim1 0  {trim1}
+xtrim  vdd 0 nbias trim0 trim1 ntrim  pump_trim
+xpump  vdd 0 ntrim up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl_pump vpark  pump
 
 * filter, with the pump current sensed on its way in
 vsense vctrl_pump vctrl  0
 xlpf   vctrl vtune 0  lpf
-.ic v(vctrl)={vpark} v(vtune)={vpark} v(xlpf.zero)={vpark}
+.ic v(vctrl)={vstart} v(vtune)={vstart} v(xlpf.zero)={vstart}
 
 * filter impedance at the reference rate
 iac    0 zin  dc 0 ac 1
@@ -116,33 +119,39 @@ def simulate(folder, name, values):
     return waves.read(wave), text
 
 
-def main():
-    header, netlist, folder, vdd = environment()
-    started = time.time()
+def locked_run(header, netlist, folder, vdd, vstart, probes="", stem="spur", trim=(0, 0)):
+    """Align fb to ref_buf at the pins, then run in lock; return (waveforms, log, start)."""
     start = SETTLE_PERIODS * PERIOD
     stop = (SETTLE_PERIODS + RECORD_PERIODS) * PERIOD + 0.2 * PERIOD
-    values = dict(header=header, netlist=netlist, stdcells=STDCELLS, vdd=vdd, vpark=vdd / 2,
+    values = dict(header=header, netlist=netlist, stdcells=STDCELLS, vdd=vdd, vstart=vstart,
                   delay=0.5 * PERIOD, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD,
                   clock_delay=CLOCK_DELAY, clock_high=PERIOD / 4 - EDGE, clock_period=PERIOD / 2,
-                  step=MAX_STEP, fref=sm.F_REF)
+                  step=MAX_STEP, fref=sm.F_REF, trim0=trim[0] * vdd, trim1=trim[1] * vdd)
 
     # The two driver paths differ in delay, so a short run of the drivers
     # and detector finds the clock delay that brings fb onto ref_buf at the
     # detector pins.
-    data, _ = simulate(folder, "align", dict(values, stop=ALIGN_PERIODS * PERIOD, start=0,
-                                             loop="", probes="", impedance=""))
+    data, _ = simulate(folder, f"{stem}_align", dict(values, stop=ALIGN_PERIODS * PERIOD, start=0,
+                                                     loop="", probes="", impedance=""))
     offset = sm.pin_offset(data, vdd / 2, (ALIGN_PERIODS - 2) * PERIOD)
     shift = -((offset + PERIOD / 2) % PERIOD - PERIOD / 2)
     values["clock_delay"] = CLOCK_DELAY + shift
 
-    data, text = simulate(folder, "spur", dict(values, stop=stop, start=start - 0.1 * PERIOD,
-                                               loop=LOOP, impedance=IMPEDANCE,
-                                               probes="i(vsense) v(vctrl) v(up) v(dn) v(up0) v(dn0)"))
+    data, text = simulate(folder, stem, dict(values, stop=stop, start=start - 0.1 * PERIOD,
+                                             loop=LOOP, impedance=IMPEDANCE,
+                                             probes="i(vsense) v(vctrl) v(up) v(dn) " + probes))
     residual = sm.pin_offset(data, vdd / 2, start)
     print(f"* fb less ref_buf at the detector pins: {offset * 1e12:.1f} ps in the first run, "
           f"{residual * 1e12:.2f} ps after alignment")
     if abs(residual) > ALIGN_TOLERANCE:
         raise sm.MeasureError(f"fb and ref_buf are {residual * 1e12:.1f} ps apart after alignment")
+    return data, text, start
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    started = time.time()
+    data, text, start = locked_run(header, netlist, folder, vdd, vdd / 2, "v(up0) v(dn0)")
 
     # figures
     impedance = sm.log_value(text, "z400_ohm")

@@ -15,12 +15,12 @@ from scipy.optimize import brentq
 # Loop plan
 # ----------------------------------------------------------------------
 ICP = 160e-6                # A, four units of 40 uA
-KVCO = 380e6                # Hz/V at 6.4 GHz
+KVCO = 430e6                # Hz/V, the middle lock point at typical
 N = 16
 TD = 1.25e-9 + 0.94e-9      # s, sampling delay plus mean interpolator delay
 F_REF = 400e6               # Hz
 
-F_CROSS = 2.7e6             # Hz, open-loop crossover target
+F_CROSS = 2.8e6             # Hz, open-loop crossover target
 ZERO_RATIO = 10.0           # crossover over zero
 POLE2_RATIO = 20.0          # C2 pole over crossover
 POLE3_RATIO = 40.0          # R3-C3 pole over crossover

@@ -2,17 +2,23 @@
 # ----------------------------------------------------------------------
 # plots.py  Datasheet plots from a sign-off run
 # ----------------------------------------------------------------------
-"""Draw the tuning curves and the lock transient of a run into doc/plots."""
+"""Draw the tuning curves, lock transient and loop transfer of a run into doc/plots."""
 
 import argparse
 import csv
+import json
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import loop_design  # noqa: E402
+import pll  # noqa: E402
 
 
 def read_csv(path):
@@ -52,10 +58,42 @@ def lock(run, corner, name, out):
     lower.set_xlabel("time (us)")
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
+    model = run / "spec" / "settle" / corner / "settle_model.csv"
+    if model.is_file():
+        fitted = read_csv(model)
+        offset = len(rows) - len(fitted)
+        upper.plot(time[offset:], [float(row["model_ps"]) for row in fitted], "-", linewidth=0.8,
+                   label="model")
+        upper.legend(fontsize=7)
     start = float(rows[0]["error_ps"])
     figure.suptitle(f"Settling from a {start:.0f} ps phase error, {corner}, {name}", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / f"lock_{corner}.png")
+
+
+def transfer(run, corners, name, out):
+    figure, axes = plt.subplots(1, len(corners), figsize=(3.2 * len(corners), 3.0), sharey=True, dpi=90)
+    f = np.logspace(5, 8.3, 400)
+    for axis, corner in zip(axes, corners):
+        path = run / "spec" / "model" / corner / "model_corner.json"
+        if not path.is_file():
+            sys.exit(f"plots: {path} is missing; run the sign-off first")
+        fitted = json.loads(path.read_text())["values"]
+        for label, band, vctrl, kvco, residual in pll.lock_points(fitted):
+            gain = loop_design.closed_loop(f, pll.filter_parts(fitted),
+                                           icp=pll.pump_current(fitted, residual), kvco=kvco,
+                                           n=pll.N, td=fitted["delay_s"])
+            axis.semilogx(f / 1e6, 20 * np.log10(np.abs(gain)), label=f"{label}, {vctrl:.2f} V")
+        axis.axhline(-3, color="0.6", linewidth=0.6)
+        axis.set_ylim(-20, 3)
+        axis.set_title(corner)
+        axis.set_xlabel("offset (MHz)")
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=6)
+    axes[0].set_ylabel("reference to output phase (dB)")
+    figure.suptitle(f"Closed-loop transfer at the lock points, model, {name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "transfer.png")
 
 
 def main():
@@ -68,6 +106,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     tuning(run, ["tt", "ss_hot", "ff_cold"], options.name, out)
     lock(run, "tt", options.name, out)
+    transfer(run, ["tt", "ss_hot", "ff_cold"], options.name, out)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 * The coil subcircuit comes from the simulation header, not from spice/,
 * because the kit has no inductor model.
 
-.subckt kaiden_clock vdd vss ref band0 band1 band2 pump_en park sel0 sel1 lor
+.subckt kaiden_clock vdd vss ref band0 band1 band2 pump_en park trim0 trim1 sel0 sel1 lor
 + clk_i clk_q fb vctrl low high
 
 * ----------------------------------------------------------------------
@@ -18,7 +18,8 @@ Xbias    vdd vss nbias pbias vpark                                  bias
 Xrefbuf  vdd vss ref ref_buf                                        refbuf
 Xpfd     vdd vss ref_buf fb up dn                                   pfd
 Xinterp  vdd vss nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3        interp
-Xpump    vdd vss nbias up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park
+Xptrim   vdd vss nbias trim0 trim1 ntrim                            pump_trim
+Xpump    vdd vss ntrim up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park
 +        vctrl vpark                                                pump
 
 * ----------------------------------------------------------------------
