@@ -8,7 +8,7 @@ SIGNOFF_JOBS  ?= $(shell nproc)
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
-.PHONY: all venv test signoff pending results plots clean
+.PHONY: all venv test signoff pending results plots clean logic-build logic
 
 all: test
 
@@ -23,6 +23,27 @@ build/venv/.done: requirements.txt
 # Unit tests of the measurement code
 test: venv
 	$(PYTHON) -m pytest tests -q
+
+# Control logic, Icarus and yosys builds; any warning fails the build
+LOGIC_RTL = $(sort $(wildcard rtl/*.sv))
+LOGIC_LOG = build/logic-build
+
+logic-build:
+	@mkdir -p $(LOGIC_LOG)
+	iverilog -g2012 -Wall -s kaiden_ctrl -o $(LOGIC_LOG)/kaiden_ctrl.vvp $(LOGIC_RTL) > $(LOGIC_LOG)/iverilog.log 2>&1 \
+		|| { cat $(LOGIC_LOG)/iverilog.log; exit 1; }
+	yosys -q -l $(LOGIC_LOG)/yosys.log \
+		-p "read_slang $(LOGIC_RTL) --top kaiden_ctrl; synth -top kaiden_ctrl; check -assert; stat" > /dev/null \
+		|| { tail -20 $(LOGIC_LOG)/yosys.log; exit 1; }
+	@grep -h -i -E 'warning:|sorry:' $(LOGIC_LOG)/iverilog.log $(LOGIC_LOG)/yosys.log \
+		| awk -F ' [|] ' 'NR == FNR { if ($$0 !~ /^#/ && NF) known[$$1]; next } \
+			{ for (text in known) if (index($$0, text)) next; print "unexplained: " $$0; bad = 1 } \
+			END { exit bad }' rtl/explained_warnings.txt -
+	@echo "logic-build: Icarus and yosys builds without unexplained warnings"
+
+# Self-checking logic bench around the plant
+logic: venv logic-build
+	$(PYTHON) benches/logic.py
 
 # Whole sign-off, every corner
 signoff: venv

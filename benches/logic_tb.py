@@ -1,0 +1,762 @@
+# ----------------------------------------------------------------------
+# logic_tb.py  cocotb cases of the control logic around the plant
+# ----------------------------------------------------------------------
+import copy
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import plant as plant_model  # noqa: E402
+import tuning  # noqa: E402
+
+CORNERS = Path(os.environ.get("LOGIC_CORNERS", ROOT / "tests/cases/model_corners.json"))
+RESULT = os.environ.get("LOGIC_RESULT")
+
+PCLK_NS = 10
+RELEASE_NS = 100
+TARGET_HZ = plant_model.N_FB * plant_model.F_REF
+TARGET_COUNT = 256
+LOCK_LIMIT_US = 10.0
+LOR_LIMIT_NS = 200.0
+WATCHDOG_US = 5.0
+
+# ----------------------------------------------------------------------
+# Register map
+# ----------------------------------------------------------------------
+MODE, BAND, TRIM, STATUS, COUNT, RAIL = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+AUTOMATIC, BYPASS, STOP = 0, 1, 2
+START, SETTLE, COUNTING, DECIDE, PULL_IN, LOCKED, NO_REF, FAILED = range(8)
+WATCHED = ("lock", "lor", "fail", "sel0", "sel1", "park", "pump_en", "band")
+
+
+def unsigned(value):
+    """Integer of a bus or single-bit value; raises on x or z."""
+    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+
+# ----------------------------------------------------------------------
+# Corners and band placement
+# ----------------------------------------------------------------------
+def corner(name, path=CORNERS):
+    return copy.deepcopy(plant_model.load_corners(path)[name])
+
+
+def count_of(frequency):
+    """Reference cycles in a 64-cycle window of clk at a VCO frequency."""
+    return TARGET_COUNT * TARGET_HZ / frequency
+
+
+def scale_bands(c, factor):
+    c["band_hz"] = [f * factor for f in c["band_hz"]]
+
+
+def place_band(c, band, count):
+    """Scale every band so that one band counts the given value at vpark."""
+    scale_bands(c, TARGET_HZ * TARGET_COUNT / count / c["band_hz"][band])
+
+
+def place_between(c, band, margin):
+    """Scale every band so that band's count error exceeds band + 1's by margin counts."""
+    def excess(factor):
+        low = count_of(c["band_hz"][band] * factor) - TARGET_COUNT
+        high = TARGET_COUNT - count_of(c["band_hz"][band + 1] * factor)
+        return low - high - margin
+
+    low, high = 0.9, 1.1
+    for _ in range(60):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    scale_bands(c, (low + high) / 2)
+
+
+def place_pair(c, band, count_low, count_high):
+    """Set the counts of a band and the next one at vpark, moving the bands beyond with them."""
+    scale_bands(c, TARGET_HZ * TARGET_COUNT / count_low / c["band_hz"][band])
+    ratio = TARGET_HZ * TARGET_COUNT / count_high / c["band_hz"][band + 1]
+    c["band_hz"][band + 1:] = [f * ratio for f in c["band_hz"][band + 1:]]
+
+
+def band_below(c):
+    return max(band for band in range(7) if c["band_hz"][band] < TARGET_HZ)
+
+
+def nearest_band(c):
+    """Band whose count at vpark is nearest the target, the lower one on a tie."""
+    errors = [round(abs(count_of(f) - TARGET_COUNT), 6) for f in c["band_hz"]]
+    return min(range(8), key=lambda band: (errors[band], band))
+
+
+def band_near_target(c):
+    return min(range(8), key=lambda band: abs(c["band_hz"][band] - TARGET_HZ))
+
+
+def compress_curve(c, band, top_hz):
+    """Scale the tuning curve about vpark so that the band reaches only top_hz at clamp_high."""
+    reach = tuning.frequency(c, band, c["clamp_high"]) - c["band_hz"][band]
+    wanted = top_hz - c["band_hz"][band]
+    mean = sum(c["curve_hz"]) / len(c["curve_hz"])
+    c["curve_hz"] = [mean + (f - mean) * wanted / reach for f in c["curve_hz"]]
+
+
+# ----------------------------------------------------------------------
+# Bench around the plant
+# ----------------------------------------------------------------------
+class Bench:
+    def __init__(self, dut, c, start_vctrl=0.0, clock_alive=True):
+        self.dut = dut
+        self.corner = c
+        self.plant = plant_model.Plant(c, start_vctrl)
+        self.clock_alive = clock_alive
+        self.force_low = False
+        self.force_high = False
+        self.close_phase = None
+        self.closes = []
+        self.origin_ps = 0
+        self.release_ps = 0
+        self.changes = {name: [] for name in WATCHED}
+        self.vctrl_low = self.plant.vctrl
+        self.vctrl_high = self.plant.vctrl
+        self.pump_was_on = False
+
+    # ------------------------------------------------------------------
+    # Start and stimulus
+    # ------------------------------------------------------------------
+    async def start(self, release=True):
+        d = self.dut
+        d.rst_n.value = 0
+        for name in ("clk", "ref_clk", "vwin_low", "vwin_high", "psel", "penable", "pwrite",
+                     "paddr", "pwdata"):
+            getattr(d, name).value = 0
+        cocotb.start_soon(Clock(d.pclk, PCLK_NS, "ns").start())
+        await Timer(1, "ns")
+        self.origin_ps = get_sim_time("ps")
+        for name in WATCHED:
+            cocotb.start_soon(self.watch(name))
+        cocotb.start_soon(self.drive())
+        if release:
+            await Timer(RELEASE_NS - 1, "ns")
+            await self.release()
+
+    async def release(self):
+        self.dut.rst_n.value = 1
+        self.release_ps = get_sim_time("ps")
+
+    async def drive(self):
+        d, p = self.dut, self.plant
+        while True:
+            p.band = unsigned(d.band.value)
+            p.pump_en = bool(unsigned(d.pump_en.value))
+            p.park = bool(unsigned(d.park.value))
+            p.trim = unsigned(d.trim.value)
+            if p.pump_en and not self.pump_was_on:
+                self.closes.append(get_sim_time("ps"))
+                if self.close_phase is not None:
+                    p.align_reference(self.close_phase)
+            self.pump_was_on = p.pump_en
+
+            for t, name, level in p.run_period():
+                await self.until_plant_time(t)
+                if name == "ref":
+                    d.ref_clk.value = level
+                elif self.clock_alive:
+                    d.clk.value = level
+            self.vctrl_low = min(self.vctrl_low, p.vctrl)
+            self.vctrl_high = max(self.vctrl_high, p.vctrl)
+            d.vwin_low.value = int(p.vwin_low or self.force_low)
+            d.vwin_high.value = int(p.vwin_high or self.force_high)
+            await self.until_plant_time(p.time)
+
+    async def until_plant_time(self, t):
+        wait = self.origin_ps + round(t * 1e12) - get_sim_time("ps")
+        if wait > 0:
+            await Timer(wait, "ps")
+
+    async def watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await signal.value_change
+            self.changes[name].append((get_sim_time("ps"), unsigned(signal.value)))
+
+    # ------------------------------------------------------------------
+    # APB
+    # ------------------------------------------------------------------
+    async def write(self, address, data):
+        d = self.dut
+        await RisingEdge(d.pclk)
+        d.psel.value, d.pwrite.value, d.paddr.value, d.pwdata.value = 1, 1, address, data
+        await RisingEdge(d.pclk)
+        d.penable.value = 1
+        await RisingEdge(d.pclk)
+        ready = unsigned(d.pready.value)
+        d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
+        if ready != 1:
+            raise AssertionError(f"no pready on the write to {address:#04x}")
+
+    async def read(self, address):
+        d = self.dut
+        await RisingEdge(d.pclk)
+        d.psel.value, d.pwrite.value, d.paddr.value = 1, 0, address
+        await RisingEdge(d.pclk)
+        d.penable.value = 1
+        await RisingEdge(d.pclk)
+        ready = unsigned(d.pready.value)
+        data = unsigned(d.prdata.value)
+        d.psel.value, d.penable.value = 0, 0
+        if ready != 1:
+            raise AssertionError(f"no pready on the read of {address:#04x}")
+        return data
+
+    # ------------------------------------------------------------------
+    # Waits and read-outs
+    # ------------------------------------------------------------------
+    def value(self, name):
+        return unsigned(getattr(self.dut, name).value)
+
+    def now_us(self):
+        return (get_sim_time("ps") - self.release_ps) / 1e6
+
+    def us_since_release(self, time_ps):
+        return (time_ps - self.release_ps) / 1e6
+
+    async def wait_for(self, name, level, limit_us, poll_ns=20):
+        """Time in ps at which an output takes a level, or None within the limit."""
+        end = get_sim_time("ps") + round(limit_us * 1e6)
+        while get_sim_time("ps") < end:
+            if self.value(name) == level:
+                changes = [t for t, v in self.changes[name] if v == level]
+                return changes[-1] if changes else get_sim_time("ps")
+            await Timer(poll_ns, "ns")
+        return None
+
+    async def wait_us(self, duration):
+        await Timer(round(duration * 1e6), "ps")
+
+    def rises(self, name):
+        return [t for t, v in self.changes[name] if v == 1]
+
+    def select(self):
+        return (self.value("sel1"), self.value("sel0"))
+
+
+class Checks:
+    """Collects failed checks of a case and fails it at the end with all of them."""
+
+    def __init__(self, dut):
+        self.log = dut._log
+        self.failed = []
+
+    def __call__(self, condition, text):
+        if not condition:
+            self.failed.append(text)
+            self.log.error("check failed: %s", text)
+        return condition
+
+    def done(self):
+        if self.failed:
+            raise AssertionError("; ".join(self.failed))
+
+
+def report(**figures):
+    if RESULT:
+        Path(RESULT).write_text(json.dumps(figures))
+    for name, value in figures.items():
+        cocotb.log.info("%s = %s", name, value)
+
+
+# ----------------------------------------------------------------------
+# Shared sequences
+# ----------------------------------------------------------------------
+async def lock_case(dut, c, start_vctrl=0.0, expected_band=None, limit_us=LOCK_LIMIT_US,
+                    settle_us=1.0, check=None):
+    """Reset, search and lock, then check the locked state; returns the bench."""
+    check = check or Checks(dut)
+    bench = Bench(dut, c, start_vctrl)
+    await bench.start()
+    locked = await bench.wait_for("lock", 1, limit_us + 0.5)
+    if check(locked is not None, f"no lock within {limit_us} us"):
+        lock_us = bench.us_since_release(locked)
+        check(lock_us <= limit_us, f"lock after {lock_us:.2f} us, over {limit_us} us")
+        await bench.wait_us(settle_us)
+        check(bench.value("lock") == 1, "lock lost after it was declared")
+        check(bench.select() == (0, 1), f"select {bench.select()} in lock, not the PLL clock")
+        error = bench.plant.frequency() / TARGET_HZ - 1
+        check(abs(error) < 1e-4, f"VCO {error * 100:.3f}% off the target in lock")
+        cocotb.log.info("lock after %.3f us, band %d, vctrl %.3f V, phase error %.1f ps",
+                        lock_us, bench.value("band"), bench.plant.vctrl,
+                        bench.plant.last_error * 1e12)
+    if expected_band is not None:
+        check(bench.value("band") == expected_band,
+              f"band {bench.value('band')}, expected {expected_band}")
+    check(bench.value("fail") == 0, "fail raised")
+    return bench, check
+
+
+async def fail_case(dut, c, limit_us, start_vctrl=0.0):
+    """Reset and expect fail with no lock and the outputs stopped."""
+    check = Checks(dut)
+    bench = Bench(dut, c, start_vctrl)
+    await bench.start()
+    failed = await bench.wait_for("fail", 1, limit_us)
+    if check(failed is not None, f"no fail within {limit_us} us"):
+        cocotb.log.info("fail after %.3f us", bench.us_since_release(failed))
+        await bench.wait_us(0.1)
+        check(bench.select() == (0, 0), f"select {bench.select()} after fail, not stop")
+        check((bench.value("park"), bench.value("pump_en")) == (1, 0), "pump not parked after fail")
+        status = await bench.read(STATUS)
+        check(status & 0x4, f"status {status:#x} does not report fail")
+        check(status >> 8 & 0xF == FAILED, f"status {status:#x} does not show the failed state")
+    check(not bench.rises("lock"), "lock declared on the way to fail")
+    check(not bench.rises("sel0"), "PLL clock selected on the way to fail")
+    return bench, check
+
+
+# ----------------------------------------------------------------------
+# Lock from reset at each corner
+# ----------------------------------------------------------------------
+async def corner_lock(dut, name):
+    c = corner(name)
+    _, check = await lock_case(dut, c, expected_band=nearest_band(c))
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lock_tt(dut):
+    await corner_lock(dut, "tt")
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lock_ss_hot(dut):
+    await corner_lock(dut, "ss_hot")
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lock_ff_cold(dut):
+    await corner_lock(dut, "ff_cold")
+
+
+# The band pair around the target is moved to equal count errors, the
+# largest residual, and the search may keep either band.
+async def worst_residual(dut, name):
+    c = corner(name)
+    below = band_below(c)
+    place_between(c, below, 0.0)
+    _, check = await lock_case(dut, c)
+    check(bench_band(dut) in (below, below + 1), f"band {bench_band(dut)} outside {below} and {below + 1}")
+    check.done()
+
+
+def bench_band(dut):
+    return unsigned(dut.band.value)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def worst_residual_tt(dut):
+    await worst_residual(dut, "tt")
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def worst_residual_ss_hot(dut):
+    await worst_residual(dut, "ss_hot")
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def worst_residual_ff_cold(dut):
+    await worst_residual(dut, "ff_cold")
+
+
+# ----------------------------------------------------------------------
+# Lock points and band edges
+# ----------------------------------------------------------------------
+# These cases start with the filter at vpark, so every search count is that
+# of the band table and the expected band is known exactly.
+async def placed_lock(dut, name, place, vwin_margin=None):
+    c = corner(name)
+    place(c)
+    if vwin_margin is not None:
+        c["vwin_low"] = vwin_margin
+        c["vwin_high"] = c["vdd"] - vwin_margin
+    band = nearest_band(c)
+    cocotb.log.info("counts at vpark: %s, expected band %d",
+                    " ".join(f"{count_of(f):.2f}" for f in c["band_hz"]), band)
+    bench, check = await lock_case(dut, c, start_vctrl=c["vpark"], expected_band=band)
+    check(bench.vctrl_low >= c["clamp_low"] and bench.vctrl_high <= c["clamp_high"],
+          "vctrl outside the clamps")
+    steps = await bench.read(RAIL)
+    cocotb.log.info("rail steps %d, vctrl in lock %.3f V", steps, bench.plant.vctrl)
+    check(steps == 0, f"{steps} rail steps")
+    check.done()
+
+
+# Whole counts give readings free of the phase at which the window opens.
+# A band 3 counts off is the largest residual that the search keeps: 253
+# against 260 keeps the upper band below vpark, 259 against 252 the lower
+# band above it.
+def lowest_point(c):
+    place_pair(c, band_below(c), 260, 253)
+
+
+def highest_point(c):
+    place_pair(c, band_below(c), 259, 252)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lock_point_lowest(dut):
+    await placed_lock(dut, "ss_hot", lowest_point)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lock_point_highest(dut):
+    await placed_lock(dut, "ss_hot", highest_point)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def band_edge_inside(dut):
+    # band 3 counts 257.3, kept by its binary step
+    await placed_lock(dut, "tt", lambda c: place_band(c, 3, TARGET_COUNT + 1.3))
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def band_edge_outside(dut):
+    # band 3 counts 254.7 and is dropped by its binary step; the neighbour step brings it back
+    await placed_lock(dut, "tt", lambda c: place_band(c, 3, TARGET_COUNT - 1.3))
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def band_tie(dut):
+    # Bands 3 and 4 count exactly 258 and 254, so both are 2 off and band 3 must be kept.
+    def tie(c):
+        c["band_hz"][3] = TARGET_HZ * TARGET_COUNT / 258
+        c["band_hz"][4] = TARGET_HZ * TARGET_COUNT / 254
+    await placed_lock(dut, "tt", tie)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def residual_vwin_0p38_low(dut):
+    await placed_lock(dut, "ss_hot", lowest_point, vwin_margin=0.38)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def residual_vwin_0p38_high(dut):
+    await placed_lock(dut, "ss_hot", highest_point, vwin_margin=0.38)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def residual_vwin_0p32_low(dut):
+    await placed_lock(dut, "ss_hot", lowest_point, vwin_margin=0.32)
+
+
+# ----------------------------------------------------------------------
+# Searches that must end in fail
+# ----------------------------------------------------------------------
+async def short_case(dut, short):
+    # Band 7 passes the search 3 counts slow, but its curve tops out short of the target.
+    c = corner("ss_hot")
+    place_band(c, 7, TARGET_COUNT + 3)
+    compress_curve(c, 7, TARGET_HZ * (1 - short))
+    bench, check = await fail_case(dut, c, limit_us=30, start_vctrl=c["vpark"])
+    check(len(bench.closes) == 2, f"{len(bench.closes)} loop closes, not one for each search")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def short_0p1(dut):
+    await short_case(dut, 0.001)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def short_0p5(dut):
+    await short_case(dut, 0.005)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def no_band(dut):
+    c = corner("tt")
+    place_band(c, 7, TARGET_COUNT * 1.05)
+    _, check = await fail_case(dut, c, limit_us=8)
+    check.done()
+
+
+# ----------------------------------------------------------------------
+# Loss of reference
+# ----------------------------------------------------------------------
+async def lor_sequence(bench, check, outage_us=1.0):
+    """Stop the reference high in lock; returns last edge to lor in ns."""
+    p = bench.plant
+    p.stop_reference(high=True)
+    while p.ref_running:
+        await Timer(1, "ns")
+    last_edge_ps = bench.origin_ps + round(p.last_ref_edge * 1e12)
+    raised = await bench.wait_for("lor", 1, 1.0, poll_ns=5)
+    if not check(raised is not None, "no lor within 1 us of the last reference edge"):
+        return None
+    flag_ns = (raised - last_edge_ps) / 1e3
+    check(flag_ns <= LOR_LIMIT_NS, f"lor {flag_ns:.1f} ns after the last edge")
+    for name, level in (("sel0", 0), ("sel1", 0), ("park", 1), ("pump_en", 0)):
+        done = [t for t, v in bench.changes[name] if v == level and t >= last_edge_ps]
+        if bench.value(name) == level and not done:
+            done = [last_edge_ps]
+        check(done and (done[-1] - last_edge_ps) / 1e3 <= LOR_LIMIT_NS,
+              f"{name} not {level} within {LOR_LIMIT_NS} ns of the last edge")
+    check(bench.value("lock") == 0, "lock still high with the reference stopped")
+    await bench.wait_us(outage_us)
+    return flag_ns
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def loss_of_reference(dut):
+    c = corner("tt")
+    bench, check = await lock_case(dut, c, expected_band=nearest_band(c))
+    bench.vctrl_low = bench.plant.vctrl
+    flag_ns = await lor_sequence(bench, check)
+    if flag_ns is not None:
+        cocotb.log.info("lor %.1f ns after the last edge, vctrl down to %.3f V",
+                        flag_ns, bench.vctrl_low)
+        check(bench.vctrl_low >= c["clamp_low"] - 1e-9, "vctrl below the clamp")
+        bench.plant.start_reference()
+        restart_ps = get_sim_time("ps")
+        cleared = await bench.wait_for("lor", 0, 1.0)
+        check(cleared is not None, "lor not cleared after the reference returned")
+        relocked = await bench.wait_for("lock", 1, LOCK_LIMIT_US)
+        if check(relocked is not None, "no relock after the reference returned"):
+            cocotb.log.info("relock %.2f us after the reference returned", (relocked - restart_ps) / 1e6)
+            await bench.wait_us(0.5)
+            check(bench.select() == (0, 1), "PLL clock not selected after relock")
+    check(bench.value("fail") == 0, "fail raised")
+    check.done()
+
+
+# ----------------------------------------------------------------------
+# Dead logic clock
+# ----------------------------------------------------------------------
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def dead_clock(dut):
+    check = Checks(dut)
+    bench = Bench(dut, corner("tt"), clock_alive=False)
+    await bench.start()
+    check((bench.value("band"), bench.value("park"), bench.value("pump_en")) == (4, 1, 0),
+          "reset outputs not held without clk")
+    failed = await bench.wait_for("fail", 1, WATCHDOG_US + 1.0)
+    if check(failed is not None, "watchdog did not raise fail"):
+        at = bench.us_since_release(failed)
+        cocotb.log.info("watchdog fail %.3f us after reset release", at)
+        check(WATCHDOG_US <= at <= WATCHDOG_US + 0.1, f"watchdog fail at {at:.3f} us, not 5 us")
+    status = await bench.read(STATUS)
+    check(status & 0xC == 0xC, f"status {status:#x} lacks fail and the clock fail bit")
+    await bench.write(MODE, BYPASS)
+    await bench.wait_us(0.05)
+    check(bench.select() == (1, 0), f"select {bench.select()} in bypass without clk")
+    check(await bench.read(MODE) == BYPASS, "mode not read back without clk")
+    check.done()
+
+
+# ----------------------------------------------------------------------
+# Rail flags during pull-in and after lock
+# ----------------------------------------------------------------------
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def rail_during_pull_in(dut):
+    # A high flag in the wait window and a 0.4 us flag after it must not end the attempt.
+    check = Checks(dut)
+    c = corner("tt")
+    bench = Bench(dut, c)
+    await bench.start()
+    closed = await bench.wait_for("pump_en", 1, 6.0)
+    if check(closed is not None, "loop never closed"):
+        await bench.wait_us(0.1)
+        bench.force_high = True
+        await bench.wait_us(0.4)
+        bench.force_high = False
+        await bench.wait_us(0.3)
+        bench.force_low = True
+        await bench.wait_us(0.4)
+        bench.force_low = False
+        locked = await bench.wait_for("lock", 1, 6.0)
+        if check(locked is not None, "no lock after short rail flags in pull-in"):
+            check(bench.us_since_release(locked) <= LOCK_LIMIT_US,
+                  f"lock after {bench.us_since_release(locked):.2f} us")
+        check(len(bench.closes) == 1, f"{len(bench.closes)} loop closes, the attempt was ended")
+    check(bench.value("fail") == 0, "fail raised")
+    check.done()
+
+
+async def drift_case(dut, name, drift_hz, expect_steps):
+    """Lock at the cold end, then move the VCO by drift_hz over 3 us."""
+    c = corner(name)
+    bench = Bench(dut, c)
+    p = bench.plant
+    p.frequency_offset = -drift_hz
+    await bench.start()
+    check = Checks(dut)
+    locked = await bench.wait_for("lock", 1, LOCK_LIMIT_US + 0.5)
+    if check(locked is not None, "no lock at the cold end"):
+        cocotb.log.info("locked at the cold end, band %d, vctrl %.3f V", bench.value("band"), p.vctrl)
+        for step in range(1, 301):
+            p.frequency_offset = -drift_hz * (1 - step / 300)
+            await bench.wait_us(0.01)
+        relocked = await bench.wait_for("lock", 1, 8.0)
+        check(relocked is not None, "no lock at the hot end")
+        await bench.wait_us(1.0)
+        check(bench.value("lock") == 1, "lock lost at the hot end")
+        steps = await bench.read(RAIL)
+        cocotb.log.info("hot end: band %d, vctrl %.3f V, %d rail steps",
+                        bench.value("band"), p.vctrl, steps)
+        check(steps == expect_steps, f"{steps} rail steps, expected {expect_steps}")
+    check(bench.value("fail") == 0, "fail raised")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def drift_after_lock(dut):
+    c = corner("ss_hot")
+    cocotb.log.info("drift_hz %.4g from the parameter file", c["drift_hz"])
+    await drift_case(dut, "ss_hot", c["drift_hz"], expect_steps=0)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def drift_rail_step(dut):
+    # 4% of drift is more than the window holds, so the band must step once.
+    await drift_case(dut, "tt", -0.04 * TARGET_HZ, expect_steps=1)
+
+
+# ----------------------------------------------------------------------
+# Modes, reset and registers
+# ----------------------------------------------------------------------
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def bypass_and_stop(dut):
+    c = corner("tt")
+    bench, check = await lock_case(dut, c)
+    for mode, select in ((BYPASS, (1, 0)), (STOP, (0, 0)), (AUTOMATIC, (0, 1)), (BYPASS, (1, 0)),
+                         (AUTOMATIC, (0, 1))):
+        await bench.write(MODE, mode)
+        await bench.wait_us(0.1)
+        check(bench.select() == select, f"select {bench.select()} in mode {mode}, not {select}")
+        check(bench.value("lock") == 1, f"lock lost in mode {mode}")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def reset_mid_search(dut):
+    check = Checks(dut)
+    c = corner("tt")
+    bench = Bench(dut, c)
+    await bench.start()
+    await bench.wait_us(1.5)
+    check(bench.value("park") == 1 and bench.value("lock") == 0, "not searching at 1.5 us")
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    outputs = {name: bench.value(name) for name in WATCHED}
+    expected = {"lock": 0, "lor": 0, "fail": 0, "sel0": 0, "sel1": 0, "park": 1, "pump_en": 0,
+                "band": 4}
+    check(outputs == expected, f"outputs in reset {outputs}")
+    await bench.wait_us(0.2)
+    await bench.release()
+    locked = await bench.wait_for("lock", 1, LOCK_LIMIT_US + 0.5)
+    if check(locked is not None, "no lock after the second release"):
+        check(bench.us_since_release(locked) <= LOCK_LIMIT_US, "slow lock after the second release")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def registers(dut):
+    check = Checks(dut)
+    c = corner("tt")
+    bench = Bench(dut, c)
+    await bench.start()
+
+    # reset values
+    resets = {MODE: 0, BAND: 0x4, TRIM: 0x2, COUNT: 0, RAIL: 0}
+    for address, value in resets.items():
+        read = await bench.read(address)
+        check(read == value, f"register {address:#04x} reads {read:#x} after reset, not {value:#x}")
+    status = await bench.read(STATUS)
+    check(status & 0xF == 0 and status >> 4 & 0x7 == 4, f"status {status:#x} after reset")
+
+    # writable fields, with every bit set and cleared
+    for address, mask in ((MODE, 0x3), (BAND, 0xF), (TRIM, 0x3)):
+        for value in (mask, 0, 0x5 & mask, 0xA & mask):
+            await bench.write(address, value | 0xFFFFFFF0 & ~mask)
+            read = await bench.read(address)
+            check(read == value, f"register {address:#04x} reads {read:#x} after writing {value:#x}")
+    check(bench.value("trim") == 0x2, f"trim port {bench.value('trim')} after writing 2")
+    await bench.write(MODE, AUTOMATIC)
+    await bench.write(BAND, 0x4)
+
+    # read-only registers ignore writes and alias nothing
+    for address in (STATUS, COUNT, RAIL):
+        await bench.write(address, 0xFFFFFFFF)
+    check(await bench.read(RAIL) == 0, "rail step count changed on a write")
+    check(await bench.read(COUNT) != 0x3FF, "last count took a written value")
+    for address, value in ((MODE, AUTOMATIC), (BAND, 0x4), (TRIM, 0x2)):
+        read = await bench.read(address)
+        check(read == value, f"register {address:#04x} reads {read:#x} after writes elsewhere")
+
+    # band override reaches the port and the status
+    await bench.write(BAND, 0x8 | 6)
+    await bench.wait_us(0.2)
+    check(bench.value("band") == 6, f"band port {bench.value('band')} under override 6")
+    status = await bench.read(STATUS)
+    check(status >> 4 & 0x7 == 6, f"status band {status >> 4 & 7} under override 6")
+    await bench.write(BAND, 0x4)
+    await bench.write(TRIM, 0x2)
+
+    # the logic then locks; status, count and state follow
+    locked = await bench.wait_for("lock", 1, LOCK_LIMIT_US)
+    if check(locked is not None, "no lock after the register writes"):
+        await bench.wait_us(0.1)
+        status = await bench.read(STATUS)
+        check(status & 0x7 == 0x1, f"status {status:#x} in lock")
+        check(status >> 8 & 0xF == LOCKED, f"state {status >> 8 & 0xF} in lock")
+        check(status >> 4 & 0x7 == bench.value("band"), "status band differs from the port")
+        count = await bench.read(COUNT)
+        check(abs(count - TARGET_COUNT) <= 1, f"last count {count} in lock")
+    check.done()
+
+
+# ----------------------------------------------------------------------
+# Entries for the model bench
+# ----------------------------------------------------------------------
+def entry_corner():
+    c = corner(os.environ["LOGIC_CORNER"], Path(os.environ["LOGIC_PARAMS"]))
+    residual = os.environ.get("LOGIC_RESIDUAL_PCT")
+    if residual is not None:
+        band = band_near_target(c)
+        scale_bands(c, TARGET_HZ * (1 + float(residual) / 100) / c["band_hz"][band])
+    return c
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us", skip=os.environ.get("LOGIC_ENTRY") != "lock")
+async def entry_lock(dut):
+    c = entry_corner()
+    bench = Bench(dut, c)
+    bench.close_phase = float(os.environ.get("LOGIC_PHASE_PS", "0")) * 1e-12
+    await bench.start()
+    locked = await bench.wait_for("lock", 1, 40.0)
+    if locked is None:
+        raise AssertionError("no lock within 40 us")
+    report(lock_time_us=round(bench.us_since_release(locked), 4), band=bench.value("band"))
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us", skip=os.environ.get("LOGIC_ENTRY") != "lor")
+async def entry_lor(dut):
+    c = entry_corner()
+    bench = Bench(dut, c)
+    await bench.start()
+    if await bench.wait_for("lock", 1, 40.0) is None:
+        raise AssertionError("no lock within 40 us")
+    await bench.wait_us(0.5)
+    check = Checks(dut)
+    flag_ns = await lor_sequence(bench, check, outage_us=0.1)
+    if flag_ns is None:
+        raise AssertionError("no lor")
+    report(lor_flag_ns=round(flag_ns, 2))

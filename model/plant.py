@@ -1,0 +1,307 @@
+# ----------------------------------------------------------------------
+# plant.py  Time-domain model of the analog loop around the logic
+# ----------------------------------------------------------------------
+"""Detector, pump, filter, VCO and dividers stepped in fixed sub-steps.
+
+The filter state is (v_zero, v_ctrl, v_tune). Over a sub-step h the pump
+current i and the park source are held, so
+
+    x[k+1] = Ad x[k] + Bd (i, vpark),   (Ad, Bd) from expm([[A, B], [0, 0]] h)
+
+with A from the third-order filter and, while park is high, a conductance
+1 / park_r from vctrl to vpark. The VCO advances its phase by f(band,
+v_tune) h, fb rises every 16 VCO cycles and clk toggles every 32.
+"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+from scipy.linalg import expm
+
+import loop_design
+import tuning
+
+F_REF = 400e6
+N_FB = 16                   # VCO cycles a feedback cycle
+N_CLK = 64                  # VCO cycles a logic clock cycle
+SUBSTEPS = 8                # sub-steps a reference period
+CORNER_KEYS = ("vdd", "vpark", "vwin_low", "vwin_high", "clamp_low", "clamp_high",
+               "band_hz", "curve_band", "curve_vctrl", "curve_hz", "drift_hz",
+               "icp", "filter", "delay_s", "park_r")
+FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
+TABLE_STEP = 1e-3           # V, grid of the tuning table
+
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+def load_corners(path):
+    """Corners of a model parameter file, checked against the schema."""
+    data = json.loads(Path(path).read_text())
+    corners = data.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise ValueError(f"{path}: no corners")
+    for name, corner in corners.items():
+        check_corner(corner, name)
+    return corners
+
+
+def check_corner(corner, name="corner"):
+    missing = [key for key in CORNER_KEYS if key not in corner]
+    missing += [f"filter.{key}" for key in FILTER_KEYS if key not in corner.get("filter", {})]
+    if missing:
+        raise ValueError(f"{name}: missing {', '.join(missing)}")
+    if len(corner["band_hz"]) != 8:
+        raise ValueError(f"{name}: band_hz needs 8 values, not {len(corner['band_hz'])}")
+    if len(corner["curve_vctrl"]) != len(corner["curve_hz"]) or len(corner["curve_hz"]) < 2:
+        raise ValueError(f"{name}: curve_vctrl and curve_hz must pair up, at least two points")
+    if not corner["clamp_low"] < corner["vwin_low"] < corner["vwin_high"] < corner["clamp_high"]:
+        raise ValueError(f"{name}: clamps and vwin thresholds out of order")
+    for key in ("icp", "delay_s", "park_r"):
+        if not corner[key] > 0:
+            raise ValueError(f"{name}: {key} must be positive")
+
+
+def filter_parts(corner):
+    return tuple(float(corner["filter"][key]) for key in FILTER_KEYS)
+
+
+def discrete_filter(corner, h, park):
+    """Ad and Bd of the filter over a sub-step, inputs (pump current, vpark)."""
+    r1, c1, c2, r3, c3 = filter_parts(corner)
+    a = loop_design.filter_matrix(r1, c1, c2, r3, c3)[:3, :3]
+    b = np.zeros((3, 2))
+    b[1, 0] = 1 / c2
+    if park:
+        g = 1 / (corner["park_r"] * c2)
+        a = a.copy()
+        a[1, 1] -= g
+        b[1, 1] = g
+    m = np.zeros((5, 5))
+    m[:3, :3] = a
+    m[:3, 3:] = b
+    e = expm(m * h)
+    return e[:3, :3], e[:3, 3:]
+
+
+# ----------------------------------------------------------------------
+# Plant
+# ----------------------------------------------------------------------
+class Plant:
+    """Loop around the logic, advanced one reference period at a time.
+
+    Inputs set by the caller: band, pump_en, park, trim, frequency_offset
+    (Hz added to every band), and the reference through stop_reference,
+    start_reference and shift_reference.
+    """
+
+    def __init__(self, corner, start_vctrl=0.0, f_ref=F_REF):
+        check_corner(corner)
+        self.corner = corner
+        self.period = 1 / f_ref
+        self.h = self.period / SUBSTEPS
+        self.vpark = float(corner["vpark"])
+
+        self.filters = {park: discrete_filter(corner, self.h, park) for park in (False, True)}
+        self.delay = max(1, round(corner["delay_s"] / self.h))
+        self.pipeline = [0.0] * self.delay
+
+        # tuning table, held at its ends outside the clamp range
+        self.v_low = float(corner["clamp_low"])
+        self.v_high = float(corner["clamp_high"])
+        grid = np.arange(self.v_low, self.v_high + TABLE_STEP / 2, TABLE_STEP)
+        self.grid_points = grid.size
+        self.tables = [tuning.frequency(corner, band, grid).tolist() for band in range(8)]
+
+        # inputs
+        self.band = 4
+        self.pump_en = False
+        self.park = True
+        self.trim = 2
+        self.frequency_offset = 0.0
+
+        # state
+        self.time = 0.0
+        self.state = np.full(3, float(start_vctrl))
+        self.state[1] = self.clamped(self.state[1])
+        self.vco_phase = 0.0            # VCO cycles since start
+        self.up = False
+        self.dn = False
+        self.up_since = 0.0
+        self.dn_since = 0.0
+        self.clk_level = 0
+        self.ref_level = 0
+        self.ref_running = True
+        self.ref_stopping = False
+        self.ref_stop_high = True
+        self.next_ref_rise = self.period / 2
+        self.last_ref_edge = None
+        self.last_error = 0.0           # fb less ref at the last detector pulse, s
+        self.charge = 0.0               # net pump charge delivered so far, C
+
+    # ------------------------------------------------------------------
+    # Read-outs
+    # ------------------------------------------------------------------
+    @property
+    def vctrl(self):
+        return float(self.state[1])
+
+    @property
+    def vtune(self):
+        return float(self.state[2])
+
+    @property
+    def vwin_low(self):
+        return self.vctrl < self.corner["vwin_low"]
+
+    @property
+    def vwin_high(self):
+        return self.vctrl > self.corner["vwin_high"]
+
+    def clamped(self, v):
+        return min(max(v, self.corner["clamp_low"]), self.corner["clamp_high"])
+
+    def frequency(self, vtune=None):
+        """VCO frequency of the present band at vtune, Hz."""
+        v = self.vtune if vtune is None else vtune
+        position = (min(max(v, self.v_low), self.v_high) - self.v_low) / TABLE_STEP
+        index = min(int(position), self.grid_points - 2)
+        fraction = position - index
+        table = self.tables[self.band]
+        return table[index] + fraction * (table[index + 1] - table[index]) + self.frequency_offset
+
+    def pump_current(self):
+        return self.corner["icp"] * (1 + (self.trim - 2) / 8)
+
+    # ------------------------------------------------------------------
+    # Reference control
+    # ------------------------------------------------------------------
+    def stop_reference(self, high=True):
+        """Stop after the next edge that leaves the reference at the given level."""
+        self.ref_stopping = True
+        self.ref_stop_high = high
+
+    def start_reference(self, delay=0.0):
+        """Restart with a rising edge after half a period plus delay."""
+        if not self.ref_running:
+            self.ref_running = True
+            self.ref_stopping = False
+            self.next_ref_rise = self.time + delay + self.period / 2
+
+    def shift_reference(self, shift):
+        """Move every later reference edge by shift seconds."""
+        self.next_ref_rise += shift
+
+    def align_reference(self, fb_less_ref):
+        """Place a reference edge fb_less_ref ahead of the next fb edge.
+
+        When that edge would fall before now, the detector is set as if it
+        had just been seen, so the pulse is still exactly fb_less_ref wide.
+        """
+        to_fb = (N_FB * (math.floor(self.vco_phase / N_FB) + 1) - self.vco_phase) / self.frequency()
+        rise = self.time + to_fb - fb_less_ref
+        self.up = self.dn = False
+        if rise <= self.time:
+            self.up, self.up_since = True, rise
+            rise += self.period
+        self.next_ref_rise = rise
+
+    # ------------------------------------------------------------------
+    # Stepping
+    # ------------------------------------------------------------------
+    def ref_edges(self, end):
+        """Reference edges (time, level) in (time, end]."""
+        edges = []
+        while self.ref_running:
+            if self.ref_level:
+                t = max(self.next_ref_rise - self.period / 2, self.time)
+                if t > end:
+                    break
+                edges.append((t, 0))
+                self.ref_level = 0
+                if self.ref_stopping and not self.ref_stop_high:
+                    self.ref_running = False
+            else:
+                t = self.next_ref_rise
+                if t > end:
+                    break
+                edges.append((t, 1))
+                self.ref_level = 1
+                self.next_ref_rise = t + self.period
+                if self.ref_stopping and self.ref_stop_high:
+                    self.ref_running = False
+        if edges:
+            self.last_ref_edge = edges[-1][0]
+        return edges
+
+    def substep(self):
+        """Advance by one sub-step and return the edges of ref, fb and clk in it."""
+        start, end = self.time, self.time + self.h
+        f = self.frequency()
+
+        # feedback and logic clock edges
+        events = []
+        phase_end = self.vco_phase + f * self.h
+        fb_phase = N_FB * (math.floor(self.vco_phase / N_FB) + 1)
+        while fb_phase <= phase_end:
+            t = start + (fb_phase - self.vco_phase) / f
+            events.append((t, "fb", 1))
+            if fb_phase % (N_CLK // 2) == 0:
+                self.clk_level ^= 1
+                events.append((t, "clk", self.clk_level))
+            fb_phase += N_FB
+        events += [(t, "ref", level) for t, level in self.ref_edges(end)]
+        events.sort(key=lambda event: event[0])
+
+        # tri-state detector, net UP less DN time in the sub-step
+        net = 0.0
+        last = start
+        for t, name, level in events:
+            if name == "clk" or (name == "ref" and level == 0):
+                continue
+            net += (t - last) * (self.up - self.dn)
+            last = t
+            if name == "ref":
+                if self.dn:
+                    self.dn = False
+                    self.last_error = -(t - self.dn_since)
+                else:
+                    self.up = True
+                    self.up_since = t
+            else:
+                if self.up:
+                    self.up = False
+                    self.last_error = t - self.up_since
+                else:
+                    self.dn = True
+                    self.dn_since = t
+        net += (end - last) * (self.up - self.dn)
+
+        # pump behind the sampling and interpolator delay
+        self.pipeline.append(self.pump_current() * net / self.h if self.pump_en else 0.0)
+        current = self.pipeline.pop(0)
+        self.charge += current * self.h
+
+        # filter, with the clamps on vctrl
+        a, b = self.filters[bool(self.park)]
+        self.state = a @ self.state + b @ np.array([current, self.vpark])
+        self.state[1] = self.clamped(self.state[1])
+
+        self.vco_phase = phase_end
+        self.time = end
+        return [(t, name, level) for t, name, level in events if name != "fb"]
+
+    def run_period(self):
+        """Advance by one reference period, returning the ref and clk edges in it."""
+        events = []
+        for _ in range(SUBSTEPS):
+            events += self.substep()
+        return events
+
+    def run(self, duration):
+        events = []
+        while self.time < duration - self.h / 2:
+            events += self.substep()
+        return events

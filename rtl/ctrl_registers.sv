@@ -1,0 +1,100 @@
+// ----------------------------------------------------------------------
+// ctrl_registers.sv  APB register block in the pclk domain
+// ----------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module ctrl_registers #(
+  parameter int COUNT_BITS = 10
+) (
+  input  logic                  pclk,
+  input  logic                  rst_n,
+
+  // APB slave, zero wait states
+  input  logic                  psel,
+  input  logic                  penable,
+  input  logic                  pwrite,
+  input  logic [7:0]            paddr,
+  input  logic [31:0]           pwdata,
+  output logic [31:0]           prdata,
+  output logic                  pready,
+
+  // control
+  output logic [1:0]            mode,
+  output logic                  override_en,
+  output logic [2:0]            override_band,
+  output logic [1:0]            trim,
+  output logic                  sel1,
+
+  // status, already in the pclk domain
+  input  logic                  lock,
+  input  logic                  lor,
+  input  logic                  fail,
+  input  logic                  clk_fail,
+  input  logic [2:0]            band,
+  input  logic [3:0]            state,
+  input  logic [COUNT_BITS-1:0] last_count,
+  input  logic [7:0]            rail_steps
+);
+
+  // ----------------------------------------------------------------------
+  // Map
+  // ----------------------------------------------------------------------
+  localparam logic [7:0] ADDR_MODE   = 8'h00;
+  localparam logic [7:0] ADDR_BAND   = 8'h04;
+  localparam logic [7:0] ADDR_TRIM   = 8'h08;
+  localparam logic [7:0] ADDR_STATUS = 8'h0C;
+  localparam logic [7:0] ADDR_COUNT  = 8'h10;
+  localparam logic [7:0] ADDR_RAIL   = 8'h14;
+
+  localparam logic [1:0] MODE_BYPASS = 2'd1;
+  localparam logic [1:0] TRIM_RESET  = 2'd2;
+
+  logic write;
+
+  assign write  = psel && penable && pwrite;
+  assign pready = 1'b1;
+
+  // ----------------------------------------------------------------------
+  // Writable registers
+  // ----------------------------------------------------------------------
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n) begin
+      mode          <= 2'd0;
+      override_en   <= 1'b0;
+      override_band <= 3'd4;
+      trim          <= TRIM_RESET;
+    end else if (write) begin
+      case (paddr)
+        ADDR_MODE: mode <= pwdata[1:0];
+        ADDR_BAND: {override_en, override_band} <= pwdata[3:0];
+        ADDR_TRIM: trim <= pwdata[1:0];
+        default: ;
+      endcase
+    end
+
+  // A decoded and registered select, because the mode word can pass
+  // through the bypass code while it changes from 3 to 0.
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n)
+      sel1 <= 1'b0;
+    else
+      sel1 <= (mode == MODE_BYPASS);
+
+  // ----------------------------------------------------------------------
+  // Read
+  // ----------------------------------------------------------------------
+  always_comb begin
+    prdata = 32'd0;
+    if (psel && !pwrite)
+      case (paddr)
+        ADDR_MODE:   prdata[1:0]             = mode;
+        ADDR_BAND:   prdata[3:0]             = {override_en, override_band};
+        ADDR_TRIM:   prdata[1:0]             = trim;
+        ADDR_STATUS: prdata[11:0]            = {state, 1'b0, band, clk_fail, fail | clk_fail, lor, lock};
+        ADDR_COUNT:  prdata[COUNT_BITS-1:0]  = last_count;
+        ADDR_RAIL:   prdata[7:0]             = rail_steps;
+        default: ;
+      endcase
+  end
+
+endmodule

@@ -1,0 +1,187 @@
+// ----------------------------------------------------------------------
+// kaiden_ctrl.sv  Control logic top of kaiden-clock
+// ----------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// ref is a SystemVerilog keyword, so the reference port is named ref_clk.
+module kaiden_ctrl #(
+  parameter longint PCLK_HZ = 100_000_000
+) (
+  input  logic        rst_n,
+  input  logic        clk,
+  input  logic        ref_clk,
+  input  logic        vwin_low,
+  input  logic        vwin_high,
+
+  input  logic        pclk,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+
+  output logic [2:0]  band,
+  output logic        pump_en,
+  output logic        park,
+  output logic        sel0,
+  output logic        sel1,
+  output logic        lor,
+  output logic        lock,
+  output logic        fail,
+  output logic [1:0]  trim
+);
+
+  localparam int COUNT_BITS  = 10;
+  localparam int STATUS_BITS = 3 + 3 + 4 + COUNT_BITS + 8;
+
+  // ----------------------------------------------------------------------
+  // Reset release, one synchroniser a domain
+  // ----------------------------------------------------------------------
+  logic clk_rst_n;
+  logic ref_rst_n;
+  logic pclk_rst_n;
+
+  ctrl_reset_sync clk_reset  (.clk(clk),     .rst_n(rst_n), .rst_n_sync(clk_rst_n));
+  ctrl_reset_sync ref_reset  (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
+  ctrl_reset_sync pclk_reset (.clk(pclk),    .rst_n(rst_n), .rst_n_sync(pclk_rst_n));
+
+  // ----------------------------------------------------------------------
+  // Reference domain
+  // ----------------------------------------------------------------------
+  logic [COUNT_BITS-1:0] ref_gray;
+
+  ctrl_ref_counter #(.WIDTH(COUNT_BITS)) ref_counter (
+    .ref_clk (ref_clk),
+    .rst_n   (ref_rst_n),
+    .gray    (ref_gray)
+  );
+
+  // ----------------------------------------------------------------------
+  // Crossings into clk
+  // ----------------------------------------------------------------------
+  logic [COUNT_BITS-1:0] ref_gray_sync;
+  logic [COUNT_BITS-1:0] ref_count;
+  logic                  vwin_low_sync;
+  logic                  vwin_high_sync;
+  logic [1:0]            mode;
+  logic                  override_en;
+  logic [2:0]            override_band;
+  logic [1:0]            mode_sync;
+  logic                  override_en_sync;
+  logic [2:0]            override_band_sync;
+
+  ctrl_sync #(.WIDTH(COUNT_BITS)) gray_sync (
+    .clk(clk), .rst_n(clk_rst_n), .d(ref_gray), .q(ref_gray_sync)
+  );
+
+  for (genvar i = 0; i < COUNT_BITS; i++) begin : gray_to_binary
+    assign ref_count[i] = ^(ref_gray_sync >> i);
+  end
+
+  ctrl_sync #(.WIDTH(2)) vwin_sync (
+    .clk(clk), .rst_n(clk_rst_n),
+    .d({vwin_high, vwin_low}), .q({vwin_high_sync, vwin_low_sync})
+  );
+
+  ctrl_sync_bus #(.WIDTH(6), .RESET(6'b00_0_100)) control_sync (
+    .clk(clk), .rst_n(clk_rst_n),
+    .d({mode, override_en, override_band}),
+    .q({mode_sync, override_en_sync, override_band_sync})
+  );
+
+  // ----------------------------------------------------------------------
+  // Logic clock domain
+  // ----------------------------------------------------------------------
+  logic                  fail_sequence;
+  logic [3:0]            state;
+  logic [COUNT_BITS-1:0] last_count;
+  logic [7:0]            rail_steps;
+  logic                  alive;
+
+  ctrl_sequencer #(.COUNT_BITS(COUNT_BITS)) sequencer (
+    .clk           (clk),
+    .rst_n         (clk_rst_n),
+    .ref_count     (ref_count),
+    .vwin_low      (vwin_low_sync),
+    .vwin_high     (vwin_high_sync),
+    .mode          (mode_sync),
+    .override_en   (override_en_sync),
+    .override_band (override_band_sync),
+    .band          (band),
+    .pump_en       (pump_en),
+    .park          (park),
+    .sel0          (sel0),
+    .lor           (lor),
+    .lock          (lock),
+    .fail          (fail_sequence),
+    .state_code    (state),
+    .last_count    (last_count),
+    .rail_steps    (rail_steps),
+    .alive         (alive)
+  );
+
+  // ----------------------------------------------------------------------
+  // Crossings into pclk
+  // ----------------------------------------------------------------------
+  logic                  alive_sync;
+  logic                  lock_sync;
+  logic                  lor_sync;
+  logic                  fail_sync;
+  logic [2:0]            band_sync;
+  logic [3:0]            state_sync;
+  logic [COUNT_BITS-1:0] last_count_sync;
+  logic [7:0]            rail_steps_sync;
+
+  ctrl_sync alive_crossing (
+    .clk(pclk), .rst_n(pclk_rst_n), .d(alive), .q(alive_sync)
+  );
+
+  ctrl_sync_bus #(.WIDTH(STATUS_BITS), .RESET({3'b000, 3'd4, 4'd0, {COUNT_BITS{1'b0}}, 8'd0})) status_sync (
+    .clk(pclk), .rst_n(pclk_rst_n),
+    .d({lock, lor, fail_sequence, band, state, last_count, rail_steps}),
+    .q({lock_sync, lor_sync, fail_sync, band_sync, state_sync, last_count_sync, rail_steps_sync})
+  );
+
+  // ----------------------------------------------------------------------
+  // APB domain
+  // ----------------------------------------------------------------------
+  logic clk_fail;
+
+  ctrl_watchdog #(.PCLK_HZ(PCLK_HZ)) watchdog (
+    .pclk      (pclk),
+    .rst_n     (pclk_rst_n),
+    .clk_alive (alive_sync),
+    .clk_fail  (clk_fail)
+  );
+
+  ctrl_registers #(.COUNT_BITS(COUNT_BITS)) registers (
+    .pclk          (pclk),
+    .rst_n         (pclk_rst_n),
+    .psel          (psel),
+    .penable       (penable),
+    .pwrite        (pwrite),
+    .paddr         (paddr),
+    .pwdata        (pwdata),
+    .prdata        (prdata),
+    .pready        (pready),
+    .mode          (mode),
+    .override_en   (override_en),
+    .override_band (override_band),
+    .trim          (trim),
+    .sel1          (sel1),
+    .lock          (lock_sync),
+    .lor           (lor_sync),
+    .fail          (fail_sync),
+    .clk_fail      (clk_fail),
+    .band          (band_sync),
+    .state         (state_sync),
+    .last_count    (last_count_sync),
+    .rail_steps    (rail_steps_sync)
+  );
+
+  // Both flags are flops that only rise until reset, so the OR cannot glitch.
+  assign fail = fail_sequence | clk_fail;
+
+endmodule

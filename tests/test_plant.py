@@ -1,0 +1,195 @@
+# ----------------------------------------------------------------------
+# test_plant.py  Tests of the loop plant around the logic
+# ----------------------------------------------------------------------
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_design  # noqa: E402
+import plant  # noqa: E402
+import tuning  # noqa: E402
+
+CORNERS = ROOT / "tests" / "cases" / "model_corners.json"
+TARGET = 6.4e9
+
+
+def corner(name="tt"):
+    return copy.deepcopy(plant.load_corners(CORNERS)[name])
+
+
+def locked_plant(c, band=None, start_error=0.0):
+    band = c["curve_band"] if band is None else band
+    p = plant.Plant(c, start_vctrl=tuning.control_for(c, band, TARGET))
+    p.band, p.pump_en, p.park = band, True, False
+    # half a period first, so each later period holds one detector pulse whole
+    p.run(0.5 / plant.F_REF)
+    p.align_reference(start_error)
+    return p
+
+
+def rising(events, name):
+    return [t for t, kind, level in events if kind == name and level == 1]
+
+
+# ----------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------
+def test_settled_loop_holds_its_phase():
+    p = locked_plant(corner())
+    errors = []
+    for _ in range(400):
+        p.run_period()
+        errors.append(p.last_error)
+    assert max(abs(e) for e in errors) < 0.5e-12
+    assert p.frequency() == pytest.approx(TARGET, rel=1e-6)
+
+
+def test_phase_step_matches_the_linear_loop():
+    c = corner()
+    p = locked_plant(c, start_error=20e-12)
+    errors = []
+    for _ in range(200):
+        p.run_period()
+        errors.append(p.last_error)
+    kvco = tuning.gain(c, c["curve_band"], p.vctrl)
+    linear = loop_design.phase_step(plant.filter_parts(c), 20e-12, 200, icp=c["icp"], kvco=kvco,
+                                    td=c["delay_s"])
+    assert errors[0] == pytest.approx(20e-12, rel=0.02)
+    # the plant error at each detector edge against the linear model, over the first 0.5 us
+    assert np.max(np.abs(np.array(errors) - linear)) < 0.02 * 20e-12
+
+
+def test_pump_current_slip_changes_the_step_response():
+    c = corner()
+    halved = copy.deepcopy(c)
+    halved["icp"] = c["icp"] / 2
+    responses = []
+    for parameters in (c, halved):
+        p = locked_plant(parameters, start_error=50e-12)
+        for _ in range(40):
+            p.run_period()
+        responses.append(p.last_error)
+    assert abs(responses[0]) < 0.5 * abs(responses[1])
+
+
+def test_correction_sign_follows_the_error():
+    for start, sign in ((30e-12, 1), (-30e-12, -1)):
+        p = locked_plant(corner(), start_error=start)
+        before = p.vctrl
+        for _ in range(3):
+            p.run_period()
+        assert sign * (p.vctrl - before) > 0
+
+
+# ----------------------------------------------------------------------
+# Counts and clocks
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("count", [250, 262])
+def test_frequency_error_gives_the_count(count):
+    c = corner()
+    c["band_hz"][4] = TARGET * 256 / count
+    p = plant.Plant(c, start_vctrl=c["vpark"])
+    events = p.run(4e-6)
+    clk = rising(events, "clk")
+    ref = rising(events, "ref")
+    start, end = clk[3], clk[3 + 64]
+    assert sum(start < t <= end for t in ref) == count
+
+
+def test_clk_is_the_vco_over_64():
+    c = corner()
+    p = plant.Plant(c, start_vctrl=c["vpark"])
+    clk = rising(p.run(2e-6), "clk")
+    period = (clk[-1] - clk[0]) / (len(clk) - 1)
+    assert period == pytest.approx(64 / c["band_hz"][4], rel=1e-6)
+
+
+# ----------------------------------------------------------------------
+# Park, clamps and flags
+# ----------------------------------------------------------------------
+def test_park_charges_a_single_capacitor_with_park_r_c2():
+    c = corner()
+    c["filter"] = {"r1": 1e3, "c1": 1e-18, "c2": 100e-12, "r3": 1e3, "c3": 1e-18}
+    c["clamp_low"] = 0.0
+    p = plant.Plant(c, start_vctrl=0.0)
+    tau = c["park_r"] * 100e-12
+    p.run(tau)
+    assert p.vctrl == pytest.approx(c["vpark"] * (1 - math.exp(-1)), rel=0.01)
+
+
+def test_park_settles_with_the_slow_filter_mode():
+    c = corner()
+    p = plant.Plant(c, start_vctrl=c["vpark"] - 0.3)
+    r1, c1 = c["filter"]["r1"], c["filter"]["c1"]
+    p.run(3e-6)
+    early = c["vpark"] - p.vctrl
+    p.run(5e-6)
+    late = c["vpark"] - p.vctrl
+    rate = math.log(early / late) / 2e-6
+    assert rate == pytest.approx(1 / ((c["park_r"] + r1) * c1), rel=0.05)
+    p.run(20e-6)
+    assert p.vctrl == pytest.approx(c["vpark"], abs=1e-3)
+
+
+def test_stopped_reference_drives_vctrl_to_the_low_clamp():
+    p = locked_plant(corner())
+    p.stop_reference(high=True)
+    p.run(p.time + 100e-9)
+    assert not p.ref_running
+    assert p.vctrl == pytest.approx(p.corner["clamp_low"], abs=1e-9)
+    assert p.vwin_low and not p.vwin_high
+
+
+def test_pump_disabled_leaves_vctrl_alone():
+    p = locked_plant(corner(), start_error=100e-12)
+    p.pump_en = False
+    before = p.state.copy()
+    p.run(p.time + 50e-9)
+    assert np.allclose(p.state, before, atol=1e-9)
+
+
+def test_flags_follow_vctrl_against_the_thresholds():
+    c = corner()
+    assert plant.Plant(c, start_vctrl=0.30).vwin_low
+    assert plant.Plant(c, start_vctrl=0.90).vwin_high
+    middle = plant.Plant(c, start_vctrl=0.60)
+    assert not middle.vwin_low and not middle.vwin_high
+
+
+# ----------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------
+def test_every_committed_corner_loads():
+    assert set(plant.load_corners(CORNERS)) == {"tt", "ss_hot", "ff_cold"}
+
+
+@pytest.mark.parametrize("garble", [
+    lambda c: c.pop("icp"),
+    lambda c: c["filter"].pop("c2"),
+    lambda c: c["band_hz"].pop(),
+    lambda c: c["curve_hz"].pop(),
+    lambda c: c.update(vwin_low=1.0),
+    lambda c: c.update(park_r=0.0),
+])
+def test_garbled_corner_fails(garble, tmp_path):
+    data = json.loads(CORNERS.read_text())
+    garble(data["corners"]["tt"])
+    path = tmp_path / "corners.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        plant.load_corners(path)
+
+
+def test_file_without_corners_fails(tmp_path):
+    path = tmp_path / "corners.json"
+    path.write_text(json.dumps({"corners": {}}))
+    with pytest.raises(ValueError):
+        plant.load_corners(path)
