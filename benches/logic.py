@@ -31,6 +31,7 @@ CASES = [
     "band_edge_inside", "band_edge_outside", "band_tie",
     "short_0p1", "short_0p5",
     "residual_vwin_0p38_low", "residual_vwin_0p38_high", "residual_vwin_0p32_low",
+    "lock_timeout", "loss_of_lock",
     "no_band",
     "loss_of_reference",
     "dead_clock",
@@ -101,20 +102,25 @@ def read_results(path, cases):
 # ----------------------------------------------------------------------
 # Reset test in plain Icarus
 # ----------------------------------------------------------------------
-def reset_test(work):
+def reset_test(work, rtl=RTL):
     """Unknown output bits from reset on, or None when the test cannot run."""
     image = work / "reset_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "logic_reset_tb", "-o", str(image),
-                               str(RESET_BENCH), *map(str, RTL)], capture_output=True, text=True)
+                               str(RESET_BENCH), *map(str, rtl)], capture_output=True, text=True)
     (work / "reset_build.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         return None
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
     (work / "reset_run.log").write_text(ran.stdout + ran.stderr)
-    found = re.search(r"^unknown_outputs = (\d+)$", ran.stdout, re.MULTILINE)
-    if ran.returncode != 0 or not found:
+    return parse_unknown(ran.stdout) if ran.returncode == 0 else None
+
+
+def parse_unknown(text):
+    """Unknown output bits printed by the reset test, or None without a clean figure."""
+    found = re.findall(r"^unknown_outputs = (\S+)$", text, re.MULTILINE)
+    if len(found) != 1 or not found[0].isdigit():
         return None
-    return int(found.group(1))
+    return int(found[0])
 
 
 # ----------------------------------------------------------------------

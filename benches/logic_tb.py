@@ -481,6 +481,46 @@ async def short_0p5(dut):
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
+async def lock_timeout(dut):
+    # With no pump current the loop never pulls in and never rails, so only
+    # the timeout ends each attempt, and not before 5 us after each close.
+    # Band 4 counts 258 at vpark, so the loop stays 2 counts a window off.
+    c = corner("tt")
+    c["icp"] = 1e-12
+    place_band(c, 4, TARGET_COUNT + 2)
+    bench, check = await fail_case(dut, c, limit_us=25, start_vctrl=c["vpark"])
+    check(len(bench.closes) == 2, f"{len(bench.closes)} loop closes, not one for each search")
+    failed = bench.rises("fail")
+    if len(bench.closes) == 2 and failed:
+        first = (bench.closes[1] - bench.closes[0]) / 1e6
+        second = (failed[0] - bench.closes[1]) / 1e6
+        cocotb.log.info("attempts of %.2f and %.2f us from close", first, second)
+        check(first >= 5.0 and second >= 5.0, f"attempts of {first:.2f} and {second:.2f} us, under 5 us")
+        check(second <= 5.6, f"second attempt ended {second:.2f} us after close")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def loss_of_lock(dut):
+    # The pump dies in lock and the VCO walks off by 0.5%, 1.3 counts a window.
+    c = corner("tt")
+    bench, check = await lock_case(dut, c, settle_us=0.2)
+    if bench.value("lock") == 1:
+        bench.plant.corner["icp"] = 1e-12
+        bench.plant.frequency_offset = 0.005 * TARGET_HZ
+        lost_from = get_sim_time("ps")
+        lost = await bench.wait_for("lock", 0, 3.0)
+        if check(lost is not None, "lock held with the VCO 0.5% off"):
+            cocotb.log.info("lock lost %.2f us after the pump died", (lost - lost_from) / 1e6)
+            await bench.wait_us(0.05)
+            check(bench.select() == (0, 0), f"select {bench.select()} after loss of lock")
+        failed = await bench.wait_for("fail", 1, 25.0)
+        check(failed is not None, "no fail after loss of lock and two timeouts")
+        check(len(bench.rises("lock")) == 1, "lock declared again with the pump dead")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
 async def no_band(dut):
     c = corner("tt")
     place_band(c, 7, TARGET_COUNT * 1.05)
@@ -590,10 +630,9 @@ async def rail_during_pull_in(dut):
     check.done()
 
 
-async def drift_case(dut, name, drift_hz, expect_steps):
+async def drift_case(dut, c, drift_hz, expect_steps, start_vctrl=0.0):
     """Lock at the cold end, then move the VCO by drift_hz over 3 us."""
-    c = corner(name)
-    bench = Bench(dut, c)
+    bench = Bench(dut, c, start_vctrl)
     p = bench.plant
     p.frequency_offset = -drift_hz
     await bench.start()
@@ -612,21 +651,30 @@ async def drift_case(dut, name, drift_hz, expect_steps):
         cocotb.log.info("hot end: band %d, vctrl %.3f V, %d rail steps",
                         bench.value("band"), p.vctrl, steps)
         check(steps == expect_steps, f"{steps} rail steps, expected {expect_steps}")
+        stopped = [t for t, v in bench.changes["sel0"] if v == 0 and t > locked]
+        check(bool(stopped) == (expect_steps > 0),
+              "outputs not stopped for the band step" if expect_steps else "outputs stopped")
     check(bench.value("fail") == 0, "fail raised")
     check.done()
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def drift_after_lock(dut):
+    # The ss_hot table is the hot end. The search leaves its largest residual
+    # on the side towards which the drift then moves vctrl.
     c = corner("ss_hot")
-    cocotb.log.info("drift_hz %.4g from the parameter file", c["drift_hz"])
-    await drift_case(dut, "ss_hot", c["drift_hz"], expect_steps=0)
+    drift = c["drift_hz"]
+    cocotb.log.info("drift_hz %.4g from the parameter file", drift)
+    c["band_hz"] = [f - drift for f in c["band_hz"]]
+    (highest_point if drift <= 0 else lowest_point)(c)
+    c["band_hz"] = [f + drift for f in c["band_hz"]]
+    await drift_case(dut, c, drift, expect_steps=0, start_vctrl=c["vpark"])
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def drift_rail_step(dut):
     # 4% of drift is more than the window holds, so the band must step once.
-    await drift_case(dut, "tt", -0.04 * TARGET_HZ, expect_steps=1)
+    await drift_case(dut, corner("tt"), -0.04 * TARGET_HZ, expect_steps=1)
 
 
 # ----------------------------------------------------------------------

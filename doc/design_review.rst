@@ -30,15 +30,19 @@ not built yet is marked pending and is listed in signoff/pending.
        vctrl rails and lock never comes. Code 000 is chosen uncounted.
      - serious
      - A fourth step counts the neighbouring band and keeps the nearer count.
-     - Pending: the control logic and its bench are not built yet.
+     - logic bench cases band_edge_inside, band_edge_outside and band_tie
+       at tt, lock_point_lowest and lock_point_highest at ss_hot (row
+       logic_failures).
    * - DR-2
      - Count-only lock detection declares a loop railed 0.16 to 0.5% short
        locked, and never loses lock; no timeout exists.
      - serious
      - Count error summed over three windows, vwin rail flags, lock timeout
        that searches once more and then raises fail.
-     - vwin bench (rows vwin_low and vwin_high). The logic cases are
-       pending with the logic.
+     - vwin bench (rows vwin_low and vwin_high). logic bench cases short_0p1
+       and short_0p5 (the best band 0.1% and 0.5% short at ss_hot),
+       lock_timeout and loss_of_lock, each ending in fail (row
+       logic_failures).
    * - DR-3
      - At 65 degrees, delays and a third pole give 1.5 to 1.9 dB of peaking.
      - serious
@@ -109,7 +113,7 @@ not built yet is marked pending and is listed in signoff/pending.
      - Bypass and status hang when the VCO-derived clock is dead.
      - moderate
      - APB slave and mode register in the pclk domain, pclk watchdog.
-     - Pending: the control logic is not built yet.
+     - logic bench case dead_clock (row logic_failures).
    * - DR-14
      - Kit flip-flops cannot retime at 3.2 GHz at the slow library.
      - moderate
@@ -144,14 +148,17 @@ A second reading of the plan found the cases below, again without simulation.
        end, so a working clock is declared unlocked.
      - serious
      - Budget drift after lock in the band width and Kvco.
-     - Pending: needs the model's drift case.
+     - logic bench cases drift_after_lock (ss_hot, highest lock point,
+       drift_hz of the model parameter file) and drift_rail_step (one band
+       step after 4% of drift at tt).
    * - R2-2
      - Pull-in from a large phase error drives vctrl onto a clamp, below the
        rail flag, for several logic clocks, and the sequencer ends in fail.
      - serious
      - Act on a rail flag before lock only if it persists for a whole count
        window after pull-in.
-     - Pending: comes with the logic and the model's lock bench.
+     - logic bench case rail_during_pull_in. The model bench's lock time
+       over closing phases of both signs is pending with the model.
    * - R2-3
      - Each outmux retimes sel alone, so Q can start a cycle before I.
      - moderate

@@ -1,0 +1,395 @@
+.. ----------------------------------------------------------------------
+.. registers.rst  Control logic ports, registers and sequence
+.. ----------------------------------------------------------------------
+
+========================================
+kaiden-clock control logic and registers
+========================================
+
+1 Design
+========
+
+The control logic (rtl/kaiden_ctrl.sv) runs in three clock domains. The
+sequencer runs on clk, the feedback clock divided by 4 (100 MHz in lock),
+so it keeps running when the reference stops. The reference domain holds
+only a free-running 10-bit Gray counter clocked by the reference. The APB
+slave, the mode register and the band override live in the pclk domain and
+answer with pready high at once, so bypass and status work when clk is dead.
+
+Every crossing is a two-flop synchroniser. The Gray count is sampled into
+clk. Flags cross alone, and multi-bit registers and status words cross as
+words that are taken only once two successive synchronised samples agree.
+The asynchronous reset rst_n is released through its own synchroniser in
+each domain, so every output holds its reset value from the assertion of
+rst_n on, with no clock running.
+
+The ports are listed below. The reference input is named ref_clk because
+ref is a SystemVerilog keyword.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Port
+     - Dir
+     - Bits
+     - Function
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - clk
+     - in
+     - 1
+     - logic clock, fb divided by 4
+   * - ref_clk
+     - in
+     - 1
+     - 400 MHz reference
+   * - vwin_low, vwin_high
+     - in
+     - 1 each
+     - window comparator flags on vctrl, asynchronous
+   * - pclk, psel, penable, pwrite
+     - in
+     - 1 each
+     - APB clock and control
+   * - paddr, pwdata
+     - in
+     - 8, 32
+     - APB address and write data
+   * - prdata, pready
+     - out
+     - 32, 1
+     - APB read data, ready (always high)
+   * - band
+     - out
+     - 3
+     - VCO capacitor bank code, a set bit raises the frequency
+   * - pump_en, park
+     - out
+     - 1 each
+     - pump enable, park switch to vpark
+   * - sel0, sel1
+     - out
+     - 1 each
+     - output select of both outmux blocks
+   * - lor, lock, fail
+     - out
+     - 1 each
+     - loss of reference, lock, failure
+   * - trim
+     - out
+     - 2
+     - pump current trim
+
+The outputs take the values below while rst_n is low, and until the
+sequencer acts after release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Output
+     - Reset value
+     - State
+   * - band
+     - 4
+     - middle of the bank
+   * - park, pump_en
+     - 1, 0
+     - vctrl held at vpark
+   * - sel1, sel0
+     - 0, 0
+     - both outputs stopped
+   * - lor, lock, fail
+     - 0, 0, 0
+     -
+   * - trim
+     - 2
+     - nominal pump current
+
+2 Output select
+===============
+
+The outmux blocks decode sel0 and sel1 as given below. sel0 comes from the
+clk domain and is high only in lock in automatic mode with no loss of
+reference. sel1 comes from the pclk domain and follows the bypass mode
+alone, so bypass works without clk. The code 11 passes through on a change
+between bypass and the PLL clock, and the outmux decodes it as stop. In
+bypass a loss of reference stops the outputs through the lor input of the
+outmux, which clears the reference-side enables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - sel1
+     - sel0
+     - Output
+   * - 0
+     - 0
+     - stopped
+   * - 0
+     - 1
+     - PLL clock
+   * - 1
+     - 0
+     - reference (bypass), stopped while lor is high
+   * - 1
+     - 1
+     - stopped
+
+3 Sequence
+==========
+
+After reset release the sequencer waits 32 clk cycles and then searches the
+band. Each search step sets a band, waits 16 cycles and counts reference
+cycles over a window of 64 cycles. The count is 256 when the VCO runs at
+6.4 GHz, and each count is 0.4% of frequency. Three binary steps set the
+band bits from the top, keeping a bit when the count is 256 or more. A
+fourth step counts the band on the other side of the target from the last
+counted one, and the band whose count lies nearer 256 is kept. On a tie
+the lower band is kept, because the tuning curve is steeper above vpark
+and the same frequency error then needs less control voltage. A band more
+than 4 counts from 256 ends the sequence in fail.
+
+The loop is then closed (park low, pump_en high) and the count runs in
+back-to-back windows of 64 cycles. The first window after closing is
+discarded. Lock is declared at the end of a window when the count errors of
+the last 3 windows sum to at most 1 and neither vwin flag is set, and sel0
+then selects the PLL clock. In lock, a sum of 2 or more clears lock and the
+loop goes back to waiting for lock.
+
+A vwin flag acts only once it has been set for 64 consecutive cycles,
+counted from the end of the first window. Before lock it ends the attempt.
+In lock it steps the band by one towards the flagged side (up for
+vwin_high), clears lock so that the outputs stop, counts the event in the
+rail step register and waits for lock again. A step beyond band 0 or 7
+ends in fail.
+
+An attempt that has not locked 500 cycles (5 us) after closing, or that
+ended on a rail flag, parks the pump and searches once more from the start
+wait. A second attempt that ends the same way raises fail. In fail the pump
+stays parked and the outputs stay stopped until reset.
+
+The reference watch compares the synchronised count on every cycle. When it
+has not advanced for 8 cycles, lor rises and, on the same clock edge, the
+pump is parked and lock cleared, with sel0 falling one cycle later. This is
+about 105 ns after the last reference edge. When the count has advanced on
+16 consecutive cycles, lor falls and the search starts again.
+
+The watchdog counts pclk cycles from reset release. When the clk domain has
+not come out of reset within 5 us, it raises fail and the clock fail status
+bit. Its count is set by the parameter PCLK_HZ (100 MHz by default).
+
+4 Register map
+==============
+
+The registers are 32 bits wide on word addresses. Bits not listed read as
+0 and ignore writes, and a read of an unlisted address returns 0. The map is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 14 8 8 8 53
+
+   * - Address
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - mode
+     - 1:0
+     - RW
+     - 0
+     - 0 automatic, 1 bypass (reference out), 2 and 3 stop
+   * - 0x04
+     - override_band
+     - 2:0
+     - RW
+     - 4
+     - band driven while override_en is set
+   * - 0x04
+     - override_en
+     - 3
+     - RW
+     - 0
+     - band port and status follow override_band, and the sequence runs on unchanged
+   * - 0x08
+     - trim
+     - 1:0
+     - RW
+     - 2
+     - pump current in steps of one eighth of nominal, 0 for 75%, 2 for nominal, 3 for 112.5%
+   * - 0x0C
+     - lock
+     - 0
+     - RO
+     - 0
+     - loop locked, PLL clock selectable
+   * - 0x0C
+     - lor
+     - 1
+     - RO
+     - 0
+     - reference stopped
+   * - 0x0C
+     - fail
+     - 2
+     - RO
+     - 0
+     - sequence ended in fail, or clk never started
+   * - 0x0C
+     - clk_fail
+     - 3
+     - RO
+     - 0
+     - clk did not start within 5 us of reset release
+   * - 0x0C
+     - band
+     - 6:4
+     - RO
+     - 4
+     - band at the port
+   * - 0x0C
+     - state
+     - 11:8
+     - RO
+     - 0
+     - sequencer state, see the table below
+   * - 0x10
+     - count
+     - 9:0
+     - RO
+     - 0
+     - reference count of the last window
+   * - 0x14
+     - rail_steps
+     - 7:0
+     - RO
+     - 0
+     - band steps made on a rail flag after lock, saturating at 255
+
+Status words cross from clk into pclk, so they lag the logic by up to about
+six pclk cycles. With clk dead they keep their reset values, apart from
+fail and clk_fail. The sequencer states are coded as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Code
+     - State
+     - Activity
+   * - 0
+     - START
+     - wait of 32 cycles after release or before a second search
+   * - 1
+     - SETTLE
+     - 16 cycles on a new band before its count
+   * - 2
+     - COUNT
+     - counting window of a search step
+   * - 3
+     - DECIDE
+     - choice between the last two bands counted
+   * - 4
+     - PULL_IN
+     - loop closed, waiting for lock
+   * - 5
+     - LOCKED
+     - lock declared
+   * - 6
+     - NO_REF
+     - reference lost, pump parked
+   * - 7
+     - FAILED
+     - sequence ended, pump parked, outputs stopped
+
+The trim port has no input on the present pump subcircuit, so its value
+acts only on the pump current of the logic bench's loop model.
+
+5 Verification
+==============
+
+The logic bench (benches/logic.py, signoff bench logic) runs the cocotb
+cases below on Icarus around the loop model in model/plant.py, with the
+three corners of tests/cases/model_corners.json. Cases with the filter
+preset at vpark see the counts of the band table exactly, so their expected
+band is known. The figures come from a run of benches/logic.py on
+2026-12-21 with the provisional parameters from the vco bench tables of the
+CI run of 5dbadbc (model, not transistors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 56 20
+
+   * - Case
+     - Stimulus and checks
+     - Result
+   * - lock_tt, lock_ss_hot, lock_ff_cold
+     - from reset with vctrl at 0 V, band of the table, lock within 10 us,
+       PLL clock selected, VCO within 100 ppm
+     - pass, lock 6.07 to 6.12 us
+   * - worst_residual_tt, _ss_hot, _ff_cold
+     - from 0 V, bands placed for equal count errors on both sides
+     - pass
+   * - lock_point_lowest, lock_point_highest
+     - ss_hot, kept band 3 counts off on either side of the target
+     - pass, vctrl 0.393 and 0.725 V
+   * - band_edge_inside, band_edge_outside, band_tie
+     - tt, band 3 counting 257.3, 254.7, and 258 against 254 for band 4
+     - pass, band 3 in each
+   * - residual_vwin_0p38_low, _0p38_high, residual_vwin_0p32_low
+     - ss_hot lock points above with vwin thresholds 0.38 or 0.32 V from the
+       rails, no rail step
+     - pass
+   * - short_0p1, short_0p5
+     - ss_hot, band 7 passes the search but reaches 0.1% or 0.5% short of
+       the target at the clamp, two closes then fail
+     - pass
+   * - lock_timeout
+     - tt, no pump current and a band 2 counts off, two attempts of at least
+       5 us, then fail
+     - pass
+   * - loss_of_lock
+     - pump dead in lock and the VCO 0.5% off, lock and PLL select drop,
+       then fail
+     - pass
+   * - no_band
+     - every band at least 5% slow, fail reported in the status register
+     - pass
+   * - loss_of_reference
+     - reference stopped high in lock, lor, stop select and parked pump
+       within 200 ns, relock when the reference returns
+     - pass, lor 104 ns
+   * - dead_clock
+     - no clk, fail from the watchdog at 5 us, bypass and status over APB
+     - pass
+   * - rail_during_pull_in
+     - flags of 0.4 us in and after the first window, one close only
+     - pass
+   * - drift_after_lock
+     - ss_hot, highest lock point at the cold end, drift_hz of the
+       parameter file over 3 us, no band step
+     - pass (drift_hz is 0 in the provisional file)
+   * - drift_rail_step
+     - tt, 4% drift after lock, one band step with the outputs stopped
+     - pass
+   * - bypass_and_stop
+     - mode changes over APB in lock
+     - pass
+   * - reset_mid_search
+     - rst_n asserted 1.5 us after release, reset values at once, relock
+     - pass
+   * - registers
+     - reset values, every writable bit, read-only registers, band override
+     - pass
+   * - reset_unknown
+     - plain Icarus testbench, 45 output bits sampled every 0.25 ns from the
+       reset edge on, with no clock, each clock alone, release without clk,
+       and a second reset in mid-search
+     - pass, no unknown bit

@@ -19,7 +19,7 @@ ref -> refbuf -+-> pfd -> interp --up/dn[3:0]--> pump (4 units) -> vctrl -> lpf 
 bias (beta multiplier on rppd, start-up leg, supply-over-rppd reference) -> nbias, pbias, vpark
 ```
 
-The top netlist spice/kaiden_clock.spice instantiates every block. The control logic (band, pump_en, park, sel, lor) is not built yet, so its outputs are ports of the top netlist that the benches tie.
+The top netlist spice/kaiden_clock.spice instantiates every block. The control logic is SystemVerilog in rtl/, described with its registers in doc/registers.rst. Its outputs (band, pump_en, park, sel, lor) stay ports of the top netlist, which the analog benches tie.
 
 ## 2 Results
 
@@ -97,7 +97,7 @@ The rows of the ten-cycle bench (lock_count, lock_sign, duty_clk_i, duty_clk_q, 
 | duty_q_pct | 52.24 | 51.29 |
 | iq_error_deg | 0.239 | 0.418 |
 
-On the whole transistor deck, started in lock at tt, the loop therefore keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run (schematic, settle bench in the CI run of 5dbadbc) meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
+On the whole transistor deck, started in lock at tt, the loop therefore keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run (schematic, settle bench in the CI run of 5dbadbc) meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model and of the logic's flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
 
 The CI run of 5dbadbc took 2145 s on 8 cores, with 213 bench minutes in all. The settle bench took 15 to 25 minutes a corner, within its 30, and the cycles bench 14 to 17 minutes a corner, against the 15 planned; this is listed in signoff/pending. The tuning curves (doc/plots/tuning.png) and the tt settling transient (doc/plots/lock_tt.png) are drawn by scripts/plots.py from the same run.
 
@@ -146,8 +146,9 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, plus ten cycles |
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
 | outmux | outmux, cml2cmos | narrowest output pulse across select changes, duty, lor stop |
+| logic | control logic in Icarus around the loop model (model/plant.py), no corner of its own | cocotb cases at the three corners of tests/cases/model_corners.json and a reset test for unknown outputs, giving failures and unknown_outputs |
 
-The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. model/loop_design.py gives the run's length from a cycle-by-cycle step response of the planned loop (doc/notes/settle-length.rst). Measurement scripts in benches/ have unit tests in tests/. A planted fault in tests/faults/ crosses UP and DN at the pump and must fail the pump_up row.
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. model/loop_design.py gives the run's length from a cycle-by-cycle step response of the planned loop (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row, and give a band tie to the upper band in the search, which must fail logic_failures.
 
 ## 5 Use
 
