@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ProcessPoolExecutor
@@ -22,7 +23,7 @@ RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "kaiden_ctrl"
 PCLK_HZ = 100_000_000
 OUTPUT_BITS = 45            # every output bit of kaiden_ctrl
-JOBS = 3
+JOBS = 1                    # signoff counts a command bench as one process
 
 CASES = [
     "lock_tt", "lock_ss_hot", "lock_ff_cold",
@@ -163,11 +164,9 @@ def bench(cases=CASES, jobs=JOBS):
 # Entries for the model bench
 # ----------------------------------------------------------------------
 def entry(kind, args):
-    work = work_folder() / f"entry_{kind}_{args.corner}"
-    work.mkdir(parents=True, exist_ok=True)
+    # A folder of its own, so that several entries can run side by side.
+    work = Path(tempfile.mkdtemp(prefix=f"entry_{kind}_{args.corner}_", dir=work_folder()))
     result = work / "result.json"
-    if result.exists():
-        result.unlink()
     env = {
         "LOGIC_ENTRY": kind,
         "LOGIC_PARAMS": str(Path(args.params).resolve()),
@@ -175,7 +174,8 @@ def entry(kind, args):
         "LOGIC_RESULT": str(result),
     }
     if kind == "lock":
-        env["LOGIC_PHASE_PS"] = str(args.phase_ps)
+        if args.phase_ps is not None:
+            env["LOGIC_PHASE_PS"] = str(args.phase_ps)
         if args.residual_pct is not None:
             env["LOGIC_RESIDUAL_PCT"] = str(args.residual_pct)
     build(work)
@@ -198,7 +198,7 @@ def main():
         command.add_argument("--params", required=True)
         command.add_argument("--corner", required=True)
         if kind == "lock":
-            command.add_argument("--phase-ps", type=float, default=0.0)
+            command.add_argument("--phase-ps", type=float, help="fb less ref at loop close, ps")
             command.add_argument("--residual-pct", type=float)
     parser.add_argument("--cases", nargs="*", help="run only these cases")
     parser.add_argument("--jobs", type=int, default=JOBS)

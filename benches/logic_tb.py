@@ -787,7 +787,8 @@ def entry_corner():
 async def entry_lock(dut):
     c = entry_corner()
     bench = Bench(dut, c)
-    bench.close_phase = float(os.environ.get("LOGIC_PHASE_PS", "0")) * 1e-12
+    if "LOGIC_PHASE_PS" in os.environ:
+        bench.close_phase = float(os.environ["LOGIC_PHASE_PS"]) * 1e-12
     await bench.start()
     locked = await bench.wait_for("lock", 1, 40.0)
     if locked is None:
