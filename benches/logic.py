@@ -30,7 +30,7 @@ CASES = [
     "worst_residual_tt", "worst_residual_ss_hot", "worst_residual_ff_cold",
     "lock_point_lowest", "lock_point_highest",
     "band_edge_inside", "band_edge_outside", "band_tie",
-    "short_0p1", "short_0p5",
+    "short_0p1", "short_0p3", "short_0p5",
     "residual_vwin_0p38_low", "residual_vwin_0p38_high", "residual_vwin_0p32_low",
     "lock_timeout", "loss_of_lock",
     "no_band",

@@ -476,6 +476,11 @@ async def short_0p1(dut):
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
+async def short_0p3(dut):
+    await short_case(dut, 0.003)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
 async def short_0p5(dut):
     await short_case(dut, 0.005)
 
@@ -606,23 +611,28 @@ async def dead_clock(dut):
 # ----------------------------------------------------------------------
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def rail_during_pull_in(dut):
-    # A high flag in the wait window and a 0.4 us flag after it must not end the attempt.
+    # Flags shorter than a window, in the first window, after it, and across
+    # the first end of window at which lock could be declared (2.56 us after
+    # the close), must neither end the attempt nor let lock through.
     check = Checks(dut)
     c = corner("tt")
     bench = Bench(dut, c)
     await bench.start()
     closed = await bench.wait_for("pump_en", 1, 6.0)
     if check(closed is not None, "loop never closed"):
-        await bench.wait_us(0.1)
-        bench.force_high = True
-        await bench.wait_us(0.4)
-        bench.force_high = False
-        await bench.wait_us(0.3)
-        bench.force_low = True
-        await bench.wait_us(0.4)
-        bench.force_low = False
+        for start_us, end_us, side in ((0.1, 0.5, "high"), (0.8, 1.2, "low"), (2.3, 2.8, "high")):
+            await bench.wait_us(start_us - (get_sim_time("ps") - closed) / 1e6)
+            setattr(bench, f"force_{side}", True)
+            await bench.wait_us(end_us - start_us)
+            setattr(bench, f"force_{side}", False)
+            if bench.value("lock"):
+                check(False, f"lock declared during the flag from {start_us} to {end_us} us")
         locked = await bench.wait_for("lock", 1, 6.0)
         if check(locked is not None, "no lock after short rail flags in pull-in"):
+            after = (locked - closed) / 1e6
+            cocotb.log.info("lock %.2f us after close, %.2f us after release", after,
+                            bench.us_since_release(locked))
+            check(after >= 2.8, f"lock {after:.2f} us after close, inside the last flag")
             check(bench.us_since_release(locked) <= LOCK_LIMIT_US,
                   f"lock after {bench.us_since_release(locked):.2f} us")
         check(len(bench.closes) == 1, f"{len(bench.closes)} loop closes, the attempt was ended")

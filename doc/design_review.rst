@@ -39,8 +39,9 @@ not built yet is marked pending and is listed in signoff/pending.
      - serious
      - Count error summed over three windows, vwin rail flags, lock timeout
        that searches once more and then raises fail.
-     - vwin bench (rows vwin_low and vwin_high). logic bench cases short_0p1
-       and short_0p5 (the best band 0.1% and 0.5% short at ss_hot),
+     - vwin bench (rows vwin_low and vwin_high). logic bench cases short_0p1,
+       short_0p3 and short_0p5 (the best band 0.1%, 0.3% and 0.5% short at
+       ss_hot),
        lock_timeout and loss_of_lock, each ending in fail (row
        logic_failures).
    * - DR-3

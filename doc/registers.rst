@@ -347,9 +347,9 @@ CI run of 5dbadbc (model, not transistors).
      - ss_hot lock points above with vwin thresholds 0.38 or 0.32 V from the
        rails, no rail step
      - pass
-   * - short_0p1, short_0p5
-     - ss_hot, band 7 passes the search but reaches 0.1% or 0.5% short of
-       the target at the clamp, two closes then fail
+   * - short_0p1, short_0p3, short_0p5
+     - ss_hot, band 7 passes the search 3 counts slow but reaches 0.1%,
+       0.3% or 0.5% short of the target at the clamp, two closes then fail
      - pass
    * - lock_timeout
      - tt, no pump current and a band 2 counts off, two attempts of at least
@@ -370,8 +370,10 @@ CI run of 5dbadbc (model, not transistors).
      - no clk, fail from the watchdog at 5 us, bypass and status over APB
      - pass
    * - rail_during_pull_in
-     - flags of 0.4 us in and after the first window, one close only
-     - pass
+     - flags of 0.4 to 0.5 us in the first window, after it, and across the
+       first end of window at which lock could be declared, one close only
+       and lock after the last flag
+     - pass, lock 3.2 us after close
    * - drift_after_lock
      - ss_hot, highest lock point at the cold end, drift_hz of the
        parameter file over 3 us, no band step
