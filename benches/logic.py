@@ -133,7 +133,8 @@ def bench(cases=CASES, jobs=JOBS):
     build(work)
     groups = [cases[index::jobs] for index in range(jobs)]
     outcome = {}
-    env = {"LOGIC_CORNERS": str(ROOT / "tests" / "cases" / "model_corners.json")}
+    env = {"LOGIC_CORNERS": str(ROOT / "tests" / "cases" / "model_corners.json"),
+           "LOGIC_WAVES": str(work / "lor_waves.csv")}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_group, work, index, group, env)
                    for index, group in enumerate(groups) if group]

@@ -559,10 +559,24 @@ async def lor_sequence(bench, check, outage_us=1.0):
     return flag_ns
 
 
+async def record(bench, path, span_us, step_ns=5):
+    """Sample the reference, vctrl and the logic's outputs into a CSV for the datasheet."""
+    names = ("lor", "sel0", "sel1", "park", "pump_en", "lock")
+    with open(path, "w") as handle:
+        handle.write("time_us,ref_running,vctrl_v," + ",".join(names) + "\n")
+        for _ in range(int(span_us * 1e3 / step_ns)):
+            p = bench.plant
+            handle.write(f"{bench.now_us():.4f},{int(p.ref_running)},{p.vctrl:.4f},"
+                         + ",".join(str(bench.value(name)) for name in names) + "\n")
+            await Timer(step_ns, "ns")
+
+
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def loss_of_reference(dut):
     c = corner("tt")
     bench, check = await lock_case(dut, c, expected_band=nearest_band(c))
+    if os.environ.get("LOGIC_WAVES"):
+        cocotb.start_soon(record(bench, os.environ["LOGIC_WAVES"], 8.0))
     bench.vctrl_low = bench.plant.vctrl
     flag_ns = await lor_sequence(bench, check)
     if flag_ns is not None:
@@ -733,7 +747,7 @@ async def registers(dut):
     await bench.start()
 
     # reset values
-    resets = {MODE: 0, BAND: 0x4, TRIM: 0x2, COUNT: 0, RAIL: 0}
+    resets = {MODE: 0, BAND: 0x4, TRIM: 0x0, COUNT: 0, RAIL: 0}
     for address, value in resets.items():
         read = await bench.read(address)
         check(read == value, f"register {address:#04x} reads {read:#x} after reset, not {value:#x}")
@@ -741,12 +755,15 @@ async def registers(dut):
     check(status & 0xF == 0 and status >> 4 & 0x7 == 4, f"status {status:#x} after reset")
 
     # writable fields, with every bit set and cleared
-    for address, mask in ((MODE, 0x3), (BAND, 0xF), (TRIM, 0x3)):
+    for address, mask in ((MODE, 0x3), (BAND, 0xF), (TRIM, 0x7)):
         for value in (mask, 0, 0x5 & mask, 0xA & mask):
             await bench.write(address, value | 0xFFFFFFF0 & ~mask)
             read = await bench.read(address)
             check(read == value, f"register {address:#04x} reads {read:#x} after writing {value:#x}")
-    check(bench.value("trim") == 0x2, f"trim port {bench.value('trim')} after writing 2")
+    await bench.write(TRIM, 0x6)
+    await bench.read(TRIM)
+    check(bench.value("trim") == 0x2, f"trim port {bench.value('trim')} after overriding with 2")
+    await bench.write(TRIM, 0x0)
     await bench.write(MODE, AUTOMATIC)
     await bench.write(BAND, 0x4)
 
@@ -755,7 +772,7 @@ async def registers(dut):
         await bench.write(address, 0xFFFFFFFF)
     check(await bench.read(RAIL) == 0, "rail step count changed on a write")
     check(await bench.read(COUNT) != 0x3FF, "last count took a written value")
-    for address, value in ((MODE, AUTOMATIC), (BAND, 0x4), (TRIM, 0x2)):
+    for address, value in ((MODE, AUTOMATIC), (BAND, 0x4), (TRIM, 0x0)):
         read = await bench.read(address)
         check(read == value, f"register {address:#04x} reads {read:#x} after writes elsewhere")
 

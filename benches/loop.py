@@ -288,6 +288,7 @@ def settle(corner, options):
     enable = ref_delay + 1.5 * REF_PERIOD
     icp, _ = model_fit.pump_current(corner, vlock)
     parts, _ = model_fit.filter_parts(corner, loop_design.design())
+    taps, ripple = lock_run(corner, vlock)
     length, model_cycles = settle_length(parts, icp, k1)
     stop = enable + (length + 1) * REF_PERIOD
     if options.stop_us:
@@ -338,7 +339,7 @@ Cvtune   vtune   0 1p
 
 .ic v(vctrl)={vlock:.6f} v(vtune)={vlock:.6f} v(xlpf.zero)={vlock:.6f}
 .tran 10p {stop:.6e} 0 {REF_PERIOD / 50:.6e}
-{CONTROL_HEAD}wrdata {record} v(ref_buf) v(fb) v(vctrl) v(vtune) {' '.join(model_fit.TAPS)}
+{CONTROL_HEAD}wrdata {record} v(ref_buf) v(fb) v(vctrl) v(vtune)
 {CONTROL_TAIL}.end
 """
 
@@ -375,9 +376,8 @@ Cvtune   vtune   0 1p
     print(f"lock_error_ps = {abs(lm.peak_error(errors, SETTLE_CYCLES)) * 1e12:.3f}")
 
     # the model fitted at this corner, from the first reference edge with the pump on
-    taps = model_fit.tap_delays(wave, corner.vdd / 2, times[-SETTLE_CYCLES], REF_PERIOD)
     fitted = {"icp": icp, "filter": dict(zip(("r1", "c1", "c2", "r3", "c3"), parts)),
-              "tap_delays_s": taps}
+              "tap_delays_s": taps, "net_a": ripple["net_ua"] * 1e-6}
     begin = int(np.nonzero(times > enable)[0][0])
     predicted = pll.phase_step(fitted, k1, errors[begin], errors.size - begin)
     with open(corner.directory / "settle_model.csv", "w", newline="") as handle:
@@ -385,7 +385,8 @@ Cvtune   vtune   0 1p
         table.writerow(["cycle", "measured_ps", "model_ps"])
         for cycle, (measured, model_error) in enumerate(zip(errors[begin:], predicted)):
             table.writerow([cycle, f"{measured * 1e12:.3f}", f"{model_error * 1e12:.3f}"])
-    print(f"note: model with pump {icp * 1e6:.1f} uA, Kvco {k1 / 1e6:.0f} MHz/V, taps "
+    print(f"note: model with pump {icp * 1e6:.1f} uA, net {ripple['net_ua']:.3f} uA, "
+          f"Kvco {k1 / 1e6:.0f} MHz/V, taps "
           + " ".join(f"{tap * 1e12:.0f}" for tap in taps) + " ps, from cycle "
           f"{begin} ({errors[begin] * 1e12:.1f} ps)")
     print(f"model_error_pct = {pll.model_error_pct(predicted, errors[begin:]):.2f}")
@@ -573,7 +574,19 @@ CLAMP_MARGIN   = 0.25       # V from each rail, the clamp levels of the plan
 VWIN_MARGIN    = 0.35       # V from each rail, the window flags of the plan
 DRIFT_BAND     = 4
 TRIMS          = {"up": (1, 0), "down": (0, 1)}
+CLOSE_PHASES   = (-1000, 1000)      # ps, fb less ref at loop close
+MODEL_LOCK_PERIODS = (6, 4)         # reference periods to settle, then to record
 CURVE_OFFSETS  = (-0.2, 0.0, 0.2)
+
+
+def lock_run(corner, vlock, trim=(0, 0)):
+    """Detector, interpolator and pump in lock at vlock: (tap delays, ripple figures)."""
+    data, text, start = spur.locked_run(corner.header, corner.netlist, corner.directory,
+                                        corner.vdd, vlock, " ".join(model_fit.TAPS), "model_lock",
+                                        trim=trim, periods=MODEL_LOCK_PERIODS)
+    taps = model_fit.tap_delays(data, corner.vdd / 2, start, REF_PERIOD)
+    impedance = spur_measure.log_value(text, "z400_ohm")
+    return taps, spur_measure.figures(data, impedance, start, MODEL_LOCK_PERIODS[1])
 
 
 def fit_corner(corner, stand_ins=False):
@@ -607,20 +620,19 @@ def fit_corner(corner, stand_ins=False):
     nominal = loop_design.design()
     parts, misfit = model_fit.filter_parts(corner, nominal)
     fitted["filter"] = dict(zip(("r1", "c1", "c2", "r3", "c3"), parts))
-    data, text, start = spur.locked_run(corner.header, corner.netlist, corner.directory,
-                                        corner.vdd, vlock, " ".join(model_fit.TAPS), "model_lock")
-    fitted["tap_delays_s"] = model_fit.tap_delays(data, corner.vdd / 2, start, REF_PERIOD)
+    fitted["tap_delays_s"], ripple = lock_run(corner, vlock)
     fitted["delay_s"] = REF_PERIOD / 2 + float(np.mean(fitted["tap_delays_s"]))
-    impedance = spur_measure.log_value(text, "z400_ohm")
-    ripple = spur_measure.figures(data, impedance, start, spur.RECORD_PERIODS)
+    fitted["park_r"] = model_fit.park_resistance(corner)
     fitted["i400_a"] = ripple["i400_ua"] * 1e-6
-    fitted["z400_ohm"] = impedance
+    fitted["z400_ohm"] = ripple["z400_ohm"]
+    fitted["net_a"] = ripple["net_ua"] * 1e-6
 
     print(f"note: lock point {vlock:.4f} V; pump {currents['up'] * 1e6:.2f} uA up, "
           f"{-currents['dn'] * 1e6:.2f} uA down; filter "
           + "  ".join(f"{name} {value:.4g}" for name, value in fitted["filter"].items())
           + f" (fit within {misfit * 100:.2f}%); trimmed "
-          + "  ".join(f"{name} {value * 1e6:.1f} uA" for name, value in fitted["icp_trim"].items()))
+          + "  ".join(f"{name} {value * 1e6:.1f} uA" for name, value in fitted["icp_trim"].items())
+          + f"; park path {fitted['park_r']:.0f} ohm")
     print("note: tap delays after the reference edge "
           + " ".join(f"{delay * 1e12:.0f}" for delay in fitted["tap_delays_s"]) + " ps; "
           f"ripple {ripple['i400_ua']:.3f} uA at 400 MHz, net {ripple['net_ua']:.3f} uA")
@@ -649,6 +661,30 @@ def model(corner, options):
              for _, _, _, kvco, residual in points]
     print(f"note: spur at the lock points {' '.join(f'{value:.1f}' for value in spurs)} dBc")
     print(f"spur_dbc = {max(spurs):.2f}")
+
+    # lock time and loss-of-reference flag with the logic in Icarus
+    params = corner.directory / "model_params.json"
+    params.write_text(json.dumps({"corners": {corner.name: fitted}}, indent=1) + "\n")
+    band = pll.search_band(fitted)
+    worst = max(pll.residual_limits(fitted, band)) * 100
+    for phase in CLOSE_PHASES:
+        value = logic_entry(corner, "lock", params, ["--phase-ps", f"{phase:g}",
+                                                     "--residual-pct", f"{worst:.3f}"])
+        print(f"note: lock from reset at {worst:+.2f}% residual, closing {phase:+g} ps: {value:.3f} us")
+        print(f"lock_time_us = {value:.4f}")
+    print(f"lor_flag_ns = {logic_entry(corner, 'lor', params, []):.2f}")
+
+
+def logic_entry(corner, kind, params, extra):
+    """One run of the logic around the corner's model; its figure."""
+    command = [sys.executable, str(BENCHES / "logic.py"), kind, "--params", str(params),
+               "--corner", corner.name] + extra
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    name = "lock_time_us" if kind == "lock" else "lor_flag_ns"
+    found = re.findall(rf"^{name} = (\S+)$", result.stdout, re.M)
+    if result.returncode != 0 or len(found) != 1:
+        raise BenchError(f"logic {kind} entry failed: {result.stderr.strip()[-300:]}")
+    return float(found[0])
 
 
 # ----------------------------------------------------------------------

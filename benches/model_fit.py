@@ -69,8 +69,33 @@ def log_values(text, names):
 # ----------------------------------------------------------------------
 
 def band_frequencies(corner, vpark):
-    """Frequency of each band at vpark, Hz."""
-    return [point(corner, band, vpark) for band in range(8)]
+    """Frequency of each band at vpark, Hz, from one deck that steps the band bits."""
+    folder = Path(corner.directory)
+    stem = "model_bands"
+    deck = folder / f"{stem}.sp"
+    devices = vco_measure.vco_devices(Path(corner.netlist).read_text(errors="replace"))
+    vco_measure.write_band_deck(deck, 0, [vpark], corner.vdd, corner.header, corner.netlist,
+                                devices, stem)
+    text = deck.read_text()
+    run = re.search(r"^alter vtune_set.*?^destroy all\n", text, re.M | re.S)
+    if not run:
+        raise FitError(f"{deck}: no run block to repeat for each band")
+    steps = []
+    for band in range(8):
+        # A set bit drives the inverter input low, as the band deck does.
+        levels = [0 if bit else corner.vdd for bit in vco_measure.band_bits(band)]
+        alters = "".join(f"alter vband{index} dc = {level}\n" for index, level in enumerate(levels))
+        steps.append(alters + run.group(0).replace(f"{stem}_0.txt", f"{stem}_{band}.txt"))
+    outputs = [f"{stem}_{band}.txt" for band in range(8)]
+    run_deck(corner, stem, text.replace(run.group(0), "".join(steps)), outputs)
+    frequencies = []
+    for band, output in enumerate(outputs):
+        try:
+            hz, _ = vco_measure.oscillation(waves.read(folder / output))
+        except (vco_measure.MeasureError, waves.WaveError) as error:
+            raise FitError(f"band {band} at vpark: {error}") from None
+        frequencies.append(float(hz))
+    return frequencies
 
 
 def point(corner, band, vtune):
@@ -246,3 +271,43 @@ def tap_delays(data, level, start, period):
         previous = np.array(found)
         delays.append(float(np.mean(previous - reference)))
     return delays
+
+
+# ----------------------------------------------------------------------
+# Park path
+# ----------------------------------------------------------------------
+
+PARK_DECK = """park path from vctrl to the bias block's vpark
+.include {header}
+.include {netlist}
+vdd    vdd  0  {vdd}
+xbias  vdd 0 nbias pbias vpark  bias
+vpe    pump_en 0  0
+vpa    park 0  {vdd}
+vtr    trim 0  0
+xtrim  vdd 0 nbias trim trim ntrim  pump_trim
+xpump  vdd 0 ntrim trim trim trim trim trim trim trim trim pump_en park vctrl vpark  pump
+vhold  vctrl 0  {vctrl}
+.control
+set num_threads=1
+op
+let current = i(vhold)
+echo "park_current = $&current"
+.endc
+.end
+"""
+
+
+def park_resistance(corner, step=0.1):
+    """Resistance from vctrl to the park level, from the current at vpark +/- step, ohm."""
+    currents = []
+    for sign, name in ((1, "above"), (-1, "below")):
+        text = run_deck(corner, f"model_park_{name}", PARK_DECK.format(
+            header=corner.header, netlist=corner.netlist, vdd=corner.vdd,
+            vctrl=f"{corner.vdd / 2 + sign * step:.5f}"))
+        currents.append(log_values(text, ["park_current"])["park_current"])
+    slope = (currents[1] - currents[0]) / (2 * step)
+    if not slope > 0:
+        raise FitError(f"park path draws {currents[0]:.3e} A above vpark and {currents[1]:.3e} A "
+                       "below, not a resistance to vpark")
+    return 1 / slope

@@ -119,10 +119,11 @@ def simulate(folder, name, values):
     return waves.read(wave), text
 
 
-def locked_run(header, netlist, folder, vdd, vstart, probes="", stem="spur", trim=(0, 0)):
+def locked_run(header, netlist, folder, vdd, vstart, probes="", stem="spur", trim=(0, 0),
+               periods=(SETTLE_PERIODS, RECORD_PERIODS)):
     """Align fb to ref_buf at the pins, then run in lock; return (waveforms, log, start)."""
-    start = SETTLE_PERIODS * PERIOD
-    stop = (SETTLE_PERIODS + RECORD_PERIODS) * PERIOD + 0.2 * PERIOD
+    start = periods[0] * PERIOD
+    stop = sum(periods) * PERIOD + 0.2 * PERIOD
     values = dict(header=header, netlist=netlist, stdcells=STDCELLS, vdd=vdd, vstart=vstart,
                   delay=0.5 * PERIOD, edge=EDGE, high=PERIOD / 2 - EDGE, period=PERIOD,
                   clock_delay=CLOCK_DELAY, clock_high=PERIOD / 4 - EDGE, clock_period=PERIOD / 2,

@@ -29,7 +29,7 @@ N_CLK = 64                  # VCO cycles a logic clock cycle
 SUBSTEPS = 8                # sub-steps a reference period
 CORNER_KEYS = ("vdd", "vpark", "vwin_low", "vwin_high", "clamp_low", "clamp_high",
                "band_hz", "curve_band", "curve_vctrl", "curve_hz", "drift_hz",
-               "icp", "filter", "delay_s", "park_r")
+               "icp", "icp_trim", "filter", "delay_s", "park_r")
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 TABLE_STEP = 1e-3           # V, grid of the tuning table
 
@@ -62,6 +62,9 @@ def check_corner(corner, name="corner"):
     for key in ("icp", "delay_s", "park_r"):
         if not corner[key] > 0:
             raise ValueError(f"{name}: {key} must be positive")
+    if sorted(corner["icp_trim"]) != ["down", "none", "up"] or \
+            not 0 < corner["icp_trim"]["down"] < corner["icp_trim"]["none"] < corner["icp_trim"]["up"]:
+        raise ValueError(f"{name}: icp_trim needs down < none < up, all positive")
 
 
 def filter_parts(corner):
@@ -119,7 +122,7 @@ class Plant:
         self.band = 4
         self.pump_en = False
         self.park = True
-        self.trim = 2
+        self.trim = 0
         self.frequency_offset = 0.0
 
         # state
@@ -173,7 +176,9 @@ class Plant:
         return table[index] + fraction * (table[index + 1] - table[index]) + self.frequency_offset
 
     def pump_current(self):
-        return self.corner["icp"] * (1 + (self.trim - 2) / 8)
+        """trim 01 adds a leg (up), 10 drops one (down), 00 and 11 are nominal."""
+        trims = self.corner["icp_trim"]
+        return self.corner["icp"] * trims[{1: "up", 2: "down"}.get(self.trim, "none")] / trims["none"]
 
     # ------------------------------------------------------------------
     # Reference control

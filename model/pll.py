@@ -111,7 +111,8 @@ def phase_step(corner, kvco, start_error, cycles):
     Each error sends a quarter of icp * error into vctrl at each tap's
     delay after its reference edge, which for the last taps may fall in a
     later period, and the feedback edge moves by the VCO frequency error
-    integrated over the period, divided by N.
+    integrated over the period, divided by N. The pump's net current at
+    zero phase error (net_a, when given) adds its charge every period.
     """
     delays = np.asarray(corner["tap_delays_s"], dtype=float)
     if delays.size == 0 or delays.min() < 0 or delays.max() >= 3 * PERIOD:
@@ -124,12 +125,14 @@ def phase_step(corner, kvco, start_error, cycles):
     marks = np.concatenate(([0.0], within, [PERIOD]))
     hops = [expm(matrix * span) for span in np.diff(marks)]
     share = corner["icp"] / delays.size / parts[2]
+    offset = corner.get("net_a", 0.0) * PERIOD / parts[2]
 
     state = np.zeros(4)
     errors = np.zeros(cycles)
     error = start_error
     for cycle in range(cycles):
         errors[cycle] = error
+        state[1] += offset
         for hop, behind in zip(hops, late):
             state = hop @ state
             if cycle - behind >= 0:

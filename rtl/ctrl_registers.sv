@@ -22,7 +22,8 @@ module ctrl_registers #(
   output logic [1:0]            mode,
   output logic                  override_en,
   output logic [2:0]            override_band,
-  output logic [1:0]            trim,
+  output logic                  trim_override,
+  output logic [1:0]            trim_value,
   output logic                  sel1,
 
   // status, already in the pclk domain
@@ -47,7 +48,6 @@ module ctrl_registers #(
   localparam logic [7:0] ADDR_RAIL   = 8'h14;
 
   localparam logic [1:0] MODE_BYPASS = 2'd1;
-  localparam logic [1:0] TRIM_RESET  = 2'd2;
 
   logic write;
 
@@ -62,12 +62,13 @@ module ctrl_registers #(
       mode          <= 2'd0;
       override_en   <= 1'b0;
       override_band <= 3'd4;
-      trim          <= TRIM_RESET;
+      trim_override <= 1'b0;
+      trim_value    <= 2'b00;
     end else if (write) begin
       case (paddr)
         ADDR_MODE: mode <= pwdata[1:0];
         ADDR_BAND: {override_en, override_band} <= pwdata[3:0];
-        ADDR_TRIM: trim <= pwdata[1:0];
+        ADDR_TRIM: {trim_override, trim_value} <= pwdata[2:0];
         default: ;
       endcase
     end
@@ -89,7 +90,7 @@ module ctrl_registers #(
       case (paddr)
         ADDR_MODE:   prdata[1:0]             = mode;
         ADDR_BAND:   prdata[3:0]             = {override_en, override_band};
-        ADDR_TRIM:   prdata[1:0]             = trim;
+        ADDR_TRIM:   prdata[2:0]             = {trim_override, trim_value};
         ADDR_STATUS: prdata[11:0]            = {state, 1'b0, band, clk_fail, fail | clk_fail, lor, lock};
         ADDR_COUNT:  prdata[COUNT_BITS-1:0]  = last_count;
         ADDR_RAIL:   prdata[7:0]             = rail_steps;

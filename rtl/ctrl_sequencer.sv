@@ -26,6 +26,7 @@ module ctrl_sequencer #(
   output logic [3:0]            state_code,
   output logic [COUNT_BITS-1:0] last_count,
   output logic [7:0]            rail_steps,
+  output logic [1:0]            trim_auto,
   output logic                  alive
 );
 
@@ -43,6 +44,7 @@ module ctrl_sequencer #(
   localparam int TOLERANCE      = 4;
   localparam int LOCK_SUM       = 1;
   localparam int UNLOCK_SUM     = 2;
+  localparam int TRIM_COUNTS    = 2;
 
   localparam logic [1:0] MODE_AUTOMATIC = 2'd0;
 
@@ -110,6 +112,10 @@ module ctrl_sequencer #(
   assign distance_high = distance(count_high);
   assign take_high     = (result != 3'd7) && (distance_high < distance_low);
   assign best_distance = take_high ? distance_high : distance_low;
+
+  logic signed [SW-1:0] chosen_error;
+
+  assign chosen_error = $signed({3'b000, take_high ? count_high : count_low}) - SW'(TARGET);
 
   // ----------------------------------------------------------------------
   // Binary step and rail step decisions
@@ -181,6 +187,7 @@ module ctrl_sequencer #(
       fail         <= 1'b0;
       last_count   <= '0;
       rail_steps   <= '0;
+      trim_auto    <= 2'b00;
     end else if (lor_set && state != FAILED) begin
       state   <= NO_REF;
       pump_en <= 1'b0;
@@ -248,9 +255,17 @@ module ctrl_sequencer #(
             end
           end
 
+        // A band fast at vpark locks low on its curve, where Kvco is low,
+        // so the pump current is trimmed up, and down for a slow band.
         DECIDE:
           if (best_distance <= DW'(TOLERANCE)) begin
             band_search  <= take_high ? result + 1'b1 : result;
+            if (chosen_error >= SW'(TRIM_COUNTS))
+              trim_auto <= 2'b01;
+            else if (chosen_error <= -SW'(TRIM_COUNTS))
+              trim_auto <= 2'b10;
+            else
+              trim_auto <= 2'b00;
             state        <= PULL_IN;
             park         <= 1'b0;
             pump_en      <= 1'b1;

@@ -98,6 +98,7 @@ module kaiden_ctrl #(
   logic [3:0]            state;
   logic [COUNT_BITS-1:0] last_count;
   logic [7:0]            rail_steps;
+  logic [1:0]            trim_auto;
   logic                  alive;
 
   ctrl_sequencer #(.COUNT_BITS(COUNT_BITS)) sequencer (
@@ -119,6 +120,7 @@ module kaiden_ctrl #(
     .state_code    (state),
     .last_count    (last_count),
     .rail_steps    (rail_steps),
+    .trim_auto     (trim_auto),
     .alive         (alive)
   );
 
@@ -147,7 +149,9 @@ module kaiden_ctrl #(
   // ----------------------------------------------------------------------
   // APB domain
   // ----------------------------------------------------------------------
-  logic clk_fail;
+  logic       clk_fail;
+  logic       trim_override;
+  logic [1:0] trim_value;
 
   ctrl_watchdog #(.PCLK_HZ(PCLK_HZ)) watchdog (
     .pclk      (pclk),
@@ -169,7 +173,8 @@ module kaiden_ctrl #(
     .mode          (mode),
     .override_en   (override_en),
     .override_band (override_band),
-    .trim          (trim),
+    .trim_override (trim_override),
+    .trim_value    (trim_value),
     .sel1          (sel1),
     .lock          (lock_sync),
     .lor           (lor_sync),
@@ -180,6 +185,9 @@ module kaiden_ctrl #(
     .last_count    (last_count_sync),
     .rail_steps    (rail_steps_sync)
   );
+
+  // The override is static while the loop runs, and both inputs are flops.
+  assign trim = trim_override ? trim_value : trim_auto;
 
   // Both flags are flops that only rise until reset, so the OR cannot glitch.
   assign fail = fail_sequence | clk_fail;

@@ -96,6 +96,28 @@ def transfer(run, corners, name, out):
     figure.savefig(out / "transfer.png")
 
 
+def loss_of_reference(run, name, out):
+    found = sorted((run / "spec" / "logic").glob("*/lor_waves.csv"))
+    if not found:
+        sys.exit(f"plots: no lor_waves.csv under {run / 'spec' / 'logic'}; run the sign-off first")
+    rows = read_csv(found[0])
+    time = [float(row["time_us"]) for row in rows]
+    traces = [("reference running", "ref_running"), ("lor", "lor"), ("park", "park"),
+              ("pump_en", "pump_en"), ("sel0 (PLL clock)", "sel0"), ("lock", "lock")]
+    figure, axes = plt.subplots(len(traces) + 1, 1, figsize=(5.0, 5.0), sharex=True, dpi=90)
+    for axis, (label, key) in zip(axes, traces):
+        axis.step(time, [int(row[key]) for row in rows], where="post", linewidth=0.9)
+        axis.set_ylim(-0.2, 1.2)
+        axis.set_yticks([])
+        axis.set_ylabel(label, rotation=0, ha="right", fontsize=7)
+    axes[-1].plot(time, [float(row["vctrl_v"]) for row in rows], linewidth=0.9)
+    axes[-1].set_ylabel("vctrl (V)", rotation=0, ha="right", fontsize=7)
+    axes[-1].set_xlabel("time from reset release (us)")
+    figure.suptitle(f"Loss and return of the reference, logic bench on the tt model, {name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "loss_of_reference.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/pll", help="folder of the sign-off run")
@@ -107,6 +129,7 @@ def main():
     tuning(run, ["tt", "ss_hot", "ff_cold"], options.name, out)
     lock(run, "tt", options.name, out)
     transfer(run, ["tt", "ss_hot", "ff_cold"], options.name, out)
+    loss_of_reference(run, options.name, out)
 
 
 if __name__ == "__main__":

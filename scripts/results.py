@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------
 # results.py  Results table for the README from a sign-off run
 # ----------------------------------------------------------------------
-"""Write the README's results table from a run's spec/values.csv and the configuration's rows."""
+"""Write the results tables of the README and the datasheet from a run's spec/values.csv."""
 
 import argparse
 import csv
@@ -13,6 +13,9 @@ from pathlib import Path
 
 BEGIN = "<!-- results: written by scripts/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
+RST_BEGIN = ".. results: written by scripts/results.py, do not edit by hand"
+RST_END = ".. end of results"
+HEADINGS = ["Row", "Limit", "Figure", "Unit", "Corner", "Source", "Met", "Run"]
 
 
 def rows(config):
@@ -42,25 +45,48 @@ def worst(row, values):
     return min(values, key=lambda item: slack(item[1]))
 
 
-def table(config, values_csv, run):
+def entries(config, values_csv, run):
+    """One list of cells a row, in the order of HEADINGS."""
     measured = {}
     with open(values_csv, newline="") as handle:
         for entry in csv.DictReader(handle):
             measured.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
-    lines = ["| Row | Limit | Figure | Unit | Corner | Source | Met | Run |", "|---|---|---|---|---|---|---|---|"]
+    found = []
     for row in rows(config):
         unit = row.get("unit", "")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if row["name"] not in measured:
-            lines.append(f"| {name} | {limit(row)} | not measured | {unit} | | | no | |")
+            found.append([name, limit(row), "not measured", unit, "", "", "no", ""])
             continue
         where, value, netlist = worst(row, measured[row["name"]])
         source = {"schematic": "schematic", "extracted": "extracted"}.get(netlist, netlist)
         if row["figure"].startswith("model."):
             source = "model"
         met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-        lines.append(f"| {name} | {limit(row)} | {value:.4g} | {unit} | {where} | {source} | {'yes' if met else 'no'} | {run} |")
+        found.append([name, limit(row), f"{value:.4g}", unit, where, source, "yes" if met else "no", run])
+    return found
+
+
+def table(config, values_csv, run):
+    lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in entries(config, values_csv, run)]
     return "\n".join(lines)
+
+
+def rst_table(config, values_csv, run):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [HEADINGS] + entries(config, values_csv, run):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
+def rewrite(path, begin, end, body):
+    text = path.read_text()
+    if begin not in text or end not in text:
+        sys.exit(f"results: {path} has no results markers")
+    path.write_text(re.sub(re.escape(begin) + ".*?" + re.escape(end),
+                           lambda _: f"{begin}\n\n{body}\n\n{end}", text, flags=re.S))
 
 
 def main():
@@ -69,15 +95,13 @@ def main():
     parser.add_argument("--values", default="build/signoff/pll/spec/values.csv")
     parser.add_argument("--run", required=True, help="name of the run that made the values")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", default="doc/datasheet.rst")
     options = parser.parse_args()
     if not Path(options.values).is_file():
         sys.exit(f"results: {options.values} is missing; run the sign-off first")
-    readme = Path(options.readme)
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit(f"results: {readme} has no results markers")
-    body = table(options.config, options.values, options.run)
-    readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S))
+    rewrite(Path(options.readme), BEGIN, END, table(options.config, options.values, options.run))
+    rewrite(Path(options.datasheet), RST_BEGIN, RST_END,
+            rst_table(options.config, options.values, options.run))
 
 
 if __name__ == "__main__":

@@ -124,9 +124,9 @@ def test_reset_test_sees_a_register_without_reset(tmp_path):
     rtl.mkdir()
     for source in logic.RTL:
         text = source.read_text()
-        if source.name == "ctrl_registers.sv":
-            assert "      trim          <= TRIM_RESET;\n" in text
-            text = text.replace("      trim          <= TRIM_RESET;\n", "")
+        if source.name == "ctrl_sequencer.sv":
+            assert "      trim_auto    <= 2'b00;\n" in text
+            text = text.replace("      trim_auto    <= 2'b00;\n", "")
         (rtl / source.name).write_text(text)
     assert logic.reset_test(tmp_path, sorted(rtl.glob("*.sv"))) == 2
 

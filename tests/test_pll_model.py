@@ -129,6 +129,13 @@ def test_a_tap_a_period_late_acts_a_cycle_later():
     assert late[2] < late[1]
 
 
+def test_net_current_leaves_its_static_error_with_the_sign_of_an_early_edge():
+    corner = linear_corner()
+    for net in (0.5e-6, -0.5e-6):
+        errors = pll.phase_step(dict(corner, net_a=net), 400e6, 0.0, 3000)
+        assert errors[-1] == pytest.approx(-net * pll.PERIOD / corner["icp"], rel=0.02)
+
+
 def test_taps_out_of_range_raise():
     corner = linear_corner()
     with pytest.raises(ValueError):
