@@ -110,7 +110,7 @@ def run_deck(folder, name, text, outputs, noise=False):
     if result.returncode != 0 or fault:
         reason = fault.group(0).strip() if fault else f"exit status {result.returncode}"
         raise NoiseError(f"{name}: ngspice failed ({reason}); see {log}")
-    if noise and (re.search(r"\bKLU\b", text) or "SPARSE" not in text):
+    if noise and (re.search(r"Using KLU", text) or "Using SPARSE" not in text):
         raise NoiseError(f"{name}: .noise must run on the sparse solver, not KLU; see {log}")
     for output in outputs:
         if not (folder / output).is_file():
@@ -264,8 +264,7 @@ def stage_deck(title, circuit, stimuli, wave, stage, snap):
         output, admittance = "v(sense0)", "i(vhold_o0)"
     else:
         output, admittance = "v(sense0,sense1)", "(i(vhold_o0)-i(vhold_o1))/2"
-    body = f"""op
-noise {output} vhold_o0 {EDGE_SWEEP}
+    body = f"""noise {output} vhold_o0 {EDGE_SWEEP}
 setplot noise1
 wrdata {stage.name}.noise.txt onoise_spectrum
 ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
@@ -459,7 +458,7 @@ def reference_and_detector(corner, folder):
     half = period / 2 - 50e-12
     stimulus = f"pulse(0 {{vdd}} 0.5n 50p 50p {half:.6e} {period:.6e})"
     circuit = f"{includes(corner, folder)}\n{SUPPLIES}\n{reference_circuit()}"
-    stop = 0.5e-9 + 3.6 * period
+    stop = 0.5e-9 + 2 * period + 1.2e-9
     probes = sorted({f"v({node})" for stage in REFERENCE_STAGES + DETECTOR_STAGES
                      for node in stage.nodes()} | {"v(ref_buf)", "v(up)", "v(dn)", "v(refsrc)", "v(fbsrc)"})
     deck = f"""Reference path and detector, transient
@@ -467,7 +466,7 @@ def reference_and_detector(corner, folder):
 Vrefsrc  refsrc 0 {stimulus}
 Vfbsrc   fbsrc  0 {stimulus}
 .option method=trap
-.tran 1p {stop:.6e} 0 2p
+.tran 1p {stop:.6e} 0 4p
 """ + control(f"run\nwrdata refpfd_waves.txt {' '.join(probes)}")
     run_deck(folder, "refpfd_tran", deck, ["refpfd_waves.txt"])
     wave = read_columns(Path(folder) / "refpfd_waves.txt")
