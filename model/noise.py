@@ -458,7 +458,7 @@ def reference_and_detector(corner, folder):
     half = period / 2 - 50e-12
     stimulus = f"pulse(0 {{vdd}} 0.5n 50p 50p {half:.6e} {period:.6e})"
     circuit = f"{includes(corner, folder)}\n{SUPPLIES}\n{reference_circuit()}"
-    stop = 0.5e-9 + 2 * period + 1.2e-9
+    stop = 0.5e-9 + 2 * period + 2e-9
     probes = sorted({f"v({node})" for stage in REFERENCE_STAGES + DETECTOR_STAGES
                      for node in stage.nodes()} | {"v(ref_buf)", "v(up)", "v(dn)", "v(refsrc)", "v(fbsrc)"})
     deck = f"""Reference path and detector, transient
