@@ -1205,15 +1205,15 @@ def main():
     print(f"note: random jitter at {corner.name} is an {ESTIMATE}")
     print(f"note: measured in {measured['seconds']:.0f} s, Kvco {arguments.kvco_mhz:g} MHz/V, "
           f"Icp {arguments.icp_ua:g} uA, 10 kHz to 200 MHz at 3.2 GHz")
-    left_out = {"feedback dividers"} if not complete else set()
+    left_out = {"feedback dividers", "cml2cmos and outmux"} if not complete else set()
     for row in ROWS:
         shown = "not measured" if row in left_out else f"{table[row] * 1e3:8.1f} fs"
         print(f"  {row:<22} {shown}")
     result = {"corner": corner.name, "kvco_hz_per_v": kvco, "icp_a": icp, "table_ps": table,
               "estimate": ESTIMATE, "seconds": measured["seconds"]}
     if not complete:
-        print("note: partial, the feedback dividers and the output path were left out "
-              "(cml2cmos and outmux reads zero), so no total is given")
+        print("note: partial, the feedback dividers and the output path were left out, "
+              "so no total is given")
         result["partial"] = measured["partial"]
     else:
         total = math.sqrt(sum(value ** 2 for value in table.values()))
