@@ -319,6 +319,8 @@ def summed(stages, weights=None):
     frequency = np.asarray(stages[names[0]]["frequency"])
     total = np.zeros_like(frequency)
     for name in names:
+        if not np.array_equal(np.asarray(stages[name]["frequency"]), frequency):
+            raise NoiseError(f"stage {name} is on a different frequency grid")
         total += weights.get(name, 1.0) * np.asarray(stages[name]["s_tau"])
     return frequency, total
 
@@ -753,8 +755,8 @@ wrdata vco_tail.ac.txt impedance""")
 def vco_pushing(corner, folder, nbias):
     """Hz/V of the tail gate and Hz/A of the tail current, from steps in one run.
 
-    The frequency drifts by about 10 kHz/ns while the varactor gates settle,
-    under 2% of either step's shift over these windows.
+    The frequency drifts by about 10 kHz/ns at tt while the varactor gates
+    settle, a few percent of either step's shift over these windows.
     """
     (nominal, stepped, tail), ramp = PUSH_WINDOWS, 50e-12
     gate = (f"pwl(0 {nbias:.6f} {nominal[1]:.4e} {nbias:.6f} {nominal[1] + ramp:.4e} "
