@@ -62,7 +62,7 @@ PUSH_TAIL      = 50e-6                  # A
 PUSH_WINDOWS   = ((4.5e-9, 6e-9), (7e-9, 8.5e-9), (9.5e-9, 11e-9))   # nominal, gate step, tail step
 PUSH_STEP      = 1 / (30 * F_VCO)
 
-# source rows, in the order of the plan's jitter budget
+# source rows of the table
 ROWS = ["reference path", "pfd, interp, pump", "pump bias", "filter resistors",
         "vco", "vco tail bias", "feedback dividers", "cml2cmos and outmux"]
 BIAS_ROWS = ["vco tail bias", "pump bias"]

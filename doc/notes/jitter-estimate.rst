@@ -237,7 +237,7 @@ keep the shared nbias.
   its pushing comes from one 5 mV and one 50 uA step. The frequency drifts
   by about 10 kHz/ns at tt as the varactor gates settle, a few percent of
   the steps over the 2.5 to 5 ns between the measuring windows.
-- The pump is referred with the plan's 160 uA and the detector's reset
+- The pump is referred with 160 uA and the detector's reset
   overlap, not the interpolator's tap pulse widths.
 - One run took 270 s at tt and 201 s at ff_cold in model/noise.py's
   own count (67 s at ss_hot without the dividers), on a machine running
