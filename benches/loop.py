@@ -19,6 +19,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop_design  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import model_fit  # noqa: E402
+import noise  # noqa: E402
 import pll  # noqa: E402
 import spur  # noqa: E402
 import spur_measure  # noqa: E402
@@ -68,7 +70,7 @@ KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 # Blocks that each run puts on transistors
 SETTLE_BLOCKS  = ["bias", "refbuf", "pfd", "interp", "pump_trim", "pump", "lpf", "vwin"]
-CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco", "div2q", "cml_div2", "cml2cmos", "tspc_div2", "outmux"]
+CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco_bias", "vco", "div2q", "cml_div2", "cml2cmos", "tspc_div2", "outmux"]
 BENCH_KIT      = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo"]
 HELPERS        = {"interp": ["interp_line"]}
 
@@ -575,7 +577,7 @@ VWIN_MARGIN    = 0.35       # V from each rail, the window flags of the plan
 DRIFT_BAND     = 4
 TRIMS          = {"up": (1, 0), "down": (0, 1)}
 CLOSE_PHASES   = (-1000, 1000)      # ps, fb less ref at loop close
-MODEL_LOCK_PERIODS = (6, 4)         # reference periods to settle, then to record
+MODEL_LOCK_PERIODS = (8, 8)         # reference periods to settle, then to record
 CURVE_OFFSETS  = (-0.2, 0.0, 0.2)
 
 
@@ -662,17 +664,46 @@ def model(corner, options):
     print(f"note: spur at the lock points {' '.join(f'{value:.1f}' for value in spurs)} dBc")
     print(f"spur_dbc = {max(spurs):.2f}")
 
-    # lock time and loss-of-reference flag with the logic in Icarus
+    # The logic's runs go on beside the noise decks, one process each way.
     params = corner.directory / "model_params.json"
     params.write_text(json.dumps({"corners": {corner.name: fitted}}, indent=1) + "\n")
     band = pll.search_band(fitted)
     worst = max(pll.residual_limits(fitted, band)) * 100
-    for phase in CLOSE_PHASES:
-        value = logic_entry(corner, "lock", params, ["--phase-ps", f"{phase:g}",
-                                                     "--residual-pct", f"{worst:.3f}"])
+    runs = [("lock", ["--phase-ps", f"{phase:g}", "--residual-pct", f"{worst:.3f}"])
+            for phase in CLOSE_PHASES] + [("lor", [])]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        logic_runs = pool.submit(lambda: [logic_entry(corner, kind, params, extra)
+                                          for kind, extra in runs])
+        jitter_figures(corner, fitted, points)
+        found = logic_runs.result()
+
+    # lock time and loss-of-reference flag with the logic in Icarus
+    for phase, value in zip(CLOSE_PHASES, found):
         print(f"note: lock from reset at {worst:+.2f}% residual, closing {phase:+g} ps: {value:.3f} us")
         print(f"lock_time_us = {value:.4f}")
-    print(f"lor_flag_ns = {logic_entry(corner, 'lor', params, []):.2f}")
+    print(f"lor_flag_ns = {found[-1]:.2f}")
+
+
+def jitter_figures(corner, fitted, points):
+    """Random jitter at the corner's own lock point, with its table by source."""
+    middle = [point for point in points if point[0] == "middle"][0]
+
+    # A run that cannot give the estimate prints no figure, and the row then
+    # fails at the corner it is judged at; the other figures still stand.
+    try:
+        measured = noise.measure(corner, corner.directory / "noise")
+        total, table = noise.jitter(measured, pll.filter_parts(fitted),
+                                    pll.pump_current(fitted, middle[4]), middle[3],
+                                    td=fitted["delay_s"])
+    except noise.NoiseError as error:
+        print(f"note: no jitter estimate at {corner.name}: {error}")
+        return
+    print(f"note: {noise.ESTIMATE}")
+    for source, value in table.items():
+        print(f"note: jitter of {source:<22} {value * 1e3:7.1f} fs")
+    for row in noise.bias_decision(total, table):
+        print(f"note: {row} is over a fifth of the jitter")
+    print(f"jitter_ps = {total:.4f}")
 
 
 def logic_entry(corner, kind, params, extra):
@@ -708,7 +739,7 @@ def main():
     try:
         MODES[arguments.mode](Corner(), arguments)
     except (BenchError, waves.WaveError, model_fit.FitError, spur_measure.MeasureError,
-            vco_measure.MeasureError, ValueError) as error:
+            vco_measure.MeasureError, noise.NoiseError, ValueError) as error:
         print(f"loop {arguments.mode}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -179,9 +179,9 @@ A second reading of the plan found the cases below, again without simulation.
 ==========================================
 
 The first closed loop was reviewed by reading its netlists and benches and
-rerunning CI. The table gives the findings covered so far. The others
-(FL-3, FL-4, FL-6, FL-7, FL-9, FL-10, FL-11) stand in signoff/pending
-under the rows they move.
+rerunning CI. The table gives each finding with its fix and the test or run
+that covers it. A finding whose figure is still missed stands in
+signoff/pending under the row it moves.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +230,90 @@ under the rows they move.
        at each corner and their sum.
      - .ci/run output, scripts/bench_minutes.py with its tests; row
        bench_minutes pending.
+   * - FL-6
+     - Nothing decided whether the VCO tail and the pump need their own
+       filtered bias.
+     - moderate
+     - The model's noise table gives the VCO tail bias 195 fs of 339 fs at
+       tt and 585 fs of 616 fs at ff_cold, over a fifth, and the pump bias
+       4 to 12 fs. The VCO tail now takes nbias through its own 100 kohm and
+       10 pF filter (vco_bias); the pump keeps the shared bias
+       (doc/notes/jitter-estimate.rst).
+     - model bench, row jitter with its table by source at every corner.
+   * - FL-7
+     - The spur was computed with the planned 380 MHz/V at vpark, not the
+       gain at the lock points.
+     - moderate
+     - The model bench takes the pump ripple of a lock run at the corner's
+       lock point and the measured Kvco and trimmed pump current at each of
+       the three lock points, and prints the worst.
+     - model bench, row spur at every corner. The spur bench keeps the
+       planned gain at vpark for its mismatch samples (rows spur_corners
+       and spur_mismatch).
+   * - FL-10
+     - Kvco at the lock points (426, 525 and 395 MHz/V) was above the
+       380 MHz/V the filter was sized for, and the lock points the search
+       can leave spread it to 292 to 560 MHz/V at ss_hot, wider than the
+       bandwidth window allows with one setting.
+     - serious
+     - Filter resized for 430 MHz/V at 2.8 MHz crossover, and a pump trim
+       block (0.8, 1 or 1.2 of the current) that the logic sets from the
+       count error of the band it keeps (doc/notes/bandwidth-window.rst).
+     - model bench, rows bandwidth and peaking at the three lock points
+       at every corner; logic bench registers case for the trim override.
+
+4 Findings of the review of the plan for logic, model and corners
+==================================================================
+
+The plan of the work after the first loop was read against the
+specification and the landed project, without simulation. The table gives
+each finding and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - NW-1
+     - The lock timeout fired before the slowest normal lock, and a count
+       error summed from loop close never forgot a slip in pull-in.
+     - serious
+     - Timeout 5 us after close; lock from a sliding sum over the last
+       three windows after one window's wait.
+     - logic bench cases lock_tt, lock_ss_hot, lock_ff_cold, lock_timeout
+       and loss_of_lock; model bench lock_time at two closing phases of
+       either sign at the worst residual, from vctrl at 0 V through the
+       measured park path.
+   * - NW-2
+     - A lock point near a band edge can sit on a vwin flag at ss_hot, and
+       drift over temperature after lock adds to it.
+     - serious
+     - Control-voltage budget with the drift measured by the model bench;
+       a rail flag that persists a window after lock steps the band towards
+       the centre with the outputs stopped.
+     - logic bench cases residual_vwin_0p38_low, residual_vwin_0p38_high,
+       residual_vwin_0p32_low, drift_after_lock and drift_rail_step.
+   * - NW-3
+     - The settling fix and the time budgets could not both hold, and the
+       model bench had no budget.
+     - serious
+     - Start of at least 100 ps, settled within 3 ps and ten cycles more;
+       budgets of 30, 10 and 15 minutes; CI prints each bench's minutes.
+     - .ci/run output (scripts/bench_minutes.py); row bench_minutes
+       pending where a bench runs over.
+   * - NW-4
+     - The outmux order fix had no measure that could fail.
+     - serious
+     - Both muxes in one bench, clocked in quadrature, with a figure for
+       the order of first and last edges.
+     - outmux bench.
+   * - NW-5
+     - A locked file arrived before the work that uses it.
+     - serious
+     - The lock was copied again in the first commit of the landing.
+     - the lock check of every CI run.
+

@@ -374,16 +374,19 @@ def band_ties(band):
 
 
 def oscillator(vdd, nbias_net="nbias", bias_block=True):
-    """VCO at vpark in the nominal band with its coil, and the bias, or ideal nbias lines in its place.
+    """VCO at vpark in the nominal band with its coil, and the bias with the VCO's filtered tail
+    bias, or ideal nbias lines in its place.
 
     Without the bias block the tail gate line comes from a source at the
     operating point ({nbias_vco_dc} is filled in later). It is quiet in
     transient anyway, and the noise of nbias is taken at the tail gate.
     """
     if bias_block:
-        bias = "Xbias    vdd 0 nbias pbias vpark bias"
+        bias = "Xbias    vdd 0 nbias pbias vpark bias\nXvbias   0 nbias nbias_f vco_bias"
         if nbias_net != "nbias":
-            bias += f"\nVnbias   {nbias_net} nbias dc 0 ac 1"
+            bias += f"\nVnbias   {nbias_net} nbias_f dc 0 ac 1"
+        else:
+            nbias_net = "nbias_f"
     else:
         bias = "Vnbias   nbias_vco 0 dc {nbias_vco_dc}"
         nbias_net = "nbias_vco"

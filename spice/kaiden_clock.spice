@@ -31,7 +31,8 @@ Xvwin    vdd vss nbias vctrl low high                               vwin
 * ----------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------
-Xvco     vdd vss nbias tank_p tank_n vtune band0 band1 band2        vco
+Xvbias   vss nbias nbias_vco                                        vco_bias
+Xvco     vdd vss nbias_vco tank_p tank_n vtune band0 band1 band2    vco
 Xcoil    tank_p tank_n vdd vss                                      coil
 
 * ----------------------------------------------------------------------
