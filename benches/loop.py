@@ -657,6 +657,11 @@ def model(corner, options):
         print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.3f}")
         print(f"peaking_db = {figures['peaking_db']:.3f}")
 
+    need_low, need_high, room_low, room_high = pll.control_budget(fitted)
+    print(f"note: control-voltage budget below vpark {need_low:.3f} V of {room_low:.3f} V, "
+          f"above {need_high:.3f} V of {room_high:.3f} V "
+          f"({'closes' if need_low <= room_low and need_high <= room_high else 'does not close'})")
+
     # The lock run's ripple scales with the pump current that each lock point's trim sets.
     spurs = [spur_measure.sideband_dbc(fitted["i400_a"] * pll.pump_current(fitted, residual)
                                        / fitted["icp"], fitted["z400_ohm"], kvco=kvco)

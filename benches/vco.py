@@ -6,9 +6,15 @@ import argparse
 import sys
 import time
 from pathlib import Path
+from types import SimpleNamespace
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import model_fit  # noqa: E402
 import vco_measure as vm  # noqa: E402
+
+
+DRIFT_BAND = 4
 
 
 def main():
@@ -61,6 +67,13 @@ def main():
         worst = max(stress, key=lambda row: row["device_v"])
         print(f"* worst device {worst['device']} in band {worst['band']} at vtune {worst['vtune']:.3f} V")
         print(f"device_v = {worst['device_v']:.4f}")
+    # band 4 at fixed vtune over the temperature range, for the control-voltage budget
+    corner = SimpleNamespace(header=header, netlist=netlist, directory=folder, name="", vdd=vdd)
+    drift, ends = model_fit.drift(corner, DRIFT_BAND, vpark)
+    print(f"* band {DRIFT_BAND} at vpark: {ends[model_fit.COLD] / 1e9:.4f} GHz at {model_fit.COLD} C, "
+          f"{ends[model_fit.HOT] / 1e9:.4f} GHz at {model_fit.HOT} C")
+    print(f"drift_mhz = {drift / 1e6:.2f}")
+
     nominal = min((row for row in rows if row["band"] == centre),
                   key=lambda row: abs(row["vtune"] - vpark))
     print(f"power_mw = {nominal['power_w'] * 1e3:.3f}")
@@ -70,6 +83,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except vm.MeasureError as error:
+    except (vm.MeasureError, model_fit.FitError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,17 +48,17 @@ not built yet is marked pending and is listed in signoff/pending.
      - At 65 degrees, delays and a third pole give 1.5 to 1.9 dB of peaking.
      - serious
      - Filter designed for about 75 degrees with the delays and third pole.
-     - model/loop_design.py gives 73.6 degrees and 0.66 dB at nominal Kvco
-       from the filter values. The model bench's peaking row at every
-       corner and lock point is pending with the model.
+     - model bench, row peaking at the lowest, middle and highest lock
+       point at every corner, on the loop fitted at that corner.
    * - DR-4
      - One MOS varactor's slope falls from 420 to 185 MHz/V within 0.29 V, so
        Kvco spreads beyond the bandwidth window.
      - serious
      - Segmented varactor at staggered bias; Kvco printed at vpark and
        vpark +/- 0.25 V.
-     - vco bench prints Kvco at vpark and vpark +/- 0.25 V. Bandwidth at each
-       lock point is pending with the model.
+     - vco bench prints Kvco at vpark and vpark +/- 0.25 V; model bench,
+       row bandwidth at the three lock points of every corner, with the
+       pump trim that the logic sets there.
    * - DR-5
      - Only I carries the next divider, giving 3 to 6 degrees of I/Q error.
      - serious

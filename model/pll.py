@@ -90,6 +90,32 @@ def pump_current(corner, residual):
     return corner["icp_trim"][trim_for(residual)]
 
 
+VPARK_TOLERANCE = 0.02      # V, bias_vpark row
+VWIN_TOLERANCE = 0.03       # V, vwin_low and vwin_high rows about 0.35 V
+
+
+def control_budget(corner):
+    """Control-voltage budget of the chosen band: (need below, need above, room below, room above).
+
+    The need on each side is the lock point furthest from vpark that the
+    search can leave, moved further by the drift over the temperature
+    range, plus the tolerances of vpark and of the window flags. The room
+    is the distance from vpark to the nominal window flag.
+    """
+    band = search_band(corner)
+    below, above = residual_limits(corner, band)
+    at_park = tuning.frequency(corner, band, corner["vpark"])
+    drift = abs(corner["drift_hz"])
+    needs = []
+    for residual, sign in ((above + drift / TARGET, -1), (-below - drift / TARGET, 1)):
+        vctrl = tuning.control_for(corner, band, at_park - residual * TARGET,
+                                   low=0.0, high=corner["vdd"])
+        reach = abs(vctrl - corner["vpark"]) if vctrl is not None else corner["vdd"]
+        needs.append(reach + VPARK_TOLERANCE + VWIN_TOLERANCE)
+    return (needs[0], needs[1], corner["vpark"] - corner["vwin_low"],
+            corner["vwin_high"] - corner["vpark"])
+
+
 def filter_parts(corner):
     part = corner["filter"]
     return (part["r1"], part["c1"], part["c2"], part["r3"], part["c3"])

@@ -97,6 +97,18 @@ def test_lock_points_stop_at_the_window_flags():
     assert middle == pytest.approx(0.6 - 10e6 / 200e6, abs=1e-3)
 
 
+def test_control_budget_adds_drift_and_tolerances_on_each_side():
+    corner = dict(linear_corner(), drift_hz=0.0)
+    below, above = pll.residual_limits(corner, 4)
+    need_low, need_high, room_low, room_high = pll.control_budget(corner)
+    assert need_low == pytest.approx(above * pll.TARGET / 400e6 + 0.05, abs=2e-3)
+    assert need_high == pytest.approx(below * pll.TARGET / 400e6 + 0.05, abs=2e-3)
+    assert (room_low, room_high) == pytest.approx((0.25, 0.25))
+    drifting = pll.control_budget(dict(corner, drift_hz=-40e6))
+    assert drifting[0] == pytest.approx(need_low + 0.1, abs=2e-3)
+    assert drifting[1] == pytest.approx(need_high + 0.1, abs=2e-3)
+
+
 # ----------------------------------------------------------------------
 # Step response
 # ----------------------------------------------------------------------

@@ -224,6 +224,15 @@ fed from a mirror branch of its own. The pump bias gives 7 fs at tt,
 12 fs at ss_hot and 4 fs at ff_cold, far under a fifth, so the pump can
 keep the shared nbias.
 
+The VCO tail now takes nbias through vco_bias, 100 kohm of rppd and
+10 pF of cap_cmim with its corner near 160 kHz; the tail gate draws no
+current, so its DC level is unchanged. In the model bench at tt
+(2026-12-21, schematic, the loop fitted at tt with its own pump current
+and filter) the tail bias row fell from 195 fs to 65 fs and the total from
+339 fs to 281 fs. 65 fs is still a little over a fifth of 281 fs in
+amplitude, but about 5% of the jitter power. A lower corner needs a larger
+capacitor, which was not tried.
+
 4 Limits of the estimate
 ------------------------
 
