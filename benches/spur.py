@@ -61,9 +61,9 @@ xpfd   vdd 0 ref_buf fb up dn  pfd
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{impedance}
 tran {step} {stop} {start} {step}
 wrdata {wave} v(ref_buf) v(fb) {probes}
-{impedance}
 .endc
 .end
 """
@@ -85,6 +85,8 @@ iac    0 zin  dc 0 ac 1
 xlpfz  zin ztune 0  lpf
 """
 
+# The impedance run comes first. Its own operating point, in which vctrl has
+# no DC path, failed to converge at ff_cold when it followed the transient.
 IMPEDANCE = """ac lin 1 {fref} {fref}
 let z400 = abs(v(ztune))
 echo "z400_ohm = $&z400"

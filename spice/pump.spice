@@ -55,7 +55,7 @@ XOCP  comp  pos   vdd  vdd  sg13_lv_pmos w={wp} l=0.13u
 * ----------------------------------------------------------------------
 * Steering unit
 * ----------------------------------------------------------------------
-.subckt pump_unit vdd vss nbias vgp up dn en vctrl dump
+.subckt pump_unit vdd vss nbias vgp up dn en vctrl dump glo ghi
 
 * switch drive
 XDU   vdd vss up en upt upc  pump_drive wn=3u   wp=1u     $ fast fall, PMOS pair
@@ -71,14 +71,23 @@ XNT   sn   nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2  $ 40 uA, two nbias unit
 * switches' near the middle of the control range.
 XSU   vctrl upc  sp   vdd  sg13_lv_pmos w=4u l=0.13u     $ under 60 mV at vctrl = vdd - 0.25 V
 XSUD  dump  upt  sp   vdd  sg13_lv_pmos w=4u l=0.13u
-XSD   vctrl dnt  sn   vss  sg13_lv_nmos w=2u l=0.13u     $ its channel charge cancels XSU's at the lock point
-XSDD  dump  dnc  sn   vss  sg13_lv_nmos w=2u l=0.13u     $ as XSD, so the tail sees one switch either way
+XSD   vctrl dnt  sn   vss  sg13_lv_nmos w=3.4u l=0.13u   $ cancels XSU's channel charge at the lock point, with XKL and XKH on the tails
+XSDD  dump  dnc  sn   vss  sg13_lv_nmos w=3.4u l=0.13u   $ as XSD, so the tail sees one switch either way
+
+* clamp steering
+* Near a clamp level XKL or XKH takes its tail's whole current, and below
+* the low level XKL sources through XSD, so vctrl stops with no loop. An idle
+* unit holds sn and sp at dump, where the two devices draw nothing from vctrl.
+* Wide devices are split with m= because one 32 um PMOS gave a small fraction
+* of the current of four 8 um ones in the kit model.
+XKL   vdd   glo  sn   vss  sg13_lv_nmos w=8u l=0.13u m=2   $ wide, so 40 uA sits near weak inversion for a sharp knee
+XKH   vss   ghi  sp   vdd  sg13_lv_pmos w=8u l=0.13u m=4   $ as XKL
 
 * dummy switch gates
 * Every driver output carries one PMOS and one NMOS switch gate, so the
 * source and sink drivers see the same load.
-XXUT  vss   upt  vss  vss  sg13_lv_nmos w=2u l=0.13u     $ as XSD
-XXUC  vss   upc  vss  vss  sg13_lv_nmos w=2u l=0.13u     $ as XSD
+XXUT  vss   upt  vss  vss  sg13_lv_nmos w=3.4u l=0.13u   $ as XSD
+XXUC  vss   upc  vss  vss  sg13_lv_nmos w=3.4u l=0.13u   $ as XSD
 XXDT  vdd   dnt  vdd  vdd  sg13_lv_pmos w=4u l=0.13u     $ as XSU
 XXDC  vdd   dnc  vdd  vdd  sg13_lv_pmos w=4u l=0.13u
 
@@ -101,10 +110,10 @@ XBN   pbl  nbias vss  vss  sg13_lv_nmos w=2u l=0.5u      $ 20 uA
 XBP   pbl  pbl   vdd  vdd  sg13_lv_pmos w=4u l=0.5u
 
 * units
-XU0   vdd vss nbias vgp up0 dn0 en vctrl dump  pump_unit
-XU1   vdd vss nbias vgp up1 dn1 en vctrl dump  pump_unit
-XU2   vdd vss nbias vgp up2 dn2 en vctrl dump  pump_unit
-XU3   vdd vss nbias vgp up3 dn3 en vctrl dump  pump_unit
+XU0   vdd vss nbias vgp up0 dn0 en vctrl dump glo ghi  pump_unit
+XU1   vdd vss nbias vgp up1 dn1 en vctrl dump glo ghi  pump_unit
+XU2   vdd vss nbias vgp up2 dn2 en vctrl dump glo ghi  pump_unit
+XU3   vdd vss nbias vgp up3 dn3 en vctrl dump glo ghi  pump_unit
 
 * ----------------------------------------------------------------------
 * Replica bias
@@ -114,8 +123,13 @@ XU3   vdd vss nbias vgp up3 dn3 en vctrl dump  pump_unit
 * vctrl, which holds up/down match where the tails leave saturation.
 XRPT  rsp  vgp   vdd  vdd  sg13_lv_pmos w=5u l=0.5u m=2
 XRPS  rep  vss   rsp  vdd  sg13_lv_pmos w=4u l=0.13u
-XRNS  rep  vdd   rsn  vss  sg13_lv_nmos w=2u l=0.13u        $ as XSD
+XRNS  rep  vdd   rsn  vss  sg13_lv_nmos w=3.4u l=0.13u      $ as XSD
 XRNT  rsn  nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2
+
+* The replica carries its own clamp devices, so the servo bends UP with DN
+* near the low clamp and makes up for XKH near the high one.
+XRKL  vdd  glo   rsn  vss  sg13_lv_nmos w=8u l=0.13u m=2    $ as XKL
+XRKH  vss  ghi   rsp  vdd  sg13_lv_pmos w=8u l=0.13u m=4    $ as XKH
 
 * Narrow input pairs keep the amplifier output range wide enough to reach
 * vgp (0.5 to 0.77 V over corners) with vctrl anywhere from 0.3 V to
@@ -136,24 +150,18 @@ Cwd   dump vss  10f
 * ----------------------------------------------------------------------
 * Clamps
 * ----------------------------------------------------------------------
-* ladder 5 : 14 : 5 gives 0.25 V and vdd - 0.25 V at 1.2 V
-XRL1  vdd     vref_hi vss  rppd w=0.5u l=50u  b=0         $ 10 uA through the ladder
-XRL2  vref_hi vref_lo vss  rppd w=0.5u l=140u b=0
-XRL3  vref_lo vss     vss  rppd w=0.5u l=50u  b=0
+* Each steering gate sits one replica diode above a resistor drop. XKL then
+* takes 40 uA with sn near the drop, and vctrl stops one XSD drop above it.
+* The drops are the highest that keep the unit current within 1.5% of its
+* unclamped value at 0.3 V and vdd - 0.3 V. The bend there falls only about
+* threefold for every 50 mV at 105 C.
+XBL   glo   pbl   vdd  vdd  sg13_lv_pmos w=4u l=0.5u       $ 20 uA
+XRL   glo   glo   rlo  vss  sg13_lv_nmos w=8u l=0.13u      $ half of XKL, at half its current
+XSL   rlo   vss   vss  rppd w=0.5u l=6.5u b=0              $ about 0.07 V, low hold near 0.12 V
 
-* Each comparator drives a gain stage whose output swings rail to rail,
-* so the clamp device is fully off inside the range and adds no leakage
-* to vctrl in lock. The loop is left uncompensated because the pump moves
-* vctrl by its current times R1 within a few ns.
-XAL   vdd vss nbias pbl vref_lo vctrl clo  pump_ota
-XGL   qlo  clo  vss  vss  sg13_lv_nmos w=4u l=0.5u       $ outruns the pull-up at 0.5 V
-XLL   qlo  pbl  vdd  vdd  sg13_lv_pmos w=4u l=0.5u       $ 20 uA pull-up
-XCL   vctrl qlo vdd  vdd  sg13_lv_pmos w=4u l=0.13u      $ sources 160 uA with half the gate drive
-
-XAH   vdd vss nbias pbl vref_hi vctrl chi  pump_ota
-XGH   qhi  chi  vdd  vdd  sg13_lv_pmos w=8u l=0.5u       $ outruns the pull-down at 0.6 V
-XLH   qhi  nbias vss vss  sg13_lv_nmos w=2u l=0.5u       $ 20 uA pull-down
-XCH   vctrl qhi vss  vss  sg13_lv_nmos w=2u l=0.13u      $ sinks 160 uA with half the gate drive
+XBH   ghi   nbias vss  vss  sg13_lv_nmos w=2u l=0.5u       $ 20 uA
+XRH   ghi   ghi   rhi  vdd  sg13_lv_pmos w=8u l=0.13u m=2  $ half of XKH, at half its current
+XSH   vdd   rhi   vss  rppd w=0.5u l=8.5u b=0              $ about 0.09 V, high hold near vdd - 0.12 V
 
 * ----------------------------------------------------------------------
 * Park switch

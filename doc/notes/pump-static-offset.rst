@@ -69,6 +69,10 @@ driver of matched topology for both pairs (equal gate crossings within
 0.5 ps at tt) made it worse with the narrower source switches it needed,
 and its closed-loop run held -14 ps at tt (settle bench at tt, 2026-12-20),
 against -10 ps with the old pump, so it was set aside. The sink switches,
-their dummy gates on the source drivers and the replica's sink switch are
-now 2u. The dependence on vctrl (about -3 uA/V between 0.45 V and 0.65 V)
+their dummy gates on the source drivers and the replica's sink switch were
+set to 2u. The dependence on vctrl (about -3 uA/V between 0.45 V and 0.65 V)
 remains, so the offset is smallest near the middle of the range.
+
+The steering clamps later added junction capacitance to both tail nodes and
+moved the net current at tt to +0.75 uA. The same switches are now 3.4u,
+which restores the balance at tt (Pump vctrl clamps, section 3).

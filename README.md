@@ -113,7 +113,7 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | refbuf | vdd vss ref ref_buf | two-inverter reference buffer |
 | pfd | vdd vss ref fb up dn | tri-state detector of two kit flip-flops, an inverter pair on each clock input, symmetric reset NAND without added delay |
 | interp | vdd vss nbias up dn up0..up3 dn0..dn3 | four taps a quarter reference period apart, chains of plain inverters |
-| pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps, park switch |
+| pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps that steer the units' own tail currents, park switch |
 | lpf | vctrl vtune vss | passive third-order filter, R1 4.54 kohm, C1 130 pF, C2 0.65 pF, R3 1.47 kohm, C3 1 pF |
 | vwin | vdd vss nbias vctrl low high | window comparator, flags below 0.35 V and above vdd - 0.35 V |
 | vco | vdd vss nbias tank_p tank_n vtune band0 band1 band2 | NMOS cross-coupled LC oscillator, three varactor segments at staggered bias, 3-bit cap_cmim bank (a set bit raises the frequency) |
