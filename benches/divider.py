@@ -1,152 +1,135 @@
 # ----------------------------------------------------------------------
-# divider.py  Input frequency range and headroom of div2q
+# divider.py  Feedback chain range, driven as by the VCO
 # ----------------------------------------------------------------------
-"""Command bench: sweeps the tank frequency from 6.4 GHz down and up until div2q fails."""
+"""Command bench: the feedback chain from div2q to fb, driven first by the VCO
+itself at 6.4 GHz and then by a source of the VCO's measured swing, common
+mode and tank resistance, swept from 6.4 GHz down and up until a stage fails."""
 
-import os
-import subprocess
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import divider_measure as measure  # noqa: E402
+import drive  # noqa: E402
 import waves  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------
-CENTRE_GHZ    = 6.4
-STEP_GHZ      = 0.2
-LOWEST_GHZ    = 4.4
-HIGHEST_GHZ   = 9.0
-SWING_LOW_V   = 0.4     # tank swing a side, the low end of 0.8 to 1.2 V differential
-SWING_HIGH_V  = 0.6
-SOURCE_OHM    = 200     # half the tank parallel resistance at 6.4 GHz
-COIL_FF       = 40      # coil end capacitance
-SETTLE_CYCLES = 30
-COUNT_CYCLES  = 40
-STEPS_A_CYCLE = 50
+CENTRE_GHZ  = 6.4
+STEP_GHZ    = 0.25
+LOWEST_GHZ  = 5.4
+HIGHEST_GHZ = 7.4
+VCO_SETTLE  = 8e-9
+SETTLE      = 6e-9
+COUNT       = 10e-9
 
-STACKED = ["xdut.xm1", "xdut.xm2", "xdut.xm7", "xdut.xm8",
-           "xdut.xm3", "xdut.xm4", "xdut.xm9", "xdut.xm10"]
 
-DECK = """divider bench, div2q at {ghz:.3f} GHz
-.include {header}
-.include {netlist}
-
-* supply and unit bias
-vdd   vdd   0     {{vdd}}
-ibias vdd   nb    20u
-xmnb  nb    nb    0     0    sg13_lv_nmos w=2u l=0.5u
-
-* tank as a source, centred on vdd
-vsp   sp    0     sin({{vdd}} {swing} {hz} 0 0 0)
-vsn   sn    0     sin({{vdd}} {swing} {hz} 0 0 180)
-rsp   sp    tank_p {source_ohm}
-rsn   sn    tank_n {source_ohm}
-ctp   tank_p 0    {coil_ff}f
-ctn   tank_n 0    {coil_ff}f
-
-* device and its loads as in the IP
-xdut  vdd 0 nb tank_p tank_n i_p i_n q_p q_n div2q
-xfb1  vdd 0 nb i_p i_n f_p f_n cml_div2
-xfb2  vdd 0 nb f_p f_n e_p e_n cml_div2
-xci   vdd 0 nb i_p i_n ci cml2cmos
-xcq   vdd 0 nb q_p q_n cq cml2cmos
-cci   ci    0     20f
-ccq   cq    0     20f
-
-* A perfectly balanced latch pair can rest at its metastable point in
-* simulation, so each divider starts from a small offset.
-.ic v(q_p)=1.1 v(q_n)=0.8 v(xfb1.s_p)=1.1 v(xfb1.s_n)=0.8 v(xfb2.s_p)=1.1 v(xfb2.s_n)=0.8
-
-.options method=trap
-.control
-set num_threads=1
-{saves}
-tran {step:.4g} {stop:.4g} 0
-set wr_singlescale
-set wr_vecnames
-wrdata {wavefile} v(tank_p) v(tank_n) v(i_p) v(i_n) v(q_p) v(q_n) {probes}
-.endc
-.end
-"""
+def log(text):
+    print(f"divider: {text}", file=sys.stderr)
 
 
 # ----------------------------------------------------------------------
-# One run
+# The VCO at the corner
 # ----------------------------------------------------------------------
 
-def simulate(ghz, swing, probe=False):
-    """Run one deck, return (waveforms, start of the counting window)."""
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    hz = ghz * 1e9
-    tag = f"f{ghz:.2f}_a{swing:.2f}".replace(".", "p")
-    wavefile = workdir / f"divider_{tag}.dat"
-    probes = " ".join(f"@n.{device}.nsg13_lv_nmos[{item}]"
-                      for device in STACKED for item in ("vds", "vdss", "ids")) if probe else ""
-    deck = DECK.format(ghz=ghz, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       swing=swing, hz=f"{hz:.6g}", source_ohm=SOURCE_OHM, coil_ff=COIL_FF,
-                       saves=f"save all {probes}" if probe else "",
-                       step=1 / (STEPS_A_CYCLE * hz), stop=(SETTLE_CYCLES + COUNT_CYCLES) / hz,
-                       wavefile=wavefile.name, probes=probes)
-    deckfile = workdir / f"divider_{tag}.sp"
-    deckfile.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", deckfile.name], cwd=workdir, capture_output=True, text=True)
-    (workdir / f"divider_{tag}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed at {ghz:.2f} GHz, see divider_{tag}.log")
-    return waves.read(wavefile), SETTLE_CYCLES / hz
-
-
-def divides_at(ghz, swing=SWING_LOW_V):
-    wave, start = simulate(ghz, swing)
+def measure_vco(corner):
+    """Drive of the VCO at 6.4 GHz with the chain as its load: (ok, swing, common, ohm, margin)."""
+    band, vtune = drive.tuning(corner)
+    vectors = drive.CHAIN_VECTORS + drive.stacked_probes()
+    text = drive.deck(corner, f"divider bench, VCO band {band} at {vtune:.4f} V",
+                      drive.oscillator_drive(band, vtune, corner.vdd), VCO_SETTLE + COUNT,
+                      drive.TARGET_HZ, "divider_vco.dat", vectors)
+    wave = drive.run(corner, "divider_vco", text, "divider_vco.dat")
     t = wave["time"]
-    clock = measure.differential(wave, "v(tank_p)", "v(tank_n)")
-    ok = all(measure.divides(t, clock, measure.differential(wave, p, n), start)
-             for p, n in (("v(i_p)", "v(i_n)"), ("v(q_p)", "v(q_n)")))
-    print(f"divider: {ghz:.2f} GHz {'divides' if ok else 'fails'}", file=sys.stderr)
-    return ok
+    hz = waves.frequency(t, measure.differential(wave, "v(tank_p)", "v(tank_n)"), 0.0, VCO_SETTLE)
+    swing = measure.side_swing(wave, VCO_SETTLE)
+    common = measure.common_mode(wave, VCO_SETTLE)
+    failed = measure.first_failure(wave, VCO_SETTLE, corner.vdd)
+    margin = measure.margin_mv(wave, drive.STACKED, VCO_SETTLE)
+    log(f"VCO band {band}, vtune {vtune:.4f} V, {hz / 1e9:.3f} GHz, "
+        f"{swing:.3f} V a side around {common:.3f} V")
+    log(f"VCO-driven chain {'divides' if failed is None else 'fails at ' + failed}")
+    ohm = drive.tank_ohm(corner, band, vtune) / 2
+    log(f"tank resistance {ohm:.1f} ohm a side")
+    return failed is None, swing, common, ohm, margin
 
 
 # ----------------------------------------------------------------------
-# Sweep
+# Source runs
 # ----------------------------------------------------------------------
 
-def edge_of_range(direction, limit):
-    """Last frequency from the centre outward that divides, refined to half a step."""
+class Source:
+    def __init__(self, corner, swing, common, ohm):
+        self.corner, self.swing, self.common, self.ohm = corner, swing, common, ohm
+        self.amplitude = swing
+
+    def run(self, ghz):
+        hz = ghz * 1e9
+        tag = f"f{ghz:.2f}".replace(".", "p")
+        text = drive.deck(self.corner, f"divider bench, chain at {ghz:.3f} GHz",
+                          drive.source_drive(hz, self.common, self.amplitude, self.ohm),
+                          SETTLE + COUNT, hz, f"divider_{tag}.dat", drive.CHAIN_VECTORS)
+        return drive.run(self.corner, f"divider_{tag}", text, f"divider_{tag}.dat")
+
+    def calibrate(self):
+        """Scale the open-circuit amplitude so the loaded tank swing is the VCO's."""
+        loaded = measure.side_swing(self.run(CENTRE_GHZ), SETTLE)
+        self.amplitude = self.swing * self.swing / loaded
+        log(f"source {self.amplitude:.3f} V a side behind {self.ohm:.1f} ohm "
+            f"gives {self.swing:.3f} V at the tank")
+
+    def divides_at(self, ghz):
+        failed = measure.first_failure(self.run(ghz), SETTLE, self.corner.vdd)
+        log(f"{ghz:.2f} GHz {'divides' if failed is None else 'fails at ' + failed}")
+        return failed is None
+
+
+def edge_of_range(source, direction, limit):
+    """Last frequency from the centre outward at which the whole chain divides, to half a step."""
     passed = CENTRE_GHZ
     ghz = CENTRE_GHZ + direction * STEP_GHZ
     while direction * (limit - ghz) >= -1e-9:
-        if not divides_at(ghz):
+        if not source.divides_at(ghz):
             middle = (passed + ghz) / 2
-            return middle if divides_at(middle) else passed
+            return middle if source.divides_at(middle) else passed
         passed = ghz
         ghz += direction * STEP_GHZ
     return passed
 
 
-def main():
-    try:
-        if not divides_at(CENTRE_GHZ):
-            print("divider: no division at the centre frequency", file=sys.stderr)
-            print(f"f_low_ghz = {CENTRE_GHZ}")
-            print(f"f_high_ghz = {CENTRE_GHZ}")
-            return 0
-        f_low = edge_of_range(-1, LOWEST_GHZ)
-        f_high = edge_of_range(+1, HIGHEST_GHZ)
+# ----------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------
 
-        margins = []
-        for swing in (SWING_LOW_V, SWING_HIGH_V):
-            wave, start = simulate(CENTRE_GHZ, swing, probe=True)
-            margins.append(measure.margin_mv(wave, STACKED, start))
-    except (RuntimeError, waves.WaveError) as failure:
-        print(f"divider: {failure}", file=sys.stderr)
+def main():
+    began = time.monotonic()
+    try:
+        corner = drive.Corner()
+        ok, swing, common, ohm, margin = measure_vco(corner)
+        f_low = f_high = CENTRE_GHZ
+        if ok:
+            source = Source(corner, swing, common, ohm)
+            source.calibrate()
+            if source.divides_at(CENTRE_GHZ):
+                f_low = edge_of_range(source, -1, LOWEST_GHZ)
+                f_high = edge_of_range(source, +1, HIGHEST_GHZ)
+            else:
+                log("the source-driven chain does not divide at the centre")
+        else:
+            log("no division at the centre, so the range is empty")
+    except (drive.DriveError, waves.WaveError) as failure:
+        log(str(failure))
         return 1
 
+    print(f"vco_swing_v = {swing:.4f}")
+    print(f"vco_common_v = {common:.4f}")
+    print(f"source_ohm = {ohm:.1f}")
     print(f"f_low_ghz = {f_low:.3f}")
     print(f"f_high_ghz = {f_high:.3f}")
-    print(f"margin_mv = {waves.worst(margins):.1f}")
+    print(f"margin_mv = {margin:.1f}")
+    log(f"wall time {time.monotonic() - began:.0f} s")
     return 0
 
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 """Figures of the divider and iq benches, from ngspice wrdata files."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -61,6 +60,50 @@ def divides(t, clock, output, start, ratio=2):
     return abs(inside.size - wanted) <= 1
 
 
+def chain_stages(wave, vdd):
+    """(stage, clock, output, ratio) of every stage from the tank to fb."""
+    def pair(name):
+        return differential(wave, f"v({name}_p)", f"v({name}_n)")
+
+    def logic(name):
+        if f"v({name})" not in wave:
+            raise waves.WaveError(f"no vector 'v({name})' in the waveform file")
+        return wave[f"v({name})"] - vdd / 2
+
+    tank = pair("tank")
+    return [("div2q i", tank, pair("i"), 2),
+            ("div2q q", tank, pair("q"), 2),
+            ("cml_div2 to 1.6 GHz", pair("i"), pair("d4"), 2),
+            ("cml_div2 to 800 MHz", pair("d4"), pair("d8"), 2),
+            ("cml2cmos", pair("d8"), logic("d8"), 1),
+            ("tspc_div2", logic("d8"), logic("fb"), 2)]
+
+
+def first_failure(wave, start, vdd):
+    """Name of the first stage of the chain that does not divide after start, or None."""
+    t = wave["time"]
+    for stage, clock, output, ratio in chain_stages(wave, vdd):
+        if not divides(t, clock, output, start, ratio):
+            return stage
+    return None
+
+
+def tank_sides(wave, start):
+    window = wave["time"] >= start
+    differential(wave, "v(tank_p)", "v(tank_n)")
+    return wave["v(tank_p)"][window], wave["v(tank_n)"][window]
+
+
+def side_swing(wave, start):
+    """Peak swing a side of the tank after start, the mean of both sides."""
+    return float(np.mean([np.ptp(side) / 2 for side in tank_sides(wave, start)]))
+
+
+def common_mode(wave, start):
+    positive, negative = tank_sides(wave, start)
+    return float(np.mean(positive + negative) / 2)
+
+
 # ----------------------------------------------------------------------
 # Quadrature
 # ----------------------------------------------------------------------
@@ -102,28 +145,3 @@ def margin_mv(wave, devices, start, conducting=0.5):
         on = ids >= conducting * ids.max()
         worst.append(1000.0 * float(np.min(vds[on] - vdss[on])))
     return waves.worst(worst)
-
-
-# ----------------------------------------------------------------------
-# Post script of the iq bench
-# ----------------------------------------------------------------------
-
-def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: divider_measure.py WAVEFILE START_SECONDS")
-    try:
-        path = Path(arguments[0])
-        if not path.is_absolute() and "SIGNOFF_DIR" in os.environ:
-            path = Path(os.environ["SIGNOFF_DIR"]) / path
-        wave = waves.read(path)
-        start = float(arguments[1])
-        i_signal = differential(wave, "v(i_p)", "v(i_n)")
-        q_signal = differential(wave, "v(q_p)", "v(q_n)")
-        error = iq_error_deg(wave["time"], i_signal, q_signal, start)
-    except (waves.WaveError, ValueError) as failure:
-        sys.exit(f"divider_measure: {failure}")
-    print(f"error_deg = {error:.4f}")
-
-
-if __name__ == "__main__":
-    main(sys.argv[1:])

@@ -437,11 +437,14 @@ Xlhigh   nc5 high vddb 0 sg13g2_buf_1
 
 * start-up
 * The kick is a charge pulse across the tank, because a voltage preset
-* fights the coil in the operating point. The divider latches are preset
-* off their metastable point, and vctrl and vtune at the lock point.
+* fights the coil in the operating point. Both latches of every CML
+* divider are preset off their metastable point, and vctrl and vtune at
+* the lock point.
 Ikick    xip.tank_n xip.tank_p pwl(0 0 10p 2m 60p 2m 70p 0)
 .ic v(vctrl)={vlock:.6f} v(xip.vtune)={vlock:.6f}
-+   v(xip.q_p)=1.1 v(xip.q_n)=0.8 v(xip.d4_p)=1.1 v(xip.d4_n)=0.8
++   v(xip.i_p)=1.1 v(xip.i_n)=0.8 v(xip.q_p)=1.1 v(xip.q_n)=0.8
++   v(xip.d4_p)=1.1 v(xip.d4_n)=0.8 v(xip.xdiv4.s_p)=1.1 v(xip.xdiv4.s_n)=0.8
++   v(xip.d8_p)=1.1 v(xip.d8_n)=0.8 v(xip.xdiv8.s_p)=1.1 v(xip.xdiv8.s_n)=0.8
 .tran 1p {stop:.6e} 0 {VCO_STEP:.6e}
 
 .control

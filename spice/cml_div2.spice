@@ -28,10 +28,10 @@ XM1   sm    ck_p  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4       ; 0.4 mA at vb
 XM2   hm    ck_n  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
 XM3   out_n s_n   sm   vss  sg13_lv_nmos w=12u l=0.13u ng=4       ; master takes the inverted slave
 XM4   out_p s_p   sm   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XM5   out_n out_p hm   vss  sg13_lv_nmos w=8u  l=0.13u ng=2       ; loop gain near 2 while holding
-XM6   out_p out_n hm   vss  sg13_lv_nmos w=8u  l=0.13u ng=2
-XRL1  vdd   out_p vss  rppd w=2u l=3.6u b=0                       ; 500 ohm, 0.4 V swing at 0.8 mA
-XRL2  vdd   out_n vss  rppd w=2u l=3.6u b=0
+XM5   out_n out_p hm   vss  sg13_lv_nmos w=12u l=0.13u ng=3       ; regenerates from a 0.08 V clock at ss_hot
+XM6   out_p out_n hm   vss  sg13_lv_nmos w=12u l=0.13u ng=3
+XRL1  vdd   out_p vss  rppd w=2u l=5u b=0                         ; 700 ohm, hold loop gain above 1 at ss_hot
+XRL2  vdd   out_n vss  rppd w=2u l=5u b=0
 
 * ----------------------------------------------------------------------
 * Slave latch, transparent while clk_n is high
@@ -40,10 +40,10 @@ XM7   ss    ck_n  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
 XM8   hs    ck_p  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
 XM9   s_n   out_p ss   vss  sg13_lv_nmos w=12u l=0.13u ng=4
 XM10  s_p   out_n ss   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XM11  s_n   s_p   hs   vss  sg13_lv_nmos w=8u  l=0.13u ng=2
-XM12  s_p   s_n   hs   vss  sg13_lv_nmos w=8u  l=0.13u ng=2
-XRL3  vdd   s_p   vss  rppd w=2u l=3.6u b=0
-XRL4  vdd   s_n   vss  rppd w=2u l=3.6u b=0
+XM11  s_n   s_p   hs   vss  sg13_lv_nmos w=12u l=0.13u ng=3
+XM12  s_p   s_n   hs   vss  sg13_lv_nmos w=12u l=0.13u ng=3
+XRL3  vdd   s_p   vss  rppd w=2u l=5u b=0
+XRL4  vdd   s_n   vss  rppd w=2u l=5u b=0
 
 * ----------------------------------------------------------------------
 * Wire estimates

@@ -19,11 +19,11 @@ XCB   vb     vss    cap_cmim w=14u l=14u                        ; 290 fF, holds 
 XRB1  vb     ck_p   vss  rppd w=0.5u l=19u b=0                  ; 10 kohm, corner near 50 MHz with the coupling cap
 XRB2  vb     ck_n   vss  rppd w=0.5u l=19u b=0
 
-* Keep the coupling caps large. With about 40% of the tank swing at the
-* gates the tails steer harder, so a latch offset moves the I and Q edges
-* much less than with a small clock.
-XCK1  tank_p ck_p   cap_cmim w=10u l=10u                        ; 150 fF
-XCK2  tank_n ck_n   cap_cmim w=10u l=10u
+* Keep the coupling caps large. The tails steer harder with more of the
+* tank swing at the gates, so a latch offset moves the I and Q edges less,
+* and the output swing that clocks the next divider holds up at ss_hot.
+XCK1  tank_p ck_p   cap_cmim w=14u l=14u                        ; 290 fF, about 70% of the tank swing at the gates
+XCK2  tank_n ck_n   cap_cmim w=14u l=14u
 
 * ----------------------------------------------------------------------
 * Master latch (I), transparent while tank_p is high

@@ -119,35 +119,75 @@ def test_margin_missing_probe_raises():
 
 
 # ----------------------------------------------------------------------
-# Post script
+# Feedback chain
 # ----------------------------------------------------------------------
 
-def run_post(*arguments):
-    script = ROOT / "benches" / "divider_measure.py"
-    return subprocess.run([sys.executable, str(script), *arguments], capture_output=True, text=True)
+VDD = 1.2
 
 
-def test_post_prints_error(tmp_path):
-    quarter = 1 / (4 * F_IN / 2)
-    i_signal, q_signal = tone(F_IN / 2), tone(F_IN / 2, delay=quarter + 1e-12)
-    table = np.column_stack([T, 1 + i_signal / 2, 1 - i_signal / 2, 1 + q_signal / 2, 1 - q_signal / 2])
-    path = tmp_path / "iq.dat"
-    lines = ["time v(i_p) v(i_n) v(q_p) v(q_n)"] + [" ".join(f"{x:.6e}" for x in row) for row in table]
-    path.write_text("\n".join(lines) + "\n")
-    result = run_post(str(path), "1e-9")
-    assert result.returncode == 0, result.stderr
-    value = float(result.stdout.split("=")[1])
-    assert value == pytest.approx(360 * 3.2e9 * 1e-12, abs=0.05)
+LONG = np.arange(0.0, 20e-9, 2e-12)
 
 
-def test_post_missing_file_fails(tmp_path):
-    result = run_post(str(tmp_path / "absent.dat"), "1e-9")
-    assert result.returncode != 0
-    assert "no such waveform file" in result.stderr
+def chain_wave(ratios=(2, 2, 2, 1, 2)):
+    """Tank at 6.4 GHz and each stage dividing by the given ratios in turn."""
+    def sine(frequency, delay=0.0):
+        return 0.2 * np.sin(2 * np.pi * frequency * (LONG - delay))
+
+    def pair(name, signal):
+        wave[f"v({name}_p)"], wave[f"v({name}_n)"] = 1.0 + signal / 2, 1.0 - signal / 2
+
+    wave = {"time": LONG}
+    pair("tank", 2.5 * sine(F_IN))
+    frequency = F_IN / ratios[0]
+    pair("i", sine(frequency))
+    pair("q", sine(frequency, 1 / (4 * frequency)))
+    frequency /= ratios[1]
+    pair("d4", sine(frequency))
+    frequency /= ratios[2]
+    pair("d8", sine(frequency))
+    frequency /= ratios[3]
+    wave["v(d8)"] = np.where(sine(frequency) > 0, VDD, 0.0)
+    frequency /= ratios[4]
+    wave["v(fb)"] = np.where(sine(frequency) > 0, VDD, 0.0)
+    return wave
 
 
-def test_post_garbled_file_fails(tmp_path):
-    path = tmp_path / "iq.dat"
-    path.write_text("time v(i_p)\n1 x\n2 y\n")
-    result = run_post(str(path), "1e-9")
-    assert result.returncode != 0
+def test_whole_chain_divides():
+    assert measure.first_failure(chain_wave(), 1e-9, VDD) is None
+
+
+def test_stopped_first_cml_divider_is_named():
+    wave = chain_wave()
+    wave["v(d4_p)"] = wave["v(d4_n)"] = np.full_like(LONG, 0.9)
+    assert measure.first_failure(wave, 1e-9, VDD) == "cml_div2 to 1.6 GHz"
+
+
+def test_tspc_passing_its_clock_is_caught():
+    assert measure.first_failure(chain_wave(ratios=(2, 2, 2, 1, 1)), 1e-9, VDD) == "tspc_div2"
+
+
+def test_converter_that_halves_is_caught():
+    assert measure.first_failure(chain_wave(ratios=(2, 2, 2, 2, 2)), 1e-9, VDD) == "cml2cmos"
+
+
+def test_missing_fb_raises():
+    wave = chain_wave()
+    del wave["v(fb)"]
+    with pytest.raises(waves.WaveError):
+        measure.first_failure(wave, 1e-9, VDD)
+
+
+# ----------------------------------------------------------------------
+# Tank drive
+# ----------------------------------------------------------------------
+
+def test_swing_and_common_mode():
+    wave = {"time": T, "v(tank_p)": 1.1 + 0.2 * np.sin(2 * np.pi * F_IN * T),
+            "v(tank_n)": 1.1 - 0.3 * np.sin(2 * np.pi * F_IN * T)}
+    assert measure.side_swing(wave, 1e-9) == pytest.approx(0.25, abs=1e-3)
+    assert measure.common_mode(wave, 1e-9) == pytest.approx(1.1, abs=5e-3)
+
+
+def test_swing_without_tank_raises():
+    with pytest.raises(waves.WaveError):
+        measure.side_swing({"time": T, "v(tank_p)": CLOCK}, 1e-9)

@@ -1,0 +1,276 @@
+# ----------------------------------------------------------------------
+# drive.py  div2q and the feedback chain driven as by the VCO
+# ----------------------------------------------------------------------
+"""Decks of the divider and iq benches: the feedback chain loaded as in the IP,
+driven by the VCO itself or by a source of the VCO's measured swing, common
+mode and impedance at the corner."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import vco_measure
+import waves
+
+TARGET_HZ     = 6.4e9
+NOMINAL_BAND  = 4
+STEPS_A_CYCLE = 50
+
+STACKED = ["xdiv2q.xm1", "xdiv2q.xm2", "xdiv2q.xm7", "xdiv2q.xm8",
+           "xdiv2q.xm3", "xdiv2q.xm4", "xdiv2q.xm9", "xdiv2q.xm10"]
+
+DIVIDER_VECTORS = ["v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
+                   "v(d4_p)", "v(d4_n)", "v(d8_p)", "v(d8_n)"]
+CHAIN_VECTORS = DIVIDER_VECTORS + ["v(d8)", "v(fb)"]
+
+
+class DriveError(Exception):
+    """A run or measurement that cannot give the drive or the division asked for."""
+
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+
+class Corner:
+    def __init__(self):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise DriveError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.directory = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise DriveError(f"{path}: missing")
+        self.directory.mkdir(parents=True, exist_ok=True)
+
+
+# ----------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------
+
+DIVIDERS = """
+* div2q, both CML dividers and the output converters, loaded as in the IP
+xdiv2q   vdd 0 nbias tank_p tank_n i_p i_n q_p q_n div2q
+xdiv4    vdd 0 nbias i_p i_n d4_p d4_n cml_div2
+xdiv8    vdd 0 nbias d4_p d4_n d8_p d8_n cml_div2
+xconv_i  vdd 0 nbias i_p i_n clk_i cml2cmos
+xconv_q  vdd 0 nbias q_p q_n clk_q cml2cmos
+cclk_i   clk_i  0 20f
+cclk_q   clk_q  0 20f
+
+* wire as in the top level
+cwtp     tank_p 0 4f
+cwtn     tank_n 0 4f
+cwip     i_p    0 8f
+cwin     i_n    0 8f
+cwqp     q_p    0 8f
+cwqn     q_n    0 8f
+cw4p     d4_p   0 5f
+cw4n     d4_n   0 5f
+cw8p     d8_p   0 5f
+cw8n     d8_n   0 5f
+
+* A balanced latch pair can rest at its metastable point in simulation,
+* so every divider latch starts from a small offset.
+.ic v(q_p)=1.1 v(q_n)=0.8 v(i_p)=1.1 v(i_n)=0.8
++   v(xdiv4.s_p)=1.1 v(xdiv4.s_n)=0.8 v(d4_p)=1.1 v(d4_n)=0.8
++   v(xdiv8.s_p)=1.1 v(xdiv8.s_n)=0.8 v(d8_p)=1.1 v(d8_n)=0.8
+"""
+
+FEEDBACK = """
+* converter and TSPC stage to fb, which drives the detector's input inverter
+xconv_fb vdd 0 nbias d8_p d8_n d8 cml2cmos
+xtspc    vdd 0 d8 fb tspc_div2
+xfbload  fb_n fb vdd 0 sg13g2_inv_1
+cw8      d8     0 3f
+cwfb     fb     0 10f
+"""
+
+OSCILLATOR = """
+* oscillator at band {band} and vtune {vtune:.4f} V
+xbias    vdd 0 nbias pbias vpark bias
+xvco     vdd 0 nbias tank_p tank_n vtune band0 band1 band2 vco
+xcoil    tank_p tank_n vdd 0 coil
+vband0   band0 0 {band0}
+vband1   band1 0 {band1}
+vband2   band2 0 {band2}
+vtune_s  vtune_s 0 {vtune:.4f}
+rtune    vtune_s vtune 2k
+ctune    vtune 0 4p
+
+* start-up kick, a charge pulse across the tank
+ikick    tank_n tank_p pwl(0 0 10p 2m 60p 2m 70p 0)
+"""
+
+SOURCE = """
+* the VCO as a source: its swing, common mode and tank resistance a side
+xbias    vdd 0 nbias pbias vpark bias
+vsp      sp 0 sin({common:.5f} {amplitude:.5f} {hz:.6g} 0 0 0)
+vsn      sn 0 sin({common:.5f} {amplitude:.5f} {hz:.6g} 0 0 180)
+rsp      sp tank_p {ohm:.2f}
+rsn      sn tank_n {ohm:.2f}
+"""
+
+TANK_AC = """tank impedance, VCO core off, band {band} at vtune {vtune:.4f} V
+.include {header}
+.include {netlist}
+vdd      vdd 0 {{vdd}}
+xvco     vdd 0 0 tank_p tank_n vtune band0 band1 band2 vco
+xcoil    tank_p tank_n vdd 0 coil
+vband0   band0 0 {band0}
+vband1   band1 0 {band1}
+vband2   band2 0 {band2}
+vtune_s  vtune 0 {vtune:.4f}
+cwtp     tank_p 0 4f
+cwtn     tank_n 0 4f
+itest    tank_n tank_p dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 401 4g 10g
+let zr = real(v(tank_p) - v(tank_n))
+let zi = imag(v(tank_p) - v(tank_n))
+wrdata {output} zr zi
+.endc
+.end
+"""
+
+
+def band_levels(band, vdd):
+    bits = vco_measure.band_bits(band)
+    return {f"band{bit}": (vdd if value else 0.0) for bit, value in enumerate(bits)}
+
+
+def deck(corner, title, drive, stop, hz, output, vectors, feedback=True):
+    """A transient deck of the drive and the dividers, with the stages to fb when feedback is set."""
+    step = 1 / (STEPS_A_CYCLE * hz)
+    return f"""{title}
+.include {corner.header}
+.include {corner.netlist}
+vdd      vdd 0 {{vdd}}
+{drive}
+{DIVIDERS}
+{FEEDBACK if feedback else ""}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save all {' '.join(vector for vector in vectors if vector.startswith('@'))}
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
+wrdata {output} {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+def oscillator_drive(band, vtune, vdd):
+    return OSCILLATOR.format(band=band, vtune=vtune, **band_levels(band, vdd))
+
+
+def source_drive(hz, common, amplitude, ohm):
+    return SOURCE.format(hz=hz, common=common, amplitude=amplitude, ohm=ohm)
+
+
+def stacked_probes():
+    return [f"@n.{device}.nsg13_lv_nmos[{item}]" for device in STACKED for item in ("vds", "vdss", "ids")]
+
+
+# ----------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------
+
+def run(corner, name, text, output):
+    """Write and run one deck in the corner's folder; return its waveform table."""
+    path = corner.directory / f"{name}.sp"
+    log = corner.directory / f"{name}.log"
+    target = corner.directory / output
+    path.write_text(text)
+    target.unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.directory,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise DriveError(f"ngspice failed on {name}, see {log}")
+    try:
+        return waves.read(target)
+    except waves.WaveError as error:
+        raise DriveError(f"{name}: {error}; see {log}") from None
+
+
+# ----------------------------------------------------------------------
+# Band and vtune for the target
+# ----------------------------------------------------------------------
+
+def tuning(corner, target=TARGET_HZ):
+    """(band, vtune) that put the VCO with div2q on the target at this corner."""
+    low, high = vco_measure.control_range(corner.vdd)
+    points = [low, corner.vdd / 2, high]
+    band, tried = NOMINAL_BAND, set()
+    while True:
+        tried.add(band)
+        try:
+            rows = vco_measure.sweep_rows(band, points, corner.directory, corner.header,
+                                          corner.netlist, corner.vdd)
+            vtune, hz = vco_measure.curve(rows, band)
+        except (vco_measure.MeasureError, waves.WaveError) as error:
+            raise DriveError(f"VCO sweep of band {band}: {error}") from None
+        if hz.min() <= target <= hz.max():
+            if not np.all(np.diff(hz) > 0):
+                raise DriveError(f"band {band} is not monotonic in vtune")
+            return band, float(np.interp(target, hz, vtune))
+        step = 1 if hz.max() < target else -1
+        if band + step in tried or not 0 <= band + step <= 7:
+            raise DriveError(f"no band reaches {target / 1e9:g} GHz at {corner.name}")
+        band += step
+
+
+def tank_ohm(corner, band, vtune):
+    """Differential resistance of the tank at its resonance, with the VCO core off."""
+    output = "tank_ac.txt"
+    text = TANK_AC.format(header=corner.header, netlist=corner.netlist, band=band, vtune=vtune,
+                          output=output, **band_levels(band, corner.vdd))
+    path = corner.directory / "tank_ac.sp"
+    path.write_text(text)
+    (corner.directory / output).unlink(missing_ok=True)
+    log = corner.directory / "tank_ac.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.directory,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise DriveError(f"ngspice failed on the tank impedance, see {log}")
+    hz, real, imaginary = read_sweep(corner.directory / output)
+    return peak_ohm(hz, real, imaginary)
+
+
+def read_sweep(path):
+    """Frequency, real and imaginary columns of the tank impedance sweep."""
+    if not path.is_file():
+        raise DriveError(f"{path}: no such file")
+    rows = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) < 3 or [name.lower() for name in rows[0]] != ["frequency", "zr", "zi"]:
+        raise DriveError(f"{path}: not a frequency, zr, zi table")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise DriveError(f"{path}: unreadable number") from None
+    if table.ndim != 2 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
+        raise DriveError(f"{path}: ragged or non-finite rows")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def peak_ohm(hz, real, imaginary):
+    """Magnitude at the peak of an impedance sweep, which must lie inside the sweep."""
+    magnitude = np.hypot(real, imaginary)
+    index = int(np.argmax(magnitude))
+    if index in (0, magnitude.size - 1):
+        raise DriveError(f"impedance peak at the sweep end ({hz[index] / 1e9:.2f} GHz)")
+    return float(magnitude[index])
