@@ -86,18 +86,28 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 | lor_stop | <= 2 | 0.67 | ns | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
 <!-- end of results -->
 
-The rows of the ten-cycle bench (lock_count, lock_sign, duty_clk_i, duty_clk_q, iq_clk) show no figure in the table because the bench gave none at ss_hot, where the feedback chain stops before its alignment. The same CI run (the ten-cycle figures were the same in the CI run of eca2eed) printed the figures below at the other two corners (schematic, build/signoff/pll/spec/cycles).
+The table above predates the divider change of 2026-12-21. The divider and iq benches now drive div2q as the VCO does at the corner and judge every stage down to fb (doc/notes/divider-vco-drive.rst), and div2q and cml_div2 were resized so that the feedback chain divides at ss_hot (doc/notes/feedback-chain-ss-hot.rst). The signoff sim runs of that change give the schematic figures below for the rows it touches. The ten-cycle bench was not run again at ff_cold.
 
-| Figure | tt | ff_cold |
-|---|---|---|
-| count_error | 0 | 0 |
-| correction_ratio | 0.961 | 1.182 |
-| power_mw | 30.02 | 40.58 |
-| duty_i_pct | 52.12 | 51.26 |
-| duty_q_pct | 52.24 | 51.29 |
-| iq_error_deg | 0.239 | 0.418 |
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| vco_low (GHz) | VCOLOW |
+| vco_high (GHz) | VCOHIGH |
+| vco_overlap (%) | VCOOVL |
+| device_voltage (V) | VCODEV |
+| divider_low (GHz) | 5.4 | 5.4 | 5.4 |
+| divider_high (GHz) | 7.4 | 6.9 | 7.4 |
+| divider_margin (mV) | -61.5 | -18.7 | -147.7 |
+| iq_phase (deg, 3 sigma of 10 samples) | 2.33 | -3.00 | 2.29 |
+| lock_count | 0 | 0 | |
+| lock_sign | 0.855 | 1.042 | |
+| power (mW) | 31.26 | 22.12 | |
+| duty_clk_i (%) | 52.21 | 51.55 | |
+| duty_clk_q (%) | 52.19 | 51.55 | |
+| iq_clk (deg) | 0.542 | 0.711 | |
 
-On the whole transistor deck, started in lock at tt, the loop therefore keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run (schematic, settle bench in the CI run of 5dbadbc) meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
+divider_low is the bottom of the sweep at every corner, and divider_high is the top of the sweep at tt and ff_cold. iq_phase is missed at ss_hot, where the VCO swings 0.18 V a side (doc/notes/div2q-iq-ss-hot.rst).
+
+On the whole transistor deck, started in lock at tt and ss_hot, the loop keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run (schematic, settle bench in the CI run of 5dbadbc) meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
 
 The CI run of 5dbadbc took 2145 s on 8 cores, with 213 bench minutes in all. The settle bench took 15 to 25 minutes a corner, within its 30, and the cycles bench 14 to 17 minutes a corner, against the 15 planned; this is listed in signoff/pending. The tuning curves (doc/plots/tuning.png) and the tt settling transient (doc/plots/lock_tt.png) are drawn by scripts/plots.py from the same run.
 
@@ -133,8 +143,8 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | Bench | Blocks | Figures |
 |---|---|---|
 | vco | vco, div2q, bias | band set range, overlap, Kvco at vpark and vpark +/- 0.25 V, device voltage |
-| divider | div2q, cml_div2, cml2cmos | division range from 6.4 GHz down and up, stacked-device margin |
-| iq | div2q, cml_div2, cml2cmos | I/Q phase error at 3.2 GHz under mismatch |
+| divider | bias, vco, div2q, cml_div2, cml2cmos, tspc_div2 | the VCO's swing, common mode and tank resistance at the corner; range from 6.4 GHz down and up in which every stage from div2q to fb divides, driven by the VCO at 6.4 GHz and by a source of its measured drive elsewhere; stacked-device margin of div2q under the VCO |
+| iq | bias, vco, div2q, cml_div2, cml2cmos | I/Q phase error at 3.2 GHz under mismatch, div2q driven by the VCO tuned to 6.4 GHz with both outputs loaded as in the IP |
 | cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
 | tspc | tspc_div2, cml2cmos | highest input frequency divided |
 | pfd | pfd, refbuf, tspc_div2 | reset overlap, gain sign, skew between the two clock paths with ref through refbuf and fb from tspc_div2 |
