@@ -6,6 +6,7 @@ driven by the VCO itself or by a source of the VCO's measured swing, common
 mode and impedance at the corner."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -188,6 +189,15 @@ def stacked_probes():
 # Running
 # ----------------------------------------------------------------------
 
+def ngspice(corner, deck, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.directory,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error|timestep too small", text, re.I | re.M):
+        raise DriveError(f"ngspice failed on {deck.name}, see {log}")
+
+
 def run(corner, name, text, output):
     """Write and run one deck in the corner's folder; return its waveform table."""
     path = corner.directory / f"{name}.sp"
@@ -195,11 +205,7 @@ def run(corner, name, text, output):
     target = corner.directory / output
     path.write_text(text)
     target.unlink(missing_ok=True)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.directory,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise DriveError(f"ngspice failed on {name}, see {log}")
+    ngspice(corner, path, log)
     try:
         return waves.read(target)
     except waves.WaveError as error:
@@ -242,11 +248,7 @@ def tank_ohm(corner, band, vtune):
     path.write_text(text)
     (corner.directory / output).unlink(missing_ok=True)
     log = corner.directory / "tank_ac.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.directory,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise DriveError(f"ngspice failed on the tank impedance, see {log}")
+    ngspice(corner, path, log)
     hz, real, imaginary = read_sweep(corner.directory / output)
     return peak_ohm(hz, real, imaginary)
 

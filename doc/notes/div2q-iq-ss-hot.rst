@@ -16,8 +16,9 @@ offset then moves the I and Q edges further.
 
 Offsets of 2 mV were placed in series with single gates of div2q in a
 deck of the VCO at ss_hot (band 5, vtune 0.627 V) driving div2q, both CML
-dividers and both output converters (build/dev, decks ref, ref_o, ck_o,
-h_o, old, old_o, c, c_o). The shift of Q against I is listed below.
+dividers and both output converters (ngspice runs of 2026-12-21 on the
+schematic, decks ref, ref_o, ck_o, h_o, old, old_o, c, c_o, cd and cd_o
+in build/dev of the working tree). The shift of Q against I is listed below.
 
 ============================== ============= =============
 Offset on                      150 fF caps   290 fF caps

@@ -11,7 +11,8 @@ Feedback chain start at ss_hot
 At ss_hot the ten-cycle bench found fewer than two fb edges and stopped.
 A deck of the VCO with its coil, div2q and the whole feedback chain loaded
 as in the top level, band 4 at vtune 0.57 V, was run for 20 ns at ss_hot
-on the schematic of the previous design (build/dev/ss0.sp). Its
+on the schematic of the previous design (ngspice run of 2026-12-21,
+deck build/dev/ss0.sp in the working tree, not committed). Its
 differential peaks after 10 ns are listed below.
 
 ========================== ==========
@@ -28,8 +29,8 @@ The first cml_div2 decayed from its preset to zero within 5 ns while
 clocked, and the second followed. Its clock devices are also its latch
 tails. With about 0.08 V a side at their gates both tails conduct nearly
 their quiescent current all the time, so each latch tracks and holds at
-once. The hold pair (8u) behind 500 ohm then had a loop gain below one at
-105 C, and the latch could not regenerate. div2q itself divided, but with
+once. The hold pair (8u) behind 500 ohm was then too weak at 105 C for
+the latch to regenerate. div2q itself divided, but with
 only 52% of the tank swing reaching its clock gates its output was small.
 
 A preset cannot start such a latch, because its state decays whatever
@@ -45,30 +46,35 @@ load on I.
 =========================== ====================== ======================
 Device                      Before                 After
 =========================== ====================== ======================
-cml_div2 XM5, XM6, XM11,    8u / 0.13u, ng=2       12u / 0.13u, ng=3
-XM12 (hold pairs)
+cml_div2 XM5, 6, 11, 12     8u / 0.13u, ng=2       12u / 0.13u, ng=3
 cml_div2 XRL1 to XRL4       2 x 3.6 um, 500 ohm    2 x 5 um, 700 ohm
 div2q XCK1, XCK2 (coupling) 10 x 10 um, 150 fF     14 x 14 um, 290 fF
 =========================== ====================== ======================
 
-The wider hold pair and the larger load raise the hold loop gain above one
-at ss_hot with the clock that div2q delivers, and the larger output swing
+The wider hold pair and the larger load raise the hold loop gain enough to
+regenerate at ss_hot with the clock that div2q delivers. With the wider
+hold pairs alone (500 ohm) the first cml_div2 kept some swing for about
+6 ns and then decayed again (deck build/dev/A.sp). The larger output swing also
 gives the second cml_div2 a stronger clock. The tail currents are
 unchanged, so the feedback dividers draw the same power. The larger
 coupling capacitors bring about 68% of the tank swing to div2q's clock
-gates (0.256 V differential at ss_hot instead of 0.185 V), which raises
-its output to 0.29 V differential. They add about 20 fF to each tank node.
+gates (0.256 V differential at ss_hot against 0.185 V before, in the same
+deck with both changes, build/dev/BC.sp), which raises its output to
+0.29 V differential. They also load the tank, which lowers the band set
+by about 1% (vco_high at ss_hot is 6.826 GHz against 6.905 GHz before).
 
-A cml_div2 with 30u clock devices and 500 ohm loads was also tried. Its
-larger clock input loaded I so much that div2q itself failed at 7.15 GHz
-at ss_hot, so it was set aside.
+A cml_div2 with 30u clock devices and 500 ohm loads was also tried, with
+the divider bench's 7.15 GHz source deck at ss_hot (ngspice run of
+2026-12-21, deck build/dev/V2_715.sp). Its larger clock input loaded I so
+much that div2q itself failed, so it was set aside.
 
 The cycles bench now presets both latches of div2q and of each cml_div2.
 
 The VCO amplitude was left as it was. Its tail follows iref, and at ff_cold
 the tank peak already sits near the stress limit. A deck with the tail at
 150 units instead of 112 raised the ff_cold tank swing from 0.71 to 0.87 V
-differential and the tank peak from 1.56 to 1.65 V (build/dev/T150ff.sp),
+differential and the tank peak from 1.56 to 1.65 V (ngspice run of
+2026-12-21, deck build/dev/T150ff.sp, schematic),
 so a larger tail would break device_voltage at ff_cold.
 
 3. Results

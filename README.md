@@ -90,10 +90,10 @@ The table above predates the divider change of 2026-12-21. The divider and iq be
 
 | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| vco_low (GHz) | VCOLOW |
-| vco_high (GHz) | VCOHIGH |
-| vco_overlap (%) | VCOOVL |
-| device_voltage (V) | VCODEV |
+| vco_low (GHz) | 5.837 | 5.710 | 5.941 |
+| vco_high (GHz) | 6.912 | 6.826 | 6.926 |
+| vco_overlap (%) | 49.78 | 39.85 | 54.7 |
+| device_voltage (V) | 1.478 | 1.341 | 1.615 |
 | divider_low (GHz) | 5.4 | 5.4 | 5.4 |
 | divider_high (GHz) | 7.4 | 6.9 | 7.4 |
 | divider_margin (mV) | -61.5 | -18.7 | -147.7 |
