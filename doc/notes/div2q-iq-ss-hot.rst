@@ -29,9 +29,15 @@ slave clock device (XM7)                     0.07 deg
 ============================== ============= =============
 
 With 430 fF caps the data device figure falls only to 0.39 degrees, and
-300 ohm loads instead of 240 ohm leave it unchanged, because the latch
-current is not fully steered. The data and hold pairs set the spread, and
+300 ohm loads instead of 240 ohm on top of them leave it unchanged, which
+points to a latch current that is not fully steered. The data and hold pairs set the spread, and
 the clock devices add little.
+
+Larger latch pairs do not help with this clock. With data pairs of 64u and
+hold pairs of 48u (decks L, L_o and L_690), the same 2 mV offset moved Q by
+1.38 degrees, the systematic error rose to 0.67 degrees, and div2q stopped
+dividing at 6.9 GHz with the divider bench's source at ss_hot. The stronger
+hold pair is probably harder to steer with a 0.13 V clock.
 
 2. Results
 ----------
@@ -53,8 +59,8 @@ ff_cold    0.32      0.65     2.29
 
 iq_phase is missed at ss_hot, and the 1.75 degree target of the first-loop
 review is missed at ss_hot and ff_cold. The data and hold pairs would need
-about three times their area to reach the target at ss_hot, and larger
-pairs slow div2q, whose high end at ss_hot is already at 6.9 GHz. More
-clock at ss_hot is the better lever. The VCO tail cannot simply grow,
+about three times their area to reach the target at ss_hot if their
+offsets alone counted, and larger pairs make div2q slower and harder to
+steer, as shown above. More clock at ss_hot is the better lever. The VCO tail cannot simply grow,
 because ff_cold is 0.02 V from the stress limit, so a share of the tail
 from a current that grows with temperature is next.
