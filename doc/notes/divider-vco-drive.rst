@@ -52,9 +52,14 @@ The sources drive no tank capacitance, so above 6.4 GHz the div2q input
 capacitance lowers the swing a little more than the tuned tank would.
 The range edges are therefore slightly pessimistic at the high end.
 
+The divider bench took 10 to 13 minutes a corner on one core of a shared
+machine (signoff sim runs of 2026-12-21), most of it in the 16 ns source
+runs of about 50 s each.
+
 The iq bench is one command run for each mismatch sample. It tunes the
 VCO in the same way and lets it drive div2q, both CML dividers and both
-output converters for 5 ns of settling and 20 cycles of 3.2 GHz.
+output converters for 5 ns of settling and 20 cycles of 3.2 GHz. Ten
+samples took 8 to 14 minutes a corner on one core.
 
 3. Result on the previous design
 --------------------------------
