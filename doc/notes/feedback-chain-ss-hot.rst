@@ -101,19 +101,46 @@ first cml_div2, because div2q's output falls from 0.29 V differential at
 6.4 GHz to 0.13 V at 7.15 GHz. divider_high is therefore met with no
 margin at ss_hot.
 
-The ten-cycle bench (cyc_ss, cyc_tt) now gives every figure at ss_hot.
+The ten-cycle bench (cyc_tt, cyc_ss, cyc_ff) now gives every figure at
+ss_hot.
 
-================= ======= =======
-Figure            tt      ss_hot
-================= ======= =======
-count_error       0       0
-correction_ratio  0.855   1.042
-power_mw          31.26   22.12
-duty_i_pct        52.21   51.55
-duty_q_pct        52.19   51.55
-iq_error_deg      0.542   0.711
-================= ======= =======
+================= ======= ======= =======
+Figure            tt      ss_hot  ff_cold
+================= ======= ======= =======
+count_error       0       0       0
+correction_ratio  0.855   1.042   1.244
+power_mw          31.26   22.12   42.18
+duty_i_pct        52.21   51.55   51.23
+duty_q_pct        52.19   51.55   51.21
+iq_error_deg      0.542   0.711   0.739
+================= ======= ======= =======
 
-Power at tt rose from 30.02 mW to 31.26 mW. The feedback dividers keep
+Power at tt rose from 30.02 mW to 31.26 mW (and at ff_cold, where no row
+judges it, from 40.58 to 42.18 mW). The feedback dividers keep
 their tail currents, so the rise comes from div2q's class-AB tails under
 the larger clock.
+
+The ten-cycle bench took 13 minutes at tt, 22 minutes at ss_hot and
+16 minutes at ff_cold on one core of a shared machine.
+
+The vco bench (vco_tt, vco_ss, vco_ff) still meets its rows with the
+larger div2q load on the tank, as listed below.
+
+================== ======= ======= =======
+Figure             tt      ss_hot  ff_cold
+================== ======= ======= =======
+f_low_ghz          5.837   5.710   5.941
+f_high_ghz         6.912   6.826   6.926
+overlap_pct        49.78   39.85   54.7
+device_v           1.478   1.341   1.615
+================== ======= ======= =======
+
+4. Open points
+--------------
+
+divider_high is met at ss_hot with no margin, and iq_phase is missed at
+ss_hot under the VCO's own drive (see the note on the I/Q phase of div2q
+at ss_hot). Both need more clock at div2q at ss_hot. The stacked-device
+margin of div2q fell from +19.3 mV to -18.7 mV at ss_hot under the VCO's
+drive, because the larger clock drives the class-AB tails further into
+triode at the peak.

@@ -86,7 +86,7 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 | lor_stop | <= 2 | 0.67 | ns | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
 <!-- end of results -->
 
-The table above predates the divider change of 2026-12-21. The divider and iq benches now drive div2q as the VCO does at the corner and judge every stage down to fb (doc/notes/divider-vco-drive.rst), and div2q and cml_div2 were resized so that the feedback chain divides at ss_hot (doc/notes/feedback-chain-ss-hot.rst). The signoff sim runs of that change give the schematic figures below for the rows it touches. The ten-cycle bench was not run again at ff_cold.
+The table above predates the divider change of 2026-12-21. The divider and iq benches now drive div2q as the VCO does at the corner and judge every stage down to fb (doc/notes/divider-vco-drive.rst), and div2q and cml_div2 were resized so that the feedback chain divides at ss_hot (doc/notes/feedback-chain-ss-hot.rst). The signoff sim runs of that change give the schematic figures below for the rows it touches.
 
 | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -98,14 +98,14 @@ The table above predates the divider change of 2026-12-21. The divider and iq be
 | divider_high (GHz) | 7.4 | 6.9 | 7.4 |
 | divider_margin (mV) | -61.5 | -18.7 | -147.7 |
 | iq_phase (deg, 3 sigma of 10 samples) | 2.33 | -3.00 | 2.29 |
-| lock_count | 0 | 0 | |
-| lock_sign | 0.855 | 1.042 | |
-| power (mW) | 31.26 | 22.12 | |
-| duty_clk_i (%) | 52.21 | 51.55 | |
-| duty_clk_q (%) | 52.19 | 51.55 | |
-| iq_clk (deg) | 0.542 | 0.711 | |
+| lock_count | 0 | 0 | 0 |
+| lock_sign | 0.855 | 1.042 | 1.244 |
+| power (mW) | 31.26 | 22.12 | 42.18 |
+| duty_clk_i (%) | 52.21 | 51.55 | 51.23 |
+| duty_clk_q (%) | 52.19 | 51.55 | 51.21 |
+| iq_clk (deg) | 0.542 | 0.711 | 0.739 |
 
-divider_low is the bottom of the sweep at every corner, and divider_high is the top of the sweep at tt and ff_cold. iq_phase is missed at ss_hot, where the VCO swings 0.18 V a side (doc/notes/div2q-iq-ss-hot.rst).
+divider_low is the bottom of the sweep at every corner, and divider_high is the top of the sweep at tt and ff_cold. The power row is judged at tt only. iq_phase is missed at ss_hot, where the VCO swings 0.18 V a side (doc/notes/div2q-iq-ss-hot.rst).
 
 On the whole transistor deck, started in lock at tt and ss_hot, the loop keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run (schematic, settle bench in the CI run of 5dbadbc) meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the model, the control logic and its flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
 
