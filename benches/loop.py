@@ -62,7 +62,8 @@ KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 # Blocks that each run puts on transistors
 SETTLE_BLOCKS  = ["bias", "refbuf", "pfd", "interp", "pump", "lpf", "vwin"]
-CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco", "div2q", "cml_div2", "cml2cmos", "tspc_div2", "outmux"]
+CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco", "div2q", "cml_div2", "cml2cmos", "tspc_div2",
+                                  "outmux_enable", "outmux"]
 BENCH_KIT      = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo"]
 HELPERS        = {"interp": ["interp_line"]}
 

@@ -47,8 +47,10 @@ Xtspc    vdd vss d8 fb                                              tspc_div2
 * ----------------------------------------------------------------------
 Xconv_i  vdd vss nbias i_p i_n clk_i_pll                            cml2cmos
 Xconv_q  vdd vss nbias q_p q_n clk_q_pll                            cml2cmos
-Xmux_i   vdd vss clk_i_pll ref_buf sel0 sel1 lor clk_i              outmux
-Xmux_q   vdd vss clk_q_pll ref_buf sel0 sel1 lor clk_q              outmux
+Xmux_en  vdd vss clk_i_pll clk_q_pll ref_buf sel0 sel1 lor en_q en_i_in en_q_in
++        en_ref                                                     outmux_enable
+Xmux_i   vdd vss clk_i_pll ref_buf en_i_in en_ref en_i clk_i        outmux
+Xmux_q   vdd vss clk_q_pll ref_buf en_q_in en_ref en_q clk_q        outmux
 
 * ----------------------------------------------------------------------
 * Wire estimates

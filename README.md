@@ -122,7 +122,8 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | cml_div2 | vdd vss nbias clk_p clk_n out_p out_n | CML divide-by-2 at 3.2 and 1.6 GHz |
 | cml2cmos | vdd vss nbias in_p in_n out | CML preamplifier and inverter chain with duty-cycle correction |
 | tspc_div2 | vdd vss in out | TSPC divide-by-2, 800 MHz to 400 MHz |
-| outmux | vdd vss clk ref sel0 sel1 lor out | glitch-free select of clock, reference or stop, TSPC and C2MOS retiming on the clock it gates |
+| outmux_enable | vdd vss clk_i clk_q ref sel0 sel1 lor en_q q2 en_q_in en_ref | select decoding shared by both outputs; clock enable retimed once by TSPC flops on clk_i (q2) and handed to Q through a pass gate on a delayed clk_q (en_q_in); reference enable from kit flops on ref, cleared under lor only on an idle reference; dummy clock loads |
+| outmux | vdd vss clk ref en_in en_ref en_out out | gate of one output with a C2MOS enable latch on the clock it gates; two instances, so Q starts and stops a quarter period after I on the same cycle |
 
 The loop is planned for 160 uA of pump current, about 380 MHz/V of Kvco at 6.4 GHz, N = 16 and a 3.5 MHz closed-loop bandwidth. model/loop_design.py sizes the filter from these figures for about 75 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole.
 
@@ -145,7 +146,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
 | settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, plus ten cycles |
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
-| outmux | outmux, cml2cmos | narrowest output pulse across select changes, duty, lor stop |
+| outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
 
 The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. model/loop_design.py gives the run's length from a cycle-by-cycle step response of the planned loop (doc/notes/settle-length.rst). Measurement scripts in benches/ have unit tests in tests/. A planted fault in tests/faults/ crosses UP and DN at the pump and must fail the pump_up row.
 
