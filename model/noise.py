@@ -822,7 +822,9 @@ Cwfb     fb 0 10f""",
 CWcp     clk_i_pll 0 5f""",
         "conv_q":  """Xconv_q  vdd 0 nbias q_p q_n clk_q_pll              cml2cmos
 Cwcq     clk_q_pll 0 25f""",
-        "mux":     """Xmux_i   vdd 0 clk_i_pll ref_buf sel0 sel1 lor clk_i outmux
+        "mux":     """Xmux_i   vdd 0 clk_i_pll ref_buf en_i_in en_ref en_i clk_i outmux
+Venin    en_i_in vdd dc 0
+Venref   en_ref 0 dc 0
 Xlci     nc1 clk_i vddb 0 sg13g2_buf_8
 Cwci     clk_i 0 50f""",
     }
@@ -864,7 +866,7 @@ OUTPUT_STAGES = [
     *converter("xconv_i", ("i_p", "i_n"), "clk_i_pll", ["quiet", "conv_i", "mux"]),
     Stage("mux_clock", "xmux_i.clk_n", ["clk_i_pll"], parts=["mux"]),
     Stage("mux_buffer", "xmux_i.clk_buf", ["xmux_i.clk_n", "clk_i_pll"], parts=["mux"]),
-    Stage("mux_gate", "xmux_i.clk_gated_n", ["xmux_i.clk_buf", "xmux_i.en_clk", "clk_i_pll"],
+    Stage("mux_gate", "xmux_i.clk_gated_n", ["xmux_i.clk_buf", "xmux_i.en_out", "clk_i_pll"],
           parts=["mux"]),
     Stage("mux_out", "clk_i", ["xmux_i.clk_gated_n", "xmux_i.ref_gated_n", "clk_i_pll"], parts=["mux"]),
 ]
