@@ -667,7 +667,9 @@ async def drift_case(dut, c, drift_hz, expect_steps, start_vctrl=0.0):
         for step in range(1, 301):
             p.frequency_offset = -drift_hz * (1 - step / 300)
             await bench.wait_us(0.01)
-        relocked = await bench.wait_for("lock", 1, 8.0)
+        # A band step that does not lock within the timeout searches again,
+        # and every search first waits for vctrl to park.
+        relocked = await bench.wait_for("lock", 1, LOCK_LIMIT_US)
         check(relocked is not None, "no lock at the hot end")
         await bench.wait_us(1.0)
         check(bench.value("lock") == 1, "lock lost at the hot end")

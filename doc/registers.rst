@@ -286,7 +286,7 @@ fail and clk_fail. The sequencer states are coded as follows.
      - Activity
    * - 0
      - START
-     - wait of 32 cycles after release or before a second search
+     - wait of 256 cycles after release or before a second search, while vctrl parks
    * - 1
      - SETTLE
      - 16 cycles on a new band before its count

@@ -866,7 +866,7 @@ OUTPUT_STAGES = [
     *converter("xconv_i", ("i_p", "i_n"), "clk_i_pll", ["quiet", "conv_i", "mux"]),
     Stage("mux_clock", "xmux_i.clk_n", ["clk_i_pll"], parts=["mux"]),
     Stage("mux_buffer", "xmux_i.clk_buf", ["xmux_i.clk_n", "clk_i_pll"], parts=["mux"]),
-    Stage("mux_gate", "xmux_i.clk_gated_n", ["xmux_i.clk_buf", "xmux_i.en_out", "clk_i_pll"],
+    Stage("mux_gate", "xmux_i.clk_gated_n", ["xmux_i.clk_buf", "en_i", "clk_i_pll"],
           parts=["mux"]),
     Stage("mux_out", "clk_i", ["xmux_i.clk_gated_n", "xmux_i.ref_gated_n", "clk_i_pll"], parts=["mux"]),
 ]

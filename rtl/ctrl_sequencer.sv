@@ -33,7 +33,7 @@ module ctrl_sequencer #(
   // ----------------------------------------------------------------------
   // Timing and thresholds, in cycles of clk and counts of the reference
   // ----------------------------------------------------------------------
-  localparam int START_CYCLES   = 32;
+  localparam int START_CYCLES   = 256;   // vctrl parks from 0 V through about 0.8 us
   localparam int SETTLE_CYCLES  = 16;
   localparam int WINDOW_CYCLES  = 64;
   localparam int TIMEOUT_CYCLES = 500;

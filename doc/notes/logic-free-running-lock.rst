@@ -19,3 +19,12 @@ pump died with the VCO 0.5% off).
 The lock_timeout case now places band 4 two counts slow at vpark, so that it
 exercises the timeout as intended. The free-running case is kept in this
 note as a limit of count-based lock detection.
+
+With the parameters fitted by the model bench (tests/cases/model_corners.json
+from the signoff sim model runs of 2026-12-21) the loss_of_lock case fails
+on the same limit. After the pump dies and the VCO walks off 0.5%, lock is
+lost as intended, but the second search then finds a band whose frequency
+at vpark lies within a count of 256 with the pump still dead, and declares
+lock again instead of raising fail. The case stays in the logic bench as a
+listed miss. A lock rule that also needs the detector to be quiet, or a
+check that vctrl moves when the loop closes, is the next step.

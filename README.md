@@ -10,12 +10,12 @@ The signal path is shown below. Every analog block is one hand-written SPICE sub
 
 ```
 ref -> refbuf -+-> pfd -> interp --up/dn[3:0]--> pump (4 units) -> vctrl -> lpf -> vtune
-               |    ^                               |                 |
-               |    |                               vwin (low, high)  vco (band[2:0], coil)
+               |    ^                  pump_trim -->|                 |
+               |    |                               vwin (low, high)  vco (band[2:0], coil) <- vco_bias
                |    |                                                 |
                |    +-- tspc_div2 <- cml2cmos <- cml_div2 <- cml_div2 <- div2q --I,Q--> cml2cmos x2
                |          400 MHz     800 MHz    800 MHz    1.6 GHz    3.2 GHz           |
-               +----------------------------------------------------------------> outmux x2 -> clk_i, clk_q
+               +------------------------------------------------> outmux_enable, outmux x2 -> clk_i, clk_q
 bias (beta multiplier on rppd, start-up leg, supply-over-rppd reference) -> nbias, pbias, vpark
 ```
 
@@ -124,8 +124,10 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | pfd | vdd vss ref fb up dn | tri-state detector of two kit flip-flops, an inverter pair on each clock input, symmetric reset NAND without added delay |
 | interp | vdd vss nbias up dn up0..up3 dn0..dn3 | four taps a quarter reference period apart, chains of plain inverters |
 | pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps that steer the units' own tail currents, park switch |
-| lpf | vctrl vtune vss | passive third-order filter, R1 4.54 kohm, C1 130 pF, C2 0.65 pF, R3 1.47 kohm, C3 1 pF |
+| pump_trim | vdd vss nbias trim0 trim1 ntrim | the pump's bias at 0.8, 1 or 1.2 of the unit current, set by the logic from the count of the band it keeps |
+| lpf | vctrl vtune vss | passive third-order filter, R1 4.16 kohm, C1 136.6 pF, C2 0.68 pF, R3 1.42 kohm, C3 1 pF |
 | vwin | vdd vss nbias vctrl low high | window comparator, flags below 0.35 V and above vdd - 0.35 V |
+| vco_bias | vss nbias nbias_vco | the VCO tail's own bias, nbias through 100 kohm and 10 pF |
 | vco | vdd vss nbias tank_p tank_n vtune band0 band1 band2 | NMOS cross-coupled LC oscillator, three varactor segments at staggered bias, 3-bit cap_cmim bank (a set bit raises the frequency) |
 | coil | tank_p tank_n ct vss | 1 nH centre-tapped pi model with Q from coil_q, in models/coil.spice |
 | div2q | vdd vss nbias tank_p tank_n i_p i_n q_p q_n | AC-coupled clock input and CML master-slave divide-by-2, dummy clock input on Q |
@@ -135,7 +137,9 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | outmux_enable | vdd vss clk_i clk_q ref sel0 sel1 lor en_q q2 en_q_in en_ref | select decoding shared by both outputs; clock enable retimed once by TSPC flops on clk_i (q2) and handed to Q through a pass gate on a delayed clk_q (en_q_in); reference enable from kit flops on ref, cleared under lor only on an idle reference; dummy clock loads |
 | outmux | vdd vss clk ref en_in en_ref en_out out | gate of one output with a C2MOS enable latch on the clock it gates; two instances, so Q starts and stops a quarter period after I on the same cycle |
 
-The loop is planned for 160 uA of pump current, about 380 MHz/V of Kvco at 6.4 GHz, N = 16 and a 3.5 MHz closed-loop bandwidth. model/loop_design.py sizes the filter from these figures for about 75 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole.
+The loop is planned for 160 uA of pump current, 430 MHz/V of Kvco at 6.4 GHz (the middle lock point at tt), N = 16 and a 2.8 MHz crossover. model/loop_design.py sizes the filter from these figures for about 74 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole. Kvco rises with vctrl on every band, and the band search can leave a band up to about 1.5% off the target at vpark, so the logic trims the pump current up by a fifth when the kept band counts two or more fast and down by a fifth when it counts two or more slow (doc/notes/bandwidth-window.rst).
+
+The control logic (rtl/, SystemVerilog) runs at 100 MHz from fb divided by 4, with a Gray-coded reference counter and an APB register block in the pclk domain; doc/registers.rst gives its ports, sequence and registers. The phase-domain model (model/) fits the loop at each corner from block runs of the same bench: the VCO frequency of each band at vpark and the tuning curve of the band the search leaves (model/tuning.py), the pump current through pump_trim at each trim, the filter's transimpedance, the tap delays, ripple and net current of a lock run, the park path and the VCO drift over temperature (benches/model_fit.py). model/pll.py gives the lock points, bandwidth, peaking and the cycle-by-cycle step response, model/noise.py the random jitter by source, and model/plant.py the time-domain loop that the logic bench closes around.
 
 ## 4 Verification
 
@@ -143,7 +147,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 
 | Bench | Blocks | Figures |
 |---|---|---|
-| vco | vco, div2q, bias | band set range, overlap, Kvco at vpark and vpark +/- 0.25 V, device voltage |
+| vco | vco, div2q, bias | band set range, overlap, Kvco at vpark and vpark +/- 0.25 V, device voltage, drift of band 4 at vpark from -40 to 105 C |
 | divider | bias, vco, div2q, cml_div2, cml2cmos, tspc_div2 | the VCO's swing, common mode and tank resistance at the corner; range from 6.4 GHz down and up in which every stage from div2q to fb divides, driven by the VCO at 6.4 GHz and by a source of its measured drive elsewhere; stacked-device margin of div2q under the VCO |
 | iq | bias, vco, div2q, cml_div2, cml2cmos | I/Q phase error at 3.2 GHz under mismatch, div2q driven by the VCO tuned to 6.4 GHz with both outputs loaded as in the IP |
 | cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
@@ -152,14 +156,15 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | interp | interp | per-tap pulse transfer for 0.3 to 1 ns pulses, tap spacing |
 | pump | pump | up and down current and match over the control range |
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
-| spur | bias, refbuf, pfd, interp, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers |
+| spur | bias, refbuf, pfd, interp, pump_trim, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
-| settle | transistor detector, interpolator, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in a run as long as the planned loop at the corner's measured gain needs to settle within 3 ps, plus ten cycles |
+| model | every block, in short runs at the corner | the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus, the control-voltage budget |
+| settle | transistor detector, interpolator, pump_trim, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in the band the search leaves, for as long as the loop fitted at the corner needs to settle within 3 ps, plus ten cycles; the largest gap between that fitted model's step response and the run, in percent of the start error |
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
 | outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
 | logic | control logic in Icarus around the loop model (model/plant.py), no corner of its own | cocotb cases at the three corners of tests/cases/model_corners.json and a reset test for unknown outputs, giving failures and unknown_outputs |
 
-The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. model/loop_design.py gives the run's length from a cycle-by-cycle step response of the planned loop (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row, and give a band tie to the upper band in the search, which must fail logic_failures.
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; and give a band tie to the upper band in the search, which must fail logic_failures.
 
 ## 5 Use
 
