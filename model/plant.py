@@ -29,7 +29,7 @@ N_CLK = 64                  # VCO cycles a logic clock cycle
 SUBSTEPS = 8                # sub-steps a reference period
 CORNER_KEYS = ("vdd", "vpark", "vwin_low", "vwin_high", "clamp_low", "clamp_high",
                "band_hz", "curve_band", "curve_vctrl", "curve_hz", "drift_hz",
-               "icp", "icp_trim", "filter", "delay_s", "park_r")
+               "icp", "icp_trim", "filter", "delay_s", "tap_delays_s", "park_r")
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 TABLE_STEP = 1e-3           # V, grid of the tuning table
 
@@ -108,7 +108,8 @@ class Plant:
         self.vpark = float(corner["vpark"])
 
         self.filters = {park: discrete_filter(corner, self.h, park) for park in (False, True)}
-        self.delay = max(1, round(corner["delay_s"] / self.h))
+        # Charge reaches the filter at the interpolator's mean tap delay.
+        self.delay = max(1, round(float(np.mean(corner["tap_delays_s"])) / self.h))
         self.pipeline = [0.0] * self.delay
 
         # tuning table, held at its ends outside the clamp range

@@ -61,7 +61,7 @@ def test_phase_step_matches_the_linear_loop():
         errors.append(p.last_error)
     kvco = tuning.gain(c, c["curve_band"], p.vctrl)
     linear = loop_design.phase_step(plant.filter_parts(c), 20e-12, 200, icp=c["icp"], kvco=kvco,
-                                    td=c["delay_s"])
+                                    td=float(np.mean(c["tap_delays_s"])))
     assert errors[0] == pytest.approx(20e-12, rel=0.02)
     # the plant error at each detector edge against the linear model, over the first 0.5 us
     assert np.max(np.abs(np.array(errors) - linear)) < 0.02 * 20e-12
