@@ -101,3 +101,59 @@ in signoff/pending with their reasons.
 5 Loop
 ======
 
+The loop is a type-II third-order charge-pump loop with N = 16. Its
+figures come from the model bench, which fits the loop at each corner from
+short block runs of its own: the VCO frequency of each band at vpark and
+the tuning curve of the band the search leaves, the pump current through
+the trim block at each trim, the filter's transimpedance, and the tap
+delays, ripple and net current of a lock run of the transistor detector,
+interpolator and pump. The band search can leave its band up to half a
+band step and one count from the target at vpark, so each figure is given
+at the lowest, middle and highest lock point, with the pump trim that the
+logic sets there. The table below gives them from LOOP_RUN.
+
+LOOP_TABLE
+
+The closed-loop transfer from reference phase to output phase at the
+three lock points of each corner is drawn below.
+
+.. image:: plots/transfer.png
+
+The settling run on the transistor detector, interpolator and pump, with
+the phase-domain oscillator fitted to the corner's VCO, is drawn below with
+the fitted model's step response. The model agrees with the run within
+AGREEMENT of the start error over the settling window.
+
+.. image:: plots/lock_tt.png
+
+6 Jitter
+========
+
+Random jitter at the 3.2 GHz output from 10 kHz to 200 MHz is an estimate
+from .noise at frozen bias points and simulated sensitivities, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient. The VCO's sensitivity comes from small charge kicks at several
+phases of its cycle in one transient. The table below gives the estimate
+by source at the corner's own lock point, in fs rms, from JITTER_RUN.
+
+JITTER_TABLE
+
+7 Spur
+======
+
+The reference spur at 400 MHz offset is computed from the pump current of
+a lock run through the filter's transimpedance and the Kvco of each lock
+point, scaled by the trimmed pump current, and divided by 2 for the
+3.2 GHz output. SPUR_TEXT
+
+8 Lock and loss of reference
+============================
+
+LOCK_TEXT
+
+.. image:: plots/loss_of_reference.png
+
+9 Power
+=======
+
+POWER_TEXT
