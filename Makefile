@@ -8,7 +8,7 @@ SIGNOFF_JOBS  ?= $(shell nproc)
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
-.PHONY: all venv test signoff pending results plots clean logic-build logic
+.PHONY: all venv test signoff pending results plots crossings clean logic-build logic
 
 all: test
 
@@ -58,6 +58,22 @@ results: venv
 
 plots: venv
 	$(PYTHON) scripts/plots.py --run $(RUN) --name "$(RUN_NAME)"
+
+# Each block's shortest bench at the crossings of the corners, outside CI.
+# signoff's own log of each crossing stays in build/signoff/crossing_*.
+CROSSING_BENCHES ?= bias refbuf vwin pfd interp pump clamp tspc cml2cmos outmux vco
+CROSSINGS = ss_cold:ss_hot:temp=-40 ff_hot_low:ff_cold:temp=105,vdd=1.14 ss_hot_high:ss_hot:vdd=1.26
+
+crossings:
+	@mkdir -p build/signoff
+	@for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  set -- $$(echo $$at | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+	  echo "crossing $$name: $$corner $$*"; \
+	  signoff sim signoff/pll.toml $(CROSSING_BENCHES) --corner $$corner $$* --samples 0 \
+	    -j $(SIGNOFF_JOBS) --out build/signoff/crossing_$$name > build/signoff/crossing_$$name.log 2>&1; \
+	  grep -E "^row " build/signoff/crossing_$$name.log || true; \
+	done
 
 clean:
 	rm -rf build

@@ -96,6 +96,482 @@ in signoff/pending with their reasons.
 
 .. results: written by scripts/results.py, do not edit by hand
 
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Unit
+     - Corner
+     - Source
+     - Met
+     - Run
+   * - vco_low
+     - <= 6.24
+     - 5.941
+     - GHz
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - vco_high
+     - >= 6.56
+     - 6.825
+     - GHz
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - vco_overlap
+     - >= 33.34
+     - 39.85
+     - %
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - divider_low
+     - <= 5.9
+     - 5.4
+     - GHz
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - divider_high
+     - >= 6.9
+     - 6.9
+     - GHz
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - iq_phase
+     - >= -2.5 and <= 2.5
+     - -3.001
+     - deg
+     - ss_hot, 3sigma of 10 samples
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - spur
+     - <= -45
+     - -94.49
+     - dBc
+     - ff_cold
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - spur_stretch (stretch)
+     - <= -48
+     - -94.49
+     - dBc
+     - ff_cold
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - spur_mismatch
+     - <= -45
+     - -89.32
+     - dBc
+     - tt sample 1
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - bandwidth
+     - >= 2.5 and <= 5
+     - 4.92
+     - MHz
+     - ff_cold
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - peaking
+     - <= 1.5
+     - 0.859
+     - dB
+     - ff_cold
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - lock_time
+     - <= 10
+     - 8.372
+     - us
+     - ss_hot
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - lor_flag
+     - <= 200
+     - 107.8
+     - ns
+     - tt
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - jitter
+     - <= 1.5
+     - 0.3027
+     - ps
+     - tt
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - jitter_stretch (stretch)
+     - <= 1.1
+     - 0.3027
+     - ps
+     - tt
+     - model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - power
+     - <= 36
+     - 31.59
+     - mW
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - lock_typical
+     - <= 10
+     - 2.978
+     - ps
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - lock_corners
+     - <= 10
+     - 9.256
+     - ps
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - lock_count
+     - <= 0
+     - 0
+     -
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - lock_sign
+     - >= 0.5 and <= 2
+     - 1.004
+     -
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - model_agreement
+     - <= 20
+     - 10.44
+     - %
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - stop_pulse
+     - >= 125
+     - 152.4
+     - ps
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - logic_failures
+     - <= 0
+     - 1
+     -
+     - tt
+     - logic bench on the model
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - logic_unknown
+     - <= 0
+     - 0
+     -
+     - tt
+     - logic bench on the model
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - setup_slack
+     - >= 0
+     - not measured
+     - ns
+     -
+     -
+     - no
+     -
+   * - hold_slack
+     - >= 0
+     - not measured
+     - ns
+     -
+     -
+     - no
+     -
+   * - route_violations
+     - <= 0
+     - not measured
+     -
+     -
+     -
+     - no
+     -
+   * - bias_vpark
+     - >= -20 and <= 20
+     - -0.0006265
+     - mV
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - bias_start
+     - <= 250
+     - 126.8
+     - ns
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - vwin_low
+     - >= 0.32 and <= 0.38
+     - 0.3737
+     - V
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - vwin_high
+     - >= 0.32 and <= 0.38
+     - 0.3731
+     - V
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - interp_width
+     - <= 100
+     - 36.86
+     - ps
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - interp_tap_min
+     - >= 406
+     - 419.2
+     - ps
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - interp_tap_max
+     - <= 844
+     - 802.9
+     - ps
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - interp_updn_skew
+     - <= 5
+     - 10.65
+     - ps
+     - tt sample 2
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - pfd_reset
+     - >= 150
+     - 202.6
+     - ps
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - pfd_skew
+     - >= -3 and <= 3
+     - -0.7438
+     - ps
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - pfd_gain
+     - >= 1
+     - 1
+     -
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - pump_up
+     - >= 128 and <= 192
+     - 144.4
+     - uA
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - pump_dn
+     - >= 128 and <= 192
+     - 143.8
+     - uA
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - pump_match
+     - <= 2
+     - 1.908
+     - %
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - clamp_low
+     - >= 0.25
+     - 0.1253
+     - V
+     - ff_cold
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - clamp_high
+     - >= 0.25
+     - 0.1323
+     - V
+     - ff_cold
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - park
+     - <= 5
+     - 1.606
+     - mV
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - static_offset
+     - >= -0.3 and <= 0.3
+     - 0.4742
+     - uA
+     - ss_hot
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - spur_corners
+     - <= -45
+     - -97.55
+     - dBc
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - device_voltage
+     - <= 1.65
+     - 1.615
+     - V
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - divider_margin
+     - >= 0
+     - -147.7
+     - mV
+     - ff_cold
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - tspc_f_max
+     - >= 1
+     - 3.6
+     - GHz
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - cml2cmos_duty
+     - >= 47 and <= 53
+     - 52.47
+     - %
+     - tt sample 4
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - cml2cmos_iq
+     - >= -1 and <= 1
+     - -5.76
+     - deg
+     - tt, 3sigma of 10 samples
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - outmux_duty
+     - >= 47 and <= 53
+     - 52.91
+     - %
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - outmux_order
+     - >= 0 and <= 117
+     - 390.7
+     - ps
+     - tt
+     - schematic
+     - no
+     - CI run of 82c1e05 on 2026-12-21
+   * - outmux_bypass_skew
+     - <= 78
+     - 6.39
+     - ps
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - duty_clk_i
+     - >= 47 and <= 53
+     - 52.47
+     - %
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - duty_clk_q
+     - >= 47 and <= 53
+     - 52.34
+     - %
+     - tt
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - iq_clk
+     - >= -2.5 and <= 2.5
+     - 0.959
+     - deg
+     - ff_cold
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+   * - lor_stop
+     - <= 2
+     - 1.51
+     - ns
+     - ss_hot
+     - schematic
+     - yes
+     - CI run of 82c1e05 on 2026-12-21
+
 .. end of results
 
 5 Loop
@@ -110,9 +586,50 @@ delays, ripple and net current of a lock run of the transistor detector,
 interpolator and pump. The band search can leave its band up to half a
 band step and one count from the target at vpark, so each figure is given
 at the lowest, middle and highest lock point, with the pump trim that the
-logic sets there. The table below gives them from LOOP_RUN.
+logic sets there. The table below gives them from the CI run of 82c1e05.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock point
+     - vctrl (V)
+     - Kvco (MHz/V)
+     - Pump (uA)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+   * - tt
+     - lowest, middle, highest
+     - 0.375, 0.701, 0.779
+     - 370, 449, 473
+     - 201, 142, 142
+     - 4.17, 3.49, 3.70
+     - 0.62, 0.70, 0.67
+   * - ss_hot
+     - lowest, middle, highest
+     - 0.350, 0.631, 0.748
+     - 275, 516, 549
+     - 157, 134, 111
+     - 2.62, 4.54, 3.87
+     - 0.74, 0.51, 0.57
+   * - ff_cold
+     - lowest, middle, highest
+     - 0.418, 0.538, 0.822
+     - 388, 382, 383
+     - 253, 216, 177
+     - 4.92, 4.03, 3.27
+     - 0.64, 0.74, 0.86
+
+The middle point is the corner's own lock point. The lowest point at
+ss_hot is held at the low vwin flag, where lock is still declared. The
+control-voltage budget (the furthest lock point, the band's drift over
+-40 to 105 C, and the tolerances of vpark and of the vwin flags) closes at
+ff_cold (0.276 V and 0.256 V needed against 0.280 V) but not at tt (0.299 V
+needed below vpark against 0.250 V) or ss_hot (0.620 V below and 0.243 V
+above against 0.220 V). Where it does not close, a rail flag that persists
+a whole window after lock steps the band towards the centre with the
+outputs stopped, and the logic relocks; the logic bench's drift cases run
+that step.
 
 The closed-loop transfer from reference phase to output phase at the
 three lock points of each corner is drawn below.
@@ -121,8 +638,11 @@ three lock points of each corner is drawn below.
 
 The settling run on the transistor detector, interpolator and pump, with
 the phase-domain oscillator fitted to the corner's VCO, is drawn below with
-the fitted model's step response. The model agrees with the run within
-AGREEMENT of the start error over the settling window.
+the fitted model's step response. The runs end 2.98 ps off at tt, 9.26 ps at ss_hot and 6.86 ps at ff_cold,
+and the model fitted at each corner (the same block runs, with the pump's
+net current at zero phase error) stays within 8.8%, 10.4% and 8.5% of the
+start error of the run over the whole settling window (CI run of 82c1e05,
+limit 20%).
 
 .. image:: plots/lock_tt.png
 
@@ -134,9 +654,55 @@ from .noise at frozen bias points and simulated sensitivities, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's sensitivity comes from small charge kicks at several
 phases of its cycle in one transient. The table below gives the estimate
-by source at the corner's own lock point, in fs rms, from JITTER_RUN.
+by source at the corner's own lock point, in fs rms, from the CI run of 82c1e05.
 
-JITTER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_hot
+     - ff_cold
+   * - reference path
+     - 51
+     - 84
+     - 32
+   * - detector, interpolator and pump
+     - 233
+     - 354
+     - 133
+   * - pump bias
+     - 9
+     - 18
+     - 5
+   * - filter resistors
+     - 88
+     - 127
+     - 67
+   * - VCO
+     - 99
+     - 146
+     - 75
+   * - VCO tail bias
+     - 102
+     - 110
+     - 142
+   * - feedback dividers
+     - 59
+     - 112
+     - 37
+   * - cml2cmos and outmux
+     - 61
+     - 134
+     - 29
+   * - total
+     - 303
+     - 461
+     - 227
+
+The total at tt, 0.30 ps, meets the 1.5 ps limit and the 1.1 ps stretch
+row. The VCO tail takes nbias through its own filter (vco_bias), which
+brought its row at tt from 195 fs to about 100 fs.
 
 7 Spur
 ======
@@ -144,16 +710,40 @@ JITTER_TABLE
 The reference spur at 400 MHz offset is computed from the pump current of
 a lock run through the filter's transimpedance and the Kvco of each lock
 point, scaled by the trimmed pump current, and divided by 2 for the
-3.2 GHz output. SPUR_TEXT
+3.2 GHz output. The worst lock point gives -112.8 dBc at tt, -105.0 dBc at
+ss_hot and -94.5 dBc at ff_cold (CI run of 82c1e05), against the -45 dBc
+limit and the -48 dBc stretch row.
 
 8 Lock and loss of reference
 ============================
 
-LOCK_TEXT
+From reset, with vctrl at 0 V, the logic waits 2.56 us for vctrl to park,
+searches the band in four counted steps, closes the loop and declares lock
+after three windows. With the logic in Icarus around the model of each
+corner, at the worst search residual and with the loop closing 1 ns early
+or late, lock comes after 8.33 to 8.37 us (limit 10 us), and the
+loss-of-reference flag rises 102 to 108 ns after the last reference edge
+(limit 200 ns) (CI run of 82c1e05). The waveforms below come from the
+logic bench's loss-of-reference case at tt: lor rises, the pump parks, both
+outputs stop, and the loop searches and relocks when the reference
+returns.
 
 .. image:: plots/loss_of_reference.png
 
 9 Power
 =======
 
-POWER_TEXT
+The analog IP draws 31.6 mW at tt in lock over ten reference cycles on the
+whole transistor deck (CI run of 82c1e05, limit 36 mW), 22.4 mW at ss_hot
+and 42.7 mW at ff_cold. The power of the routed logic comes with its flow
+and is not given yet.
+
+10 Design files
+===============
+
+The blocks are hand-written SPICE subcircuits in spice/, one a file, with
+the top level in spice/kaiden_clock.spice; the coil is a pi model in
+models/coil.spice, outside every block. The logic is in rtl/, the model in
+model/, and the benches in benches/. No block is drawn yet, so every
+figure in this datasheet comes from the schematics with estimated wire
+loads or from the model fitted to them.

@@ -164,16 +164,21 @@ A second reading of the plan found the cases below, again without simulation.
      - Each outmux retimes sel alone, so Q can start a cycle before I.
      - moderate
      - Retime sel once in the I mux and pass its enable to the Q mux.
-     - Pending: it needs a port that carries the retimed enable from the I
-       mux to the Q mux, and a bench that sweeps sel over one output cycle.
+     - outmux bench with both outputs in quadrature (rows stop_pulse and
+       outmux_order). One enable retimed on clk_i is shared by both muxes
+       (outmux_enable); the stops of Q still come a cycle late at tt and
+       ss_hot, listed as pending (doc/notes/outmux-q-handover.rst).
    * - R2-4
      - The asynchronous lor clear landing just after a rising reference edge
        cuts a pulse under 125 ps.
      - moderate
-     - Clear through a latch open only while ref is low.
-     - Pending. The suggested latch never opens when the reference stops
-       high, which is the case of DR-12, so the gate must also accept the
-       clear once ref has been high for longer than a pulse.
+     - While the reference runs, lor stops the reference enable only
+       through its synchronous path; the asynchronous clear acts once the
+       reference has held one level for about 2 ns, high or low
+       (doc/notes/outmux-lor-clear.rst).
+     - outmux bench, lor raised 350 ps and 150 ps before and 40 ps after a
+       rising reference edge, and the reference stopping high and low
+       (rows stop_pulse and lor_stop).
 
 3 Findings of the review of the first loop
 ==========================================
@@ -230,6 +235,26 @@ signoff/pending under the row it moves.
        at each corner and their sum.
      - .ci/run output, scripts/bench_minutes.py with its tests; row
        bench_minutes pending.
+   * - FL-3
+     - At ss_hot the feedback chain stopped at the first cml_div2 on the
+       whole deck, so the ten-cycle bench gave no figure there.
+     - serious
+     - Wider hold pairs and 700 ohm loads in cml_div2, 290 fF coupling caps
+       into div2q, every divider latch preset in the cycles bench
+       (doc/notes/feedback-chain-ss-hot.rst).
+     - cycles bench at every corner (rows lock_count, lock_sign,
+       duty_clk_i, duty_clk_q, iq_clk); divider bench through the whole
+       chain.
+   * - FL-4
+     - The vctrl clamps rang against the pump current through R1 and held
+       0.14 V at ss_hot.
+     - moderate
+     - Third attempt: the clamps steer each unit's own tail current, one
+       pole at vctrl and under 0.5 nA of leakage in the window, but they
+       hold about 0.13 V; 0.25 V needs gain ahead of the steering gates
+       (doc/notes/pump-clamps.rst).
+     - clamp bench, rows clamp_low and clamp_high, listed as pending after
+       three attempts.
    * - FL-6
      - Nothing decided whether the VCO tail and the pump need their own
        filtered bias.
@@ -250,6 +275,15 @@ signoff/pending under the row it moves.
      - model bench, row spur at every corner. The spur bench keeps the
        planned gain at vpark for its mismatch samples (rows spur_corners
        and spur_mismatch).
+   * - FL-9
+     - iq_phase was 2.24 deg at ff_cold on the schematic, with little
+       margin for extraction.
+     - moderate
+     - Larger coupling caps cut the data pairs' sensitivity; larger latch
+       pairs slowed div2q below 6.9 GHz and were set aside
+       (doc/notes/div2q-iq-ss-hot.rst).
+     - iq bench under mismatch at every corner; the 1.75 deg target and
+       the ss_hot row are listed as pending.
    * - FL-10
      - Kvco at the lock points (426, 525 and 395 MHz/V) was above the
        380 MHz/V the filter was sized for, and the lock points the search
@@ -261,6 +295,15 @@ signoff/pending under the row it moves.
        count error of the band it keeps (doc/notes/bandwidth-window.rst).
      - model bench, rows bandwidth and peaking at the three lock points
        at every corner; logic bench registers case for the trim override.
+   * - FL-11
+     - The divider bench drove div2q with twice the tank swing and never
+       checked the feedback dividers.
+     - serious
+     - The divider and iq benches drive div2q from the VCO at the corner,
+       or from a source of its measured swing, common mode and impedance,
+       and check every stage down to fb (doc/notes/divider-vco-drive.rst).
+     - divider bench (rows divider_low, divider_high, divider_margin) and
+       iq bench at every corner.
 
 4 Findings of the review of the plan for logic, model and corners
 ==================================================================

@@ -62,6 +62,8 @@ def entries(config, values_csv, run):
         source = {"schematic": "schematic", "extracted": "extracted"}.get(netlist, netlist)
         if row["figure"].startswith("model."):
             source = "model"
+        elif row["figure"].startswith("logic."):
+            source = "logic bench on the model"
         met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
         found.append([name, limit(row), f"{value:.4g}", unit, where, source, "yes" if met else "no", run])
     return found

@@ -31,8 +31,8 @@ pump_trim mirrors the unit current through five half-unit legs, adds a
 sixth or drops the fifth, and feeds the pump's own bias input, so the
 pump itself is unchanged.
 
-The model bench gave the figures below (2026-12-21, schematic, one run at
-each corner; the ss_hot run is the CI run of this landing).
+The model bench gave the figures below (CI run of 82c1e05, schematic).
+The lock points are listed from the lowest to the highest vctrl.
 
 .. list-table::
    :header-rows: 1
@@ -44,20 +44,32 @@ each corner; the ss_hot run is the CI run of this landing).
      - Bandwidth (MHz)
      - Peaking (dB)
    * - tt
-     - 0.375, 0.544, 0.782
-     - 384, 412, 474
-     - 194, 166, 136
-     - 4.19, 3.78, 3.55
-     - 0.62, 0.66, 0.69
+     - 0.375, 0.701, 0.779
+     - 370, 449, 473
+     - 201, 142, 142
+     - 4.17, 3.49, 3.70
+     - 0.62, 0.70, 0.67
+   * - ss_hot
+     - 0.350, 0.631, 0.748
+     - 275, 516, 549
+     - 157, 134, 111
+     - 2.62, 4.54, 3.87
+     - 0.74, 0.51, 0.57
    * - ff_cold
-     - 0.430, 0.623, 0.841
-     - 378, 365, 378
-     - 255, 218, 179
-     - 4.81, 3.88, 3.27
-     - 0.65, 0.76, 0.86
+     - 0.418, 0.538, 0.822
+     - 388, 382, 383
+     - 253, 216, 177
+     - 4.92, 4.03, 3.27
+     - 0.64, 0.74, 0.86
 
-At ff_cold the pump draws 218 uA untrimmed, 36% above the plan, because
+The middle point is the corner's own lock point. At ss_hot the lowest lock
+point is held at the low vwin flag (0.35 V), because lock is never declared
+with a flag raised. The window is met at every corner, with the least
+margin at the lowest point at ss_hot (2.62 MHz) and the lowest point at
+ff_cold (4.92 MHz).
+
+At ff_cold the pump draws 216 uA untrimmed, 35% above the plan, because
 the bias block holds a fraction of vdd across rppd and the supply is 5%
 high with the resistors at their low end. The pump bench, which biases
 the pump from its own stand-in, does not see this. The bandwidth stays
-inside the window because ff_cold's Kvco is flat (365 to 378 MHz/V).
+inside the window because ff_cold's Kvco is flat (382 to 388 MHz/V).

@@ -26,90 +26,75 @@ The top netlist spice/kaiden_clock.spice instantiates every block. The control l
 The table below holds every row of signoff/pll.toml with its limit, its worst figure over the corners that it runs at, that corner, and whether the figure comes from the model, the schematic or an extracted layout. Rows that are not met stand in signoff/pending with their reasons. The table is written by scripts/results.py from the values of the run named in its last column.
 
 <!-- results: written by scripts/results.py, do not edit by hand -->
+
 | Row | Limit | Figure | Unit | Corner | Source | Met | Run |
 |---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.996 | GHz | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| vco_high | >= 6.56 | 6.905 | GHz | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| vco_overlap | >= 33.34 | 39.29 | % | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| divider_low | <= 5.9 | 4.4 | GHz | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| divider_high | >= 6.9 | 7.7 | GHz | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| iq_phase | >= -2.5 and <= 2.5 | 2.237 | deg | ff_cold, 3sigma of 10 samples | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| spur | <= -45 | not measured | dBc | | | no | |
-| spur_stretch (stretch) | <= -48 | not measured | dBc | | | no | |
-| spur_mismatch | <= -45 | -93 | dBc | tt sample 6 | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| bandwidth | >= 2.5 and <= 5 | not measured | MHz | | | no | |
-| peaking | <= 1.5 | not measured | dB | | | no | |
-| lock_time | <= 10 | not measured | us | | | no | |
-| lor_flag | <= 200 | not measured | ns | | | no | |
-| jitter | <= 1.5 | not measured | ps | | | no | |
-| jitter_stretch (stretch) | <= 1.1 | not measured | ps | | | no | |
-| power | <= 36 | 30.02 | mW | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| lock_typical | <= 10 | 3.437 | ps | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| lock_corners | <= 10 | 13.15 | ps | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
-| lock_count | <= 0 | not measured |  | | | no | |
-| lock_sign | >= 0.5 and <= 2 | not measured |  | | | no | |
-| model_agreement | <= 20 | not measured | % | | | no | |
-| stop_pulse | >= 125 | 159 | ps | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| logic_failures | <= 0 | not measured |  | | | no | |
-| logic_unknown | <= 0 | not measured |  | | | no | |
-| setup_slack | >= 0 | not measured | ns | | | no | |
-| hold_slack | >= 0 | not measured | ns | | | no | |
-| route_violations | <= 0 | not measured |  | | | no | |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of 5dbadbc on 2026-12-21 |
-| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| pump_up | >= 128 and <= 192 | 144 | uA | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| pump_dn | >= 128 and <= 192 | 144 | uA | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| pump_match | <= 2 | 1.722 | % | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| clamp_low | >= 0.25 | 0.1389 | V | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
-| clamp_high | >= 0.25 | 0.1343 | V | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
-| park | <= 5 | 1.222 | mV | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| static_offset | >= -0.3 and <= 0.3 | -0.3986 | uA | ff_cold | schematic | no | CI run of 5dbadbc on 2026-12-21 |
-| spur_corners | <= -45 | -91.99 | dBc | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| device_voltage | <= 1.65 | 1.629 | V | ff_cold | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| divider_margin | >= 0 | -182.4 | mV | ss_hot | schematic | no | CI run of 5dbadbc on 2026-12-21 |
-| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of 5dbadbc on 2026-12-21 |
-| outmux_duty | >= 47 and <= 53 | 52.69 | % | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
-| duty_clk_i | >= 47 and <= 53 | not measured | % | | | no | |
-| duty_clk_q | >= 47 and <= 53 | not measured | % | | | no | |
-| iq_clk | >= -2.5 and <= 2.5 | not measured | deg | | | no | |
-| lor_stop | <= 2 | 0.67 | ns | ss_hot | schematic | yes | CI run of 5dbadbc on 2026-12-21 |
+| vco_low | <= 6.24 | 5.941 | GHz | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| vco_high | >= 6.56 | 6.825 | GHz | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| vco_overlap | >= 33.34 | 39.85 | % | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| divider_low | <= 5.9 | 5.4 | GHz | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| divider_high | >= 6.9 | 6.9 | GHz | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| iq_phase | >= -2.5 and <= 2.5 | -3.001 | deg | ss_hot, 3sigma of 10 samples | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| spur | <= -45 | -94.49 | dBc | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| spur_stretch (stretch) | <= -48 | -94.49 | dBc | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| spur_mismatch | <= -45 | -89.32 | dBc | tt sample 1 | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| bandwidth | >= 2.5 and <= 5 | 4.92 | MHz | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| peaking | <= 1.5 | 0.859 | dB | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| lock_time | <= 10 | 8.372 | us | ss_hot | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| lor_flag | <= 200 | 107.8 | ns | tt | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| jitter | <= 1.5 | 0.3027 | ps | tt | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| jitter_stretch (stretch) | <= 1.1 | 0.3027 | ps | tt | model | yes | CI run of 82c1e05 on 2026-12-21 |
+| power | <= 36 | 31.59 | mW | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| lock_typical | <= 10 | 2.978 | ps | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| lock_corners | <= 10 | 9.256 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| lock_count | <= 0 | 0 |  | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| lock_sign | >= 0.5 and <= 2 | 1.004 |  | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| model_agreement | <= 20 | 10.44 | % | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| stop_pulse | >= 125 | 152.4 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| logic_failures | <= 0 | 1 |  | tt | logic bench on the model | no | CI run of 82c1e05 on 2026-12-21 |
+| logic_unknown | <= 0 | 0 |  | tt | logic bench on the model | yes | CI run of 82c1e05 on 2026-12-21 |
+| setup_slack | >= 0 | not measured | ns |  |  | no |  |
+| hold_slack | >= 0 | not measured | ns |  |  | no |  |
+| route_violations | <= 0 | not measured |  |  |  | no |  |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| pump_up | >= 128 and <= 192 | 144.4 | uA | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| pump_dn | >= 128 and <= 192 | 143.8 | uA | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| pump_match | <= 2 | 1.908 | % | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| clamp_low | >= 0.25 | 0.1253 | V | ff_cold | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| clamp_high | >= 0.25 | 0.1323 | V | ff_cold | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| park | <= 5 | 1.606 | mV | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| static_offset | >= -0.3 and <= 0.3 | 0.4742 | uA | ss_hot | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| spur_corners | <= -45 | -97.55 | dBc | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| device_voltage | <= 1.65 | 1.615 | V | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| divider_margin | >= 0 | -147.7 | mV | ff_cold | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| outmux_duty | >= 47 and <= 53 | 52.91 | % | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| outmux_order | >= 0 and <= 117 | 390.7 | ps | tt | schematic | no | CI run of 82c1e05 on 2026-12-21 |
+| outmux_bypass_skew | <= 78 | 6.39 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| duty_clk_i | >= 47 and <= 53 | 52.47 | % | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| duty_clk_q | >= 47 and <= 53 | 52.34 | % | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| iq_clk | >= -2.5 and <= 2.5 | 0.959 | deg | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| lor_stop | <= 2 | 1.51 | ns | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+
 <!-- end of results -->
 
-The table above predates the divider change of 2026-12-21. The divider and iq benches now drive div2q as the VCO does at the corner and judge every stage down to fb (doc/notes/divider-vco-drive.rst), and div2q and cml_div2 were resized so that the feedback chain divides at ss_hot (doc/notes/feedback-chain-ss-hot.rst). The signoff sim runs of that change give the schematic figures below for the rows it touches.
+Every row that a run gives is met but those listed in signoff/pending, and the rows of the logic's flow are not built yet. The loop on transistors locks at every corner: the settling run starts 110 ps off in the band the search leaves and ends 2.98 ps off at tt, 9.26 ps at ss_hot and 6.86 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 8.8%, 10.4% and 8.5% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 1.00 at tt, 1.10 at ss_hot, 1.35 at ff_cold), and draws 31.6 mW at tt. The model gives 2.62 to 4.92 MHz of bandwidth and at most 0.86 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -94.5 dBc at worst, 0.30 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 108 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
 
-| Row | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| vco_low (GHz) | 5.837 | 5.710 | 5.941 |
-| vco_high (GHz) | 6.912 | 6.826 | 6.926 |
-| vco_overlap (%) | 49.78 | 39.85 | 54.7 |
-| device_voltage (V) | 1.478 | 1.341 | 1.615 |
-| divider_low (GHz) | 5.4 | 5.4 | 5.4 |
-| divider_high (GHz) | 7.4 | 6.9 | 7.4 |
-| divider_margin (mV) | -61.5 | -18.7 | -147.7 |
-| iq_phase (deg, 3 sigma of 10 samples) | 2.33 | -3.00 | 2.29 |
-| lock_count | 0 | 0 | 0 |
-| lock_sign | 0.855 | 1.042 | 1.244 |
-| power (mW) | 31.26 | 22.12 | 42.18 |
-| duty_clk_i (%) | 52.21 | 51.55 | 51.23 |
-| duty_clk_q (%) | 52.19 | 51.55 | 51.21 |
-| iq_clk (deg) | 0.542 | 0.711 | 0.739 |
+The rows still missed are iq_phase at ss_hot, where the divider bench now drives div2q from the VCO's own 0.18 V a side; the loss_of_lock case of the logic bench, where a free-running VCO within a count of the target is declared locked; the order of the I and Q stops at tt and ss_hot in the output pair; the clamps, the static pump offset at ss_hot and ff_cold, the interpolator's UP and DN skew, div2q's stacked-device margin and the converters' I/Q error. signoff/pending gives each with its best figure and attempts.
 
-divider_low is the bottom of the sweep at every corner, and divider_high is the top of the sweep at tt and ff_cold. The power row is judged at tt only. iq_phase is missed at ss_hot, where the VCO swings 0.18 V a side (doc/notes/div2q-iq-ss-hot.rst).
-
-On the whole transistor deck, started in lock at tt and ss_hot, the loop keeps the feedback count of the reference over ten cycles, corrects an injected 50 ps error with the right sign, and draws less than the 36 mW limit. The settling run (schematic, settle bench in the CI run of 5dbadbc) meets lock_typical at tt: from 110 ps it pulls in within about 0.15 us and ends 3.4 ps off (doc/plots/lock_tt.png). It ends 1.2 ps off at ff_cold but 13.1 ps off at ss_hot, which locks at vctrl 0.77 V, far from the tt lock point where the pump's switch charge is balanced, so lock_corners stays listed. The rows of the logic's flow are not built yet. signoff/pending gives the reason and the best figure for every row that is not met.
-
-The CI run of 5dbadbc took 2145 s on 8 cores, with 213 bench minutes in all. The settle bench took 15 to 25 minutes a corner, within its 30, and the cycles bench 14 to 17 minutes a corner, against the 15 planned; this is listed in signoff/pending. The tuning curves (doc/plots/tuning.png) and the tt settling transient (doc/plots/lock_tt.png) are drawn by scripts/plots.py from the same run.
+The CI run of 82c1e05 took CI_WALL on 8 cores, with 319 bench minutes in all (scripts/bench_minutes.py): the settle bench took 22 to 29 minutes a corner, within its 30, the cycles bench 15 to 19 against the 15 planned, and the model bench 7 to 9 within its 10. The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
 
 The rows are judged on schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the divider and iq rows, whose source is the extracted div2q, stand on its schematic until it is drawn.
 
@@ -168,11 +153,14 @@ The settling run keeps its oscillator and dividers behavioural because a closed 
 
 ## 5 Use
 
-Two commands, run from the project's root on a fresh machine, give the tests and the sign-off:
+The commands below run from the project's root on a fresh machine. `make test` is the test command; CI runs it with the logic build and the sign-off.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the Python environment and runs the unit tests of the measurement code |
+| `make test` | builds the Python environment (NumPy, SciPy, Matplotlib, pytest, cocotb) and runs the unit tests of the measurement code and the models |
+| `make logic-build` | builds the logic with Icarus and with yosys (read_slang) and fails on any warning not explained in rtl/explained_warnings.txt |
 | `make signoff` | runs `signoff run signoff/pll.toml` over every bench and corner |
+| `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
+| `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
-The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, runs `make test`, runs `make signoff` and prints signoff/pending.
+The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp) and yosys on the PATH.
