@@ -225,7 +225,8 @@ signoff/pending under the row it moves.
        timing, set the offset at the lock point; the sink switches now
        cancel it there (doc/notes/pump-static-offset.rst).
      - pfd bench, row pfd_reset; spur bench, row static_offset; settle
-       bench. Overlap near 200 ps at ss_hot is pending.
+       bench. An overlap near 200 ps at ss_hot was not taken, because it
+       would bring ff_cold under the 150 ps of the pfd_reset row.
    * - FL-8
      - The settling deck held about 700 transistors and ran 15 to 21
        minutes a corner for 0.5 us.
