@@ -723,7 +723,7 @@ after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
 or late, lock comes after 8.33 to 8.37 us (limit 10 us), and the
 loss-of-reference flag rises 102 to 108 ns after the last reference edge
-(limit 200 ns) (CI run of 82c1e05). The waveforms below come from the
+(limit 200 ns), both in the CI run of 82c1e05. The waveforms below come from the
 logic bench's loss-of-reference case at tt: lor rises, the pump parks, both
 outputs stop, and the loop searches and relocks when the reference
 returns.
