@@ -94,7 +94,7 @@ Every row that a run gives is met but those listed in signoff/pending, and the r
 
 The rows still missed are iq_phase at ss_hot, where the divider bench now drives div2q from the VCO's own 0.18 V a side; the loss_of_lock case of the logic bench, where a free-running VCO within a count of the target is declared locked; the order of the I and Q stops at tt and ss_hot in the output pair; the clamps, the static pump offset at ss_hot and ff_cold, the interpolator's UP and DN skew, div2q's stacked-device margin and the converters' I/Q error. signoff/pending gives each with its best figure and attempts.
 
-The CI run of 82c1e05 took CI_WALL on 8 cores, with 319 bench minutes in all (scripts/bench_minutes.py): the settle bench took 22 to 29 minutes a corner, within its 30, the cycles bench 15 to 19 against the 15 planned, and the model bench 7 to 9 within its 10. The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
+The CI run of 82c1e05 took 3643 s on 8 cores, with 319 bench minutes in all (scripts/bench_minutes.py): the settle bench took 22 to 29 minutes a corner, within its 30, the cycles bench 15 to 19 against the 15 planned, and the model bench 7 to 9 within its 10. That run ended SIGNOFF FAIL on two entries of the pending list only (lock_corners listed while met, and the logic fault, which cannot be judged while logic_failures fails without it), both mended since. The next clean-clone run, of bce3a7e, timed out the settle bench at 30 minutes at tt and ff_cold and the model bench at 10 minutes at ff_cold, so CI is not green at this landing; the settle and model benches must be cut before the next one (signoff/pending, bench_minutes). The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
 
 The rows are judged on schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the divider and iq rows, whose source is the extracted div2q, stand on its schematic until it is drawn.
 
