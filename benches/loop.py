@@ -289,9 +289,19 @@ def settle(corner, options):
     ref_delay = 1e-9
     phase0 = (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD
     enable = ref_delay + 1.5 * REF_PERIOD
+    # The lock run for the model's taps and net current goes on beside the
+    # settling run, one ngspice process each.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        locked = pool.submit(lock_run, corner, vlock)
+        settle_runs(corner, options, vlock, (k1, k2, k3), ref_delay, phase0, enable, locked)
+
+
+def settle_runs(corner, options, vlock, terms, ref_delay, phase0, enable, locked):
+    """The settling run, its lock error, and the model fitted at the corner against it."""
+    stand_ins = options.stand_ins
+    k1, k2, k3 = terms
     icp, _ = model_fit.pump_current(corner, vlock)
     parts, _ = model_fit.filter_parts(corner, loop_design.design())
-    taps, ripple = lock_run(corner, vlock)
     length, model_cycles = settle_length(parts, icp, k1)
     stop = enable + (length + 1) * REF_PERIOD
     if options.stop_us:
@@ -379,6 +389,7 @@ Cvtune   vtune   0 1p
     print(f"lock_error_ps = {abs(lm.peak_error(errors, SETTLE_CYCLES)) * 1e12:.3f}")
 
     # the model fitted at this corner, from the first reference edge with the pump on
+    taps, ripple = locked.result()
     fitted = {"icp": icp, "filter": dict(zip(("r1", "c1", "c2", "r3", "c3"), parts)),
               "tap_delays_s": taps, "net_a": ripple["net_ua"] * 1e-6}
     begin = int(np.nonzero(times > enable)[0][0])
@@ -615,20 +626,16 @@ def fit_corner(corner, stand_ins=False):
           f"vpark {ends[model_fit.COLD] / 1e9:.4f} GHz at {model_fit.COLD} C, "
           f"{ends[model_fit.HOT] / 1e9:.4f} GHz at {model_fit.HOT} C")
 
-    # pump, filter, detector and interpolator at the corner's lock point
+    # pump, filter, detector and interpolator at the corner's lock point; the
+    # lock run goes on beside the short block runs, one ngspice process each
     middle = [point for point in pll.lock_points(dict(fitted, icp=0, filter={}, delay_s=0))
               if point[0] == "middle"][0]
     vlock = middle[2]
-    fitted["icp"], currents = model_fit.pump_current(corner, vlock)
-    fitted["icp_trim"] = {"none": fitted["icp"]}
-    for name, bits in TRIMS.items():
-        fitted["icp_trim"][name], _ = model_fit.pump_current(corner, vlock, bits)
-    nominal = loop_design.design()
-    parts, misfit = model_fit.filter_parts(corner, nominal)
-    fitted["filter"] = dict(zip(("r1", "c1", "c2", "r3", "c3"), parts))
-    fitted["tap_delays_s"], ripple = lock_run(corner, vlock)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        locked = pool.submit(lock_run, corner, vlock)
+        currents, misfit = fit_blocks(corner, fitted, vlock)
+        fitted["tap_delays_s"], ripple = locked.result()
     fitted["delay_s"] = REF_PERIOD / 2 + float(np.mean(fitted["tap_delays_s"]))
-    fitted["park_r"] = model_fit.park_resistance(corner)
     fitted["i400_a"] = ripple["i400_ua"] * 1e-6
     fitted["z400_ohm"] = ripple["z400_ohm"]
     fitted["net_a"] = ripple["net_ua"] * 1e-6
@@ -645,7 +652,28 @@ def fit_corner(corner, stand_ins=False):
     return fitted
 
 
+def fit_blocks(corner, fitted, vlock):
+    """Pump current with each trim, filter and park path at the lock point, into fitted."""
+    fitted["icp"], currents = model_fit.pump_current(corner, vlock)
+    fitted["icp_trim"] = {"none": fitted["icp"]}
+    for name, bits in TRIMS.items():
+        fitted["icp_trim"][name], _ = model_fit.pump_current(corner, vlock, bits)
+    nominal = loop_design.design()
+    parts, misfit = model_fit.filter_parts(corner, nominal)
+    fitted["filter"] = dict(zip(("r1", "c1", "c2", "r3", "c3"), parts))
+    fitted["park_r"] = model_fit.park_resistance(corner)
+    return currents, misfit
+
+
 def model(corner, options):
+    # The noise decks need no fitted figure, so they run from the start
+    # beside the fit, one ngspice process each way.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = pool.submit(noise.measure, corner, corner.directory / "noise")
+        model_figures(corner, options, measured)
+
+
+def model_figures(corner, options, measured):
     fitted = fit_corner(corner, options.stand_ins)
     record = corner.directory / "model_corner.json"
     record.write_text(json.dumps({"corner": corner.name, "values": fitted}, indent=1) + "\n")
@@ -680,11 +708,10 @@ def model(corner, options):
     worst = max(pll.residual_limits(fitted, band)) * 100
     runs = [("lock", ["--phase-ps", f"{phase:g}", "--residual-pct", f"{worst:.3f}"])
             for phase in CLOSE_PHASES] + [("lor", [])]
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        logic_runs = pool.submit(lambda: [logic_entry(corner, kind, params, extra)
-                                          for kind, extra in runs])
-        jitter_figures(corner, fitted, points)
-        found = logic_runs.result()
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        logic_runs = [pool.submit(logic_entry, corner, kind, params, extra) for kind, extra in runs]
+        jitter_figures(corner, fitted, points, measured)
+        found = [run.result() for run in logic_runs]
 
     # lock time and loss-of-reference flag with the logic in Icarus
     for phase, value in zip(CLOSE_PHASES, found):
@@ -693,14 +720,14 @@ def model(corner, options):
     print(f"lor_flag_ns = {found[-1]:.2f}")
 
 
-def jitter_figures(corner, fitted, points):
+def jitter_figures(corner, fitted, points, measured):
     """Random jitter at the corner's own lock point, with its table by source."""
     middle = [point for point in points if point[0] == "middle"][0]
 
     # A run that cannot give the estimate prints no figure, and the row then
     # fails at the corner it is judged at; the other figures still stand.
     try:
-        measured = noise.measure(corner, corner.directory / "noise")
+        measured = measured.result()
         total, table = noise.jitter(measured, pll.filter_parts(fitted),
                                     pll.pump_current(fitted, middle[4]), middle[3],
                                     td=fitted["delay_s"])

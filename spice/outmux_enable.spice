@@ -7,17 +7,17 @@
 * ----------------------------------------------------------------------
 * Select decoding
 * ----------------------------------------------------------------------
-XINV1  sel0_n    sel0               vdd vss  sg13g2_inv_1
-XINV2  sel1_n    sel1               vdd vss  sg13g2_inv_1
-XINV3  lor_n     lor                vdd vss  sg13g2_inv_1
-XAND1  want_clk  sel0 sel1_n        vdd vss  sg13g2_and2_1
-XAND2  want_ref  sel1 sel0_n lor_n  vdd vss  sg13g2_and3_1
+XINV1  sel0_n    sel0               vdd vss  sg13g2_inv_1                 $ smallest, static select
+XINV2  sel1_n    sel1               vdd vss  sg13g2_inv_1                 $ smallest, static select
+XINV3  lor_n     lor                vdd vss  sg13g2_inv_1                 $ smallest, lor moves once a reference loss
+XAND1  want_clk  sel0 sel1_n        vdd vss  sg13g2_and2_1                $ smallest, static decode
+XAND2  want_ref  sel1 sel0_n lor_n  vdd vss  sg13g2_and3_1                $ smallest, static decode
 
 * break before make
 * The reference waits for en_q, the last clock enable to fall.
-XAND3  req_clk   want_clk en_ref_n  vdd vss  sg13g2_and2_1
-XAND4  req_ref   want_ref en_q_n    vdd vss  sg13g2_and2_1
-XINV4  en_q_n    en_q               vdd vss  sg13g2_inv_1
+XAND3  req_clk   want_clk en_ref_n  vdd vss  sg13g2_and2_1                $ smallest, one TSPC gate load
+XAND4  req_ref   want_ref en_q_n    vdd vss  sg13g2_and2_1                $ smallest, one flop input
+XINV4  en_q_n    en_q               vdd vss  sg13g2_inv_1                 $ smallest, one gate input
 
 * ----------------------------------------------------------------------
 * Clock side, two TSPC flops on the rising edge of clk_i
@@ -107,10 +107,10 @@ XM50  dq2_n       db2      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy
 * ----------------------------------------------------------------------
 * Kit flip-flops are fast enough at 400 MHz and carry the asynchronous
 * clear that lor needs when the reference stops.
-XINV5  ref_n     ref                vdd vss  sg13g2_inv_1
-XFF1   r1  r1_n  ref_n  req_ref  clear_n  vdd vss  sg13g2_dfrbp_1
+XINV5  ref_n     ref                vdd vss  sg13g2_inv_1                 $ smallest, two flop clocks and XM51
+XFF1   r1  r1_n  ref_n  req_ref  clear_n  vdd vss  sg13g2_dfrbp_1         $ single strength, drives XFF2 only
 * XFF2 is the double-strength flop because en_ref drives both gates.
-XFF2   en_ref  en_ref_n  ref_n  r1  clear_n  vdd vss  sg13g2_dfrbp_2
+XFF2   en_ref  en_ref_n  ref_n  r1  clear_n  vdd vss  sg13g2_dfrbp_2      $ double strength, see above
 
 * ----------------------------------------------------------------------
 * Idle reference detector
@@ -126,13 +126,13 @@ XM53  low_p       ref      vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy
 XR2   low_p       low      vss     rppd w=0.5u l=46u b=0                  $ copy of XR1
 XM54  low         ref      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM52
 XC2   low         vss      cap_cmim w=8.2u l=8.2u                         $ copy of XC1
-XNOR1  idle_n    high low           vdd vss  sg13g2_nor2_1
+XNOR1  idle_n    high low           vdd vss  sg13g2_nor2_1                $ smallest, slow timer nodes
 
 * clear latch, set by lor on an idle reference and reset by lor alone
 * A running reference is stopped by the synchronous path through want_ref,
 * so lor never clears the flops in the middle of a reference pulse.
-XNAND1 held      idle_n clear_n     vdd vss  sg13g2_nand2_1
-XNAND2 clear_n   lor held           vdd vss  sg13g2_nand2_1
+XNAND1 held      idle_n clear_n     vdd vss  sg13g2_nand2_1               $ smallest, latch moves once a loss
+XNAND2 clear_n   lor held           vdd vss  sg13g2_nand2_1               $ smallest, two clear inputs
 
 * ----------------------------------------------------------------------
 * Wire estimates
