@@ -48,6 +48,7 @@ VCO_TARGET     = 6.4e9
 RATIO          = 16
 PUMP_CURRENT   = 160e-6
 NOMINAL_BAND   = 4
+SWEEP_DECKS    = 2          # tuning-curve decks run at once
 RANGE_MARGIN   = 0.3
 
 # settle run
@@ -215,7 +216,8 @@ def vco_curve(corner, stand_ins):
     print(f"note: band {band} is nearest {VCO_TARGET / 1e9:g} GHz at vpark, as the band search leaves it "
           f"({' '.join(f'{hz / 1e9:.4f}' for hz in bands)} GHz)")
     try:
-        vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5))
+        vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5),
+                                                   decks=SWEEP_DECKS)
     except (vco_measure.MeasureError, waves.WaveError) as error:
         raise BenchError(f"VCO sweep of band {band}: {error}") from None
     if not frequency.min() <= VCO_TARGET <= frequency.max():
@@ -274,48 +276,18 @@ def settle_length(parts, icp, kvco):
     return cycles + SETTLE_CYCLES, cycles
 
 
-def settle(corner, options):
-    stand_ins = options.stand_ins
-    band, vtune, frequency = vco_curve(corner, stand_ins)
-    vlock, (k1, k2, k3) = lock_point(vtune, frequency)
-    print(f"note: band {band}, lock at vtune {vlock:.4f} V, "
-          f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
-
-    # Start the feedback edge SETTLE_ERROR after the reference edge at
-    # the detector. The reference path (kit buffer, RC, refbuf) is about
-    # 145 ps longer than the fb stand-in's edge and output stage at tt, and
-    # a short run before the pump is enabled measures the corner's own
-    # difference.
-    ref_delay = 1e-9
-    phase0 = (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD
-    enable = ref_delay + 1.5 * REF_PERIOD
-    # The lock run for the model's taps and net current goes on beside the
-    # settling run, one ngspice process each.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        locked = pool.submit(lock_run, corner, vlock)
-        settle_runs(corner, options, vlock, (k1, k2, k3), ref_delay, phase0, enable, locked)
-
-
-def settle_runs(corner, options, vlock, terms, ref_delay, phase0, enable, locked):
-    """The settling run, its lock error, and the model fitted at the corner against it."""
-    stand_ins = options.stand_ins
-    k1, k2, k3 = terms
-    icp, _ = model_fit.pump_current(corner, vlock)
-    parts, _ = model_fit.filter_parts(corner, loop_design.design())
-    length, model_cycles = settle_length(parts, icp, k1)
-    stop = enable + (length + 1) * REF_PERIOD
-    if options.stop_us:
-        stop = options.stop_us * 1e-6
-    print(f"note: the fitted loop settles within {SETTLE_WITHIN * 1e12:g} ps in "
-          f"{model_cycles} cycles at this gain; the run lasts {stop * 1e6:.3f} us")
-    files = support_file(corner, SETTLE_BLOCKS, stand_ins, extra=["fb_model"])
-
-    def deck(ref_delay, stop, record):
-        return f"""Settling run, transistor detector and pump, phase-domain oscillator
+def settle_deck(corner, files, run, options):
+    """The settling deck; run holds ref_delay, stop, record, vlock, terms, phase0, enable, nodeset."""
+    k1, k2, k3 = run["terms"]
+    vlock = run["vlock"]
+    enable = run["enable"]
+    nodeset = f".include {run['nodeset']}" if run.get("nodeset") else ""
+    save = f"wrnodev {run['save_nodes']}\n" if run.get("save_nodes") else ""
+    return f"""Settling run, transistor detector and pump, phase-domain oscillator
 {includes(files)}
 .option method=trap {options.options}
 {SUPPLIES}
-{reference_source(ref_delay, REF_PERIOD)}
+{reference_source(run["ref_delay"], REF_PERIOD)}
 * detector, interpolator, pump, filter
 Xbias    vdd 0 nbias pbias vpark                               bias
 Xrefbuf  vdd 0 ref ref_buf                                     refbuf
@@ -338,7 +310,7 @@ Xtrim1   trim1   vdd 0                                         sg13g2_tielo
 
 * phase-domain oscillator and dividers
 Xfb      vdd 0 vtune fb fb_model fbase={VCO_TARGET / RATIO:.9e} ratio={RATIO}
-+        vlock={vlock:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e} phase0={phase0:.9f}
++        vlock={vlock:.6f} k1={k1:.6e} k2={k2:.6e} k3={k3:.6e} phase0={run["phase0"]:.9f}
 
 * loads: two outmux reference inputs, the control logic, the varactor bias
 Xlref1   nc1 ref_buf vddb 0 sg13g2_buf_8
@@ -350,30 +322,89 @@ Cwref    ref_buf 0 50f
 Cwfb     fb      0 10f
 Cvtune   vtune   0 1p
 
+{nodeset}
 .ic v(vctrl)={vlock:.6f} v(vtune)={vlock:.6f} v(xlpf.zero)={vlock:.6f}
-.tran 10p {stop:.6e} 0 {REF_PERIOD / 50:.6e}
-{CONTROL_HEAD}wrdata {record} v(ref_buf) v(fb) v(vctrl) v(vtune)
-{CONTROL_TAIL}.end
+.tran 10p {run["stop"]:.6e} 0 {REF_PERIOD / 50:.6e}
+{CONTROL_HEAD}wrdata {run["record"]} v(ref_buf) v(fb) v(vctrl) v(vtune)
+{save}{CONTROL_TAIL}.end
 """
 
-    def errors_of(record):
-        wave = waves.read(corner.directory / record)
-        level = corner.vdd / 2
-        reference = waves.crossings(wave["time"], wave["v(ref_buf)"], level, "rise")
-        feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
-        return wave, lm.phase_errors(reference, feedback, REF_PERIOD)
+
+def detector_errors(corner, record):
+    """(waves, (reference times, fb less ref)) of a settling record at the detector's pins."""
+    wave = waves.read(corner.directory / record)
+    level = corner.vdd / 2
+    reference = waves.crossings(wave["time"], wave["v(ref_buf)"], level, "rise")
+    feedback = waves.crossings(wave["time"], wave["v(fb)"], level, "rise")
+    return wave, lm.phase_errors(reference, feedback, REF_PERIOD)
+
+
+def nodeset_from(path):
+    """A saved transient state turned into .nodeset lines, a first guess for the operating point."""
+    lines = [re.sub(r"^\.ic\b", ".nodeset", line) for line in path.read_text().splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise BenchError(f"{path}: no node voltages saved")
+    target = path.with_suffix(".nodeset.spice")
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def settle(corner, options):
+    files = support_file(corner, SETTLE_BLOCKS, options.stand_ins, extra=["fb_model"])
+
+    # Start the feedback edge SETTLE_ERROR after the reference edge at
+    # the detector. The reference path (kit buffer, RC, refbuf) is about
+    # 145 ps longer than the fb stand-in's edge and output stage at tt, and
+    # a short run before the pump is enabled measures the corner's own
+    # difference.
+    ref_delay = 1e-9
+    run = {"ref_delay": ref_delay, "enable": ref_delay + 1.5 * REF_PERIOD,
+           "phase0": (ref_delay + SETTLE_ERROR + REF_PATH_EXCESS) / REF_PERIOD}
+
+    # The start run keeps vtune where the stand-in's frequency error is zero,
+    # so its edges do not depend on the lock point, and it runs beside the
+    # VCO runs that find it. Its last state seeds the settling run's
+    # operating point.
+    start = dict(run, stop=run["enable"] - 0.2 * REF_PERIOD, record="settle_start.txt",
+                 vlock=corner.vdd / 2, terms=(loop_design.KVCO, 0.0, 0.0),
+                 save_nodes="settle_start.ic")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        started = pool.submit(simulate, corner, "settle_start", settle_deck(corner, files, start, options),
+                              ["settle_start.txt", "settle_start.ic"])
+        band, vtune, frequency = vco_curve(corner, options.stand_ins)
+        vlock, (k1, k2, k3) = lock_point(vtune, frequency)
+        print(f"note: band {band}, lock at vtune {vlock:.4f} V, "
+              f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
+        started.result()
+    _, (_, first) = detector_errors(corner, "settle_start.txt")
+    print(f"note: {first[0] * 1e12:.1f} ps before the start was aligned")
+    run.update(vlock=vlock, terms=(k1, k2, k3), record="settle_waves.txt",
+               ref_delay=ref_delay - (SETTLE_ERROR - first[0]),
+               nodeset=nodeset_from(corner.directory / "settle_start.ic"))
+
+    # The lock run for the model's taps and net current goes on beside the
+    # settling run, one ngspice process each.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        locked = pool.submit(lock_run, corner, vlock)
+        settle_runs(corner, options, files, run, locked)
+
+
+def settle_runs(corner, options, files, run, locked):
+    """The settling run, its lock error, and the model fitted at the corner against it."""
+    vlock, (k1, _, _), enable = run["vlock"], run["terms"], run["enable"]
+    icp, _ = model_fit.pump_current(corner, vlock)
+    parts, _ = model_fit.filter_parts(corner, loop_design.design())
+    length, model_cycles = settle_length(parts, icp, k1)
+    run["stop"] = options.stop_us * 1e-6 if options.stop_us else enable + (length + 1) * REF_PERIOD
+    print(f"note: the fitted loop settles within {SETTLE_WITHIN * 1e12:g} ps in "
+          f"{model_cycles} cycles at this gain; the run lasts {run['stop'] * 1e6:.3f} us")
 
     # The reference moves, not the feedback edge, because the phase of
     # the behavioural edge at time zero sets the operating point, which
     # then fails to converge at some corners.
-    simulate(corner, "settle_start", deck(ref_delay, enable - 0.2 * REF_PERIOD, "settle_start.txt"),
-             ["settle_start.txt"])
-    _, (_, first) = errors_of("settle_start.txt")
-    print(f"note: {first[0] * 1e12:.1f} ps before the start was aligned")
-
-    aligned = ref_delay - (SETTLE_ERROR - first[0])
-    simulate(corner, "settle", deck(aligned, stop, "settle_waves.txt"), ["settle_waves.txt"])
-    wave, (times, errors) = errors_of("settle_waves.txt")
+    simulate(corner, "settle", settle_deck(corner, files, run, options), ["settle_waves.txt"])
+    wave, (times, errors) = detector_errors(corner, "settle_waves.txt")
     if errors[0] < SETTLE_LEAST:
         raise BenchError(f"the run started {errors[0] * 1e12:.1f} ps off, under "
                          f"{SETTLE_LEAST * 1e12:g} ps")

@@ -10,6 +10,7 @@ bench wrote.
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -68,8 +69,11 @@ def log_values(text, names):
 # VCO
 # ----------------------------------------------------------------------
 
+BAND_DECKS = 4               # band decks run at once, two bands each
+
+
 def band_frequencies(corner, vpark):
-    """Frequency of each band at vpark, Hz, from one deck that steps the band bits."""
+    """Frequency of each band at vpark, Hz, from decks that step the band bits."""
     folder = Path(corner.directory)
     stem = "model_bands"
     deck = folder / f"{stem}.sp"
@@ -77,17 +81,26 @@ def band_frequencies(corner, vpark):
     vco_measure.write_band_deck(deck, 0, [vpark], corner.vdd, corner.header, corner.netlist,
                                 devices, stem)
     text = deck.read_text()
+    deck.unlink()
     run = re.search(r"^alter vtune_set.*?^destroy all\n", text, re.M | re.S)
     if not run:
         raise FitError(f"{deck}: no run block to repeat for each band")
-    steps = []
-    for band in range(8):
-        # A set bit drives the inverter input low, as the band deck does.
-        levels = [0 if bit else corner.vdd for bit in vco_measure.band_bits(band)]
-        alters = "".join(f"alter vband{index} dc = {level}\n" for index, level in enumerate(levels))
-        steps.append(alters + run.group(0).replace(f"{stem}_0.txt", f"{stem}_{band}.txt"))
+
+    def group(bands):
+        steps = []
+        for band in bands:
+            # A set bit drives the inverter input low, as the band deck does.
+            levels = [0 if bit else corner.vdd for bit in vco_measure.band_bits(band)]
+            alters = "".join(f"alter vband{index} dc = {level}\n" for index, level in enumerate(levels))
+            steps.append(alters + run.group(0).replace(f"{stem}_0.txt", f"{stem}_{band}.txt"))
+        run_deck(corner, f"{stem}_{bands[0]}{bands[-1]}", text.replace(run.group(0), "".join(steps)),
+                 [f"{stem}_{band}.txt" for band in bands])
+
+    groups = [list(range(8))[start::BAND_DECKS] for start in range(BAND_DECKS)]
+    with ThreadPoolExecutor(max_workers=BAND_DECKS) as pool:
+        for done in [pool.submit(group, bands) for bands in groups]:
+            done.result()
     outputs = [f"{stem}_{band}.txt" for band in range(8)]
-    run_deck(corner, stem, text.replace(run.group(0), "".join(steps)), outputs)
     frequencies = []
     for band, output in enumerate(outputs):
         try:

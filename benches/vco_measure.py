@@ -5,6 +5,7 @@ import csv
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -239,14 +240,14 @@ def supply_power(data, vdd, start=SETTLE_TIME):
 # Sweeps
 # ----------------------------------------------------------------------
 
-def sweep_rows(band, vtunes, workdir, header, netlist, vdd, keep_stress=False):
+def sweep_rows(band, vtunes, workdir, header, netlist, vdd, keep_stress=False, stem=None):
     """Run one band at each vtune and return a list of dicts (band, vtune, hz, swing, device_v, power_w).
 
     Runs ngspice in workdir and raises MeasureError when it fails."""
     workdir = Path(workdir)
     devices = vco_devices(Path(netlist).read_text(errors="replace"))
     ports = BENCH_NETS
-    stem = f"vco_band{band}"
+    stem = stem or f"vco_band{band}"
     deck = workdir / f"{stem}.sp"
     for old in workdir.glob(f"{stem}_*.txt"):
         old.unlink()
@@ -274,12 +275,17 @@ def sweep_rows(band, vtunes, workdir, header, netlist, vdd, keep_stress=False):
     return rows
 
 
-def sweep_band(corner, band, vtunes):
-    """(vtune, hz) arrays of one band at the corner of a loop bench.
+def sweep_band(corner, band, vtunes, decks=1):
+    """(vtune, hz) arrays of one band at the corner of a loop bench, from decks run at once.
 
     corner carries header, netlist, directory and vdd as in the sign-off environment."""
-    rows = sweep_rows(band, [float(vtune) for vtune in vtunes], corner.directory,
-                      corner.header, corner.netlist, corner.vdd)
+    points = [float(vtune) for vtune in vtunes]
+    shares = [points[start::decks] for start in range(decks) if points[start::decks]]
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        runs = [pool.submit(sweep_rows, band, share, corner.directory, corner.header, corner.netlist,
+                            corner.vdd, stem=f"vco_band{band}" + ("" if decks == 1 else f"_{index}"))
+                for index, share in enumerate(shares)]
+        rows = [row for run in runs for row in run.result()]
     return curve(rows, band)
 
 

@@ -22,7 +22,25 @@ runs, the start run and the settling run, and reads its taps only for the
 model comparison at the end. The model bench runs the noise decks, which
 need no fitted figure, from the start beside the fit, runs the lock run
 beside the pump, filter and park runs, and runs its three logic entries at
-once. The cut is about 3 minutes a corner on settle and about 4 on model.
+once. Alone at ff_cold the model bench took 4.1 minutes and the settle
+bench 20.7, with the same figures as before (signoff sim model and settle
+at ff_cold, 2026-12-21, schematic).
+
+That was not enough. In the clean-clone CI run of 67f4a81 the model bench
+took 6.5 to 6.7 minutes, but settle took 27.4, 22.6 and 29.6 minutes, and
+the settling run alone 1471, 1161 and 1558 s. Eight copies of the same
+deck run at once each took 1.42 times as long as four copies at once
+(310 s against 219 s for 60 cycles at tt), so a full machine slows every
+run by about as much, and CI keeps all eight cores busy while settle runs.
+
+Second fix. The start run now holds vtune where the stand-in's frequency
+error is zero, so its edges do not depend on the lock point, and it runs
+beside the VCO runs that find the lock point. The band frequencies come
+from four decks of two bands at once, and the tuning curve from two decks
+at once. The start run saves its last node voltages, which seed the
+settling run's operating point as .nodeset lines: without them the
+operating point needed gmin stepping, which failed, and then source
+stepping, about 3,500 iterations.
 
 Tried and not kept. The settling run was repeated for its first 60
 reference cycles at tt (0.15 us, the deck of the 82c1e05 run, one ngspice
