@@ -114,7 +114,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - vco_high
      - >= 6.56
      - 6.825
@@ -122,7 +122,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - vco_overlap
      - >= 33.34
      - 39.85
@@ -130,7 +130,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - divider_low
      - <= 5.9
      - 5.4
@@ -138,7 +138,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - divider_high
      - >= 6.9
      - 6.9
@@ -146,7 +146,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - iq_phase
      - >= -2.5 and <= 2.5
      - -3.001
@@ -154,7 +154,7 @@ in signoff/pending with their reasons.
      - ss_hot, 3sigma of 10 samples
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - spur
      - <= -45
      - -94.49
@@ -162,7 +162,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - spur_stretch (stretch)
      - <= -48
      - -94.49
@@ -170,7 +170,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - spur_mismatch
      - <= -45
      - -89.32
@@ -178,7 +178,7 @@ in signoff/pending with their reasons.
      - tt sample 1
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - bandwidth
      - >= 2.5 and <= 5
      - 4.92
@@ -186,7 +186,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - peaking
      - <= 1.5
      - 0.859
@@ -194,7 +194,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - lock_time
      - <= 10
      - 8.372
@@ -202,7 +202,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - lor_flag
      - <= 200
      - 107.8
@@ -210,7 +210,7 @@ in signoff/pending with their reasons.
      - tt
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - jitter
      - <= 1.5
      - 0.3027
@@ -218,7 +218,7 @@ in signoff/pending with their reasons.
      - tt
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - jitter_stretch (stretch)
      - <= 1.1
      - 0.3027
@@ -226,7 +226,7 @@ in signoff/pending with their reasons.
      - tt
      - model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - power
      - <= 36
      - 31.59
@@ -234,23 +234,23 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - lock_typical
      - <= 10
-     - 2.978
+     - 3.043
      - ps
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - lock_corners
      - <= 10
-     - 9.256
+     - 8.365
      - ps
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - lock_count
      - <= 0
      - 0
@@ -258,7 +258,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - lock_sign
      - >= 0.5 and <= 2
      - 1.004
@@ -266,15 +266,15 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - model_agreement
      - <= 20
-     - 10.44
+     - 9.66
      - %
-     - ss_hot
+     - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - stop_pulse
      - >= 125
      - 152.4
@@ -282,7 +282,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - logic_failures
      - <= 0
      - 1
@@ -290,7 +290,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - logic_unknown
      - <= 0
      - 0
@@ -298,7 +298,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - setup_slack
      - >= 0
      - not measured
@@ -330,7 +330,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - bias_start
      - <= 250
      - 126.8
@@ -338,7 +338,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - vwin_low
      - >= 0.32 and <= 0.38
      - 0.3737
@@ -346,7 +346,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - vwin_high
      - >= 0.32 and <= 0.38
      - 0.3731
@@ -354,7 +354,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - interp_width
      - <= 100
      - 36.86
@@ -362,7 +362,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - interp_tap_min
      - >= 406
      - 419.2
@@ -370,7 +370,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - interp_tap_max
      - <= 844
      - 802.9
@@ -378,7 +378,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - interp_updn_skew
      - <= 5
      - 10.65
@@ -386,7 +386,7 @@ in signoff/pending with their reasons.
      - tt sample 2
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - pfd_reset
      - >= 150
      - 202.6
@@ -394,7 +394,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - pfd_skew
      - >= -3 and <= 3
      - -0.7438
@@ -402,7 +402,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - pfd_gain
      - >= 1
      - 1
@@ -410,7 +410,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - pump_up
      - >= 128 and <= 192
      - 144.4
@@ -418,7 +418,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - pump_dn
      - >= 128 and <= 192
      - 143.8
@@ -426,7 +426,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - pump_match
      - <= 2
      - 1.908
@@ -434,7 +434,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - clamp_low
      - >= 0.25
      - 0.1253
@@ -442,7 +442,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - clamp_high
      - >= 0.25
      - 0.1323
@@ -450,7 +450,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - park
      - <= 5
      - 1.606
@@ -458,7 +458,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - static_offset
      - >= -0.3 and <= 0.3
      - 0.4742
@@ -466,7 +466,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - spur_corners
      - <= -45
      - -97.55
@@ -474,7 +474,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - device_voltage
      - <= 1.65
      - 1.615
@@ -482,7 +482,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - divider_margin
      - >= 0
      - -147.7
@@ -490,7 +490,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - tspc_f_max
      - >= 1
      - 3.6
@@ -498,7 +498,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - cml2cmos_duty
      - >= 47 and <= 53
      - 52.47
@@ -506,7 +506,7 @@ in signoff/pending with their reasons.
      - tt sample 4
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - cml2cmos_iq
      - >= -1 and <= 1
      - -5.76
@@ -514,7 +514,7 @@ in signoff/pending with their reasons.
      - tt, 3sigma of 10 samples
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - outmux_duty
      - >= 47 and <= 53
      - 52.91
@@ -522,7 +522,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - outmux_order
      - >= 0 and <= 117
      - 390.7
@@ -530,7 +530,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - no
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - outmux_bypass_skew
      - <= 78
      - 6.39
@@ -538,7 +538,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - duty_clk_i
      - >= 47 and <= 53
      - 52.47
@@ -546,7 +546,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - duty_clk_q
      - >= 47 and <= 53
      - 52.34
@@ -554,7 +554,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - iq_clk
      - >= -2.5 and <= 2.5
      - 0.959
@@ -562,7 +562,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
    * - lor_stop
      - <= 2
      - 1.51
@@ -570,7 +570,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of 82c1e05 on 2026-12-21
+     - CI run of ee96853 on 2026-12-21
 
 .. end of results
 
@@ -586,7 +586,7 @@ delays, ripple and net current of a lock run of the transistor detector,
 interpolator and pump. The band search can leave its band up to half a
 band step and one count from the target at vpark, so each figure is given
 at the lowest, middle and highest lock point, with the pump trim that the
-logic sets there. The table below gives them from the CI run of 82c1e05.
+logic sets there. The table below gives them from the CI run of ee96853.
 
 .. list-table::
    :header-rows: 1
@@ -638,11 +638,11 @@ three lock points of each corner is drawn below.
 
 The settling run on the transistor detector, interpolator and pump, with
 the phase-domain oscillator fitted to the corner's VCO, is drawn below with
-the fitted model's step response. The runs end 2.98 ps off at tt, 9.26 ps at ss_hot and 6.86 ps at ff_cold,
-and the model fitted at each corner (the same block runs, with the pump's
-net current at zero phase error) stays within 8.8%, 10.4% and 8.5% of the
-start error of the run over the whole settling window (CI run of 82c1e05,
-limit 20%).
+the fitted model's step response. The runs end 3.04 ps off at tt,
+8.37 ps at ss_hot and 6.72 ps at ff_cold, and the model fitted at each
+corner (the same block runs, with the pump's net current at zero phase
+error) stays within 9.7%, 9.5% and 8.6% of the start error of the run over
+the whole settling window (CI run of ee96853, limit 20%).
 
 .. image:: plots/lock_tt.png
 
@@ -654,7 +654,7 @@ from .noise at frozen bias points and simulated sensitivities, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's sensitivity comes from small charge kicks at several
 phases of its cycle in one transient. The table below gives the estimate
-by source at the corner's own lock point, in fs rms, from the CI run of 82c1e05.
+by source at the corner's own lock point, in fs rms, from the CI run of ee96853.
 
 .. list-table::
    :header-rows: 1
@@ -711,7 +711,7 @@ The reference spur at 400 MHz offset is computed from the pump current of
 a lock run through the filter's transimpedance and the Kvco of each lock
 point, scaled by the trimmed pump current, and divided by 2 for the
 3.2 GHz output. The worst lock point gives -112.8 dBc at tt, -105.0 dBc at
-ss_hot and -94.5 dBc at ff_cold (CI run of 82c1e05), against the -45 dBc
+ss_hot and -94.5 dBc at ff_cold (CI run of ee96853), against the -45 dBc
 limit and the -48 dBc stretch row.
 
 8 Lock and loss of reference
@@ -723,7 +723,7 @@ after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
 or late, lock comes after 8.33 to 8.37 us (limit 10 us), and the
 loss-of-reference flag rises 102 to 108 ns after the last reference edge
-(limit 200 ns), both in the CI run of 82c1e05. The waveforms below come from the
+(limit 200 ns), both in the CI run of ee96853. The waveforms below come from the
 logic bench's loss-of-reference case at tt: lor rises, the pump parks, both
 outputs stop, and the loop searches and relocks when the reference
 returns.
@@ -734,7 +734,7 @@ returns.
 =======
 
 The analog IP draws 31.6 mW at tt in lock over ten reference cycles on the
-whole transistor deck (CI run of 82c1e05, limit 36 mW), 22.4 mW at ss_hot
+whole transistor deck (CI run of ee96853, limit 36 mW), 22.4 mW at ss_hot
 and 42.7 mW at ff_cold. The power of the routed logic comes with its flow
 and is not given yet.
 

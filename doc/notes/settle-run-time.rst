@@ -42,6 +42,12 @@ settling run's operating point as .nodeset lines: without them the
 operating point needed gmin stepping, which failed, and then source
 stepping, about 3,500 iterations.
 
+Result. In the clean-clone CI run of ee96853 the settle bench took 22.9,
+19.1 and 24.4 minutes (tt, ss_hot, ff_cold), the VCO runs and the start
+run about 1.5 minutes of that, and the whole run 2886 s. The seeded
+operating point leaves the detector in another start state, so the lock
+error moved from 2.98, 9.26 and 6.86 ps to 3.04, 8.37 and 6.72 ps.
+
 Tried and not kept. The settling run was repeated for its first 60
 reference cycles at tt (0.15 us, the deck of the 82c1e05 run, one ngspice
 process each, four at once):

@@ -29,72 +29,72 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 
 | Row | Limit | Figure | Unit | Corner | Source | Met | Run |
 |---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.941 | GHz | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| vco_high | >= 6.56 | 6.825 | GHz | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| vco_overlap | >= 33.34 | 39.85 | % | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| divider_low | <= 5.9 | 5.4 | GHz | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| divider_high | >= 6.9 | 6.9 | GHz | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| iq_phase | >= -2.5 and <= 2.5 | -3.001 | deg | ss_hot, 3sigma of 10 samples | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| spur | <= -45 | -94.49 | dBc | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| spur_stretch (stretch) | <= -48 | -94.49 | dBc | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| spur_mismatch | <= -45 | -89.32 | dBc | tt sample 1 | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| bandwidth | >= 2.5 and <= 5 | 4.92 | MHz | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| peaking | <= 1.5 | 0.859 | dB | ff_cold | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| lock_time | <= 10 | 8.372 | us | ss_hot | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| lor_flag | <= 200 | 107.8 | ns | tt | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| jitter | <= 1.5 | 0.3027 | ps | tt | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| jitter_stretch (stretch) | <= 1.1 | 0.3027 | ps | tt | model | yes | CI run of 82c1e05 on 2026-12-21 |
-| power | <= 36 | 31.59 | mW | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| lock_typical | <= 10 | 2.978 | ps | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| lock_corners | <= 10 | 9.256 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| lock_count | <= 0 | 0 |  | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| lock_sign | >= 0.5 and <= 2 | 1.004 |  | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| model_agreement | <= 20 | 10.44 | % | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| stop_pulse | >= 125 | 152.4 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| logic_failures | <= 0 | 1 |  | tt | logic bench on the model | no | CI run of 82c1e05 on 2026-12-21 |
-| logic_unknown | <= 0 | 0 |  | tt | logic bench on the model | yes | CI run of 82c1e05 on 2026-12-21 |
+| vco_low | <= 6.24 | 5.941 | GHz | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| vco_high | >= 6.56 | 6.825 | GHz | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| vco_overlap | >= 33.34 | 39.85 | % | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| divider_low | <= 5.9 | 5.4 | GHz | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| divider_high | >= 6.9 | 6.9 | GHz | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| iq_phase | >= -2.5 and <= 2.5 | -3.001 | deg | ss_hot, 3sigma of 10 samples | schematic | no | CI run of ee96853 on 2026-12-21 |
+| spur | <= -45 | -94.49 | dBc | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
+| spur_stretch (stretch) | <= -48 | -94.49 | dBc | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
+| spur_mismatch | <= -45 | -89.32 | dBc | tt sample 1 | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| bandwidth | >= 2.5 and <= 5 | 4.92 | MHz | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
+| peaking | <= 1.5 | 0.859 | dB | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
+| lock_time | <= 10 | 8.372 | us | ss_hot | model | yes | CI run of ee96853 on 2026-12-21 |
+| lor_flag | <= 200 | 107.8 | ns | tt | model | yes | CI run of ee96853 on 2026-12-21 |
+| jitter | <= 1.5 | 0.3027 | ps | tt | model | yes | CI run of ee96853 on 2026-12-21 |
+| jitter_stretch (stretch) | <= 1.1 | 0.3027 | ps | tt | model | yes | CI run of ee96853 on 2026-12-21 |
+| power | <= 36 | 31.59 | mW | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| lock_typical | <= 10 | 3.043 | ps | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| lock_corners | <= 10 | 8.365 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| lock_count | <= 0 | 0 |  | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| lock_sign | >= 0.5 and <= 2 | 1.004 |  | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| model_agreement | <= 20 | 9.66 | % | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| stop_pulse | >= 125 | 152.4 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| logic_failures | <= 0 | 1 |  | tt | logic bench on the model | no | CI run of ee96853 on 2026-12-21 |
+| logic_unknown | <= 0 | 0 |  | tt | logic bench on the model | yes | CI run of ee96853 on 2026-12-21 |
 | setup_slack | >= 0 | not measured | ns |  |  | no |  |
 | hold_slack | >= 0 | not measured | ns |  |  | no |  |
 | route_violations | <= 0 | not measured |  |  |  | no |  |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| pump_up | >= 128 and <= 192 | 144.4 | uA | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| pump_dn | >= 128 and <= 192 | 143.8 | uA | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| pump_match | <= 2 | 1.908 | % | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| clamp_low | >= 0.25 | 0.1253 | V | ff_cold | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| clamp_high | >= 0.25 | 0.1323 | V | ff_cold | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| park | <= 5 | 1.606 | mV | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| static_offset | >= -0.3 and <= 0.3 | 0.4742 | uA | ss_hot | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| spur_corners | <= -45 | -97.55 | dBc | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| device_voltage | <= 1.65 | 1.615 | V | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| divider_margin | >= 0 | -147.7 | mV | ff_cold | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| outmux_duty | >= 47 and <= 53 | 52.91 | % | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| outmux_order | >= 0 and <= 117 | 390.7 | ps | tt | schematic | no | CI run of 82c1e05 on 2026-12-21 |
-| outmux_bypass_skew | <= 78 | 6.39 | ps | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| duty_clk_i | >= 47 and <= 53 | 52.47 | % | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| duty_clk_q | >= 47 and <= 53 | 52.34 | % | tt | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| iq_clk | >= -2.5 and <= 2.5 | 0.959 | deg | ff_cold | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
-| lor_stop | <= 2 | 1.51 | ns | ss_hot | schematic | yes | CI run of 82c1e05 on 2026-12-21 |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of ee96853 on 2026-12-21 |
+| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| pump_up | >= 128 and <= 192 | 144.4 | uA | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| pump_dn | >= 128 and <= 192 | 143.8 | uA | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| pump_match | <= 2 | 1.908 | % | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| clamp_low | >= 0.25 | 0.1253 | V | ff_cold | schematic | no | CI run of ee96853 on 2026-12-21 |
+| clamp_high | >= 0.25 | 0.1323 | V | ff_cold | schematic | no | CI run of ee96853 on 2026-12-21 |
+| park | <= 5 | 1.606 | mV | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| static_offset | >= -0.3 and <= 0.3 | 0.4742 | uA | ss_hot | schematic | no | CI run of ee96853 on 2026-12-21 |
+| spur_corners | <= -45 | -97.55 | dBc | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| device_voltage | <= 1.65 | 1.615 | V | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| divider_margin | >= 0 | -147.7 | mV | ff_cold | schematic | no | CI run of ee96853 on 2026-12-21 |
+| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of ee96853 on 2026-12-21 |
+| outmux_duty | >= 47 and <= 53 | 52.91 | % | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| outmux_order | >= 0 and <= 117 | 390.7 | ps | tt | schematic | no | CI run of ee96853 on 2026-12-21 |
+| outmux_bypass_skew | <= 78 | 6.39 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| duty_clk_i | >= 47 and <= 53 | 52.47 | % | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| duty_clk_q | >= 47 and <= 53 | 52.34 | % | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| iq_clk | >= -2.5 and <= 2.5 | 0.959 | deg | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| lor_stop | <= 2 | 1.51 | ns | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending, and the rows of the logic's flow are not built yet. The loop on transistors locks at every corner: the settling run starts 110 ps off in the band the search leaves and ends 2.98 ps off at tt, 9.26 ps at ss_hot and 6.86 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 8.8%, 10.4% and 8.5% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 1.00 at tt, 1.10 at ss_hot, 1.35 at ff_cold), and draws 31.6 mW at tt. The model gives 2.62 to 4.92 MHz of bandwidth and at most 0.86 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -94.5 dBc at worst, 0.30 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 108 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
+Every row that a run gives is met but those listed in signoff/pending, and the rows of the logic's flow are not built yet. The loop on transistors locks at every corner: the settling run starts 110 ps off in the band the search leaves and ends 3.04 ps off at tt, 8.37 ps at ss_hot and 6.72 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.7%, 9.5% and 8.6% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 1.00 at tt, 1.10 at ss_hot, 1.35 at ff_cold), and draws 31.6 mW at tt. The model gives 2.62 to 4.92 MHz of bandwidth and at most 0.86 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -94.5 dBc at worst, 0.30 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 108 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
 
 The rows still missed are iq_phase at ss_hot, where the divider bench now drives div2q from the VCO's own 0.18 V a side; the loss_of_lock case of the logic bench, where a free-running VCO within a count of the target is declared locked; the order of the I and Q stops at tt and ss_hot in the output pair; the clamps, the static pump offset at ss_hot and ff_cold, the interpolator's UP and DN skew, div2q's stacked-device margin and the converters' I/Q error. signoff/pending gives each with its best figure and attempts.
 
-The CI run of 82c1e05 took 3643 s on 8 cores, with 319 bench minutes in all (scripts/bench_minutes.py): the settle bench took 22 to 29 minutes a corner, within its 30, the cycles bench 15 to 19 against the 15 planned, and the model bench 7 to 9 within its 10. That run ended SIGNOFF FAIL on two entries of the pending list only (lock_corners listed while met, and the logic fault, which cannot be judged while logic_failures fails without it), both mended since. The next clean-clone run, of bce3a7e, timed out the settle bench at 30 minutes at tt and ff_cold and the model bench at 10 minutes at ff_cold, so CI is not green at this landing; the settle and model benches must be cut before the next one (signoff/pending, bench_minutes). The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
+The clean-clone CI run of ee96853 took 2886 s on 8 cores and ended SIGNOFF OPEN, with every failure on the pending list, and 307.5 bench minutes in all (scripts/bench_minutes.py): the settle bench took 19.1 to 24.4 minutes a corner within its 30, the cycles bench 14.8 to 18.1 against the 15 planned, and the model bench 6.2 to 6.6 within its 10. The settle and model benches now run their lock runs, noise decks, start run and VCO decks beside each other, because a full machine slows each ngspice run by about 1.4 times and the settle bench had reached its time-out (doc/notes/settle-run-time.rst). The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
 
 The rows are judged on schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the divider and iq rows, whose source is the extracted div2q, stand on its schematic until it is drawn.
 
