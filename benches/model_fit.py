@@ -81,10 +81,10 @@ def band_frequencies(corner, vpark):
     vco_measure.write_band_deck(deck, 0, [vpark], corner.vdd, corner.header, corner.netlist,
                                 devices, stem)
     text = deck.read_text()
-    deck.unlink()
     run = re.search(r"^alter vtune_set.*?^destroy all\n", text, re.M | re.S)
     if not run:
         raise FitError(f"{deck}: no run block to repeat for each band")
+    deck.unlink()
 
     def group(bands):
         steps = []
