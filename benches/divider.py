@@ -5,6 +5,7 @@
 itself at 6.4 GHz and then by a source of the VCO's measured swing, common
 mode and tank resistance, swept from 6.4 GHz down and up until a stage fails."""
 
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -17,27 +18,42 @@ import waves  # noqa: E402
 # ----------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------
-CENTRE_GHZ  = 6.4
-STEP_GHZ    = 0.25
-LOWEST_GHZ  = 5.4
-HIGHEST_GHZ = 7.4
-VCO_SETTLE  = 8e-9
-SETTLE      = 6e-9
-COUNT       = 10e-9
+CENTRE_GHZ        = 6.4
+STEP_GHZ          = 0.25
+LOWEST_GHZ        = 5.4
+HIGHEST_GHZ       = 7.4
+DIV2Q_HIGHEST_GHZ = 8.4
+VCO_SETTLE        = 8e-9
+SETTLE            = 6e-9
+COUNT             = 10e-9
 
 
 def log(text):
     print(f"divider: {text}", file=sys.stderr)
 
 
+def failed_stage(block, wave, start, vdd):
+    """First stage of the block that does not divide after start, or None."""
+    if block == "div2q":
+        return measure.div2q_failure(wave, start)
+    return measure.first_failure(wave, start, vdd)
+
+
 # ----------------------------------------------------------------------
 # The VCO at the corner
 # ----------------------------------------------------------------------
 
-def measure_vco(corner):
-    """Drive of the VCO at 6.4 GHz with the chain as its load: (ok, swing, common, ohm, margin)."""
+def measure_vco(corner, block="chain"):
+    """Drive of the VCO at 6.4 GHz with the chain as its load: (ok, swing, common, ohm, margin),
+    where margin is None for div2q alone."""
     band, vtune = drive.tuning(corner)
-    vectors = drive.CHAIN_VECTORS + drive.stacked_probes()
+
+    # Probe div2q's devices in the chain bench only. The div2q bench will
+    # run on the extracted layout, whose devices are renumbered.
+    vectors = drive.CHAIN_VECTORS
+    if block == "chain":
+        vectors = vectors + drive.stacked_probes()
+
     text = drive.deck(corner, f"divider bench, VCO band {band} at {vtune:.4f} V",
                       drive.oscillator_drive(band, vtune, corner.vdd), VCO_SETTLE + COUNT,
                       drive.TARGET_HZ, "divider_vco.dat", vectors)
@@ -46,11 +62,11 @@ def measure_vco(corner):
     hz = waves.frequency(t, measure.differential(wave, "v(tank_p)", "v(tank_n)"), 0.0, VCO_SETTLE)
     swing = measure.side_swing(wave, VCO_SETTLE)
     common = measure.common_mode(wave, VCO_SETTLE)
-    failed = measure.first_failure(wave, VCO_SETTLE, corner.vdd)
-    margin = measure.margin_mv(wave, drive.STACKED, VCO_SETTLE)
+    failed = failed_stage(block, wave, VCO_SETTLE, corner.vdd)
+    margin = measure.margin_mv(wave, drive.STACKED, VCO_SETTLE) if block == "chain" else None
     log(f"VCO band {band}, vtune {vtune:.4f} V, {hz / 1e9:.3f} GHz, "
         f"{swing:.3f} V a side around {common:.3f} V")
-    log(f"VCO-driven chain {'divides' if failed is None else 'fails at ' + failed}")
+    log(f"VCO-driven {block} {'divides' if failed is None else 'fails at ' + failed}")
     ohm = drive.tank_ohm(corner, band, vtune) / 2
     log(f"tank resistance {ohm:.1f} ohm a side")
     return failed is None, swing, common, ohm, margin
@@ -61,8 +77,9 @@ def measure_vco(corner):
 # ----------------------------------------------------------------------
 
 class Source:
-    def __init__(self, corner, swing, common, ohm):
+    def __init__(self, corner, swing, common, ohm, block="chain"):
         self.corner, self.swing, self.common, self.ohm = corner, swing, common, ohm
+        self.block = block
         self.amplitude = swing
 
     def run(self, ghz):
@@ -81,7 +98,7 @@ class Source:
             f"gives {self.swing:.3f} V at the tank")
 
     def divides_at(self, ghz):
-        failed = measure.first_failure(self.run(ghz), SETTLE, self.corner.vdd)
+        failed = failed_stage(self.block, self.run(ghz), SETTLE, self.corner.vdd)
         log(f"{ghz:.2f} GHz {'divides' if failed is None else 'fails at ' + failed}")
         return failed is None
 
@@ -100,35 +117,76 @@ def edge_of_range(source, direction, limit):
 
 
 # ----------------------------------------------------------------------
+# Ranges
+# ----------------------------------------------------------------------
+
+def drive_figures(swing, common, ohm):
+    return [("vco_swing_v", f"{swing:.4f}"), ("vco_common_v", f"{common:.4f}"),
+            ("source_ohm", f"{ohm:.1f}")]
+
+
+def chain_range(corner):
+    """Figures of the whole chain, swept down and up from the centre."""
+    ok, swing, common, ohm, margin = measure_vco(corner)
+    f_low = f_high = CENTRE_GHZ
+    if ok:
+        source = Source(corner, swing, common, ohm)
+        source.calibrate()
+        if source.divides_at(CENTRE_GHZ):
+            f_low = edge_of_range(source, -1, LOWEST_GHZ)
+            f_high = edge_of_range(source, +1, HIGHEST_GHZ)
+        else:
+            log("the source-driven chain does not divide at the centre")
+    else:
+        log("no division at the centre, so the range is empty")
+
+    return drive_figures(swing, common, ohm) + [
+        ("f_low_ghz", f"{f_low:.3f}"), ("f_high_ghz", f"{f_high:.3f}"), ("margin_mv", f"{margin:.1f}")]
+
+
+def div2q_range(corner):
+    """Figures of div2q alone, swept upward from the centre."""
+    ok, swing, common, ohm, _ = measure_vco(corner, "div2q")
+    if not ok:
+        raise drive.DriveError("div2q does not halve the VCO at the centre, "
+                               "so its high end lies below the sweep")
+    source = Source(corner, swing, common, ohm, "div2q")
+    source.calibrate()
+    if not source.divides_at(CENTRE_GHZ):
+        raise drive.DriveError("the source-driven div2q does not divide at the centre, "
+                               "so its high end lies below the sweep")
+
+    f_high = edge_of_range(source, +1, DIV2Q_HIGHEST_GHZ)
+    if f_high >= DIV2Q_HIGHEST_GHZ - 1e-9:
+        log(f"div2q still divides at {DIV2Q_HIGHEST_GHZ:.2f} GHz, the top of the sweep, "
+            "so f_high_ghz is a lower bound")
+    return drive_figures(swing, common, ohm) + [("f_high_ghz", f"{f_high:.3f}")]
+
+
+# ----------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Divider range driven as by the VCO.")
+    parser.add_argument("--block", choices=("chain", "div2q"), default="chain",
+                        help="chain: every stage to fb, down and up from 6.4 GHz; "
+                             "div2q: div2q's I and Q alone, upward")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    block = arguments(argv).block
     began = time.monotonic()
     try:
         corner = drive.Corner()
-        ok, swing, common, ohm, margin = measure_vco(corner)
-        f_low = f_high = CENTRE_GHZ
-        if ok:
-            source = Source(corner, swing, common, ohm)
-            source.calibrate()
-            if source.divides_at(CENTRE_GHZ):
-                f_low = edge_of_range(source, -1, LOWEST_GHZ)
-                f_high = edge_of_range(source, +1, HIGHEST_GHZ)
-            else:
-                log("the source-driven chain does not divide at the centre")
-        else:
-            log("no division at the centre, so the range is empty")
+        figures = div2q_range(corner) if block == "div2q" else chain_range(corner)
     except (drive.DriveError, waves.WaveError) as failure:
         log(str(failure))
         return 1
 
-    print(f"vco_swing_v = {swing:.4f}")
-    print(f"vco_common_v = {common:.4f}")
-    print(f"source_ohm = {ohm:.1f}")
-    print(f"f_low_ghz = {f_low:.3f}")
-    print(f"f_high_ghz = {f_high:.3f}")
-    print(f"margin_mv = {margin:.1f}")
+    for name, value in figures:
+        print(f"{name} = {value}")
     log(f"wall time {time.monotonic() - began:.0f} s")
     return 0
 

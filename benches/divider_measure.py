@@ -11,8 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waves  # noqa: E402
 
-PERIOD_TOLERANCE = 0.1
-MIN_SWING = 0.1
+PERIOD_TOLERANCE         = 0.1
+MIN_SWING                = 0.1
+QUADRATURE_TOLERANCE_DEG = 45.0
 
 
 # ----------------------------------------------------------------------
@@ -85,6 +86,27 @@ def first_failure(wave, start, vdd):
     for stage, clock, output, ratio in chain_stages(wave, vdd):
         if not divides(t, clock, output, start, ratio):
             return stage
+    return None
+
+
+def div2q_failure(wave, start):
+    """First of div2q's I, Q and quadrature checks to fail after start, or None."""
+    names = ("v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)")
+    for name in names:
+        if name in wave and not np.all(np.isfinite(wave[name])):
+            raise waves.WaveError(f"vector {name!r} holds nan or inf")
+
+    t = wave["time"]
+    tank = differential(wave, "v(tank_p)", "v(tank_n)")
+    i_signal = differential(wave, "v(i_p)", "v(i_n)")
+    q_signal = differential(wave, "v(q_p)", "v(q_n)")
+
+    if not divides(t, tank, i_signal, start):
+        return "div2q i"
+    if not divides(t, tank, q_signal, start):
+        return "div2q q"
+    if abs(iq_error_deg(t, i_signal, q_signal, start)) > QUADRATURE_TOLERANCE_DEG:
+        return "div2q quadrature"
     return None
 
 

@@ -191,3 +191,47 @@ def test_swing_and_common_mode():
 def test_swing_without_tank_raises():
     with pytest.raises(waves.WaveError):
         measure.side_swing({"time": T, "v(tank_p)": CLOCK}, 1e-9)
+
+
+# ----------------------------------------------------------------------
+# div2q alone
+# ----------------------------------------------------------------------
+
+def test_div2q_alone_passes():
+    assert measure.div2q_failure(chain_wave(), 1e-9) is None
+
+
+def test_div2q_ignores_the_stages_behind_it():
+    wave = chain_wave(ratios=(2, 2, 2, 1, 1))
+    wave["v(d4_p)"] = wave["v(d4_n)"] = np.full_like(LONG, 0.9)
+    del wave["v(fb)"], wave["v(d8)"]
+    assert measure.div2q_failure(wave, 1e-9) is None
+
+
+def test_div2q_passing_its_clock_is_caught():
+    assert measure.div2q_failure(chain_wave(ratios=(1, 2, 2, 1, 2)), 1e-9) == "div2q i"
+
+
+def test_div2q_q_at_a_quarter_is_caught():
+    wave = chain_wave()
+    quarter = 0.2 * np.sin(2 * np.pi * F_IN / 4 * LONG)
+    wave["v(q_p)"], wave["v(q_n)"] = 1.0 + quarter / 2, 1.0 - quarter / 2
+    assert measure.div2q_failure(wave, 1e-9) == "div2q q"
+
+
+def test_div2q_swapped_q_is_caught():
+    wave = chain_wave()
+    wave["v(q_p)"], wave["v(q_n)"] = wave["v(q_n)"], wave["v(q_p)"]
+    assert measure.div2q_failure(wave, 1e-9) == "div2q quadrature"
+
+
+def test_div2q_missing_or_garbled_output_raises():
+    wave = chain_wave()
+    del wave["v(q_n)"]
+    with pytest.raises(waves.WaveError):
+        measure.div2q_failure(wave, 1e-9)
+
+    wave = chain_wave()
+    wave["v(i_p)"][len(LONG) // 2] = np.nan
+    with pytest.raises(waves.WaveError):
+        measure.div2q_failure(wave, 1e-9)

@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------
+# test_divider.py  Tests of the divider bench's sweep and modes
+# ----------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider  # noqa: E402
+import drive  # noqa: E402
+import waves  # noqa: E402
+from test_divider_measure import LONG, VDD, chain_wave  # noqa: E402
+
+
+class ThresholdSource:
+    """Divides up to a set frequency and records every frequency it is asked about."""
+
+    def __init__(self, highest):
+        self.highest = highest
+        self.asked = []
+
+    def calibrate(self):
+        pass
+
+    def divides_at(self, ghz):
+        self.asked.append(ghz)
+        return ghz <= self.highest + 1e-9
+
+
+# ----------------------------------------------------------------------
+# Upward sweep
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("highest, found", [(7.1, 7.025), (7.0, 6.9), (9.0, 8.4)])
+def test_upward_edge_known(highest, found):
+    source = ThresholdSource(highest)
+    assert divider.edge_of_range(source, +1, divider.DIV2Q_HIGHEST_GHZ) == pytest.approx(found)
+    assert min(source.asked) > divider.CENTRE_GHZ
+
+
+def test_failure_one_step_up_gives_the_half_step():
+    source = ThresholdSource(6.55)
+    assert divider.edge_of_range(source, +1, divider.DIV2Q_HIGHEST_GHZ) == pytest.approx(6.525)
+
+
+# ----------------------------------------------------------------------
+# Stages judged in each mode
+# ----------------------------------------------------------------------
+
+def test_div2q_mode_needs_no_feedback_vectors():
+    wave = chain_wave()
+    del wave["v(fb)"]
+    assert divider.failed_stage("div2q", wave, 1e-9, VDD) is None
+    with pytest.raises(waves.WaveError):
+        divider.failed_stage("chain", wave, 1e-9, VDD)
+
+
+def test_div2q_mode_ignores_a_stopped_cml_divider():
+    wave = chain_wave()
+    wave["v(d4_p)"] = wave["v(d4_n)"] = np.full_like(LONG, 0.9)
+    assert divider.failed_stage("div2q", wave, 1e-9, VDD) is None
+    assert divider.failed_stage("chain", wave, 1e-9, VDD) == "cml_div2 to 1.6 GHz"
+
+
+# ----------------------------------------------------------------------
+# Figures printed
+# ----------------------------------------------------------------------
+
+@pytest.fixture
+def bench(monkeypatch):
+    """The bench with its simulations replaced: the VCO drive is fixed, and the source divides to 7.1 GHz."""
+    sources = []
+
+    def source(corner, swing, common, ohm, block="chain"):
+        sources.append(ThresholdSource(7.1))
+        return sources[-1]
+
+    monkeypatch.setattr(drive, "Corner", lambda: object())
+    monkeypatch.setattr(divider, "measure_vco", lambda corner, block="chain": (True, 0.275, 1.194, 158.7, -61.5))
+    monkeypatch.setattr(divider, "Source", source)
+    return sources
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_div2q_mode_prints_the_high_end_and_drive(bench, capsys):
+    assert divider.main(["--block", "div2q"]) == 0
+    assert printed(capsys) == {"vco_swing_v": "0.2750", "vco_common_v": "1.1940",
+                               "source_ohm": "158.7", "f_high_ghz": "7.025"}
+    assert min(bench[0].asked) == pytest.approx(divider.CENTRE_GHZ)
+
+
+def test_chain_mode_keeps_its_figures(bench, capsys):
+    assert divider.main([]) == 0
+    assert printed(capsys) == {"vco_swing_v": "0.2750", "vco_common_v": "1.1940", "source_ohm": "158.7",
+                               "f_low_ghz": "5.400", "f_high_ghz": "7.025", "margin_mv": "-61.5"}
+
+
+def test_div2q_not_dividing_at_the_centre_fails(bench, monkeypatch, capsys):
+    monkeypatch.setattr(divider, "measure_vco", lambda corner, block="chain": (False, 0.275, 1.194, 158.7, None))
+    assert divider.main(["--block", "div2q"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def run_bench(*arguments):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "divider.py"), *arguments],
+                          capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def test_unknown_block_is_refused():
+    result = run_bench("--block", "div4")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_div2q_outside_signoff_fails():
+    result = run_bench("--block", "div2q")
+    assert result.returncode == 1
+    assert "f_high_ghz" not in result.stdout
