@@ -8,7 +8,7 @@ SIGNOFF_JOBS  ?= $(shell nproc)
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
-.PHONY: all venv test signoff pending results plots crossings clean logic-build logic
+.PHONY: all venv test signoff pending results plots crossings clean logic-build logic layout
 
 all: test
 
@@ -45,9 +45,28 @@ logic-build:
 logic: venv logic-build
 	$(PYTHON) benches/logic.py
 
-# Whole sign-off, every corner
-signoff: venv
-	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS)
+# div2q layout from its script: Magic draws it and writes the GDS, and the
+# poly resistors get the EXTBlock layer that Magic leaves out
+MAGICRC      = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/div2q.gds
+
+build/layout/div2q.gds: layout/div2q.tcl layout/extblock.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/div2q.tcl \
+		> magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
+	@grep "div2q:" build/layout/magic.log
+	test -s build/layout/div2q.gds
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/div2q.gds
+
+# Whole sign-off, every corner: the drawn divider, then the IP
+signoff: venv layout
+	status=0; \
+	signoff run signoff/div2q.toml -j $(SIGNOFF_JOBS) || status=1; \
+	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS) || status=1; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

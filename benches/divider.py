@@ -48,11 +48,13 @@ def measure_vco(corner, block="chain"):
     where margin is None for div2q alone."""
     band, vtune = drive.tuning(corner)
 
-    # Probe div2q's devices in the chain bench only. The div2q bench will
-    # run on the extracted layout, whose devices are renumbered.
+    # Probe div2q's stacked devices in the chain bench only, each finger of
+    # the extracted layout on its own.
     vectors = drive.CHAIN_VECTORS
+    stacked = []
     if block == "chain":
-        vectors = vectors + drive.stacked_probes()
+        stacked = drive.stacked_devices(corner.netlist.read_text())
+        vectors = vectors + drive.stacked_probes(stacked)
 
     text = drive.deck(corner, f"divider bench, VCO band {band} at {vtune:.4f} V",
                       drive.oscillator_drive(band, vtune, corner.vdd), VCO_SETTLE + COUNT,
@@ -63,7 +65,7 @@ def measure_vco(corner, block="chain"):
     swing = measure.side_swing(wave, VCO_SETTLE)
     common = measure.common_mode(wave, VCO_SETTLE)
     failed = failed_stage(block, wave, VCO_SETTLE, corner.vdd)
-    margin = measure.margin_mv(wave, drive.STACKED, VCO_SETTLE) if block == "chain" else None
+    margin = measure.margin_mv(wave, stacked, VCO_SETTLE) if block == "chain" else None
     log(f"VCO band {band}, vtune {vtune:.4f} V, {hz / 1e9:.3f} GHz, "
         f"{swing:.3f} V a side around {common:.3f} V")
     log(f"VCO-driven {block} {'divides' if failed is None else 'fails at ' + failed}")

@@ -154,7 +154,9 @@ def iq_error_deg(t, i_signal, q_signal, start):
 # ----------------------------------------------------------------------
 
 def margin_mv(wave, devices, start, conducting=0.5):
-    """Worst Vds - Vdsat in mV over devices, taken while each carries over half its peak current."""
+    """Worst |Vds| - Vdsat in mV over devices, taken while each carries over half its peak
+    current. An extracted device may have its drain and source swapped, so Vds and Ids are
+    taken by magnitude."""
     t = wave["time"]
     window = t >= start
     worst = []
@@ -164,6 +166,7 @@ def margin_mv(wave, devices, start, conducting=0.5):
         if missing:
             raise waves.WaveError(f"no vector {missing[0]!r} in the waveform file")
         vds, vdss, ids = (wave[name][window] for name in names)
+        vds, ids = np.abs(vds), np.abs(ids)
         on = ids >= conducting * ids.max()
         worst.append(1000.0 * float(np.min(vds[on] - vdss[on])))
     return waves.worst(worst)

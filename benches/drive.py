@@ -19,8 +19,12 @@ TARGET_HZ     = 6.4e9
 NOMINAL_BAND  = 4
 STEPS_A_CYCLE = 50
 
-STACKED = ["xdiv2q.xm1", "xdiv2q.xm2", "xdiv2q.xm7", "xdiv2q.xm8",
-           "xdiv2q.xm3", "xdiv2q.xm4", "xdiv2q.xm9", "xdiv2q.xm10"]
+# div2q's stacked devices: the clock devices under each latch and the data
+# pairs on top of them, found by their nets in the schematic or extraction
+CLOCK_GATES = {"ck_p", "ck_n"}
+TAILS       = {"sm", "hm", "ss", "hs"}
+DATA_GATES  = {"i_p", "i_n", "q_p", "q_n"}
+DATA_TAILS  = {"sm", "ss"}
 
 DIVIDER_VECTORS = ["v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
                    "v(d4_p)", "v(d4_n)", "v(d8_p)", "v(d8_n)"]
@@ -181,8 +185,27 @@ def source_drive(hz, common, amplitude, ohm):
     return SOURCE.format(hz=hz, common=common, amplitude=amplitude, ohm=ohm)
 
 
-def stacked_probes():
-    return [f"@n.{device}.nsg13_lv_nmos[{item}]" for device in STACKED for item in ("vds", "vdss", "ids")]
+def stacked_devices(netlist, instance="xdiv2q"):
+    """Instance paths of div2q's clock and data devices in a netlist's div2q subcircuit."""
+    body = re.search(r"^\.subckt\s+div2q\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise DriveError("no div2q subcircuit in the netlist")
+    found = []
+    for line in body.group(0).splitlines():
+        words = line.lower().split()
+        if len(words) < 6 or not words[0].startswith("x") or words[5] != "sg13_lv_nmos":
+            continue
+        drain, gate, source = words[1:4]
+        ends = {drain, source}
+        if (gate in CLOCK_GATES and ends & TAILS) or (gate in DATA_GATES and ends & DATA_TAILS):
+            found.append(f"{instance}.{words[0]}")
+    if len(found) < 8:
+        raise DriveError(f"{len(found)} stacked devices found in div2q, at least 8 expected")
+    return found
+
+
+def stacked_probes(devices):
+    return [f"@n.{device}.nsg13_lv_nmos[{item}]" for device in devices for item in ("vds", "vdss", "ids")]
 
 
 # ----------------------------------------------------------------------

@@ -77,16 +77,4 @@ XMD10 vdd    vdd    dhm  vss  sg13_lv_nmos w=12u l=0.13u ng=4
 XMD11 vdd    vdd    dss  vss  sg13_lv_nmos w=12u l=0.13u ng=4
 XMD12 vdd    vdd    dhs  vss  sg13_lv_nmos w=12u l=0.13u ng=4
 
-* ----------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------
-CW1   ck_p   vss    5f
-CW2   ck_n   vss    5f
-CW3   i_p    vss    8f
-CW4   i_n    vss    8f
-CW5   q_p    vss    8f
-CW6   q_n    vss    8f
-CW7   dck_p  vss    3f
-CW8   dck_n  vss    3f
-
 .ends div2q

@@ -235,3 +235,13 @@ def test_div2q_missing_or_garbled_output_raises():
     wave["v(i_p)"][len(LONG) // 2] = np.nan
     with pytest.raises(waves.WaveError):
         measure.div2q_failure(wave, 1e-9)
+
+
+def test_margin_of_a_device_drawn_with_its_ends_swapped():
+    t = np.linspace(0.0, 1e-9, 101)
+    ids = np.full_like(t, 1e-3)
+    forward = device_wave("xdut.x0", np.full_like(t, 0.30), np.full_like(t, 0.20), ids)
+    swapped = device_wave("xdut.x1", np.full_like(t, -0.30), np.full_like(t, 0.20), -ids)
+    wave = {"time": t, **forward, **swapped}
+    assert measure.margin_mv(wave, ["xdut.x1"], 0.0) == pytest.approx(100.0)
+    assert measure.margin_mv(wave, ["xdut.x0", "xdut.x1"], 0.0) == pytest.approx(100.0)

@@ -46,3 +46,48 @@ def test_garbled_or_missing_sweep_fails(tmp_path):
         drive.read_sweep(path)
     with pytest.raises(drive.DriveError):
         drive.read_sweep(tmp_path / "absent.txt")
+
+
+# ----------------------------------------------------------------------
+# div2q's stacked devices
+# ----------------------------------------------------------------------
+
+SCHEMATIC = """* div2q
+.subckt div2q vdd vss nbias tank_p tank_n i_p i_n q_p q_n
+XM1   sm     ck_p   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+XM2   hm     ck_n   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+XM3   i_n    q_n    sm   vss  sg13_lv_nmos w=44u l=0.2u ng=4
+XM4   i_p    q_p    sm   vss  sg13_lv_nmos w=44u l=0.2u ng=4
+XM5   i_n    i_p    hm   vss  sg13_lv_nmos w=32u l=0.2u ng=4
+XM7   ss     ck_n   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+XM8   hs     ck_p   vss  vss  sg13_lv_nmos w=48u l=0.13u ng=8
+XM9   q_n    i_p    ss   vss  sg13_lv_nmos w=44u l=0.2u ng=4
+XM10  q_p    i_n    ss   vss  sg13_lv_nmos w=44u l=0.2u ng=4
+XMB2  pd     pd     vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
+XMD5  dsm    dck_p  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
+.ends div2q
+.subckt other a b
+XM1 sm ck_p vss vss sg13_lv_nmos w=1u l=0.13u
+.ends other
+"""
+
+
+def test_stacked_devices_of_the_schematic():
+    assert drive.stacked_devices(SCHEMATIC) == [
+        "xdiv2q.xm1", "xdiv2q.xm2", "xdiv2q.xm3", "xdiv2q.xm4",
+        "xdiv2q.xm7", "xdiv2q.xm8", "xdiv2q.xm9", "xdiv2q.xm10"]
+
+
+def test_stacked_devices_of_an_extraction_with_swapped_ends():
+    extracted = SCHEMATIC.replace("XM1   sm     ck_p   vss", "X0 vss ck_p sm") \
+                         .replace("XM9   q_n    i_p    ss", "X17 ss i_p q_n")
+    found = drive.stacked_devices(extracted)
+    assert "xdiv2q.x0" in found and "xdiv2q.x17" in found
+    assert "xdiv2q.xm5" not in found and "xdiv2q.xmd5" not in found
+
+
+def test_stacked_devices_missing_subcircuit_or_devices_fail():
+    with pytest.raises(drive.DriveError):
+        drive.stacked_devices(".subckt other a b\n.ends other\n")
+    with pytest.raises(drive.DriveError):
+        drive.stacked_devices(SCHEMATIC.replace("ck_p", "clk").replace("ck_n", "clkb"))
