@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------
 """Command bench: the feedback chain from div2q to fb, driven first by the VCO
 itself at 6.4 GHz and then by a source of the VCO's measured swing, common
-mode and tank resistance, swept from 6.4 GHz down and up until a stage fails."""
+mode and tank resistance, swept from 6.4 GHz down and up until a stage fails.
+With --block div2q the drawn div2q alone is driven by that source, with the
+VCO's drive at the corner taken from tests/cases/div2q_drive.json."""
 
 import argparse
+import json
 import sys
 import time
 from pathlib import Path
@@ -24,7 +27,12 @@ LOWEST_GHZ        = 5.4
 HIGHEST_GHZ       = 7.4
 DIV2Q_HIGHEST_GHZ = 8.4
 VCO_SETTLE        = 8e-9
-SETTLE            = 6e-9
+ROOT              = Path(__file__).resolve().parents[1]
+DIV2Q_DRIVE       = ROOT / "tests/cases/div2q_drive.json"
+
+# div2q's loads as in the IP, simulated as schematics around the drawn block
+DIV2Q_FIXTURES    = [ROOT / "spice" / f"{name}.spice" for name in ("bias", "cml_div2", "cml2cmos")]
+SETTLE            = 8e-9
 COUNT             = 10e-9
 
 
@@ -43,18 +51,13 @@ def failed_stage(block, wave, start, vdd):
 # The VCO at the corner
 # ----------------------------------------------------------------------
 
-def measure_vco(corner, block="chain"):
-    """Drive of the VCO at 6.4 GHz with the chain as its load: (ok, swing, common, ohm, margin),
-    where margin is None for div2q alone."""
+def measure_vco(corner):
+    """Drive of the VCO at 6.4 GHz with the chain as its load: (ok, swing, common, ohm, margin)."""
     band, vtune = drive.tuning(corner)
 
-    # Probe div2q's stacked devices in the chain bench only, each finger of
-    # the extracted layout on its own.
-    vectors = drive.CHAIN_VECTORS
-    stacked = []
-    if block == "chain":
-        stacked = drive.stacked_devices(corner.netlist.read_text())
-        vectors = vectors + drive.stacked_probes(stacked)
+    # div2q's stacked devices, each finger of the extracted layout on its own
+    stacked = drive.stacked_devices(corner.netlist.read_text())
+    vectors = drive.CHAIN_VECTORS + drive.stacked_probes(stacked)
 
     text = drive.deck(corner, f"divider bench, VCO band {band} at {vtune:.4f} V",
                       drive.oscillator_drive(band, vtune, corner.vdd), VCO_SETTLE + COUNT,
@@ -64,11 +67,11 @@ def measure_vco(corner, block="chain"):
     hz = waves.frequency(t, measure.differential(wave, "v(tank_p)", "v(tank_n)"), 0.0, VCO_SETTLE)
     swing = measure.side_swing(wave, VCO_SETTLE)
     common = measure.common_mode(wave, VCO_SETTLE)
-    failed = failed_stage(block, wave, VCO_SETTLE, corner.vdd)
-    margin = measure.margin_mv(wave, stacked, VCO_SETTLE) if block == "chain" else None
+    failed = measure.first_failure(wave, VCO_SETTLE, corner.vdd)
+    margin = measure.margin_mv(wave, stacked, VCO_SETTLE)
     log(f"VCO band {band}, vtune {vtune:.4f} V, {hz / 1e9:.3f} GHz, "
         f"{swing:.3f} V a side around {common:.3f} V")
-    log(f"VCO-driven {block} {'divides' if failed is None else 'fails at ' + failed}")
+    log(f"VCO-driven chain {'divides' if failed is None else 'fails at ' + failed}")
     ohm = drive.tank_ohm(corner, band, vtune) / 2
     log(f"tank resistance {ohm:.1f} ohm a side")
     return failed is None, swing, common, ohm, margin
@@ -87,9 +90,12 @@ class Source:
     def run(self, ghz):
         hz = ghz * 1e9
         tag = f"f{ghz:.2f}".replace(".", "p")
-        text = drive.deck(self.corner, f"divider bench, chain at {ghz:.3f} GHz",
+        alone = self.block == "div2q"
+        text = drive.deck(self.corner, f"divider bench, {self.block} at {ghz:.3f} GHz",
                           drive.source_drive(hz, self.common, self.amplitude, self.ohm),
-                          SETTLE + COUNT, hz, f"divider_{tag}.dat", drive.CHAIN_VECTORS)
+                          SETTLE + COUNT, hz, f"divider_{tag}.dat",
+                          drive.DIVIDER_VECTORS if alone else drive.CHAIN_VECTORS,
+                          feedback=not alone, fixtures=DIV2Q_FIXTURES if alone else ())
         return drive.run(self.corner, f"divider_{tag}", text, f"divider_{tag}.dat")
 
     def calibrate(self):
@@ -122,6 +128,17 @@ def edge_of_range(source, direction, limit):
 # Ranges
 # ----------------------------------------------------------------------
 
+def vco_drive(corner_name, path=None):
+    """(swing, common, ohm) of the VCO at the corner, from the recorded drive file."""
+    path = path or DIV2Q_DRIVE
+    try:
+        record = json.loads(Path(path).read_text())
+        values = record["corners"][corner_name]
+        return values["vco_swing_v"], values["vco_common_v"], values["source_ohm"]
+    except (OSError, ValueError, KeyError) as error:
+        raise drive.DriveError(f"{path}: no VCO drive for {corner_name} ({error})") from None
+
+
 def drive_figures(swing, common, ohm):
     return [("vco_swing_v", f"{swing:.4f}"), ("vco_common_v", f"{common:.4f}"),
             ("source_ohm", f"{ohm:.1f}")]
@@ -148,10 +165,9 @@ def chain_range(corner):
 
 def div2q_range(corner):
     """Figures of div2q alone, swept upward from the centre."""
-    ok, swing, common, ohm, _ = measure_vco(corner, "div2q")
-    if not ok:
-        raise drive.DriveError("div2q does not halve the VCO at the centre, "
-                               "so its high end lies below the sweep")
+    swing, common, ohm = vco_drive(corner.name)
+    log(f"VCO drive at {corner.name}: {swing:.4f} V a side around {common:.4f} V, "
+        f"{ohm:.1f} ohm a side")
     source = Source(corner, swing, common, ohm, "div2q")
     source.calibrate()
     if not source.divides_at(CENTRE_GHZ):

@@ -154,13 +154,15 @@ def band_levels(band, vdd):
     return {f"band{bit}": (vdd if value else 0.0) for bit, value in enumerate(bits)}
 
 
-def deck(corner, title, drive, stop, hz, output, vectors, feedback=True):
-    """A transient deck of the drive and the dividers, with the stages to fb when feedback is set."""
+def deck(corner, title, drive, stop, hz, output, vectors, feedback=True, fixtures=()):
+    """A transient deck of the drive and the dividers, with the stages to fb when feedback is set.
+    fixtures are schematics of blocks around the one under test that the netlist does not hold."""
     step = 1 / (STEPS_A_CYCLE * hz)
+    includes = "".join(f".include {path}\n" for path in fixtures)
     return f"""{title}
 .include {corner.header}
 .include {corner.netlist}
-vdd      vdd 0 {{vdd}}
+{includes}vdd      vdd 0 {{vdd}}
 {drive}
 {DIVIDERS}
 {FEEDBACK if feedback else ""}

@@ -54,9 +54,9 @@ proc device {generator name cx cy args} {
   select clear
 }
 
-# via2 on a source or drain strip of a kit device, under a metal3 bus
+# via1 on a source or drain strip of a kit device, under a metal2 bus
 proc strip_via {x y {h 0.15}} {
-  rect via2 [expr {$x - 0.1}] [expr {$y - $h}] [expr {$x + 0.1}] [expr {$y + $h}]
+  rect via1 [expr {$x - 0.1}] [expr {$y - $h}] [expr {$x + 0.1}] [expr {$y + $h}]
 }
 
 # gate contact up to a metal3 row: the kit device is drawn without gate
@@ -94,13 +94,15 @@ proc taps {type cx cy w offset} {
 # Even strips are the shared source and each group of two fingers drains
 # into the odd strip between them. Pattern letters give each group's
 # device, so "ABBA" is common-centroid. A gates join along the top row of
-# gate contacts and B gates along the bottom row. Buses are on metal3
+# gate contacts and B gates along the bottom row. The strips carry metal1
+# only, because full-height metal2 on them doubles the drain to source
+# coupling, and the buses are on metal2
 # over the strips, and each list entry is {net y-offset}.
 proc pair {name cx cy w l pattern source drain_a drain_b gate_a gate_b buses {type sg13_lv_nmos} {bus 0.4}} {
   set groups [string length $pattern]
   set nf     [expr {2 * $groups}]
   set pitch  [expr {$l + 0.38}]
-  device $type $name $cx $cy w $w l $l nf $nf guard 0 viagate 0
+  device $type $name $cx $cy w $w l $l nf $nf guard 0 viagate 0 viasrc 0 viadrn 0
   set left  [expr {$cx - $nf / 2.0 * $pitch - 0.3}]
   set right [expr {$cx + $nf / 2.0 * $pitch + 0.3}]
 
@@ -109,7 +111,7 @@ proc pair {name cx cy w l pattern source drain_a drain_b gate_a gate_b buses {ty
   # buses across the strips
   set at [dict create]
   foreach {net dy} $buses {
-    hwire metal3 $left $right [expr {$cy + $dy}] $bus
+    hwire metal2 $left $right [expr {$cy + $dy}] $bus
     dict set at $net [expr {$cy + $dy}]
   }
 
@@ -176,7 +178,7 @@ proc latch {side clk_a clk_b tail_d tail_h out_p out_n in_p in_n} {
   set s $side
   set xC [expr {11.0 * $s}]
   set xD [expr {7.4 * $s}]
-  set xH [expr {14.6 * $s}]
+  set xH [expr {15.8 * $s}]
   set tag [expr {$s < 0 ? "i" : "q"}]
 
   # clock pair: A is the data tail, B the hold tail
@@ -184,7 +186,7 @@ proc latch {side clk_a clk_b tail_d tail_h out_p out_n in_p in_n} {
       [list $tail_d 1.6 vss 0 $tail_h -1.6]
   foreach end {-1 1} {
     set x [guard_tap $xC 16 0.13 $end $yC 3]
-    hwire metal3 [expr {$xC + $end * 4.3}] $x $yC
+    hwire metal2 [expr {$xC + $end * 4.3}] $x $yC
   }
 
   # data pair: A drives out_n from in_n, B drives out_p from in_p
@@ -197,32 +199,33 @@ proc latch {side clk_a clk_b tail_d tail_h out_p out_n in_p in_n} {
 
   # tails up to the data and hold sources
   set x [expr {8.0 * $s}]
-  via 3 4 $x [expr {$yC + 1.6}]
-  via 3 4 $x $yD
+  via 2 4 $x [expr {$yC + 1.6}]
+  via 2 4 $x $yD
   vwire metal4 $x [expr {$yC + 1.6}] $yD 0.3
-  set x [expr {13.8 * $s}]
-  via 3 4 $x [expr {$yC - 1.6}]
-  via 3 4 $x $yH
+  set x [expr {14.2 * $s}]
+  via 2 4 $x [expr {$yC - 1.6}]
+  via 2 4 $x $yH
   vwire metal4 $x [expr {$yC - 1.6}] $yH 0.3
 
-  # output trunks between the data and hold pairs: out_p outer, out_n inner
-  set xp [expr {11.3 * $s}]
-  set xn [expr {10.7 * $s}]
+  # output trunks between the data and hold pairs: out_p outer, out_n inner,
+  # 1.4 um apart to keep their coupling down
+  set xp [expr {12.0 * $s}]
+  set xn [expr {10.6 * $s}]
   vwire metal4 $xp 5.2 31.0 0.3
   vwire metal4 $xn 5.2 31.0 0.3
   # data and hold drains to the trunks; out_p buses share one line
-  hwire metal3 [expr {9.7 * $s}] [expr {12.3 * $s}] [expr {$yD - 3.7}]
-  via 3 4 $xp [expr {$yD - 3.7}]
-  hwire metal3 [expr {9.7 * $s}] [expr {10.7 * $s}] [expr {$yD + 3.7}]
-  via 3 4 $xn [expr {$yD + 3.7}]
-  hwire metal3 [expr {12.3 * $s}] [expr {10.5 * $s}] [expr {$yH + 2.2}]
-  via 3 4 $xn [expr {$yH + 2.2}]
+  hwire metal2 [expr {9.7 * $s}] [expr {13.3 * $s}] [expr {$yD - 3.7}]
+  via 2 4 $xp [expr {$yD - 3.7}]
+  hwire metal2 [expr {9.7 * $s}] [expr {10.8 * $s}] [expr {$yD + 3.7}]
+  via 2 4 $xn [expr {$yD + 3.7}]
+  hwire metal2 [expr {13.3 * $s}] [expr {10.4 * $s}] [expr {$yH + 2.2}]
+  via 2 4 $xn [expr {$yH + 2.2}]
   # hold gates: out_p on the top row, out_n on the bottom row
   set top    [expr {$yH + 4.54}]
   set bottom [expr {$yH - 4.54}]
-  hwire metal3 [expr {12.3 * $s}] [expr {11.3 * $s}] $top 0.3
+  hwire metal3 [expr {13.3 * $s}] [expr {11.8 * $s}] $top 0.3
   via 3 4 $xp $top
-  hwire metal3 [expr {12.3 * $s}] [expr {10.7 * $s}] $bottom 0.3
+  hwire metal3 [expr {13.3 * $s}] [expr {10.4 * $s}] $bottom 0.3
   via 3 4 $xn $bottom
 
   # loads: out_p outer, out_n inner, vdd at the top terminals
@@ -251,8 +254,8 @@ latch  1 ck_n ck_p ss hs q_p q_n i_n i_p
 # trunks, top rows at x = 5.0 and bottom rows at x = 5.6 from the middle
 set data_top    [expr {$yD + 5.5 + 0.54}]
 set data_bottom [expr {$yD - 5.5 - 0.54}]
-foreach {trunk y x row} [list  10.7 16.0 -5.0 $data_top  -11.3 14.59 5.0 $data_top \
-                               11.3  7.0 -5.6 $data_bottom -10.7 6.2 5.6 $data_bottom] {
+foreach {trunk y x row} [list  10.6 16.0 -5.0 $data_top  -12.0 14.59 5.0 $data_top \
+                               12.0  7.0 -5.6 $data_bottom -10.6 6.2 5.6 $data_bottom] {
   via 4 5 $trunk $y
   hwire metal5 $trunk $x $y
   via 4 5 $x $y
@@ -306,23 +309,27 @@ foreach side {-1 1} {
 hwire metal3 -18.2 18.2 -23.03
 
 # vss across the two clock pairs
-hwire metal3 -6.7 6.7 0
+hwire metal2 -6.7 6.7 0
 
 # bias mirror: nbias sets pd, which the copy turns into vb on the diode
 pair bias_n  -12.0 -29.0 2 0.5  A vss pd - nbias - {pd 0.45 vss -0.45}
 pair bias_p  -12.0 -36.0 4 0.5  A vdd pd - pd - {pd 0.8 vdd -0.8} sg13_lv_pmos
 pair bias_vp  12.0 -36.0 4 0.5  A vdd vb - pd - {vb 0.8 vdd -0.8} sg13_lv_pmos
-pair bias_vb  12.0 -29.0 1 0.13 A vss vb - vb - {vb 0.3 vss -0.3} sg13_lv_nmos 0.3
+pair bias_vb  12.0 -29.0 1 0.13 A vss vb - vb - {vb 0.255 vss -0.255} sg13_lv_nmos 0.3
 device cap_cmim cap_vb 0.0 -34.0 w 14 l 14
 
 # pd: mirror drain, diode, and the copy's gate
-set pd_rows [list -28.55 -33.46 -35.2]
-foreach y $pd_rows { via 3 4 -11.7 $y }
+via 2 4 -11.7 -28.55
+via 3 4 -11.7 -33.46
+via 2 4 -11.7 -35.2
 vwire metal4 -11.7 -35.2 -28.55 0.3
 hwire metal3 -12.0 12.0 -33.46 0.3
 
 # vb: copy drain, diode drain and gate, cap top plate, resistor line
-foreach y {-35.2 -28.7 -27.96 -23.03} { via 3 4 12.3 $y }
+via 2 4 12.3 -35.2
+via 2 4 12.3 -28.745 0.2
+rect metal3 12.15 -29.045 12.45 -28.545
+foreach y {-27.96 -23.03} { via 3 4 12.3 $y }
 vwire metal4 12.3 -35.2 -23.03 0.3
 rect metal6 0 -35.0 10.8 -33.0
 via 4 6 10.0 -34.0 0.62
@@ -343,17 +350,17 @@ vwire metal4 24.2 -42.5 45.0
 hwire metal3 15.76 24.4 0
 via 3 4 24.2 0
 
-hwire metal3 -22.5 32.0 -36.8
-via 3 4 -22.5 -36.8
+hwire metal2 -22.5 32.0 -36.8
+via 2 4 -22.5 -36.8
 vwire metal4 -22.5 -36.8 [expr {$yR + 4.9}]
 hwire metal2 -22.8 39.2 [expr {$yR + 4.9}] 0.6
 via 2 4 -22.5 [expr {$yR + 4.9}]
 
 # bias taps and sources to the supplies
-foreach {strip x y w} {-12.88 -13.56 -29.45 0.4 12.51 13.19 -29.3 0.3 20.88 21.56 -29.3 0.3 {} 29.065 -29.0 0} {
+foreach {strip x y w} {-12.88 -13.56 -29.45 0.4 12.51 13.19 -29.255 0.3 20.88 21.56 -29.255 0.3 {} 29.065 -29.0 0} {
   guard_tap $x 0 0 0 $y 4
   vwire metal4 $x -42.5 $y 0.4
-  if {$strip ne ""} { hwire metal3 $strip $x $y $w }
+  if {$strip ne ""} { hwire metal2 $strip $x $y $w }
 }
 foreach {cx side} {-12.0 -1 -12.0 1 12.0 -1 12.0 1 20.0 -1 20.0 1 30.0 -1 30.0 1} {
   guard_tap $cx 2 0.5 $side -36.8 3
@@ -374,15 +381,17 @@ hwire metal5 -12.5 20.5 -25.5
 # The clock input of the first cml_div2, which I drives outside the block,
 # copied onto Q: coupling caps, gate resistors, clock pairs draining into
 # replicas of the conducting data devices, and a bias mirror of its own.
-pair dummy_bias_n  20.0 -29.0 1 0.5  A vss dpd - nbias - {dpd 0.3 vss -0.3} sg13_lv_nmos 0.3
+pair dummy_bias_n  20.0 -29.0 1 0.5  A vss dpd - nbias - {dpd 0.255 vss -0.255} sg13_lv_nmos 0.3
 pair dummy_bias_p  20.0 -36.0 2 0.5  A vdd dpd - dpd - {dpd 0.45 vdd -0.45} sg13_lv_pmos
 pair dummy_bias_vp 30.0 -36.0 2 0.5  A vdd dvb - dpd - {dvb 0.45 vdd -0.45} sg13_lv_pmos
 
 # the dummy's vb diode is a single 1 um finger: source to the left tap on
 # metal1, drain up to its own gate row on metal3
-device sg13_lv_nmos dummy_bias_vb 30.0 -29.0 w 1 l 0.13 nf 1 guard 0 viagate 0
+device sg13_lv_nmos dummy_bias_vb 30.0 -29.0 w 1 l 0.13 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0
 taps sg13_lv_nmos 30.0 -29.0 1 0.935
 rect metal1 29.065 -29.1 29.745 -28.9
+rect via1 30.155 -29.1 30.355 -28.9
+rect metal2 30.105 -29.35 30.405 -28.85
 rect via2 30.155 -29.1 30.355 -28.9
 vwire metal3 30.255 -29.15 -27.96 0.3
 foreach dir {1 -1} {
@@ -392,10 +401,14 @@ gate_via 30.0 -28.5 1
 hwire metal3 29.7 30.5 -27.96 0.3
 device cap_cmim cap_dvb 38.5 -34.0 w 10 l 10
 
-foreach y {-28.7 -34.46 -35.55} { via 3 4 20.3 $y }
+via 2 4 20.3 -28.745 0.2
+rect metal3 20.15 -29.045 20.45 -28.545
+via 3 4 20.3 -34.46
+via 2 4 20.3 -35.55
 vwire metal4 20.3 -35.55 -28.7 0.3
 hwire metal3 20.0 30.0 -34.46 0.3
-foreach y {-35.55 -27.96} { via 3 4 30.3 $y }
+via 2 4 30.3 -35.55
+via 3 4 30.3 -27.96
 vwire metal4 30.3 -35.55 -27.96 0.3
 rect metal6 31.0 -35.0 38.5 -33.0
 via 4 6 31.6 -34.0 0.62
@@ -414,9 +427,9 @@ via 3 5 46.0 31.37
 # coupling caps from the Q outputs
 device cap_cmim cap_dck_p  5.0 40.0 w 10 l 10
 device cap_cmim cap_dck_n 17.0 40.0 w 10 l 10
-vwire metal4 11.3 31.0 32.0 0.3
-vwire metal4 10.7 31.0 33.0 0.3
-foreach {x y cap} {11.3 32.0 5.0 10.7 33.0 17.0} {
+vwire metal4 12.0 31.0 32.0 0.3
+vwire metal4 10.6 31.0 33.0 0.3
+foreach {x y cap} {12.0 32.0 5.0 10.6 33.0 17.0} {
   via 4 5 $x $y
   hwire metal5 $x $cap $y
   via 5 6 $cap $y 0.62
@@ -429,16 +442,16 @@ pair dummy_ck_b 28.0 45.0 5 0.13 ABBA vss dss dhs dck_n dck_p {dss 0.8 vss 0 dhs
 pair dummy_load_a 36.0 36.0 3 0.13 ABBA vdd dsm dhm vdd vdd {dsm 0.8 vdd 0 dhm -0.8}
 pair dummy_load_b 36.0 45.0 3 0.13 ABBA vdd dss dhs vdd vdd {dss 0.8 vdd 0 dhs -0.8}
 foreach y {36.0 45.0} {
-  hwire metal3 30.3 33.7 [expr {$y + 0.8}]
-  hwire metal3 30.3 33.7 [expr {$y - 0.8}]
+  hwire metal2 30.3 33.7 [expr {$y + 0.8}]
+  hwire metal2 30.3 33.7 [expr {$y - 0.8}]
   guard_tap 28.0 8 0.13 -1 $y 3
-  hwire metal3 24.0 25.7 $y
-  via 3 4 24.2 $y
-  foreach row [list [expr {$y + 2.04}] $y [expr {$y - 2.04}]] {
-    via 3 4 39.0 $row
-  }
+  hwire metal2 24.0 25.7 $y
+  via 2 4 24.2 $y
+  via 3 4 39.0 [expr {$y + 2.04}]
+  via 2 4 39.0 $y
+  via 3 4 39.0 [expr {$y - 2.04}]
   hwire metal3 38.3 39.2 [expr {$y + 2.04}] 0.3
-  hwire metal3 38.3 39.2 $y
+  hwire metal2 38.3 39.2 $y
   hwire metal3 38.3 39.2 [expr {$y - 2.04}] 0.3
 }
 vwire metal4 39.0 [expr {$yR + 4.9}] 47.04

@@ -27,6 +27,15 @@ def rows(config):
     return found + text.get("spec", [])
 
 
+def drawn_cells(config):
+    """{bench: [drawn cells it simulates from their extraction]} of the configuration."""
+    text = tomllib.loads(Path(config).read_text())
+    drawn = {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
+    if text.get("library", {}).get("layout"):
+        drawn |= set(text["library"].get("cells", []))
+    return {bench["name"]: sorted(drawn & set(bench.get("cell", []))) for bench in text.get("bench", [])}
+
+
 def limit(row):
     parts = []
     if "min" in row:
@@ -51,6 +60,7 @@ def entries(config, values_csv, run):
     with open(values_csv, newline="") as handle:
         for entry in csv.DictReader(handle):
             measured.setdefault(entry["row"], []).append((entry["where"], float(entry["value"]), entry["netlist"]))
+    drawn = drawn_cells(config)
     found = []
     for row in rows(config):
         unit = row.get("unit", "")
@@ -60,6 +70,9 @@ def entries(config, values_csv, run):
             continue
         where, value, netlist = worst(row, measured[row["name"]])
         source = {"schematic": "schematic", "extracted": "extracted"}.get(netlist, netlist)
+        extracted = drawn.get(row["figure"].split(".")[0], [])
+        if source == "schematic" and extracted:
+            source = f"schematic, {' and '.join(extracted)} extracted"
         if row["figure"].startswith("model."):
             source = "model"
         elif row["figure"].startswith("logic."):

@@ -2,10 +2,12 @@
 # test_divider.py  Tests of the divider bench's sweep and modes
 # ----------------------------------------------------------------------
 
+import json
 import os
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -73,17 +75,26 @@ def test_div2q_mode_ignores_a_stopped_cml_divider():
 # Figures printed
 # ----------------------------------------------------------------------
 
+def drive_file(path, corners):
+    path.write_text(json.dumps({"run": "a test", "corners": corners}))
+    return path
+
+
 @pytest.fixture
-def bench(monkeypatch):
-    """The bench with its simulations replaced: the VCO drive is fixed, and the source divides to 7.1 GHz."""
+def bench(monkeypatch, tmp_path):
+    """The bench with its simulations replaced: the VCO drive is fixed, the same in the drive
+    file at tt, and the source divides to 7.1 GHz."""
     sources = []
 
     def source(corner, swing, common, ohm, block="chain"):
         sources.append(ThresholdSource(7.1))
+        sources[-1].drive = (swing, common, ohm)
         return sources[-1]
 
-    monkeypatch.setattr(drive, "Corner", lambda: object())
-    monkeypatch.setattr(divider, "measure_vco", lambda corner, block="chain": (True, 0.275, 1.194, 158.7, -61.5))
+    recorded = {"vco_swing_v": 0.275, "vco_common_v": 1.194, "source_ohm": 158.7}
+    monkeypatch.setattr(divider, "DIV2Q_DRIVE", drive_file(tmp_path / "drive.json", {"tt": recorded}))
+    monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="tt"))
+    monkeypatch.setattr(divider, "measure_vco", lambda corner: (True, 0.275, 1.194, 158.7, -61.5))
     monkeypatch.setattr(divider, "Source", source)
     return sources
 
@@ -97,6 +108,29 @@ def test_div2q_mode_prints_the_high_end_and_drive(bench, capsys):
     assert printed(capsys) == {"vco_swing_v": "0.2750", "vco_common_v": "1.1940",
                                "source_ohm": "158.7", "f_high_ghz": "7.025"}
     assert min(bench[0].asked) == pytest.approx(divider.CENTRE_GHZ)
+    assert bench[0].drive == (0.275, 1.194, 158.7)
+
+
+def test_div2q_mode_takes_its_own_corner(bench, monkeypatch, capsys):
+    other = {"vco_swing_v": 0.188, "vco_common_v": 1.138, "source_ohm": 155.0}
+    wrong = {"vco_swing_v": 0.3, "vco_common_v": 1.2, "source_ohm": 160.0}
+    monkeypatch.setattr(divider, "DIV2Q_DRIVE",
+                        drive_file(Path(divider.DIV2Q_DRIVE).parent / "two.json", {"tt": wrong, "ss_hot": other}))
+    monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="ss_hot"))
+    assert divider.main(["--block", "div2q"]) == 0
+    assert bench[0].drive == (0.188, 1.138, 155.0)
+
+
+def test_div2q_mode_without_the_corner_or_file_fails(bench, monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="ff_cold"))
+    assert divider.main(["--block", "div2q"]) == 1
+    monkeypatch.setattr(divider, "DIV2Q_DRIVE", tmp_path / "missing.json")
+    monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="tt"))
+    assert divider.main(["--block", "div2q"]) == 1
+    (tmp_path / "garbled.json").write_text("{not json")
+    monkeypatch.setattr(divider, "DIV2Q_DRIVE", tmp_path / "garbled.json")
+    assert divider.main(["--block", "div2q"]) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_chain_mode_keeps_its_figures(bench, capsys):
@@ -106,7 +140,7 @@ def test_chain_mode_keeps_its_figures(bench, capsys):
 
 
 def test_div2q_not_dividing_at_the_centre_fails(bench, monkeypatch, capsys):
-    monkeypatch.setattr(divider, "measure_vco", lambda corner, block="chain": (False, 0.275, 1.194, 158.7, None))
+    monkeypatch.setattr(divider, "Source", lambda corner, swing, common, ohm, block="chain": ThresholdSource(6.0))
     assert divider.main(["--block", "div2q"]) == 1
     assert capsys.readouterr().out == ""
 
