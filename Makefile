@@ -8,7 +8,7 @@ SIGNOFF_JOBS  ?= $(shell nproc)
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
-.PHONY: all venv test signoff pending results plots crossings clean logic-build logic layout
+.PHONY: all venv test signoff pending results plots crossings clean logic-build logic layout layout-plot
 
 all: test
 
@@ -60,6 +60,10 @@ build/layout/div2q.gds: layout/div2q.tcl layout/extblock.py
 	@grep "div2q:" build/layout/magic.log
 	test -s build/layout/div2q.gds
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/div2q.gds
+
+# The layout plot of the datasheet, from the GDS that make layout builds
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/layout_plot.py --gds build/layout/div2q.gds --out doc/plots/div2q_layout.png
 
 # Whole sign-off, every corner: the drawn divider, then the IP
 signoff: venv layout

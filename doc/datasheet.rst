@@ -109,68 +109,68 @@ in signoff/pending with their reasons.
      - Run
    * - vco_low
      - <= 6.24
-     - 5.941
+     - 5.922
      - GHz
      - ff_cold
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - vco_high
      - >= 6.56
-     - 6.825
+     - 6.782
      - GHz
      - ss_hot
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - vco_overlap
      - >= 33.34
-     - 39.85
+     - 40.03
      - %
      - ss_hot
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - divider_low
      - <= 5.9
      - 5.4
      - GHz
      - tt
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - divider_high
      - >= 6.9
-     - 6.9
+     - 6.65
      - GHz
      - ss_hot
-     - schematic
-     - yes
-     - CI run of ee96853 on 2026-12-21
+     - schematic, div2q extracted
+     - no
+     - CI run of 5470502 on 2026-12-21
    * - iq_phase
      - >= -2.5 and <= 2.5
-     - -3.001
+     - 2.823
      - deg
      - ss_hot, 3sigma of 10 samples
-     - schematic
+     - schematic, div2q extracted
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - spur
      - <= -45
-     - -94.49
+     - -95.57
      - dBc
      - ff_cold
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - spur_stretch (stretch)
      - <= -48
-     - -94.49
+     - -95.57
      - dBc
      - ff_cold
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - spur_mismatch
      - <= -45
      - -89.32
@@ -178,103 +178,103 @@ in signoff/pending with their reasons.
      - tt sample 1
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - bandwidth
      - >= 2.5 and <= 5
-     - 4.92
+     - 4.963
      - MHz
      - ff_cold
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - peaking
      - <= 1.5
-     - 0.859
+     - 0.853
      - dB
      - ff_cold
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - lock_time
      - <= 10
-     - 8.372
+     - 8.371
      - us
      - ss_hot
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - lor_flag
      - <= 200
-     - 107.8
+     - 109.7
      - ns
-     - tt
+     - ff_cold
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - jitter
      - <= 1.5
-     - 0.3027
+     - 0.2756
      - ps
      - tt
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - jitter_stretch (stretch)
      - <= 1.1
-     - 0.3027
+     - 0.2756
      - ps
      - tt
      - model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - power
      - <= 36
-     - 31.59
+     - 31.63
      - mW
      - tt
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - lock_typical
      - <= 10
-     - 3.043
+     - 2.891
      - ps
      - tt
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - lock_corners
      - <= 10
-     - 8.365
+     - 5.249
      - ps
      - ss_hot
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - lock_count
      - <= 0
      - 0
      -
      - tt
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - lock_sign
      - >= 0.5 and <= 2
-     - 1.004
+     - 0.4194
      -
-     - tt
-     - schematic
-     - yes
-     - CI run of ee96853 on 2026-12-21
+     - ss_hot
+     - schematic, div2q extracted
+     - no
+     - CI run of 5470502 on 2026-12-21
    * - model_agreement
      - <= 20
-     - 9.66
+     - 9.82
      - %
      - tt
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - stop_pulse
      - >= 125
      - 152.4
@@ -282,7 +282,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - logic_failures
      - <= 0
      - 1
@@ -290,7 +290,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - logic_unknown
      - <= 0
      - 0
@@ -298,7 +298,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - setup_slack
      - >= 0
      - not measured
@@ -330,7 +330,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - bias_start
      - <= 250
      - 126.8
@@ -338,7 +338,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - vwin_low
      - >= 0.32 and <= 0.38
      - 0.3737
@@ -346,7 +346,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - vwin_high
      - >= 0.32 and <= 0.38
      - 0.3731
@@ -354,7 +354,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - interp_width
      - <= 100
      - 36.86
@@ -362,7 +362,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - interp_tap_min
      - >= 406
      - 419.2
@@ -370,7 +370,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - interp_tap_max
      - <= 844
      - 802.9
@@ -378,7 +378,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - interp_updn_skew
      - <= 5
      - 10.65
@@ -386,7 +386,7 @@ in signoff/pending with their reasons.
      - tt sample 2
      - schematic
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - pfd_reset
      - >= 150
      - 202.6
@@ -394,7 +394,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - pfd_skew
      - >= -3 and <= 3
      - -0.7438
@@ -402,7 +402,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - pfd_gain
      - >= 1
      - 1
@@ -410,7 +410,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - pump_up
      - >= 128 and <= 192
      - 144.4
@@ -418,7 +418,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - pump_dn
      - >= 128 and <= 192
      - 143.8
@@ -426,7 +426,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - pump_match
      - <= 2
      - 1.908
@@ -434,7 +434,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - clamp_low
      - >= 0.25
      - 0.1253
@@ -442,7 +442,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - clamp_high
      - >= 0.25
      - 0.1323
@@ -450,7 +450,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - park
      - <= 5
      - 1.606
@@ -458,7 +458,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - static_offset
      - >= -0.3 and <= 0.3
      - 0.4742
@@ -466,7 +466,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - spur_corners
      - <= -45
      - -97.55
@@ -474,23 +474,23 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - device_voltage
      - <= 1.65
-     - 1.615
+     - 1.618
      - V
      - ff_cold
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - divider_margin
      - >= 0
-     - -147.7
+     - -151.9
      - mV
      - ff_cold
-     - schematic
+     - schematic, div2q extracted
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - tspc_f_max
      - >= 1
      - 3.6
@@ -498,7 +498,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - cml2cmos_duty
      - >= 47 and <= 53
      - 52.47
@@ -506,7 +506,7 @@ in signoff/pending with their reasons.
      - tt sample 4
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - cml2cmos_iq
      - >= -1 and <= 1
      - -5.76
@@ -514,7 +514,7 @@ in signoff/pending with their reasons.
      - tt, 3sigma of 10 samples
      - schematic
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - outmux_duty
      - >= 47 and <= 53
      - 52.91
@@ -522,7 +522,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - outmux_order
      - >= 0 and <= 117
      - 390.7
@@ -530,7 +530,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - no
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - outmux_bypass_skew
      - <= 78
      - 6.39
@@ -538,31 +538,31 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - duty_clk_i
      - >= 47 and <= 53
-     - 52.47
+     - 52.45
      - %
      - tt
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - duty_clk_q
      - >= 47 and <= 53
-     - 52.34
+     - 52.32
      - %
      - tt
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - iq_clk
      - >= -2.5 and <= 2.5
-     - 0.959
+     - 1.816
      - deg
      - ff_cold
-     - schematic
+     - schematic, div2q extracted
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
    * - lor_stop
      - <= 2
      - 1.51
@@ -570,7 +570,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - CI run of ee96853 on 2026-12-21
+     - CI run of 5470502 on 2026-12-21
 
 .. end of results
 
@@ -586,7 +586,7 @@ delays, ripple and net current of a lock run of the transistor detector,
 interpolator and pump. The band search can leave its band up to half a
 band step and one count from the target at vpark, so each figure is given
 at the lowest, middle and highest lock point, with the pump trim that the
-logic sets there. The table below gives them from the CI run of ee96853.
+logic sets there. The table below gives them from the CI run of 5470502.
 
 .. list-table::
    :header-rows: 1
@@ -600,33 +600,34 @@ logic sets there. The table below gives them from the CI run of ee96853.
      - Peaking (dB)
    * - tt
      - lowest, middle, highest
-     - 0.375, 0.701, 0.779
-     - 370, 449, 473
-     - 201, 142, 142
-     - 4.17, 3.49, 3.70
-     - 0.62, 0.70, 0.67
+     - 0.388, 0.480, 0.790
+     - 396, 414, 485
+     - 194, 194, 135
+     - 4.32, 4.56, 3.60
+     - 0.60, 0.58, 0.68
    * - ss_hot
      - lowest, middle, highest
-     - 0.350, 0.631, 0.748
-     - 275, 516, 549
-     - 157, 134, 111
-     - 2.62, 4.54, 3.87
-     - 0.74, 0.51, 0.57
+     - 0.350, 0.703, 0.748
+     - 270, 534, 543
+     - 158, 111, 111
+     - 2.58, 3.77, 3.84
+     - 0.75, 0.58, 0.57
    * - ff_cold
      - lowest, middle, highest
-     - 0.418, 0.538, 0.822
-     - 388, 382, 383
-     - 253, 216, 177
-     - 4.92, 4.03, 3.27
-     - 0.64, 0.74, 0.86
+     - 0.417, 0.602, 0.823
+     - 385, 375, 379
+     - 258, 220, 181
+     - 4.96, 4.03, 3.30
+     - 0.64, 0.74, 0.85
 
 The middle point is the corner's own lock point. The lowest point at
 ss_hot is held at the low vwin flag, where lock is still declared. The
 control-voltage budget (the furthest lock point, the band's drift over
 -40 to 105 C, and the tolerances of vpark and of the vwin flags) closes at
-ff_cold (0.276 V and 0.256 V needed against 0.280 V) but not at tt (0.299 V
-needed below vpark against 0.250 V) or ss_hot (0.620 V below and 0.243 V
-above against 0.220 V). Where it does not close, a rail flag that persists
+no corner: 0.291 V below vpark and 0.263 V above are needed against
+0.250 V at tt, 0.620 V and 0.251 V against 0.220 V at ss_hot, and 0.284 V
+below against 0.280 V at ff_cold, where the side above closes (0.264 V).
+Where it does not close, a rail flag that persists
 a whole window after lock steps the band towards the centre with the
 outputs stopped, and the logic relocks; the logic bench's drift cases run
 that step.
@@ -638,11 +639,12 @@ three lock points of each corner is drawn below.
 
 The settling run on the transistor detector, interpolator and pump, with
 the phase-domain oscillator fitted to the corner's VCO, is drawn below with
-the fitted model's step response. The runs end 3.04 ps off at tt,
-8.37 ps at ss_hot and 6.72 ps at ff_cold, and the model fitted at each
+the fitted model's step response. The runs end 2.89 ps off at tt,
+5.25 ps at ss_hot and 3.12 ps at ff_cold, and the model fitted at each
 corner (the same block runs, with the pump's net current at zero phase
-error) stays within 9.7%, 9.5% and 8.6% of the start error of the run over
-the whole settling window (CI run of ee96853, limit 20%).
+error) stays within 9.8%, 6.4% and 8.4% of the start error of the run over
+the whole settling window (CI run of 5470502, limit 20%). The VCO runs of
+both benches carry the extracted div2q as the tank's load.
 
 .. image:: plots/lock_tt.png
 
@@ -654,7 +656,7 @@ from .noise at frozen bias points and simulated sensitivities, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's sensitivity comes from small charge kicks at several
 phases of its cycle in one transient. The table below gives the estimate
-by source at the corner's own lock point, in fs rms, from the CI run of ee96853.
+by source at the corner's own lock point, in fs rms, from the CI run of 5470502.
 
 .. list-table::
    :header-rows: 1
@@ -664,45 +666,45 @@ by source at the corner's own lock point, in fs rms, from the CI run of ee96853.
      - ss_hot
      - ff_cold
    * - reference path
-     - 51
-     - 84
+     - 52
+     - 83
      - 32
    * - detector, interpolator and pump
-     - 233
-     - 354
-     - 133
+     - 213
+     - 372
+     - 132
    * - pump bias
-     - 9
-     - 18
+     - 8
+     - 19
      - 5
    * - filter resistors
-     - 88
-     - 127
-     - 67
+     - 73
+     - 141
+     - 66
    * - VCO
-     - 99
-     - 146
-     - 75
+     - 91
+     - 156
+     - 69
    * - VCO tail bias
-     - 102
-     - 110
-     - 142
+     - 81
+     - 135
+     - 134
    * - feedback dividers
-     - 59
-     - 112
+     - 62
+     - 111
      - 37
    * - cml2cmos and outmux
-     - 61
-     - 134
-     - 29
+     - 64
+     - 137
+     - 30
    * - total
-     - 303
-     - 461
-     - 227
+     - 276
+     - 489
+     - 218
 
-The total at tt, 0.30 ps, meets the 1.5 ps limit and the 1.1 ps stretch
+The total at tt, 0.28 ps, meets the 1.5 ps limit and the 1.1 ps stretch
 row. The VCO tail takes nbias through its own filter (vco_bias), which
-brought its row at tt from 195 fs to about 100 fs.
+brought its row at tt from 195 fs to under 100 fs.
 
 7 Spur
 ======
@@ -710,8 +712,8 @@ brought its row at tt from 195 fs to about 100 fs.
 The reference spur at 400 MHz offset is computed from the pump current of
 a lock run through the filter's transimpedance and the Kvco of each lock
 point, scaled by the trimmed pump current, and divided by 2 for the
-3.2 GHz output. The worst lock point gives -112.8 dBc at tt, -105.0 dBc at
-ss_hot and -94.5 dBc at ff_cold (CI run of ee96853), against the -45 dBc
+3.2 GHz output. The worst lock point gives -110.6 dBc at tt, -110.0 dBc at
+ss_hot and -95.6 dBc at ff_cold (CI run of 5470502), against the -45 dBc
 limit and the -48 dBc stretch row.
 
 8 Lock and loss of reference
@@ -722,8 +724,8 @@ searches the band in four counted steps, closes the loop and declares lock
 after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
 or late, lock comes after 8.33 to 8.37 us (limit 10 us), and the
-loss-of-reference flag rises 102 to 108 ns after the last reference edge
-(limit 200 ns), both in the CI run of ee96853. The waveforms below come from the
+loss-of-reference flag rises 106 to 110 ns after the last reference edge
+(limit 200 ns), both in the CI run of 5470502. The waveforms below come from the
 logic bench's loss-of-reference case at tt: lor rises, the pump parks, both
 outputs stop, and the loop searches and relocks when the reference
 returns.
@@ -734,16 +736,65 @@ returns.
 =======
 
 The analog IP draws 31.6 mW at tt in lock over ten reference cycles on the
-whole transistor deck (CI run of ee96853, limit 36 mW), 22.4 mW at ss_hot
-and 42.7 mW at ff_cold. The power of the routed logic comes with its flow
+whole transistor deck with the extracted div2q (CI run of 5470502, limit
+36 mW), 22.5 mW at ss_hot and 42.8 mW at ff_cold. The power of the routed logic comes with its flow
 and is not given yet.
 
-10 Design files
+10 Layout
+=========
+
+div2q is the drawn block. It is laid out in Magic by layout/div2q.tcl from
+the kit's device generators, with common-centroid pairs, mirrored I and Q
+latches and the dummy clock input on Q, and signed off on its own by
+signoff/div2q.toml: the kit's DRC, LVS against spice/div2q.spice, and the
+highest frequency that it halves into I and Q, driven by a source of the
+VCO's drive at the corner and loaded by the next stages as in the IP.
+Every bench of the IP that holds div2q simulates its extraction. Its
+figures are given below.
+
+The drawn block covers 6667 um² (its bounding box) and carries 314 fF of
+extracted wiring capacitance (CI run of 5470502). The table below gives
+its figures on the extracted layout beside those on its schematic with
+the estimated 8 fF a side (clean-clone CI run of f26e643), each as tt,
+ss_hot, ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Extracted layout
+     - Schematic
+   * - div2q alone, highest frequency halved (GHz)
+     - 6.9 or more
+     - 8.4 or more (top of the sweep), 6.9, 8.4 or more
+     - not run
+   * - chain, lowest frequency divided (GHz)
+     - 5.9 or less
+     - 5.4, 5.4, 5.4 (bottom of the sweep)
+     - 5.4, 5.4, 5.4
+   * - chain, highest frequency divided (GHz)
+     - 6.9 or more
+     - 7.4, 6.65, 7.4
+     - 7.4, 6.9, 7.4
+   * - I/Q phase error, 3 sigma of 10 samples (deg)
+     - within 2.5
+     - 2.64, 2.82, 2.74
+     - 2.33, -3.00, 2.29
+
+The chain's high end at ss_hot and the I/Q error are not met on the
+extracted layout and stand in signoff/pending.
+
+.. image:: plots/div2q_layout.png
+   :width: 60%
+
+11 Design files
 ===============
 
 The blocks are hand-written SPICE subcircuits in spice/, one a file, with
 the top level in spice/kaiden_clock.spice; the coil is a pi model in
 models/coil.spice, outside every block. The logic is in rtl/, the model in
-model/, and the benches in benches/. No block is drawn yet, so every
-figure in this datasheet comes from the schematics with estimated wire
-loads or from the model fitted to them.
+model/, the benches in benches/ and the layout script in layout/. Figures
+of the benches that hold div2q come from its extracted layout with the
+other blocks as schematics; every other figure comes from the schematics
+with estimated wire loads or from the model fitted to them.

@@ -29,74 +29,74 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 
 | Row | Limit | Figure | Unit | Corner | Source | Met | Run |
 |---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.941 | GHz | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| vco_high | >= 6.56 | 6.825 | GHz | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| vco_overlap | >= 33.34 | 39.85 | % | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| divider_low | <= 5.9 | 5.4 | GHz | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| divider_high | >= 6.9 | 6.9 | GHz | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| iq_phase | >= -2.5 and <= 2.5 | -3.001 | deg | ss_hot, 3sigma of 10 samples | schematic | no | CI run of ee96853 on 2026-12-21 |
-| spur | <= -45 | -94.49 | dBc | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
-| spur_stretch (stretch) | <= -48 | -94.49 | dBc | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
-| spur_mismatch | <= -45 | -89.32 | dBc | tt sample 1 | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| bandwidth | >= 2.5 and <= 5 | 4.92 | MHz | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
-| peaking | <= 1.5 | 0.859 | dB | ff_cold | model | yes | CI run of ee96853 on 2026-12-21 |
-| lock_time | <= 10 | 8.372 | us | ss_hot | model | yes | CI run of ee96853 on 2026-12-21 |
-| lor_flag | <= 200 | 107.8 | ns | tt | model | yes | CI run of ee96853 on 2026-12-21 |
-| jitter | <= 1.5 | 0.3027 | ps | tt | model | yes | CI run of ee96853 on 2026-12-21 |
-| jitter_stretch (stretch) | <= 1.1 | 0.3027 | ps | tt | model | yes | CI run of ee96853 on 2026-12-21 |
-| power | <= 36 | 31.59 | mW | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| lock_typical | <= 10 | 3.043 | ps | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| lock_corners | <= 10 | 8.365 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| lock_count | <= 0 | 0 |  | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| lock_sign | >= 0.5 and <= 2 | 1.004 |  | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| model_agreement | <= 20 | 9.66 | % | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| stop_pulse | >= 125 | 152.4 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| logic_failures | <= 0 | 1 |  | tt | logic bench on the model | no | CI run of ee96853 on 2026-12-21 |
-| logic_unknown | <= 0 | 0 |  | tt | logic bench on the model | yes | CI run of ee96853 on 2026-12-21 |
+| vco_low | <= 6.24 | 5.922 | GHz | ff_cold | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| vco_high | >= 6.56 | 6.782 | GHz | ss_hot | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| vco_overlap | >= 33.34 | 40.03 | % | ss_hot | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| divider_low | <= 5.9 | 5.4 | GHz | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| divider_high | >= 6.9 | 6.65 | GHz | ss_hot | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
+| iq_phase | >= -2.5 and <= 2.5 | 2.823 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
+| spur | <= -45 | -95.57 | dBc | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
+| spur_stretch (stretch) | <= -48 | -95.57 | dBc | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
+| spur_mismatch | <= -45 | -89.32 | dBc | tt sample 1 | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| bandwidth | >= 2.5 and <= 5 | 4.963 | MHz | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
+| peaking | <= 1.5 | 0.853 | dB | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
+| lock_time | <= 10 | 8.371 | us | ss_hot | model | yes | CI run of 5470502 on 2026-12-21 |
+| lor_flag | <= 200 | 109.7 | ns | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
+| jitter | <= 1.5 | 0.2756 | ps | tt | model | yes | CI run of 5470502 on 2026-12-21 |
+| jitter_stretch (stretch) | <= 1.1 | 0.2756 | ps | tt | model | yes | CI run of 5470502 on 2026-12-21 |
+| power | <= 36 | 31.63 | mW | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| lock_typical | <= 10 | 2.891 | ps | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| lock_corners | <= 10 | 5.249 | ps | ss_hot | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| lock_count | <= 0 | 0 |  | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| lock_sign | >= 0.5 and <= 2 | 0.4194 |  | ss_hot | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
+| model_agreement | <= 20 | 9.82 | % | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| stop_pulse | >= 125 | 152.4 | ps | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| logic_failures | <= 0 | 1 |  | tt | logic bench on the model | no | CI run of 5470502 on 2026-12-21 |
+| logic_unknown | <= 0 | 0 |  | tt | logic bench on the model | yes | CI run of 5470502 on 2026-12-21 |
 | setup_slack | >= 0 | not measured | ns |  |  | no |  |
 | hold_slack | >= 0 | not measured | ns |  |  | no |  |
 | route_violations | <= 0 | not measured |  |  |  | no |  |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of ee96853 on 2026-12-21 |
-| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| pump_up | >= 128 and <= 192 | 144.4 | uA | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| pump_dn | >= 128 and <= 192 | 143.8 | uA | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| pump_match | <= 2 | 1.908 | % | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| clamp_low | >= 0.25 | 0.1253 | V | ff_cold | schematic | no | CI run of ee96853 on 2026-12-21 |
-| clamp_high | >= 0.25 | 0.1323 | V | ff_cold | schematic | no | CI run of ee96853 on 2026-12-21 |
-| park | <= 5 | 1.606 | mV | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| static_offset | >= -0.3 and <= 0.3 | 0.4742 | uA | ss_hot | schematic | no | CI run of ee96853 on 2026-12-21 |
-| spur_corners | <= -45 | -97.55 | dBc | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| device_voltage | <= 1.65 | 1.615 | V | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| divider_margin | >= 0 | -147.7 | mV | ff_cold | schematic | no | CI run of ee96853 on 2026-12-21 |
-| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of ee96853 on 2026-12-21 |
-| outmux_duty | >= 47 and <= 53 | 52.91 | % | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| outmux_order | >= 0 and <= 117 | 390.7 | ps | tt | schematic | no | CI run of ee96853 on 2026-12-21 |
-| outmux_bypass_skew | <= 78 | 6.39 | ps | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| duty_clk_i | >= 47 and <= 53 | 52.47 | % | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| duty_clk_q | >= 47 and <= 53 | 52.34 | % | tt | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| iq_clk | >= -2.5 and <= 2.5 | 0.959 | deg | ff_cold | schematic | yes | CI run of ee96853 on 2026-12-21 |
-| lor_stop | <= 2 | 1.51 | ns | ss_hot | schematic | yes | CI run of ee96853 on 2026-12-21 |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of 5470502 on 2026-12-21 |
+| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| pump_up | >= 128 and <= 192 | 144.4 | uA | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| pump_dn | >= 128 and <= 192 | 143.8 | uA | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| pump_match | <= 2 | 1.908 | % | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| clamp_low | >= 0.25 | 0.1253 | V | ff_cold | schematic | no | CI run of 5470502 on 2026-12-21 |
+| clamp_high | >= 0.25 | 0.1323 | V | ff_cold | schematic | no | CI run of 5470502 on 2026-12-21 |
+| park | <= 5 | 1.606 | mV | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| static_offset | >= -0.3 and <= 0.3 | 0.4742 | uA | ss_hot | schematic | no | CI run of 5470502 on 2026-12-21 |
+| spur_corners | <= -45 | -97.55 | dBc | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| device_voltage | <= 1.65 | 1.618 | V | ff_cold | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| divider_margin | >= 0 | -151.9 | mV | ff_cold | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
+| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of 5470502 on 2026-12-21 |
+| outmux_duty | >= 47 and <= 53 | 52.91 | % | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| outmux_order | >= 0 and <= 117 | 390.7 | ps | tt | schematic | no | CI run of 5470502 on 2026-12-21 |
+| outmux_bypass_skew | <= 78 | 6.39 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| duty_clk_i | >= 47 and <= 53 | 52.45 | % | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| duty_clk_q | >= 47 and <= 53 | 52.32 | % | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| iq_clk | >= -2.5 and <= 2.5 | 1.816 | deg | ff_cold | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
+| lor_stop | <= 2 | 1.51 | ns | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending, and the rows of the logic's flow are not built yet. The loop on transistors locks at every corner: the settling run starts 110 ps off in the band the search leaves and ends 3.04 ps off at tt, 8.37 ps at ss_hot and 6.72 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.7%, 9.5% and 8.6% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 1.00 at tt, 1.10 at ss_hot, 1.35 at ff_cold), and draws 31.6 mW at tt. The model gives 2.62 to 4.92 MHz of bandwidth and at most 0.86 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -94.5 dBc at worst, 0.30 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 108 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
+Every row that a run gives is met but those listed in signoff/pending, and the rows of the logic's flow are not built yet. The loop on transistors locks at every corner: the settling run starts at least 100 ps off in the band the search leaves and ends 2.89 ps off at tt, 5.25 ps at ss_hot and 3.12 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.8%, 6.4% and 8.4% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.92 at tt, 0.42 at ss_hot, 1.38 at ff_cold; the row's floor of 0.5 is missed at ss_hot), and draws 31.6 mW at tt. The model gives 2.58 to 4.96 MHz of bandwidth and at most 0.85 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.6 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
 
-The rows still missed are iq_phase at ss_hot, where the divider bench now drives div2q from the VCO's own 0.18 V a side; the loss_of_lock case of the logic bench, where a free-running VCO within a count of the target is declared locked; the order of the I and Q stops at tt and ss_hot in the output pair; the clamps, the static pump offset at ss_hot and ff_cold, the interpolator's UP and DN skew, div2q's stacked-device margin and the converters' I/Q error. signoff/pending gives each with its best figure and attempts.
+The rows still missed are divider_high at ss_hot and iq_phase at every corner, both on the extracted div2q (section 3.1); lock_sign at ss_hot, where the extracted div2q loads the tank a little more and the lock point moves up to a vctrl where the ten cycles on transistors correct too little; the loss_of_lock case of the logic bench, where a free-running VCO within a count of the target is declared locked; the order of the I and Q stops at tt and ss_hot in the output pair; the clamps, the static pump offset at ss_hot and ff_cold, the interpolator's UP and DN skew, div2q's stacked-device margin and the converters' I/Q error. signoff/pending gives each with its best figure and attempts.
 
-The clean-clone CI run of ee96853 took 2886 s on 8 cores and ended SIGNOFF OPEN, with every failure on the pending list, and 307.5 bench minutes in all (scripts/bench_minutes.py): the settle bench took 19.1 to 24.4 minutes a corner within its 30, the cycles bench 14.8 to 18.1 against the 15 planned, and the model bench 6.2 to 6.6 within its 10. The settle and model benches now run their lock runs, noise decks, start run and VCO decks beside each other, because a full machine slows each ngspice run by about 1.4 times and the settle bench had reached its time-out (doc/notes/settle-run-time.rst). The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
+The clean-clone CI run of 5470502 took 3353 s on 8 cores. signoff/div2q.toml ended SIGNOFF PASS and signoff/pll.toml SIGNOFF FAIL, on lock_sign at ss_hot alone, which that commit did not yet list; it is listed since. The run summed 18.9 bench minutes for div2q and 294.7 for the IP (scripts/bench_minutes.py): the settle bench took 15.4 to 21.7 minutes a corner within its 30, the cycles bench 13.8 to 17.6 against the 15 planned, and the model bench 5.7 to 6.8 within its 10. The settle and model benches run their lock runs, noise decks, start run and VCO decks beside each other, because a full machine slows each ngspice run by about 1.4 times (doc/notes/settle-run-time.rst). The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
 
-The rows are judged on schematics with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the divider and iq rows, whose source is the extracted div2q, stand on its schematic until it is drawn.
+div2q is drawn, and every bench of signoff/pll.toml that holds it (vco, divider, iq, model, settle, cycles) simulates its extracted netlist; the other blocks are schematics with their junction areas, and the top-level wires around them keep their estimated loads. The drawn block is signed off on its own by signoff/div2q.toml (section 3.1).
 
 ## 3 Blocks
 
@@ -126,6 +126,26 @@ The loop is planned for 160 uA of pump current, 430 MHz/V of Kvco at 6.4 GHz (th
 
 The control logic (rtl/, SystemVerilog) runs at 100 MHz from fb divided by 4, with a Gray-coded reference counter and an APB register block in the pclk domain; doc/registers.rst gives its ports, sequence and registers. The phase-domain model (model/) fits the loop at each corner from block runs of the same bench: the VCO frequency of each band at vpark and the tuning curve of the band the search leaves (model/tuning.py), the pump current through pump_trim at each trim, the filter's transimpedance, the tap delays, ripple and net current of a lock run, the park path and the VCO drift over temperature (benches/model_fit.py). model/pll.py gives the lock points, bandwidth, peaking and the cycle-by-cycle step response, model/noise.py the random jitter by source, and model/plant.py the time-domain loop that the logic bench closes around.
 
+### 3.1 Layout
+
+div2q is the one drawn block. layout/div2q.tcl draws it in Magic from the kit's device generators, places and wires it, and writes its GDS; `make layout` runs the script and then layout/extblock.py, which adds the EXTBlock layer that Magic leaves off the poly resistors. Neither GDS nor extraction is committed. The drawing is shown below (doc/plots/div2q_layout.png, drawn by scripts/layout_plot.py from the GDS that `make layout` builds).
+
+![div2q layout](doc/plots/div2q_layout.png)
+
+Each differential pair is one multi-finger device whose even strips are the shared source. Every group of two fingers drains into the odd strip between them, and the groups follow A B B A, so the clock pair, the data pairs and the hold pairs are common-centroid. The Q latch is the mirror image of the I latch about the block's centre line, and the two output trunks of each latch run 1.4 um apart. The clock input's coupling caps, gate resistors and bias mirror sit below the latches, and the dummy clock input on Q, a copy of the first cml_div2's clock input with its own bias mirror, sits at the Q outputs where that divider meets I outside the block. Ports are labelled on metal in the top cell, and the coil stays outside. The faults met while drawing it are in doc/notes/div2q-layout.rst.
+
+The drawn div2q covers 6667 um² (its bounding box) and carries 314 fF of extracted wiring capacitance in all. The table below sets its figures on the extracted layout (CI run of 5470502: signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain and I/Q) beside those on its schematic with the estimated 8 fF a side (clean-clone CI run of f26e643), at tt, ss_hot and ff_cold.
+
+| Figure | Limit | Extracted layout | Schematic |
+|---|---|---|---|
+| div2q alone, highest frequency halved into I and Q (GHz) | >= 6.9 | 8.4 or more (the top of the sweep), 6.9, 8.4 or more | not run |
+| whole chain, lowest frequency divided (GHz) | <= 5.9 | 5.4, 5.4, 5.4 (the bottom of the sweep) | 5.4, 5.4, 5.4 |
+| whole chain, highest frequency divided (GHz) | >= 6.9 | 7.4, 6.65, 7.4 | 7.4, 6.9, 7.4 |
+| I/Q phase error, 3 sigma of 10 samples (deg) | within 2.5 | 2.64, 2.82, 2.74 | 2.33, -3.00, 2.29 |
+| stacked-device margin (mV) | >= 0 | -88.7, -49.8, -151.9 | -61.5, -18.7, -147.7 |
+
+Extraction costs the chain's high end at ss_hot, where the first cml_div2 stops dividing at 6.78 GHz, and the I/Q error, where each Q output carries 27 to 28 fF of wiring against 23 to 24 fF on I because Q runs on to the dummy clock input inside the block. Both rows stay in signoff/pending. The first drawing had cost more (div2q's output amplitude at ss_hot fell from 0.287 V to 0.211 V), and drawing the strips on Metal1 only with the output trunks further apart won most of it back (doc/notes/div2q-layout.rst).
+
 ## 4 Verification
 
 The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot (ss, 1.14 V, 105 C, passives wcs, coil_q 10) and ff_cold (ff, 1.26 V, -40 C, passives bcs, coil_q 12).
@@ -148,8 +168,9 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
 | outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
 | logic | control logic in Icarus around the loop model (model/plant.py), no corner of its own | cocotb cases at the three corners of tests/cases/model_corners.json and a reset test for unknown outputs, giving failures and unknown_outputs |
+| div2q (signoff/div2q.toml) | the extracted div2q alone, with the schematics of bias, cml_div2 and cml2cmos as its bias and loads | highest frequency that div2q halves into I and Q, driven by a source of the VCO's swing, common mode and tank resistance at the corner (tests/cases/div2q_drive.json, written by scripts/div2q_drive.py from the divider bench of a named run), swept upward from 6.4 GHz to 8.4 GHz; the kit's DRC, LVS against spice/div2q.spice, area and wiring capacitance |
 
-The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; and give a band tie to the upper band in the search, which must fail logic_failures.
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its tail in layout/div2q.tcl, which LVS of the drawn div2q must catch.
 
 ## 5 Use
 
@@ -159,8 +180,9 @@ The commands below run from the project's root on a fresh machine. `make test` i
 |---|---|
 | `make test` | builds the Python environment (NumPy, SciPy, Matplotlib, pytest, cocotb) and runs the unit tests of the measurement code and the models |
 | `make logic-build` | builds the logic with Icarus and with yosys (read_slang) and fails on any warning not explained in rtl/explained_warnings.txt |
-| `make signoff` | runs `signoff run signoff/pll.toml` over every bench and corner |
+| `make layout` | draws div2q with Magic and writes build/layout/div2q.gds |
+| `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
-The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp) and yosys on the PATH.
+The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys and Magic on the PATH, and a Python with the klayout module in $PYTHON_EXE for the layout build.
