@@ -96,8 +96,8 @@ proc taps {type cx cy w offset} {
 # device, so "ABBA" is common-centroid. A gates join along the top row of
 # gate contacts and B gates along the bottom row. The strips carry metal1
 # only, because full-height metal2 on them doubles the drain to source
-# coupling, and the buses are on metal2
-# over the strips, and each list entry is {net y-offset}.
+# coupling. The buses that join them run across on metal2, one for each
+# {net y-offset} entry of the list.
 proc pair {name cx cy w l pattern source drain_a drain_b gate_a gate_b buses {type sg13_lv_nmos} {bus 0.4}} {
   set groups [string length $pattern]
   set nf     [expr {2 * $groups}]
@@ -146,8 +146,8 @@ proc pair {name cx cy w l pattern source drain_a drain_b gate_a gate_b buses {ty
   return [list $left $right $top $bottom]
 }
 
-# a via stack from a guard ring's left or right side (metal1) up to level hi
-proc guard_tap {cx nf l side y hi} {
+# a via stack from a tap strip beside a device (metal1) up to level hi
+proc tap_stack {cx nf l side y hi} {
   set x [expr {$cx + $side * ($nf / 2.0 * (($l) + 0.38) + 0.68)}]
   rect metal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
   via 1 $hi $x $y
@@ -185,7 +185,7 @@ proc latch {side clk_a clk_b tail_d tail_h out_p out_n in_p in_n} {
   pair ck_$tag $xC $yC 6 0.13 ABBAABBA vss $tail_d $tail_h $clk_a $clk_b \
       [list $tail_d 1.6 vss 0 $tail_h -1.6]
   foreach end {-1 1} {
-    set x [guard_tap $xC 16 0.13 $end $yC 3]
+    set x [tap_stack $xC 16 0.13 $end $yC 3]
     hwire metal2 [expr {$xC + $end * 4.3}] $x $yC
   }
 
@@ -358,12 +358,12 @@ via 2 4 -22.5 [expr {$yR + 4.9}]
 
 # bias taps and sources to the supplies
 foreach {strip x y w} {-12.88 -13.56 -29.45 0.4 12.51 13.19 -29.255 0.3 20.88 21.56 -29.255 0.3 {} 29.065 -29.0 0} {
-  guard_tap $x 0 0 0 $y 4
+  tap_stack $x 0 0 0 $y 4
   vwire metal4 $x -42.5 $y 0.4
   if {$strip ne ""} { hwire metal2 $strip $x $y $w }
 }
 foreach {cx side} {-12.0 -1 -12.0 1 12.0 -1 12.0 1 20.0 -1 20.0 1 30.0 -1 30.0 1} {
-  guard_tap $cx 2 0.5 $side -36.8 3
+  tap_stack $cx 2 0.5 $side -36.8 3
 }
 
 # nbias to both mirrors
@@ -444,7 +444,7 @@ pair dummy_load_b 36.0 45.0 3 0.13 ABBA vdd dss dhs vdd vdd {dss 0.8 vdd 0 dhs -
 foreach y {36.0 45.0} {
   hwire metal2 30.3 33.7 [expr {$y + 0.8}]
   hwire metal2 30.3 33.7 [expr {$y - 0.8}]
-  guard_tap 28.0 8 0.13 -1 $y 3
+  tap_stack 28.0 8 0.13 -1 $y 3
   hwire metal2 24.0 25.7 $y
   via 2 4 24.2 $y
   via 3 4 39.0 [expr {$y + 2.04}]
