@@ -8,7 +8,8 @@ SIGNOFF_JOBS  ?= $(shell nproc)
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
-.PHONY: all venv test signoff pending results plots crossings clean logic-build logic layout layout-plot
+.PHONY: all venv test signoff pending results plots crossings clean logic-build logic layout layout-plot \
+	lock-transistors
 
 all: test
 
@@ -97,6 +98,14 @@ crossings:
 	    -j $(SIGNOFF_JOBS) --out build/signoff/crossing_$$name > build/signoff/crossing_$$name.log 2>&1; \
 	  grep -E "^row " build/signoff/crossing_$$name.log || true; \
 	done
+
+# The whole loop on transistors at typical from a preset phase error until
+# it has settled (benches/loop.py transistors), outside CI: about an hour.
+# Its log and phase record stay in build/lock-transistors.
+lock-transistors: venv layout
+	status=0; signoff sim benches/lock_transistors.toml transistors --corner tt --samples 0 -j 1 \
+		--out build/lock-transistors > build/lock-transistors.log 2>&1 || status=$$?; \
+	cat build/lock-transistors.log; exit $$status
 
 clean:
 	rm -rf build

@@ -465,7 +465,8 @@ def probed_top():
     return path, "\n".join(lines) + "\n"
 
 
-def cycles_deck(files, top, vlock, band, align, stop, probes, vdd):
+def cycles_deck(files, top, vlock, band, align, stop, probes, vdd, error=CYCLES_ERROR,
+                record="cycles_waves.txt", title="Ten reference cycles on the transistor deck"):
     """One run: start-up with the pump off, a pause to align the reference to fb, then the measured cycles."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     ties = "\n".join(
@@ -473,7 +474,7 @@ def cycles_deck(files, top, vlock, band, align, stop, probes, vdd):
         for bit, value in enumerate(bits))
     level = vdd / 2
     look = align - 2.6 * REF_PERIOD
-    return f"""Ten reference cycles on the transistor deck
+    return f"""{title}
 {includes(files)}
 .include {top}
 .option method=trap
@@ -535,7 +536,7 @@ let path = ref_seen - 0.5e-9
 * fb edge after the pause by the injected error. Its source jumps at the
 * pause, so the pump stays off until the reference edge before that.
 let target = fb_second + 3 * period
-let delay = target - {CYCLES_ERROR:.6e} - path - period
+let delay = target - {error:.6e} - path - period
 let width = period / 2 - 50e-12
 let enable = delay + path + 0.3 * period
 let enable_end = enable + 50e-12
@@ -544,7 +545,7 @@ alter @vrefsrc[pulse] = [ 0 {vdd} $&delay 50p 50p $&width $&period ]
 alter @vensrc[pwl] = [ 0 0 $&enable 0 $&enable_end {vdd} ]
 delete all
 resume
-wrdata cycles_waves.txt {' '.join(probes)}
+wrdata {record} {' '.join(probes)}
 rusage all
 .endc
 .end
@@ -612,6 +613,75 @@ def cycles(corner, options):
     i_rises = i_rises[i_rises >= window[0]]
     q_rises = q_rises[q_rises >= i_rises[0]]
     print(f"iq_error_deg = {lm.iq_error_deg(i_rises, q_rises[q_rises < i_rises[-1]]):.3f}")
+
+
+# ----------------------------------------------------------------------
+# transistors: the whole loop on transistors until it has settled
+# ----------------------------------------------------------------------
+
+LOCK_ERROR     = CYCLES_ERROR       # preset phase error at pump enable
+LOCK_WITHIN    = 5e-12              # settled: within half the specification's lock limit
+
+
+def transistors(corner, options):
+    """The cycles deck, run on until the fitted loop has settled from LOCK_ERROR, then SETTLE_CYCLES more.
+
+    Outside CI (make lock-transistors): every block on transistors, the
+    logic's outputs tied as the logic drives them in lock.
+    """
+    band, vtune, frequency = vco_curve(corner, options.stand_ins)
+    vlock, (k1, _, _) = lock_point(vtune, frequency)
+    icp, _ = model_fit.pump_current(corner, vlock)
+    parts, _ = model_fit.filter_parts(corner, loop_design.design())
+    predicted = loop_design.settle_cycles(parts, LOCK_ERROR, LOCK_WITHIN, icp=icp, kvco=k1)
+    count = predicted + SETTLE_CYCLES
+    print(f"note: band {band}, lock at vtune {vlock:.4f} V, pump {icp * 1e6:.1f} uA, "
+          f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
+    print(f"note: the fitted loop settles within {LOCK_WITHIN * 1e12:g} ps of a "
+          f"{LOCK_ERROR * 1e12:g} ps start in {predicted} cycles; the run lasts {count} cycles")
+
+    files = support_file(corner, CYCLES_BLOCKS, options.stand_ins)
+    top_name, top_text = probed_top()
+    top = corner.directory / top_name
+    top.write_text(top_text)
+    level = corner.vdd / 2
+    probes = ["v(xip.ref_buf)", "v(fb)", "v(vctrl)", "v(xip.vtune)", "v(pump_en)"]
+    align = STARTUP_TIME + 3 * REF_PERIOD
+    stop = align + (count + 2.6) * REF_PERIOD
+    seconds, steps = simulate(corner, "transistors", cycles_deck(
+        files, top, vlock, band, align, stop, probes, corner.vdd, error=LOCK_ERROR,
+        record="transistors_waves.txt", title="Whole loop on transistors from a preset phase error"),
+        ["transistors_waves.txt"])
+
+    wave = waves.read(corner.directory / "transistors_waves.txt")
+    t = wave["time"]
+    feedback = waves.crossings(t, wave["v(fb)"], level, "rise")
+    reference = waves.crossings(t, wave["v(xip.ref_buf)"], level, "rise")
+    enabled = waves.crossings(t, wave["v(pump_en)"], level, "rise")
+    if enabled.size != 1:
+        raise BenchError(f"pump_en rose {enabled.size} times, not once")
+    after = reference[reference > enabled[0]]
+    times, errors = lm.phase_errors(after, feedback, REF_PERIOD)
+    if times.size < count:
+        raise BenchError(f"{times.size} paired cycles after the pump was enabled, not {count}")
+    outside = np.nonzero(np.abs(errors) > LOCK_WITHIN)[0]
+    settled = int(outside[-1] + 1) if outside.size else 0
+
+    with open(corner.directory / "transistors_phase.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["cycle", "reference_ns", "error_ps", "vctrl_v", "vtune_v"])
+        for cycle, (moment, error) in enumerate(zip(times, errors)):
+            table.writerow([cycle, f"{moment * 1e9:.4f}", f"{error * 1e12:.3f}",
+                            f"{np.interp(moment, t, wave['v(vctrl)']):.5f}",
+                            f"{np.interp(moment, t, wave['v(xip.vtune)']):.5f}"])
+    print(f"note: phase errors (ps) {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
+    print(f"start_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"settled_cycles = {settled}")
+    print(f"lock_error_ps = {abs(lm.peak_error(errors, SETTLE_CYCLES)) * 1e12:.3f}")
+    print(f"count_error = {lm.count_error(reference, feedback, times[0] - REF_PERIOD / 8, times[-1] + REF_PERIOD / 8)}")
+    print(f"simulated_ns = {stop * 1e9:.1f}")
+    print(f"run_minutes = {seconds / 60:.1f}")
+    print(f"time_points = {steps}")
 
 
 # ----------------------------------------------------------------------
@@ -790,7 +860,7 @@ def logic_entry(corner, kind, params, extra):
 
 # ----------------------------------------------------------------------
 
-MODES = {"settle": settle, "cycles": cycles, "model": model}
+MODES = {"settle": settle, "cycles": cycles, "model": model, "transistors": transistors}
 
 
 def main():
