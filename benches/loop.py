@@ -442,27 +442,42 @@ def settle_runs(corner, options, files, run, locked):
 # ----------------------------------------------------------------------
 
 def probed_top():
-    """The top netlist with a sense source between the pump and vctrl."""
+    """The top netlist with a sense source between the pump and vctrl, and one on each block's supply.
+
+    Returns (file name, text, {block: supply source}). The coil's centre tap
+    is the oscillator's supply, so the coil counts with the VCO.
+    """
     text = TOP_NETLIST.read_text()
     text = re.sub(r"\n\+", " ", text)
     lines = []
+    supplies = {}
     found = False
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             words[1] = "kaiden_clock_probed"
             line = " ".join(words)
-        elif words and words[0].lower() == "xpump":
-            if len(words) < 17 or words[14].lower() != "vctrl":
-                raise BenchError(f"{TOP_NETLIST}: Xpump does not end on vctrl vpark pump")
-            words[14] = "vctrl_pump"
-            line = " ".join(words) + "\nVpump vctrl_pump vctrl 0"
-            found = True
+        elif words and words[0].lower().startswith("x"):
+            name = words[0].lower()
+            if name == "xpump":
+                if len(words) < 17 or words[14].lower() != "vctrl":
+                    raise BenchError(f"{TOP_NETLIST}: Xpump does not end on vctrl vpark pump")
+                words[14] = "vctrl_pump"
+                found = True
+            nodes = [word.lower() for word in words[1:-1]]
+            extra = "\nVpump vctrl_pump vctrl 0" if name == "xpump" else ""
+            if "vdd" in nodes:
+                source = f"vsup_{name[1:]}"
+                words[1 + nodes.index("vdd")] = f"vdd_{name[1:]}"
+                extra += f"\n{source} vdd vdd_{name[1:]} 0"
+                block = "vco" if name in ("xvco", "xcoil") else name[1:]
+                supplies.setdefault(block, []).append(source)
+            line = " ".join(words) + extra
         lines.append(line)
     if not found:
         raise BenchError(f"{TOP_NETLIST}: no Xpump instance")
     path = TOP_NETLIST.name.replace(".spice", ".probed.spice")
-    return path, "\n".join(lines) + "\n"
+    return path, "\n".join(lines) + "\n", supplies
 
 
 def cycles_deck(files, top, vlock, band, align, stop, probes, vdd, error=CYCLES_ERROR,
@@ -559,12 +574,13 @@ def cycles(corner, options):
     print(f"note: band {band}, lock at vtune {vlock:.4f} V at {corner.name}")
 
     files = support_file(corner, CYCLES_BLOCKS, stand_ins)
-    top_name, top_text = probed_top()
+    top_name, top_text, supplies = probed_top()
     top = corner.directory / top_name
     top.write_text(top_text)
     level = corner.vdd / 2
     probes = ["v(xip.ref_buf)", "v(fb)", "v(clk_i)", "v(clk_q)", "v(vctrl)", "v(pump_en)",
               "i(vdd)", "i(v.xip.vpump)"]
+    probes += [f"i(v.xip.{source})" for sources in supplies.values() for source in sources]
 
     align = STARTUP_TIME + 3 * REF_PERIOD
     stop = align + (CYCLES_COUNT + 2.6) * REF_PERIOD
@@ -605,6 +621,13 @@ def cycles(corner, options):
     print(f"correction_ratio = {lm.correction_ratio(delivered, errors, PUMP_CURRENT):.4f}")
     power = lm.average_power(t, -wave["i(vdd)"], corner.vdd, *window)
     print(f"power_mw = {power * 1e3:.3f}")
+    blocks = {block: lm.average_power(t, sum(wave[f"i(v.xip.{source})"] for source in sources),
+                                      corner.vdd, *window) for block, sources in supplies.items()}
+    for block, value in blocks.items():
+        print(f"power_{block}_mw = {value * 1e3:.3f}")
+    if abs(sum(blocks.values()) - power) > 0.02 * power:
+        raise BenchError(f"the blocks draw {sum(blocks.values()) * 1e3:.3f} mW in all, "
+                         f"the supply gives {power * 1e3:.3f} mW")
     for side in ("i", "q"):
         duty = waves.duty(t, wave[f"v(clk_{side})"], level, start=window[0])
         print(f"duty_{side}_pct = {duty * 100:.2f}")
@@ -641,7 +664,7 @@ def transistors(corner, options):
           f"{LOCK_ERROR * 1e12:g} ps start in {predicted} cycles; the run lasts {count} cycles")
 
     files = support_file(corner, CYCLES_BLOCKS, options.stand_ins)
-    top_name, top_text = probed_top()
+    top_name, top_text, _ = probed_top()
     top = corner.directory / top_name
     top.write_text(top_text)
     level = corner.vdd / 2
@@ -829,12 +852,24 @@ def jitter_figures(corner, fitted, points, measured):
     # fails at the corner it is judged at; the other figures still stand.
     try:
         measured = measured.result()
-        total, table = noise.jitter(measured, pll.filter_parts(fitted),
-                                    pll.pump_current(fitted, middle[4]), middle[3],
-                                    td=fitted["delay_s"])
+        f, rows = noise.phase_spectra(measured, pll.filter_parts(fitted),
+                                      pll.pump_current(fitted, middle[4]), middle[3],
+                                      td=fitted["delay_s"])
     except noise.NoiseError as error:
         print(f"note: no jitter estimate at {corner.name}: {error}")
         return
+    table = {source: noise.integrated_ps(f, density) for source, density in rows.items()}
+    total = float(np.sqrt(sum(value ** 2 for value in table.values())))
+
+    # phase noise at the 3.2 GHz output, L(f) = S_phi / 2 of the divided phase
+    with open(corner.directory / "noise_spectra.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz"] + [f"{source} dbc_hz" for source in rows] + ["total dbc_hz"])
+        densities = np.array([rows[source] / 4 for source in rows])
+        for index in range(0, f.size, 20):
+            values = list(densities[:, index]) + [densities[:, index].sum()]
+            writer.writerow([f"{f[index]:.6e}"] + [f"{10 * np.log10(max(value / 2, 1e-30)):.2f}"
+                                                   for value in values])
     print(f"note: {noise.ESTIMATE}")
     for source, value in table.items():
         print(f"note: jitter of {source:<22} {value * 1e3:7.1f} fs")

@@ -88,6 +88,12 @@ iac    0 zin  dc 0 ac 1
 xlpfz  zin ztune 0  lpf
 """
 
+# The comparison without the technique: every pump unit switched by tap 0,
+# so the same charge arrives as one pulse, with the same filter and the
+# same total pump current, hence the same bandwidth.
+LOOP_TAP0 = LOOP.replace("up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en",
+                         "up0 up0 up0 up0 dn0 dn0 dn0 dn0 pump_en")
+
 # The impedance run comes first. Its own operating point, in which vctrl has
 # no DC path, failed to converge at ff_cold when it followed the transient.
 IMPEDANCE = """ac lin 1 {fref} {fref}
@@ -122,7 +128,7 @@ def simulate(folder, name, values):
 
 
 def locked_run(header, netlist, folder, vdd, vstart, probes="", stem="spur", trim=(0, 0),
-               periods=(SETTLE_PERIODS, RECORD_PERIODS)):
+               periods=(SETTLE_PERIODS, RECORD_PERIODS), loop=LOOP):
     """Align fb to ref_buf at the pins, then run in lock; return (waveforms, log, start)."""
     start = periods[0] * PERIOD
     stop = sum(periods) * PERIOD + 0.2 * PERIOD
@@ -141,7 +147,7 @@ def locked_run(header, netlist, folder, vdd, vstart, probes="", stem="spur", tri
     values["clock_delay"] = CLOCK_DELAY + shift
 
     data, text = simulate(folder, stem, dict(values, stop=stop, start=start - 0.1 * PERIOD,
-                                             loop=LOOP, impedance=IMPEDANCE,
+                                             loop=loop, impedance=IMPEDANCE,
                                              probes="i(vsense) v(vctrl) v(up) v(dn) " + probes))
     residual = sm.pin_offset(data, vdd / 2, start)
     print(f"* fb less ref_buf at the detector pins: {offset * 1e12:.1f} ps in the first run, "
@@ -160,6 +166,17 @@ def main():
     impedance = sm.log_value(text, "z400_ohm")
     for name, value in sm.figures(data, impedance, start, RECORD_PERIODS).items():
         print(f"{name} = {value:.4g}")
+
+    # tap 0 alone, nominal devices only
+    if LOOP_TAP0 == LOOP:
+        raise sm.MeasureError("the tap 0 variant found no pump instance to rewire")
+    if not os.environ.get("SIGNOFF_SEED"):
+        data, text, start = locked_run(header, netlist, folder, vdd, vdd / 2, "v(up0) v(dn0)",
+                                       stem="spur_tap0", loop=LOOP_TAP0)
+        impedance = sm.log_value(text, "z400_ohm")
+        for name, value in sm.figures(data, impedance, start, RECORD_PERIODS).items():
+            if name != "z400_ohm":
+                print(f"tap0_{name} = {value:.4g}")
     print(f"* wall time {time.time() - started:.0f} s")
 
 

@@ -118,18 +118,62 @@ def loss_of_reference(run, name, out):
     figure.savefig(out / "loss_of_reference.png")
 
 
+def lock_transistors(folder, name, out):
+    rows = read_csv(folder / "transistors_phase.csv")
+    time = [float(row["reference_ns"]) for row in rows]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.0, 4.0), sharex=True, dpi=90)
+    upper.plot(time, [float(row["error_ps"]) for row in rows], ".-", markersize=3)
+    upper.axhspan(-10, 10, color="0.9")
+    upper.set_ylabel("fb less ref (ps)")
+    lower.plot(time, [float(row["vctrl_v"]) for row in rows], ".-", markersize=3, label="vctrl")
+    lower.plot(time, [float(row["vtune_v"]) for row in rows], ".-", markersize=3, label="vtune")
+    lower.set_ylabel("V")
+    lower.set_xlabel("time (ns)")
+    lower.legend(fontsize=7)
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"Whole loop on transistors at tt from a 50 ps error, {name}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "lock_transistors.png")
+
+
+def phase_noise(run, corner, name, out):
+    rows = read_csv(run / "spec" / "model" / corner / "noise_spectra.csv")
+    frequency = [float(row["frequency_hz"]) for row in rows]
+    sources = [key for key in rows[0] if key.endswith(" dbc_hz")]
+    figure, axis = plt.subplots(figsize=(5.0, 3.4), dpi=90)
+    for key in sources:
+        total = key == "total dbc_hz"
+        axis.semilogx(frequency, [float(row[key]) for row in rows], label=key[:-len(" dbc_hz")],
+                      color="black" if total else None, linewidth=1.6 if total else 0.9)
+    axis.set_ylim(-170, -80)
+    axis.set_xlabel("offset from 3.2 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=5.5, ncol=2)
+    figure.suptitle(f"Phase noise by source at the 3.2 GHz output, model estimate at {corner}, {name}",
+                    fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/pll", help="folder of the sign-off run")
     parser.add_argument("--name", required=True, help="name of the run, printed on each plot")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--transistors", help="folder of a make lock-transistors run; draws its plot alone")
     options = parser.parse_args()
     run, out = Path(options.run), Path(options.out)
     out.mkdir(parents=True, exist_ok=True)
+    if options.transistors:
+        lock_transistors(Path(options.transistors), options.name, out)
+        return
     tuning(run, ["tt", "ss_hot", "ff_cold"], options.name, out)
     lock(run, "tt", options.name, out)
     transfer(run, ["tt", "ss_hot", "ff_cold"], options.name, out)
     loss_of_reference(run, options.name, out)
+    phase_noise(run, "tt", options.name, out)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ BEGIN = "<!-- results: written by scripts/results.py, do not edit by hand -->"
 END = "<!-- end of results -->"
 RST_BEGIN = ".. results: written by scripts/results.py, do not edit by hand"
 RST_END = ".. end of results"
-HEADINGS = ["Row", "Limit", "Figure", "Unit", "Corner", "Source", "Met", "Run"]
+HEADINGS = ["Row", "Limit", "Figure", "Margin", "Unit", "Corner", "Source", "Met", "Run"]
 
 
 def rows(config):
@@ -45,13 +45,18 @@ def limit(row):
     return " and ".join(parts)
 
 
+def margin(row, value):
+    """Distance of the value inside the row's nearer bound, negative outside it."""
+    edges = [value - row["min"]] if "min" in row else []
+    edges += [row["max"] - value] if "max" in row else []
+    if not edges:
+        raise ValueError(f"row {row.get('name')} has no bound")
+    return min(edges)
+
+
 def worst(row, values):
     """The value furthest outside, or nearest to, the row's bounds, with its corner."""
-    def slack(value):
-        edges = [value - row["min"]] if "min" in row else []
-        edges += [row["max"] - value] if "max" in row else []
-        return min(edges) if edges else 0.0
-    return min(values, key=lambda item: slack(item[1]))
+    return min(values, key=lambda item: margin(row, item[1]))
 
 
 def entries(config, values_csv, run):
@@ -66,7 +71,7 @@ def entries(config, values_csv, run):
         unit = row.get("unit", "")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if row["name"] not in measured:
-            found.append([name, limit(row), "not measured", unit, "", "", "no", ""])
+            found.append([name, limit(row), "not measured", "", unit, "", "", "no", ""])
             continue
         where, value, netlist = worst(row, measured[row["name"]])
         source = {"schematic": "schematic", "extracted": "extracted"}.get(netlist, netlist)
@@ -77,8 +82,11 @@ def entries(config, values_csv, run):
             source = "model"
         elif row["figure"].startswith("logic."):
             source = "logic bench on the model"
+        elif row["figure"].startswith("flow."):
+            source = "routed logic, slow and fast"
         met = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
-        found.append([name, limit(row), f"{value:.4g}", unit, where, source, "yes" if met else "no", run])
+        found.append([name, limit(row), f"{value:.4g}", f"{margin(row, value):.3g}", unit, where, source,
+                      "yes" if met else "no", run])
     return found
 
 
