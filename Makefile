@@ -9,7 +9,7 @@ RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
 .PHONY: all venv test signoff pending results plots crossings clean logic-build logic layout layout-plot \
-	lock-transistors
+	lock-transistors xschem
 
 all: test
 
@@ -65,6 +65,16 @@ build/layout/div2q.gds: layout/div2q.tcl layout/extblock.py
 # The layout plot of the datasheet, from the GDS that make layout builds
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/layout_plot.py --gds build/layout/div2q.gds --out doc/plots/div2q_layout.png
+
+# Top schematic netlisted by xschem and compared with the SPICE top.
+# xschem writes ~/.xschem on start, so it runs with a HOME in build/.
+xschem: venv
+	rm -rf build/xschem && mkdir -p build/xschem/home
+	HOME=$(CURDIR)/build/xschem/home xschem -n -s -q -x -r --rcfile xschem/xschemrc \
+		-o build/xschem xschem/kaiden_clock.sch < /dev/null > build/xschem/xschem.log 2>&1 \
+		|| { cat build/xschem/xschem.log; exit 1; }
+	test -s build/xschem/kaiden_clock.spice
+	$(PYTHON) scripts/xschem_compare.py spice/kaiden_clock.spice build/xschem/kaiden_clock.spice
 
 # Whole sign-off, every corner: the drawn divider, then the IP
 signoff: venv layout

@@ -19,7 +19,7 @@ ref -> refbuf -+-> pfd -> interp --up/dn[3:0]--> pump (4 units) -> vctrl -> lpf 
 bias (beta multiplier on rppd, start-up leg, supply-over-rppd reference) -> nbias, pbias, vpark
 ```
 
-The top netlist spice/kaiden_clock.spice instantiates every block. The control logic is SystemVerilog in rtl/, described with its registers in doc/registers.rst. Its outputs (band, pump_en, park, sel, lor) stay ports of the top netlist, which the analog benches tie.
+The top netlist spice/kaiden_clock.spice instantiates every block, and xschem/kaiden_clock.sch draws the same top level (section 3.2). The control logic is SystemVerilog in rtl/, described with its registers in doc/registers.rst. Its outputs (band, pump_en, park, sel, lor) stay ports of the top netlist, which the analog benches tie.
 
 ## 2 Results
 
@@ -146,6 +146,12 @@ The drawn div2q covers 6667 um² (its bounding box) and carries 314 fF of extrac
 
 Extraction costs the chain's high end at ss_hot, where the first cml_div2 stops dividing at 6.78 GHz, and the I/Q error, where each Q output carries 27 to 28 fF of wiring against 23 to 24 fF on I because Q runs on to the dummy clock input inside the block. Both rows stay in signoff/pending. The first drawing had cost more (div2q's output amplitude at ss_hot fell from 0.287 V to 0.211 V), and drawing the strips on Metal1 only with the output trunks further apart won most of it back (doc/notes/div2q-layout.rst).
 
+### 3.2 Schematic views
+
+xschem/ holds the xschem view of the top level. Each analog block and the coil has a symbol whose pins follow its .subckt line, and xschem/kaiden_clock.sch places every block and wire estimate of spice/kaiden_clock.spice with the same instance and net names, the nets joined by labels. The symbols are of type primitive, so xschem writes a subcircuit call for each instance and does not descend, and the blocks stay in SPICE. xschem/xschemrc puts xschem/ and xschem's own devices on the library path and netlists the top level as .subckt kaiden_clock.
+
+`make xschem` netlists the schematic with xschem 3.4.7 in batch mode without X into build/xschem, and scripts/xschem_compare.py compares the result with spice/kaiden_clock.spice. Elements are matched by instance name, and any difference in the port order, in an element's subcircuit or capacitor value, or in its ordered nodes fails the check. xschem writes ~/.xschem on start, so it runs with HOME in build/xschem. tests/test_xschem.py runs the same check under `make test`. It also checks that the pins of every symbol follow its .subckt line, and tests the comparison on small netlists. The netlist itself is not committed.
+
 ## 4 Verification
 
 The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot (ss, 1.14 V, 105 C, passives wcs, coil_q 10) and ff_cold (ff, 1.26 V, -40 C, passives bcs, coil_q 12).
@@ -178,11 +184,12 @@ The commands below run from the project's root on a fresh machine. `make test` i
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the Python environment (NumPy, SciPy, Matplotlib, pytest, cocotb) and runs the unit tests of the measurement code and the models |
+| `make test` | builds the Python environment (NumPy, SciPy, Matplotlib, pytest, cocotb) and runs the unit tests of the measurement code and the models, and the xschem check of the top level |
 | `make logic-build` | builds the logic with Icarus and with yosys (read_slang) and fails on any warning not explained in rtl/explained_warnings.txt |
 | `make layout` | draws div2q with Magic and writes build/layout/div2q.gds |
+| `make xschem` | netlists xschem/kaiden_clock.sch with xschem and compares it with spice/kaiden_clock.spice |
 | `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
-The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys and Magic on the PATH, and a Python with the klayout module in $PYTHON_EXE for the layout build.
+The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys, Magic and xschem on the PATH, and a Python with the klayout module in $PYTHON_EXE for the layout build.
