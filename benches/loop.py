@@ -647,7 +647,7 @@ LOCK_WITHIN    = 5e-12              # settled: within half the specification's l
 
 
 def transistors(corner, options):
-    """The cycles deck, run on until the fitted loop has settled from LOCK_ERROR, then SETTLE_CYCLES more.
+    """The cycles deck, run on until the fitted loop has settled from LOCK_ERROR, then as long again.
 
     Outside CI (make lock-transistors): every block on transistors, the
     logic's outputs tied as the logic drives them in lock.
@@ -657,7 +657,7 @@ def transistors(corner, options):
     icp, _ = model_fit.pump_current(corner, vlock)
     parts, _ = model_fit.filter_parts(corner, loop_design.design())
     predicted = loop_design.settle_cycles(parts, LOCK_ERROR, LOCK_WITHIN, icp=icp, kvco=k1)
-    count = predicted + SETTLE_CYCLES
+    count = 2 * predicted + SETTLE_CYCLES
     print(f"note: band {band}, lock at vtune {vlock:.4f} V, pump {icp * 1e6:.1f} uA, "
           f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
     print(f"note: the fitted loop settles within {LOCK_WITHIN * 1e12:g} ps of a "
@@ -670,9 +670,29 @@ def transistors(corner, options):
     level = corner.vdd / 2
     probes = ["v(xip.ref_buf)", "v(fb)", "v(vctrl)", "v(xip.vtune)", "v(pump_en)"]
     align = STARTUP_TIME + 3 * REF_PERIOD
+
+    # The whole deck runs slower than the VCO bench's curve at the same
+    # vtune (the dividers and converters load the tank), and a type-II loop
+    # takes about a microsecond to pull in a 0.2% offset. A start-up run
+    # with the pump off measures the offset, and the main run presets vtune
+    # by it, so that the run shows the phase step alone.
+    simulate(corner, "transistors_start", cycles_deck(
+        files, top, vlock, band, align, align + 0.2 * REF_PERIOD, probes, corner.vdd,
+        error=LOCK_ERROR, record="transistors_start.txt", title="Start-up of the whole loop, pump off"),
+        ["transistors_start.txt"])
+    start = waves.read(corner.directory / "transistors_start.txt")
+    feedback = waves.crossings(start["time"], start["v(fb)"], level, "rise")
+    late = feedback[(feedback > align - 3 * REF_PERIOD) & (feedback < align)]
+    if late.size < 2:
+        raise BenchError(f"fb gave {feedback.size} edges in {align * 1e9:.1f} ns in the start-up run")
+    running = RATIO / float(np.mean(np.diff(late)))
+    preset = vlock + (VCO_TARGET - running) / k1
+    print(f"note: the VCO runs at {running / 1e9:.4f} GHz at vtune {vlock:.4f} V on the whole deck, "
+          f"so vtune starts at {preset:.4f} V")
+
     stop = align + (count + 2.6) * REF_PERIOD
     seconds, steps = simulate(corner, "transistors", cycles_deck(
-        files, top, vlock, band, align, stop, probes, corner.vdd, error=LOCK_ERROR,
+        files, top, preset, band, align, stop, probes, corner.vdd, error=LOCK_ERROR,
         record="transistors_waves.txt", title="Whole loop on transistors from a preset phase error"),
         ["transistors_waves.txt"])
 
@@ -700,11 +720,15 @@ def transistors(corner, options):
     print(f"note: phase errors (ps) {' '.join(f'{e * 1e12:.1f}' for e in errors)}")
     print(f"start_error_ps = {errors[0] * 1e12:.3f}")
     print(f"settled_cycles = {settled}")
+    print(f"free_running_ghz = {running / 1e9:.5f}")
     print(f"lock_error_ps = {abs(lm.peak_error(errors, SETTLE_CYCLES)) * 1e12:.3f}")
     print(f"count_error = {lm.count_error(reference, feedback, times[0] - REF_PERIOD / 8, times[-1] + REF_PERIOD / 8)}")
     print(f"simulated_ns = {stop * 1e9:.1f}")
     print(f"run_minutes = {seconds / 60:.1f}")
     print(f"time_points = {steps}")
+    if settled > errors.size - SETTLE_CYCLES:
+        raise BenchError(f"the loop is not within {LOCK_WITHIN * 1e12:g} ps over the last "
+                         f"{SETTLE_CYCLES} cycles")
 
 
 # ----------------------------------------------------------------------

@@ -66,9 +66,11 @@ window comparator on vctrl) and clk (fb divided by 4).
 3 Modes and registers
 =====================
 
+3.1 Sequence
+------------
+
 The mode register selects automatic operation, bypass (the reference at
-both outputs) or stop. The register map and the sequence from reset are
-given in doc/registers.rst. In automatic mode the logic runs the sequence
+both outputs) or stop. In automatic mode the logic runs the sequence
 below.
 
 1. Reset holds band 4, park, the pump off and both outputs stopped.
@@ -76,15 +78,179 @@ below.
    bit from the top, waits 16 cycles and counts reference cycles over 64
    (256 expected, 0.4% a count), then counts the neighbouring band on the
    other side and keeps the nearer count.
-3. The pump trim is set from that count: two counts or more fast adds a
-   fifth of the pump current, two counts or more slow takes a fifth away.
+3. The pump trim is set from that count. Two counts or more fast adds a
+   fifth of the pump current, and two counts or more slow takes a fifth away.
 4. The loop closes. Lock is declared when the count error summed over the
-   last three windows is within one count and vwin flags neither rail; the
+   last three windows is within one count and vwin flags neither rail. The
    outputs then switch to the PLL clock.
-5. Loss of reference raises lor, parks the pump and stops both outputs; the
+5. Loss of reference raises lor, parks the pump and stops both outputs. The
    logic searches and relocks when the reference has counted again for 16
    cycles. A loop that has not locked 5 us after closing is searched once
    more and then ends in fail.
+
+3.2 Output select
+-----------------
+
+Both outmux blocks decode sel0 and sel1 as given below. sel0 is high only
+in lock in automatic mode with no loss of reference, and sel1 follows the
+bypass mode alone, so bypass works without clk. In bypass a loss of
+reference stops the outputs through the lor input of the outmux.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - sel1
+     - sel0
+     - Output
+   * - 0
+     - 0
+     - stopped
+   * - 0
+     - 1
+     - PLL clock
+   * - 1
+     - 0
+     - reference (bypass), stopped while lor is high
+   * - 1
+     - 1
+     - stopped
+
+3.3 Register map
+----------------
+
+The registers sit on an APB slave in the pclk domain with zero wait
+states. They are 32 bits wide on word addresses. Bits not listed read as 0
+and ignore writes, and a read of an unlisted address returns 0. The map is
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 14 8 8 8 53
+
+   * - Address
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - mode
+     - 1:0
+     - RW
+     - 0
+     - 0 automatic, 1 bypass (reference out), 2 and 3 stop
+   * - 0x04
+     - override_band
+     - 2:0
+     - RW
+     - 4
+     - band driven while override_en is set
+   * - 0x04
+     - override_en
+     - 3
+     - RW
+     - 0
+     - band port and status follow override_band, and the sequence runs on unchanged
+   * - 0x08
+     - trim_value
+     - 1:0
+     - RW
+     - 0
+     - pump current while trim_override is set: 0 nominal, 1 for 1.2 times, 2 for 0.8 times, 3 nominal
+   * - 0x08
+     - trim_override
+     - 2
+     - RW
+     - 0
+     - trim port follows trim_value in place of the search's choice
+   * - 0x0C
+     - lock
+     - 0
+     - RO
+     - 0
+     - loop locked, PLL clock selectable
+   * - 0x0C
+     - lor
+     - 1
+     - RO
+     - 0
+     - reference stopped
+   * - 0x0C
+     - fail
+     - 2
+     - RO
+     - 0
+     - sequence ended in fail, or clk never started
+   * - 0x0C
+     - clk_fail
+     - 3
+     - RO
+     - 0
+     - clk did not start within 5 us of reset release
+   * - 0x0C
+     - band
+     - 6:4
+     - RO
+     - 4
+     - band at the port
+   * - 0x0C
+     - state
+     - 11:8
+     - RO
+     - 0
+     - sequencer state, see the table below
+   * - 0x10
+     - count
+     - 9:0
+     - RO
+     - 0
+     - reference count of the last window
+   * - 0x14
+     - rail_steps
+     - 7:0
+     - RO
+     - 0
+     - band steps made on a rail flag after lock, saturating at 255
+
+Status words cross from clk into pclk, so they lag the logic by up to about
+six pclk cycles. With clk dead they keep their reset values, apart from
+fail and clk_fail. The sequencer states are coded as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Code
+     - State
+     - Activity
+   * - 0
+     - START
+     - wait of 256 cycles after release or before a second search, while vctrl parks
+   * - 1
+     - SETTLE
+     - 16 cycles on a new band before its count
+   * - 2
+     - COUNT
+     - counting window of a search step
+   * - 3
+     - DECIDE
+     - choice between the last two bands counted
+   * - 4
+     - PULL_IN
+     - loop closed, waiting for lock
+   * - 5
+     - LOCKED
+     - lock declared
+   * - 6
+     - NO_REF
+     - reference lost, pump parked
+   * - 7
+     - FAILED
+     - sequence ended, pump parked, outputs stopped
+
+doc/registers.rst gives the crossings between the domains, the sequence in
+full and the logic bench's cases.
 
 4 Performance
 =============

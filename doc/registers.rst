@@ -106,7 +106,7 @@ sequencer acts after release.
      - 0, 0, 0
      -
    * - trim
-     - 2
+     - 0
      - nominal pump current
 
 2 Output select
@@ -219,11 +219,17 @@ given below.
      - 0
      - band port and status follow override_band, and the sequence runs on unchanged
    * - 0x08
-     - trim
+     - trim_value
      - 1:0
      - RW
+     - 0
+     - pump current while trim_override is set: 0 nominal, 1 for 1.2 times, 2 for 0.8 times, 3 nominal
+   * - 0x08
+     - trim_override
      - 2
-     - pump current in steps of one eighth of nominal, 0 for 75%, 2 for nominal, 3 for 112.5%
+     - RW
+     - 0
+     - trim port follows trim_value in place of the search's choice
    * - 0x0C
      - lock
      - 0
@@ -309,8 +315,8 @@ fail and clk_fail. The sequencer states are coded as follows.
      - FAILED
      - sequence ended, pump parked, outputs stopped
 
-The trim port has no input on the present pump subcircuit, so its value
-acts only on the pump current of the logic bench's loop model.
+The trim port drives pump_trim, whose legs set the pump current (trim0 for
+1.2 times, trim1 for 0.8 times).
 
 5 Verification
 ==============
