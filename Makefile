@@ -8,7 +8,7 @@ SIGNOFF_JOBS  ?= $(shell nproc)
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
-.PHONY: all venv test signoff pending results plots crossings clean logic-build logic layout layout-plot \
+.PHONY: all venv test signoff pending results plots crossings clean logic-build logic flow layout layout-plot \
 	lock-transistors
 
 all: test
@@ -45,6 +45,10 @@ logic-build:
 # Self-checking logic bench around the plant
 logic: venv logic-build
 	$(PYTHON) benches/logic.py
+
+# Control logic through OpenROAD-flow-scripts, from an empty build/flow
+flow:
+	tclsh flow/flow.tcl
 
 # div2q layout from its script: Magic draws it and writes the GDS, and the
 # poly resistors get the EXTBlock layer that Magic leaves out
