@@ -737,8 +737,9 @@ returns.
 
 The analog IP draws 31.6 mW at tt in lock over ten reference cycles on the
 whole transistor deck with the extracted div2q (CI run of 5470502, limit
-36 mW), 22.5 mW at ss_hot and 42.8 mW at ff_cold. The power of the routed logic comes with its flow
-and is not given yet.
+36 mW), 22.5 mW at ss_hot and 42.8 mW at ff_cold. The routed control
+logic draws 3.92 mW at typical (1.2 V, 25 C) with every input toggling 0.1
+times a cycle of its clock (flow bench, signoff sim flow, 2026-12-21).
 
 10 Layout
 =========

@@ -90,7 +90,7 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending, and the rows of the logic's flow are not built yet. The loop on transistors locks at every corner: the settling run starts at least 100 ps off in the band the search leaves and ends 2.89 ps off at tt, 5.25 ps at ss_hot and 3.12 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.8%, 6.4% and 8.4% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.92 at tt, 0.42 at ss_hot, 1.38 at ff_cold; the row's floor of 0.5 is missed at ss_hot), and draws 31.6 mW at tt. The model gives 2.58 to 4.96 MHz of bandwidth and at most 0.85 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.6 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
+Every row that a run gives is met but those listed in signoff/pending. The rows of the logic's flow were met in `signoff sim signoff/pll.toml flow` (2026-12-21) and have no CI run yet: 0.349 ns of setup slack at the slow corner, 0.111 ns of hold slack at the fast corner and no routing violation (doc/notes/logic-flow.rst). The loop on transistors locks at every corner: the settling run starts at least 100 ps off in the band the search leaves and ends 2.89 ps off at tt, 5.25 ps at ss_hot and 3.12 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.8%, 6.4% and 8.4% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.92 at tt, 0.42 at ss_hot, 1.38 at ff_cold; the row's floor of 0.5 is missed at ss_hot), and draws 31.6 mW at tt. The model gives 2.58 to 4.96 MHz of bandwidth and at most 0.85 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.6 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
 
 The rows still missed are divider_high at ss_hot and iq_phase at every corner, both on the extracted div2q (section 3.1); lock_sign at ss_hot, where the extracted div2q loads the tank a little more and the lock point moves up to a vctrl where the ten cycles on transistors correct too little; the loss_of_lock case of the logic bench, where a free-running VCO within a count of the target is declared locked; the order of the I and Q stops at tt and ss_hot in the output pair; the clamps, the static pump offset at ss_hot and ff_cold, the interpolator's UP and DN skew, div2q's stacked-device margin and the converters' I/Q error. signoff/pending gives each with its best figure and attempts.
 
@@ -168,6 +168,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
 | outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
 | logic | control logic in Icarus around the loop model (model/plant.py), no corner of its own | cocotb cases at the three corners of tests/cases/model_corners.json and a reset test for unknown outputs, giving failures and unknown_outputs |
+| flow | control logic through OpenROAD-flow-scripts (flow/), no corner of its own | worst setup and hold slack of the routed logic, each corner timed alone with a 5% derate, DRC and antenna violations left by routing, cell area, and power at typical with an input activity of 0.1 |
 | div2q (signoff/div2q.toml) | the extracted div2q alone, with the schematics of bias, cml_div2 and cml2cmos as its bias and loads | highest frequency that div2q halves into I and Q, driven by a source of the VCO's swing, common mode and tank resistance at the corner (tests/cases/div2q_drive.json, written by scripts/div2q_drive.py from the divider bench of a named run), swept upward from 6.4 GHz to 8.4 GHz; the kit's DRC, LVS against spice/div2q.spice, area and wiring capacitance |
 
 The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its tail in layout/div2q.tcl, which LVS of the drawn div2q must catch.
@@ -180,9 +181,10 @@ The commands below run from the project's root on a fresh machine. `make test` i
 |---|---|
 | `make test` | builds the Python environment (NumPy, SciPy, Matplotlib, pytest, cocotb) and runs the unit tests of the measurement code and the models |
 | `make logic-build` | builds the logic with Icarus and with yosys (read_slang) and fails on any warning not explained in rtl/explained_warnings.txt |
+| `make flow` | runs the logic through OpenROAD-flow-scripts at the slow and fast corners into build/flow, in about 7 minutes |
 | `make layout` | draws div2q with Magic and writes build/layout/div2q.gds |
 | `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
-The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys and Magic on the PATH, and a Python with the klayout module in $PYTHON_EXE for the layout build.
+The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys, Magic, OpenROAD and tclsh on the PATH, OpenROAD-flow-scripts in $FLOW_HOME, and a Python with the klayout module in $PYTHON_EXE for the layout build.
