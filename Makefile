@@ -114,7 +114,7 @@ crossings:
 	done
 
 # The whole loop on transistors at typical from a preset phase error until
-# it has settled (benches/loop.py transistors), outside CI: about an hour.
+# it has settled (benches/loop.py transistors), outside CI: about three hours.
 # Its log and phase record stay in build/lock-transistors.
 lock-transistors: venv layout
 	status=0; signoff sim benches/lock_transistors.toml transistors --corner tt --samples 0 -j 1 \

@@ -170,7 +170,8 @@ def simulate(corner, name, deck, outputs):
     seconds = time.monotonic() - began
 
     text = log.read_text(errors="replace") if log.is_file() else ""
-    fault = re.search(r"^.*(error|timestep too small|singular matrix|aborted).*$", text, re.M | re.I)
+    # The title is echoed as "Circuit: ...", and its words are no fault.
+    fault = re.search(r"^(?!Circuit:).*(error|timestep too small|singular matrix|aborted).*$", text, re.M | re.I)
     if result.returncode != 0 or fault:
         reason = fault.group(0).strip() if fault else f"exit status {result.returncode}"
         raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
@@ -645,9 +646,14 @@ def cycles(corner, options):
 LOCK_ERROR     = CYCLES_ERROR       # preset phase error at pump enable
 LOCK_WITHIN    = 5e-12              # settled: within half the specification's lock limit
 
+# Enabling the pump steps vctrl down by about 40 mV at tt, and the loop's
+# zero pulls that back with a time constant of about 90 reference cycles,
+# so the run lasts well beyond the phase step's own settling.
+LOCK_CYCLES    = 220
+
 
 def transistors(corner, options):
-    """The cycles deck, run on until the fitted loop has settled from LOCK_ERROR, then as long again.
+    """The cycles deck, run on for LOCK_CYCLES or twice the fitted loop's settling from LOCK_ERROR.
 
     Outside CI (make lock-transistors): every block on transistors, the
     logic's outputs tied as the logic drives them in lock.
@@ -657,7 +663,7 @@ def transistors(corner, options):
     icp, _ = model_fit.pump_current(corner, vlock)
     parts, _ = model_fit.filter_parts(corner, loop_design.design())
     predicted = loop_design.settle_cycles(parts, LOCK_ERROR, LOCK_WITHIN, icp=icp, kvco=k1)
-    count = 2 * predicted + SETTLE_CYCLES
+    count = max(LOCK_CYCLES, 2 * predicted + SETTLE_CYCLES)
     print(f"note: band {band}, lock at vtune {vlock:.4f} V, pump {icp * 1e6:.1f} uA, "
           f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
     print(f"note: the fitted loop settles within {LOCK_WITHIN * 1e12:g} ps of a "
@@ -693,9 +699,28 @@ def transistors(corner, options):
     stop = align + (count + 2.6) * REF_PERIOD
     seconds, steps = simulate(corner, "transistors", cycles_deck(
         files, top, preset, band, align, stop, probes, corner.vdd, error=LOCK_ERROR,
-        record="transistors_waves.txt", title="Whole loop on transistors from a preset phase error"),
+        record="transistors_waves.txt", title="Whole loop on transistors from a preset phase step"),
         ["transistors_waves.txt"])
+    transistors_figures(corner, count, running, stop, seconds, steps)
 
+
+def transistors_again(corner, options):
+    """The figures of a finished transistors run, measured again from its record and logs."""
+    notes = (corner.directory / "command.log").read_text(errors="replace")
+    log = (corner.directory / "transistors.log").read_text(errors="replace")
+    found = [re.search(pattern, text) for pattern, text in (
+        (r"the run lasts (\d+) cycles", notes), (r"the VCO runs at (\S+) GHz", notes),
+        (r"Total analysis time \(seconds\) = (\S+)", log), (r"Transient timepoints = (\d+)", log))]
+    if not all(found):
+        raise BenchError(f"{corner.directory}: the notes or the log of a finished run are incomplete")
+    count, running = int(found[0].group(1)), float(found[1].group(1)) * 1e9
+    stop = STARTUP_TIME + 3 * REF_PERIOD + (count + 2.6) * REF_PERIOD
+    transistors_figures(corner, count, running, stop, float(found[2].group(1)), int(found[3].group(1)))
+
+
+def transistors_figures(corner, count, running, stop, seconds, steps):
+    """Phase record and figures of the transistors run."""
+    level = corner.vdd / 2
     wave = waves.read(corner.directory / "transistors_waves.txt")
     t = wave["time"]
     feedback = waves.crossings(t, wave["v(fb)"], level, "rise")
@@ -919,7 +944,8 @@ def logic_entry(corner, kind, params, extra):
 
 # ----------------------------------------------------------------------
 
-MODES = {"settle": settle, "cycles": cycles, "model": model, "transistors": transistors}
+MODES = {"settle": settle, "cycles": cycles, "model": model, "transistors": transistors,
+         "transistors-again": transistors_again}
 
 
 def main():

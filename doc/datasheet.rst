@@ -63,6 +63,43 @@ Between the logic and the analog top level run band[2:0], pump_en, park,
 trim0, trim1, sel0, sel1 and lor, and back vwin_low and vwin_high (the
 window comparator on vctrl) and clk (fb divided by 4).
 
+2.1 Timing
+----------
+
+The analog ports were simulated with the drive and loads below, and the
+logic ports are constrained by flow/constraint.sdc. The logic's figures
+hold with a 5% derate at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Port
+     - Timing
+   * - ref
+     - 400 MHz, 50% duty, driven in every bench by a kit buf_4 through
+       100 ohm with 100 fF at the pin (50 ps source edges)
+   * - clk_i, clk_q
+     - 3.2 GHz, duty 47 to 53%, Q 90 +/- 2.5 degrees after I, each loaded
+       by a buf_8 and 50 fF; start and stop on the same cycle, I first,
+       with no pulse under 125 ps
+   * - pclk
+     - up to 100 MHz (10 ns period in the SDC)
+   * - psel, penable, pwrite, paddr, pwdata
+     - valid from 3.0 ns after the rising edge of pclk to 0.5 ns after the
+       next one
+   * - prdata, pready
+     - valid 7.0 ns after the rising edge of pclk (3.0 ns output delay),
+       held 0 ns
+   * - rst_n
+     - asynchronous assertion, release synchronised in each clock domain
+   * - lock, fail
+     - from the clk domain (fail also from pclk), 2.0 ns output budget
+   * - clk (logic)
+     - 100 MHz in lock, fb divided by 4; the Gray count from ref_clk
+       crosses into it within one reference period
+
 3 Modes and registers
 =====================
 
@@ -256,8 +293,9 @@ full and the logic bench's cases.
 =============
 
 The table below holds every row of the sign-off with its limit, the worst
-figure over the corners it runs at, that corner, its source (model,
-schematic or extracted layout) and the run that made it. Rows not met stand
+figure over the corners it runs at, its margin to the nearer bound in the
+row's unit (negative when missed), that corner, its source (model,
+schematic, extracted layout or routed logic) and the run that made it. Rows not met stand
 in signoff/pending with their reasons.
 
 .. results: written by scripts/results.py, do not edit by hand
@@ -268,6 +306,7 @@ in signoff/pending with their reasons.
    * - Row
      - Limit
      - Figure
+     - Margin
      - Unit
      - Corner
      - Source
@@ -276,467 +315,525 @@ in signoff/pending with their reasons.
    * - vco_low
      - <= 6.24
      - 5.922
+     - 0.318
      - GHz
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - vco_high
      - >= 6.56
      - 6.782
+     - 0.222
      - GHz
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - vco_overlap
      - >= 33.34
      - 40.03
+     - 6.69
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - divider_low
      - <= 5.9
      - 5.4
+     - 0.5
      - GHz
      - tt
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - divider_high
      - >= 6.9
      - 6.65
+     - -0.25
      - GHz
      - ss_hot
      - schematic, div2q extracted
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - iq_phase
      - >= -2.5 and <= 2.5
      - 2.823
+     - -0.323
      - deg
      - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - spur
      - <= -45
      - -95.57
+     - 50.6
      - dBc
      - ff_cold
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - spur_stretch (stretch)
      - <= -48
      - -95.57
+     - 47.6
      - dBc
      - ff_cold
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - spur_mismatch
      - <= -45
      - -89.32
+     - 44.3
      - dBc
      - tt sample 1
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - bandwidth
      - >= 2.5 and <= 5
      - 4.963
+     - 0.037
      - MHz
      - ff_cold
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - peaking
      - <= 1.5
      - 0.853
+     - 0.647
      - dB
      - ff_cold
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - lock_time
      - <= 10
      - 8.371
+     - 1.63
      - us
      - ss_hot
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - lor_flag
      - <= 200
      - 109.7
+     - 90.3
      - ns
      - ff_cold
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - jitter
      - <= 1.5
      - 0.2756
+     - 1.22
      - ps
      - tt
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - jitter_stretch (stretch)
      - <= 1.1
      - 0.2756
+     - 0.824
      - ps
      - tt
      - model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - power
      - <= 36
      - 31.63
+     - 4.37
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - lock_typical
      - <= 10
      - 2.891
+     - 7.11
      - ps
      - tt
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - lock_corners
      - <= 10
      - 5.249
+     - 4.75
      - ps
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - lock_count
      - <= 0
+     - 0
      - 0
      -
      - tt
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - lock_sign
      - >= 0.5 and <= 2
-     - 0.4194
+     - 0.4187
+     - -0.0813
      -
      - ss_hot
      - schematic, div2q extracted
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - model_agreement
      - <= 20
      - 9.82
+     - 10.2
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - stop_pulse
      - >= 125
      - 152.4
+     - 27.4
      - ps
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - logic_failures
      - <= 0
      - 1
+     - -1
      -
      - tt
      - logic bench on the model
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - logic_unknown
      - <= 0
+     - 0
      - 0
      -
      - tt
      - logic bench on the model
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - setup_slack
      - >= 0
-     - not measured
+     - 0.3488
+     - 0.349
      - ns
-     -
-     -
-     - no
-     -
+     - tt
+     - routed logic, slow and fast
+     - yes
+     - release run of 8a3a653 on 2026-12-21
    * - hold_slack
      - >= 0
-     - not measured
+     - 0.1113
+     - 0.111
      - ns
-     -
-     -
-     - no
-     -
+     - tt
+     - routed logic, slow and fast
+     - yes
+     - release run of 8a3a653 on 2026-12-21
    * - route_violations
      - <= 0
-     - not measured
+     - 0
+     - 0
      -
-     -
-     -
-     - no
-     -
+     - tt
+     - routed logic, slow and fast
+     - yes
+     - release run of 8a3a653 on 2026-12-21
    * - bias_vpark
      - >= -20 and <= 20
      - -0.0006265
+     - 20
      - mV
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - bias_start
      - <= 250
      - 126.8
+     - 123
      - ns
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - vwin_low
      - >= 0.32 and <= 0.38
      - 0.3737
+     - 0.00635
      - V
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - vwin_high
      - >= 0.32 and <= 0.38
      - 0.3731
+     - 0.00694
      - V
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - interp_width
      - <= 100
      - 36.86
+     - 63.1
      - ps
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - interp_tap_min
      - >= 406
      - 419.2
+     - 13.2
      - ps
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - interp_tap_max
      - <= 844
      - 802.9
+     - 41.1
      - ps
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - interp_updn_skew
      - <= 5
      - 10.65
+     - -5.65
      - ps
      - tt sample 2
      - schematic
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - pfd_reset
      - >= 150
      - 202.6
+     - 52.6
      - ps
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - pfd_skew
      - >= -3 and <= 3
      - -0.7438
+     - 2.26
      - ps
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - pfd_gain
      - >= 1
      - 1
+     - 0
      -
      - tt
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - pump_up
      - >= 128 and <= 192
      - 144.4
+     - 16.4
      - uA
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - pump_dn
      - >= 128 and <= 192
      - 143.8
+     - 15.8
      - uA
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - pump_match
      - <= 2
      - 1.908
+     - 0.0919
      - %
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - clamp_low
      - >= 0.25
      - 0.1253
+     - -0.125
      - V
      - ff_cold
      - schematic
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - clamp_high
      - >= 0.25
      - 0.1323
+     - -0.118
      - V
      - ff_cold
      - schematic
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - park
      - <= 5
      - 1.606
+     - 3.39
      - mV
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - static_offset
      - >= -0.3 and <= 0.3
      - 0.4742
+     - -0.174
      - uA
      - ss_hot
      - schematic
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - spur_corners
      - <= -45
      - -97.55
+     - 52.5
      - dBc
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - device_voltage
      - <= 1.65
      - 1.618
+     - 0.0321
      - V
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - divider_margin
      - >= 0
      - -151.9
+     - -152
      - mV
      - ff_cold
      - schematic, div2q extracted
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - tspc_f_max
      - >= 1
      - 3.6
+     - 2.6
      - GHz
      - tt
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - cml2cmos_duty
      - >= 47 and <= 53
      - 52.47
+     - 0.533
      - %
      - tt sample 4
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - cml2cmos_iq
      - >= -1 and <= 1
      - -5.76
+     - -4.76
      - deg
      - tt, 3sigma of 10 samples
      - schematic
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - outmux_duty
      - >= 47 and <= 53
      - 52.91
+     - 0.09
      - %
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - outmux_order
      - >= 0 and <= 117
      - 390.7
+     - -274
      - ps
      - tt
      - schematic
      - no
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - outmux_bypass_skew
      - <= 78
      - 6.39
+     - 71.6
      - ps
      - ff_cold
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - duty_clk_i
      - >= 47 and <= 53
      - 52.45
+     - 0.55
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - duty_clk_q
      - >= 47 and <= 53
      - 52.32
+     - 0.68
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - iq_clk
      - >= -2.5 and <= 2.5
-     - 1.816
+     - 1.814
+     - 0.686
      - deg
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
    * - lor_stop
      - <= 2
      - 1.51
+     - 0.49
      - ns
      - ss_hot
      - schematic
      - yes
-     - CI run of 5470502 on 2026-12-21
+     - release run of 8a3a653 on 2026-12-21
 
 .. end of results
 
@@ -752,7 +849,7 @@ delays, ripple and net current of a lock run of the transistor detector,
 interpolator and pump. The band search can leave its band up to half a
 band step and one count from the target at vpark, so each figure is given
 at the lowest, middle and highest lock point, with the pump trim that the
-logic sets there. The table below gives them from the CI run of 5470502.
+logic sets there. The table below gives them from the release run of 8a3a653 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -798,6 +895,12 @@ a whole window after lock steps the band towards the centre with the
 outputs stopped, and the logic relocks; the logic bench's drift cases run
 that step.
 
+The tuning curves of the eight bands at each corner, from the vco bench
+with the extracted div2q on the tank, are drawn below. The shaded band is
+the specification's 6.24 to 6.56 GHz.
+
+.. image:: plots/tuning.png
+
 The closed-loop transfer from reference phase to output phase at the
 three lock points of each corner is drawn below.
 
@@ -809,20 +912,83 @@ the fitted model's step response. The runs end 2.89 ps off at tt,
 5.25 ps at ss_hot and 3.12 ps at ff_cold, and the model fitted at each
 corner (the same block runs, with the pump's net current at zero phase
 error) stays within 9.8%, 6.4% and 8.4% of the start error of the run over
-the whole settling window (CI run of 5470502, limit 20%). The VCO runs of
+the whole settling window (the release run of 8a3a653 on 2026-12-21, limit 20%). The VCO runs of
 both benches carry the extracted div2q as the tank's load.
 
 .. image:: plots/lock_tt.png
 
-6 Jitter
-========
+6 Lock on transistors
+=====================
+
+Two runs in CI stand in for a closed loop on transistors at each corner,
+because the whole deck runs for about four and a half hours a simulated
+microsecond.
+The settling run above keeps the oscillator and dividers behavioural. The
+cycles bench runs the whole transistor deck with the extracted div2q for
+ten reference cycles, started in lock with a 50 ps phase error. It keeps
+the feedback count (count_error 0 at every corner) and its pump charge
+corrects the error with the right sign, with correction ratios of
+0.92 at tt, 0.42 at ss_hot and 1.38 at ff_cold
+(the release run of 8a3a653 on 2026-12-21).
+
+The whole loop was also run on transistors at tt by `make
+lock-transistors`, outside CI, to see it settle. Every block is a
+transistor schematic with the extracted div2q, and the logic's outputs are
+tied as the logic drives them in lock (band 5, trim 0, pump enabled, PLL
+clock selected). A start-up run with the pump off measures the VCO on the
+whole deck, and vtune is preset so that the loop starts at 6.4 GHz. The
+reference then steps the phase error to 50 ps. The run of 5bdec6f lasted
+twice the 38 cycles in which the loop fitted at tt settles within 5 ps,
+plus ten. Its figures are given below (make lock-transistors run of 5bdec6f on 2026-12-21, measured again from its record by benches/loop.py transistors-again).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - start error, fb less ref at the first edge with the pump on
+     - 51.7 ps
+   * - largest error, at cycle 7
+     - 63.2 ps
+   * - error after 87 cycles (218 ns)
+     - 16.4 ps, still falling by about 0.1 ps a cycle
+   * - within 5 ps of zero
+     - not reached in the run
+   * - feedback edges less reference edges over the run
+     - 0
+   * - VCO on the whole deck at the curve's lock point (vtune 0.4731 V)
+     - 6.3855 GHz
+   * - vctrl and vtune at the end
+     - 0.516 V and 0.527 V
+   * - simulated time
+     - 241.5 ns (20 ns start-up with the pump off, 87 cycles)
+   * - run time
+     - 65.3 minutes for 85,374 time points, one thread, plus 5.3 minutes for the start-up run
+
+The phase error and the control voltages of the run are drawn below.
+
+.. image:: plots/lock_transistors.png
+
+The loop on transistors keeps its count and pulls the error in, but it
+had not settled within 5 ps when the run ended, so the whole-transistor
+lock at tt stands in signoff/pending. Enabling the pump stepped vctrl
+down by about 40 mV, which slowed the VCO, and the loop's zero pulls that
+back over about 90 reference cycles. The error was also levelling off
+near 15 ps, and vtune sat 11 mV above vctrl at the reference edges,
+which may point to a DC current between the filter and the VCO's tuning
+input that the behavioural settling run does not have. Neither cause is isolated yet. A run of 220
+cycles is the next record (doc/notes/lock-transistors.rst).
+
+7 Jitter and phase noise
+========================
 
 Random jitter at the 3.2 GHz output from 10 kHz to 200 MHz is an estimate
 from .noise at frozen bias points and simulated sensitivities, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's sensitivity comes from small charge kicks at several
 phases of its cycle in one transient. The table below gives the estimate
-by source at the corner's own lock point, in fs rms, from the CI run of 5470502.
+by source at the corner's own lock point, in fs rms, from the release run of 8a3a653 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -872,17 +1038,59 @@ The total at tt, 0.28 ps, meets the 1.5 ps limit and the 1.1 ps stretch
 row. The VCO tail takes nbias through its own filter (vco_bias), which
 brought its row at tt from 195 fs to under 100 fs.
 
-7 Spur
+The phase noise at the 3.2 GHz output by source at tt, from the same
+estimate, is drawn below. The in-band floor comes from the detector,
+interpolator and pump.
+
+.. image:: plots/phase_noise.png
+
+8 Spur
 ======
 
 The reference spur at 400 MHz offset is computed from the pump current of
 a lock run through the filter's transimpedance and the Kvco of each lock
 point, scaled by the trimmed pump current, and divided by 2 for the
-3.2 GHz output. The worst lock point gives -110.6 dBc at tt, -110.0 dBc at
-ss_hot and -95.6 dBc at ff_cold (CI run of 5470502), against the -45 dBc
-limit and the -48 dBc stretch row.
+3.2 GHz output. The worst lock point gives -110.6 dBc at tt, -110.0 dBc at ss_hot and -95.6 dBc at ff_cold (the release run of 8a3a653 on 2026-12-21),
+against the -45 dBc limit and the -48 dBc stretch row.
 
-8 Lock and loss of reference
+The spur bench also runs the same detector, pump and filter with all four
+pump units switched by tap 0 of the interpolator, so that the same charge
+arrives in one packet with the same total pump current and bandwidth. The
+comparison below, at vctrl = vdd/2 with nominal devices, is the one that
+"Integrated Phase Locked Loop and ILFD with VCO for Robotics Transmitter"
+(its abstract) makes for its four-stage interpolator (the release run of 8a3a653 on 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ripple at 400 MHz, interpolated (uA)
+     - Ripple, tap 0 alone (uA)
+     - Spur, interpolated (dBc)
+     - Spur, tap 0 alone (dBc)
+   * - tt
+     - 0.056
+     - 0.658
+     - -115.3
+     - -94.0
+   * - ss_hot
+     - 0.194
+     - 0.788
+     - -106.5
+     - -94.4
+   * - ff_cold
+     - 0.349
+     - 0.983
+     - -97.6
+     - -88.6
+
+Spreading the charge over four taps lowers the spur by 21.3 dB at tt,
+12.1 dB at ss_hot and 9.0 dB at ff_cold, against the 6 dB that the paper
+reports for its own interpolator. The gain is smaller at the corners
+because the taps' pulses no longer cancel as well when their widths and
+delays move (interp_updn_skew in signoff/pending).
+
+9 Lock and loss of reference
 ============================
 
 From reset, with vctrl at 0 V, the logic waits 2.56 us for vctrl to park,
@@ -891,24 +1099,115 @@ after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
 or late, lock comes after 8.33 to 8.37 us (limit 10 us), and the
 loss-of-reference flag rises 106 to 110 ns after the last reference edge
-(limit 200 ns), both in the CI run of 5470502. The waveforms below come from the
+(limit 200 ns), both in the release run of 8a3a653 on 2026-12-21. The waveforms below come from the
 logic bench's loss-of-reference case at tt: lor rises, the pump parks, both
 outputs stop, and the loop searches and relocks when the reference
 returns.
 
 .. image:: plots/loss_of_reference.png
 
-9 Power
-=======
+10 Power
+========
 
-The analog IP draws 31.6 mW at tt in lock over ten reference cycles on the
-whole transistor deck with the extracted div2q (CI run of 5470502, limit
-36 mW), 22.5 mW at ss_hot and 42.8 mW at ff_cold. The routed control
-logic draws 3.92 mW at typical (1.2 V, 25 C) with every input toggling 0.1
-times a cycle of its clock (flow bench, signoff sim flow, 2026-12-21).
+The analog IP's power comes from the cycles bench, in lock over ten
+reference cycles on the whole transistor deck with the extracted div2q. A
+zero-volt source on each block's supply gives its share. The coil's centre
+tap feeds the oscillator core, so the coil counts with the VCO. The
+logic's power comes from the flow bench at typical (1.2 V, 25 C) with
+every input toggling 0.1 times a cycle of its clock. The table below gives
+both (the release run of 8a3a653 on 2026-12-21), in mW.
 
-10 Layout
-=========
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_hot
+     - ff_cold
+   * - bias
+     - 0.210
+     - 0.182
+     - 0.246
+   * - refbuf
+     - 0.103
+     - 0.089
+     - 0.119
+   * - pfd
+     - 0.156
+     - 0.137
+     - 0.179
+   * - interp
+     - 1.864
+     - 1.618
+     - 2.144
+   * - pump_trim
+     - 0.084
+     - 0.064
+     - 0.111
+   * - pump
+     - 0.895
+     - 0.658
+     - 1.203
+   * - vwin
+     - 0.115
+     - 0.092
+     - 0.149
+   * - vco and coil
+     - 3.006
+     - 2.311
+     - 3.927
+   * - div2q
+     - 11.397
+     - 7.515
+     - 16.831
+   * - cml_div2 to 1.6 GHz
+     - 3.184
+     - 2.046
+     - 4.352
+   * - cml_div2 to 800 MHz
+     - 3.480
+     - 2.297
+     - 4.498
+   * - cml2cmos in the feedback chain
+     - 1.199
+     - 0.917
+     - 1.610
+   * - tspc_div2
+     - 0.043
+     - 0.038
+     - 0.049
+   * - cml2cmos, I and Q
+     - 3.434
+     - 2.498
+     - 4.536
+   * - outmux_enable
+     - 0.338
+     - 0.286
+     - 0.390
+   * - outmux, I and Q
+     - 2.123
+     - 1.773
+     - 2.424
+   * - analog IP
+     - 31.629
+     - 22.521
+     - 42.767
+   * - control logic, routed
+     - 3.918
+     - not run
+     - not run
+   * - total
+     - 35.55
+     - -
+     - -
+
+The analog IP meets the 36 mW limit at tt with 4.4 mW to spare, and
+with the logic the IP draws 35.5 mW at tt. div2q takes the largest
+share, because its class-AB clock input and its tails are kept wide for
+I/Q matching.
+
+11 Area and layout
+==================
 
 div2q is the drawn block. It is laid out in Magic by layout/div2q.tcl from
 the kit's device generators, with common-centroid pairs, mirrored I and Q
@@ -920,7 +1219,7 @@ Every bench of the IP that holds div2q simulates its extraction. Its
 figures are given below.
 
 The drawn block covers 6667 um² (its bounding box) and carries 314 fF of
-extracted wiring capacitance (CI run of 5470502). The table below gives
+extracted wiring capacitance (the release run of 8a3a653 on 2026-12-21). The table below gives
 its figures on the extracted layout beside those on its schematic with
 the estimated 8 fF a side (clean-clone CI run of f26e643), each as tt,
 ss_hot, ff_cold.
@@ -955,7 +1254,77 @@ extracted layout and stand in signoff/pending.
 .. image:: plots/div2q_layout.png
    :width: 60%
 
-11 Design files
+The routed control logic covers 38,235 um² of standard cells in a
+299 um square core at 50% utilisation (flow bench, the release run of 8a3a653 on 2026-12-21). The other
+analog blocks are not drawn, so no total area of the IP is given.
+
+12 Control logic implementation
+===============================
+
+The control logic goes through the stock OpenROAD-flow-scripts on the
+kit's platform by one script (flow/flow.tcl, `make flow`), with the
+configuration in flow/config.mk and the constraints in
+flow/constraint.sdc. The flow repairs at the slow and fast corners, and
+the flow bench then times the routed design once for each corner with
+that corner's Liberty alone and the 5% derate. The table below gives its
+figures (the release run of 8a3a653 on 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack (slow corner)
+     - 0.349 ns
+   * - setup slack at the fast corner
+     - 1.542 ns
+   * - worst hold slack (fast corner)
+     - 0.111 ns
+   * - hold slack at the slow corner
+     - 0.180 ns
+   * - DRC violations after detailed routing
+     - 0
+   * - antenna violations
+     - 0 nets, 0 pins
+   * - slew, capacitance and fanout violations
+     - 0 at each corner
+   * - cells without fillers
+     - 2,277 (2,139 after synthesis, 348 flip-flops)
+   * - cell area
+     - 38,235 um²
+   * - core
+     - 299 um x 299 um, 50% utilisation
+   * - power at typical
+     - 3.92 mW, inputs toggling 0.1 times a clock cycle
+   * - flow run time
+     - 9.5 minutes on two threads
+
+Both corners are timed on the flow's one extraction at nominal RC.
+doc/notes/logic-flow.rst gives the settings that the kit needed.
+
+13 Sign-off
+===========
+
+CI runs `make test`, then `signoff run` on signoff/div2q.toml and
+signoff/pll.toml, from a clean clone. The figures of this datasheet come from the
+release run of 8a3a653 on 2026-12-21, which runs every check of CI and
+adds the release bars. It took 3405 s on 8 cores, with 16.1 bench minutes
+for div2q and 326.9 for the IP (scripts/bench_minutes.py), against the
+200 planned (bench_minutes in signoff/pending). The settle bench took 16.5
+to 23.4 minutes a corner within its 30, the cycles bench 15.0 to 19.1
+and the flow bench 9.6.
+
+In that release run signoff/div2q.toml ended SIGNOFF PASS and
+signoff/pll.toml SIGNOFF FAIL. The rows that held it back are listed with
+their reasons in the README (section 2.1) and in signoff/pending. Of
+them, only cml2cmos_iq carried the records of three attempts that let a
+row stand at a release. The release check refused the attempts given for
+the clamp rows and static_offset, which named attempts in words rather
+than the files that record them. The clamp rows now name three notes,
+and static_offset is no longer claimed out of reach. No release is cut.
+
+
+14 Design files
 ===============
 
 The blocks are hand-written SPICE subcircuits in spice/, one a file, with
@@ -965,3 +1334,8 @@ model/, the benches in benches/ and the layout script in layout/. Figures
 of the benches that hold div2q come from its extracted layout with the
 other blocks as schematics; every other figure comes from the schematics
 with estimated wire loads or from the model fitted to them.
+
+The xschem views are in xschem/: a symbol for each block and for the
+coil, and the top schematic xschem/kaiden_clock.sch. `make test` netlists
+it with xschem and compares the netlist with spice/kaiden_clock.spice,
+device by device and pin by pin.

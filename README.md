@@ -23,78 +23,98 @@ The top netlist spice/kaiden_clock.spice instantiates every block, and xschem/ka
 
 ## 2 Results
 
-The table below holds every row of signoff/pll.toml with its limit, its worst figure over the corners that it runs at, that corner, and whether the figure comes from the model, the schematic or an extracted layout. Rows that are not met stand in signoff/pending with their reasons. The table is written by scripts/results.py from the values of the run named in its last column.
+The table below holds every row of signoff/pll.toml with its limit, its worst figure over the corners that it runs at, its margin to the nearer bound (negative when missed), that corner, and whether the figure comes from the model, the schematic or an extracted layout. Rows that are not met stand in signoff/pending with their reasons. The table is written by scripts/results.py from the values of the run named in its last column.
 
 <!-- results: written by scripts/results.py, do not edit by hand -->
 
-| Row | Limit | Figure | Unit | Corner | Source | Met | Run |
-|---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.922 | GHz | ff_cold | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| vco_high | >= 6.56 | 6.782 | GHz | ss_hot | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| vco_overlap | >= 33.34 | 40.03 | % | ss_hot | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| divider_low | <= 5.9 | 5.4 | GHz | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| divider_high | >= 6.9 | 6.65 | GHz | ss_hot | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
-| iq_phase | >= -2.5 and <= 2.5 | 2.823 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
-| spur | <= -45 | -95.57 | dBc | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
-| spur_stretch (stretch) | <= -48 | -95.57 | dBc | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
-| spur_mismatch | <= -45 | -89.32 | dBc | tt sample 1 | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| bandwidth | >= 2.5 and <= 5 | 4.963 | MHz | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
-| peaking | <= 1.5 | 0.853 | dB | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
-| lock_time | <= 10 | 8.371 | us | ss_hot | model | yes | CI run of 5470502 on 2026-12-21 |
-| lor_flag | <= 200 | 109.7 | ns | ff_cold | model | yes | CI run of 5470502 on 2026-12-21 |
-| jitter | <= 1.5 | 0.2756 | ps | tt | model | yes | CI run of 5470502 on 2026-12-21 |
-| jitter_stretch (stretch) | <= 1.1 | 0.2756 | ps | tt | model | yes | CI run of 5470502 on 2026-12-21 |
-| power | <= 36 | 31.63 | mW | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| lock_typical | <= 10 | 2.891 | ps | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| lock_corners | <= 10 | 5.249 | ps | ss_hot | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| lock_count | <= 0 | 0 |  | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| lock_sign | >= 0.5 and <= 2 | 0.4194 |  | ss_hot | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
-| model_agreement | <= 20 | 9.82 | % | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| stop_pulse | >= 125 | 152.4 | ps | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| logic_failures | <= 0 | 1 |  | tt | logic bench on the model | no | CI run of 5470502 on 2026-12-21 |
-| logic_unknown | <= 0 | 0 |  | tt | logic bench on the model | yes | CI run of 5470502 on 2026-12-21 |
-| setup_slack | >= 0 | not measured | ns |  |  | no |  |
-| hold_slack | >= 0 | not measured | ns |  |  | no |  |
-| route_violations | <= 0 | not measured |  |  |  | no |  |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | mV | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| bias_start | <= 250 | 126.8 | ns | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | V | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | V | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| interp_width | <= 100 | 36.86 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| interp_tap_min | >= 406 | 419.2 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| interp_tap_max | <= 844 | 802.9 | ps | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| interp_updn_skew | <= 5 | 10.65 | ps | tt sample 2 | schematic | no | CI run of 5470502 on 2026-12-21 |
-| pfd_reset | >= 150 | 202.6 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| pfd_skew | >= -3 and <= 3 | -0.7438 | ps | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| pfd_gain | >= 1 | 1 |  | tt | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| pump_up | >= 128 and <= 192 | 144.4 | uA | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| pump_dn | >= 128 and <= 192 | 143.8 | uA | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| pump_match | <= 2 | 1.908 | % | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| clamp_low | >= 0.25 | 0.1253 | V | ff_cold | schematic | no | CI run of 5470502 on 2026-12-21 |
-| clamp_high | >= 0.25 | 0.1323 | V | ff_cold | schematic | no | CI run of 5470502 on 2026-12-21 |
-| park | <= 5 | 1.606 | mV | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| static_offset | >= -0.3 and <= 0.3 | 0.4742 | uA | ss_hot | schematic | no | CI run of 5470502 on 2026-12-21 |
-| spur_corners | <= -45 | -97.55 | dBc | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| device_voltage | <= 1.65 | 1.618 | V | ff_cold | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| divider_margin | >= 0 | -151.9 | mV | ff_cold | schematic, div2q extracted | no | CI run of 5470502 on 2026-12-21 |
-| tspc_f_max | >= 1 | 3.6 | GHz | tt | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | % | tt sample 4 | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | deg | tt, 3sigma of 10 samples | schematic | no | CI run of 5470502 on 2026-12-21 |
-| outmux_duty | >= 47 and <= 53 | 52.91 | % | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| outmux_order | >= 0 and <= 117 | 390.7 | ps | tt | schematic | no | CI run of 5470502 on 2026-12-21 |
-| outmux_bypass_skew | <= 78 | 6.39 | ps | ff_cold | schematic | yes | CI run of 5470502 on 2026-12-21 |
-| duty_clk_i | >= 47 and <= 53 | 52.45 | % | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| duty_clk_q | >= 47 and <= 53 | 52.32 | % | tt | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| iq_clk | >= -2.5 and <= 2.5 | 1.816 | deg | ff_cold | schematic, div2q extracted | yes | CI run of 5470502 on 2026-12-21 |
-| lor_stop | <= 2 | 1.51 | ns | ss_hot | schematic | yes | CI run of 5470502 on 2026-12-21 |
+| Row | Limit | Figure | Margin | Unit | Corner | Source | Met | Run |
+|---|---|---|---|---|---|---|---|---|
+| vco_low | <= 6.24 | 5.922 | 0.318 | GHz | ff_cold | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| vco_high | >= 6.56 | 6.782 | 0.222 | GHz | ss_hot | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| vco_overlap | >= 33.34 | 40.03 | 6.69 | % | ss_hot | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| divider_low | <= 5.9 | 5.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| divider_high | >= 6.9 | 6.65 | -0.25 | GHz | ss_hot | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
+| iq_phase | >= -2.5 and <= 2.5 | 2.823 | -0.323 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
+| spur | <= -45 | -95.57 | 50.6 | dBc | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
+| spur_stretch (stretch) | <= -48 | -95.57 | 47.6 | dBc | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
+| spur_mismatch | <= -45 | -89.32 | 44.3 | dBc | tt sample 1 | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| bandwidth | >= 2.5 and <= 5 | 4.963 | 0.037 | MHz | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
+| peaking | <= 1.5 | 0.853 | 0.647 | dB | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
+| lock_time | <= 10 | 8.371 | 1.63 | us | ss_hot | model | yes | release run of 8a3a653 on 2026-12-21 |
+| lor_flag | <= 200 | 109.7 | 90.3 | ns | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
+| jitter | <= 1.5 | 0.2756 | 1.22 | ps | tt | model | yes | release run of 8a3a653 on 2026-12-21 |
+| jitter_stretch (stretch) | <= 1.1 | 0.2756 | 0.824 | ps | tt | model | yes | release run of 8a3a653 on 2026-12-21 |
+| power | <= 36 | 31.63 | 4.37 | mW | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| lock_typical | <= 10 | 2.891 | 7.11 | ps | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| lock_corners | <= 10 | 5.249 | 4.75 | ps | ss_hot | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| lock_count | <= 0 | 0 | 0 |  | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| lock_sign | >= 0.5 and <= 2 | 0.4187 | -0.0813 |  | ss_hot | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
+| model_agreement | <= 20 | 9.82 | 10.2 | % | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| stop_pulse | >= 125 | 152.4 | 27.4 | ps | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| logic_failures | <= 0 | 1 | -1 |  | tt | logic bench on the model | no | release run of 8a3a653 on 2026-12-21 |
+| logic_unknown | <= 0 | 0 | 0 |  | tt | logic bench on the model | yes | release run of 8a3a653 on 2026-12-21 |
+| setup_slack | >= 0 | 0.3488 | 0.349 | ns | tt | routed logic, slow and fast | yes | release run of 8a3a653 on 2026-12-21 |
+| hold_slack | >= 0 | 0.1113 | 0.111 | ns | tt | routed logic, slow and fast | yes | release run of 8a3a653 on 2026-12-21 |
+| route_violations | <= 0 | 0 | 0 |  | tt | routed logic, slow and fast | yes | release run of 8a3a653 on 2026-12-21 |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | 20 | mV | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| bias_start | <= 250 | 126.8 | 123 | ns | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | 0.00635 | V | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | 0.00694 | V | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| interp_width | <= 100 | 36.86 | 63.1 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| interp_tap_min | >= 406 | 419.2 | 13.2 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| interp_tap_max | <= 844 | 802.9 | 41.1 | ps | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| interp_updn_skew | <= 5 | 10.65 | -5.65 | ps | tt sample 2 | schematic | no | release run of 8a3a653 on 2026-12-21 |
+| pfd_reset | >= 150 | 202.6 | 52.6 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| pfd_skew | >= -3 and <= 3 | -0.7438 | 2.26 | ps | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| pfd_gain | >= 1 | 1 | 0 |  | tt | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| pump_up | >= 128 and <= 192 | 144.4 | 16.4 | uA | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| pump_dn | >= 128 and <= 192 | 143.8 | 15.8 | uA | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| pump_match | <= 2 | 1.908 | 0.0919 | % | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| clamp_low | >= 0.25 | 0.1253 | -0.125 | V | ff_cold | schematic | no | release run of 8a3a653 on 2026-12-21 |
+| clamp_high | >= 0.25 | 0.1323 | -0.118 | V | ff_cold | schematic | no | release run of 8a3a653 on 2026-12-21 |
+| park | <= 5 | 1.606 | 3.39 | mV | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| static_offset | >= -0.3 and <= 0.3 | 0.4742 | -0.174 | uA | ss_hot | schematic | no | release run of 8a3a653 on 2026-12-21 |
+| spur_corners | <= -45 | -97.55 | 52.5 | dBc | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| device_voltage | <= 1.65 | 1.618 | 0.0321 | V | ff_cold | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| divider_margin | >= 0 | -151.9 | -152 | mV | ff_cold | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
+| tspc_f_max | >= 1 | 3.6 | 2.6 | GHz | tt | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | 0.533 | % | tt sample 4 | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | -4.76 | deg | tt, 3sigma of 10 samples | schematic | no | release run of 8a3a653 on 2026-12-21 |
+| outmux_duty | >= 47 and <= 53 | 52.91 | 0.09 | % | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| outmux_order | >= 0 and <= 117 | 390.7 | -274 | ps | tt | schematic | no | release run of 8a3a653 on 2026-12-21 |
+| outmux_bypass_skew | <= 78 | 6.39 | 71.6 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| duty_clk_i | >= 47 and <= 53 | 52.45 | 0.55 | % | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| duty_clk_q | >= 47 and <= 53 | 52.32 | 0.68 | % | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| iq_clk | >= -2.5 and <= 2.5 | 1.814 | 0.686 | deg | ff_cold | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
+| lor_stop | <= 2 | 1.51 | 0.49 | ns | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending. The rows of the logic's flow were met in `signoff sim signoff/pll.toml flow` (2026-12-21) and have no CI run yet: 0.349 ns of setup slack at the slow corner, 0.111 ns of hold slack at the fast corner and no routing violation (doc/notes/logic-flow.rst). The loop on transistors locks at every corner: the settling run starts at least 100 ps off in the band the search leaves and ends 2.89 ps off at tt, 5.25 ps at ss_hot and 3.12 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.8%, 6.4% and 8.4% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.92 at tt, 0.42 at ss_hot, 1.38 at ff_cold; the row's floor of 0.5 is missed at ss_hot), and draws 31.6 mW at tt. The model gives 2.58 to 4.96 MHz of bandwidth and at most 0.85 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.6 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). doc/datasheet.rst gives these by corner and lock point.
+Every row that a run gives is met but those listed in signoff/pending. The figures above and in doc/datasheet.rst come from the release run of 8a3a653 on 2026-12-21, which runs every check of CI and adds the release bars. The loop on transistors locks at every corner: the settling run starts at least 100 ps off in the band the search leaves and ends 2.89 ps off at tt, 5.25 ps at ss_hot and 3.12 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.8%, 6.4% and 8.4% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.92 at tt, 0.42 at ss_hot, 1.38 at ff_cold; the row's floor of 0.5 is missed at ss_hot), and the analog IP draws 31.6 mW at tt, of which div2q takes 11.4 mW. The model gives 2.58 to 4.96 MHz of bandwidth and at most 0.85 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.6 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). With all four pump units on tap 0 the spur bench's spur rises from -115.3 to -94.0 dBc at tt, from -106.5 to -94.4 dBc at ss_hot and from -97.6 to -88.6 dBc at ff_cold. The routed control logic meets timing at the slow and fast corners with a 5% derate (0.349 ns of setup slack, 0.111 ns of hold slack, no routing violation), covers 38,235 um² of cells and draws 3.92 mW at typical, so the IP draws 35.5 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point.
 
-The rows still missed are divider_high at ss_hot and iq_phase at every corner, both on the extracted div2q (section 3.1); lock_sign at ss_hot, where the extracted div2q loads the tank a little more and the lock point moves up to a vctrl where the ten cycles on transistors correct too little; the loss_of_lock case of the logic bench, where a free-running VCO within a count of the target is declared locked; the order of the I and Q stops at tt and ss_hot in the output pair; the clamps, the static pump offset at ss_hot and ff_cold, the interpolator's UP and DN skew, div2q's stacked-device margin and the converters' I/Q error. signoff/pending gives each with its best figure and attempts.
+The whole loop on transistors at tt was run by `make lock-transistors` outside CI from a 50 ps phase step (run of 5bdec6f, measured again from its record after the bench's log check tripped on the deck title). It kept the feedback count and brought the error from a peak of 63.2 ps down to 16.4 ps after 87 cycles, still falling, so it had not settled within 5 ps when it ended (doc/plots/lock_transistors.png, doc/notes/lock-transistors.rst). It stays listed as loop_transistors_tt, and a run of 220 cycles is next.
 
-The clean-clone CI run of 5470502 took 3353 s on 8 cores. signoff/div2q.toml ended SIGNOFF PASS and signoff/pll.toml SIGNOFF FAIL, on lock_sign at ss_hot alone, which that commit did not yet list; it is listed since. The run summed 18.9 bench minutes for div2q and 294.7 for the IP (scripts/bench_minutes.py): the settle bench took 15.4 to 21.7 minutes a corner within its 30, the cycles bench 13.8 to 17.6 against the 15 planned, and the model bench 5.7 to 6.8 within its 10. The settle and model benches run their lock runs, noise decks, start run and VCO decks beside each other, because a full machine slows each ngspice run by about 1.4 times (doc/notes/settle-run-time.rst). The tuning curves, the settling transient, the loop transfer and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the same run.
+The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the release run.
+
+### 2.1 Release
+
+`signoff run signoff/div2q.toml --release` and `signoff run signoff/pll.toml --release` were run once, on a clean clone of 8a3a653 on 2026-12-21 (3405 s on 8 cores, 16.1 and 326.9 bench minutes). div2q ended SIGNOFF PASS. pll ended SIGNOFF FAIL, in the spec and faults groups, on the rows below. Each is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
+
+| Row | Figure in the release run | Reason | Attempts |
+|---|---|---|---|
+| divider_high | 6.65 GHz at ss_hot (at least 6.9) | the extracted div2q drives the first cml_div2 with too little swing at ss_hot | two, a more sensitive cml_div2 clock input is next |
+| iq_phase | 2.82 deg at ss_hot, 2.64 at tt, 2.74 at ff_cold (within 2.5) | Q carries about 4 fF more wiring than I inside the drawn div2q | three on the schematic, none on the layout |
+| lock_sign | 0.42 at ss_hot (0.5 to 2) | the ss_hot lock point moved up with the extracted tank load; the pump's enable step on vctrl may bear on it (doc/notes/lock-transistors.rst) | none |
+| logic_failures | 1 failed case (loss_of_lock) | a free-running VCO within a count of the target is declared locked | none on the logic |
+| interp_updn_skew | 10.65 ps at tt sample 2 (at most 5) | mismatch along each delay line | two |
+| clamp_low, clamp_high | 0.125 to 0.134 V, 0.131 to 0.152 V (at least 0.25) | a one-pole clamp that keeps pump_match holds about 0.12 V | three; the release run refused their out_of_reach lists, which named the attempts in words, and they now name three notes |
+| static_offset | +0.474 uA at ss_hot, -0.306 uA at ff_cold (within 0.3) | the switches' channel charge split follows process and temperature | three; no longer claimed out of reach, because a shorter detector reset is untried |
+| divider_margin | -151.9 mV at ff_cold (at least 0) | div2q's class-AB clock tails reach triode at the clock peak | three, another clock input stage is needed |
+| cml2cmos_iq | -5.76 deg at tt, 3 sigma (within 1) | the converters need an I/Q corrector with ports beyond the interface | three, out of reach, may stand |
+| outmux_order | 390.7 ps at tt (0 to 117) | Q stops a cycle after I at tt and ss_hot | five hand-overs, a static second flop is next |
+| faults: logic_tie_upper_band | cannot be judged | logic_failures already fails without the fault | waits for loss_of_lock |
+
+The project's own rows that stay open (bench_minutes, div2q_power, iq_target, loop_transistors_tt, crossings, iq_outputs, case_dr11_lor_varactor) are also in signoff/pending.
 
 div2q is drawn, and every bench of signoff/pll.toml that holds it (vco, divider, iq, model, settle, cycles) simulates its extracted netlist; the other blocks are schematics with their junction areas, and the top-level wires around them keep their estimated loads. The drawn block is signed off on its own by signoff/div2q.toml (section 3.1).
 
@@ -134,7 +154,7 @@ div2q is the one drawn block. layout/div2q.tcl draws it in Magic from the kit's 
 
 Each differential pair is one multi-finger device whose even strips are the shared source. Every group of two fingers drains into the odd strip between them, and the groups follow A B B A, so the clock pair, the data pairs and the hold pairs are common-centroid. The Q latch is the mirror image of the I latch about the block's centre line, and the two output trunks of each latch run 1.4 um apart. The clock input's coupling caps, gate resistors and bias mirror sit below the latches, and the dummy clock input on Q, a copy of the first cml_div2's clock input with its own bias mirror, sits at the Q outputs where that divider meets I outside the block. Ports are labelled on metal in the top cell, and the coil stays outside. The faults met while drawing it are in doc/notes/div2q-layout.rst.
 
-The drawn div2q covers 6667 um² (its bounding box) and carries 314 fF of extracted wiring capacitance in all. The table below sets its figures on the extracted layout (CI run of 5470502: signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain and I/Q) beside those on its schematic with the estimated 8 fF a side (clean-clone CI run of f26e643), at tt, ss_hot and ff_cold.
+The drawn div2q covers 6667 um² (its bounding box) and carries 314 fF of extracted wiring capacitance in all. The table below sets its figures on the extracted layout (release run of 8a3a653: signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain and I/Q) beside those on its schematic with the estimated 8 fF a side (clean-clone CI run of f26e643), at tt, ss_hot and ff_cold.
 
 | Figure | Limit | Extracted layout | Schematic |
 |---|---|---|---|
@@ -167,17 +187,17 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | interp | interp | per-tap pulse transfer for 0.3 to 1 ns pulses, tap spacing |
 | pump | pump | up and down current and match over the control range |
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
-| spur | bias, refbuf, pfd, interp, pump_trim, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers |
+| spur | bias, refbuf, pfd, interp, pump_trim, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers; with nominal devices, the same run with all four pump units on tap 0 for comparison |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
-| model | every block, in short runs at the corner | the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus, the control-voltage budget |
+| model | every block, in short runs at the corner | the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source and the phase noise by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus, the control-voltage budget |
 | settle | transistor detector, interpolator, pump_trim, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in the band the search leaves, for as long as the loop fitted at the corner needs to settle within 3 ps, plus ten cycles; the largest gap between that fitted model's step response and the run, in percent of the start error |
-| cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power, duty and I/Q at clk_i and clk_q |
+| cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power in all and by block from a sense source on each block's supply, duty and I/Q at clk_i and clk_q |
 | outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
 | logic | control logic in Icarus around the loop model (model/plant.py), no corner of its own | cocotb cases at the three corners of tests/cases/model_corners.json and a reset test for unknown outputs, giving failures and unknown_outputs |
 | flow | control logic through OpenROAD-flow-scripts (flow/), no corner of its own | worst setup and hold slack of the routed logic, each corner timed alone with a 5% derate, DRC and antenna violations left by routing, cell area, and power at typical with an input activity of 0.1 |
 | div2q (signoff/div2q.toml) | the extracted div2q alone, with the schematics of bias, cml_div2 and cml2cmos as its bias and loads | highest frequency that div2q halves into I and Q, driven by a source of the VCO's swing, common mode and tank resistance at the corner (tests/cases/div2q_drive.json, written by scripts/div2q_drive.py from the divider bench of a named run), swept upward from 6.4 GHz to 8.4 GHz; the kit's DRC, LVS against spice/div2q.spice, area and wiring capacitance |
 
-The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about an hour a simulated microsecond. The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its tail in layout/div2q.tcl, which LVS of the drawn div2q must catch.
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about four and a half hours a simulated microsecond (doc/notes/lock-transistors.rst). The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its tail in layout/div2q.tcl, which LVS of the drawn div2q must catch.
 
 ## 5 Use
 
@@ -191,6 +211,7 @@ The commands below run from the project's root on a fresh machine. `make test` i
 | `make layout` | draws div2q with Magic and writes build/layout/div2q.gds |
 | `make xschem` | netlists xschem/kaiden_clock.sch with xschem and compares it with spice/kaiden_clock.spice |
 | `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
+| `make lock-transistors` | runs the whole loop on transistors at tt from a 50 ps phase step for 220 reference cycles, outside CI (about three hours); `build/venv/bin/python scripts/plots.py --transistors FOLDER --name NAME` draws doc/plots/lock_transistors.png from it |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
