@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -160,23 +161,27 @@ def locked_run(header, netlist, folder, vdd, vstart, probes="", stem="spur", tri
 def main():
     header, netlist, folder, vdd = environment()
     started = time.time()
-    data, text, start = locked_run(header, netlist, folder, vdd, vdd / 2, "v(up0) v(dn0)")
-
-    # figures
-    impedance = sm.log_value(text, "z400_ohm")
-    for name, value in sm.figures(data, impedance, start, RECORD_PERIODS).items():
-        print(f"{name} = {value:.4g}")
-
-    # tap 0 alone, nominal devices only
     if LOOP_TAP0 == LOOP:
         raise sm.MeasureError("the tap 0 variant found no pump instance to rewire")
+
+    # The tap 0 run, nominal devices only, goes beside the main run in a
+    # second ngspice process.
+    runs = {"": ("spur", LOOP)}
     if not os.environ.get("SIGNOFF_SEED"):
-        data, text, start = locked_run(header, netlist, folder, vdd, vdd / 2, "v(up0) v(dn0)",
-                                       stem="spur_tap0", loop=LOOP_TAP0)
+        runs["tap0_"] = ("spur_tap0", LOOP_TAP0)
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {prefix: pool.submit(locked_run, header, netlist, folder, vdd, vdd / 2,
+                                       "v(up0) v(dn0)", stem=stem, loop=loop)
+                   for prefix, (stem, loop) in runs.items()}
+        results = {prefix: future.result() for prefix, future in futures.items()}
+
+    # figures
+    for prefix, (data, text, start) in results.items():
         impedance = sm.log_value(text, "z400_ohm")
         for name, value in sm.figures(data, impedance, start, RECORD_PERIODS).items():
-            if name != "z400_ohm":
-                print(f"tap0_{name} = {value:.4g}")
+            if prefix and name == "z400_ohm":
+                continue
+            print(f"{prefix}{name} = {value:.4g}")
     print(f"* wall time {time.time() - started:.0f} s")
 
 

@@ -1,0 +1,143 @@
+.. ----------------------------------------------------------------------
+.. bench-minutes.rst  Bench minutes by bench and corner
+.. ----------------------------------------------------------------------
+
+Bench minutes by bench and corner
+=================================
+
+1 Budget
+--------
+
+CI runs every bench of signoff/pll.toml and signoff/div2q.toml at the three
+corners, eight at a time on this machine, and .ci/run prints each bench's
+minutes at each corner and their sum (scripts/bench_minutes.py). The sum is
+held at 200 minutes, because a later machine may have two cores and CI
+stops at 120 minutes. The steps towards it are 260 at the end of the
+clock-path work, then 230, 215 and 200 after the delay-locked
+interpolator, the loop-gain calibration and the lock detector.
+
+A bench run alone on its core is about 1.5 times faster than the same run
+among eight (250.2 bench minutes with eight at a time against 168.2 on two
+cores in the clean-clone reruns of c386120, Review of the built
+specification, budgets). A sum S printed on this
+machine therefore gives about S / 1.5 / 2 minutes of bench time on two
+cores, plus about 10 minutes for the install, the logic build, the unit
+tests, the layout and the fault runs' start-up. A sum of 260 gives about 97
+minutes on two cores and a sum of 200 about 77, against CI's 120.
+
+2 Minutes by bench
+------------------
+
+The table below gives each bench's minutes in the release run of 8a3a653
+(eight at a time, 326.9 minutes for the IP and 16.1 for div2q), the plan at
+the end of the clock-path work, and the plan once the four next steps have
+landed. Ranges are over the three corners. The release run's minutes of
+the short deck benches were not printed one by one; their total is the
+run's sum less the benches that were.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 18 18
+
+   * - Bench
+     - Release run of 8a3a653
+     - Clock path
+     - After four steps
+   * - settle
+     - 62.8 (22.9, 16.5, 23.4)
+     - 60
+     - 42 (14 a corner)
+   * - cycles
+     - 51 (15.0 to 19.1 a corner)
+     - 33 (11 a corner)
+     - 21 (7 a corner)
+   * - model
+     - 18.6 (5.9 to 6.5 a corner)
+     - 16
+     - 18 (6 a corner, gain counts added)
+   * - vco
+     - 30 (9.7 to 10.6 a corner)
+     - 21 (7 a corner)
+     - 12 (4 a corner)
+   * - divider
+     - 32 (10.0 to 11.2 a corner)
+     - 18 (6 a corner)
+     - 9 (3 a corner)
+   * - iq
+     - 54 (1.3 to 2.3 a sample, 30 samples)
+     - 33 (1.1 a sample, outputs added)
+     - 21 (0.7 a sample)
+   * - spur
+     - 37 (3.6 to 3.7 a corner, 2.8 to 3.8 a sample, 8 samples)
+     - 25
+     - 15
+   * - flow
+     - 9.6
+     - 9.6
+     - 9.6
+   * - short decks (bias, refbuf, vwin, pfd, interp, pump, clamp, tspc, cml2cmos, outmux) and logic
+     - about 32
+     - 30
+     - 30
+   * - dll and lockdet (new)
+     - none
+     - none
+     - 10
+   * - div2q (its own configuration)
+     - 16.1
+     - 14
+     - 12
+   * - Sum
+     - 343.1
+     - 259.6
+     - 199.6
+
+3 Cuts
+------
+
+The cuts below bring the plan to the sums above. Each keeps every figure
+and corner that a row judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 60
+
+   * - Bench
+     - Cut
+   * - iq
+     - div2q is driven by a source of the VCO's measured swing, common mode
+       and tank resistance at the corner (as the div2q configuration does)
+       instead of the VCO and its tuning runs, and the outputs' I/Q phase
+       is read from the same transient as div2q's, so the new output row
+       adds no bench.
+   * - divider
+     - The VCO runs once, at 6.4 GHz, to give the drive; the sweep up and
+       down drives div2q and the chain from the source.
+   * - vco
+     - The swing row is read from the same runs as the tuning curves; fewer
+       control-voltage points a band away from the lock points.
+   * - cycles
+     - The start-up before the ten cycles is cut to the amplitude
+       calibration and the loop's own settling from a seeded operating
+       point; today 12.5 ns of start-up and three reference periods run
+       ahead of the 25 ns that the rows judge.
+   * - settle
+     - The delay-locked line is preset from its own lock state, and the
+       start run's operating point seeds the settling run, as it does now.
+   * - spur
+     - The tap 0 run is a second transient of the nominal deck, beside the
+       first rather than after it.
+   * - short decks
+     - Each deck keeps its step count at 50 steps a fastest cycle; the
+       cml2cmos deck carries the I/Q loop in the same transient as the duty
+       loops.
+
+The settle bench is the hardest cut. Its length is set by the loop's
+slow mode and its step count by about 110 time points a reference cycle
+at the detector and interpolator (doc/notes/settle-run-time.rst), and a
+looser tolerance was refused because it moved the lock error by up to
+19 ps. A held interpolator line of fewer, slower stages is the lever
+there. The clean-clone CI run of 0c1648f printed 307.0 minutes (290.8
+and 16.2), about a tenth less than the release run at the same load. The
+sum that .ci/run prints at the end of each step is given in the README
+with the run that printed it.
