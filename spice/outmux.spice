@@ -20,8 +20,11 @@ XM4   clk_buf     clk_n    vdd     vdd  sg13_lv_pmos w=8u   l=0.13u ng=2  $ twic
 * A static C2MOS latch with a clocked keeper switches the enable rail to
 * rail in one low phase. It closes on the falling edge of clk_n, so en_in
 * must hold for one inverter delay after clk rises. On I, en_in comes from
-* the TSPC flops on that edge. On Q it comes from a pass gate that is open
-* only while a delayed clk_q is high.
+* the static flops on that edge. On Q it comes from a pass gate that is
+* open only while a delayed clk_q is high.
+* At ss_hot en_in must settle before clk falls. A falling en_in that
+* arrives after the latch has opened leaves it part way at the close, and
+* the next pulse is cut.
 XM5   hold_p      en_in    vdd     vdd  sg13_lv_pmos w=3u   l=0.13u       $ stacked pull-up
 XM6   latched_n   clk      hold_p  vdd  sg13_lv_pmos w=3u   l=0.13u       $ same as XM5
 XM7   latched_n   clk_n    hold_n  vss  sg13_lv_nmos w=2u   l=0.13u       $ stacked pull-down
@@ -40,9 +43,9 @@ XM14  en_out      latched_n vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twic
 * ----------------------------------------------------------------------
 * NAND-NAND gate and output
 * ----------------------------------------------------------------------
-* XM17 and XM25 set the duty cycle. The gate shortens the high phase by
-* 1.1 to 1.6 points at every corner, against the 1 to 2 points that the
-* converter ahead of it adds.
+* XM17 and XM25 set the duty cycle. The gate takes 0.8 to 1.2 points off
+* the high phase, against the 1.6 to 2.1 points that the converter ahead
+* of it adds.
 
 * clock gate, enable at the foot of the stack
 * XM18 is kept weak because a full-size device would speed up the rising
@@ -61,8 +64,8 @@ XM22  ref_gated_n en_ref   vdd     vdd  sg13_lv_pmos w=8u   l=0.13u ng=2  $ sole
 * output stage, clock nearest the output
 XM23  out         clk_gated_n out_s vss sg13_lv_nmos w=10u  l=0.13u ng=2  $ kit buf_8 and 50 fF, fan-out of 3
 XM24  out_s       ref_gated_n vss  vss  sg13_lv_nmos w=10u  l=0.13u ng=2  $ same as XM23
-XM25  out         clk_gated_n vdd  vdd  sg13_lv_pmos w=12u  l=0.13u ng=2  $ sets the duty with XM17
-XM26  out         ref_gated_n vdd  vdd  sg13_lv_pmos w=12u  l=0.13u ng=2  $ same as XM25
+XM25  out         clk_gated_n vdd  vdd  sg13_lv_pmos w=10u  l=0.13u ng=2  $ sets the duty with XM17
+XM26  out         ref_gated_n vdd  vdd  sg13_lv_pmos w=12u  l=0.13u ng=2  $ reference edges, no duty row
 
 * wire estimates
 C1    clk          vss  3f

@@ -15,99 +15,136 @@ XAND2  want_ref  sel1 sel0_n lor_n  vdd vss  sg13g2_and3_1                $ smal
 
 * break before make
 * The reference waits for en_q, the last clock enable to fall.
-XAND3  req_clk   want_clk en_ref_n  vdd vss  sg13g2_and2_1                $ smallest, one TSPC gate load
+XAND3  req_clk   want_clk en_ref_n  vdd vss  sg13g2_and2_1                $ smallest, one master gate
 XAND4  req_ref   want_ref en_q_n    vdd vss  sg13g2_and2_1                $ smallest, one flop input
 XINV4  en_q_n    en_q               vdd vss  sg13g2_inv_1                 $ smallest, one gate input
 
 * ----------------------------------------------------------------------
-* Clock side, two TSPC flops on the rising edge of clk_i
+* Clock side, two static flops on the rising edge of clk_i
 * ----------------------------------------------------------------------
-* first flop, output inverted
-XM1   a1          req_clk  a1_p    vdd  sg13_lv_pmos w=1.5u l=0.13u       $ stacked pull-up
-XM2   a1_p        clk_i    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ same as XM1
-XM3   a1          req_clk  vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ single pull-down
-XM4   b1          clk_i    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ precharge over a whole low phase
-XM5   b1          a1       b1_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ discharge ahead of stage three
-XM6   b1_n        clk_i    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ same as XM5
-XM7   q1          b1       vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ single pull-up
-XM8   q1          clk_i    q1_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ weak, keeps the precharge dip small
-XM9   q1_n        b1       vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ same as XM8
+* Both flops are static master-slave pairs with clocked keepers, so q2
+* reaches a rail within the high phase and holds it for the whole cycle.
+* A TSPC output at ss_hot rises late in the high phase and stops part way
+* when its precharged node goes high, so TSPC flops are not used here.
+XM1   ck_n        clk_i    vss     vss  sg13_lv_nmos w=3u   l=0.13u       $ skewed, ck_n falling opens the slave pull-up
+XM2   ck_n        clk_i    vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ 10 um of clocked gates on ck_n
 
-* second flop, restores polarity
-XM10  a2          q1       a2_p    vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM1
-XM11  a2_p        clk_i    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM2
-XM12  a2          q1       vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM3
-XM13  b2          clk_i    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM4
-XM14  b2          a2       b2_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM5
-XM15  b2_n        clk_i    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM6
-XM16  q2          b2       vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM7
-XM17  q2          clk_i    q2_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM8
-XM18  q2_n        b2       vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM9
+* first flop, a whole cycle to reach the second master
+XM3   a1          ck_n     req_clk vss  sg13_lv_nmos w=1u   l=0.13u       $ master gate, open while clk_i is low
+XM4   a1          clk_i    req_clk vdd  sg13_lv_pmos w=1u   l=0.13u       $ same as XM3
+XM5   a1_n        a1       vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ slave gate and keeper
+XM6   a1_n        a1       vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ twice XM5
+XM7   ka1_p       a1_n     vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ keeper, on while clk_i is high
+XM8   a1          ck_n     ka1_p   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ same as XM7
+XM9   a1          clk_i    ka1_n   vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM7
+XM10  ka1_n       a1_n     vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM7
+XM11  b1          clk_i    a1_n    vss  sg13_lv_nmos w=1u   l=0.13u       $ slave gate, open while clk_i is high
+XM12  b1          ck_n     a1_n    vdd  sg13_lv_pmos w=1u   l=0.13u       $ same as XM11
+XM13  q1          b1       vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ 10 fF through the second master gate
+XM14  q1          b1       vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM13
+XM15  kb1_p       q1       vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ keeper, on while clk_i is low
+XM16  b1          clk_i    kb1_p   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ same as XM15
+XM17  b1          ck_n     kb1_n   vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM15
+XM18  kb1_n       q1       vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM15
+
+* second flop
+* The master gate drives the slave directly, so the master settles in one
+* stage within the low phase of clk_i at ss_hot.
+XM19  a2          ck_n     q1      vss  sg13_lv_nmos w=2u   l=0.13u       $ master gate, open while clk_i is low
+XM20  a2          clk_i    q1      vdd  sg13_lv_pmos w=2u   l=0.13u       $ same as XM19
+XM21  a2_n        a2       vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ keeper input only
+XM22  a2_n        a2       vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ twice XM21
+XM23  ka2_p       a2_n     vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ keeper, on while clk_i is high
+XM24  a2          ck_n     ka2_p   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ same as XM23
+XM25  a2          clk_i    ka2_n   vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM23
+XM26  ka2_n       a2_n     vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM23
+XM27  b2          clk_i    s2_n    vss  sg13_lv_nmos w=2u   l=0.13u       $ slave, clocked device next to b2
+XM28  s2_n        a2       vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ same as XM27
+XM29  b2          ck_n     s2_p    vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM27
+XM30  s2_p        a2       vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ same as XM29
+XM31  q2          b2       vss     vss  sg13_lv_nmos w=3u   l=0.13u       $ I mux latch and the pass gate, 15 fF
+XM32  q2          b2       vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ sized with XM31 for equal edges at ss_hot
+XM33  kb2_p       q2       vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ keeper, on while clk_i is low
+XM34  b2          clk_i    kb2_p   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ same as XM33
+XM35  b2          ck_n     kb2_n   vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM33
+XM36  kb2_n       q2       vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ same as XM33
 
 * ----------------------------------------------------------------------
 * Q hand-over, pass gate open while a delayed clk_q is high
 * ----------------------------------------------------------------------
-* The I mux latch takes q2 directly. The Q mux latch takes en_q_in, a copy
-* of q2 sampled while clk_q is high, so it holds through the low phase of
-* clk_q and Q starts and stops on the same cycle as I, a quarter period
-* later. Taken from q2 directly, the Q mux latch could still be open from
-* the previous cycle when q2 moves, which starts Q a cycle ahead of I at
-* ff_cold. The pass gate opens two inverter delays after clk_q rises, once
-* the Q mux latch has closed.
-* At ss_hot q2 rises late in the high phase of clk_i and stops part way
-* when b2 precharges, so XM19 and XM20 trip low to copy it at once.
-XM19  q2_inv      q2       vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ trips low, see below
-XM20  q2_inv      q2       vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ weak, a quarter of XM19
-XM21  q2_copy     q2_inv   vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ static copy of q2, drives the pass gate
-XM22  q2_copy     q2_inv   vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM21
+* The I mux latch takes q2 directly. The Q mux latch takes en_q_in, q2
+* passed while clk_q is high, so it holds through the low phase of clk_q
+* and Q starts and stops on the same cycle as I, a quarter period later.
+* The gate opens two inverter delays after clk_q rises, once the Q mux
+* latch of the previous cycle has closed. Taken from q2 directly, that
+* latch could still be open when q2 moves at ff_cold, and Q would start a
+* cycle ahead of I.
 
 * clk_q delay chain
-XM23  q_d1        clk_q    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ light chain, about 55 ps a stage at ss_hot
-XM24  q_d1        clk_q    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ twice XM23
-XM25  q_d2        q_d1     vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM23
-XM26  q_d2        q_d1     vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM24
-XM27  q_d3        q_d2     vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM23
-XM28  q_d3        q_d2     vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM24
+XM37  q_d1        clk_q    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ light chain, about 45 ps a stage at ss_hot
+XM38  q_d1        clk_q    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ twice XM37
+XM39  q_d2        q_d1     vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM37
+XM40  q_d2        q_d1     vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM38
+XM41  q_d3        q_d2     vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM37
+XM42  q_d3        q_d2     vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM38
 
 * pass gate
 * en_q_in is dynamic while the gate is off, for half a period at most.
-XM29  en_q_in     q_d2     q2_copy vss  sg13_lv_nmos w=2u   l=0.13u       $ Q mux latch input and wire, 9 fF
-XM30  en_q_in     q_d3     q2_copy vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM29
+XM43  en_q_in     q_d2     q2      vss  sg13_lv_nmos w=2u   l=0.13u       $ Q mux latch input and wire, 9 fF
+XM44  en_q_in     q_d3     q2      vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ twice XM43
 
 * dummy of the chain load on clk_i
-XM31  dummy_n     clk_i    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM23
-XM32  dummy_n     clk_i    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM24
+XM45  dummy_n     clk_i    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM37
+XM46  dummy_n     clk_i    vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM38
 
 * ----------------------------------------------------------------------
 * Dummy flops on clk_q
 * ----------------------------------------------------------------------
-* Copies of XM1 to XM18 with the input held high, as in PLL mode, so that
+* Copies of XM1 to XM36 with the input held high, as in PLL mode, so that
 * the converters see the same load on I and Q.
-XM33  da1         vdd      da1_p   vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM1
-XM34  da1_p       clk_q    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM2
-XM35  da1         vdd      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM3
-XM36  db1         clk_q    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM4
-XM37  db1         da1      db1_n   vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM5
-XM38  db1_n       clk_q    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM6
-XM39  dq1         db1      vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM7
-XM40  dq1         clk_q    dq1_n   vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM8
-XM41  dq1_n       db1      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM9
-XM42  da2         dq1      da2_p   vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM10
-XM43  da2_p       clk_q    vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM11
-XM44  da2         dq1      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM12
-XM45  db2         clk_q    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM13
-XM46  db2         da2      db2_n   vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM14
-XM47  db2_n       clk_q    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM15
-XM48  dq2         db2      vdd     vdd  sg13_lv_pmos w=1.5u l=0.13u       $ copy of XM16
-XM49  dq2         clk_q    dq2_n   vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM17
-XM50  dq2_n       db2      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM18
+XM47  dck_n       clk_q    vss     vss  sg13_lv_nmos w=3u   l=0.13u       $ copy of XM1
+XM48  dck_n       clk_q    vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ copy of XM2
+XM49  da1         dck_n    vdd     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM3
+XM50  da1         clk_q    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM4
+XM51  da1_n       da1      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM5
+XM52  da1_n       da1      vdd     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM6
+XM53  dka1_p      da1_n    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM7
+XM54  da1         dck_n    dka1_p  vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM8
+XM55  da1         clk_q    dka1_n  vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM9
+XM56  dka1_n      da1_n    vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM10
+XM57  db1         clk_q    da1_n   vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM11
+XM58  db1         dck_n    da1_n   vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM12
+XM59  dq1         db1      vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ copy of XM13
+XM60  dq1         db1      vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ copy of XM14
+XM61  dkb1_p      dq1      vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM15
+XM62  db1         clk_q    dkb1_p  vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM16
+XM63  db1         dck_n    dkb1_n  vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM17
+XM64  dkb1_n      dq1      vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM18
+XM65  da2         dck_n    dq1     vss  sg13_lv_nmos w=2u   l=0.13u       $ copy of XM19
+XM66  da2         clk_q    dq1     vdd  sg13_lv_pmos w=2u   l=0.13u       $ copy of XM20
+XM67  da2_n       da2      vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM21
+XM68  da2_n       da2      vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM22
+XM69  dka2_p      da2_n    vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM23
+XM70  da2         dck_n    dka2_p  vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM24
+XM71  da2         clk_q    dka2_n  vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM25
+XM72  dka2_n      da2_n    vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM26
+XM73  db2         clk_q    ds2_n   vss  sg13_lv_nmos w=2u   l=0.13u       $ copy of XM27
+XM74  ds2_n       da2      vss     vss  sg13_lv_nmos w=2u   l=0.13u       $ copy of XM28
+XM75  db2         dck_n    ds2_p   vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ copy of XM29
+XM76  ds2_p       da2      vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ copy of XM30
+XM77  dq2         db2      vss     vss  sg13_lv_nmos w=3u   l=0.13u       $ copy of XM31
+XM78  dq2         db2      vdd     vdd  sg13_lv_pmos w=4u   l=0.13u ng=2  $ copy of XM32
+XM79  dkb2_p      dq2      vdd     vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM33
+XM80  db2         clk_q    dkb2_p  vdd  sg13_lv_pmos w=0.5u l=0.13u       $ copy of XM34
+XM81  db2         dck_n    dkb2_n  vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM35
+XM82  dkb2_n      dq2      vss     vss  sg13_lv_nmos w=0.5u l=0.13u       $ copy of XM36
 
 * ----------------------------------------------------------------------
 * Reference side, two flops on the falling edge of ref
 * ----------------------------------------------------------------------
 * Kit flip-flops are fast enough at 400 MHz and carry the asynchronous
 * clear that lor needs when the reference stops.
-XINV5  ref_n     ref                vdd vss  sg13g2_inv_1                 $ smallest, two flop clocks and XM51
+XINV5  ref_n     ref                vdd vss  sg13g2_inv_1                 $ smallest, two flop clocks and XM83
 XFF1   r1  r1_n  ref_n  req_ref  clear_n  vdd vss  sg13g2_dfrbp_1         $ single strength, drives XFF2 only
 * XFF2 is the double-strength flop because en_ref drives both gates.
 XFF2   en_ref  en_ref_n  ref_n  r1  clear_n  vdd vss  sg13g2_dfrbp_2      $ double strength, see above
@@ -118,13 +155,13 @@ XFF2   en_ref  en_ref_n  ref_n  r1  clear_n  vdd vss  sg13g2_dfrbp_2      $ doub
 * Each timer node charges through rppd while ref holds one level and is
 * emptied at once by the other, so it crosses the NOR threshold only when
 * ref has not moved for about 2 ns, longer than any running half period.
-XM51  high_p      ref_n    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ switch, small against XR1
+XM83  high_p      ref_n    vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ switch, small against XR1
 XR1   high_p      high     vss     rppd w=0.5u l=46u b=0                  $ 24 kohm, sets the 2 ns with XC1
-XM52  high        ref_n    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ empties XC1 within 50 ps
+XM84  high        ref_n    vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ empties XC1 within 50 ps
 XC1   high        vss      cap_cmim w=8.2u l=8.2u                         $ 100 fF
-XM53  low_p       ref      vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM51
+XM85  low_p       ref      vdd     vdd  sg13_lv_pmos w=1u   l=0.13u       $ copy of XM83
 XR2   low_p       low      vss     rppd w=0.5u l=46u b=0                  $ copy of XR1
-XM54  low         ref      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM52
+XM86  low         ref      vss     vss  sg13_lv_nmos w=1u   l=0.13u       $ copy of XM84
 XC2   low         vss      cap_cmim w=8.2u l=8.2u                         $ copy of XC1
 XNOR1  idle_n    high low           vdd vss  sg13g2_nor2_1                $ smallest, slow timer nodes
 
