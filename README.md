@@ -139,7 +139,7 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | cml_div2 | vdd vss nbias clk_p clk_n out_p out_n | CML divide-by-2 at 3.2 and 1.6 GHz |
 | cml2cmos | vdd vss nbias in_p in_n out | CML preamplifier and inverter chain with duty-cycle correction |
 | tspc_div2 | vdd vss in out | TSPC divide-by-2, 800 MHz to 400 MHz |
-| outmux_enable | vdd vss clk_i clk_q ref sel0 sel1 lor en_q q2 en_q_in en_ref | select decoding shared by both outputs; clock enable retimed once by TSPC flops on clk_i (q2) and handed to Q through a pass gate on a delayed clk_q (en_q_in); reference enable from kit flops on ref, cleared under lor only on an idle reference; dummy clock loads |
+| outmux_enable | vdd vss clk_i clk_q ref sel0 sel1 lor en_q q2 en_q_in en_ref | select decoding shared by both outputs; clock enable retimed once by two static master-slave flops on clk_i (q2) and handed to Q through a pass gate on a delayed clk_q (en_q_in); reference enable from kit flops on ref, cleared under lor only on an idle reference; dummy clock loads |
 | outmux | vdd vss clk ref en_in en_ref en_out out | gate of one output with a C2MOS enable latch on the clock it gates; two instances, so Q starts and stops a quarter period after I on the same cycle |
 
 The loop is planned for 160 uA of pump current, 430 MHz/V of Kvco at 6.4 GHz (the middle lock point at tt), N = 16 and a 2.8 MHz crossover. model/loop_design.py sizes the filter from these figures for about 74 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole. Kvco rises with vctrl on every band, and the band search can leave a band up to about 1.5% off the target at vpark, so the logic trims the pump current up by a fifth when the kept band counts two or more fast and down by a fifth when it counts two or more slow (doc/notes/bandwidth-window.rst).
