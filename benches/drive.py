@@ -19,12 +19,18 @@ TARGET_HZ     = 6.4e9
 NOMINAL_BAND  = 4
 STEPS_A_CYCLE = 50
 
-# div2q's stacked devices: the clock devices under each latch and the data
-# pairs on top of them, found by their nets in the schematic or extraction
+# held tail gate of each band calibrated by tuning(), V
+CALIBRATED = {}
+
+# div2q's stacked devices: the tail under each latch, the clock pair on it
+# and the data and hold pairs on top, found by their nets in the schematic
+# or extraction
+TAIL_GATES  = {"vbn"}
+COMMONS     = {"tm", "ts"}
 CLOCK_GATES = {"ck_p", "ck_n"}
 TAILS       = {"sm", "hm", "ss", "hs"}
 DATA_GATES  = {"i_p", "i_n", "q_p", "q_n"}
-DATA_TAILS  = {"sm", "ss"}
+STACKED     = 14
 
 DIVIDER_VECTORS = ["v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
                    "v(d4_p)", "v(d4_n)", "v(d8_p)", "v(d8_n)"]
@@ -99,10 +105,13 @@ cwfb     fb     0 10f
 """
 
 OSCILLATOR = """
-* oscillator at band {band} and vtune {vtune:.4f} V
+* oscillator at band {band} and vtune {vtune:.4f} V, tail held as from loop close
 xbias    vdd 0 nbias pbias vpark bias
-xvco     vdd 0 nbias tank_p tank_n vtune band0 band1 band2 vco
+vpark_set park 0 0
+xvbias   vdd 0 nbias park tank_p tank_n nbias_vco vco_bias
+xvco     vdd 0 nbias_vco tank_p tank_n vtune band0 band1 band2 vco
 xcoil    tank_p tank_n vdd 0 coil
+.ic v(nbias_vco)={hold:.5f}
 vband0   band0 0 {band0}
 vband1   band1 0 {band1}
 vband2   band2 0 {band2}
@@ -127,6 +136,9 @@ TANK_AC = """tank impedance, VCO core off, band {band} at vtune {vtune:.4f} V
 .include {header}
 .include {netlist}
 vdd      vdd 0 {{vdd}}
+xbias    vdd 0 nbias pbias vpark bias
+vpark_set park 0 0
+xvbias   vdd 0 nbias park tank_p tank_n nbias_off vco_bias
 xvco     vdd 0 0 tank_p tank_n vtune band0 band1 band2 vco
 xcoil    tank_p tank_n vdd 0 coil
 vband0   band0 0 {band0}
@@ -179,8 +191,14 @@ wrdata {output} {' '.join(vectors)}
 """
 
 
-def oscillator_drive(band, vtune, vdd):
-    return OSCILLATOR.format(band=band, vtune=vtune, **band_levels(band, vdd))
+def oscillator_drive(band, vtune, vdd, hold=None):
+    """The VCO at band and vtune with its tail held at hold, by default the value that
+    tuning() calibrated for that band."""
+    if hold is None:
+        if band not in CALIBRATED:
+            raise DriveError(f"band {band} has no calibrated tail bias; run tuning() first")
+        hold = CALIBRATED[band]
+    return OSCILLATOR.format(band=band, vtune=vtune, hold=hold, **band_levels(band, vdd))
 
 
 def source_drive(hz, common, amplitude, ohm):
@@ -188,7 +206,7 @@ def source_drive(hz, common, amplitude, ohm):
 
 
 def stacked_devices(netlist, instance="xdiv2q"):
-    """Instance paths of div2q's clock and data devices in a netlist's div2q subcircuit."""
+    """Instance paths of div2q's tail, clock, data and hold devices in a netlist's div2q subcircuit."""
     body = re.search(r"^\.subckt\s+div2q\b.*?^\.ends", netlist, re.M | re.S | re.I)
     if not body:
         raise DriveError("no div2q subcircuit in the netlist")
@@ -199,10 +217,11 @@ def stacked_devices(netlist, instance="xdiv2q"):
             continue
         drain, gate, source = words[1:4]
         ends = {drain, source}
-        if (gate in CLOCK_GATES and ends & TAILS) or (gate in DATA_GATES and ends & DATA_TAILS):
+        if ((gate in TAIL_GATES and ends & COMMONS) or (gate in CLOCK_GATES and ends & TAILS)
+                or (gate in DATA_GATES and ends & TAILS)):
             found.append(f"{instance}.{words[0]}")
-    if len(found) < 8:
-        raise DriveError(f"{len(found)} stacked devices found in div2q, at least 8 expected")
+    if len(found) < STACKED:
+        raise DriveError(f"{len(found)} stacked devices found in div2q, at least {STACKED} expected")
     return found
 
 
@@ -242,15 +261,22 @@ def run(corner, name, text, output):
 # ----------------------------------------------------------------------
 
 def tuning(corner, target=TARGET_HZ):
-    """(band, vtune) that put the VCO with div2q on the target at this corner."""
+    """(band, vtune) that put the VCO with div2q on the target at this corner.
+
+    Each band tried is calibrated at vpark with park high, and its
+    held tail bias is kept in CALIBRATED for oscillator_drive()."""
     low, high = vco_measure.control_range(corner.vdd)
     points = [low, corner.vdd / 2, high]
     band, tried = NOMINAL_BAND, set()
     while True:
         tried.add(band)
         try:
+            calibrated, _ = vco_measure.calibrate([band], corner.vdd / 2, corner.directory,
+                                                  corner.header, corner.netlist, corner.vdd,
+                                                  stem=f"vco_cal{band}", preset=True)
+            CALIBRATED[band] = calibrated[0]["hold"]
             rows = vco_measure.sweep_rows(band, points, corner.directory, corner.header,
-                                          corner.netlist, corner.vdd)
+                                          corner.netlist, corner.vdd, CALIBRATED[band])
             vtune, hz = vco_measure.curve(rows, band)
         except (vco_measure.MeasureError, waves.WaveError) as error:
             raise DriveError(f"VCO sweep of band {band}: {error}") from None

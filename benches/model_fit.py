@@ -10,7 +10,6 @@ bench wrote.
 
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -69,58 +68,34 @@ def log_values(text, names):
 # VCO
 # ----------------------------------------------------------------------
 
-BAND_DECKS = 4               # band decks run at once, two bands each
+CAL_CHAINS = 4               # calibration decks run at once, two bands each
 
 
 def band_frequencies(corner, vpark):
-    """Frequency of each band at vpark, Hz, from decks that step the band bits."""
-    folder = Path(corner.directory)
-    stem = "model_bands"
-    deck = folder / f"{stem}.sp"
-    devices = vco_measure.vco_devices(Path(corner.netlist).read_text(errors="replace"))
-    vco_measure.write_band_deck(deck, 0, [vpark], corner.vdd, corner.header, corner.netlist,
-                                devices, stem)
-    text = deck.read_text()
-    run = re.search(r"^alter vtune_set.*?^destroy all\n", text, re.M | re.S)
-    if not run:
-        raise FitError(f"{deck}: no run block to repeat for each band")
-    deck.unlink()
-
-    def group(bands):
-        steps = []
-        for band in bands:
-            # A set bit drives the inverter input low, as the band deck does.
-            levels = [0 if bit else corner.vdd for bit in vco_measure.band_bits(band)]
-            alters = "".join(f"alter vband{index} dc = {level}\n" for index, level in enumerate(levels))
-            steps.append(alters + run.group(0).replace(f"{stem}_0.txt", f"{stem}_{band}.txt"))
-        run_deck(corner, f"{stem}_{bands[0]}{bands[-1]}", text.replace(run.group(0), "".join(steps)),
-                 [f"{stem}_{band}.txt" for band in bands])
-
-    groups = [list(range(8))[start::BAND_DECKS] for start in range(BAND_DECKS)]
-    with ThreadPoolExecutor(max_workers=BAND_DECKS) as pool:
-        for done in [pool.submit(group, bands) for bands in groups]:
-            done.result()
-    outputs = [f"{stem}_{band}.txt" for band in range(8)]
-    frequencies = []
-    for band, output in enumerate(outputs):
-        try:
-            hz, _ = vco_measure.oscillation(waves.read(folder / output))
-        except (vco_measure.MeasureError, waves.WaveError) as error:
-            raise FitError(f"band {band} at vpark: {error}") from None
-        frequencies.append(float(hz))
-    return frequencies
+    """Frequency of each band at vpark, Hz, and its held tail bias {band: V}, from calibration
+    decks that step the band bits with park high, the hold node preset below oscillation."""
+    bands = list(range(8))
+    try:
+        rows, _ = vco_measure.calibrate_bands(bands, vpark, corner.directory, corner.header,
+                                              corner.netlist, corner.vdd, chains=CAL_CHAINS,
+                                              stem="model_cal", preset=True)
+    except (vco_measure.MeasureError, waves.WaveError) as error:
+        raise FitError(f"VCO calibration at vpark: {error}") from None
+    if sorted(rows) != bands:
+        raise FitError(f"calibration gave bands {sorted(rows)}, not 0 to 7")
+    return [float(rows[band]["hz"]) for band in bands], {band: rows[band]["hold"] for band in bands}
 
 
-def point(corner, band, vtune):
-    """Frequency of one band at one vtune, Hz."""
+def point(corner, band, vtune, hold):
+    """Frequency of one band at one vtune with the tail held, Hz."""
     rows = vco_measure.sweep_rows(band, [vtune], corner.directory, corner.header,
-                                  corner.netlist, corner.vdd)
+                                  corner.netlist, corner.vdd, hold)
     return float(rows[0]["hz"])
 
 
-def tuning_curve(corner, band, points):
-    """(vctrl, Hz) of one band over the control points."""
-    vtune, hz = vco_measure.sweep_band(corner, band, points)
+def tuning_curve(corner, band, points, hold):
+    """(vctrl, Hz) of one band over the control points with the tail held."""
+    vtune, hz = vco_measure.sweep_band(corner, band, points, hold)
     return [float(value) for value in vtune], [float(value) for value in hz]
 
 
@@ -135,13 +110,15 @@ def at_temperature(corner, celsius, name):
                            name=corner.name, vdd=corner.vdd)
 
 
-def drift(corner, band, vtune):
-    """Frequency of a band at fixed vtune, hot end less cold end of the range, Hz."""
+def drift(corner, band, vtune, hold):
+    """Frequency of a band at fixed vtune and held tail, hot end less cold end of the range, Hz.
+
+    The tail keeps the gate voltage calibrated at the corner, as it does after loop close."""
     found = {}
     for celsius in (COLD, HOT):
         copy = at_temperature(corner, celsius, f"header_{celsius:+d}C.spice".replace("+", "p")
                               .replace("-", "m"))
-        found[celsius] = point(copy, band, vtune)
+        found[celsius] = point(copy, band, vtune, hold)
     return found[HOT] - found[COLD], found
 
 

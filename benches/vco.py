@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# vco.py  VCO band set, Kvco and device stress bench
+# vco.py  VCO calibration, band set, Kvco and device stress bench
 # ----------------------------------------------------------------------
 import argparse
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -14,15 +15,18 @@ import model_fit  # noqa: E402
 import vco_measure as vm  # noqa: E402
 
 
-DRIFT_BAND = 4
+DRIFT_BAND   = 4
+SWING_TARGET = 0.275           # V a side, the calibrated swing at tt, mean of the bands
+PUSH_STEP    = 0.01            # tail gate either side of its held value, V
+
+# Each chain calibrates from power-up in its first band and comes back to
+# it at the end, because the tank at ss_hot starts only near 40 ns.
+START_CHAINS = ([7, 6, 5, 4, 7], [0, 1, 2, 3, 0])
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Sweep every VCO band over the control range.")
-    parser.add_argument("--bands", default="0-7", help="band range to sweep, such as 3-5")
-    args = parser.parse_args()
-    first, _, last = args.bands.partition("-")
-    bands = list(range(int(first), int(last or first) + 1))
+    parser = argparse.ArgumentParser(description="Calibrate and sweep every VCO band.")
+    parser.parse_args()
 
     header, netlist, folder, vdd = vm.environment()
     folder = Path(folder)
@@ -30,19 +34,25 @@ def main():
     vpark = vdd / 2
     started = time.time()
 
-    # every band at the range ends, vpark and vpark +/- 0.25 V
-    rows = []
-    for band in bands:
-        stressed = band in (0, 7)
-        rows += vm.sweep_rows(band, vm.base_points(vdd), folder, header, netlist, vdd,
-                              keep_stress=stressed)
+    # calibration at vpark with park high, two chains from power-up
+    with ThreadPoolExecutor(max_workers=len(START_CHAINS)) as pool:
+        runs = [pool.submit(vm.calibrate, chain, vpark, folder, header, netlist, vdd,
+                            f"vco_cal_{index}", True) for index, chain in enumerate(START_CHAINS)]
+        results = [run.result() for run in runs]
+    calibrated = {row["band"]: row for rows, _ in results for row in rows}
+    start_v, start_device = max((stress for _, stress in results), key=lambda item: item[0])
+    hold = {band: row["hold"] for band, row in calibrated.items()}
 
-    # the band nearest 6.4 GHz again, around each Kvco point
-    centre = vm.nearest_band(rows, vm.NOMINAL_HZ, vpark)
-    done = {row["vtune"] for row in rows if row["band"] == centre}
-    extra = [vtune for vtune in vm.kvco_points(vdd) if vtune not in done]
-    if extra:
-        rows += vm.sweep_rows(centre, extra, folder, header, netlist, vdd)
+    # held sweeps: range ends of every band, the Kvco points of the band nearest 6.4 GHz
+    rows = [dict(row) for row in calibrated.values()]
+    centre = min(calibrated, key=lambda band: abs(calibrated[band]["hz"] - vm.NOMINAL_HZ))
+    tasks = [(band, [low, high], band in (0, 7), f"vco_band{band}") for band in sorted(calibrated)]
+    tasks.append((centre, vm.kvco_points(vdd), False, f"vco_kvco{centre}"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(vm.sweep_rows, band, points, folder, header, netlist, vdd, hold,
+                            stressed, stem) for band, points, stressed, stem in tasks]
+        for run in runs:
+            rows += run.result()
 
     # table for the loop benches
     vm.write_table(folder / "vco_table.csv", rows)
@@ -51,32 +61,54 @@ def main():
         print(f"{row['band']:4d}  {row['vtune']:7.4f}  {row['hz'] / 1e9:8.5f}  "
               f"{row['swing']:7.3f}  {row['power_w'] * 1e3:8.3f}")
 
-    # figures
+    # band set
     ranges = vm.band_ranges(rows, low, high)
     print(f"f_low_ghz = {min(lo for lo, _ in ranges.values()) / 1e9:.4f}")
     print(f"f_high_ghz = {max(hi for _, hi in ranges.values()) / 1e9:.4f}")
-    if len(ranges) > 1:
-        print(f"overlap_pct = {vm.overlap_pct(ranges):.2f}")
+    print(f"overlap_pct = {vm.overlap_pct(ranges):.2f}")
     print(f"centre_band = {centre}")
-    for offset in vm.KVCO_OFFSETS:
-        slope = vm.kvco(rows, centre, vpark + offset)
+    slopes = [vm.kvco(rows, centre, vpark + offset) for offset in vm.KVCO_OFFSETS]
+    for slope in slopes:
         print(f"kvco_mhz_v = {slope / 1e6:.1f}")
+    print(f"kvco_spread_pct = {vm.kvco_spread(slopes, slopes[vm.KVCO_OFFSETS.index(0.0)]):.2f}")
 
+    # calibrated swing a side at vpark
+    print("band  hold_v  swing_side_v")
+    for band, row in sorted(calibrated.items()):
+        print(f"* {band:4d}  {row['hold']:6.4f}  {row['swing'] / 2:6.4f}")
+    swings = [row["swing"] / 2 for row in calibrated.values()]
+    print(f"* target {SWING_TARGET:.3f} V a side, from {min(swings):.4f} to {max(swings):.4f} V")
+    print(f"swing_side_v = {min(swings):.4f}")
+    print(f"swing_side_v = {max(swings):.4f}")
+    print(f"swing_pct = {vm.swing_deviation(swings, SWING_TARGET):.2f}")
+
+    # device stress, start-up and held range ends
     stress = [row for row in rows if "device_v" in row]
-    if stress:
-        worst = max(stress, key=lambda row: row["device_v"])
-        print(f"* worst device {worst['device']} in band {worst['band']} at vtune {worst['vtune']:.3f} V")
-        print(f"device_v = {worst['device_v']:.4f}")
-    # band 4 at fixed vtune over the temperature range, for the control-voltage budget
+    worst = max(stress, key=lambda row: row["device_v"])
+    print(f"* start-up: worst device {start_device} at {start_v:.4f} V")
+    print(f"* held: worst device {worst['device']} in band {worst['band']} at vtune {worst['vtune']:.3f} V")
+    print(f"device_v = {max(start_v, worst['device_v']):.4f}")
+
+    # hold droop and what it does to the frequency
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(vm.sweep_rows, centre, [vpark], folder, header, netlist, vdd,
+                            hold[centre] + sign * PUSH_STEP, False, f"vco_push{index}")
+                for index, sign in enumerate((-1, 1))]
+        pushed = [run.result()[0]["hz"] for run in runs]
+    pushing = (pushed[1] - pushed[0]) / (2 * PUSH_STEP)
+    rate = vm.droop(folder, header, netlist, hold[centre])
+    print(f"* tail gate pushing {pushing / 1e6:.0f} MHz/V in band {centre} at vpark")
+    print(f"droop_mv_us = {rate * 1e3 / 1e6:.4f}")
+    print(f"droop_khz_us = {rate * pushing / 1e3 / 1e6:.2f}")
+
+    # band 4 at fixed vtune and held tail over the temperature range
     corner = SimpleNamespace(header=header, netlist=netlist, directory=folder, name="", vdd=vdd)
-    drift, ends = model_fit.drift(corner, DRIFT_BAND, vpark)
+    drift, ends = model_fit.drift(corner, DRIFT_BAND, vpark, hold[DRIFT_BAND])
     print(f"* band {DRIFT_BAND} at vpark: {ends[model_fit.COLD] / 1e9:.4f} GHz at {model_fit.COLD} C, "
           f"{ends[model_fit.HOT] / 1e9:.4f} GHz at {model_fit.HOT} C")
     print(f"drift_mhz = {drift / 1e6:.2f}")
 
-    nominal = min((row for row in rows if row["band"] == centre),
-                  key=lambda row: abs(row["vtune"] - vpark))
-    print(f"power_mw = {nominal['power_w'] * 1e3:.3f}")
+    print(f"power_mw = {calibrated[centre]['power_w'] * 1e3:.3f}")
     print(f"* wall time {time.time() - started:.0f} s")
 
 

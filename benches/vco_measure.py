@@ -21,10 +21,21 @@ RUN_TIME        = 6e-9
 SETTLE_TIME     = 3e-9
 MIN_SWING       = 0.1                   # differential peak below this is no oscillation, V
 
+# amplitude calibration
+CAL_START       = 50e-9                 # first band, from an empty hold node
+CAL_PRESET      = 0.3                   # hold node preset below oscillation at every corner, V
+CAL_PRESET_RUN  = 30e-9                 # first band, from the preset
+CAL_STEP        = 15e-9                 # each further band
+CAL_READ        = 3e-9                  # end of each band window that is read
+CAL_KICK        = "pulse(0 20u 0 10p 10p 50p 2n)"
+
 VCO_PORTS = ("vdd", "vss", "nbias", "tank_p", "tank_n", "vtune", "band0", "band1", "band2")
+BIAS_PORTS = ("vdd", "vss", "nbias", "park", "tank_p", "tank_n", "nbias_vco")
 STRESSED_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-BENCH_NETS = dict(zip(VCO_PORTS, ("vdd_vco", "0", "nbias", "tank_p", "tank_n", "vtune",
+BENCH_NETS = dict(zip(VCO_PORTS, ("vdd_vco", "0", "nbias_vco", "tank_p", "tank_n", "vtune",
                                   "band0", "band1", "band2")))
+BIAS_NETS = dict(zip(BIAS_PORTS, ("vdd", "0", "nbias", "park", "tank_p", "tank_n", "nbias_vco")))
+STRESS_GROUPS = (("vco", "xvco", BENCH_NETS), ("vco_bias", "xvbias", BIAS_NETS))
 
 
 class MeasureError(Exception):
@@ -93,28 +104,56 @@ def vco_devices(netlist_text, subckt="vco"):
     return devices
 
 
-def probe_name(net, ports):
-    """The top-level vector of a vco net in the bench deck."""
+def probe_name(net, ports, instance="xvco"):
+    """The top-level vector of a net of the instance in the bench deck."""
     if net in ports:
         top = ports[net]
         return None if top == "0" else f"v({top})"
-    return f"v(xvco.{net})"
+    return f"v({instance}.{net})"
 
 
-def write_band_deck(path, band, vtunes, vdd, header, netlist, devices, output_stem):
-    """A deck that runs one band at every vtune point and writes one wrdata file per point."""
-    bits = band_bits(band)
-    ports = BENCH_NETS
-    probes = ["v(tank_p)", "v(tank_n)", "i(vsupply_vco)"]
-    for _, nets in devices:
-        for net in nets:
-            probe = probe_name(net, ports)
-            if probe and probe not in probes:
-                probes.append(probe)
-    step = 1.0 / (NOMINAL_HZ * 1.1 * STEPS_PER_CYCLE)
+def stress_groups(netlist_text):
+    """(instance, ports, devices) of the VCO and its bias block, as the bench decks place them."""
+    return [(instance, ports, vco_devices(netlist_text, subckt))
+            for subckt, instance, ports in STRESS_GROUPS]
 
-    lines = [
-        f"kaiden-clock vco band {band}",
+
+def stress_probes(groups):
+    probes = []
+    for instance, ports, devices in groups:
+        for _, nets in devices:
+            for net in nets:
+                probe = probe_name(net, ports, instance)
+                if probe and probe not in probes:
+                    probes.append(probe)
+    return probes
+
+
+def held_vco(hold):
+    """The VCO and its bias block with the tail gate held at hold volts, park low."""
+    return [
+        "* tail bias held, as from loop close",
+        "vpark_set park 0 0",
+        "xvbias vdd 0 nbias park tank_p tank_n nbias_vco vco_bias",
+        "xvco   vdd_vco 0 nbias_vco tank_p tank_n vtune band0 band1 band2 vco",
+        f".ic v(nbias_vco)={hold:.5f}",
+    ]
+
+
+def calibrating_vco(start=0.0):
+    """The VCO and its bias block calibrating with park high, the hold node starting at start."""
+    return [
+        "* park high from reset, hold node empty at power-up or preset below oscillation",
+        "vpark_set park 0 {vdd}",
+        "xvbias vdd 0 nbias park tank_p tank_n nbias_vco vco_bias",
+        "xvco   vdd_vco 0 nbias_vco tank_p tank_n vtune band0 band1 band2 vco",
+        f".ic v(nbias_vco)={start:g}",
+    ]
+
+
+def bench_top(title, header, netlist):
+    return [
+        title,
         f".include {header}",
         f".include {netlist}",
         "",
@@ -123,7 +162,6 @@ def write_band_deck(path, band, vtunes, vdd, header, netlist, devices, output_st
         "vsupply_vco vdd_vco  0  {vdd}",
         "",
         "xbias  vdd 0 nbias pbias vpark bias",
-        "xvco   vdd_vco 0 nbias tank_p tank_n vtune band0 band1 band2 vco",
         "xcoil  tank_p tank_n vdd_vco 0 coil",
         "xdiv   vdd 0 nbias tank_p tank_n i_p i_n q_p q_n div2q",
         "",
@@ -133,43 +171,92 @@ def write_band_deck(path, band, vtunes, vdd, header, netlist, devices, output_st
         "cq_p   q_p 0 20f",
         "cq_n   q_n 0 20f",
         "",
-        "* band bits from kit inverters",
-    ]
-    for bit, value in enumerate(bits):
-        level = "0" if value else "{vdd}"
-        lines += [f"vband{bit} band{bit}_b 0 {level}",
-                  f"xband{bit} band{bit} band{bit}_b vdd 0 sg13g2_inv_1"]
-    lines += [
-        "",
         "* vtune through the filter output impedance",
-        "vtune_set vtune_s 0 0.6",
         "rtune     vtune_s vtune 2k",
         "ctune     vtune   0     4p",
         "",
+        "* the divider latches start off their metastable point",
+        ".ic v(q_p)=1.1 v(q_n)=0.8",
         ".options method=trap",
+        "",
+    ]
+
+
+def band_sources(bits):
+    """Band bits from kit inverters, each input a source (set bit = low input)."""
+    lines = ["* band bits from kit inverters"]
+    for bit, level in enumerate(bits):
+        lines += [f"vband{bit} band{bit}_b 0 {level}",
+                  f"xband{bit} band{bit} band{bit}_b vdd 0 sg13g2_inv_1"]
+    return lines + [""]
+
+
+def control_lines(step, stop, runs):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for before, output, probes in runs:
+        lines += before + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                           f"wrdata {output} {' '.join(probes)}", "destroy all"]
+    return lines + [".endc", ".end", ""]
+
+
+def write_band_deck(path, band, vtunes, vdd, header, netlist, groups, output_stem, hold):
+    """A deck that runs one band at every vtune point with the tail held, one wrdata file a point."""
+    bits = ["0" if value else "{vdd}" for value in band_bits(band)]
+    probes = ["v(tank_p)", "v(tank_n)", "i(vsupply_vco)", "v(nbias_vco)"]
+    probes += [probe for probe in stress_probes(groups) if probe not in probes]
+    step = 1.0 / (NOMINAL_HZ * 1.1 * STEPS_PER_CYCLE)
+    lines = bench_top(f"kaiden-clock vco band {band}", header, netlist)
+    lines += band_sources(bits) + held_vco(hold) + [
+        "vtune_set vtune_s 0 0.6",
+        "",
         "* start-up kick of about 0.1 V. A charge pulse leaves no DC step on the",
         "* AC-coupled varactor gates, which settle over 100 ns through their resistors.",
         "ikick tank_n tank_p pwl(0 0 10p 2m 60p 2m 70p 0)",
         "",
-        "* the divider latches start off their metastable point",
-        ".ic v(q_p)=1.1 v(q_n)=0.8",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-
     ]
-    for index, vtune in enumerate(vtunes):
-        lines += [
-            f"alter vtune_set dc = {vtune:.4f}",
-            f"tran {step:.4g} {RUN_TIME:.4g} 0 {step:.4g}",
-            f"wrdata {output_stem}_{index}.txt {' '.join(probes)}",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
+    runs = [([f"alter vtune_set dc = {vtune:.4f}"], f"{output_stem}_{index}.txt", probes)
+            for index, vtune in enumerate(vtunes)]
+    lines += control_lines(step, RUN_TIME, runs)
     Path(path).write_text("\n".join(lines))
     return probes
+
+
+def band_schedule(bands, vdd, first=CAL_START):
+    """PWL levels of the three band inputs that step through bands, and each band's window end."""
+    ends, waves_of = [], [[] for _ in range(3)]
+    start = 0.0
+    for index, band in enumerate(bands):
+        stop = start + (first if index == 0 else CAL_STEP)
+        for bit, value in enumerate(band_bits(band)):
+            level = 0.0 if value else vdd
+            edge = start + (20e-12 if index else 0.0)
+            waves_of[bit] += [(edge, level), (stop, level)]
+        ends.append(stop)
+        start = stop
+    pwls = [" ".join(f"{time:.4g} {level:.4g}" for time, level in points) for points in waves_of]
+    return pwls, ends
+
+
+def write_calibration_deck(path, bands, vtune, vdd, header, netlist, groups, output, preset=False):
+    """A deck that calibrates in the first band, from power-up or from the preset, and then
+    steps through the others."""
+    pwls, ends = band_schedule(bands, vdd, CAL_PRESET_RUN if preset else CAL_START)
+    probes = ["v(tank_p)", "v(tank_n)", "i(vsupply_vco)", "v(nbias_vco)"]
+    probes += [probe for probe in stress_probes(groups) if probe not in probes]
+    step = 1.0 / (NOMINAL_HZ * 1.1 * STEPS_PER_CYCLE)
+    lines = bench_top(f"kaiden-clock vco calibration, bands {' '.join(map(str, bands))}",
+                      header, netlist)
+    lines += band_sources([f"pwl({pwl})" for pwl in pwls]) + \
+        calibrating_vco(CAL_PRESET if preset else 0.0) + [
+        f"vtune_set vtune_s 0 {vtune:.4f}",
+        "",
+        "* small kicks every 2 ns stand in for the noise that starts the tank",
+        f"ikick tank_n tank_p {CAL_KICK}",
+        "",
+    ]
+    lines += control_lines(step, ends[-1], [([], output, probes)])
+    Path(path).write_text("\n".join(lines))
+    return ends
 
 
 # ----------------------------------------------------------------------
@@ -203,16 +290,18 @@ def last_cycles(data, start=SETTLE_TIME):
     return (t >= edges[0]) & (t <= edges[-1])
 
 
-def device_voltage(data, devices, ports, start=SETTLE_TIME):
-    """Largest voltage between any two terminals of any device, over the cycles after start.
+def device_voltage(data, devices, ports, start=SETTLE_TIME, instance="xvco", mask=None):
+    """Largest voltage between any two terminals of any device, over the cycles after start
+    or over the samples of mask when given.
 
     Returns (volts, device name)."""
-    mask = last_cycles(data, start)
+    if mask is None:
+        mask = last_cycles(data, start)
     worst, worst_name = -1.0, None
     for name, nets in devices:
         traces = []
         for net in nets:
-            probe = probe_name(net, ports)
+            probe = probe_name(net, ports, instance)
             if probe is None:
                 traces.append(np.zeros(np.count_nonzero(mask)))
                 continue
@@ -228,6 +317,14 @@ def device_voltage(data, devices, ports, start=SETTLE_TIME):
     return worst, worst_name
 
 
+def group_voltage(data, groups, start=SETTLE_TIME, mask=None):
+    """Worst device voltage over every group; returns (volts, instance.device)."""
+    found = [device_voltage(data, devices, ports, start, instance, mask) + (instance,)
+             for instance, ports, devices in groups]
+    volts, name, instance = max(found, key=lambda item: item[0])
+    return volts, f"{instance}.{name}"
+
+
 def supply_power(data, vdd, start=SETTLE_TIME):
     """Mean power in W drawn from the core supply over the whole cycles after start."""
     if "i(vsupply_vco)" not in data:
@@ -240,25 +337,39 @@ def supply_power(data, vdd, start=SETTLE_TIME):
 # Sweeps
 # ----------------------------------------------------------------------
 
-def sweep_rows(band, vtunes, workdir, header, netlist, vdd, keep_stress=False, stem=None):
-    """Run one band at each vtune and return a list of dicts (band, vtune, hz, swing, device_v, power_w).
+def run_deck(workdir, deck, what):
+    log = Path(workdir) / (Path(deck).stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=workdir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error|timestep too small", text,
+                                           re.IGNORECASE | re.MULTILINE):
+        raise MeasureError(f"ngspice failed on {what}, see {log}")
+
+
+def hold_of(hold, band):
+    """The held tail gate voltage of a band from a number or a {band: volts} map."""
+    if isinstance(hold, dict):
+        if band not in hold:
+            raise MeasureError(f"band {band} has no calibrated tail bias")
+        return float(hold[band])
+    return float(hold)
+
+
+def sweep_rows(band, vtunes, workdir, header, netlist, vdd, hold, keep_stress=False, stem=None):
+    """Run one band at each vtune with the tail held and return a list of dicts
+    (band, vtune, hz, swing, device_v, power_w).
 
     Runs ngspice in workdir and raises MeasureError when it fails."""
     workdir = Path(workdir)
-    devices = vco_devices(Path(netlist).read_text(errors="replace"))
-    ports = BENCH_NETS
+    groups = stress_groups(Path(netlist).read_text(errors="replace"))
     stem = stem or f"vco_band{band}"
     deck = workdir / f"{stem}.sp"
     for old in workdir.glob(f"{stem}_*.txt"):
         old.unlink()
-    write_band_deck(deck, band, vtunes, vdd, header, netlist, devices, stem)
-    log = workdir / f"{stem}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"ngspice failed on band {band}, see {log}")
+    write_band_deck(deck, band, vtunes, vdd, header, netlist, groups, stem, hold_of(hold, band))
+    run_deck(workdir, deck, f"band {band}")
 
     rows = []
     for index, vtune in enumerate(vtunes):
@@ -270,28 +381,167 @@ def sweep_rows(band, vtunes, workdir, header, netlist, vdd, keep_stress=False, s
         row = {"band": band, "vtune": vtune, "hz": hz, "swing": swing,
                "power_w": supply_power(data, vdd)}
         if keep_stress:
-            row["device_v"], row["device"] = device_voltage(data, devices, ports)
+            row["device_v"], row["device"] = group_voltage(data, groups)
         rows.append(row)
     return rows
 
 
-def sweep_band(corner, band, vtunes, decks=1):
-    """(vtune, hz) arrays of one band at the corner of a loop bench, from decks run at once.
+def window_figures(data, start, stop, vdd):
+    """Frequency, differential peak, mean tail gate and core power over [start, stop]
+    of a calibration run."""
+    t = data["time"]
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    part = {name: values[window] for name, values in data.items()}
+    hz, swing = oscillation(part, start)
+    if "v(nbias_vco)" not in data:
+        raise MeasureError("waveform lacks v(nbias_vco)")
+    return hz, swing, float(np.mean(part["v(nbias_vco)"])), supply_power(part, vdd, start)
+
+
+def calibrate(bands, vtune, workdir, header, netlist, vdd, stem="vco_cal", keep_stress=False,
+              preset=False):
+    """Calibrate the amplitude in bands[0], then in each further band in turn. The hold
+    node starts empty as at power-up, or with preset at CAL_PRESET to save run time.
+
+    Returns rows (band, vtune, hz, swing, hold) read at the end of each band window, and,
+    with keep_stress, the worst device voltage over the whole run from t = 0."""
+    workdir = Path(workdir)
+    groups = stress_groups(Path(netlist).read_text(errors="replace"))
+    deck = workdir / f"{stem}.sp"
+    output = workdir / f"{stem}.txt"
+    output.unlink(missing_ok=True)
+    ends = write_calibration_deck(deck, bands, vtune, vdd, header, netlist,
+                                  groups if keep_stress else [], output.name, preset)
+    run_deck(workdir, deck, f"calibration of bands {bands}")
+    try:
+        data = waves.read(output)
+    except waves.WaveError as error:
+        raise MeasureError(f"calibration of bands {bands}: {error}") from None
+    rows = []
+    for band, end in zip(bands, ends):
+        hz, swing, hold, power = window_figures(data, end - CAL_READ, end, vdd)
+        rows.append({"band": band, "vtune": vtune, "hz": hz, "swing": swing, "hold": hold,
+                     "power_w": power})
+    stress = None
+    if keep_stress:
+        stress = group_voltage(data, groups, mask=np.ones(data["time"].size, dtype=bool))
+    return rows, stress
+
+
+def calibrate_bands(bands, vtune, workdir, header, netlist, vdd, chains=2, stem="vco_cal",
+                    keep_stress=False, preset=False):
+    """calibrate() over bands split into chains run at once.
+
+    Returns ({band: row}, worst stress or None)."""
+    shares = [list(bands)[index::chains] for index in range(chains) if list(bands)[index::chains]]
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        runs = [pool.submit(calibrate, share, vtune, workdir, header, netlist, vdd,
+                            f"{stem}_{index}", keep_stress, preset)
+                for index, share in enumerate(shares)]
+        results = [run.result() for run in runs]
+    rows = {row["band"]: row for found, _ in results for row in found}
+    stresses = [stress for _, stress in results if stress]
+    return rows, (max(stresses, key=lambda item: item[0]) if stresses else None)
+
+
+def sweep_band(corner, band, vtunes, hold, decks=1):
+    """(vtune, hz) arrays of one band with its tail held, at the corner of a loop bench,
+    from decks run at once.
 
     corner carries header, netlist, directory and vdd as in the sign-off environment."""
     points = [float(vtune) for vtune in vtunes]
     shares = [points[start::decks] for start in range(decks) if points[start::decks]]
     with ThreadPoolExecutor(max_workers=len(shares)) as pool:
         runs = [pool.submit(sweep_rows, band, share, corner.directory, corner.header, corner.netlist,
-                            corner.vdd, stem=f"vco_band{band}" + ("" if decks == 1 else f"_{index}"))
+                            corner.vdd, hold,
+                            stem=f"vco_band{band}" + ("" if decks == 1 else f"_{index}"))
                 for index, share in enumerate(shares)]
         rows = [row for run in runs for row in run.result()]
     return curve(rows, band)
 
 
 # ----------------------------------------------------------------------
+# Hold droop
+# ----------------------------------------------------------------------
+
+DROOP_TIME = 2e-6
+DROOP_DECK = """kaiden-clock vco hold droop
+.include {header}
+.include {netlist}
+vsupply  vdd 0 {{vdd}}
+xbias    vdd 0 nbias pbias vpark bias
+vpark_set park 0 0
+
+* no swing, so the amplifier sources into the open gate
+vtank_a  tank_a 0 {{vdd}}
+xvbias_a vdd 0 nbias park tank_a tank_a hold_a vco_bias
+xvco_a   vdd 0 hold_a tank_a tank_a vpark band0 band1 band2 vco
+
+* a large swing read on one side, so the amplifier sinks
+vtank_b  tank_b 0 {{vdd + 0.3}}
+xvbias_b vdd 0 nbias park tank_b tank_ref hold_b vco_bias
+vtank_r  tank_ref 0 {{vdd}}
+xvco_b   vdd 0 hold_b tank_ref tank_ref vpark band0 band1 band2 vco
+vband0   band0 0 0
+vband1   band1 0 0
+vband2   band2 0 {{vdd}}
+
+.ic v(hold_a)={hold:.5f} v(hold_b)={hold:.5f}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10n {stop:.4g} 0 10n
+wrdata {output} v(hold_a) v(hold_b)
+.endc
+.end
+"""
+
+
+def droop_rate(data, start=DROOP_TIME / 4):
+    """Worst slope of the two held nodes after start, V/s, with its sign."""
+    t = data["time"]
+    window = t >= start
+    if np.count_nonzero(window) < 3:
+        raise MeasureError(f"no samples after {start:g} s")
+    slopes = []
+    for name in ("v(hold_a)", "v(hold_b)"):
+        if name not in data:
+            raise MeasureError(f"waveform lacks {name}")
+        slopes.append(float(np.polyfit(t[window], data[name][window], 1)[0]))
+    return max(slopes, key=abs)
+
+
+def droop(workdir, header, netlist, hold, stem="vco_droop"):
+    """Slope of the held tail gate with park low, V/s, the worse of the two amplifier rails."""
+    workdir = Path(workdir)
+    deck = workdir / f"{stem}.sp"
+    output = workdir / f"{stem}.txt"
+    output.unlink(missing_ok=True)
+    deck.write_text(DROOP_DECK.format(header=header, netlist=netlist, hold=hold,
+                                      stop=DROOP_TIME, output=output.name))
+    run_deck(workdir, deck, "the hold droop run")
+    try:
+        return droop_rate(waves.read(output))
+    except waves.WaveError as error:
+        raise MeasureError(f"hold droop: {error}") from None
+
+
+# ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
+
+def swing_deviation(swings, target):
+    """Deviation of the side swing furthest from target, in percent of target, with its sign."""
+    if target <= 0:
+        raise MeasureError(f"swing target {target} V is not positive")
+    values = [float(value) for value in swings]
+    if not values:
+        raise MeasureError("no swing to judge")
+    worst = max(values, key=lambda value: abs(value - target))
+    return 100.0 * (worst - target) / target
 
 def curve(rows, band, low=None, high=None):
     """Sorted (vtune, hz) arrays of one band, limited to [low, high] when given."""
@@ -337,6 +587,17 @@ def kvco(rows, band, vtune, step=KVCO_STEP):
     if below < x[0] - 1e-6 or above > x[-1] + 1e-6:
         raise MeasureError(f"band {band} has no points around {vtune:.3f} V")
     return float((np.interp(above, x, hz) - np.interp(below, x, hz)) / (above - below))
+
+
+def kvco_spread(slopes, centre):
+    """Largest departure of Kvco from centre (its value at vpark), in percent of centre,
+    with its sign."""
+    if not slopes:
+        raise MeasureError("no Kvco to judge")
+    if centre <= 0:
+        raise MeasureError(f"Kvco at vpark is {centre / 1e6:.1f} MHz/V, not positive")
+    worst = max(slopes, key=lambda slope: abs(slope - centre))
+    return 100.0 * (worst - centre) / centre
 
 
 def nearest_band(rows, target_hz, vtune):

@@ -146,3 +146,108 @@ def test_table_missing_or_garbled(tmp_path):
 def test_control_points():
     assert vm.base_points(1.2) == pytest.approx([0.3, 0.35, 0.6, 0.85, 0.9])
     assert vm.base_points(1.14) == pytest.approx([0.3, 0.32, 0.57, 0.82, 0.84])
+
+
+# ----------------------------------------------------------------------
+# Amplitude calibration
+# ----------------------------------------------------------------------
+
+def test_swing_deviation_known_both_orders():
+    # 0.25 is 10.7% under 0.28, 0.30 is 7.1% over, so the low one is the worst
+    for swings in ([0.25, 0.30, 0.28], [0.30, 0.28, 0.25]):
+        assert vm.swing_deviation(swings, 0.28) == pytest.approx(-10.714, abs=1e-3)
+    assert vm.swing_deviation([0.33, 0.27], 0.30) == pytest.approx(10.0)
+
+
+def test_swing_deviation_refuses_nothing():
+    with pytest.raises(vm.MeasureError, match="no swing"):
+        vm.swing_deviation([], 0.28)
+    with pytest.raises(vm.MeasureError, match="not positive"):
+        vm.swing_deviation([0.28], 0.0)
+
+
+def test_droop_rate_worst_with_sign():
+    t = np.linspace(0.0, 2e-6, 201)
+    up, down = 0.5 + 1e3 * t, 0.5 - 3e3 * t           # 1 and -3 mV/us
+    assert vm.droop_rate({"time": t, "v(hold_a)": up, "v(hold_b)": down}) == pytest.approx(-3e3)
+    assert vm.droop_rate({"time": t, "v(hold_a)": down, "v(hold_b)": up}) == pytest.approx(-3e3)
+    with pytest.raises(vm.MeasureError, match="hold_b"):
+        vm.droop_rate({"time": t, "v(hold_a)": up})
+
+
+def test_window_figures_read_one_band():
+    data = tank(6.4e9, amplitude=0.3, stop=20e-9)
+    late = data["time"] >= 10e-9
+    data["v(tank_p)"][late] = 1.2 + 0.5 * (data["v(tank_p)"][late] - 1.2)
+    data["v(tank_n)"][late] = 1.2 + 0.5 * (data["v(tank_n)"][late] - 1.2)
+    data["v(nbias_vco)"] = np.where(late, 0.45, 0.30)
+    data["i(vsupply_vco)"] = np.full_like(data["time"], -2e-3)
+    hz, swing, hold, power = vm.window_figures(data, 15e-9, 20e-9, 1.2)
+    assert hz == pytest.approx(6.4e9, rel=1e-3)
+    assert swing == pytest.approx(0.3, rel=1e-2)          # differential peak, 0.15 V a side
+    assert hold == pytest.approx(0.45)
+    assert power == pytest.approx(2.4e-3)
+    del data["v(nbias_vco)"]
+    with pytest.raises(vm.MeasureError, match="nbias_vco"):
+        vm.window_figures(data, 15e-9, 20e-9, 1.2)
+
+
+def test_band_schedule_windows_and_levels():
+    pwls, ends = vm.band_schedule([7, 0], 1.2)
+    assert ends == pytest.approx([vm.CAL_START, vm.CAL_START + vm.CAL_STEP])
+    for pwl in pwls:
+        levels = [float(word) for word in pwl.split()[1::2]]
+        assert levels == pytest.approx([0.0, 0.0, 1.2, 1.2])   # set bits drive the inverter low
+    with pytest.raises(vm.MeasureError, match="outside"):
+        vm.band_schedule([8], 1.2)
+
+
+def test_hold_of_map_and_number():
+    assert vm.hold_of(0.42, 3) == pytest.approx(0.42)
+    assert vm.hold_of({3: 0.41, 4: 0.43}, 4) == pytest.approx(0.43)
+    with pytest.raises(vm.MeasureError, match="band 5"):
+        vm.hold_of({3: 0.41}, 5)
+
+
+BIAS_TEXT = """
+.subckt vco_bias vdd vss nbias park tank_p tank_n nbias_vco
+XMDP  vdd tank_p det vss sg13_lv_nmos w=8u l=0.13u ng=4
+.ends vco_bias
+.subckt vco vdd vss nbias tank_p tank_n vtune band0 band1 band2
+XMT   tail nbias vss vss sg13_lv_nmos w=2u l=0.5u
+.ends vco
+"""
+
+
+def test_decks_park_and_hold(tmp_path):
+    groups = vm.stress_groups(BIAS_TEXT)
+    assert [instance for instance, _, _ in groups] == ["xvco", "xvbias"]
+    probes = vm.stress_probes(groups)
+    assert "v(xvbias.det)" in probes and "v(nbias_vco)" in probes and "v(xvco.tail)" in probes
+
+    held = tmp_path / "held.sp"
+    vm.write_band_deck(held, 4, [0.6], 1.2, "h", "n", groups, "out", 0.4321)
+    text = held.read_text()
+    assert "vpark_set park 0 0" in text and ".ic v(nbias_vco)=0.43210" in text
+
+    calibrating = tmp_path / "cal.sp"
+    ends = vm.write_calibration_deck(calibrating, [4, 5], 0.6, 1.2, "h", "n", groups, "out.txt")
+    text = calibrating.read_text()
+    assert "vpark_set park 0 {vdd}" in text and ".ic v(nbias_vco)=0" in text
+    assert "tran" in text and f"{ends[-1]:.4g} 0" in text
+
+
+def test_stress_groups_need_the_bias_block():
+    with pytest.raises(vm.MeasureError, match="vco_bias"):
+        vm.stress_groups(BIAS_TEXT.split(".ends vco_bias")[1])
+
+
+def test_kvco_spread_known_both_orders():
+    # 383 is 18% under 467, 462 is 1% under, so the low end is the worst
+    for slopes in ([462e6, 467e6, 383e6], [383e6, 467e6, 462e6]):
+        assert vm.kvco_spread(slopes, 467e6) == pytest.approx(-17.987, abs=1e-3)
+    assert vm.kvco_spread([400e6, 480e6], 400e6) == pytest.approx(20.0)
+    with pytest.raises(vm.MeasureError, match="not positive"):
+        vm.kvco_spread([400e6], -400e6)
+    with pytest.raises(vm.MeasureError, match="no Kvco"):
+        vm.kvco_spread([], 400e6)
