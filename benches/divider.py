@@ -1,11 +1,13 @@
 # ----------------------------------------------------------------------
 # divider.py  Feedback chain range, driven as by the VCO
 # ----------------------------------------------------------------------
-"""Command bench: the feedback chain from div2q to fb, driven first by the VCO
-itself at 6.4 GHz and then by a source of the VCO's measured swing, common
-mode and tank resistance, swept from 6.4 GHz down and up until a stage fails.
-With --block div2q the drawn div2q alone is driven by that source, with the
-VCO's drive at the corner taken from tests/cases/div2q_drive.json."""
+"""Command bench: the feedback chain from div2q to fb, driven by a source of
+the VCO's swing, common mode and tank resistance and swept from 6.4 GHz down
+and up until a stage fails. By default the source holds the tt swing at every
+corner, as the VCO's amplitude calibration does, with each corner's common
+mode and tank resistance from tests/cases/div2q_drive.json; --drive vco
+measures the drive on the VCO itself first. With --block div2q, div2q alone
+is driven by that source."""
 
 import argparse
 import json
@@ -31,9 +33,18 @@ ROOT              = Path(__file__).resolve().parents[1]
 DIV2Q_DRIVE       = ROOT / "tests/cases/div2q_drive.json"
 
 # div2q's loads as in the IP, simulated as schematics around the drawn block
-DIV2Q_FIXTURES    = [ROOT / "spice" / f"{name}.spice" for name in ("bias", "cml_div2", "cml2cmos")]
+DIV2Q_FIXTURES    = [ROOT / "spice" / f"{name}.spice"
+                     for name in ("bias", "cml_div2", "cml_load", "cml2cmos")]
 SETTLE            = 8e-9
 COUNT             = 10e-9
+LOWEST_SCALE      = 0.5
+HIGHEST_SCALE     = 1.5
+
+# Q carries the dummy of the first cml_div2's clock input, as in the top level
+Q_LOAD = """
+* dummy cml_div2 clock input on Q
+xqload   vdd 0 nbias q_p q_n cml_load
+"""
 
 
 def log(text):
@@ -60,7 +71,7 @@ def measure_vco(corner):
     vectors = drive.CHAIN_VECTORS + drive.stacked_probes(stacked)
 
     text = drive.deck(corner, f"divider bench, VCO band {band} at {vtune:.4f} V",
-                      drive.oscillator_drive(band, vtune, corner.vdd), VCO_SETTLE + COUNT,
+                      drive.oscillator_drive(band, vtune, corner.vdd) + Q_LOAD, VCO_SETTLE + COUNT,
                       drive.TARGET_HZ, "divider_vco.dat", vectors)
     wave = drive.run(corner, "divider_vco", text, "divider_vco.dat")
     t = wave["time"]
@@ -87,14 +98,14 @@ class Source:
         self.block = block
         self.amplitude = swing
 
-    def run(self, ghz):
+    def run(self, ghz, probes=()):
         hz = ghz * 1e9
         tag = f"f{ghz:.2f}".replace(".", "p")
         alone = self.block == "div2q"
+        vectors = (drive.DIVIDER_VECTORS if alone else drive.CHAIN_VECTORS) + list(probes)
         text = drive.deck(self.corner, f"divider bench, {self.block} at {ghz:.3f} GHz",
-                          drive.source_drive(hz, self.common, self.amplitude, self.ohm),
-                          SETTLE + COUNT, hz, f"divider_{tag}.dat",
-                          drive.DIVIDER_VECTORS if alone else drive.CHAIN_VECTORS,
+                          drive.source_drive(hz, self.common, self.amplitude, self.ohm) + Q_LOAD,
+                          SETTLE + COUNT, hz, f"divider_{tag}.dat", vectors,
                           feedback=not alone, fixtures=DIV2Q_FIXTURES if alone else ())
         return drive.run(self.corner, f"divider_{tag}", text, f"divider_{tag}.dat")
 
@@ -109,6 +120,14 @@ class Source:
         failed = failed_stage(self.block, self.run(ghz), SETTLE, self.corner.vdd)
         log(f"{ghz:.2f} GHz {'divides' if failed is None else 'fails at ' + failed}")
         return failed is None
+
+    def centre(self):
+        """(divides, margin_mv) at the centre, with div2q's stacked devices probed."""
+        stacked = drive.stacked_devices(self.corner.netlist.read_text())
+        wave = self.run(CENTRE_GHZ, drive.stacked_probes(stacked))
+        failed = failed_stage(self.block, wave, SETTLE, self.corner.vdd)
+        log(f"{CENTRE_GHZ:.2f} GHz {'divides' if failed is None else 'fails at ' + failed}")
+        return failed is None, measure.margin_mv(wave, stacked, SETTLE)
 
 
 def edge_of_range(source, direction, limit):
@@ -139,23 +158,45 @@ def vco_drive(corner_name, path=None):
         raise drive.DriveError(f"{path}: no VCO drive for {corner_name} ({error})") from None
 
 
+def calibrated_drive(corner_name, scale=1.0, path=None):
+    """(swing, common, ohm) at the corner with the swing held at scale times the tt value,
+    as the VCO's amplitude calibration holds it, and the corner's own common mode and
+    tank resistance."""
+    if not LOWEST_SCALE <= scale <= HIGHEST_SCALE:
+        raise drive.DriveError(f"swing scale {scale:g} outside {LOWEST_SCALE:g} to {HIGHEST_SCALE:g}")
+    swing = vco_drive("tt", path)[0]
+    _, common, ohm = vco_drive(corner_name, path)
+    return scale * swing, common, ohm
+
+
 def drive_figures(swing, common, ohm):
     return [("vco_swing_v", f"{swing:.4f}"), ("vco_common_v", f"{common:.4f}"),
             ("source_ohm", f"{ohm:.1f}")]
 
 
-def chain_range(corner):
+def chain_range(corner, mode="source", scale=1.0):
     """Figures of the whole chain, swept down and up from the centre."""
-    ok, swing, common, ohm, margin = measure_vco(corner)
+    if mode == "vco":
+        ok, swing, common, ohm, margin = measure_vco(corner)
+    else:
+        swing, common, ohm = calibrated_drive(corner.name, scale)
+        log(f"calibrated drive at {corner.name}: {swing:.4f} V a side around {common:.4f} V, "
+            f"{ohm:.1f} ohm a side")
+        ok = True
+
     f_low = f_high = CENTRE_GHZ
     if ok:
         source = Source(corner, swing, common, ohm)
         source.calibrate()
-        if source.divides_at(CENTRE_GHZ):
+        if mode == "vco":
+            ok = source.divides_at(CENTRE_GHZ)
+        else:
+            ok, margin = source.centre()
+        if ok:
             f_low = edge_of_range(source, -1, LOWEST_GHZ)
             f_high = edge_of_range(source, +1, HIGHEST_GHZ)
         else:
-            log("the source-driven chain does not divide at the centre")
+            log("the source-driven chain does not divide at the centre, so the range is empty")
     else:
         log("no division at the centre, so the range is empty")
 
@@ -163,10 +204,10 @@ def chain_range(corner):
         ("f_low_ghz", f"{f_low:.3f}"), ("f_high_ghz", f"{f_high:.3f}"), ("margin_mv", f"{margin:.1f}")]
 
 
-def div2q_range(corner):
+def div2q_range(corner, scale=1.0):
     """Figures of div2q alone, swept upward from the centre."""
-    swing, common, ohm = vco_drive(corner.name)
-    log(f"VCO drive at {corner.name}: {swing:.4f} V a side around {common:.4f} V, "
+    swing, common, ohm = calibrated_drive(corner.name, scale)
+    log(f"calibrated drive at {corner.name}: {swing:.4f} V a side around {common:.4f} V, "
         f"{ohm:.1f} ohm a side")
     source = Source(corner, swing, common, ohm, "div2q")
     source.calibrate()
@@ -190,15 +231,23 @@ def arguments(argv):
     parser.add_argument("--block", choices=("chain", "div2q"), default="chain",
                         help="chain: every stage to fb, down and up from 6.4 GHz; "
                              "div2q: div2q's I and Q alone, upward")
+    parser.add_argument("--drive", choices=("source", "vco"), default="source",
+                        help="source: the tt swing at every corner; vco: the VCO's own, measured "
+                             "first (chain only)")
+    parser.add_argument("--swing-scale", type=float, default=1.0,
+                        help="source swing as a fraction of the tt swing (source drive only)")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
-    block = arguments(argv).block
+    options = arguments(argv)
     began = time.monotonic()
     try:
         corner = drive.Corner()
-        figures = div2q_range(corner) if block == "div2q" else chain_range(corner)
+        if options.block == "div2q":
+            figures = div2q_range(corner, options.swing_scale)
+        else:
+            figures = chain_range(corner, options.drive, options.swing_scale)
     except (drive.DriveError, waves.WaveError) as failure:
         log(str(failure))
         return 1

@@ -5,45 +5,55 @@
 .subckt cml_div2 vdd vss nbias clk_p clk_n out_p out_n
 
 * ----------------------------------------------------------------------
-* Clock bias
+* Bias
+* ----------------------------------------------------------------------
+XMB1  pd    nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2          ; 40 uA, two nbias units
+XMB2  pd    pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
+XMB3  vbn   pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
+XMB4  vbn   vbn   vss  vss  sg13_lv_nmos w=4u l=0.13u             ; tail reference, 1/15 of a tail
+XCN   vbn   vss   cap_cmim w=8u l=8u                              ; 100 fF
+XMB5  vb    pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
+XMB6  vb    vb    vr   vss  sg13_lv_nmos w=3.2u l=0.13u           ; clock device at half the tail current density
+XMR   vr    vdd   vss  vss  sg13_lv_nmos w=1u l=1u                ; as in div2q
+XCB   vb    vss   cap_cmim w=8u l=8u                              ; 100 fF
+
+* ----------------------------------------------------------------------
+* Clock input
 * ----------------------------------------------------------------------
 
-* The clock pair is also the latch tail, biased as a mirror of nbias through
-* a replica diode. A separate tail under the clock pair leaves no headroom
-* at 1.14 V with the lv threshold and body effect.
-XMB1  pd    nbias vss  vss  sg13_lv_nmos w=2u l=0.5u              ; 20 uA, one unit
-XMB2  pd    pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u
-XMB3  vb    pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u
-XMB4  vb    vb    vss  vss  sg13_lv_nmos w=1u l=0.13u             ; replica of the clock device at 20 uA/um
-XCB   vb    vss   cap_cmim w=10u l=10u                            ; 150 fF, holds vb against kickback
-XRB1  vb    ck_p  vss  rppd w=0.5u l=19u b=0                      ; 10 kohm, corner near 80 MHz with the coupling cap
+* The previous stage's outputs sit near vdd - 0.25 V, which would put the
+* clock pair's common source above the data pair's, so the clock stays AC
+* coupled and is biased from vb.
+XRB1  vb    ck_p  vss  rppd w=0.5u l=19u b=0                      ; 10 kohm
 XRB2  vb    ck_n  vss  rppd w=0.5u l=19u b=0
-XCK1  clk_p ck_p  cap_cmim w=10u l=10u                            ; 150 fF, about 0.7 of the input swing reaches the gates
-XCK2  clk_n ck_n  cap_cmim w=10u l=10u
+XCK1  clk_p ck_p  cap_cmim w=12u l=12u                          ; 220 fF, large against the clock gates
+XCK2  clk_n ck_n  cap_cmim w=12u l=12u
 
 * ----------------------------------------------------------------------
 * Master latch, transparent while clk_p is high
 * ----------------------------------------------------------------------
-XM1   sm    ck_p  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4       ; 0.4 mA at vb, 20 units of current
-XM2   hm    ck_n  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
-XM3   out_n s_n   sm   vss  sg13_lv_nmos w=12u l=0.13u ng=4       ; master takes the inverted slave
-XM4   out_p s_p   sm   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XM5   out_n out_p hm   vss  sg13_lv_nmos w=12u l=0.13u ng=3       ; regenerates from a 0.08 V clock at ss_hot
-XM6   out_p out_n hm   vss  sg13_lv_nmos w=12u l=0.13u ng=3
-XRL1  vdd   out_p vss  rppd w=2u l=5u b=0                         ; 700 ohm, hold loop gain above 1 at ss_hot
-XRL2  vdd   out_n vss  rppd w=2u l=5u b=0
+XMT1  tm    vbn   vss  vss  sg13_lv_nmos w=60u l=0.13u ng=4       ; 0.65 mA at tt
+XM1   sm    ck_p  tm   vss  sg13_lv_nmos w=24u l=0.13u ng=4
+XM2   hm    ck_n  tm   vss  sg13_lv_nmos w=24u l=0.13u ng=4
+XM3   out_n s_n   sm   vss  sg13_lv_nmos w=15u l=0.13u ng=2     ; master takes the inverted slave
+XM4   out_p s_p   sm   vss  sg13_lv_nmos w=15u l=0.13u ng=2
+XM5   out_n out_p hm   vss  sg13_lv_nmos w=10u l=0.13u ng=2       ; 0.67 of the data pair
+XM6   out_p out_n hm   vss  sg13_lv_nmos w=10u l=0.13u ng=2
+XRL1  vdd   out_p vss  rppd w=2u l=7u b=0                         ; 910 ohm, hold loop gain above 1 at ss_hot
+XRL2  vdd   out_n vss  rppd w=2u l=7u b=0
 
 * ----------------------------------------------------------------------
 * Slave latch, transparent while clk_n is high
 * ----------------------------------------------------------------------
-XM7   ss    ck_n  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
-XM8   hs    ck_p  vss  vss  sg13_lv_nmos w=20u l=0.13u ng=4
-XM9   s_n   out_p ss   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XM10  s_p   out_n ss   vss  sg13_lv_nmos w=12u l=0.13u ng=4
-XM11  s_n   s_p   hs   vss  sg13_lv_nmos w=12u l=0.13u ng=3
-XM12  s_p   s_n   hs   vss  sg13_lv_nmos w=12u l=0.13u ng=3
-XRL3  vdd   s_p   vss  rppd w=2u l=5u b=0
-XRL4  vdd   s_n   vss  rppd w=2u l=5u b=0
+XMT2  ts    vbn   vss  vss  sg13_lv_nmos w=60u l=0.13u ng=4
+XM7   ss    ck_n  ts   vss  sg13_lv_nmos w=24u l=0.13u ng=4
+XM8   hs    ck_p  ts   vss  sg13_lv_nmos w=24u l=0.13u ng=4
+XM9   s_n   out_p ss   vss  sg13_lv_nmos w=15u l=0.13u ng=2
+XM10  s_p   out_n ss   vss  sg13_lv_nmos w=15u l=0.13u ng=2
+XM11  s_n   s_p   hs   vss  sg13_lv_nmos w=10u l=0.13u ng=2
+XM12  s_p   s_n   hs   vss  sg13_lv_nmos w=10u l=0.13u ng=2
+XRL3  vdd   s_p   vss  rppd w=2u l=7u b=0
+XRL4  vdd   s_n   vss  rppd w=2u l=7u b=0
 
 * ----------------------------------------------------------------------
 * Wire estimates

@@ -31,7 +31,7 @@ Xvwin    vdd vss nbias vctrl low high                               vwin
 * ----------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------
-Xvbias   vss nbias nbias_vco                                        vco_bias
+Xvbias   vdd vss nbias park tank_p tank_n nbias_vco                 vco_bias
 Xvco     vdd vss nbias_vco tank_p tank_n vtune band0 band1 band2    vco
 Xcoil    tank_p tank_n vdd vss                                      coil
 
@@ -40,6 +40,7 @@ Xcoil    tank_p tank_n vdd vss                                      coil
 * ----------------------------------------------------------------------
 Xdiv2q   vdd vss nbias tank_p tank_n i_p i_n q_p q_n                div2q
 Xdiv4    vdd vss nbias i_p i_n d4_p d4_n                            cml_div2
+Xqload   vdd vss nbias q_p q_n                                      cml_load
 Xdiv8    vdd vss nbias d4_p d4_n d8_p d8_n                          cml_div2
 Xconv_fb vdd vss nbias d8_p d8_n d8                                 cml2cmos
 Xtspc    vdd vss d8 fb                                              tspc_div2

@@ -24,8 +24,9 @@ from test_divider_measure import LONG, VDD, chain_wave  # noqa: E402
 class ThresholdSource:
     """Divides up to a set frequency and records every frequency it is asked about."""
 
-    def __init__(self, highest):
+    def __init__(self, highest, margin=-42.5):
         self.highest = highest
+        self.margin = margin
         self.asked = []
 
     def calibrate(self):
@@ -34,6 +35,9 @@ class ThresholdSource:
     def divides_at(self, ghz):
         self.asked.append(ghz)
         return ghz <= self.highest + 1e-9
+
+    def centre(self):
+        return self.divides_at(divider.CENTRE_GHZ), self.margin
 
 
 # ----------------------------------------------------------------------
@@ -92,7 +96,9 @@ def bench(monkeypatch, tmp_path):
         return sources[-1]
 
     recorded = {"vco_swing_v": 0.275, "vco_common_v": 1.194, "source_ohm": 158.7}
-    monkeypatch.setattr(divider, "DIV2Q_DRIVE", drive_file(tmp_path / "drive.json", {"tt": recorded}))
+    slow = {"vco_swing_v": 0.188, "vco_common_v": 1.138, "source_ohm": 155.0}
+    monkeypatch.setattr(divider, "DIV2Q_DRIVE",
+                        drive_file(tmp_path / "drive.json", {"tt": recorded, "ss_hot": slow}))
     monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="tt"))
     monkeypatch.setattr(divider, "measure_vco", lambda corner: (True, 0.275, 1.194, 158.7, -61.5))
     monkeypatch.setattr(divider, "Source", source)
@@ -111,14 +117,36 @@ def test_div2q_mode_prints_the_high_end_and_drive(bench, capsys):
     assert bench[0].drive == (0.275, 1.194, 158.7)
 
 
-def test_div2q_mode_takes_its_own_corner(bench, monkeypatch, capsys):
-    other = {"vco_swing_v": 0.188, "vco_common_v": 1.138, "source_ohm": 155.0}
-    wrong = {"vco_swing_v": 0.3, "vco_common_v": 1.2, "source_ohm": 160.0}
-    monkeypatch.setattr(divider, "DIV2Q_DRIVE",
-                        drive_file(Path(divider.DIV2Q_DRIVE).parent / "two.json", {"tt": wrong, "ss_hot": other}))
+def test_div2q_mode_holds_the_tt_swing_at_its_own_corner(bench, monkeypatch, capsys):
     monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="ss_hot"))
     assert divider.main(["--block", "div2q"]) == 0
-    assert bench[0].drive == (0.188, 1.138, 155.0)
+    assert bench[0].drive == pytest.approx((0.275, 1.138, 155.0))
+    assert divider.main(["--block", "div2q", "--swing-scale", "0.85"]) == 0
+    assert bench[1].drive == pytest.approx((0.85 * 0.275, 1.138, 155.0))
+
+
+# ----------------------------------------------------------------------
+# Calibrated drive
+# ----------------------------------------------------------------------
+
+def test_calibrated_drive_takes_the_swing_from_tt_and_the_rest_from_the_corner(tmp_path):
+    path = drive_file(tmp_path / "drive.json", {
+        "tt": {"vco_swing_v": 0.281, "vco_common_v": 1.194, "source_ohm": 163.6},
+        "ff_cold": {"vco_swing_v": 0.356, "vco_common_v": 1.257, "source_ohm": 164.0}})
+    assert divider.calibrated_drive("ff_cold", path=path) == pytest.approx((0.281, 1.257, 164.0))
+    assert divider.calibrated_drive("tt", 1.15, path) == pytest.approx((0.32315, 1.194, 163.6))
+
+
+def test_calibrated_drive_without_tt_or_in_range_scale_fails(tmp_path):
+    path = drive_file(tmp_path / "drive.json", {
+        "ss_hot": {"vco_swing_v": 0.188, "vco_common_v": 1.138, "source_ohm": 155.0}})
+    with pytest.raises(drive.DriveError):
+        divider.calibrated_drive("ss_hot", path=path)
+    path = drive_file(tmp_path / "both.json", {
+        "tt": {"vco_swing_v": 0.281, "vco_common_v": 1.194, "source_ohm": 163.6}})
+    for scale in (0.4, 1.6, float("nan")):
+        with pytest.raises(drive.DriveError):
+            divider.calibrated_drive("tt", scale, path)
 
 
 def test_div2q_mode_without_the_corner_or_file_fails(bench, monkeypatch, capsys, tmp_path):
@@ -133,10 +161,33 @@ def test_div2q_mode_without_the_corner_or_file_fails(bench, monkeypatch, capsys,
     assert capsys.readouterr().out == ""
 
 
-def test_chain_mode_keeps_its_figures(bench, capsys):
+def test_chain_mode_takes_the_margin_from_the_calibrated_centre(bench, capsys):
     assert divider.main([]) == 0
     assert printed(capsys) == {"vco_swing_v": "0.2750", "vco_common_v": "1.1940", "source_ohm": "158.7",
+                               "f_low_ghz": "5.400", "f_high_ghz": "7.025", "margin_mv": "-42.5"}
+
+
+def test_chain_mode_scales_the_tt_swing_at_its_own_corner(bench, monkeypatch, capsys):
+    monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="ss_hot"))
+    assert divider.main(["--swing-scale", "1.15"]) == 0
+    assert bench[0].drive == pytest.approx((1.15 * 0.275, 1.138, 155.0))
+    assert printed(capsys)["vco_swing_v"] == "0.3162"
+    assert divider.main(["--swing-scale", "2"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_chain_mode_on_the_vco_keeps_its_figures(bench, capsys):
+    assert divider.main(["--drive", "vco"]) == 0
+    assert printed(capsys) == {"vco_swing_v": "0.2750", "vco_common_v": "1.1940", "source_ohm": "158.7",
                                "f_low_ghz": "5.400", "f_high_ghz": "7.025", "margin_mv": "-61.5"}
+
+
+def test_chain_not_dividing_at_the_centre_gives_an_empty_range(bench, monkeypatch, capsys):
+    monkeypatch.setattr(divider, "Source", lambda corner, swing, common, ohm, block="chain": ThresholdSource(6.0))
+    assert divider.main([]) == 0
+    figures = printed(capsys)
+    assert (figures["f_low_ghz"], figures["f_high_ghz"]) == ("6.400", "6.400")
+    assert figures["margin_mv"] == "-42.5"
 
 
 def test_div2q_not_dividing_at_the_centre_fails(bench, monkeypatch, capsys):

@@ -96,9 +96,13 @@ C {lab_pin.sym} 100 300 0 1 {name=l56 lab=nbias}
 C {lab_pin.sym} 100 320 0 1 {name=l57 lab=pbias}
 C {lab_pin.sym} 100 340 0 1 {name=l58 lab=vpark}
 C {vco_bias.sym} 0 600 0 0 {name=Xvbias}
-C {lab_pin.sym} 40 640 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 40 560 0 1 {name=lvb1 lab=vdd}
+C {lab_pin.sym} 40 680 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} -100 600 0 0 {name=l60 lab=nbias}
-C {lab_pin.sym} 100 600 0 1 {name=l61 lab=nbias_vco}
+C {lab_pin.sym} -100 620 0 0 {name=lvb2 lab=park}
+C {lab_pin.sym} 100 600 0 1 {name=lvb3 lab=tank_p}
+C {lab_pin.sym} 100 620 0 1 {name=lvb4 lab=tank_n}
+C {lab_pin.sym} 100 640 0 1 {name=l61 lab=nbias_vco}
 C {vco.sym} 500 600 0 0 {name=Xvco}
 C {lab_pin.sym} 540 560 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 540 720 0 1 {name=l63 lab=vss}
@@ -132,6 +136,12 @@ C {lab_pin.sym} 1900 620 0 0 {name=l87 lab=i_p}
 C {lab_pin.sym} 1900 640 0 0 {name=l88 lab=i_n}
 C {lab_pin.sym} 2100 600 0 1 {name=l89 lab=d4_p}
 C {lab_pin.sym} 2100 620 0 1 {name=l90 lab=d4_n}
+C {cml_load.sym} 2000 800 0 0 {name=Xqload}
+C {lab_pin.sym} 2040 760 0 1 {name=lql1 lab=vdd}
+C {lab_pin.sym} 2040 880 0 1 {name=lql2 lab=vss}
+C {lab_pin.sym} 1900 800 0 0 {name=lql3 lab=nbias}
+C {lab_pin.sym} 1900 820 0 0 {name=lql4 lab=q_p}
+C {lab_pin.sym} 1900 840 0 0 {name=lql5 lab=q_n}
 C {cml_div2.sym} 2500 600 0 0 {name=Xdiv8}
 C {lab_pin.sym} 2540 560 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2540 680 0 1 {name=l92 lab=vss}
