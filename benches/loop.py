@@ -71,8 +71,8 @@ KIT_CELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 
 # Blocks that each run puts on transistors
 SETTLE_BLOCKS  = ["bias", "refbuf", "pfd", "interp", "pump_trim", "pump", "lpf", "vwin"]
-CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco_bias", "vco", "div2q", "cml_div2", "cml2cmos", "tspc_div2",
-                                  "outmux_enable", "outmux"]
+CYCLES_BLOCKS  = SETTLE_BLOCKS + ["vco_bias", "vco", "div2q", "cml_div2", "cml_load", "cml2cmos",
+                                  "tspc_div2", "outmux_enable", "outmux"]
 BENCH_KIT      = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_tiehi", "sg13g2_tielo"]
 HELPERS        = {"interp": ["interp_line"]}
 
@@ -202,7 +202,10 @@ CONTROL_TAIL = """rusage all
 # ----------------------------------------------------------------------
 
 def vco_curve(corner, stand_ins):
-    """(band, vtune points, frequencies) near 6.4 GHz at this corner."""
+    """(band, vtune points, frequencies, held tail bias) near 6.4 GHz at this corner.
+
+    Every band is calibrated at vpark with park high, and the curve of the band
+    the search leaves is taken with its tail held, as in lock."""
     low, high = RANGE_MARGIN, corner.vdd - RANGE_MARGIN
     cells = subcircuits(corner.netlist.read_text())
     if cells.get("vco", ("", 0))[1] == 0:
@@ -210,20 +213,21 @@ def vco_curve(corner, stand_ins):
             raise BenchError("vco missing or empty in the netlist, so f(vtune) cannot be measured")
         print("note: f(vtune) is the nominal plan, 380 MHz/V through 6.4 GHz at vpark")
         vtune = np.linspace(low, high, 5)
-        return NOMINAL_BAND, vtune, VCO_TARGET + 380e6 * (vtune - corner.vdd / 2)
+        return NOMINAL_BAND, vtune, VCO_TARGET + 380e6 * (vtune - corner.vdd / 2), None
 
-    bands = model_fit.band_frequencies(corner, corner.vdd / 2)
+    bands, holds = model_fit.band_frequencies(corner, corner.vdd / 2)
     band = pll.search_band({"band_hz": bands})
     print(f"note: band {band} is nearest {VCO_TARGET / 1e9:g} GHz at vpark, as the band search leaves it "
           f"({' '.join(f'{hz / 1e9:.4f}' for hz in bands)} GHz)")
     try:
         vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5),
-                                                   decks=SWEEP_DECKS)
+                                                   holds[band], decks=SWEEP_DECKS)
     except (vco_measure.MeasureError, waves.WaveError) as error:
         raise BenchError(f"VCO sweep of band {band}: {error}") from None
     if not frequency.min() <= VCO_TARGET <= frequency.max():
         raise BenchError(f"band {band} does not reach {VCO_TARGET / 1e9:g} GHz at {corner.name}")
-    return band, np.asarray(vtune), np.asarray(frequency)
+    print(f"note: band {band} holds its tail gate at {holds[band]:.4f} V")
+    return band, np.asarray(vtune), np.asarray(frequency), holds[band]
 
 
 def lock_point(vtune, frequency):
@@ -373,7 +377,7 @@ def settle(corner, options):
     with ThreadPoolExecutor(max_workers=1) as pool:
         started = pool.submit(simulate, corner, "settle_start", settle_deck(corner, files, start, options),
                               ["settle_start.txt", "settle_start.ic"])
-        band, vtune, frequency = vco_curve(corner, options.stand_ins)
+        band, vtune, frequency, _ = vco_curve(corner, options.stand_ins)
         vlock, (k1, k2, k3) = lock_point(vtune, frequency)
         print(f"note: band {band}, lock at vtune {vlock:.4f} V, "
               f"Kvco {k1 / 1e6:.0f} MHz/V at {corner.name}")
@@ -482,9 +486,14 @@ def probed_top():
 
 
 def cycles_deck(files, top, vlock, band, align, stop, probes, vdd, error=CYCLES_ERROR,
-                record="cycles_waves.txt", title="Ten reference cycles on the transistor deck"):
-    """One run: start-up with the pump off, a pause to align the reference to fb, then the measured cycles."""
+                record="cycles_waves.txt", title="Ten reference cycles on the transistor deck",
+                hold=None):
+    """One run: start-up with the pump off, a pause to align the reference to fb, then the measured cycles.
+
+    park is tied low as in lock, so the VCO's tail gate starts at hold, the value
+    that the bench's own calibration run left in this band."""
     bits = [(band >> bit) & 1 for bit in range(3)]
+    held = "" if hold is None else f"\n+   v(xip.nbias_vco)={hold:.5f}"
     ties = "\n".join(
         f"Xband{bit}   band{bit} vdd 0 {'sg13g2_tiehi' if value else 'sg13g2_tielo'}"
         for bit, value in enumerate(bits))
@@ -530,7 +539,7 @@ Ikick    xip.tank_n xip.tank_p pwl(0 0 10p 2m 60p 2m 70p 0)
 .ic v(vctrl)={vlock:.6f} v(xip.vtune)={vlock:.6f}
 +   v(xip.i_p)=1.1 v(xip.i_n)=0.8 v(xip.q_p)=1.1 v(xip.q_n)=0.8
 +   v(xip.d4_p)=1.1 v(xip.d4_n)=0.8 v(xip.xdiv4.s_p)=1.1 v(xip.xdiv4.s_n)=0.8
-+   v(xip.d8_p)=1.1 v(xip.d8_n)=0.8 v(xip.xdiv8.s_p)=1.1 v(xip.xdiv8.s_n)=0.8
++   v(xip.d8_p)=1.1 v(xip.d8_n)=0.8 v(xip.xdiv8.s_p)=1.1 v(xip.xdiv8.s_n)=0.8{held}
 .tran 1p {stop:.6e} 0 {VCO_STEP:.6e}
 
 .control
@@ -570,7 +579,7 @@ rusage all
 
 def cycles(corner, options):
     stand_ins = options.stand_ins
-    band, vtune, frequency = vco_curve(corner, stand_ins)
+    band, vtune, frequency, hold = vco_curve(corner, stand_ins)
     vlock, _ = lock_point(vtune, frequency)
     print(f"note: band {band}, lock at vtune {vlock:.4f} V at {corner.name}")
 
@@ -585,7 +594,8 @@ def cycles(corner, options):
 
     align = STARTUP_TIME + 3 * REF_PERIOD
     stop = align + (CYCLES_COUNT + 2.6) * REF_PERIOD
-    simulate(corner, "cycles", cycles_deck(files, top, vlock, band, align, stop, probes, corner.vdd),
+    simulate(corner, "cycles", cycles_deck(files, top, vlock, band, align, stop, probes, corner.vdd,
+                                           hold=hold),
              ["cycles_waves.txt"])
     log = (corner.directory / "cycles.log").read_text(errors="replace")
     if not re.search(r"^alignment period", log, re.M):
@@ -658,7 +668,7 @@ def transistors(corner, options):
     Outside CI (make lock-transistors): every block on transistors, the
     logic's outputs tied as the logic drives them in lock.
     """
-    band, vtune, frequency = vco_curve(corner, options.stand_ins)
+    band, vtune, frequency, hold = vco_curve(corner, options.stand_ins)
     vlock, (k1, _, _) = lock_point(vtune, frequency)
     icp, _ = model_fit.pump_current(corner, vlock)
     parts, _ = model_fit.filter_parts(corner, loop_design.design())
@@ -684,7 +694,8 @@ def transistors(corner, options):
     # by it, so that the run shows the phase step alone.
     simulate(corner, "transistors_start", cycles_deck(
         files, top, vlock, band, align, align + 0.2 * REF_PERIOD, probes, corner.vdd,
-        error=LOCK_ERROR, record="transistors_start.txt", title="Start-up of the whole loop, pump off"),
+        error=LOCK_ERROR, record="transistors_start.txt", title="Start-up of the whole loop, pump off",
+        hold=hold),
         ["transistors_start.txt"])
     start = waves.read(corner.directory / "transistors_start.txt")
     feedback = waves.crossings(start["time"], start["v(fb)"], level, "rise")
@@ -699,7 +710,8 @@ def transistors(corner, options):
     stop = align + (count + 2.6) * REF_PERIOD
     seconds, steps = simulate(corner, "transistors", cycles_deck(
         files, top, preset, band, align, stop, probes, corner.vdd, error=LOCK_ERROR,
-        record="transistors_waves.txt", title="Whole loop on transistors from a preset phase step"),
+        record="transistors_waves.txt", title="Whole loop on transistors from a preset phase step",
+        hold=hold),
         ["transistors_waves.txt"])
     transistors_figures(corner, count, running, stop, seconds, steps)
 
@@ -779,8 +791,11 @@ def lock_run(corner, vlock, trim=(0, 0)):
     return taps, spur_measure.figures(data, impedance, start, MODEL_LOCK_PERIODS[1])
 
 
-def fit_corner(corner, stand_ins=False):
-    """Measure the blocks at the corner and return the model's parameter dict."""
+def fit_corner(corner, stand_ins=False, calibration=None):
+    """Measure the blocks at the corner and return the model's parameter dict.
+
+    calibration is (band frequencies, held tail gates) when the bench has
+    already calibrated every band at vpark."""
     vpark = corner.vdd / 2
     low, high = RANGE_MARGIN, corner.vdd - RANGE_MARGIN
     fitted = {"vdd": corner.vdd, "vpark": vpark,
@@ -788,13 +803,13 @@ def fit_corner(corner, stand_ins=False):
               "vwin_low": VWIN_MARGIN, "vwin_high": corner.vdd - VWIN_MARGIN}
 
     # oscillator: each band at vpark, the chosen band's curve, drift
-    fitted["band_hz"] = model_fit.band_frequencies(corner, vpark)
+    fitted["band_hz"], holds = calibration or model_fit.band_frequencies(corner, vpark)
     band = pll.search_band(fitted)
     points = sorted({round(low, 4), round(high, 4)} |
                     {round(vpark + offset, 4) for offset in CURVE_OFFSETS})
     fitted["curve_band"] = band
-    fitted["curve_vctrl"], fitted["curve_hz"] = model_fit.tuning_curve(corner, band, points)
-    fitted["drift_hz"], ends = model_fit.drift(corner, DRIFT_BAND, vpark)
+    fitted["curve_vctrl"], fitted["curve_hz"] = model_fit.tuning_curve(corner, band, points, holds[band])
+    fitted["drift_hz"], ends = model_fit.drift(corner, DRIFT_BAND, vpark, holds[DRIFT_BAND])
     print(f"note: band {band} is nearest {VCO_TARGET / 1e9:g} GHz at vpark; band {DRIFT_BAND} at "
           f"vpark {ends[model_fit.COLD] / 1e9:.4f} GHz at {model_fit.COLD} C, "
           f"{ends[model_fit.HOT] / 1e9:.4f} GHz at {model_fit.HOT} C")
@@ -839,15 +854,20 @@ def fit_blocks(corner, fitted, vlock):
 
 
 def model(corner, options):
-    # The noise decks need no fitted figure, so they run from the start
-    # beside the fit, one ngspice process each way.
+    # The noise decks hold the VCO in the band the search leaves, with the
+    # tail at its calibration, so they start once every band is calibrated
+    # and then run beside the rest of the fit, one ngspice process each way.
+    calibration = model_fit.band_frequencies(corner, corner.vdd / 2)
+    band = pll.search_band({"band_hz": calibration[0]})
+    hold = calibration[1][band]
+    print(f"note: noise decks in band {band}, tail gate held at {hold:.4f} V")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        measured = pool.submit(noise.measure, corner, corner.directory / "noise")
-        model_figures(corner, options, measured)
+        measured = pool.submit(noise.measure, corner, corner.directory / "noise", band=band, hold=hold)
+        model_figures(corner, options, measured, calibration)
 
 
-def model_figures(corner, options, measured):
-    fitted = fit_corner(corner, options.stand_ins)
+def model_figures(corner, options, measured, calibration=None):
+    fitted = fit_corner(corner, options.stand_ins, calibration)
     record = corner.directory / "model_corner.json"
     record.write_text(json.dumps({"corner": corner.name, "values": fitted}, indent=1) + "\n")
 

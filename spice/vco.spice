@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------
 XM1   tank_p tank_n tail vss  sg13_lv_nmos w=112u l=0.13u ng=56 ; near weak inversion, for start-up at ss_hot in band 0
 XM2   tank_n tank_p tail vss  sg13_lv_nmos w=112u l=0.13u ng=56
-XMT   tail   nbias  vss  vss  sg13_lv_nmos w=2u l=0.5u m=112    ; 2.24 mA, holds the swing under the stress limit at ff_cold
+XMT   tail   nbias  vss  vss  sg13_lv_nmos w=2u l=0.5u m=112    ; 2.5 to 2.9 mA as the amplitude calibration sets its gate
 XCT   tail   vss    cap_cmim w=20u l=20u                        ; 0.6 pF, shorts the tail at 2f
 
 * ----------------------------------------------------------------------
@@ -94,7 +94,7 @@ XR2N  s2n    band2  vss  rppd w=0.5u l=39u b=0
 * ----------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------
-XCF   tank_p tank_n cap_cmim w=10.8u l=10.8u                    ; 175 fF differential, band 4 near 6.4 GHz at vpark
+XCF   tank_p tank_n cap_cmim w=9.4u l=9.4u                      ; 133 fF differential, band 4 near 6.4 GHz at vpark with the real-tail div2q
 CWP   tank_p vss    10f                                         ; wire
 CWN   tank_n vss    10f
 
