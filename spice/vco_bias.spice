@@ -15,6 +15,7 @@ XMDP  vdd    tank_p det    vss  sg13_lv_nmos w=8u l=0.13u ng=4  ; wide, so the d
 XMDN  vdd    tank_n det    vss  sg13_lv_nmos w=8u l=0.13u ng=4
 XCD   det    vss    cap_cmim w=12u l=12u                        ; 216 fF, about 8 mV of droop between peaks
 XRT   det    sense  vss    rppd w=2u l=56u b=0                  ; set point, 0.48 of the unit resistor
+XCT   det    sense  cap_cmim w=14u l=14u                        ; 294 fF, passes a rising peak to the OTA without the 0.5 ns lag of XRT
 XMDS  sense  nbias  vss    vss  sg13_lv_nmos w=2u l=0.5u        ; unit current
 
 * replica follower at the tank's common mode, same current density
@@ -51,5 +52,13 @@ XMOH  ota    xc     vss    vss  sg13_lv_nmos w=8u l=0.5u
 XIP   parkb  park   vdd    vss  sg13g2_inv_1
 XSN   ota    park   nbias_vco vss sg13_lv_nmos w=2u l=0.5u      ; wide enough not to limit the slew into 4.7 pF
 XSP   ota    parkb  nbias_vco vdd sg13_lv_pmos w=2u l=0.5u
-XCH   nbias_vco vss cap_cmim w=45u l=45u                        ; 3 pF beside about 1.7 pF of tail gate
+
+* While park is high the hold capacitor sits behind XRH, so the tail gate
+* leads the stored value by the slew current times 700 ohm and falls back
+* as soon as the OTA current turns at start-up. This trims the start-up
+* overshoot at ff_cold. XSB shorts XRH while the tail is held, to keep its
+* noise off the tail gate.
+XCH   hold   vss    cap_cmim w=45u l=45u                        ; 3 pF beside about 1.7 pF of tail gate
+XRH   nbias_vco hold vss rppd w=2u l=5.3u b=0                   ; 700 ohm, zero near 75 MHz with XCH
+XSB   nbias_vco parkb hold vss sg13_lv_nmos w=10u l=0.13u       ; about 100 ohm once held, short length for low charge
 .ends vco_bias

@@ -2,13 +2,63 @@ Drawing div2q
 =============
 
 div2q is drawn by layout/div2q.tcl from the kit's Magic device generators
-and placed and wired by the script alone. Each differential pair is one
-multi-finger device whose even strips are the shared source; every group
-of two fingers drains into the odd strip between them, and the groups
-follow A B B A, so the clock pair (eight groups), the data pairs and the
-hold pairs are common-centroid. The Q latch is the mirror image of the I
-latch about the block's centre line. The faults met on the way are listed
-below with their causes and fixes.
+and placed and wired by the script alone. Each latch stands on its own tail
+device, with the clock pair above it, the data pair towards the middle of
+the block, the hold pair outside and the two loads on top. The Q latch is
+the mirror image of the I latch about the block's centre line. Each
+differential pair is one multi-finger device whose even strips are the
+shared source; every group of two fingers drains into the odd strip
+between them, and the groups follow A B B A, so the clock, data and hold
+pairs are common-centroid. The tank coupling caps and the clock-gate bias
+resistors sit below the tails, and the bias mirror with its two caps
+along the bottom edge.
+
+Both outputs of a latch run up on Metal4 trunks between its data and hold
+pairs and leave the block at the top edge, I and Q at mirrored pins. Each
+data pair takes its gates from the other latch's trunks over a Metal5 link
+and a Metal4 drop, and the four links are drawn 19.6 um long each, with the
+same layers and via counts. The dummy clock input on Q is no longer part
+of the block, so I and Q meet the same load inside it.
+
+The drawn block gives the following figures (signoff run of div2q with
+the layout built in a scratch folder, 2026-12-22, extracted layout).
+
+==================================  ==============================
+Figure                              Value
+==================================  ==============================
+Size                                51.2 um x 99.95 um
+Area                                5117 um2
+Wiring capacitance, i_p / i_n       23.94 fF / 24.04 fF
+Wiring capacitance, q_p / q_n       23.88 fF / 23.97 fF
+Wiring capacitance, ck_p / ck_n     27.01 fF / 27.54 fF
+Wiring capacitance, tank_p/tank_n   5.03 fF / 5.04 fF
+Total wiring capacitance            379.5 fF
+div2q alone divides up to           8.4 GHz or more, every corner
+==================================  ==============================
+
+The wiring capacitance of a net is the sum of every extracted capacitor on
+it, to vss and to other nets. Each output carries about 6.4 fF to its
+latch's data tail, 4.8 fF to its hold tail, 3.3 fF to its complement and
+5.6 to 6.1 fF to vss. The 8.4 GHz is the top of the div2q bench's sweep.
+
+The I/Q error at div2q was measured with the iq bench under mismatch on
+this drawing (signoff sim iq at tt and at ss_hot, 2026-12-22, extracted
+div2q, the other blocks as schematics). Only the samples that finished
+within the bench's 5-minute limit gave a value, so neither figure is a
+sign-off figure, and ff_cold was not run.
+
+=========  ===========  ================  ==========================
+Corner     Samples      Mean, sigma       Mean - 3 sigma, + 3 sigma
+=========  ===========  ================  ==========================
+tt         9 of 10      -0.08, 0.38 deg   -1.22 deg, 1.06 deg
+ss_hot     6 of 10      -0.12, 0.71 deg   -2.25 deg, 2.02 deg
+=========  ===========  ================  ==========================
+
+The first drawing, with the dummy clock input on Q inside the block, gave
+2.64 deg at tt and 2.82 deg at ss_hot with each Q output carrying about
+4 fF more wiring than I (CI run of 5470502).
+
+The faults met on the way are listed below with their causes and fixes.
 
 Gate contacts of split pairs
 ----------------------------
@@ -52,47 +102,38 @@ vias on their strips.
 Ideal wire loads
 ----------------
 
-LVS refused the schematic while it held the estimated wire capacitors CW1
-to CW8, which cannot be drawn. They were removed; the extracted netlist
-carries the wiring now.
+LVS refuses a schematic that holds the estimated wire capacitors (CW1 to
+CW12 in the present netlist), which cannot be drawn. They were removed
+once the drawing matched; the extracted netlist carries the wiring.
 
-Extraction took the divider's margin at ss_hot
-----------------------------------------------
+Output coupling to the latch tails
+----------------------------------
 
-With the first drawing, the divider bench at ss_hot (signoff sim divider,
-2026-12-21, extracted layout) found that the first cml_div2 no longer
-divided under the VCO: div2q's differential output amplitude had fallen
-from 0.287 V on the schematic to 0.211 V. Removing groups of extracted
-capacitors from that netlist, one group a run, showed where it went: the
-output nets' capacitance to the latch tails (11.5 fF from each output to
-its data tail, 9 fF to its hold tail) cost most, then the outputs'
-coupling to each other (6.9 fF between i_p and i_n), then their
-capacitance to vss. The tails came from the generator's full-height Metal2
-on every source and drain strip beside the Metal1, and the output coupling
-from the two output trunks run 0.6 um apart.
+The first drawing lost most of div2q's output swing at ss_hot after
+extraction (0.287 V on the schematic, 0.211 V extracted; signoff sim
+divider at ss_hot, 2026-12-21). The outputs had 11.5 fF to their data tail
+and 9 fF to their hold tail from the generator's full-height Metal2 on
+every source and drain strip, and 6.9 fF to each other from trunks run
+0.6 um apart. Fix: the strips carry Metal1 only, the buses that join them
+are on Metal2 with a via on each strip of their net, and the trunks are
+1.4 um apart. The present drawing keeps all three.
 
-Fix: the strips carry Metal1 only and the buses that join them are on
-Metal2 with a via on each strip of their net, and the trunks are 1.4 um
-apart. The tail couplings fell to 5.3 fF and 4.4 fF and the output pair's
-to 3.4 fF, and at ss_hot the output amplitude came back to 0.279 V and the
-whole chain divides under the VCO again (signoff sim divider, 2026-12-21,
-extracted layout).
+Tail fingers off the grid
+-------------------------
 
-The divider's high end at ss_hot
---------------------------------
+The schematic's tail is 16 fingers of 15.625 um. Drawn that way, Magic's
+check found 256 Metal1 spacing errors along the tails' gate pads. The
+generator rounds the finger to 15.63 um, so the pads grown by the script,
+placed from the nominal width, sat 5 nm off the device's own. Fix: each
+tail is drawn as 20 fingers of 12.5 um, the same 250 um at the same
+length, which LVS merges back into one device.
 
-Even so, the divider bench at ss_hot finds the chain's high end at
-6.65 GHz on the extracted div2q, against 6.9 GHz on the schematic with its
-estimated 8 fF a side (signoff sim divider at ss_hot, 2026-12-21). The
-first cml_div2 stops dividing at 6.78 GHz, where div2q's I output swings
-about 0.19 V, and near that edge it starts late: at 6.9 GHz its output
-settled to the right period only after about 12 ns. At 6.65 GHz the second
-cml_div2 also settled after the bench's first 6 ns, so the bench now
-judges every stage after 8 ns.
+Vias beside the small MIM caps
+------------------------------
 
-A second attempt raised div2q's loads from 240 to 260 ohm in the
-extracted netlist. I at 6.9 GHz rose from 0.19 to 0.31 V, but div2q itself
-then stopped following the clock there (I periods of 330 and 400 ps in
-turn against 290 ps), so the loads stay at 240 ohm. The row stays open in
-signoff/pending; a more sensitive clock input in cml_div2 is the next
-step.
+With the vb cap placed 1 um from the via stack that reaches its top plate,
+Magic's check reported MIM.i (Via4 on the bottom plate) and the TopVia1 to
+MIM spacing of 1.17 um, and the via's Metal5 would have tied vb to the
+plate, which is vss. Fix: both bias caps were moved out so that each via
+stands at least 1.7 um from the MIM edge and clear of the bottom plate's
+Metal5.

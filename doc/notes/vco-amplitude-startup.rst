@@ -66,3 +66,18 @@ tt       0.272 to 0.281    +2.1          1.464        vco_tt5
 ss_hot   0.248 to 0.257    -9.9          1.383        vco_ss5
 ff_cold  0.295 to 0.300    +9.0          1.550        vco_ff4
 ======== ================= ============= ============ ==========
+
+Start-up with the rebuilt divider
+---------------------------------
+
+With the rebuilt div2q and 133 fF of fixed tank capacitance the same
+start overshot further, to 1.6209 V on xvco.xm1 at ff_cold (vco bench at
+ff_cold, 2026-12-22, schematic, run vco_ff_cold), while the held runs
+stayed at 1.552 V. The loop's delay after the tank has started is now
+shortened. A capacitor across the set-point resistor passes the rising
+peak to the amplifier at once, and the hold capacitor sits behind a
+700 ohm resistor while park is high, so the tail gate falls back as soon
+as the amplifier current turns. The start-up peak at ff_cold is now
+1.570 V (run vco_ff2). The note "vco_bias: start-up overshoot at
+ff_cold after the divider rebuild" gives the trials and the figures at
+every corner.
