@@ -27,8 +27,11 @@ import numpy as np
 
 MODEL = Path(__file__).resolve().parent
 sys.path.insert(0, str(MODEL))
+sys.path.insert(0, str(MODEL.parent / "benches"))
 
 import loop_design  # noqa: E402
+import vco_measure  # noqa: E402
+import waves  # noqa: E402
 
 ESTIMATE = ("estimate from .noise at frozen bias points and simulated sensitivities, "
             "schematic; ngspice devices are silent in transient")
@@ -43,7 +46,7 @@ BOLTZMANN      = 1.380649e-23
 NOISE_SWEEP    = "dec 20 1e3 1e10"
 EDGE_SWEEP     = "dec 10 1e3 1e10"
 CAP_FREQUENCY  = 1e9                    # Hz, node capacitance from Im(Y) here
-BAND           = 4
+BAND           = 4                      # without a band from the bench
 VCO_STEP       = 1 / (32 * F_VCO)
 
 # VCO kicks
@@ -373,27 +376,46 @@ def band_ties(band):
     return "\n".join(lines)
 
 
-def oscillator(vdd, nbias_net="nbias", bias_block=True):
-    """VCO at vpark in the nominal band with its coil, and the bias with the VCO's filtered tail
-    bias, or ideal nbias lines in its place.
+HOLD_INDUCTANCE = 1e6                   # H, DC path of the held tail gate in .noise decks
 
-    Without the bias block the tail gate line comes from a source at the
-    operating point ({nbias_vco_dc} is filled in later). It is quiet in
-    transient anyway, and the noise of nbias is taken at the tail gate.
+
+def held_bias(hold):
+    """The bias block and vco_bias with park low and the tail gate held at hold, for .noise decks.
+
+    The hold node floats once park is low, so the operating point would
+    otherwise come from leakage alone. A noiseless inductor from a source at
+    the calibrated value fixes its DC exactly and is open above about 100 Hz,
+    where the hold capacitor, the open switch and the tail's gate set its noise.
+    """
+    return f"""Xbias    vdd 0 nbias pbias vpark bias
+Xvbias   vdd 0 nbias park tank_p tank_n nbias_vco vco_bias
+Vpark    park 0 0
+Vhold    hold_set 0 dc {hold:.6f} ac 1
+Lhold    hold_set nbias_vco {HOLD_INDUCTANCE:g}
+* Every operating point of these decks converges only by gmin stepping.
+* The direct Newton attempt before it is skipped, because with vco_bias
+* present it can stop on a singular matrix in the bias block at ff_cold.
+.option noopiter"""
+
+
+def oscillator(vdd, band, hold=None, bias_block=True):
+    """VCO at vpark in the given band with its coil, and the bias with the held tail gate,
+    or an ideal tail gate line in its place.
+
+    Without the bias block the tail gate comes from a source ({nbias_vco_dc}
+    is filled in later), which is quiet in transient anyway, and the noise of
+    the held gate is taken by a .noise deck of its own.
     """
     if bias_block:
-        bias = "Xbias    vdd 0 nbias pbias vpark bias\nXvbias   0 nbias nbias_f vco_bias"
-        if nbias_net != "nbias":
-            bias += f"\nVnbias   {nbias_net} nbias_f dc 0 ac 1"
-        else:
-            nbias_net = "nbias_f"
+        if hold is None:
+            raise NoiseError("the held tail gate needs its calibrated value")
+        bias = held_bias(hold)
     else:
         bias = "Vnbias   nbias_vco 0 dc {nbias_vco_dc}"
-        nbias_net = "nbias_vco"
     return f"""{bias}
-Xvco     vdd 0 {nbias_net} tank_p tank_n vtune band0 band1 band2            vco
+Xvco     vdd 0 nbias_vco tank_p tank_n vtune band0 band1 band2            vco
 Xcoil    tank_p tank_n vdd 0                                     coil
-{band_ties(BAND)}
+{band_ties(band)}
 Vtune_set vtune_s 0 {vdd / 2:.4f}
 Rtune    vtune_s vtune 2k
 Ctune    vtune 0 4p
@@ -644,18 +666,38 @@ def periodic_interp(x, xp, fp):
     return np.interp(x, xp, fp, period=2 * np.pi)
 
 
-def quiet_oscillator(corner, folder, nbias):
-    """VCO and div2q with both nbias lines from sources at the operating point."""
+def calibrated_hold(corner, folder, band):
+    """Tail gate voltage that the amplitude calibration leaves in the band at vpark, V.
+
+    The calibration runs here with park high from the preset hold node, as in
+    the VCO benches, so that every deck below holds the tail as in lock.
+    """
+    try:
+        rows, _ = vco_measure.calibrate([band], corner.vdd / 2, folder, corner.header,
+                                        corner.netlist, corner.vdd, stem="noise_cal", preset=True)
+    except (vco_measure.MeasureError, waves.WaveError) as error:
+        raise NoiseError(f"VCO calibration in band {band}: {error}") from None
+    if len(rows) != 1 or rows[0]["band"] != band:
+        raise NoiseError(f"the calibration gave no row for band {band}")
+    hold = float(rows[0]["hold"])
+    if not 0 < hold < corner.vdd:
+        raise NoiseError(f"the calibration left the tail gate at {hold:.4f} V, outside the supply")
+    return hold
+
+
+def quiet_oscillator(corner, folder, nbias, band, hold):
+    """VCO and div2q, the tail gate from a source at the calibrated hold and div2q's nbias
+    from a source at the bias block's operating point."""
     return "\n".join([includes(corner, folder), SUPPLIES,
-                      oscillator(corner.vdd, bias_block=False).replace("{nbias_vco_dc}", f"{nbias:.6f}"),
+                      oscillator(corner.vdd, band, bias_block=False).replace("{nbias_vco_dc}", f"{hold:.6f}"),
                       f"Vnbias_b nbias 0 dc {nbias:.6f}", DIV2Q_LOAD])
 
 
-def vco_isf(corner, folder, nbias):
+def vco_isf(corner, folder, nbias, band, hold):
     """One transient with kicks: the ISF and the tank voltages over an unkicked cycle."""
     stop = kick_times()[-1] + (FIT_AFTER[1] + 2) / F_VCO
     deck = f"""VCO impulse sensitivity, {KICKS} charge kicks
-{quiet_oscillator(corner, folder, nbias)}
+{quiet_oscillator(corner, folder, nbias, band, hold)}
 {kick_source()}
 .ic v(q_p)=1.1 v(q_n)=0.8
 .option method=trap
@@ -684,7 +726,7 @@ def vco_isf(corner, folder, nbias):
             "amplitude_v": amplitude, "isf_seconds": seconds}, points
 
 
-def vco_bias_points(corner, folder, points):
+def vco_bias_points(corner, folder, points, band, hold):
     """Differential noise current into the tank, held at each bias point of the cycle, near the carrier."""
     body = ["op"]
     for index, point in enumerate(points):
@@ -697,7 +739,7 @@ def vco_bias_points(corner, folder, points):
     deck = f"""VCO tank current noise at bias points of the cycle
 {includes(corner, folder)}
 {SUPPLIES}
-{oscillator(corner.vdd)}
+{oscillator(corner.vdd, band, hold)}
 {DIV2Q_LOAD}
 Vhold_p  tank_p 0 dc {corner.vdd:.4f} ac 1
 Vhold_n  tank_n 0 dc {corner.vdd:.4f}
@@ -713,27 +755,39 @@ Hsense_n sense_n 0 Vhold_n 1
     return densities
 
 
-def vco_low_frequency(corner, folder):
-    """Noise of nbias at the tail gate, and of the tail node referred to a current."""
-    deck = f"""VCO bias noise at the tail gate
+def vco_low_frequency(corner, folder, band, hold):
+    """Noise of the held tail gate, and of the tail node referred to a current.
+
+    Once park is low the error amplifier, and the detector behind it, are cut
+    off from the tail gate, which then keeps the calibrated voltage on its
+    capacitor. Its noise comes from the open switch, the hold capacitor and
+    the tail's own gate, all of which this deck holds as in lock. nbias for
+    div2q is the bias block's operating point in the same deck.
+    """
+    deck = f"""VCO held tail gate noise
 {includes(corner, folder)}
 {SUPPLIES}
-{oscillator(corner.vdd, 'nbias_vco')}
+{oscillator(corner.vdd, band, hold)}
 {DIV2Q_LOAD}
 """ + control(f"""op
-let nbias_dc = v(nbias_vco)
+let nbias_dc = v(nbias)
 echo "nbias_dc = $&nbias_dc"
-noise v(nbias_vco) vnbias {NOISE_SWEEP}
+let hold_dc = v(nbias_vco)
+echo "hold_dc = $&hold_dc"
+noise v(nbias_vco) vhold {NOISE_SWEEP}
 setplot noise1
 wrdata vco_nbias.noise.txt onoise_spectrum""")
     text, _ = run_deck(folder, "vco_nbias", deck, ["vco_nbias.noise.txt"], noise=True)
     nbias = echoed(text, "nbias_dc")
+    if abs(echoed(text, "hold_dc") - hold) > 1e-4:
+        raise NoiseError(f"the tail gate sits at {echoed(text, 'hold_dc'):.5f} V, not at its "
+                         f"calibrated {hold:.5f} V")
 
     deck = f"""VCO tail node noise with a quiet tail gate
 {includes(corner, folder)}
 {SUPPLIES}
 Xbias    vdd 0 nbias pbias vpark bias
-{oscillator(corner.vdd, bias_block=False).replace("{nbias_vco_dc}", f"{nbias:.6f}")}
+{oscillator(corner.vdd, band, bias_block=False).replace("{nbias_vco_dc}", f"{hold:.6f}")}
 {DIV2Q_LOAD}
 Iprobe   xvco.tail 0 dc 0 ac 1
 """ + control(f"""op
@@ -755,24 +809,24 @@ wrdata vco_tail.ac.txt impedance""")
                    "s_tail": ((tail["onoise_spectrum"] / impedance["impedance"]) ** 2).tolist()}
 
 
-def vco_pushing(corner, folder, nbias):
+def vco_pushing(corner, folder, nbias, band, hold):
     """Hz/V of the tail gate and Hz/A of the tail current, from steps in one run.
 
     The frequency drifts by about 10 kHz/ns at tt while the varactor gates
     settle, a few percent of either step's shift over these windows.
     """
     (nominal, stepped, tail), ramp = PUSH_WINDOWS, 50e-12
-    gate = (f"pwl(0 {nbias:.6f} {nominal[1]:.4e} {nbias:.6f} {nominal[1] + ramp:.4e} "
-            f"{nbias + PUSH_NBIAS:.6f} {stepped[1]:.4e} {nbias + PUSH_NBIAS:.6f} "
-            f"{stepped[1] + ramp:.4e} {nbias:.6f})")
+    gate = (f"pwl(0 {hold:.6f} {nominal[1]:.4e} {hold:.6f} {nominal[1] + ramp:.4e} "
+            f"{hold + PUSH_NBIAS:.6f} {stepped[1]:.4e} {hold + PUSH_NBIAS:.6f} "
+            f"{stepped[1] + ramp:.4e} {hold:.6f})")
     current = f"pwl(0 0 {stepped[1]:.4e} 0 {stepped[1] + ramp:.4e} {PUSH_TAIL:.4e})"
     deck = f"""VCO pushing by the tail gate and tail current
-{quiet_oscillator(corner, folder, nbias)}
+{quiet_oscillator(corner, folder, nbias, band, hold)}
 Ipush    xvco.tail 0 {current}
 .ic v(q_p)=1.1 v(q_n)=0.8
 .option method=trap
 .tran {PUSH_STEP:.4e} {tail[1]:.4e} {nominal[0]:.4e} {PUSH_STEP:.4e}
-""".replace(f"Vnbias   nbias_vco 0 dc {nbias:.6f}", f"Vnbias   nbias_vco 0 {gate}")
+""".replace(f"Vnbias   nbias_vco 0 dc {hold:.6f}", f"Vnbias   nbias_vco 0 {gate}")
     deck += control("run\nwrdata vco_push.txt v(tank_p) v(tank_n)")
     if "Vnbias   nbias_vco 0 pwl" not in deck:
         raise NoiseError("the pushing deck lost its stepped tail gate source")
@@ -795,13 +849,13 @@ Ipush    xvco.tail 0 {current}
 # Feedback dividers and output path
 # ----------------------------------------------------------------------
 
-def chain_circuit(corner, folder):
+def chain_circuit(corner, folder, band):
     """Supplies, then the blocks of the feedback chain and the I output path, each with its wire."""
     head = f"{includes(corner, folder)}\n{SUPPLIES}"
     fragments = {
         "bias":    "Xbias    vdd 0 nbias pbias vpark bias",
-        "quiet":   "Vnbias_b nbias 0 dc {nbias_vco_dc}",
-        "vco":     oscillator(corner.vdd, bias_block=False),
+        "quiet":   "Vnbias_b nbias 0 dc {nbias_dc}",
+        "vco":     oscillator(corner.vdd, band, bias_block=False),
         "div2q":   """Xdiv2q   vdd 0 nbias tank_p tank_n i_p i_n q_p q_n   div2q
 CWip     i_p 0 8f
 CWin     i_n 0 8f
@@ -876,11 +930,11 @@ CHAIN_FROM = 5e-9
 CHAIN_STEP = 1 / (40 * F_VCO)
 
 
-def dividers_and_outputs(corner, folder, nbias):
-    circuit = chain_circuit(corner, folder)
+def dividers_and_outputs(corner, folder, nbias, band, hold):
+    circuit = chain_circuit(corner, folder, band)
     head, fragments = circuit
-    for name in ("vco", "quiet"):
-        fragments[name] = fragments[name].replace("{nbias_vco_dc}", f"{nbias:.6f}")
+    fragments["vco"] = fragments["vco"].replace("{nbias_vco_dc}", f"{hold:.6f}")
+    fragments["quiet"] = fragments["quiet"].replace("{nbias_dc}", f"{nbias:.6f}")
     fragments_all = {name: text for name, text in fragments.items() if name != "quiet"}
     stimuli = [("ref_buf", "ref_buf"), ("sel0", "sel0"), ("sel1", "sel1"), ("lor", "lor")]
     nodes = {node for stage in FEEDBACK_STAGES + OUTPUT_STAGES for node in stage.nodes()}
@@ -922,11 +976,13 @@ Vlor     lor 0 0
 # Measurement at one corner
 # ----------------------------------------------------------------------
 
-def measure(corner, folder, dividers=True):
+def measure(corner, folder, dividers=True, band=BAND, hold=None):
     """Run every noise deck of the corner serially in folder; return the measured quantities.
 
-    With dividers False the feedback chain and output path are left out and
-    the record is marked partial, which jitter() refuses.
+    The VCO runs in band with its tail gate held at hold, the value that the
+    bench's own calibration left there; without hold the band is calibrated
+    here first. With dividers False the feedback chain and output path are
+    left out and the record is marked partial, which jitter() refuses.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -939,14 +995,17 @@ def measure(corner, folder, dividers=True):
     record["pump"] = pump(corner, folder)
     record["pump"]["on_time_s"] = on_time
 
-    nbias, low_frequency = vco_low_frequency(corner, folder)
-    isf, points = vco_isf(corner, folder, nbias)
+    if hold is None:
+        hold = calibrated_hold(corner, folder, band)
+    nbias, low_frequency = vco_low_frequency(corner, folder, band, hold)
+    isf, points = vco_isf(corner, folder, nbias, band, hold)
     isf["bias_phase"] = [point["phase"] for point in points]
-    isf["s_id_a2_per_hz"] = vco_bias_points(corner, folder, points)
-    record["vco"] = {**isf, **low_frequency, **vco_pushing(corner, folder, nbias), "nbias_v": nbias}
+    isf["s_id_a2_per_hz"] = vco_bias_points(corner, folder, points, band, hold)
+    record["vco"] = {**isf, **low_frequency, **vco_pushing(corner, folder, nbias, band, hold),
+                     "nbias_v": nbias, "band": band, "hold_v": hold}
 
     if dividers:
-        feedback, output, _ = dividers_and_outputs(corner, folder, nbias)
+        feedback, output, _ = dividers_and_outputs(corner, folder, nbias, band, hold)
     else:
         record["partial"] = "feedback dividers and output path not measured"
 
@@ -1190,6 +1249,8 @@ def main():
     parser = argparse.ArgumentParser(description="Random jitter estimate at one corner")
     parser.add_argument("--kvco-mhz", type=float, required=True, help="VCO gain at the lock point, MHz/V")
     parser.add_argument("--icp-ua", type=float, default=160.0)
+    parser.add_argument("--band", type=int, choices=range(8), default=BAND,
+                        help="VCO band, calibrated at vpark before the VCO decks")
     parser.add_argument("--without-dividers", action="store_true",
                         help="leave out the feedback chain and output path; prints rows, no total, exit 1")
     arguments = parser.parse_args()
@@ -1202,7 +1263,7 @@ def main():
     complete = not arguments.without_dividers
     try:
         corner = loop.Corner()
-        measured = measure(corner, corner.directory, dividers=complete)
+        measured = measure(corner, corner.directory, dividers=complete, band=arguments.band)
         f, rows = phase_spectra(measured, parts, icp, kvco, complete=complete)
         table = {row: integrated_ps(f, density) for row, density in rows.items()}
     except (NoiseError, loop.BenchError) as error:

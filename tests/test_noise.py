@@ -246,3 +246,108 @@ def test_echoed_value_must_be_printed():
     assert noise.echoed("ycap = 1.5e-4\n", "ycap") == pytest.approx(1.5e-4)
     with pytest.raises(noise.NoiseError):
         noise.echoed("nothing here\n", "ycap")
+
+
+# ----------------------------------------------------------------------
+# Held VCO tail
+# ----------------------------------------------------------------------
+CORNER = type("Corner", (), {"vdd": 1.2, "header": "header.spice", "netlist": "cells.spice",
+                             "name": "tt"})()
+
+
+def element(text, name):
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{name} appears {len(found)} times"
+    return found[0]
+
+
+def test_held_bias_uses_the_calibrated_ports_and_value():
+    text = noise.oscillator(1.2, 4, hold=0.4712)
+    assert element(text, "Xvbias")[1:] == ["vdd", "0", "nbias", "park", "tank_p", "tank_n",
+                                           "nbias_vco", "vco_bias"]
+    assert element(text, "Vpark")[1:] == ["park", "0", "0"]
+    assert element(text, "Vhold")[1:5] == ["hold_set", "0", "dc", "0.471200"]
+    assert element(text, "Lhold")[1:3] == ["hold_set", "nbias_vco"]
+    assert element(text, ".option") == [".option", "noopiter"]
+    assert element(text, "Xvco")[3] == "nbias_vco"
+
+
+def test_held_bias_needs_its_value():
+    with pytest.raises(noise.NoiseError):
+        noise.oscillator(1.2, 4)
+
+
+@pytest.mark.parametrize("band, inputs", [(6, ["{vdd}", "0", "0"]), (3, ["0", "0", "{vdd}"])])
+def test_band_bits_follow_the_band(band, inputs):
+    # A set bit drives its inverter's input low.
+    text = noise.oscillator(1.2, band, bias_block=False)
+    assert [element(text, f"Vband{bit}")[3] for bit in range(3)] == inputs
+
+
+def captured_deck(monkeypatch, call):
+    """The text of the first deck a function writes, without running it."""
+    decks = []
+
+    def keep(folder, name, text, outputs, noise=False):
+        decks.append(text)
+        raise noise_error
+
+    noise_error = noise.NoiseError("not run")
+    monkeypatch.setattr(noise, "run_deck", keep)
+    monkeypatch.setattr(noise, "includes", lambda corner, folder: "* includes")
+    with pytest.raises(noise.NoiseError):
+        call()
+    return decks[0]
+
+
+def test_quiet_oscillator_keeps_tail_gate_and_nbias_apart(monkeypatch, tmp_path):
+    deck = captured_deck(monkeypatch, lambda: noise.vco_isf(CORNER, tmp_path, 0.4561, 6, 0.4712))
+    assert element(deck, "Vnbias")[1:] == ["nbias_vco", "0", "dc", "0.471200"]
+    assert element(deck, "Vnbias_b")[1:] == ["nbias", "0", "dc", "0.456100"]
+
+
+def test_pushing_steps_the_held_gate(monkeypatch, tmp_path):
+    deck = captured_deck(monkeypatch, lambda: noise.vco_pushing(CORNER, tmp_path, 0.4561, 6, 0.4712))
+    gate = deck.split("Vnbias   nbias_vco 0 pwl(")[1].split(")")[0].split()
+    levels = [float(value) for value in gate[1::2]]
+    assert levels[0] == pytest.approx(0.4712)
+    assert max(levels) == pytest.approx(0.4712 + noise.PUSH_NBIAS)
+    assert element(deck, "Vnbias_b")[1:] == ["nbias", "0", "dc", "0.456100"]
+
+
+def test_chain_holds_the_tail_gate_and_nbias_apart(monkeypatch, tmp_path):
+    deck = captured_deck(monkeypatch,
+                         lambda: noise.dividers_and_outputs(CORNER, tmp_path, 0.4561, 6, 0.4712))
+    assert element(deck, "Vnbias")[1:] == ["nbias_vco", "0", "dc", "0.471200"]
+    assert element(deck, "Xvco")[3] == "nbias_vco"
+    assert "{" not in deck.replace("{vdd}", "")
+
+
+def test_calibrated_hold_reads_its_band(monkeypatch, tmp_path):
+    asked = []
+
+    def calibrate(bands, vtune, *args, **options):
+        asked.append((bands, vtune, options.get("preset")))
+        return [{"band": bands[0], "hold": 0.4712, "hz": 6.4e9}], None
+
+    monkeypatch.setattr(noise.vco_measure, "calibrate", calibrate)
+    assert noise.calibrated_hold(CORNER, tmp_path, 6) == pytest.approx(0.4712)
+    assert asked == [([6], pytest.approx(0.6), True)]
+
+
+@pytest.mark.parametrize("result", [
+    [{"band": 5, "hold": 0.47}],
+    [],
+    [{"band": 6, "hold": 1.3}],
+    [{"band": 6, "hold": 0.0}],
+    noise.vco_measure.MeasureError("ngspice failed"),
+])
+def test_calibrated_hold_refuses_a_bad_run(monkeypatch, tmp_path, result):
+    def calibrate(*args, **options):
+        if isinstance(result, Exception):
+            raise result
+        return result, None
+
+    monkeypatch.setattr(noise.vco_measure, "calibrate", calibrate)
+    with pytest.raises(noise.NoiseError):
+        noise.calibrated_hold(CORNER, tmp_path, 6)
