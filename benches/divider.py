@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------
 """Command bench: the feedback chain from div2q to fb, driven by a source of
 the VCO's swing, common mode and tank resistance and swept from 6.4 GHz down
-and up until a stage fails. By default the source holds the tt swing at every
-corner, as the VCO's amplitude calibration does, with each corner's common
-mode and tank resistance from tests/cases/div2q_drive.json; --drive vco
-measures the drive on the VCO itself first. With --block div2q, div2q alone
+and up until a stage fails. By default the source takes the calibrated VCO's
+drive at the corner from tests/cases/div2q_drive.json; --drive vco measures
+the drive on the VCO itself first. With --block div2q, div2q alone
 is driven by that source."""
 
 import argparse
@@ -159,13 +158,11 @@ def vco_drive(corner_name, path=None):
 
 
 def calibrated_drive(corner_name, scale=1.0, path=None):
-    """(swing, common, ohm) at the corner with the swing held at scale times the tt value,
-    as the VCO's amplitude calibration holds it, and the corner's own common mode and
-    tank resistance."""
+    """(swing, common, ohm) of the calibrated VCO at the corner, from the recorded drive
+    file, with the swing scaled by scale."""
     if not LOWEST_SCALE <= scale <= HIGHEST_SCALE:
         raise drive.DriveError(f"swing scale {scale:g} outside {LOWEST_SCALE:g} to {HIGHEST_SCALE:g}")
-    swing = vco_drive("tt", path)[0]
-    _, common, ohm = vco_drive(corner_name, path)
+    swing, common, ohm = vco_drive(corner_name, path)
     return scale * swing, common, ohm
 
 
@@ -232,10 +229,10 @@ def arguments(argv):
                         help="chain: every stage to fb, down and up from 6.4 GHz; "
                              "div2q: div2q's I and Q alone, upward")
     parser.add_argument("--drive", choices=("source", "vco"), default="source",
-                        help="source: the tt swing at every corner; vco: the VCO's own, measured "
+                        help="source: the corner's recorded drive; vco: the VCO's own, measured "
                              "first (chain only)")
     parser.add_argument("--swing-scale", type=float, default=1.0,
-                        help="source swing as a fraction of the tt swing (source drive only)")
+                        help="source swing as a fraction of the corner's recorded swing (source drive only)")
     return parser.parse_args(argv)
 
 

@@ -96,7 +96,7 @@ def bench(monkeypatch, tmp_path):
         return sources[-1]
 
     recorded = {"vco_swing_v": 0.275, "vco_common_v": 1.194, "source_ohm": 158.7}
-    slow = {"vco_swing_v": 0.188, "vco_common_v": 1.138, "source_ohm": 155.0}
+    slow = {"vco_swing_v": 0.261, "vco_common_v": 1.138, "source_ohm": 155.0}
     monkeypatch.setattr(divider, "DIV2Q_DRIVE",
                         drive_file(tmp_path / "drive.json", {"tt": recorded, "ss_hot": slow}))
     monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="tt"))
@@ -117,31 +117,31 @@ def test_div2q_mode_prints_the_high_end_and_drive(bench, capsys):
     assert bench[0].drive == (0.275, 1.194, 158.7)
 
 
-def test_div2q_mode_holds_the_tt_swing_at_its_own_corner(bench, monkeypatch, capsys):
+def test_div2q_mode_takes_its_own_corner_drive(bench, monkeypatch, capsys):
     monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="ss_hot"))
     assert divider.main(["--block", "div2q"]) == 0
-    assert bench[0].drive == pytest.approx((0.275, 1.138, 155.0))
+    assert bench[0].drive == pytest.approx((0.261, 1.138, 155.0))
     assert divider.main(["--block", "div2q", "--swing-scale", "0.85"]) == 0
-    assert bench[1].drive == pytest.approx((0.85 * 0.275, 1.138, 155.0))
+    assert bench[1].drive == pytest.approx((0.85 * 0.261, 1.138, 155.0))
 
 
 # ----------------------------------------------------------------------
 # Calibrated drive
 # ----------------------------------------------------------------------
 
-def test_calibrated_drive_takes_the_swing_from_tt_and_the_rest_from_the_corner(tmp_path):
+def test_calibrated_drive_takes_the_corner_and_scales_its_swing(tmp_path):
     path = drive_file(tmp_path / "drive.json", {
         "tt": {"vco_swing_v": 0.281, "vco_common_v": 1.194, "source_ohm": 163.6},
-        "ff_cold": {"vco_swing_v": 0.356, "vco_common_v": 1.257, "source_ohm": 164.0}})
-    assert divider.calibrated_drive("ff_cold", path=path) == pytest.approx((0.281, 1.257, 164.0))
+        "ff_cold": {"vco_swing_v": 0.316, "vco_common_v": 1.257, "source_ohm": 164.0}})
+    assert divider.calibrated_drive("ff_cold", path=path) == pytest.approx((0.316, 1.257, 164.0))
     assert divider.calibrated_drive("tt", 1.15, path) == pytest.approx((0.32315, 1.194, 163.6))
 
 
-def test_calibrated_drive_without_tt_or_in_range_scale_fails(tmp_path):
+def test_calibrated_drive_without_the_corner_or_in_range_scale_fails(tmp_path):
     path = drive_file(tmp_path / "drive.json", {
-        "ss_hot": {"vco_swing_v": 0.188, "vco_common_v": 1.138, "source_ohm": 155.0}})
+        "ss_hot": {"vco_swing_v": 0.261, "vco_common_v": 1.138, "source_ohm": 155.0}})
     with pytest.raises(drive.DriveError):
-        divider.calibrated_drive("ss_hot", path=path)
+        divider.calibrated_drive("tt", path=path)
     path = drive_file(tmp_path / "both.json", {
         "tt": {"vco_swing_v": 0.281, "vco_common_v": 1.194, "source_ohm": 163.6}})
     for scale in (0.4, 1.6, float("nan")):
@@ -167,11 +167,11 @@ def test_chain_mode_takes_the_margin_from_the_calibrated_centre(bench, capsys):
                                "f_low_ghz": "5.400", "f_high_ghz": "7.025", "margin_mv": "-42.5"}
 
 
-def test_chain_mode_scales_the_tt_swing_at_its_own_corner(bench, monkeypatch, capsys):
+def test_chain_mode_scales_its_own_corner_swing(bench, monkeypatch, capsys):
     monkeypatch.setattr(drive, "Corner", lambda: SimpleNamespace(name="ss_hot"))
     assert divider.main(["--swing-scale", "1.15"]) == 0
-    assert bench[0].drive == pytest.approx((1.15 * 0.275, 1.138, 155.0))
-    assert printed(capsys)["vco_swing_v"] == "0.3162"
+    assert bench[0].drive == pytest.approx((1.15 * 0.261, 1.138, 155.0))
+    assert printed(capsys)["vco_swing_v"] == "0.3001"
     assert divider.main(["--swing-scale", "2"]) == 1
     assert capsys.readouterr().out == ""
 
