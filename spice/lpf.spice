@@ -5,8 +5,8 @@
 * cap_cmim as 1.5 fF/um2. Bottom plates face vss.
 .subckt lpf vctrl vtune vss
 
-* R1, zero at a tenth of crossover
-XR1   vctrl  zero   vss    rppd w=1u l=15.9u b=0          $ 4.16 kohm
+* R1, zero near a seventh of crossover
+XR1   vctrl  zero   vss    rppd w=1u l=13.66u b=0         $ 3.58 kohm, centres the bandwidth window over corners
 
 * C1, sixteen 8.55 pF plates
 XC1_0  zero   vss    cap_cmim w=75.5u l=75.5u

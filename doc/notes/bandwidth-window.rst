@@ -73,3 +73,22 @@ the bias block holds a fraction of vdd across rppd and the supply is 5%
 high with the resistors at their low end. The pump bench, which biases
 the pump from its own stand-in, does not see this. The bandwidth stays
 inside the window because ff_cold's Kvco is flat (382 to 388 MHz/V).
+
+Bandwidth above the window at ff_cold with the held tail
+--------------------------------------------------------
+
+With the VCO's tail held at its calibration, band 4 at ff_cold is no
+longer flattest at high control voltage (506, 343, 510 and 425 MHz/V from
+0.30 through 0.43, 0.63 and 0.83 to 0.96 V), and the lowest lock point
+there gave 5.476 MHz against the window's 5 MHz (signoff sim model at
+ff_cold, 2026-12-22, schematic, div2q on its schematic), while ss_hot's
+lowest point gave 3.31 MHz. The window held 1.65 to 1 over the three
+corners, inside its 2 to 1, but sat high in it.
+
+Fix. R1 was cut from 4.16 to 3.58 kohm, which lowers the loop gain by
+0.86 at every lock point and moves the filter's zero to about a seventh
+of the crossover. The model bench then gives 3.14 to 3.82 MHz at tt, 2.76
+to 3.37 MHz at ss_hot and 3.41 to 4.53 MHz at ff_cold, with at most
+0.94 dB of peaking (signoff sim model at each corner, 2026-12-22,
+schematic, div2q extracted). This centres the corners in the window; the
+loop-gain calibration is still needed to hold it over the whole range.

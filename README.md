@@ -130,7 +130,7 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | interp | vdd vss nbias up dn up0..up3 dn0..dn3 | four taps a quarter reference period apart, chains of plain inverters |
 | pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps that steer the units' own tail currents, park switch |
 | pump_trim | vdd vss nbias trim0 trim1 ntrim | the pump's bias at 0.8, 1 or 1.2 of the unit current, set by the logic from the count of the band it keeps |
-| lpf | vctrl vtune vss | passive third-order filter, R1 4.16 kohm, C1 136.6 pF, C2 0.68 pF, R3 1.42 kohm, C3 1 pF |
+| lpf | vctrl vtune vss | passive third-order filter, R1 3.58 kohm, C1 136.6 pF, C2 0.68 pF, R3 1.42 kohm, C3 1 pF |
 | vwin | vdd vss nbias vctrl low high | window comparator, flags below 0.35 V and above vdd - 0.35 V |
 | vco_bias | vss nbias nbias_vco | the VCO tail's own bias, nbias through 100 kohm and 10 pF |
 | vco | vdd vss nbias tank_p tank_n vtune band0 band1 band2 | NMOS cross-coupled LC oscillator, three varactor segments at staggered bias, 3-bit cap_cmim bank (a set bit raises the frequency) |
