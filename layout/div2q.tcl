@@ -351,7 +351,7 @@ set yN -51.5
 set yP -59.0
 set yS -67.0
 pair bias_n   -12.0 $yN 2   0.5  A vss pd  - nbias - {pd 0.45 vss -0.5}
-pair bias_tn   -4.0 $yN 2   0.13 A vss vbn - vbn   - {vbn 0.5 vss -0.5}
+pair bias_tn   -4.0 $yN 2.06 0.13 A vss vbn - vbn   - {vbn 0.5 vss -0.5}
 pair bias_ck    4.0 $yN 3   0.15 A vr  vb  - vb    - {vb 0.6 vr -0.6}
 pair bias_pd   -8.0 $yP 4   0.5  A vdd pd  - pd    - {pd 0.8 vdd -0.8} sg13_lv_pmos
 pair bias_pn    0.0 $yP 4   0.5  A vdd vbn - pd    - {vbn 0.8 vdd -0.8} sg13_lv_pmos

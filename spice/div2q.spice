@@ -10,7 +10,7 @@
 XMB1  pd     nbias  vss  vss  sg13_lv_nmos w=2u l=0.5u m=2        ; 40 uA, two nbias units
 XMB2  pd     pd     vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
 XMB3  vbn    pd     vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
-XMB4  vbn    vbn    vss  vss  sg13_lv_nmos w=4u l=0.13u           ; tail reference, 1/62.5 of a tail
+XMB4  vbn    vbn    vss  vss  sg13_lv_nmos w=4.12u l=0.13u        ; tail reference, 1/60.7 of a tail, 2.43 mA each for the 7 mW budget
 XCN   vbn    vss    cap_cmim w=10u l=10u                          ; 150 fF, holds vbn against tail kickback
 
 * The clock gates sit one replica Vgs above vr, which puts the clock pair's
@@ -36,7 +36,7 @@ XCK2  tank_n ck_n   cap_cmim w=20u l=20u
 * ----------------------------------------------------------------------
 * Master latch (I), transparent while tank_p is high
 * ----------------------------------------------------------------------
-XMT1  tm     vbn    vss  vss  sg13_lv_nmos w=250u l=0.13u ng=16   ; 2.5 mA at tt, low density for a low Vdsat
+XMT1  tm     vbn    vss  vss  sg13_lv_nmos w=250u l=0.13u ng=16   ; 2.43 mA at tt, low density for a low Vdsat
 XM1   sm     ck_p   tm   vss  sg13_lv_nmos w=80u l=0.15u ng=8    ; l=0.15u for less length mismatch
 XM2   hm     ck_n   tm   vss  sg13_lv_nmos w=80u l=0.15u ng=8
 XM3   i_n    q_n    sm   vss  sg13_lv_nmos w=44u l=0.15u ng=4     ; master takes the inverted slave, longest l for 7.2 GHz at ss_hot
