@@ -166,8 +166,9 @@ A second reading of the plan found the cases below, again without simulation.
      - Retime sel once in the I mux and pass its enable to the Q mux.
      - outmux bench with both outputs in quadrature (rows stop_pulse and
        outmux_order). One enable retimed on clk_i is shared by both muxes
-       (outmux_enable); the stops of Q still come a cycle late at tt and
-       ss_hot, listed as pending (doc/notes/outmux-q-handover.rst).
+       (outmux_enable) from two static master-slave flops, so Q starts
+       and stops a quarter period after I at every corner
+       (doc/notes/outmux-static-flop.rst).
    * - R2-4
      - The asynchronous lor clear landing just after a rising reference edge
        cuts a pulse under 125 ps.
@@ -361,3 +362,129 @@ each finding and its cover.
      - The lock was copied again in the first commit of the landing.
      - the lock check of every CI run.
 
+
+5 Findings of the review of the built specification and of the next plan
+=========================================================================
+
+The built specification was reviewed at c386120 with runs of its own (SL),
+and the plan of the next four steps was read against it without
+simulation (NP). The table gives each finding and its cover. Findings of
+later steps are pending and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - SL-1
+     - The pump is switched on while a detector pulse is still in the
+       interpolator, so lock_sign reads 0.42 at ss_hot.
+     - serious
+     - Detector held in reset, or UP and DN gated at the interpolator's
+       input, while pump_en is low; the cycles bench moves the reference
+       without losing an edge.
+     - pending, with the delay-locked interpolator (case_sl1_pump_start).
+   * - SL-2
+     - Lock is judged on frequency alone, so a free-running VCO within a
+       count of the target is declared locked.
+     - serious
+     - Phase-window lock detector beside the detector.
+     - pending, with the lock detector (pll:spec:logic_failures).
+   * - SL-3
+     - The interpolator's taps follow open-loop inverter delay, 420 to
+       803 ps against 625 ps, and its worth falls to 9 dB at ff_cold.
+     - serious
+     - Delay-locked line on a replica of the tap stages.
+     - pending, with the delay-locked interpolator (case_sl3_tap_hold).
+   * - SL-4
+     - The CML dividers' current follows the VCO swing: the chain stops at
+       6.65 GHz at ss_hot, the tails reach triode at ff_cold and div2q
+       draws 11.4 mW.
+     - serious
+     - VCO amplitude calibrated over corners; real tail sources under
+       steering clock pairs in div2q and cml_div2; short data pairs.
+     - vco bench (rows vco_swing, device_voltage with the start-up,
+       vco_kvco_flat); divider bench driven by the calibrated VCO (rows
+       divider_low, divider_high, divider_margin, the last pending);
+       cycles bench rows div2q_power and analog_power
+       (doc/notes/div2q-real-tail.rst, cml_div2-real-tail.rst,
+       vco-amplitude-hold.rst).
+   * - SL-5
+     - The converters add 5.5 deg (3 sigma) between I and Q under
+       mismatch, and the outputs are judged at nominal devices only.
+     - serious
+     - I/Q loop across the two converters on rising edges; larger first
+       inverters.
+     - iq bench row iq_outputs and cml2cmos bench row cml2cmos_iq
+       under mismatch, both pending. The first I/Q loop was taken out
+       because its own detector left 1.65 deg of sigma
+       (doc/notes/iq-loop-first-attempt.rst, iq-outputs.rst).
+   * - SL-6
+     - The bandwidth leaves 2.5 to 5 MHz between the sign-off corners
+       (2.19 to 5.93 MHz over 27 points), and the cold operating point
+       fails at five points.
+     - serious
+     - Loop-gain calibration; the grid of 27 points outside CI.
+     - pending, with the loop-gain calibration (case_sl6_bandwidth_grid).
+   * - SL-7
+     - The logic trims the pump the other way from the model that judges
+       the loop.
+     - serious
+     - The sign corrected; the model bench reads the trim from the logic.
+     - pending, with the loop-gain calibration (case_sl7_trim_sign).
+   * - NP-1
+     - An XOR I/Q loop on the outputs settles 1.8 deg off per point of duty
+       difference and runs to a rail in stop and bypass.
+     - serious
+     - Rising edges only, weighted 3 to 1, sensed ahead of the muxes.
+     - The first loop compared rising edges only, through halved
+       clocks, ahead of the muxes (doc/notes/iq-loop-first-attempt.rst).
+       Its checks with the duty loops forced apart and across stop and
+       bypass wait for a loop that lands (iq_loop in signoff/pending).
+   * - NP-2
+     - An always-on amplitude loop starts at its largest tail and stresses
+       the VCO, and tunes it in lock through the tail.
+     - serious
+     - Calibration while parked, held from loop close, tail started low.
+     - vco bench: device_voltage includes both calibration runs
+       from power-up, Kvco is taken with the tail held (row
+       vco_kvco_flat), and the hold's droop is printed (vco_hold in
+       signoff/pending; doc/notes/vco-amplitude-overshoot.rst).
+   * - NP-3
+     - The lock detector's window and the transistor records need the held
+       line first.
+     - serious
+     - The delay-locked interpolator comes before the lock detector.
+     - pending, with the lock detector (case_np3_window_on_held_line).
+   * - NP-4
+     - The bench budget cannot close as planned once the new benches come
+       in.
+     - serious
+     - A table of minutes by bench and corner with the cuts that reach
+       200, and a printed sum of at most 260, 230, 215 and 200 at the end
+       of each step.
+     - doc/notes/bench-minutes.rst and the sum that .ci/run prints
+       (bench_minutes in signoff/pending while it is over).
+   * - NP-5
+     - A fixed window count passes a free-running VCO within 0.03 to
+       0.05%, and the relock after a loss of reference skips a wait for
+       the delay-locked line.
+     - serious
+     - Window held through the three-window check; bounded relocks; the
+       line reset while lor is high, with a locked flag.
+     - pending, with the lock detector (case_np5_close_vco).
+   * - NP-6
+     - A 64-cycle count cannot resolve the gain, and the lock budget
+       leaves 1.55 us.
+     - serious
+     - A measurement that meets both resolution and time.
+     - pending, with the loop-gain calibration (case_np6_gain_count).
+   * - NP-7
+     - The gain counted is not the gain the loop runs on.
+     - serious
+     - Count around the predicted lock point, with the amplitude held.
+     - pending, with the loop-gain calibration (case_np7_gain_point).

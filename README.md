@@ -132,11 +132,12 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | pump_trim | vdd vss nbias trim0 trim1 ntrim | the pump's bias at 0.8, 1 or 1.2 of the unit current, set by the logic from the count of the band it keeps |
 | lpf | vctrl vtune vss | passive third-order filter, R1 3.58 kohm, C1 136.6 pF, C2 0.68 pF, R3 1.42 kohm, C3 1 pF |
 | vwin | vdd vss nbias vctrl low high | window comparator, flags below 0.35 V and above vdd - 0.35 V |
-| vco_bias | vss nbias nbias_vco | the VCO tail's own bias, nbias through 100 kohm and 10 pF |
+| vco_bias | vdd vss nbias park tank_p tank_n nbias_vco | amplitude calibration of the VCO tail: while park is high an OTA holds the tank swing, read by source followers, at a reference from the bias; the tail gate is held on 3 pF from loop close and starts low at power-up |
 | vco | vdd vss nbias tank_p tank_n vtune band0 band1 band2 | NMOS cross-coupled LC oscillator, three varactor segments at staggered bias, 3-bit cap_cmim bank (a set bit raises the frequency) |
 | coil | tank_p tank_n ct vss | 1 nH centre-tapped pi model with Q from coil_q, in models/coil.spice |
-| div2q | vdd vss nbias tank_p tank_n i_p i_n q_p q_n | AC-coupled clock input and CML master-slave divide-by-2, dummy clock input on Q |
-| cml_div2 | vdd vss nbias clk_p clk_n out_p out_n | CML divide-by-2 at 3.2 and 1.6 GHz |
+| div2q | vdd vss nbias tank_p tank_n i_p i_n q_p q_n | CML master-slave divide-by-2, a tail source under an AC-coupled steering clock pair in each latch, I and Q leaving the block alike |
+| cml_div2 | vdd vss nbias clk_p clk_n out_p out_n | CML divide-by-2 at 3.2 and 1.6 GHz, a tail source under an AC-coupled steering clock pair in each latch |
+| cml_load | vdd vss nbias clk_p clk_n | copy of cml_div2's clock input on Q, so Q meets the load that the first cml_div2 puts on I |
 | cml2cmos | vdd vss nbias in_p in_n out | CML preamplifier and inverter chain with duty-cycle correction |
 | tspc_div2 | vdd vss in out | TSPC divide-by-2, 800 MHz to 400 MHz |
 | outmux_enable | vdd vss clk_i clk_q ref sel0 sel1 lor en_q q2 en_q_in en_ref | select decoding shared by both outputs; clock enable retimed once by two static master-slave flops on clk_i (q2) and handed to Q through a pass gate on a delayed clk_q (en_q_in); reference enable from kit flops on ref, cleared under lor only on an idle reference; dummy clock loads |
@@ -152,19 +153,9 @@ div2q is the one drawn block. layout/div2q.tcl draws it in Magic from the kit's 
 
 ![div2q layout](doc/plots/div2q_layout.png)
 
-Each differential pair is one multi-finger device whose even strips are the shared source. Every group of two fingers drains into the odd strip between them, and the groups follow A B B A, so the clock pair, the data pairs and the hold pairs are common-centroid. The Q latch is the mirror image of the I latch about the block's centre line, and the two output trunks of each latch run 1.4 um apart. The clock input's coupling caps, gate resistors and bias mirror sit below the latches, and the dummy clock input on Q, a copy of the first cml_div2's clock input with its own bias mirror, sits at the Q outputs where that divider meets I outside the block. Ports are labelled on metal in the top cell, and the coil stays outside. The faults met while drawing it are in doc/notes/div2q-layout.rst.
+Each differential pair is one multi-finger device whose even strips are the shared source. Every group of two fingers drains into the odd strip between them, and the groups follow A B B A, so the clock pair, the data pairs and the hold pairs are common-centroid. Each latch is stacked as tail, clock pair, data and hold pairs, then loads, and the Q latch is the mirror image of the I latch. The outputs leave on Metal4 trunks at mirrored pins on the top edge, and the four cross-coupling links are each 19.6 um long with the same layers and via counts, so I and Q meet the same wiring. Q's dummy clock input is no longer inside the block: cml_load sits on Q at the top level as the first cml_div2 sits on I. Ports are labelled on metal in the top cell, and the coil stays outside. The faults met while drawing it are in doc/notes/div2q-layout.rst.
 
-The drawn div2q covers 6667 um² (its bounding box) and carries 314 fF of extracted wiring capacitance in all. The table below sets its figures on the extracted layout (release run of 8a3a653: signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain and I/Q) beside those on its schematic with the estimated 8 fF a side (clean-clone CI run of f26e643), at tt, ss_hot and ff_cold.
-
-| Figure | Limit | Extracted layout | Schematic |
-|---|---|---|---|
-| div2q alone, highest frequency halved into I and Q (GHz) | >= 6.9 | 8.4 or more (the top of the sweep), 6.9, 8.4 or more | not run |
-| whole chain, lowest frequency divided (GHz) | <= 5.9 | 5.4, 5.4, 5.4 (the bottom of the sweep) | 5.4, 5.4, 5.4 |
-| whole chain, highest frequency divided (GHz) | >= 6.9 | 7.4, 6.65, 7.4 | 7.4, 6.9, 7.4 |
-| I/Q phase error, 3 sigma of 10 samples (deg) | within 2.5 | 2.64, 2.82, 2.74 | 2.33, -3.00, 2.29 |
-| stacked-device margin (mV) | >= 0 | -88.7, -49.8, -151.9 | -61.5, -18.7, -147.7 |
-
-Extraction costs the chain's high end at ss_hot, where the first cml_div2 stops dividing at 6.78 GHz, and the I/Q error, where each Q output carries 27 to 28 fF of wiring against 23 to 24 fF on I because Q runs on to the dummy clock input inside the block. Both rows stay in signoff/pending. The first drawing had cost more (div2q's output amplitude at ss_hot fell from 0.287 V to 0.211 V), and drawing the strips on Metal1 only with the output trunks further apart won most of it back (doc/notes/div2q-layout.rst).
+The drawn div2q covers 51.2 um x 99.95 um, 5117 um² (its bounding box, 6667 um² in the first drawing), and carries 379.5 fF of extracted wiring capacitance in all, with 23.94 and 24.04 fF on i_p and i_n, 23.88 and 23.97 fF on q_p and q_n, and 27.0 and 27.5 fF on the clock gates (extraction of the redrawn block, 2026-12-22). The first drawing had 27 to 28 fF on each Q output against 23 to 24 fF on I. LAYOUT_TABLE
 
 ### 3.2 Schematic views
 
