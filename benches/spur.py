@@ -118,13 +118,16 @@ def simulate(folder, name, values):
     wave.unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(wave=wave.name, **values).format(**values))
+    # The solver's notes go to stderr and can land inside an echoed line,
+    # so the printed figures are read from stdout alone.
     log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    notes = folder / f"{name}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error|aborted", text, re.IGNORECASE | re.MULTILINE):
-        raise sm.MeasureError(f"ngspice failed, see {log}")
+    both = text + notes.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error|aborted", both, re.IGNORECASE | re.MULTILINE):
+        raise sm.MeasureError(f"ngspice failed, see {log} and {notes}")
     return waves.read(wave), text
 
 
