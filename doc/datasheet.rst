@@ -314,31 +314,31 @@ in signoff/pending with their reasons.
      - Run
    * - vco_low
      - <= 6.24
-     - 5.922
-     - 0.318
+     - 5.894
+     - 0.346
      - GHz
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - vco_high
      - >= 6.56
-     - 6.782
-     - 0.222
+     - 6.803
+     - 0.243
      - GHz
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - vco_overlap
      - >= 33.34
-     - 40.03
-     - 6.69
+     - 38.36
+     - 5.02
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - divider_low
      - <= 5.9
      - 5.4
@@ -347,133 +347,133 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - divider_high
      - >= 6.9
-     - 6.65
-     - -0.25
+     - 7.4
+     - 0.5
      - GHz
-     - ss_hot
+     - tt
      - schematic, div2q extracted
-     - no
-     - release run of 8a3a653 on 2026-12-21
+     - yes
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - iq_phase
      - >= -2.5 and <= 2.5
-     - 2.823
-     - -0.323
+     - 3.015
+     - -0.515
      - deg
      - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - spur
      - <= -45
-     - -95.57
-     - 50.6
+     - -95.87
+     - 50.9
      - dBc
      - ff_cold
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - spur_stretch (stretch)
      - <= -48
-     - -95.57
-     - 47.6
+     - -95.87
+     - 47.9
      - dBc
      - ff_cold
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - spur_mismatch
      - <= -45
-     - -89.32
-     - 44.3
+     - not measured
+     -
      - dBc
-     - tt sample 1
-     - schematic
-     - yes
-     - release run of 8a3a653 on 2026-12-21
+     -
+     -
+     - no
+     -
    * - bandwidth
      - >= 2.5 and <= 5
-     - 4.963
-     - 0.037
+     - 2.772
+     - 0.272
      - MHz
-     - ff_cold
+     - ss_hot
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - peaking
      - <= 1.5
-     - 0.853
-     - 0.647
+     - 0.941
+     - 0.559
      - dB
      - ff_cold
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - lock_time
      - <= 10
-     - 8.371
+     - 8.374
      - 1.63
      - us
      - ss_hot
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - lor_flag
      - <= 200
-     - 109.7
-     - 90.3
+     - 109.2
+     - 90.8
      - ns
-     - ff_cold
+     - tt
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - jitter
      - <= 1.5
-     - 0.2756
+     - 0.2753
      - 1.22
      - ps
      - tt
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - jitter_stretch (stretch)
      - <= 1.1
-     - 0.2756
-     - 0.824
+     - 0.2753
+     - 0.825
      - ps
      - tt
      - model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - power
      - <= 36
-     - 31.63
-     - 4.37
+     - 26.65
+     - 9.35
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - lock_typical
      - <= 10
-     - 2.891
-     - 7.11
+     - 2.513
+     - 7.49
      - ps
      - tt
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - lock_corners
      - <= 10
-     - 5.249
-     - 4.75
+     - 8.255
+     - 1.74
      - ps
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - lock_count
      - <= 0
      - 0
@@ -482,34 +482,34 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - lock_sign
      - >= 0.5 and <= 2
-     - 0.4187
-     - -0.0813
+     - 0.9442
+     - 0.444
      -
-     - ss_hot
+     - tt
      - schematic, div2q extracted
-     - no
-     - release run of 8a3a653 on 2026-12-21
+     - yes
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - model_agreement
      - <= 20
-     - 9.82
-     - 10.2
+     - 10.96
+     - 9.04
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - stop_pulse
      - >= 125
-     - 152.4
-     - 27.4
+     - 146
+     - 21
      - ps
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - logic_failures
      - <= 0
      - 1
@@ -518,7 +518,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - logic_unknown
      - <= 0
      - 0
@@ -527,7 +527,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - setup_slack
      - >= 0
      - 0.3488
@@ -536,7 +536,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - hold_slack
      - >= 0
      - 0.1113
@@ -545,7 +545,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - route_violations
      - <= 0
      - 0
@@ -554,7 +554,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - bias_vpark
      - >= -20 and <= 20
      - -0.0006265
@@ -563,7 +563,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - bias_start
      - <= 250
      - 126.8
@@ -572,7 +572,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - vwin_low
      - >= 0.32 and <= 0.38
      - 0.3737
@@ -581,7 +581,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - vwin_high
      - >= 0.32 and <= 0.38
      - 0.3731
@@ -590,7 +590,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - interp_width
      - <= 100
      - 36.86
@@ -599,7 +599,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - interp_tap_min
      - >= 406
      - 419.2
@@ -608,7 +608,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - interp_tap_max
      - <= 844
      - 802.9
@@ -617,7 +617,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - interp_updn_skew
      - <= 5
      - 10.65
@@ -626,7 +626,7 @@ in signoff/pending with their reasons.
      - tt sample 2
      - schematic
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - pfd_reset
      - >= 150
      - 202.6
@@ -635,7 +635,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - pfd_skew
      - >= -3 and <= 3
      - -0.7438
@@ -644,7 +644,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - pfd_gain
      - >= 1
      - 1
@@ -653,7 +653,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - pump_up
      - >= 128 and <= 192
      - 144.4
@@ -662,7 +662,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - pump_dn
      - >= 128 and <= 192
      - 143.8
@@ -671,7 +671,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - pump_match
      - <= 2
      - 1.908
@@ -680,70 +680,88 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - clamp_low
      - >= 0.25
-     - 0.1253
-     - -0.125
+     - 0.1259
+     - -0.124
      - V
      - ff_cold
      - schematic
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - clamp_high
      - >= 0.25
-     - 0.1323
+     - 0.1319
      - -0.118
      - V
      - ff_cold
      - schematic
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - park
      - <= 5
-     - 1.606
-     - 3.39
+     - 1.463
+     - 3.54
      - mV
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - static_offset
      - >= -0.3 and <= 0.3
-     - 0.4742
-     - -0.174
+     - 0.4233
+     - -0.123
      - uA
      - ss_hot
      - schematic
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - spur_corners
      - <= -45
-     - -97.55
-     - 52.5
+     - -97.44
+     - 52.4
      - dBc
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - device_voltage
-     - <= 1.65
-     - 1.618
-     - 0.0321
+     - <= 1.6
+     - 1.581
+     - 0.0188
      - V
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
-   * - divider_margin
-     - >= 0
-     - -151.9
-     - -152
-     - mV
-     - ff_cold
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - vco_swing
+     - >= -15 and <= 15
+     - -11.48
+     - 3.52
+     - %
+     - ss_hot
+     - schematic, div2q extracted
+     - yes
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - vco_kvco_flat
+     - >= -20 and <= 20
+     - -20.02
+     - -0.02
+     - %
+     - ss_hot
      - schematic, div2q extracted
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - divider_margin
+     - >= 0
+     - -171.6
+     - -172
+     - mV
+     - ss_hot
+     - schematic, div2q extracted
+     - no
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - tspc_f_max
      - >= 1
      - 3.6
@@ -752,7 +770,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - cml2cmos_duty
      - >= 47 and <= 53
      - 52.47
@@ -761,7 +779,7 @@ in signoff/pending with their reasons.
      - tt sample 4
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - cml2cmos_iq
      - >= -1 and <= 1
      - -5.76
@@ -770,61 +788,97 @@ in signoff/pending with their reasons.
      - tt, 3sigma of 10 samples
      - schematic
      - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - outmux_duty
      - >= 47 and <= 53
-     - 52.91
-     - 0.09
+     - 50.95
+     - 2.05
      - %
+     - tt
+     - schematic
+     - yes
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - outmux_order
+     - >= 0 and <= 117
+     - 81.52
+     - 35.5
+     - ps
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
-   * - outmux_order
-     - >= 0 and <= 117
-     - 390.7
-     - -274
-     - ps
-     - tt
-     - schematic
-     - no
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - outmux_bypass_skew
      - <= 78
-     - 6.39
-     - 71.6
+     - 5.95
+     - 72
      - ps
      - ff_cold
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - iq_outputs
+     - >= -2.5 and <= 2.5
+     - 14.93
+     - -12.4
+     - deg
+     - tt, 3sigma of 10 samples
+     - schematic, div2q extracted
+     - no
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - duty_clk_i
      - >= 47 and <= 53
-     - 52.45
-     - 0.55
+     - 50.99
+     - 2.01
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - duty_clk_q
      - >= 47 and <= 53
-     - 52.32
-     - 0.68
+     - 50.98
+     - 2.02
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - iq_clk
      - >= -2.5 and <= 2.5
-     - 1.814
-     - 0.686
+     - -0.421
+     - 2.08
      - deg
-     - ff_cold
+     - ss_hot
      - schematic, div2q extracted
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - analog_power
+     - <= 30
+     - 26.65
+     - 3.35
+     - mW
+     - tt
+     - schematic, div2q extracted
+     - yes
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - div2q_power
+     - <= 7
+     - 6.885
+     - 0.115
+     - mW
+     - tt
+     - schematic, div2q extracted
+     - yes
+     - clean-clone CI run of 09b6a06 on 2026-12-22
+   * - logic_power
+     - <= 4.5
+     - 3.918
+     - 0.582
+     - mW
+     - tt
+     - routed logic, slow and fast
+     - yes
+     - clean-clone CI run of 09b6a06 on 2026-12-22
    * - lor_stop
      - <= 2
      - 1.51
@@ -833,7 +887,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - release run of 8a3a653 on 2026-12-21
+     - clean-clone CI run of 09b6a06 on 2026-12-22
 
 .. end of results
 
@@ -1115,7 +1169,7 @@ zero-volt source on each block's supply gives its share. The coil's centre
 tap feeds the oscillator core, so the coil counts with the VCO. The
 logic's power comes from the flow bench at typical (1.2 V, 25 C) with
 every input toggling 0.1 times a cycle of its clock. The table below gives
-both (the release run of 8a3a653 on 2026-12-21), in mW.
+both (the clean-clone CI run of 09b6a06 on 2026-12-22), in mW.
 
 .. list-table::
    :header-rows: 1
@@ -1129,100 +1183,112 @@ both (the release run of 8a3a653 on 2026-12-21), in mW.
      - 0.182
      - 0.246
    * - refbuf
-     - 0.103
+     - 0.102
      - 0.089
-     - 0.119
+     - 0.118
    * - pfd
      - 0.156
-     - 0.137
-     - 0.179
+     - 0.136
+     - 0.178
    * - interp
-     - 1.864
-     - 1.618
-     - 2.144
+     - 1.862
+     - 1.636
+     - 2.140
    * - pump_trim
      - 0.084
      - 0.064
      - 0.111
    * - pump
-     - 0.895
-     - 0.658
-     - 1.203
+     - 0.902
+     - 0.680
+     - 1.184
    * - vwin
      - 0.115
-     - 0.092
-     - 0.149
+     - 0.091
+     - 0.150
+   * - vco_bias, amplitude calibration
+     - 0.517
+     - 0.395
+     - 0.678
    * - vco and coil
-     - 3.006
-     - 2.311
-     - 3.927
+     - 3.217
+     - 3.216
+     - 3.466
    * - div2q
-     - 11.397
-     - 7.515
-     - 16.831
+     - 6.885
+     - 5.465
+     - 9.026
    * - cml_div2 to 1.6 GHz
-     - 3.184
-     - 2.046
-     - 4.352
+     - 1.774
+     - 1.377
+     - 2.369
+   * - cml_load on Q
+     - 1.794
+     - 1.404
+     - 2.391
    * - cml_div2 to 800 MHz
-     - 3.480
-     - 2.297
-     - 4.498
+     - 1.778
+     - 1.378
+     - 2.379
    * - cml2cmos in the feedback chain
-     - 1.199
-     - 0.917
-     - 1.610
+     - 1.201
+     - 0.918
+     - 1.613
    * - tspc_div2
      - 0.043
      - 0.038
      - 0.049
    * - cml2cmos, I and Q
-     - 3.434
-     - 2.498
-     - 4.536
+     - 3.554
+     - 2.608
+     - 4.689
    * - outmux_enable
-     - 0.338
-     - 0.286
-     - 0.390
+     - 0.384
+     - 0.334
+     - 0.440
    * - outmux, I and Q
-     - 2.123
-     - 1.773
-     - 2.424
+     - 2.070
+     - 1.746
+     - 2.364
    * - analog IP
-     - 31.629
-     - 22.521
-     - 42.767
+     - 26.649
+     - 21.757
+     - 33.592
    * - control logic, routed
      - 3.918
      - not run
      - not run
    * - total
-     - 35.55
+     - 30.57
      - -
      - -
 
-The analog IP meets the 36 mW limit at tt with 4.4 mW to spare, and
-with the logic the IP draws 35.5 mW at tt. div2q takes the largest
-share, because its class-AB clock input and its tails are kept wide for
-I/Q matching.
+The analog IP draws 26.6 mW at tt against its 30 mW budget, and with the
+logic the IP draws 30.6 mW against the 36 mW limit. div2q draws
+6.88 mW against its 7 mW budget now that its latches take their current
+from tail sources, and cml_load, the copy of the first cml_div2's clock
+input that loads Q as that divider loads I, costs 1.79 mW.
+
 
 11 Area and layout
 ==================
 
 div2q is the drawn block. It is laid out in Magic by layout/div2q.tcl from
-the kit's device generators, with common-centroid pairs, mirrored I and Q
-latches and the dummy clock input on Q, and signed off on its own by
+the kit's device generators, with common-centroid pairs, each latch
+stacked as tail, clock pair, data and hold pairs and loads, and the Q
+latch the mirror image of the I latch. The outputs leave on Metal4 trunks
+at mirrored pins, so I and Q meet the same wiring; Q's dummy clock input
+is the block cml_load at the top level. div2q is signed off on its own by
 signoff/div2q.toml: the kit's DRC, LVS against spice/div2q.spice, and the
 highest frequency that it halves into I and Q, driven by a source of the
-VCO's drive at the corner and loaded by the next stages as in the IP.
-Every bench of the IP that holds div2q simulates its extraction. Its
-figures are given below.
+calibrated VCO's drive at the corner and loaded by the next stages as in
+the IP. Every bench of the IP that holds div2q simulates its extraction.
 
-The drawn block covers 6667 um² (its bounding box) and carries 314 fF of
-extracted wiring capacitance (the release run of 8a3a653 on 2026-12-21). The table below gives
-its figures on the extracted layout beside those on its schematic with
-the estimated 8 fF a side (clean-clone CI run of f26e643), each as tt,
-ss_hot, ff_cold.
+The drawn block covers 51.2 um x 99.95 um, 5117 um² (its bounding box),
+and carries 379.5 fF of extracted wiring capacitance, 23.9 to 24.0 fF on
+each output (extraction of the redrawn block, 2026-12-22). The table below
+gives its figures on the extracted layout in the clean-clone CI run of
+09b6a06 on 2026-12-22, each as tt, ss_hot, ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -1230,26 +1296,24 @@ ss_hot, ff_cold.
    * - Figure
      - Limit
      - Extracted layout
-     - Schematic
    * - div2q alone, highest frequency halved (GHz)
      - 6.9 or more
-     - 8.4 or more (top of the sweep), 6.9, 8.4 or more
-     - not run
+     - 8.4 or more at each corner (top of the sweep)
    * - chain, lowest frequency divided (GHz)
      - 5.9 or less
      - 5.4, 5.4, 5.4 (bottom of the sweep)
-     - 5.4, 5.4, 5.4
    * - chain, highest frequency divided (GHz)
      - 6.9 or more
-     - 7.4, 6.65, 7.4
-     - 7.4, 6.9, 7.4
-   * - I/Q phase error, 3 sigma of 10 samples (deg)
+     - 7.4, 7.4, 7.4 (top of the sweep)
+   * - I/Q phase error, mean -/+ 3 sigma of 10 samples (deg)
      - within 2.5
-     - 2.64, 2.82, 2.74
-     - 2.33, -3.00, 2.29
+     - -1.09 / 1.53, -2.25 / 3.02, -0.88 / 1.22
+   * - stacked-device margin (mV)
+     - 0 or more
+     - -117.5, -171.6, -81.6
 
-The chain's high end at ss_hot and the I/Q error are not met on the
-extracted layout and stand in signoff/pending.
+The I/Q error at ss_hot and the stacked-device margin are not met and
+stand in signoff/pending.
 
 .. image:: plots/div2q_layout.png
    :width: 60%
@@ -1306,22 +1370,24 @@ doc/notes/logic-flow.rst gives the settings that the kit needed.
 ===========
 
 CI runs `make test`, then `signoff run` on signoff/div2q.toml and
-signoff/pll.toml, from a clean clone. The figures of this datasheet come from the
-release run of 8a3a653 on 2026-12-21, which runs every check of CI and
-adds the release bars. It took 3405 s on 8 cores, with 16.1 bench minutes
-for div2q and 326.9 for the IP (scripts/bench_minutes.py), against the
-200 planned (bench_minutes in signoff/pending). The settle bench took 16.5
-to 23.4 minutes a corner within its 30, the cycles bench 15.0 to 19.1
-and the flow bench 9.6.
+signoff/pll.toml, from a clean clone. The figures of sections 4, 10 and 11
+come from the clean-clone CI run of 09b6a06 on 2026-12-22, which took
+2753 s on 8 cores with 12.5 bench minutes for div2q and 276.2 for the IP
+(scripts/bench_minutes.py), against 260 for this step and 200 planned
+(doc/notes/bench-minutes.rst, bench_minutes in signoff/pending). The iq
+bench took 105 of those minutes over its 30 samples, settle 11.4 to 14.1
+minutes a corner and cycles 10.5 to 12.2.
 
-In that release run signoff/div2q.toml ended SIGNOFF PASS and
-signoff/pll.toml SIGNOFF FAIL. The rows that held it back are listed with
-their reasons in the README (section 2.1) and in signoff/pending. Of
-them, only cml2cmos_iq carried the records of three attempts that let a
-row stand at a release. The release check refused the attempts given for
-the clamp rows and static_offset, which named attempts in words rather
-than the files that record them. The clamp rows now name three notes,
-and static_offset is no longer claimed out of reach. No release is cut.
+In that run signoff/div2q.toml ended SIGNOFF PASS. signoff/pll.toml ended
+SIGNOFF FAIL, because the spur bench's mismatch run of sample 7 at tt
+stopped on a log line that the solver's notes had split; every other
+failure was listed in signoff/pending. The bench now reads its figures
+from ngspice's standard output alone, and the eight samples at tt gave
+-96.5 to -89.3 dBc when run again (signoff sim spur at tt with its
+samples, 2026-12-22). The rows not met are listed with their reasons in
+the README (section 2.1) and in signoff/pending. Of them, only the clamp
+rows carry the records of three attempts that let a row stand at a
+release, so no release is cut.
 
 
 14 Design files

@@ -29,92 +29,99 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 
 | Row | Limit | Figure | Margin | Unit | Corner | Source | Met | Run |
 |---|---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.922 | 0.318 | GHz | ff_cold | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| vco_high | >= 6.56 | 6.782 | 0.222 | GHz | ss_hot | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| vco_overlap | >= 33.34 | 40.03 | 6.69 | % | ss_hot | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| divider_low | <= 5.9 | 5.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| divider_high | >= 6.9 | 6.65 | -0.25 | GHz | ss_hot | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
-| iq_phase | >= -2.5 and <= 2.5 | 2.823 | -0.323 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
-| spur | <= -45 | -95.57 | 50.6 | dBc | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
-| spur_stretch (stretch) | <= -48 | -95.57 | 47.6 | dBc | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
-| spur_mismatch | <= -45 | -89.32 | 44.3 | dBc | tt sample 1 | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| bandwidth | >= 2.5 and <= 5 | 4.963 | 0.037 | MHz | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
-| peaking | <= 1.5 | 0.853 | 0.647 | dB | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
-| lock_time | <= 10 | 8.371 | 1.63 | us | ss_hot | model | yes | release run of 8a3a653 on 2026-12-21 |
-| lor_flag | <= 200 | 109.7 | 90.3 | ns | ff_cold | model | yes | release run of 8a3a653 on 2026-12-21 |
-| jitter | <= 1.5 | 0.2756 | 1.22 | ps | tt | model | yes | release run of 8a3a653 on 2026-12-21 |
-| jitter_stretch (stretch) | <= 1.1 | 0.2756 | 0.824 | ps | tt | model | yes | release run of 8a3a653 on 2026-12-21 |
-| power | <= 36 | 31.63 | 4.37 | mW | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| lock_typical | <= 10 | 2.891 | 7.11 | ps | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| lock_corners | <= 10 | 5.249 | 4.75 | ps | ss_hot | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| lock_count | <= 0 | 0 | 0 |  | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| lock_sign | >= 0.5 and <= 2 | 0.4187 | -0.0813 |  | ss_hot | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
-| model_agreement | <= 20 | 9.82 | 10.2 | % | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| stop_pulse | >= 125 | 152.4 | 27.4 | ps | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| logic_failures | <= 0 | 1 | -1 |  | tt | logic bench on the model | no | release run of 8a3a653 on 2026-12-21 |
-| logic_unknown | <= 0 | 0 | 0 |  | tt | logic bench on the model | yes | release run of 8a3a653 on 2026-12-21 |
-| setup_slack | >= 0 | 0.3488 | 0.349 | ns | tt | routed logic, slow and fast | yes | release run of 8a3a653 on 2026-12-21 |
-| hold_slack | >= 0 | 0.1113 | 0.111 | ns | tt | routed logic, slow and fast | yes | release run of 8a3a653 on 2026-12-21 |
-| route_violations | <= 0 | 0 | 0 |  | tt | routed logic, slow and fast | yes | release run of 8a3a653 on 2026-12-21 |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | 20 | mV | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| bias_start | <= 250 | 126.8 | 123 | ns | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | 0.00635 | V | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | 0.00694 | V | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| interp_width | <= 100 | 36.86 | 63.1 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| interp_tap_min | >= 406 | 419.2 | 13.2 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| interp_tap_max | <= 844 | 802.9 | 41.1 | ps | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| interp_updn_skew | <= 5 | 10.65 | -5.65 | ps | tt sample 2 | schematic | no | release run of 8a3a653 on 2026-12-21 |
-| pfd_reset | >= 150 | 202.6 | 52.6 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| pfd_skew | >= -3 and <= 3 | -0.7438 | 2.26 | ps | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| pfd_gain | >= 1 | 1 | 0 |  | tt | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| pump_up | >= 128 and <= 192 | 144.4 | 16.4 | uA | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| pump_dn | >= 128 and <= 192 | 143.8 | 15.8 | uA | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| pump_match | <= 2 | 1.908 | 0.0919 | % | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| clamp_low | >= 0.25 | 0.1253 | -0.125 | V | ff_cold | schematic | no | release run of 8a3a653 on 2026-12-21 |
-| clamp_high | >= 0.25 | 0.1323 | -0.118 | V | ff_cold | schematic | no | release run of 8a3a653 on 2026-12-21 |
-| park | <= 5 | 1.606 | 3.39 | mV | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| static_offset | >= -0.3 and <= 0.3 | 0.4742 | -0.174 | uA | ss_hot | schematic | no | release run of 8a3a653 on 2026-12-21 |
-| spur_corners | <= -45 | -97.55 | 52.5 | dBc | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| device_voltage | <= 1.65 | 1.618 | 0.0321 | V | ff_cold | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| divider_margin | >= 0 | -151.9 | -152 | mV | ff_cold | schematic, div2q extracted | no | release run of 8a3a653 on 2026-12-21 |
-| tspc_f_max | >= 1 | 3.6 | 2.6 | GHz | tt | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | 0.533 | % | tt sample 4 | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | -4.76 | deg | tt, 3sigma of 10 samples | schematic | no | release run of 8a3a653 on 2026-12-21 |
-| outmux_duty | >= 47 and <= 53 | 52.91 | 0.09 | % | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| outmux_order | >= 0 and <= 117 | 390.7 | -274 | ps | tt | schematic | no | release run of 8a3a653 on 2026-12-21 |
-| outmux_bypass_skew | <= 78 | 6.39 | 71.6 | ps | ff_cold | schematic | yes | release run of 8a3a653 on 2026-12-21 |
-| duty_clk_i | >= 47 and <= 53 | 52.45 | 0.55 | % | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| duty_clk_q | >= 47 and <= 53 | 52.32 | 0.68 | % | tt | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| iq_clk | >= -2.5 and <= 2.5 | 1.814 | 0.686 | deg | ff_cold | schematic, div2q extracted | yes | release run of 8a3a653 on 2026-12-21 |
-| lor_stop | <= 2 | 1.51 | 0.49 | ns | ss_hot | schematic | yes | release run of 8a3a653 on 2026-12-21 |
+| vco_low | <= 6.24 | 5.894 | 0.346 | GHz | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| vco_high | >= 6.56 | 6.803 | 0.243 | GHz | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| vco_overlap | >= 33.34 | 38.36 | 5.02 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| divider_low | <= 5.9 | 5.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| divider_high | >= 6.9 | 7.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| iq_phase | >= -2.5 and <= 2.5 | 3.015 | -0.515 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| spur | <= -45 | -95.87 | 50.9 | dBc | ff_cold | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| spur_stretch (stretch) | <= -48 | -95.87 | 47.9 | dBc | ff_cold | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| spur_mismatch | <= -45 | not measured |  | dBc |  |  | no |  |
+| bandwidth | >= 2.5 and <= 5 | 2.772 | 0.272 | MHz | ss_hot | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| peaking | <= 1.5 | 0.941 | 0.559 | dB | ff_cold | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| lock_time | <= 10 | 8.374 | 1.63 | us | ss_hot | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| lor_flag | <= 200 | 109.2 | 90.8 | ns | tt | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| jitter | <= 1.5 | 0.2753 | 1.22 | ps | tt | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| jitter_stretch (stretch) | <= 1.1 | 0.2753 | 0.825 | ps | tt | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| power | <= 36 | 26.65 | 9.35 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| lock_typical | <= 10 | 2.513 | 7.49 | ps | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| lock_corners | <= 10 | 8.255 | 1.74 | ps | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| lock_count | <= 0 | 0 | 0 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| lock_sign | >= 0.5 and <= 2 | 0.9442 | 0.444 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| model_agreement | <= 20 | 10.96 | 9.04 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| stop_pulse | >= 125 | 146 | 21 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| logic_failures | <= 0 | 1 | -1 |  | tt | logic bench on the model | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| logic_unknown | <= 0 | 0 | 0 |  | tt | logic bench on the model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| setup_slack | >= 0 | 0.3488 | 0.349 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| hold_slack | >= 0 | 0.1113 | 0.111 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| route_violations | <= 0 | 0 | 0 |  | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | 20 | mV | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| bias_start | <= 250 | 126.8 | 123 | ns | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | 0.00635 | V | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | 0.00694 | V | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| interp_width | <= 100 | 36.86 | 63.1 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| interp_tap_min | >= 406 | 419.2 | 13.2 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| interp_tap_max | <= 844 | 802.9 | 41.1 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| interp_updn_skew | <= 5 | 10.65 | -5.65 | ps | tt sample 2 | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| pfd_reset | >= 150 | 202.6 | 52.6 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| pfd_skew | >= -3 and <= 3 | -0.7438 | 2.26 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| pfd_gain | >= 1 | 1 | 0 |  | tt | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| pump_up | >= 128 and <= 192 | 144.4 | 16.4 | uA | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| pump_dn | >= 128 and <= 192 | 143.8 | 15.8 | uA | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| pump_match | <= 2 | 1.908 | 0.0919 | % | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| clamp_low | >= 0.25 | 0.1259 | -0.124 | V | ff_cold | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| clamp_high | >= 0.25 | 0.1319 | -0.118 | V | ff_cold | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| park | <= 5 | 1.463 | 3.54 | mV | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| static_offset | >= -0.3 and <= 0.3 | 0.4233 | -0.123 | uA | ss_hot | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| spur_corners | <= -45 | -97.44 | 52.4 | dBc | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| device_voltage | <= 1.6 | 1.581 | 0.0188 | V | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| vco_swing | >= -15 and <= 15 | -11.48 | 3.52 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| vco_kvco_flat | >= -20 and <= 20 | -20.02 | -0.02 | % | ss_hot | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| divider_margin | >= 0 | -171.6 | -172 | mV | ss_hot | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| tspc_f_max | >= 1 | 3.6 | 2.6 | GHz | tt | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | 0.533 | % | tt sample 4 | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | -4.76 | deg | tt, 3sigma of 10 samples | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| outmux_duty | >= 47 and <= 53 | 50.95 | 2.05 | % | tt | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| outmux_order | >= 0 and <= 117 | 81.52 | 35.5 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| outmux_bypass_skew | <= 78 | 5.95 | 72 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| iq_outputs | >= -2.5 and <= 2.5 | 14.93 | -12.4 | deg | tt, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| duty_clk_i | >= 47 and <= 53 | 50.99 | 2.01 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| duty_clk_q | >= 47 and <= 53 | 50.98 | 2.02 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| iq_clk | >= -2.5 and <= 2.5 | -0.421 | 2.08 | deg | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| analog_power | <= 30 | 26.65 | 3.35 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| div2q_power | <= 7 | 6.885 | 0.115 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| logic_power | <= 4.5 | 3.918 | 0.582 | mW | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| lor_stop | <= 2 | 1.51 | 0.49 | ns | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending. The figures above and in doc/datasheet.rst come from the release run of 8a3a653 on 2026-12-21, which runs every check of CI and adds the release bars. The loop on transistors locks at every corner: the settling run starts at least 100 ps off in the band the search leaves and ends 2.89 ps off at tt, 5.25 ps at ss_hot and 3.12 ps at ff_cold (doc/plots/lock_tt.png), and the model fitted at the same corner follows it within 9.8%, 6.4% and 8.4% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.92 at tt, 0.42 at ss_hot, 1.38 at ff_cold; the row's floor of 0.5 is missed at ss_hot), and the analog IP draws 31.6 mW at tt, of which div2q takes 11.4 mW. The model gives 2.58 to 4.96 MHz of bandwidth and at most 0.85 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.6 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). With all four pump units on tap 0 the spur bench's spur rises from -115.3 to -94.0 dBc at tt, from -106.5 to -94.4 dBc at ss_hot and from -97.6 to -88.6 dBc at ff_cold. The routed control logic meets timing at the slow and fast corners with a 5% derate (0.349 ns of setup slack, 0.111 ns of hold slack, no routing violation), covers 38,235 um² of cells and draws 3.92 mW at typical, so the IP draws 35.5 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point.
+Every row that a run gives is met but those listed in signoff/pending. The table above comes from the clean-clone CI run of 09b6a06 on 2026-12-22, in which the spur bench's mismatch run of sample 7 at tt stopped on a log line split by the solver's notes, so spur_mismatch has no figure there; the bench now reads its figures from ngspice's standard output alone, and the same eight samples at tt then gave -96.5 to -89.3 dBc (signoff sim spur at tt with its samples, 2026-12-22). The settling run (transistor detector, interpolator, pump and filter, phase-domain oscillator and dividers fitted at the corner) starts at least 100 ps off in the band the search leaves and ends 2.51 ps off at tt, 8.26 ps at ss_hot and 1.40 ps at ff_cold, and the model fitted at the same corner follows it within 11.0%, 9.3% and 10.5% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.94 at tt, 1.06 at ss_hot, 1.40 at ff_cold), and the analog IP draws 26.6 mW at tt, of which div2q takes 6.9 mW. The model gives 2.77 to 4.53 MHz of bandwidth and at most 0.94 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.9 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). The routed control logic draws 3.92 mW at typical, so the IP draws 30.6 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point; its sections that the run did not rewrite still carry the figures of the release run of 8a3a653 where they say so.
+
+The clock path holds its swing over corners. The VCO's tail is set by an amplitude calibration while the loop is parked and held from loop close, so the swing a side at vpark lies within -11.5% to +8.9% of 0.275 V over every band and corner and no device passes 1.59 V, start-up included. div2q and cml_div2 take their current from tail sources, and the whole chain divides from 5.4 to 7.4 GHz, the ends of the sweep, at every corner behind the calibrated VCO on the extracted div2q. The redrawn div2q holds iq_phase within 1.53 deg at tt and 1.22 deg at ff_cold, but reaches 3.02 deg at ss_hot. The outputs' I/Q phase under mismatch, judged for the first time (iq_outputs), misses by far: the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg, and the first I/Q loop across the converters was taken out (doc/notes/iq-loop-first-attempt.rst). The stacked devices of the real-tail latches still reach triode at the clock peak (divider_margin).
 
 The whole loop on transistors at tt was run by `make lock-transistors` outside CI from a 50 ps phase step (run of 5bdec6f, measured again from its record after the bench's log check tripped on the deck title). It kept the feedback count and brought the error from a peak of 63.2 ps down to 16.4 ps after 87 cycles, still falling, so it had not settled within 5 ps when it ended (doc/plots/lock_transistors.png, doc/notes/lock-transistors.rst). It stays listed as loop_transistors_tt, and a run of 220 cycles is next.
 
-The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the release run.
+The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the clean-clone CI run of 09b6a06.
 
-### 2.1 Release
+### 2.1 Open rows
 
-`signoff run signoff/div2q.toml --release` and `signoff run signoff/pll.toml --release` were run once, on a clean clone of 8a3a653 on 2026-12-21 (3405 s on 8 cores, 16.1 and 326.9 bench minutes). div2q ended SIGNOFF PASS. pll ended SIGNOFF FAIL, in the spec and faults groups, on the rows below. Each is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
+The rows below are missed in the clean-clone CI run of 09b6a06 on 2026-12-22 (2753 s on 8 cores, 276.2 bench minutes for the IP and 12.5 for div2q; div2q ended SIGNOFF PASS). Each is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
 
-| Row | Figure in the release run | Reason | Attempts |
+| Row | Figure in the run | Reason | Attempts |
 |---|---|---|---|
-| divider_high | 6.65 GHz at ss_hot (at least 6.9) | the extracted div2q drives the first cml_div2 with too little swing at ss_hot | two, a more sensitive cml_div2 clock input is next |
-| iq_phase | 2.82 deg at ss_hot, 2.64 at tt, 2.74 at ff_cold (within 2.5) | Q carries about 4 fF more wiring than I inside the drawn div2q | three on the schematic, none on the layout |
-| lock_sign | 0.42 at ss_hot (0.5 to 2) | the ss_hot lock point moved up with the extracted tank load; the pump's enable step on vctrl may bear on it (doc/notes/lock-transistors.rst) | none |
-| logic_failures | 1 failed case (loss_of_lock) | a free-running VCO within a count of the target is declared locked | none on the logic |
+| iq_phase | 3.02 deg at ss_hot (within 2.5); met at tt and ff_cold | div2q's latch offset against its clock steering at ss_hot | three on the real-tail circuit, one drawing |
+| iq_outputs | 14.9 deg at tt (within 2.5) | the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg | two (an I/Q loop across the converters, a larger first inverter) |
+| cml2cmos_iq | -5.76 deg at tt, 3 sigma (within 1) | the converters' own mismatch; the loop's detector left 1.65 deg of sigma | five, an offset-cancelling detector is next |
+| divider_margin | -171.6 mV at ss_hot (at least 0) | the real-tail latch's stack leaves the clock pair and tail about 0.3 V at 1.14 V | three on the real tail |
+| vco_kvco_flat | -20.02% at ss_hot (within 20%) | the varactors' tuning curve with the tail held | none |
+| static_offset | +0.423 uA at ss_hot, -0.344 uA at ff_cold (within 0.3) | the switches' channel charge split follows process and temperature | three |
 | interp_updn_skew | 10.65 ps at tt sample 2 (at most 5) | mismatch along each delay line | two |
-| clamp_low, clamp_high | 0.125 to 0.134 V, 0.131 to 0.152 V (at least 0.25) | a one-pole clamp that keeps pump_match holds about 0.12 V | three; the release run refused their out_of_reach lists, which named the attempts in words, and they now name three notes |
-| static_offset | +0.474 uA at ss_hot, -0.306 uA at ff_cold (within 0.3) | the switches' channel charge split follows process and temperature | three; no longer claimed out of reach, because a shorter detector reset is untried |
-| divider_margin | -151.9 mV at ff_cold (at least 0) | div2q's class-AB clock tails reach triode at the clock peak | three, another clock input stage is needed |
-| cml2cmos_iq | -5.76 deg at tt, 3 sigma (within 1) | the converters need an I/Q corrector with ports beyond the interface | three, out of reach, may stand |
-| outmux_order | 390.7 ps at tt (0 to 117) | Q stops a cycle after I at tt and ss_hot | five hand-overs, a static second flop is next |
+| clamp_low, clamp_high | 0.126 V and 0.132 V at ff_cold (at least 0.25) | a one-pole clamp that keeps pump_match holds about 0.12 V | three, out of reach |
+| logic_failures | 1 failed case (loss_of_lock) | a free-running VCO within a count of the target is declared locked | none on the logic |
 | faults: logic_tie_upper_band | cannot be judged | logic_failures already fails without the fault | waits for loss_of_lock |
 
-The project's own rows that stay open (bench_minutes, div2q_power, iq_target, loop_transistors_tt, crossings, iq_outputs, case_dr11_lor_varactor) are also in signoff/pending.
+The project's own rows that stay open (bench_minutes, iq_target, iq_loop, loop_transistors_tt, vco_hold, crossings and the review cases of the next steps) are also in signoff/pending.
 
 div2q is drawn, and every bench of signoff/pll.toml that holds it (vco, divider, iq, model, settle, cycles) simulates its extracted netlist; the other blocks are schematics with their junction areas, and the top-level wires around them keep their estimated loads. The drawn block is signed off on its own by signoff/div2q.toml (section 3.1).
 
@@ -155,7 +162,20 @@ div2q is the one drawn block. layout/div2q.tcl draws it in Magic from the kit's 
 
 Each differential pair is one multi-finger device whose even strips are the shared source. Every group of two fingers drains into the odd strip between them, and the groups follow A B B A, so the clock pair, the data pairs and the hold pairs are common-centroid. Each latch is stacked as tail, clock pair, data and hold pairs, then loads, and the Q latch is the mirror image of the I latch. The outputs leave on Metal4 trunks at mirrored pins on the top edge, and the four cross-coupling links are each 19.6 um long with the same layers and via counts, so I and Q meet the same wiring. Q's dummy clock input is no longer inside the block: cml_load sits on Q at the top level as the first cml_div2 sits on I. Ports are labelled on metal in the top cell, and the coil stays outside. The faults met while drawing it are in doc/notes/div2q-layout.rst.
 
-The drawn div2q covers 51.2 um x 99.95 um, 5117 um² (its bounding box, 6667 um² in the first drawing), and carries 379.5 fF of extracted wiring capacitance in all, with 23.94 and 24.04 fF on i_p and i_n, 23.88 and 23.97 fF on q_p and q_n, and 27.0 and 27.5 fF on the clock gates (extraction of the redrawn block, 2026-12-22). The first drawing had 27 to 28 fF on each Q output against 23 to 24 fF on I. LAYOUT_TABLE
+The drawn div2q covers 51.2 um x 99.95 um, 5117 um² (its bounding box, 6667 um² in the first drawing), and carries 379.5 fF of extracted wiring capacitance in all, with 23.94 and 24.04 fF on i_p and i_n, 23.88 and 23.97 fF on q_p and q_n, and 27.0 and 27.5 fF on the clock gates (extraction of the redrawn block, 2026-12-22). The first drawing had 27 to 28 fF on each Q output against 23 to 24 fF on I. 
+
+The table below gives its figures on the extracted layout in the clean-clone CI run of 09b6a06 on 2026-12-22 (signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain, I/Q and margin), each as tt, ss_hot, ff_cold.
+
+| Figure | Limit | Extracted layout |
+|---|---|---|
+| div2q alone, highest frequency halved into I and Q (GHz) | >= 6.9 | 8.4 or more at each corner (the top of the sweep) |
+| whole chain, lowest frequency divided (GHz) | <= 5.9 | 5.4, 5.4, 5.4 (the bottom of the sweep) |
+| whole chain, highest frequency divided (GHz) | >= 6.9 | 7.4, 7.4, 7.4 (the top of the sweep) |
+| I/Q phase error, mean -/+ 3 sigma of 10 samples (deg) | within 2.5 | -1.09 / 1.53, -2.25 / 3.02, -0.88 / 1.22 |
+| stacked-device margin (mV) | >= 0 | -117.5, -171.6, -81.6 |
+| div2q power at tt, in lock (mW) | <= 7 | 6.89 |
+
+The I/Q error at ss_hot and the stacked-device margin stay in signoff/pending.
 
 ### 3.2 Schematic views
 
@@ -169,9 +189,9 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 
 | Bench | Blocks | Figures |
 |---|---|---|
-| vco | vco, div2q, bias | band set range, overlap, Kvco at vpark and vpark +/- 0.25 V, device voltage, drift of band 4 at vpark from -40 to 105 C |
-| divider | bias, vco, div2q, cml_div2, cml2cmos, tspc_div2 | the VCO's swing, common mode and tank resistance at the corner; range from 6.4 GHz down and up in which every stage from div2q to fb divides, driven by the VCO at 6.4 GHz and by a source of its measured drive elsewhere; stacked-device margin of div2q under the VCO |
-| iq | bias, vco, div2q, cml_div2, cml2cmos | I/Q phase error at 3.2 GHz under mismatch, div2q driven by the VCO tuned to 6.4 GHz with both outputs loaded as in the IP |
+| vco | bias, vco_bias, vco, div2q | every band calibrated at vpark with park high from power-up: calibrated swing a side against 0.275 V, device voltage in start-up; then with the tail held as in lock: band set range, overlap, Kvco at vpark and vpark +/- 0.25 V and its spread, device voltage at the range ends of bands 0 and 7, droop of the hold, drift of band 4 at vpark from -40 to 105 C |
+| divider | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, tspc_div2 | the calibrated VCO's swing, common mode and tank resistance at the corner; range from 6.4 GHz down and up in which every stage from div2q to fb divides, driven by the VCO at 6.4 GHz and by a source of its measured drive elsewhere; stacked-device margin of div2q's tails, clock, data and hold pairs |
+| iq | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, outmux_enable, outmux | one transient a sample under mismatch, the calibrated VCO tuned to 6.4 GHz: I/Q phase error at div2q's outputs, at the converters' outputs and at clk_i and clk_q with both muxes in PLL mode and the IP's output loads |
 | cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
 | tspc | tspc_div2, cml2cmos | highest input frequency divided |
 | pfd | pfd, refbuf, tspc_div2 | reset overlap, gain sign, skew between the two clock paths with ref through refbuf and fb from tspc_div2 |
@@ -188,7 +208,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | flow | control logic through OpenROAD-flow-scripts (flow/), no corner of its own | worst setup and hold slack of the routed logic, each corner timed alone with a 5% derate, DRC and antenna violations left by routing, cell area, and power at typical with an input activity of 0.1 |
 | div2q (signoff/div2q.toml) | the extracted div2q alone, with the schematics of bias, cml_div2 and cml2cmos as its bias and loads | highest frequency that div2q halves into I and Q, driven by a source of the VCO's swing, common mode and tank resistance at the corner (tests/cases/div2q_drive.json, written by scripts/div2q_drive.py from the divider bench of a named run), swept upward from 6.4 GHz to 8.4 GHz; the kit's DRC, LVS against spice/div2q.spice, area and wiring capacitance |
 
-The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about four and a half hours a simulated microsecond (doc/notes/lock-transistors.rst). The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its tail in layout/div2q.tcl, which LVS of the drawn div2q must catch.
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about four and a half hours a simulated microsecond (doc/notes/lock-transistors.rst). The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its clock device's drain in layout/div2q.tcl, which LVS of the drawn div2q must catch.
 
 ## 5 Use
 
