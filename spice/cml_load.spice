@@ -7,14 +7,14 @@
 * ----------------------------------------------------------------------
 * Bias, as in cml_div2
 * ----------------------------------------------------------------------
-XMB1  pd    nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2
+XMB1  pd    nbias vss  vss  sg13_lv_nmos w=2u l=0.5u m=2      ; copy of cml_div2's XMB1, 40 uA
 XMB2  pd    pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
 XMB3  vbn   pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
-XMB4  vbn   vbn   vss  vss  sg13_lv_nmos w=4u l=0.13u
+XMB4  vbn   vbn   vss  vss  sg13_lv_nmos w=4u l=0.13u         ; tail reference, as in cml_div2
 XCN   vbn   vss   cap_cmim w=8u l=8u
 XMB5  vb    pd    vdd  vdd  sg13_lv_pmos w=4u l=0.5u m=2
-XMB6  vb    vb    vr   vss  sg13_lv_nmos w=3.2u l=0.13u
-XMR   vr    vdd   vss  vss  sg13_lv_nmos w=1u l=1u
+XMB6  vb    vb    vr   vss  sg13_lv_nmos w=3.2u l=0.13u       ; clock replica, as in cml_div2
+XMR   vr    vdd   vss  vss  sg13_lv_nmos w=1u l=1u            ; triode drop, as in cml_div2
 XCB   vb    vss   cap_cmim w=8u l=8u
 
 * ----------------------------------------------------------------------
@@ -22,11 +22,11 @@ XCB   vb    vss   cap_cmim w=8u l=8u
 * ----------------------------------------------------------------------
 XRB1  vb    ck_p  vss  rppd w=0.5u l=19u b=0
 XRB2  vb    ck_n  vss  rppd w=0.5u l=19u b=0
-XCK1  clk_p ck_p  cap_cmim w=12u l=12u
+XCK1  clk_p ck_p  cap_cmim w=12u l=12u                        ; 216 fF, the coupling that loads I in Xdiv4
 XCK2  clk_n ck_n  cap_cmim w=12u l=12u
-XMT1  tm    vbn   vss  vss  sg13_lv_nmos w=60u l=0.13u ng=4
+XMT1  tm    vbn   vss  vss  sg13_lv_nmos w=60u l=0.13u ng=4   ; tail, as in cml_div2
 XMT2  ts    vbn   vss  vss  sg13_lv_nmos w=60u l=0.13u ng=4
-XM1   sm    ck_p  tm   vss  sg13_lv_nmos w=24u l=0.13u ng=4
+XM1   sm    ck_p  tm   vss  sg13_lv_nmos w=24u l=0.13u ng=4   ; clock pair, as in cml_div2
 XM2   hm    ck_n  tm   vss  sg13_lv_nmos w=24u l=0.13u ng=4
 XM7   ss    ck_n  ts   vss  sg13_lv_nmos w=24u l=0.13u ng=4
 XM8   hs    ck_p  ts   vss  sg13_lv_nmos w=24u l=0.13u ng=4
