@@ -103,11 +103,12 @@ cwref    ref_buf   0 20f
 
 
 def q_load(netlist):
-    """Q's dummy load instance when the netlist defines cml_load, else a note that it is absent."""
+    """Q's dummy load instance; the netlist must define cml_load, because without it
+    Q would carry less than I and the I/Q figures would be wrong."""
     text = Path(netlist).read_text(errors="replace")
-    if re.search(r"^\s*\.subckt\s+cml_load\b", text, re.I | re.M):
-        return Q_LOAD
-    return "* no cml_load in the netlist, so Q carries only its converter"
+    if not re.search(r"^\s*\.subckt\s+cml_load\b", text, re.I | re.M):
+        raise drive.DriveError(f"{netlist}: no cml_load subcircuit, so Q would lack its load")
+    return Q_LOAD
 
 
 def deck(corner, source, title, output):

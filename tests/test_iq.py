@@ -132,10 +132,11 @@ def test_q_load_when_the_netlist_has_it(tmp_path):
     assert iq.q_load(netlist) == iq.Q_LOAD
 
 
-def test_no_q_load_without_its_block(tmp_path):
+def test_no_q_load_without_its_block_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt div2q vdd vss\n.ends\n* cml_load comes later\n")
-    assert iq.q_load(netlist).startswith("*")
+    with pytest.raises(drive.DriveError):
+        iq.q_load(netlist)
 
 
 def test_q_load_missing_netlist_fails(tmp_path):
