@@ -265,3 +265,12 @@ spice folder for the kit's device models.
     SIGNOFF_HEADER=.../cycles/tt/header.spice SIGNOFF_NETLIST=.../cycles/tt/cells.spice \
     SIGNOFF_DIR=build/noise-runs/tt SIGNOFF_CORNER=tt SIGNOFF_VDD=1.2 \
     build/venv/bin/python model/noise.py --kvco-mhz 430
+
+5 Held tail
+-----------
+
+Sections 1.3 and 3 describe the earlier filtered tail bias and a fixed
+band 4. The VCO's tail gate is now the hold node of the amplitude
+calibration, and the noise decks run in the band that the search leaves
+with the tail held at its calibrated value (doc/notes/noise-held-tail.rst).
+The jitter at tt is 0.275 ps (clean-clone CI run of 09b6a06, model).
