@@ -8,7 +8,7 @@ SIGNOFF_JOBS  ?= $(shell nproc)
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
-.PHONY: all venv test signoff pending results plots crossings clean logic-build logic flow layout layout-plot \
+.PHONY: all venv test signoff pending results plots crossings vco-tuning clean logic-build logic flow layout layout-plot \
 	lock-transistors xschem
 
 all: test
@@ -112,6 +112,11 @@ crossings:
 	    -j $(SIGNOFF_JOBS) --out build/signoff/crossing_$$name > build/signoff/crossing_$$name.log 2>&1; \
 	  grep -E "^row " build/signoff/crossing_$$name.log || true; \
 	done
+
+# The iq bench's VCO tuning at each corner with nominal devices, written to
+# benches/vco_tuning.json; rerun whenever the VCO, its bias or div2q changes.
+vco-tuning: venv layout
+	$(PYTHON) scripts/vco_tuning.py
 
 # The whole loop on transistors at typical from a preset phase error until
 # it has settled (benches/loop.py transistors), outside CI: about three hours.

@@ -5,8 +5,9 @@
 the VCO's swing, common mode and tank resistance and swept from 6.4 GHz down
 and up until a stage fails. By default the source takes the calibrated VCO's
 drive at the corner from tests/cases/div2q_drive.json; --drive vco measures
-the drive on the VCO itself first. With --block div2q, div2q alone
-is driven by that source."""
+the drive on the VCO itself first, at the band, vtune and held tail of
+benches/vco_tuning.json. With --block div2q, div2q alone is driven by that
+source."""
 
 import argparse
 import json
@@ -63,14 +64,14 @@ def failed_stage(block, wave, start, vdd):
 
 def measure_vco(corner):
     """Drive of the VCO at 6.4 GHz with the chain as its load: (ok, swing, common, ohm, margin)."""
-    band, vtune = drive.tuning(corner)
+    band, vtune, hold, source = drive.nominal_tuning(corner)
 
     # div2q's stacked devices, each finger of the extracted layout on its own
     stacked = drive.stacked_devices(corner.netlist.read_text())
     vectors = drive.CHAIN_VECTORS + drive.stacked_probes(stacked)
 
     text = drive.deck(corner, f"divider bench, VCO band {band} at {vtune:.4f} V",
-                      drive.oscillator_drive(band, vtune, corner.vdd) + Q_LOAD, VCO_SETTLE + COUNT,
+                      drive.oscillator_drive(band, vtune, corner.vdd, hold) + Q_LOAD, VCO_SETTLE + COUNT,
                       drive.TARGET_HZ, "divider_vco.dat", vectors)
     wave = drive.run(corner, "divider_vco", text, "divider_vco.dat")
     t = wave["time"]
@@ -79,8 +80,9 @@ def measure_vco(corner):
     common = measure.common_mode(wave, VCO_SETTLE)
     failed = measure.first_failure(wave, VCO_SETTLE, corner.vdd)
     margin = measure.margin_mv(wave, stacked, VCO_SETTLE)
-    log(f"VCO band {band}, vtune {vtune:.4f} V, {hz / 1e9:.3f} GHz, "
+    log(f"VCO band {band}, vtune {vtune:.4f} V, tail {hold:.5f} V {source}, {hz / 1e9:.3f} GHz, "
         f"{swing:.3f} V a side around {common:.3f} V")
+    drive.check_tuned(hz)
     log(f"VCO-driven chain {'divides' if failed is None else 'fails at ' + failed}")
     ohm = drive.tank_ohm(corner, band, vtune) / 2
     log(f"tank resistance {ohm:.1f} ohm a side")

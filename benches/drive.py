@@ -5,6 +5,7 @@
 driven by the VCO itself or by a source of the VCO's measured swing, common
 mode and impedance at the corner."""
 
+import json
 import os
 import re
 import subprocess
@@ -21,6 +22,13 @@ STEPS_A_CYCLE = 50
 
 # held tail gate of each band calibrated by tuning(), V
 CALIBRATED = {}
+
+# The iq bench's samples and the divider bench run the VCO at the nominal
+# devices' tuning from this table, so that no run repeats the calibration
+# and tuning sweep. A sample keeps the mismatch of its own VCO. The
+# frequency check catches a table left behind by a changed VCO.
+TUNING       = Path(__file__).with_name("vco_tuning.json")
+HZ_TOLERANCE = 0.01
 
 # div2q's stacked devices: the tail under each latch, the clock pair on it
 # and the data and hold pairs on top, found by their nets in the schematic
@@ -66,15 +74,11 @@ class Corner:
 # Deck pieces
 # ----------------------------------------------------------------------
 
-DIVIDERS = """
-* div2q, both CML dividers and the output converters, loaded as in the IP
+CHAIN = """
+* div2q and both CML dividers
 xdiv2q   vdd 0 nbias tank_p tank_n i_p i_n q_p q_n div2q
 xdiv4    vdd 0 nbias i_p i_n d4_p d4_n cml_div2
 xdiv8    vdd 0 nbias d4_p d4_n d8_p d8_n cml_div2
-xconv_i  vdd 0 nbias i_p i_n clk_i cml2cmos
-xconv_q  vdd 0 nbias q_p q_n clk_q cml2cmos
-cclk_i   clk_i  0 20f
-cclk_q   clk_q  0 20f
 
 * wire as in the top level
 cwtp     tank_p 0 4f
@@ -94,6 +98,16 @@ cw8n     d8_n   0 5f
 +   v(xdiv4.s_p)=1.1 v(xdiv4.s_n)=0.8 v(d4_p)=1.1 v(d4_n)=0.8
 +   v(xdiv8.s_p)=1.1 v(xdiv8.s_n)=0.8 v(d8_p)=1.1 v(d8_n)=0.8
 """
+
+CONVERTERS = """
+* output converters, loaded as in the IP
+xconv_i  vdd 0 nbias i_p i_n clk_i cml2cmos
+xconv_q  vdd 0 nbias q_p q_n clk_q cml2cmos
+cclk_i   clk_i  0 20f
+cclk_q   clk_q  0 20f
+"""
+
+DIVIDERS = CHAIN + CONVERTERS
 
 FEEDBACK = """
 * converter and TSPC stage to fb, which drives the detector's input inverter
@@ -288,6 +302,58 @@ def tuning(corner, target=TARGET_HZ):
         if band + step in tried or not 0 <= band + step <= 7:
             raise DriveError(f"no band reaches {target / 1e9:g} GHz at {corner.name}")
         band += step
+
+
+def corner_key(environ=os.environ):
+    """Process, temperature and supply of the corner that signoff runs."""
+    names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise DriveError(f"not run by signoff: {', '.join(missing)} unset")
+    try:
+        return {"process": environ["SIGNOFF_PROCESS"], "temp": float(environ["SIGNOFF_TEMP"]),
+                "vdd": float(environ["SIGNOFF_VDD"])}
+    except ValueError:
+        raise DriveError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
+
+
+def table_tuning(key, path=TUNING):
+    """(band, vtune, hold) of the nominal VCO at the corner from the table, or None
+    when the table has no record of that corner."""
+    try:
+        records = json.loads(Path(path).read_text())["corners"]
+        for record in records:
+            if (record["process"] == key["process"] and abs(record["temp"] - key["temp"]) < 1e-6
+                    and abs(record["vdd"] - key["vdd"]) < 1e-6):
+                band, vtune, hold = int(record["band"]), float(record["vtune"]), float(record["hold"])
+                if not 0 <= band <= 7 or not 0 < vtune < key["vdd"] or not 0 < hold < key["vdd"]:
+                    raise DriveError(f"{path}: record out of range: {record}")
+                return band, vtune, hold
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DriveError(f"{path}: unreadable tuning table ({error})") from None
+    return None
+
+
+def nominal_tuning(corner, environ=os.environ):
+    """(band, vtune, hold, source) for 6.4 GHz at the corner: from the table, or tuned and
+    calibrated here when the table lacks the corner or KAIDEN_VCO_TUNING is "measure".
+    The tuning used is written to the corner's folder, where scripts/vco_tuning.py reads it."""
+    key = corner_key(environ)
+    tuned = None if environ.get("KAIDEN_VCO_TUNING") == "measure" else table_tuning(key)
+    if tuned is None:
+        band, vtune = tuning(corner)
+        hold, source = CALIBRATED[band], "tuned in this run"
+    else:
+        (band, vtune, hold), source = tuned, f"from {TUNING.name}"
+    record = dict(key, band=band, vtune=round(vtune, 4), hold=round(hold, 5))
+    (corner.directory / TUNING.name).write_text(json.dumps(record) + "\n")
+    return band, vtune, hold, source
+
+
+def check_tuned(hz):
+    if abs(hz / TARGET_HZ - 1) > HZ_TOLERANCE:
+        raise DriveError(f"the VCO runs at {hz / 1e9:.4f} GHz, over {HZ_TOLERANCE:.0%} from "
+                         f"{TARGET_HZ / 1e9:g} GHz; regenerate {TUNING.name} with make vco-tuning")
 
 
 def tank_ohm(corner, band, vtune):

@@ -2,11 +2,12 @@
 # ----------------------------------------------------------------------
 # iq.py  I to Q phase at div2q and at the clock outputs
 # ----------------------------------------------------------------------
-"""Command bench, one run for each mismatch sample: the VCO tuned to 6.4 GHz
-at the corner drives div2q, whose outputs carry the first CML divider with
-its load and the output converters, muxes and loads of the IP in PLL mode.
-Prints the I/Q error at div2q, at the converter outputs and at clk_i and
-clk_q from one transient."""
+"""Command bench, one run for each mismatch sample: the VCO at the band,
+vtune and held tail of the nominal devices' 6.4 GHz point at the corner
+drives div2q, whose outputs carry the first CML divider with its load and
+the output converters, muxes and loads of the IP in PLL mode. Prints the
+I/Q error at div2q, at the converter outputs and at clk_i and clk_q from
+one transient, and the VCO's frequency in it."""
 
 import os
 import re
@@ -31,6 +32,7 @@ MIN_OUT_EDGES = 8
 OUT_SETTLE    = 24e-9
 STOP          = 32e-9
 
+
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
                 "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
@@ -46,11 +48,7 @@ IQ_VECTORS = ["v(tank_p)", "v(tank_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
 Q_LOAD = "xqload   vdd 0 nbias q_p q_n cml_load"
 
 OUTPUTS = """
-* div2q, the first CML divider and its load
-xdiv2q   vdd 0 nbias tank_p tank_n i_p i_n q_p q_n div2q
-xdiv4    vdd 0 nbias i_p i_n d4_p d4_n cml_div2
-xdiv8    vdd 0 nbias d4_p d4_n d8_p d8_n cml_div2
-
+{chain}
 {q_load}
 * Output converters and muxes in PLL mode. Their supply rises in 200 ps at
 * zero while div2q and the bias are already up, so each duty loop starts
@@ -79,26 +77,10 @@ xsel0    sel0   sel0_s vdd 0 sg13g2_buf_1
 xsel1    sel1   sel1_s vdd 0 sg13g2_buf_1
 xlor     lor    lor_s  vdd 0 sg13g2_buf_1
 
-* wire as in the top level
-cwtp     tank_p    0 4f
-cwtn     tank_n    0 4f
-cwip     i_p       0 8f
-cwin     i_n       0 8f
-cwqp     q_p       0 8f
-cwqn     q_n       0 8f
-cw4p     d4_p      0 5f
-cw4n     d4_n      0 5f
-cw8p     d8_p      0 5f
-cw8n     d8_n      0 5f
+* output wires as in the top level
 cwci     clk_i_pll 0 5f
 cwcq     clk_q_pll 0 5f
 cwref    ref_buf   0 20f
-
-* A balanced latch pair can rest at its metastable point in simulation,
-* so every divider latch starts from a small offset.
-.ic v(q_p)=1.1 v(q_n)=0.8 v(i_p)=1.1 v(i_n)=0.8
-+   v(xdiv4.s_p)=1.1 v(xdiv4.s_n)=0.8 v(d4_p)=1.1 v(d4_n)=0.8
-+   v(xdiv8.s_p)=1.1 v(xdiv8.s_n)=0.8 v(d8_p)=1.1 v(d8_n)=0.8
 """
 
 
@@ -121,7 +103,7 @@ def deck(corner, source, title, output):
 .include {STDCELLS}
 vdd      vdd 0 {{vdd}}
 {source}
-{OUTPUTS.format(q_load=q_load(corner.netlist), vdd="{vdd}")}
+{OUTPUTS.format(chain=drive.CHAIN, q_load=q_load(corner.netlist), vdd="{vdd}")}
 .options method=trap
 .control
 set num_threads=1
@@ -132,6 +114,16 @@ wrdata {output} {' '.join(IQ_VECTORS)}
 .endc
 .end
 """
+
+
+# ----------------------------------------------------------------------
+# VCO tuning
+# ----------------------------------------------------------------------
+
+def vco_hz(wave):
+    """The tank's frequency from SETTLE to the end of the run."""
+    tank = measure.differential(wave, "v(tank_p)", "v(tank_n)")
+    return waves.frequency(wave["time"], tank, 0.0, SETTLE)
 
 
 # ----------------------------------------------------------------------
@@ -185,17 +177,21 @@ def output_error(wave, vdd, names=("clk_i", "clk_q")):
 def main():
     try:
         corner = drive.Corner()
-        band, vtune = drive.tuning(corner)
-        text = deck(corner, drive.oscillator_drive(band, vtune, corner.vdd),
+        band, vtune, hold, source = drive.nominal_tuning(corner)
+
+        text = deck(corner, drive.oscillator_drive(band, vtune, corner.vdd, hold),
                     f"iq bench, VCO band {band} at {vtune:.4f} V", "iq.dat")
         wave = drive.run(corner, "iq", text, "iq.dat")
+        hz = vco_hz(wave)
+        drive.check_tuned(hz)
         error = div2q_error(wave)
         pll_error = output_error(wave, corner.vdd, ("clk_i_pll", "clk_q_pll"))
         out_error = output_error(wave, corner.vdd)
     except (drive.DriveError, waves.WaveError) as failure:
         print(f"iq: {failure}", file=sys.stderr)
         return 1
-    print(f"iq: VCO band {band}, vtune {vtune:.4f} V", file=sys.stderr)
+    print(f"iq: VCO band {band}, vtune {vtune:.4f} V, tail {hold:.5f} V, {source}", file=sys.stderr)
+    print(f"vco_ghz = {hz / 1e9:.4f}")
     print(f"error_deg = {error:.4f}")
     print(f"pll_error_deg = {pll_error:.4f}")
     print(f"out_error_deg = {out_error:.4f}")

@@ -23,6 +23,18 @@ out_error_deg      I/Q error at clk_i and clk_q from 24 ns on, rising edges
                    only
 =================  ==========================================================
 
+Every sample runs the VCO at the band, vtune and held tail voltage that
+the nominal devices need for 6.4 GHz at the corner, from the table
+benches/vco_tuning.json, which scripts/vco_tuning.py (make vco-tuning) writes
+from one iq run a corner with the VCO tuned and calibrated in the run. Each
+sample keeps the mismatch of its own VCO, which moves the I/Q phase, but no
+longer repeats the calibration and the three-point tuning sweep, which took
+about 50 to 100 s of each sample. The bench prints the frequency of the
+tank in the run (vco_ghz) and fails when it is more than 1% from 6.4 GHz,
+so a table left behind by a changed VCO, bias or div2q is caught. A corner
+that the table does not hold, such as a crossing, is tuned in the run as
+before.
+
 The converters and muxes take their supply from a source that rises in 200
 ps at zero, as in the cml2cmos bench. On a supply that is up from the
 start, ngspice solves the DC point with each duty loop's integrator at a

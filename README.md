@@ -191,7 +191,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 |---|---|---|
 | vco | bias, vco_bias, vco, div2q | every band calibrated at vpark with park high from power-up: calibrated swing a side against 0.275 V, device voltage in start-up; then with the tail held as in lock: band set range, overlap, Kvco at vpark and vpark +/- 0.25 V and its spread, device voltage at the range ends of bands 0 and 7, droop of the hold, drift of band 4 at vpark from -40 to 105 C |
 | divider | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, tspc_div2 | the calibrated VCO's swing, common mode and tank resistance at the corner; range from 6.4 GHz down and up in which every stage from div2q to fb divides, driven by the VCO at 6.4 GHz and by a source of its measured drive elsewhere; stacked-device margin of div2q's tails, clock, data and hold pairs |
-| iq | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, outmux_enable, outmux | one transient a sample under mismatch, the calibrated VCO tuned to 6.4 GHz: I/Q phase error at div2q's outputs, at the converters' outputs and at clk_i and clk_q with both muxes in PLL mode and the IP's output loads |
+| iq | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, outmux_enable, outmux | one transient a sample under mismatch, the VCO at the nominal devices' 6.4 GHz tuning and held tail from benches/vco_tuning.json (make vco-tuning writes it; a corner it lacks is tuned in the run): I/Q phase error at div2q's outputs, at the converters' outputs and at clk_i and clk_q with both muxes in PLL mode and the IP's output loads |
 | cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
 | tspc | tspc_div2, cml2cmos | highest input frequency divided |
 | pfd | pfd, refbuf, tspc_div2 | reset overlap, gain sign, skew between the two clock paths with ref through refbuf and fb from tspc_div2 |
@@ -224,6 +224,7 @@ The commands below run from the project's root on a fresh machine. `make test` i
 | `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
 | `make lock-transistors` | runs the whole loop on transistors at tt from a 50 ps phase step for 220 reference cycles, outside CI (about three hours); `build/venv/bin/python scripts/plots.py --transistors FOLDER --name NAME` draws doc/plots/lock_transistors.png from it |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
+| `make vco-tuning` | tunes the VCO to 6.4 GHz at each corner with nominal devices and writes benches/vco_tuning.json, which the iq bench's samples and the divider bench use; rerun it after any change to the VCO, its bias or div2q, or both benches fail on their frequency check |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
 The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys, Magic, xschem, OpenROAD and tclsh on the PATH, OpenROAD-flow-scripts in $FLOW_HOME, and a Python with the klayout module in $PYTHON_EXE for the layout build.
