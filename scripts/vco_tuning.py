@@ -49,7 +49,7 @@ def main(argv=None):
         print(f"vco_tuning: {error}", file=sys.stderr)
         return 1
 
-    table = {"generated_by": "scripts/vco_tuning.py, from iq bench runs with nominal devices",
+    table = {"generated_by": "scripts/vco_tuning.py, from iq bench runs with nominal devices; read by the iq and divider benches",
              "corners": records}
     TABLE.write_text(json.dumps(table, indent=2) + "\n")
     for record in records:

@@ -15,10 +15,10 @@ XCT   tail   vss    cap_cmim w=20u l=20u                        ; 0.6 pF, shorts
 * ----------------------------------------------------------------------
 * Varactor bias ladder
 * ----------------------------------------------------------------------
-XRL1  vdd    vg80   vss  rppd w=0.5u l=23u b=0                  ; 12 kohm, 20 uA string
-XRL2  vg80   vghalf vss  rppd w=0.5u l=34.5u b=0                ; 18 kohm
+XRL1  vdd    vg775  vss  rppd w=0.5u l=25.9u b=0                ; 13.5 kohm, 20 uA string
+XRL2  vg775  vghalf vss  rppd w=0.5u l=31.6u b=0                ; 16.5 kohm, lower tap lifts Kvco at vpark - 0.25 V at ss_hot
 XRL3  vghalf vss    vss  rppd w=0.5u l=57.5u b=0                ; 30 kohm
-XCL1  vg80   vss    cap_cmim w=12u l=12u                        ; 216 fF per tap
+XCL1  vg775  vss    cap_cmim w=12u l=12u                        ; 216 fF per tap
 XCL2  vghalf vss    cap_cmim w=12u l=12u
 
 * ----------------------------------------------------------------------
@@ -26,18 +26,18 @@ XCL2  vghalf vss    cap_cmim w=12u l=12u
 * ----------------------------------------------------------------------
 
 * Two main segments far apart carry most of the tuning. A segment reaches
-* mid-capacitance with vtune about 0.45 V below its gate bias for l=0.3u and
+* mid-capacitance with vtune under 0.45 V below its gate bias for l=0.4u and
 * 0.5 V below for l=0.18u, so with gates at vdd and vdd/2 the centres sit
 * near 0.75 V and 0.1 V and move with vpark. A small third segment at
-* 0.8 vdd fills the dip between them near 0.45 V.
+* 0.775 vdd fills the dip between them near 0.4 V.
 
 * segment A, gate bias vdd, longer channel to lift its centre
 XCAP  tank_p gap    cap_cmim w=26u l=26u                        ; 1 pF, about 8 x the segment
 XCAN  tank_n gan    cap_cmim w=26u l=26u
 XRAP  gap    vdd    vss  rppd w=0.5u l=154u b=0                 ; 80 kohm, keeps the tank Q
 XRAN  gan    vdd    vss  rppd w=0.5u l=154u b=0
-XVAP  vtune  gap    vtune vss sg13_lv_nmos w=24u l=0.3u ng=24 rfmode=1   ; weight set for flat Kvco at vpark + 0.25 V
-XVAN  vtune  gan    vtune vss sg13_lv_nmos w=24u l=0.3u ng=24 rfmode=1
+XVAP  vtune  gap    vtune vss sg13_lv_nmos w=18u l=0.4u ng=18 rfmode=1   ; l=0.4u at the same gate area lifts Kvco at vpark + 0.25 V at ss_hot
+XVAN  vtune  gan    vtune vss sg13_lv_nmos w=18u l=0.4u ng=18 rfmode=1
 
 * segment B, gate bias vdd/2
 XCBP  tank_p gbp    cap_cmim w=30u l=30u                        ; 1.35 pF, about 4.5 x the segment
@@ -47,11 +47,11 @@ XRBN  gbn    vghalf vss  rppd w=0.5u l=154u b=0
 XVBP  vtune  gbp    vtune vss sg13_lv_nmos w=90u l=0.18u ng=90 rfmode=1   ; 1 um fingers, Q above 20
 XVBN  vtune  gbn    vtune vss sg13_lv_nmos w=90u l=0.18u ng=90 rfmode=1
 
-* segment C, gate bias 0.8 vdd
+* segment C, gate bias 0.775 vdd
 XCCP  tank_p gcp    cap_cmim w=14u l=14u                        ; 0.3 pF, about 5 x the segment
 XCCN  tank_n gcn    cap_cmim w=14u l=14u
-XRCP  gcp    vg80   vss  rppd w=0.5u l=154u b=0
-XRCN  gcn    vg80   vss  rppd w=0.5u l=154u b=0
+XRCP  gcp    vg775  vss  rppd w=0.5u l=154u b=0
+XRCN  gcn    vg775  vss  rppd w=0.5u l=154u b=0
 XVCP  vtune  gcp    vtune vss sg13_lv_nmos w=20u l=0.18u ng=20 rfmode=1
 XVCN  vtune  gcn    vtune vss sg13_lv_nmos w=20u l=0.18u ng=20 rfmode=1
 

@@ -14,3 +14,7 @@ at vdd and uses l=0.3u, whose halo doping lifts its centre to about
 each segment, and a dip to about 200 MHz/V opened near 0.45 V. A small
 segment C at 0.8 vdd fills it. Band 4 at tt now gives 455, 461 and
 403 MHz/V.
+
+Segment A has since moved to l=0.4u and segment C to a tap at 0.775 vdd,
+which holds the spread within 9% at every corner (vco: Kvco held flat
+over the corners, section 4).
