@@ -37,3 +37,24 @@ ss, -40 C crossings, with the tail held as in lock. That comes from the
 varactor segments' positions against vpark (note "vco: Kvco peaked at
 mid-range"), not from the calibration, which holds the amplitude that
 shapes each segment.
+
+With the varactor of note "vco: Kvco held flat over the corners"
+(segment A at 18u / 0.4u, segment C at 0.775 vdd) the vco bench was run
+again at the three crossings on 2026-12-22 (runs xvco_ss_hot_high,
+xvco_ff_hot_low and xvco_ss_cold, schematic with the extracted div2q).
+The table below gives the figures that moved.
+
+================ ================= =========== ========== ============ ============
+Crossing         Swing a side (V)  Worst (%)   Device (V) Droop        Kvco spread
+                                                          (mV/us)      (%)
+================ ================= =========== ========== ============ ============
+ss, 105 C, 1.26  0.281 to 0.290    +5.3        1.540      -0.031       +4.3
+ff, 105 C, 1.14  0.272 to 0.275    -1.1        1.403      -0.293       +50.1
+ss, -40 C, 1.14  0.232 to 0.237    -15.8       1.377      -0.014       -52.2
+================ ================= =========== ========== ============ ============
+
+The flatter curve at the three corners leaves the two crossings that
+shift vdd/2 against the threshold where they were, since the segment
+centres still follow the supply and the threshold's temperature shift
+while the Kvco points follow vdd/2 alone.
+
