@@ -420,9 +420,12 @@ later steps are pending and listed in signoff/pending.
      - I/Q loop across the two converters on rising edges; larger first
        inverters.
      - iq bench row iq_outputs and cml2cmos bench row cml2cmos_iq
-       under mismatch, both pending. The first I/Q loop was taken out
-       because its own detector left 1.65 deg of sigma
-       (doc/notes/iq-loop-first-attempt.rst, iq-outputs.rst).
+       under mismatch, both pending after three attempts. The first I/Q
+       loop was taken out because its own detector left 1.65 deg of
+       sigma, and the chopped third loop because its two chop phases
+       integrate with unequal gain and its detector still leaves about
+       1.35 deg (doc/notes/iq-loop-first-attempt.rst, iq-loop-chopped.rst,
+       iq-outputs.rst).
    * - SL-6
      - The bandwidth leaves 2.5 to 5 MHz between the sign-off corners
        (2.19 to 5.93 MHz over 27 points), and the cold operating point
@@ -443,8 +446,11 @@ later steps are pending and listed in signoff/pending.
      - Rising edges only, weighted 3 to 1, sensed ahead of the muxes.
      - The first loop compared rising edges only, through halved
        clocks, ahead of the muxes (doc/notes/iq-loop-first-attempt.rst).
-       Its checks with the duty loops forced apart and across stop and
-       bypass wait for a loop that lands (iq_loop in signoff/pending).
+       The third sensed behind the muxes and held its trim on en_q, so
+       stop and bypass hold it (doc/notes/iq-loop-chopped.rst). Neither
+       landed, so the checks with the duty loops forced apart and across
+       stop and bypass wait for a loop that does (iq_loop in
+       signoff/pending).
    * - NP-2
      - An always-on amplitude loop starts at its largest tail and stresses
        the VCO, and tunes it in lock through the tail.
