@@ -314,31 +314,31 @@ in signoff/pending with their reasons.
      - Run
    * - vco_low
      - <= 6.24
-     - 5.894
-     - 0.346
+     - 5.893
+     - 0.347
      - GHz
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - vco_high
      - >= 6.56
-     - 6.803
-     - 0.243
+     - 6.816
+     - 0.256
      - GHz
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - vco_overlap
      - >= 33.34
-     - 38.36
-     - 5.02
+     - 40.29
+     - 6.95
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - divider_low
      - <= 5.9
      - 5.4
@@ -347,7 +347,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - divider_high
      - >= 6.9
      - 7.4
@@ -356,61 +356,61 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - iq_phase
      - >= -2.5 and <= 2.5
-     - 3.015
-     - -0.515
+     - 2.995
+     - -0.495
      - deg
      - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - spur
      - <= -45
-     - -95.87
-     - 50.9
+     - -95.81
+     - 50.8
      - dBc
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - spur_stretch (stretch)
      - <= -48
-     - -95.87
-     - 47.9
+     - -95.81
+     - 47.8
      - dBc
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - spur_mismatch
      - <= -45
-     - not measured
-     -
+     - -89.33
+     - 44.3
      - dBc
-     -
-     -
-     - no
-     -
+     - tt sample 1
+     - schematic
+     - yes
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - bandwidth
      - >= 2.5 and <= 5
-     - 2.772
-     - 0.272
+     - 4.566
+     - 0.434
      - MHz
-     - ss_hot
+     - ff_cold
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - peaking
      - <= 1.5
-     - 0.941
-     - 0.559
+     - 0.903
+     - 0.597
      - dB
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - lock_time
      - <= 10
      - 8.374
@@ -419,61 +419,61 @@ in signoff/pending with their reasons.
      - ss_hot
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - lor_flag
      - <= 200
-     - 109.2
-     - 90.8
+     - 109.3
+     - 90.7
      - ns
      - tt
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - jitter
      - <= 1.5
-     - 0.2753
+     - 0.2765
      - 1.22
      - ps
      - tt
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - jitter_stretch (stretch)
      - <= 1.1
-     - 0.2753
-     - 0.825
+     - 0.2765
+     - 0.824
      - ps
      - tt
      - model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - power
      - <= 36
-     - 26.65
-     - 9.35
+     - 26.72
+     - 9.28
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - lock_typical
      - <= 10
-     - 2.513
-     - 7.49
+     - 2.915
+     - 7.08
      - ps
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - lock_corners
      - <= 10
-     - 8.255
-     - 1.74
+     - 11.5
+     - -1.5
      - ps
      - ss_hot
      - schematic, div2q extracted
-     - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - no
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - lock_count
      - <= 0
      - 0
@@ -482,25 +482,25 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - lock_sign
      - >= 0.5 and <= 2
-     - 0.9442
-     - 0.444
+     - 0.943
+     - 0.443
      -
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - model_agreement
      - <= 20
-     - 10.96
-     - 9.04
+     - 9.73
+     - 10.3
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - stop_pulse
      - >= 125
      - 146
@@ -509,7 +509,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - logic_failures
      - <= 0
      - 1
@@ -518,7 +518,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - logic_unknown
      - <= 0
      - 0
@@ -527,7 +527,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - setup_slack
      - >= 0
      - 0.3488
@@ -536,7 +536,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - hold_slack
      - >= 0
      - 0.1113
@@ -545,7 +545,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - route_violations
      - <= 0
      - 0
@@ -554,7 +554,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - bias_vpark
      - >= -20 and <= 20
      - -0.0006265
@@ -563,7 +563,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - bias_start
      - <= 250
      - 126.8
@@ -572,7 +572,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - vwin_low
      - >= 0.32 and <= 0.38
      - 0.3737
@@ -581,7 +581,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - vwin_high
      - >= 0.32 and <= 0.38
      - 0.3731
@@ -590,7 +590,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - interp_width
      - <= 100
      - 36.86
@@ -599,7 +599,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - interp_tap_min
      - >= 406
      - 419.2
@@ -608,7 +608,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - interp_tap_max
      - <= 844
      - 802.9
@@ -617,7 +617,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - interp_updn_skew
      - <= 5
      - 10.65
@@ -626,7 +626,7 @@ in signoff/pending with their reasons.
      - tt sample 2
      - schematic
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - pfd_reset
      - >= 150
      - 202.6
@@ -635,7 +635,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - pfd_skew
      - >= -3 and <= 3
      - -0.7438
@@ -644,7 +644,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - pfd_gain
      - >= 1
      - 1
@@ -653,7 +653,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - pump_up
      - >= 128 and <= 192
      - 144.4
@@ -662,7 +662,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - pump_dn
      - >= 128 and <= 192
      - 143.8
@@ -671,7 +671,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - pump_match
      - <= 2
      - 1.908
@@ -680,7 +680,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - clamp_low
      - >= 0.25
      - 0.1259
@@ -689,7 +689,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - clamp_high
      - >= 0.25
      - 0.1319
@@ -698,7 +698,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - park
      - <= 5
      - 1.463
@@ -707,7 +707,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - static_offset
      - >= -0.3 and <= 0.3
      - 0.4233
@@ -716,7 +716,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - spur_corners
      - <= -45
      - -97.44
@@ -725,43 +725,43 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - device_voltage
      - <= 1.6
-     - 1.581
-     - 0.0188
+     - 1.578
+     - 0.0216
      - V
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - vco_swing
      - >= -15 and <= 15
-     - -11.48
-     - 3.52
+     - -11.6
+     - 3.4
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - vco_kvco_flat
      - >= -20 and <= 20
-     - -20.02
-     - -0.02
+     - -8.76
+     - 11.2
      - %
      - ss_hot
      - schematic, div2q extracted
-     - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - yes
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - divider_margin
      - >= 0
-     - -171.6
-     - -172
+     - -169.8
+     - -170
      - mV
      - ss_hot
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - tspc_f_max
      - >= 1
      - 3.6
@@ -770,7 +770,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - cml2cmos_duty
      - >= 47 and <= 53
      - 52.47
@@ -779,7 +779,7 @@ in signoff/pending with their reasons.
      - tt sample 4
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - cml2cmos_iq
      - >= -1 and <= 1
      - -5.76
@@ -788,7 +788,7 @@ in signoff/pending with their reasons.
      - tt, 3sigma of 10 samples
      - schematic
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - outmux_duty
      - >= 47 and <= 53
      - 50.95
@@ -797,7 +797,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - outmux_order
      - >= 0 and <= 117
      - 81.52
@@ -806,7 +806,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - outmux_bypass_skew
      - <= 78
      - 5.95
@@ -815,16 +815,16 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - iq_outputs
      - >= -2.5 and <= 2.5
-     - 14.93
-     - -12.4
+     - 18.43
+     - -15.9
      - deg
-     - tt, 3sigma of 10 samples
+     - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - duty_clk_i
      - >= 47 and <= 53
      - 50.99
@@ -833,7 +833,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - duty_clk_q
      - >= 47 and <= 53
      - 50.98
@@ -842,34 +842,34 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - iq_clk
      - >= -2.5 and <= 2.5
-     - -0.421
+     - -0.42
      - 2.08
      - deg
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - analog_power
      - <= 30
-     - 26.65
-     - 3.35
+     - 26.72
+     - 3.28
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - div2q_power
      - <= 7
-     - 6.885
-     - 0.115
+     - 6.89
+     - 0.11
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - logic_power
      - <= 4.5
      - 3.918
@@ -878,7 +878,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
    * - lor_stop
      - <= 2
      - 1.51
@@ -887,7 +887,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 09b6a06 on 2026-12-22
+     - clean-clone CI run of f545e89 on 2026-12-22
 
 .. end of results
 
@@ -903,7 +903,7 @@ delays, ripple and net current of a lock run of the transistor detector,
 interpolator and pump. The band search can leave its band up to half a
 band step and one count from the target at vpark, so each figure is given
 at the lowest, middle and highest lock point, with the pump trim that the
-logic sets there. The table below gives them from the release run of 8a3a653 on 2026-12-21.
+logic sets there. The table below gives them from the clean-clone CI run of f545e89 on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -917,33 +917,33 @@ logic sets there. The table below gives them from the release run of 8a3a653 on 
      - Peaking (dB)
    * - tt
      - lowest, middle, highest
-     - 0.388, 0.480, 0.790
-     - 396, 414, 485
-     - 194, 194, 135
-     - 4.32, 4.56, 3.60
-     - 0.60, 0.58, 0.68
+     - 0.400, 0.518, 0.775
+     - 409, 436, 528
+     - 196, 167, 137
+     - 3.80, 3.42, 3.40
+     - 0.74, 0.80, 0.80
    * - ss_hot
      - lowest, middle, highest
-     - 0.350, 0.703, 0.748
-     - 270, 534, 543
-     - 158, 111, 111
-     - 2.58, 3.77, 3.84
-     - 0.75, 0.58, 0.57
+     - 0.350, 0.644, 0.754
+     - 366, 492, 527
+     - 158, 135, 111
+     - 3.04, 3.55, 3.09
+     - 0.75, 0.68, 0.74
    * - ff_cold
      - lowest, middle, highest
-     - 0.417, 0.602, 0.823
-     - 385, 375, 379
-     - 258, 220, 181
-     - 4.96, 4.03, 3.30
-     - 0.64, 0.74, 0.85
+     - 0.432, 0.678, 0.795
+     - 411, 422, 468
+     - 261, 223, 184
+     - 4.57, 3.96, 3.60
+     - 0.76, 0.84, 0.90
 
 The middle point is the corner's own lock point. The lowest point at
 ss_hot is held at the low vwin flag, where lock is still declared. The
 control-voltage budget (the furthest lock point, the band's drift over
 -40 to 105 C, and the tolerances of vpark and of the vwin flags) closes at
-no corner: 0.291 V below vpark and 0.263 V above are needed against
-0.250 V at tt, 0.620 V and 0.251 V against 0.220 V at ss_hot, and 0.284 V
-below against 0.280 V at ff_cold, where the side above closes (0.264 V).
+no corner: 0.294 V below vpark and 0.258 V above are needed against
+0.250 V at tt, 0.351 V and 0.286 V against 0.220 V at ss_hot, and 0.307 V
+below against 0.280 V at ff_cold, where the side above closes (0.266 V).
 Where it does not close, a rail flag that persists
 a whole window after lock steps the band towards the centre with the
 outputs stopped, and the logic relocks; the logic bench's drift cases run
@@ -962,11 +962,14 @@ three lock points of each corner is drawn below.
 
 The settling run on the transistor detector, interpolator and pump, with
 the phase-domain oscillator fitted to the corner's VCO, is drawn below with
-the fitted model's step response. The runs end 2.89 ps off at tt,
-5.25 ps at ss_hot and 3.12 ps at ff_cold, and the model fitted at each
-corner (the same block runs, with the pump's net current at zero phase
-error) stays within 9.8%, 6.4% and 8.4% of the start error of the run over
-the whole settling window (the release run of 8a3a653 on 2026-12-21, limit 20%). The VCO runs of
+the fitted model's step response. The runs end 2.92 ps off at tt,
+11.5 ps at ss_hot and 1.40 ps at ff_cold (peak of the last ten cycles),
+and the model fitted at each corner (the same block runs, with the pump's
+net current at zero phase error) stays within 9.7%, 9.2% and 8.7% of the
+start error of the run over
+the whole settling window (the clean-clone CI run of f545e89 on 2026-12-22, limit 20%). At ss_hot the run ends near -8.5 ps, of
+which about -7.3 ps is the static error of the pump's net current
+(lock_corners and static_offset in signoff/pending). The VCO runs of
 both benches carry the extracted div2q as the tank's load.
 
 .. image:: plots/lock_tt.png
@@ -982,8 +985,8 @@ cycles bench runs the whole transistor deck with the extracted div2q for
 ten reference cycles, started in lock with a 50 ps phase error. It keeps
 the feedback count (count_error 0 at every corner) and its pump charge
 corrects the error with the right sign, with correction ratios of
-0.92 at tt, 0.42 at ss_hot and 1.38 at ff_cold
-(the release run of 8a3a653 on 2026-12-21).
+0.94 at tt, 1.06 at ss_hot and 1.40 at ff_cold
+(the clean-clone CI run of f545e89 on 2026-12-22).
 
 The whole loop was also run on transistors at tt by `make
 lock-transistors`, outside CI, to see it settle. Every block is a
@@ -1042,7 +1045,7 @@ from .noise at frozen bias points and simulated sensitivities, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's sensitivity comes from small charge kicks at several
 phases of its cycle in one transient. The table below gives the estimate
-by source at the corner's own lock point, in fs rms, from the release run of 8a3a653 on 2026-12-21.
+by source at the corner's own lock point, in fs rms, from the clean-clone CI run of f545e89 on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -1052,45 +1055,45 @@ by source at the corner's own lock point, in fs rms, from the release run of 8a3
      - ss_hot
      - ff_cold
    * - reference path
-     - 52
-     - 83
+     - 51
+     - 82
      - 32
    * - detector, interpolator and pump
-     - 213
-     - 372
+     - 216
+     - 341
      - 132
    * - pump bias
      - 8
-     - 19
+     - 15
      - 5
    * - filter resistors
-     - 73
-     - 141
-     - 66
+     - 80
+     - 128
+     - 60
    * - VCO
-     - 91
-     - 156
-     - 69
+     - 107
+     - 163
+     - 66
    * - VCO tail bias
-     - 81
-     - 135
-     - 134
-   * - feedback dividers
-     - 62
-     - 111
-     - 37
-   * - cml2cmos and outmux
-     - 64
-     - 137
      - 30
+     - 43
+     - 9
+   * - feedback dividers
+     - 67
+     - 104
+     - 49
+   * - cml2cmos and outmux
+     - 61
+     - 99
+     - 31
    * - total
      - 276
-     - 489
-     - 218
+     - 434
+     - 172
 
 The total at tt, 0.28 ps, meets the 1.5 ps limit and the 1.1 ps stretch
 row. The VCO tail takes nbias through its own filter (vco_bias), which
-brought its row at tt from 195 fs to under 100 fs.
+brought its row at tt from 195 fs to 30 fs with the tail held.
 
 The phase noise at the 3.2 GHz output by source at tt, from the same
 estimate, is drawn below. The in-band floor comes from the detector,
@@ -1104,7 +1107,7 @@ interpolator and pump.
 The reference spur at 400 MHz offset is computed from the pump current of
 a lock run through the filter's transimpedance and the Kvco of each lock
 point, scaled by the trimmed pump current, and divided by 2 for the
-3.2 GHz output. The worst lock point gives -110.6 dBc at tt, -110.0 dBc at ss_hot and -95.6 dBc at ff_cold (the release run of 8a3a653 on 2026-12-21),
+3.2 GHz output. The worst lock point gives -110.5 dBc at tt, -106.1 dBc at ss_hot and -95.8 dBc at ff_cold (the clean-clone CI run of f545e89 on 2026-12-22),
 against the -45 dBc limit and the -48 dBc stretch row.
 
 The spur bench also runs the same detector, pump and filter with all four
@@ -1112,7 +1115,7 @@ pump units switched by tap 0 of the interpolator, so that the same charge
 arrives in one packet with the same total pump current and bandwidth. The
 comparison below, at vctrl = vdd/2 with nominal devices, is the one that
 "Integrated Phase Locked Loop and ILFD with VCO for Robotics Transmitter"
-(its abstract) makes for its four-stage interpolator (the release run of 8a3a653 on 2026-12-21).
+(its abstract) makes for its four-stage interpolator (the clean-clone CI run of f545e89 on 2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -1123,23 +1126,23 @@ comparison below, at vctrl = vdd/2 with nominal devices, is the one that
      - Spur, interpolated (dBc)
      - Spur, tap 0 alone (dBc)
    * - tt
-     - 0.056
-     - 0.658
-     - -115.3
-     - -94.0
+     - 0.060
+     - 0.648
+     - -114.9
+     - -94.2
    * - ss_hot
-     - 0.194
-     - 0.788
-     - -106.5
-     - -94.4
+     - 0.191
+     - 0.810
+     - -106.7
+     - -94.2
    * - ff_cold
-     - 0.349
-     - 0.983
-     - -97.6
-     - -88.6
+     - 0.357
+     - 0.977
+     - -97.4
+     - -88.7
 
-Spreading the charge over four taps lowers the spur by 21.3 dB at tt,
-12.1 dB at ss_hot and 9.0 dB at ff_cold, against the 6 dB that the paper
+Spreading the charge over four taps lowers the spur by 20.7 dB at tt,
+12.5 dB at ss_hot and 8.8 dB at ff_cold, against the 6 dB that the paper
 reports for its own interpolator. The gain is smaller at the corners
 because the taps' pulses no longer cancel as well when their widths and
 delays move (interp_updn_skew in signoff/pending).
@@ -1152,8 +1155,8 @@ searches the band in four counted steps, closes the loop and declares lock
 after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
 or late, lock comes after 8.33 to 8.37 us (limit 10 us), and the
-loss-of-reference flag rises 106 to 110 ns after the last reference edge
-(limit 200 ns), both in the release run of 8a3a653 on 2026-12-21. The waveforms below come from the
+loss-of-reference flag rises 107 to 109 ns after the last reference edge
+(limit 200 ns), both in the clean-clone CI run of f545e89 on 2026-12-22. The waveforms below come from the
 logic bench's loss-of-reference case at tt: lor rises, the pump parks, both
 outputs stop, and the loop searches and relocks when the reference
 returns.
@@ -1169,7 +1172,7 @@ zero-volt source on each block's supply gives its share. The coil's centre
 tap feeds the oscillator core, so the coil counts with the VCO. The
 logic's power comes from the flow bench at typical (1.2 V, 25 C) with
 every input toggling 0.1 times a cycle of its clock. The table below gives
-both (the clean-clone CI run of 09b6a06 on 2026-12-22), in mW.
+both (the clean-clone CI run of f545e89 on 2026-12-22), in mW.
 
 .. list-table::
    :header-rows: 1
@@ -1208,16 +1211,16 @@ both (the clean-clone CI run of 09b6a06 on 2026-12-22), in mW.
      - 0.150
    * - vco_bias, amplitude calibration
      - 0.517
-     - 0.395
+     - 0.394
      - 0.678
    * - vco and coil
-     - 3.217
-     - 3.216
-     - 3.466
+     - 3.285
+     - 3.288
+     - 3.521
    * - div2q
-     - 6.885
-     - 5.465
-     - 9.026
+     - 6.890
+     - 5.464
+     - 9.023
    * - cml_div2 to 1.6 GHz
      - 1.774
      - 1.377
@@ -1239,33 +1242,33 @@ both (the clean-clone CI run of 09b6a06 on 2026-12-22), in mW.
      - 0.038
      - 0.049
    * - cml2cmos, I and Q
-     - 3.554
+     - 3.555
      - 2.608
      - 4.689
    * - outmux_enable
      - 0.384
-     - 0.334
+     - 0.333
      - 0.440
    * - outmux, I and Q
      - 2.070
      - 1.746
      - 2.364
    * - analog IP
-     - 26.649
-     - 21.757
-     - 33.592
+     - 26.722
+     - 21.828
+     - 33.644
    * - control logic, routed
      - 3.918
      - not run
      - not run
    * - total
-     - 30.57
+     - 30.64
      - -
      - -
 
-The analog IP draws 26.6 mW at tt against its 30 mW budget, and with the
+The analog IP draws 26.7 mW at tt against its 30 mW budget, and with the
 logic the IP draws 30.6 mW against the 36 mW limit. div2q draws
-6.88 mW against its 7 mW budget now that its latches take their current
+6.89 mW against its 7 mW budget now that its latches take their current
 from tail sources, and cml_load, the copy of the first cml_div2's clock
 input that loads Q as that divider loads I, costs 1.79 mW.
 
@@ -1287,8 +1290,8 @@ the IP. Every bench of the IP that holds div2q simulates its extraction.
 The drawn block covers 51.2 um x 99.95 um, 5117 um² (its bounding box),
 and carries 379.5 fF of extracted wiring capacitance, 23.9 to 24.0 fF on
 each output (extraction of the redrawn block, 2026-12-22). The table below
-gives its figures on the extracted layout in the clean-clone CI run of
-09b6a06 on 2026-12-22, each as tt, ss_hot, ff_cold.
+gives its figures on the extracted layout in the clean-clone CI run of f545e89 on 2026-12-22,
+each as tt, ss_hot, ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -1307,10 +1310,10 @@ gives its figures on the extracted layout in the clean-clone CI run of
      - 7.4, 7.4, 7.4 (top of the sweep)
    * - I/Q phase error, mean -/+ 3 sigma of 10 samples (deg)
      - within 2.5
-     - -1.09 / 1.53, -2.25 / 3.02, -0.88 / 1.22
+     - -1.06 / 1.50, -2.24 / 2.99, -0.86 / 1.19
    * - stacked-device margin (mV)
      - 0 or more
-     - -117.5, -171.6, -81.6
+     - -115.2, -169.8, -81.4
 
 The I/Q error at ss_hot and the stacked-device margin are not met and
 stand in signoff/pending.
@@ -1319,7 +1322,7 @@ stand in signoff/pending.
    :width: 60%
 
 The routed control logic covers 38,235 um² of standard cells in a
-299 um square core at 50% utilisation (flow bench, the release run of 8a3a653 on 2026-12-21). The other
+299 um square core at 50% utilisation (flow bench, the clean-clone CI run of f545e89 on 2026-12-22). The other
 analog blocks are not drawn, so no total area of the IP is given.
 
 12 Control logic implementation
@@ -1331,7 +1334,7 @@ configuration in flow/config.mk and the constraints in
 flow/constraint.sdc. The flow repairs at the slow and fast corners, and
 the flow bench then times the routed design once for each corner with
 that corner's Liberty alone and the 5% derate. The table below gives its
-figures (the release run of 8a3a653 on 2026-12-21).
+figures (the clean-clone CI run of f545e89 on 2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -1361,7 +1364,7 @@ figures (the release run of 8a3a653 on 2026-12-21).
    * - power at typical
      - 3.92 mW, inputs toggling 0.1 times a clock cycle
    * - flow run time
-     - 9.5 minutes on two threads
+     - 4.5 minutes on two threads
 
 Both corners are timed on the flow's one extraction at nominal RC.
 doc/notes/logic-flow.rst gives the settings that the kit needed.
@@ -1370,24 +1373,22 @@ doc/notes/logic-flow.rst gives the settings that the kit needed.
 ===========
 
 CI runs `make test`, then `signoff run` on signoff/div2q.toml and
-signoff/pll.toml, from a clean clone. The figures of sections 4, 10 and 11
-come from the clean-clone CI run of 09b6a06 on 2026-12-22, which took
-2753 s on 8 cores with 12.5 bench minutes for div2q and 276.2 for the IP
-(scripts/bench_minutes.py), against 260 for this step and 200 planned
-(doc/notes/bench-minutes.rst, bench_minutes in signoff/pending). The iq
-bench took 105 of those minutes over its 30 samples, settle 11.4 to 14.1
-minutes a corner and cycles 10.5 to 12.2.
+signoff/pll.toml, from a clean clone. The figures of sections 4 to 12
+come from the clean-clone CI run of f545e89 on 2026-12-22, except the
+whole loop on transistors of section 6, and that run took 2508 s on 8 cores with 11.9 bench minutes for div2q and 253.3 for the IP
+(scripts/bench_minutes.py), 265.2 in all against 260 for this step and
+200 planned (doc/notes/bench-minutes.rst, bench_minutes in
+signoff/pending). The iq bench took 76.9 of those minutes over its 30
+samples, settle 11.2 to 13.8 minutes a corner and cycles 10.2 to 12.2.
 
 In that run signoff/div2q.toml ended SIGNOFF PASS. signoff/pll.toml ended
-SIGNOFF FAIL, because the spur bench's mismatch run of sample 7 at tt
-stopped on a log line that the solver's notes had split; every other
-failure was listed in signoff/pending. The bench now reads its figures
-from ngspice's standard output alone, and the eight samples at tt gave
--96.5 to -89.3 dBc when run again (signoff sim spur at tt with its
-samples, 2026-12-22). The rows not met are listed with their reasons in
-the README (section 2.1) and in signoff/pending. Of them, only the clamp
-rows carry the records of three attempts that let a row stand at a
-release, so no release is cut.
+SIGNOFF FAIL on one row that was not yet listed: lock_corners read
+11.5 ps at ss_hot with the flatter varactor, against 8.26 ps before, and
+it is now in signoff/pending with its cause. Every other failure was
+listed. The rows not met are listed with their reasons in the README
+(section 2.1) and in signoff/pending. Of them, only the clamp rows carry
+the records of three attempts that let a row stand at a release, so no
+release is cut.
 
 
 14 Design files

@@ -132,6 +132,26 @@ and corner that a row judges.
        cml2cmos deck carries the I/Q loop in the same transient as the duty
        loops.
 
+The first cut of the iq bench is in place. Every sample and the divider
+bench run the VCO at the band, vtune and held tail that the nominal
+devices need at the corner, from benches/vco_tuning.json (make
+vco-tuning), and no longer repeat the calibration and the tuning sweep.
+Over the first four samples at tt the I/Q figures moved by at most 0.05
+degrees against the samples tuned in their own run (signoff sim iq,
+2026-12-22, build/iq_table_tt against the clean-clone CI run of
+09b6a06). The clean-clone CI run of f545e89 printed 253.3 minutes for the
+IP and 11.9 for div2q, 265.2 in all: the iq bench fell from 104.3 to 76.9
+minutes, while the spur, vco, model and outmux benches took 1.3 to 3.1
+minutes more each than in the run of 09b6a06 at the same design.
+
+Starting each sample's duty loops from the nominal devices' settled
+controls was tried next, so that the iq run could end at 24 ns and measure
+from 16 ns. It did not reproduce the full run: over the first two samples
+at each corner the output figure moved by up to 3.9 degrees at ss_hot and
+1.1 degrees at tt (signoff sim iq, 2026-12-22, build/iqpre_*), because a
+sample's own mismatch moves its control further than the loop recovers in
+16 ns. It was not taken.
+
 The settle bench is the hardest cut. Its length is set by the loop's
 slow mode and its step count by about 110 time points a reference cycle
 at the detector and interpolator (doc/notes/settle-run-time.rst), and a

@@ -29,92 +29,92 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 
 | Row | Limit | Figure | Margin | Unit | Corner | Source | Met | Run |
 |---|---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.894 | 0.346 | GHz | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| vco_high | >= 6.56 | 6.803 | 0.243 | GHz | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| vco_overlap | >= 33.34 | 38.36 | 5.02 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| divider_low | <= 5.9 | 5.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| divider_high | >= 6.9 | 7.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| iq_phase | >= -2.5 and <= 2.5 | 3.015 | -0.515 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| spur | <= -45 | -95.87 | 50.9 | dBc | ff_cold | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| spur_stretch (stretch) | <= -48 | -95.87 | 47.9 | dBc | ff_cold | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| spur_mismatch | <= -45 | not measured |  | dBc |  |  | no |  |
-| bandwidth | >= 2.5 and <= 5 | 2.772 | 0.272 | MHz | ss_hot | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| peaking | <= 1.5 | 0.941 | 0.559 | dB | ff_cold | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| lock_time | <= 10 | 8.374 | 1.63 | us | ss_hot | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| lor_flag | <= 200 | 109.2 | 90.8 | ns | tt | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| jitter | <= 1.5 | 0.2753 | 1.22 | ps | tt | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| jitter_stretch (stretch) | <= 1.1 | 0.2753 | 0.825 | ps | tt | model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| power | <= 36 | 26.65 | 9.35 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| lock_typical | <= 10 | 2.513 | 7.49 | ps | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| lock_corners | <= 10 | 8.255 | 1.74 | ps | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| lock_count | <= 0 | 0 | 0 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| lock_sign | >= 0.5 and <= 2 | 0.9442 | 0.444 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| model_agreement | <= 20 | 10.96 | 9.04 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| stop_pulse | >= 125 | 146 | 21 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| logic_failures | <= 0 | 1 | -1 |  | tt | logic bench on the model | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| logic_unknown | <= 0 | 0 | 0 |  | tt | logic bench on the model | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| setup_slack | >= 0 | 0.3488 | 0.349 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| hold_slack | >= 0 | 0.1113 | 0.111 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| route_violations | <= 0 | 0 | 0 |  | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | 20 | mV | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| bias_start | <= 250 | 126.8 | 123 | ns | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | 0.00635 | V | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | 0.00694 | V | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| interp_width | <= 100 | 36.86 | 63.1 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| interp_tap_min | >= 406 | 419.2 | 13.2 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| interp_tap_max | <= 844 | 802.9 | 41.1 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| interp_updn_skew | <= 5 | 10.65 | -5.65 | ps | tt sample 2 | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| pfd_reset | >= 150 | 202.6 | 52.6 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| pfd_skew | >= -3 and <= 3 | -0.7438 | 2.26 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| pfd_gain | >= 1 | 1 | 0 |  | tt | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| pump_up | >= 128 and <= 192 | 144.4 | 16.4 | uA | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| pump_dn | >= 128 and <= 192 | 143.8 | 15.8 | uA | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| pump_match | <= 2 | 1.908 | 0.0919 | % | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| clamp_low | >= 0.25 | 0.1259 | -0.124 | V | ff_cold | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| clamp_high | >= 0.25 | 0.1319 | -0.118 | V | ff_cold | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| park | <= 5 | 1.463 | 3.54 | mV | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| static_offset | >= -0.3 and <= 0.3 | 0.4233 | -0.123 | uA | ss_hot | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| spur_corners | <= -45 | -97.44 | 52.4 | dBc | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| device_voltage | <= 1.6 | 1.581 | 0.0188 | V | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| vco_swing | >= -15 and <= 15 | -11.48 | 3.52 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| vco_kvco_flat | >= -20 and <= 20 | -20.02 | -0.02 | % | ss_hot | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| divider_margin | >= 0 | -171.6 | -172 | mV | ss_hot | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| tspc_f_max | >= 1 | 3.6 | 2.6 | GHz | tt | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | 0.533 | % | tt sample 4 | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | -4.76 | deg | tt, 3sigma of 10 samples | schematic | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| outmux_duty | >= 47 and <= 53 | 50.95 | 2.05 | % | tt | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| outmux_order | >= 0 and <= 117 | 81.52 | 35.5 | ps | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| outmux_bypass_skew | <= 78 | 5.95 | 72 | ps | ff_cold | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| iq_outputs | >= -2.5 and <= 2.5 | 14.93 | -12.4 | deg | tt, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| duty_clk_i | >= 47 and <= 53 | 50.99 | 2.01 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| duty_clk_q | >= 47 and <= 53 | 50.98 | 2.02 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| iq_clk | >= -2.5 and <= 2.5 | -0.421 | 2.08 | deg | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| analog_power | <= 30 | 26.65 | 3.35 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| div2q_power | <= 7 | 6.885 | 0.115 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| logic_power | <= 4.5 | 3.918 | 0.582 | mW | tt | routed logic, slow and fast | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
-| lor_stop | <= 2 | 1.51 | 0.49 | ns | ss_hot | schematic | yes | clean-clone CI run of 09b6a06 on 2026-12-22 |
+| vco_low | <= 6.24 | 5.893 | 0.347 | GHz | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| vco_high | >= 6.56 | 6.816 | 0.256 | GHz | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| vco_overlap | >= 33.34 | 40.29 | 6.95 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| divider_low | <= 5.9 | 5.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| divider_high | >= 6.9 | 7.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| iq_phase | >= -2.5 and <= 2.5 | 2.995 | -0.495 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| spur | <= -45 | -95.81 | 50.8 | dBc | ff_cold | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| spur_stretch (stretch) | <= -48 | -95.81 | 47.8 | dBc | ff_cold | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| spur_mismatch | <= -45 | -89.33 | 44.3 | dBc | tt sample 1 | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| bandwidth | >= 2.5 and <= 5 | 4.566 | 0.434 | MHz | ff_cold | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| peaking | <= 1.5 | 0.903 | 0.597 | dB | ff_cold | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| lock_time | <= 10 | 8.374 | 1.63 | us | ss_hot | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| lor_flag | <= 200 | 109.3 | 90.7 | ns | tt | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| jitter | <= 1.5 | 0.2765 | 1.22 | ps | tt | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| jitter_stretch (stretch) | <= 1.1 | 0.2765 | 0.824 | ps | tt | model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| power | <= 36 | 26.72 | 9.28 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| lock_typical | <= 10 | 2.915 | 7.08 | ps | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| lock_corners | <= 10 | 11.5 | -1.5 | ps | ss_hot | schematic, div2q extracted | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| lock_count | <= 0 | 0 | 0 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| lock_sign | >= 0.5 and <= 2 | 0.943 | 0.443 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| model_agreement | <= 20 | 9.73 | 10.3 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| stop_pulse | >= 125 | 146 | 21 | ps | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| logic_failures | <= 0 | 1 | -1 |  | tt | logic bench on the model | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| logic_unknown | <= 0 | 0 | 0 |  | tt | logic bench on the model | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| setup_slack | >= 0 | 0.3488 | 0.349 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| hold_slack | >= 0 | 0.1113 | 0.111 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| route_violations | <= 0 | 0 | 0 |  | tt | routed logic, slow and fast | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | 20 | mV | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| bias_start | <= 250 | 126.8 | 123 | ns | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | 0.00635 | V | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | 0.00694 | V | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| interp_width | <= 100 | 36.86 | 63.1 | ps | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| interp_tap_min | >= 406 | 419.2 | 13.2 | ps | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| interp_tap_max | <= 844 | 802.9 | 41.1 | ps | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| interp_updn_skew | <= 5 | 10.65 | -5.65 | ps | tt sample 2 | schematic | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| pfd_reset | >= 150 | 202.6 | 52.6 | ps | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| pfd_skew | >= -3 and <= 3 | -0.7438 | 2.26 | ps | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| pfd_gain | >= 1 | 1 | 0 |  | tt | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| pump_up | >= 128 and <= 192 | 144.4 | 16.4 | uA | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| pump_dn | >= 128 and <= 192 | 143.8 | 15.8 | uA | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| pump_match | <= 2 | 1.908 | 0.0919 | % | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| clamp_low | >= 0.25 | 0.1259 | -0.124 | V | ff_cold | schematic | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| clamp_high | >= 0.25 | 0.1319 | -0.118 | V | ff_cold | schematic | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| park | <= 5 | 1.463 | 3.54 | mV | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| static_offset | >= -0.3 and <= 0.3 | 0.4233 | -0.123 | uA | ss_hot | schematic | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| spur_corners | <= -45 | -97.44 | 52.4 | dBc | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| device_voltage | <= 1.6 | 1.578 | 0.0216 | V | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| vco_swing | >= -15 and <= 15 | -11.6 | 3.4 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| vco_kvco_flat | >= -20 and <= 20 | -8.76 | 11.2 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| divider_margin | >= 0 | -169.8 | -170 | mV | ss_hot | schematic, div2q extracted | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| tspc_f_max | >= 1 | 3.6 | 2.6 | GHz | tt | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | 0.533 | % | tt sample 4 | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | -4.76 | deg | tt, 3sigma of 10 samples | schematic | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| outmux_duty | >= 47 and <= 53 | 50.95 | 2.05 | % | tt | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| outmux_order | >= 0 and <= 117 | 81.52 | 35.5 | ps | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| outmux_bypass_skew | <= 78 | 5.95 | 72 | ps | ff_cold | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| iq_outputs | >= -2.5 and <= 2.5 | 18.43 | -15.9 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of f545e89 on 2026-12-22 |
+| duty_clk_i | >= 47 and <= 53 | 50.99 | 2.01 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| duty_clk_q | >= 47 and <= 53 | 50.98 | 2.02 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| iq_clk | >= -2.5 and <= 2.5 | -0.42 | 2.08 | deg | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| analog_power | <= 30 | 26.72 | 3.28 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| div2q_power | <= 7 | 6.89 | 0.11 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| logic_power | <= 4.5 | 3.918 | 0.582 | mW | tt | routed logic, slow and fast | yes | clean-clone CI run of f545e89 on 2026-12-22 |
+| lor_stop | <= 2 | 1.51 | 0.49 | ns | ss_hot | schematic | yes | clean-clone CI run of f545e89 on 2026-12-22 |
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending. The table above comes from the clean-clone CI run of 09b6a06 on 2026-12-22, in which the spur bench's mismatch run of sample 7 at tt stopped on a log line split by the solver's notes, so spur_mismatch has no figure there; the bench now reads its figures from ngspice's standard output alone, and the same eight samples at tt then gave -96.5 to -89.3 dBc (signoff sim spur at tt with its samples, 2026-12-22). The settling run (transistor detector, interpolator, pump and filter, phase-domain oscillator and dividers fitted at the corner) starts at least 100 ps off in the band the search leaves and ends 2.51 ps off at tt, 8.26 ps at ss_hot and 1.40 ps at ff_cold, and the model fitted at the same corner follows it within 11.0%, 9.3% and 10.5% of the start error. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.94 at tt, 1.06 at ss_hot, 1.40 at ff_cold), and the analog IP draws 26.6 mW at tt, of which div2q takes 6.9 mW. The model gives 2.77 to 4.53 MHz of bandwidth and at most 0.94 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.9 dBc at worst, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). The routed control logic draws 3.92 mW at typical, so the IP draws 30.6 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point; its sections that the run did not rewrite still carry the figures of the release run of 8a3a653 where they say so.
+Every row that a run gives is met but those listed in signoff/pending. The table above comes from the clean-clone CI run of f545e89 on 2026-12-22. The settling run (transistor detector, interpolator, pump and filter, phase-domain oscillator and dividers fitted at the corner) starts at least 100 ps off in the band the search leaves and ends 2.92 ps off at tt, 11.5 ps at ss_hot and 1.40 ps at ff_cold, and the model fitted at the same corner follows it within 9.7%, 9.2% and 8.7% of the start error. At ss_hot about 7.3 ps of the end error is the static error of the pump's net current, so lock_corners is listed with static_offset. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.94 at tt, 1.06 at ss_hot, 1.40 at ff_cold), and the analog IP draws 26.7 mW at tt, of which div2q takes 6.9 mW. The model gives 3.04 to 4.57 MHz of bandwidth and at most 0.90 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.8 dBc at worst with nominal devices and -89.3 dBc at worst over eight mismatch samples at tt, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). The routed control logic draws 3.92 mW at typical, so the IP draws 30.6 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point.
 
-The clock path holds its swing over corners. The VCO's tail is set by an amplitude calibration while the loop is parked and held from loop close, so the swing a side at vpark lies within -11.5% to +8.9% of 0.275 V over every band and corner and no device passes 1.59 V, start-up included. div2q and cml_div2 take their current from tail sources, and the whole chain divides from 5.4 to 7.4 GHz, the ends of the sweep, at every corner behind the calibrated VCO on the extracted div2q. The redrawn div2q holds iq_phase within 1.53 deg at tt and 1.22 deg at ff_cold, but reaches 3.02 deg at ss_hot. The outputs' I/Q phase under mismatch, judged for the first time (iq_outputs), misses by far: the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg, and the first I/Q loop across the converters was taken out (doc/notes/iq-loop-first-attempt.rst). The stacked devices of the real-tail latches still reach triode at the clock peak (divider_margin).
+The clock path holds its swing over corners. The VCO's tail is set by an amplitude calibration while the loop is parked and held from loop close, so the swing a side at vpark lies within -11.6% to +8.8% of 0.275 V over every band and corner and no device passes 1.58 V, start-up included. The varactor's longer upper segment and lower middle tap hold Kvco within -8.8% to +8.0% of its value at vpark over vpark -/+ 0.25 V at every corner with the tail held (doc/notes/vco-kvco-flat.rst). div2q and cml_div2 take their current from tail sources, and the whole chain divides from 5.4 to 7.4 GHz, the ends of the sweep, at every corner behind the calibrated VCO on the extracted div2q. The redrawn div2q holds iq_phase within 1.50 deg at tt and 1.19 deg at ff_cold, but reaches 2.99 deg at ss_hot. The outputs' I/Q phase under mismatch (iq_outputs) misses by far: the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg. Two I/Q loops across the converters were built and taken out, the first because its own detector left 1.65 deg of sigma and the third, with a chopped detector sensing behind the muxes, because its two chop phases integrate with unequal gain and it hardly trimmed (doc/notes/iq-loop-first-attempt.rst, doc/notes/iq-loop-chopped.rst). The stacked devices of the real-tail latches still reach triode at the clock peak (divider_margin).
 
 The whole loop on transistors at tt was run by `make lock-transistors` outside CI from a 50 ps phase step (run of 5bdec6f, measured again from its record after the bench's log check tripped on the deck title). It kept the feedback count and brought the error from a peak of 63.2 ps down to 16.4 ps after 87 cycles, still falling, so it had not settled within 5 ps when it ended (doc/plots/lock_transistors.png, doc/notes/lock-transistors.rst). It stays listed as loop_transistors_tt, and a run of 220 cycles is next.
 
-The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the clean-clone CI run of 09b6a06.
+The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the clean-clone CI run of f545e89.
 
 ### 2.1 Open rows
 
-The rows below are missed in the clean-clone CI run of 09b6a06 on 2026-12-22 (2753 s on 8 cores, 276.2 bench minutes for the IP and 12.5 for div2q; div2q ended SIGNOFF PASS). Each is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
+The rows below are missed in the clean-clone CI run of f545e89 on 2026-12-22 (2508 s on 8 cores, 253.3 bench minutes for the IP and 11.9 for div2q; div2q ended SIGNOFF PASS, and pll failed only on lock_corners at ss_hot, which was not yet listed and now is). Each is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
 
 | Row | Figure in the run | Reason | Attempts |
 |---|---|---|---|
-| iq_phase | 3.02 deg at ss_hot (within 2.5); met at tt and ff_cold | div2q's latch offset against its clock steering at ss_hot | three on the real-tail circuit, one drawing |
-| iq_outputs | 14.9 deg at tt (within 2.5) | the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg | two (an I/Q loop across the converters, a larger first inverter) |
-| cml2cmos_iq | -5.76 deg at tt, 3 sigma (within 1) | the converters' own mismatch; the loop's detector left 1.65 deg of sigma | five, an offset-cancelling detector is next |
-| divider_margin | -171.6 mV at ss_hot (at least 0) | the real-tail latch's stack leaves the clock pair and tail about 0.3 V at 1.14 V | three on the real tail |
-| vco_kvco_flat | -20.02% at ss_hot (within 20%) | the varactors' tuning curve with the tail held | none |
+| lock_corners | 11.5 ps at ss_hot (at most 10); met at tt and ff_cold | about 7.3 ps is the static error of the pump's net current at ss_hot | none yet |
+| iq_phase | 2.99 deg at ss_hot (within 2.5); met at tt and ff_cold | div2q's latch offset against its clock steering at ss_hot | three on the real-tail circuit, one drawing |
+| iq_outputs | 18.4 deg at ss_hot (within 2.5) | the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg | three (an I/Q loop across the converters, a larger first inverter, a chopped loop behind the muxes) |
+| cml2cmos_iq | -5.76 deg at tt, 3 sigma (within 1) | the converters' own mismatch; both loops' detectors kept 1.35 to 1.65 deg of sigma of their own | three recorded, a loop with equal gain in both chop phases is next |
+| divider_margin | -169.8 mV at ss_hot (at least 0) | the real-tail latch's stack leaves the clock pair and tail about 0.3 V at 1.14 V | three on the real tail |
 | static_offset | +0.423 uA at ss_hot, -0.344 uA at ff_cold (within 0.3) | the switches' channel charge split follows process and temperature | three |
 | interp_updn_skew | 10.65 ps at tt sample 2 (at most 5) | mismatch along each delay line | two |
 | clamp_low, clamp_high | 0.126 V and 0.132 V at ff_cold (at least 0.25) | a one-pole clamp that keeps pump_match holds about 0.12 V | three, out of reach |
@@ -164,15 +164,15 @@ Each differential pair is one multi-finger device whose even strips are the shar
 
 The drawn div2q covers 51.2 um x 99.95 um, 5117 um² (its bounding box, 6667 um² in the first drawing), and carries 379.5 fF of extracted wiring capacitance in all, with 23.94 and 24.04 fF on i_p and i_n, 23.88 and 23.97 fF on q_p and q_n, and 27.0 and 27.5 fF on the clock gates (extraction of the redrawn block, 2026-12-22). The first drawing had 27 to 28 fF on each Q output against 23 to 24 fF on I. 
 
-The table below gives its figures on the extracted layout in the clean-clone CI run of 09b6a06 on 2026-12-22 (signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain, I/Q and margin), each as tt, ss_hot, ff_cold.
+The table below gives its figures on the extracted layout in the clean-clone CI run of f545e89 on 2026-12-22 (signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain, I/Q and margin), each as tt, ss_hot, ff_cold.
 
 | Figure | Limit | Extracted layout |
 |---|---|---|
 | div2q alone, highest frequency halved into I and Q (GHz) | >= 6.9 | 8.4 or more at each corner (the top of the sweep) |
 | whole chain, lowest frequency divided (GHz) | <= 5.9 | 5.4, 5.4, 5.4 (the bottom of the sweep) |
 | whole chain, highest frequency divided (GHz) | >= 6.9 | 7.4, 7.4, 7.4 (the top of the sweep) |
-| I/Q phase error, mean -/+ 3 sigma of 10 samples (deg) | within 2.5 | -1.09 / 1.53, -2.25 / 3.02, -0.88 / 1.22 |
-| stacked-device margin (mV) | >= 0 | -117.5, -171.6, -81.6 |
+| I/Q phase error, mean -/+ 3 sigma of 10 samples (deg) | within 2.5 | -1.06 / 1.50, -2.24 / 2.99, -0.86 / 1.19 |
+| stacked-device margin (mV) | >= 0 | -115.2, -169.8, -81.4 |
 | div2q power at tt, in lock (mW) | <= 7 | 6.89 |
 
 The I/Q error at ss_hot and the stacked-device margin stay in signoff/pending.
