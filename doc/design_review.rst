@@ -474,7 +474,10 @@ later steps are pending and listed in signoff/pending.
        200, and a printed sum of at most 260, 230, 215 and 200 at the end
        of each step.
      - doc/notes/bench-minutes.rst and the sum that .ci/run prints
-       (bench_minutes in signoff/pending while it is over).
+       (bench_minutes in signoff/pending while it is over). The iq and
+       divider benches run the VCO at the nominal tuning of a generated
+       table, and the clean-clone CI run of f545e89 printed 265.2
+       minutes against 260 for this step.
    * - NP-5
      - A fixed window count passes a free-running VCO within 0.03 to
        0.05%, and the relock after a loss of reference skips a wait for
