@@ -113,8 +113,9 @@ crossings:
 	  grep -E "^row " build/signoff/crossing_$$name.log || true; \
 	done
 
-# The iq bench's VCO tuning at each corner with nominal devices, written to
-# benches/vco_tuning.json; rerun whenever the VCO, its bias or div2q changes.
+# The VCO's tuning for 6.4 GHz and every band's calibration at vpark at
+# each corner with nominal devices, written to benches/vco_tuning.json;
+# rerun whenever the VCO, its bias or div2q changes.
 vco-tuning: venv layout
 	$(PYTHON) scripts/vco_tuning.py
 

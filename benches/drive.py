@@ -317,9 +317,9 @@ def corner_key(environ=os.environ):
         raise DriveError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
 
 
-def table_tuning(key, path=TUNING):
-    """(band, vtune, hold) of the nominal VCO at the corner from the table, or None
-    when the table has no record of that corner."""
+def table_record(key, path=TUNING):
+    """The table's record of the corner, or None when the table has no record of it.
+    Its band, vtune and tail bias are checked; other fields are the reader's."""
     try:
         records = json.loads(Path(path).read_text())["corners"]
         for record in records:
@@ -328,10 +328,19 @@ def table_tuning(key, path=TUNING):
                 band, vtune, hold = int(record["band"]), float(record["vtune"]), float(record["hold"])
                 if not 0 <= band <= 7 or not 0 < vtune < key["vdd"] or not 0 < hold < key["vdd"]:
                     raise DriveError(f"{path}: record out of range: {record}")
-                return band, vtune, hold
+                return record
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise DriveError(f"{path}: unreadable tuning table ({error})") from None
     return None
+
+
+def table_tuning(key, path=TUNING):
+    """(band, vtune, hold) of the nominal VCO at the corner from the table, or None
+    when the table has no record of that corner."""
+    record = table_record(key, path)
+    if record is None:
+        return None
+    return int(record["band"]), float(record["vtune"]), float(record["hold"])
 
 
 def nominal_tuning(corner, environ=os.environ):

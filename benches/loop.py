@@ -29,6 +29,7 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(ROOT / "model"))
 
+import drive  # noqa: E402
 import loop_design  # noqa: E402
 import loop_measure as lm  # noqa: E402
 import model_fit  # noqa: E402
@@ -201,11 +202,53 @@ CONTROL_TAIL = """rusage all
 # Oscillator gain at the corner
 # ----------------------------------------------------------------------
 
+# The calibration decks read every band at vpark with park high and the
+# held sweep reads 0.07 to 0.10% higher at vpark, so a band frequency from
+# the table that sits further from the bench's own sweep is stale.
+BAND_TOLERANCE = 0.003
+
+
+def band_calibration(corner, environ=os.environ, path=None):
+    """(band frequencies at vpark, {band: held tail gate}, source) for the corner: from
+    benches/vco_tuning.json, or calibrated here when the table lacks them or
+    KAIDEN_VCO_TUNING is "measure". What was used is written to vco_bands.json in
+    the corner's folder, where scripts/vco_tuning.py reads it."""
+    record = None
+    if environ.get("KAIDEN_VCO_TUNING") != "measure":
+        try:
+            record = drive.table_record(drive.corner_key(environ), path or drive.TUNING)
+        except drive.DriveError as error:
+            raise BenchError(str(error)) from None
+    if record is not None and "band_hz" in record:
+        try:
+            bands = [float(hz) for hz in record["band_hz"]]
+            holds = dict(enumerate(float(volts) for volts in record["band_hold"]))
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"{drive.TUNING.name}: unreadable band record {record}") from None
+        if len(bands) != 8 or len(holds) != 8 or not all(0 < volts < corner.vdd for volts in holds.values()):
+            raise BenchError(f"{drive.TUNING.name}: band record out of range {record}")
+        source = f"from {drive.TUNING.name}"
+    else:
+        bands, holds = model_fit.band_frequencies(corner, corner.vdd / 2)
+        source = "calibrated in this run"
+    used = {"band_hz": [round(hz, 1) for hz in bands], "band_hold": [round(holds[band], 7) for band in range(8)]}
+    (Path(corner.directory) / "vco_bands.json").write_text(json.dumps(used) + "\n")
+    return bands, holds, source
+
+
+def check_band(listed_hz, swept_hz):
+    """The band's frequency at vpark as calibrated against the bench's own held sweep."""
+    if abs(swept_hz / listed_hz - 1) > BAND_TOLERANCE:
+        raise BenchError(f"the band runs at {swept_hz / 1e9:.4f} GHz at vpark against "
+                         f"{listed_hz / 1e9:.4f} GHz calibrated, over {BAND_TOLERANCE:.1%} apart; "
+                         "regenerate benches/vco_tuning.json with make vco-tuning")
+
+
 def vco_curve(corner, stand_ins):
     """(band, vtune points, frequencies, held tail bias) near 6.4 GHz at this corner.
 
-    Every band is calibrated at vpark with park high, and the curve of the band
-    the search leaves is taken with its tail held, as in lock."""
+    Every band's frequency and held tail at vpark come from band_calibration(), and
+    the curve of the band the search leaves is taken with its tail held, as in lock."""
     low, high = RANGE_MARGIN, corner.vdd - RANGE_MARGIN
     cells = subcircuits(corner.netlist.read_text())
     if cells.get("vco", ("", 0))[1] == 0:
@@ -215,15 +258,16 @@ def vco_curve(corner, stand_ins):
         vtune = np.linspace(low, high, 5)
         return NOMINAL_BAND, vtune, VCO_TARGET + 380e6 * (vtune - corner.vdd / 2), None
 
-    bands, holds = model_fit.band_frequencies(corner, corner.vdd / 2)
+    bands, holds, source = band_calibration(corner)
     band = pll.search_band({"band_hz": bands})
     print(f"note: band {band} is nearest {VCO_TARGET / 1e9:g} GHz at vpark, as the band search leaves it "
-          f"({' '.join(f'{hz / 1e9:.4f}' for hz in bands)} GHz)")
+          f"({' '.join(f'{hz / 1e9:.4f}' for hz in bands)} GHz, {source})")
     try:
         vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5),
                                                    holds[band], decks=SWEEP_DECKS)
     except (vco_measure.MeasureError, waves.WaveError) as error:
         raise BenchError(f"VCO sweep of band {band}: {error}") from None
+    check_band(bands[band], float(np.interp(corner.vdd / 2, vtune, frequency)))
     if not frequency.min() <= VCO_TARGET <= frequency.max():
         raise BenchError(f"band {band} does not reach {VCO_TARGET / 1e9:g} GHz at {corner.name}")
     print(f"note: band {band} holds its tail gate at {holds[band]:.4f} V")
@@ -857,7 +901,10 @@ def model(corner, options):
     # The noise decks hold the VCO in the band the search leaves, with the
     # tail at its calibration, so they start once every band is calibrated
     # and then run beside the rest of the fit, one ngspice process each way.
-    calibration = model_fit.band_frequencies(corner, corner.vdd / 2)
+    # The model calibrates every band itself, and what it finds is the
+    # table's record of the bands for the settle and cycles benches.
+    bands, holds, _ = band_calibration(corner, {"KAIDEN_VCO_TUNING": "measure"})
+    calibration = bands, holds
     band = pll.search_band({"band_hz": calibration[0]})
     hold = calibration[1][band]
     print(f"note: noise decks in band {band}, tail gate held at {hold:.4f} V")

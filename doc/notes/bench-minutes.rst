@@ -152,6 +152,16 @@ at each corner the output figure moved by up to 3.9 degrees at ss_hot and
 sample's own mismatch moves its control further than the loop recovers in
 16 ns. It was not taken.
 
+The settle and cycles benches took the next cut. Each calibrated all eight
+bands at vpark in its own four decks (about 2 to 2.5 minutes a corner)
+before it swept the band the search leaves. They now take every band's
+frequency and held tail at vpark from the same table, which
+scripts/vco_tuning.py fills from the model bench's own calibration at
+each corner, and check the listed frequency of their band against their
+own held sweep at vpark within 0.3% (the calibration reads 0.07 to 0.10%
+below the held sweep). The model bench still calibrates every band
+itself.
+
 The settle bench is the hardest cut. Its length is set by the loop's
 slow mode and its step count by about 110 time points a reference cycle
 at the detector and interpolator (doc/notes/settle-run-time.rst), and a

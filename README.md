@@ -201,8 +201,8 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | spur | bias, refbuf, pfd, interp, pump_trim, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers; with nominal devices, the same run with all four pump units on tap 0 for comparison |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
 | model | every block, in short runs at the corner | the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source and the phase noise by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus, the control-voltage budget |
-| settle | transistor detector, interpolator, pump_trim, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in the band the search leaves, for as long as the loop fitted at the corner needs to settle within 3 ps, plus ten cycles; the largest gap between that fitted model's step response and the run, in percent of the start error |
-| cycles | whole transistor deck | edge count and correction charge over ten reference cycles started in lock, power in all and by block from a sense source on each block's supply, duty and I/Q at clk_i and clk_q |
+| settle | transistor detector, interpolator, pump_trim, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in the band the search leaves (the bands at vpark from benches/vco_tuning.json, checked within 0.3% against the bench's own held sweep), for as long as the loop fitted at the corner needs to settle within 3 ps, plus ten cycles; the largest gap between that fitted model's step response and the run, in percent of the start error |
+| cycles | whole transistor deck, in the band the search leaves as in the settle bench | edge count and correction charge over ten reference cycles started in lock, power in all and by block from a sense source on each block's supply, duty and I/Q at clk_i and clk_q |
 | outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
 | logic | control logic in Icarus around the loop model (model/plant.py), no corner of its own | cocotb cases at the three corners of tests/cases/model_corners.json and a reset test for unknown outputs, giving failures and unknown_outputs |
 | flow | control logic through OpenROAD-flow-scripts (flow/), no corner of its own | worst setup and hold slack of the routed logic, each corner timed alone with a 5% derate, DRC and antenna violations left by routing, cell area, and power at typical with an input activity of 0.1 |
@@ -224,7 +224,7 @@ The commands below run from the project's root on a fresh machine. `make test` i
 | `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
 | `make lock-transistors` | runs the whole loop on transistors at tt from a 50 ps phase step for 220 reference cycles, outside CI (about three hours); `build/venv/bin/python scripts/plots.py --transistors FOLDER --name NAME` draws doc/plots/lock_transistors.png from it |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
-| `make vco-tuning` | tunes the VCO to 6.4 GHz at each corner with nominal devices and writes benches/vco_tuning.json, which the iq bench's samples and the divider bench use; rerun it after any change to the VCO, its bias or div2q, or both benches fail on their frequency check |
+| `make vco-tuning` | tunes the VCO to 6.4 GHz and calibrates every band at vpark at each corner with nominal devices (one iq and one model run a corner) and writes benches/vco_tuning.json, which the iq bench's samples, the divider bench and the settle and cycles benches use; rerun it after any change to the VCO, its bias or div2q, or those benches fail on their frequency checks |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
 The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys, Magic, xschem, OpenROAD and tclsh on the PATH, OpenROAD-flow-scripts in $FLOW_HOME, and a Python with the klayout module in $PYTHON_EXE for the layout build.
