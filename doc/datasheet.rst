@@ -1390,6 +1390,12 @@ listed. The rows not met are listed with their reasons in the README
 the records of three attempts that let a row stand at a release, so no
 release is cut.
 
+The clean-clone CI run of 1d61606 on 2026-12-22, with the settle and cycles
+benches reading the band calibration from the same table and every figure
+unchanged, took 2327 s and printed 226.3 bench minutes for the IP and
+12.8 for div2q, 239.1 in all. It ended SIGNOFF PASS for div2q and SIGNOFF
+OPEN for the IP.
+
 
 14 Design files
 ===============
