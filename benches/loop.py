@@ -208,13 +208,13 @@ CONTROL_TAIL = """rusage all
 BAND_TOLERANCE = 0.003
 
 
-def band_calibration(corner, environ=os.environ, path=None):
+def band_calibration(corner, environ=os.environ, path=None, measure=False):
     """(band frequencies at vpark, {band: held tail gate}, source) for the corner: from
-    benches/vco_tuning.json, or calibrated here when the table lacks them or
-    KAIDEN_VCO_TUNING is "measure". What was used is written to vco_bands.json in
-    the corner's folder, where scripts/vco_tuning.py reads it."""
+    benches/vco_tuning.json, or calibrated here when measure is set, the table lacks
+    them or KAIDEN_VCO_TUNING is "measure". What was used is written to vco_bands.json
+    in the corner's folder, where scripts/vco_tuning.py reads it."""
     record = None
-    if environ.get("KAIDEN_VCO_TUNING") != "measure":
+    if not measure and environ.get("KAIDEN_VCO_TUNING") != "measure":
         try:
             record = drive.table_record(drive.corner_key(environ), path or drive.TUNING)
         except drive.DriveError as error:
@@ -903,10 +903,10 @@ def model(corner, options):
     # and then run beside the rest of the fit, one ngspice process each way.
     # The model calibrates every band itself, and what it finds is the
     # table's record of the bands for the settle and cycles benches.
-    bands, holds, _ = band_calibration(corner, {"KAIDEN_VCO_TUNING": "measure"})
+    bands, holds, _ = band_calibration(corner, measure=True)
     calibration = bands, holds
-    band = pll.search_band({"band_hz": calibration[0]})
-    hold = calibration[1][band]
+    band = pll.search_band({"band_hz": bands})
+    hold = holds[band]
     print(f"note: noise decks in band {band}, tail gate held at {hold:.4f} V")
     with ThreadPoolExecutor(max_workers=1) as pool:
         measured = pool.submit(noise.measure, corner, corner.directory / "noise", band=band, hold=hold)

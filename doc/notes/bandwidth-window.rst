@@ -96,5 +96,5 @@ loop-gain calibration is still needed to hold it over the whole range.
 With the flatter varactor (note "vco: Kvco held flat over the corners"),
 Kvco at the lock points moved by a few percent and the model bench gives
 3.40 to 3.80 MHz at tt, 3.04 to 3.55 MHz at ss_hot and 3.60 to 4.57 MHz
-at ff_cold, with at most 0.90 dB of peaking (the clean-clone CI run of
-f545e89 on 2026-12-22). The window now holds 1.50 to 1 over the corners.
+at ff_cold, with at most 0.90 dB of peaking (model bench on the schematic
+with div2q extracted, the clean-clone CI run of f545e89 on 2026-12-22). The window now holds 1.50 to 1 over the corners.
