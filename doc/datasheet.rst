@@ -1394,7 +1394,9 @@ The clean-clone CI run of 1d61606 on 2026-12-22, with the settle and cycles
 benches reading the band calibration from the same table and every figure
 unchanged, took 2327 s and printed 226.3 bench minutes for the IP and
 12.8 for div2q, 239.1 in all. It ended SIGNOFF PASS for div2q and SIGNOFF
-OPEN for the IP.
+OPEN for the IP. The run of e81e32d, at the same design, took 2230 s and
+printed 215.7 and 11.6 bench minutes, 227.3 in all, with the same
+verdicts.
 
 
 14 Design files

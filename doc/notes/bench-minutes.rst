@@ -161,7 +161,8 @@ each corner, and check the listed frequency of their band against their
 own held sweep at vpark within 0.3% (the calibration reads 0.07 to 0.10%
 below the held sweep). The model bench still calibrates every band
 itself. The clean-clone CI run of 1d61606 printed 226.3 minutes for
-the IP and 12.8 for div2q, 239.1 in all.
+the IP and 12.8 for div2q, 239.1 in all, and the run of e81e32d, at the
+same design, 215.7 and 11.6, 227.3 in all.
 
 The settle bench is the hardest cut. Its length is set by the loop's
 slow mode and its step count by about 110 time points a reference cycle
