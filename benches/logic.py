@@ -35,6 +35,7 @@ CASES = [
     "lock_timeout", "loss_of_lock",
     "no_band",
     "loss_of_reference",
+    "dll_slow_start", "dll_relock_after_outage", "dll_never_locks", "dll_loss_in_lock",
     "dead_clock",
     "rail_during_pull_in",
     "drift_after_lock", "drift_rail_step",

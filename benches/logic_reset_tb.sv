@@ -11,6 +11,7 @@ module logic_reset_tb;
   logic        pclk = 1'b0;
   logic        vwin_low = 1'b0;
   logic        vwin_high = 1'b0;
+  logic        dll_locked = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
@@ -83,6 +84,7 @@ module logic_reset_tb;
 
     // release with clk stopped, then reads over APB
     run_clk = 1'b0;
+    dll_locked = 1'b1;
     #3 rst_n = 1'b1;
     #200;
     apb_read(8'h0C);

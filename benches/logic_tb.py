@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import copy
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,6 +29,7 @@ TARGET_COUNT = 256
 LOCK_LIMIT_US = 10.0
 LOR_LIMIT_NS = 200.0
 WATCHDOG_US = 5.0
+DLL_BIT = 12                # status bit of the synchronised dll_locked
 
 # ----------------------------------------------------------------------
 # Register map
@@ -114,13 +116,15 @@ def compress_curve(c, band, top_hz):
 # Bench around the plant
 # ----------------------------------------------------------------------
 class Bench:
-    def __init__(self, dut, c, start_vctrl=0.0, clock_alive=True):
+    def __init__(self, dut, c, start_vctrl=0.0, clock_alive=True, dll_lock_s=plant_model.DLL_LOCK_S):
         self.dut = dut
         self.corner = c
-        self.plant = plant_model.Plant(c, start_vctrl)
+        self.plant = plant_model.Plant(c, start_vctrl, dll_lock_s=dll_lock_s)
         self.clock_alive = clock_alive
         self.force_low = False
         self.force_high = False
+        self.dll_drop = False
+        self.dll_rises = []
         self.close_phase = None
         self.closes = []
         self.origin_ps = 0
@@ -136,8 +140,8 @@ class Bench:
     async def start(self, release=True):
         d = self.dut
         d.rst_n.value = 0
-        for name in ("clk", "ref_clk", "vwin_low", "vwin_high", "psel", "penable", "pwrite",
-                     "paddr", "pwdata"):
+        for name in ("clk", "ref_clk", "vwin_low", "vwin_high", "dll_locked", "psel", "penable",
+                     "pwrite", "paddr", "pwdata"):
             getattr(d, name).value = 0
         cocotb.start_soon(Clock(d.pclk, PCLK_NS, "ns").start())
         await Timer(1, "ns")
@@ -160,6 +164,7 @@ class Bench:
             p.pump_en = bool(unsigned(d.pump_en.value))
             p.park = bool(unsigned(d.park.value))
             p.trim = unsigned(d.trim.value)
+            p.lor = bool(unsigned(d.lor.value))
             if p.pump_en and not self.pump_was_on:
                 self.closes.append(get_sim_time("ps"))
                 if self.close_phase is not None:
@@ -176,6 +181,10 @@ class Bench:
             self.vctrl_high = max(self.vctrl_high, p.vctrl)
             d.vwin_low.value = int(p.vwin_low or self.force_low)
             d.vwin_high.value = int(p.vwin_high or self.force_high)
+            dll = int(p.dll_locked and not self.dll_drop)
+            if dll and not unsigned(d.dll_locked.value):
+                self.dll_rises.append(get_sim_time("ps"))
+            d.dll_locked.value = dll
             await self.until_plant_time(p.time)
 
     async def until_plant_time(self, t):
@@ -279,10 +288,10 @@ def report(**figures):
 # Shared sequences
 # ----------------------------------------------------------------------
 async def lock_case(dut, c, start_vctrl=0.0, expected_band=None, limit_us=LOCK_LIMIT_US,
-                    settle_us=1.0, check=None):
+                    settle_us=1.0, check=None, dll_lock_s=plant_model.DLL_LOCK_S):
     """Reset, search and lock, then check the locked state; returns the bench."""
     check = check or Checks(dut)
-    bench = Bench(dut, c, start_vctrl)
+    bench = Bench(dut, c, start_vctrl, dll_lock_s=dll_lock_s)
     await bench.start()
     locked = await bench.wait_for("lock", 1, limit_us + 0.5)
     if check(locked is not None, f"no lock within {limit_us} us"):
@@ -303,10 +312,10 @@ async def lock_case(dut, c, start_vctrl=0.0, expected_band=None, limit_us=LOCK_L
     return bench, check
 
 
-async def fail_case(dut, c, limit_us, start_vctrl=0.0):
+async def fail_case(dut, c, limit_us, start_vctrl=0.0, dll_lock_s=plant_model.DLL_LOCK_S):
     """Reset and expect fail with no lock and the outputs stopped."""
     check = Checks(dut)
-    bench = Bench(dut, c, start_vctrl)
+    bench = Bench(dut, c, start_vctrl, dll_lock_s=dll_lock_s)
     await bench.start()
     failed = await bench.wait_for("fail", 1, limit_us)
     if check(failed is not None, f"no fail within {limit_us} us"):
@@ -597,6 +606,117 @@ async def loss_of_reference(dut):
 
 
 # ----------------------------------------------------------------------
+# Delay-locked line
+# ----------------------------------------------------------------------
+def pump_starts(bench, after_ps):
+    return [t for t in bench.rises("pump_en") if t > after_ps]
+
+
+async def check_waiting(bench, check, when):
+    """The sequence holds in START with the pump parked and the DLL bit clear."""
+    status = await bench.read(STATUS)
+    check(status >> 8 & 0xF == START, f"state {status >> 8 & 0xF} {when}, not START")
+    check(not status >> DLL_BIT & 1, f"status {status:#x} shows the DLL locked {when}")
+    check((bench.value("park"), bench.value("pump_en")) == (1, 0), f"pump not parked {when}")
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def dll_slow_start(dut):
+    # The line locks 5 us after power-up, beyond the 2.56 us start wait.
+    check = Checks(dut)
+    c = corner("tt")
+    bench = Bench(dut, c, dll_lock_s=5e-6)
+    await bench.start()
+    await bench.wait_us(4.0)
+    await check_waiting(bench, check, "at 4 us with the DLL unlocked")
+    locked = await bench.wait_for("lock", 1, 5.0 + LOCK_LIMIT_US)
+    if check(locked is not None and bench.dll_rises, "no lock after the DLL locked"):
+        dll_ps = bench.dll_rises[0]
+        cocotb.log.info("DLL locked %.3f us, pump on %.3f us, lock %.3f us after release",
+                        bench.us_since_release(dll_ps), bench.us_since_release(bench.closes[0]),
+                        bench.us_since_release(locked))
+        check(bench.rises("pump_en")[0] > dll_ps, "pump enabled before the DLL locked")
+        check((locked - dll_ps) / 1e6 <= LOCK_LIMIT_US, "lock more than 10 us after the DLL locked")
+        await bench.wait_us(0.5)
+        check(bench.select() == (0, 1), f"select {bench.select()} in lock")
+        status = await bench.read(STATUS)
+        check(status & 0x7 == 0x1 and status >> DLL_BIT & 1, f"status {status:#x} in lock")
+    check(len(bench.closes) == 1, f"{len(bench.closes)} loop closes")
+    check(bench.value("fail") == 0, "fail raised")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def dll_relock_after_outage(dut):
+    # The line takes 4 us to relock after lor, longer than the start wait,
+    # so the return must hold the pump off on the DLL's flag alone.
+    c = corner("tt")
+    bench, check = await lock_case(dut, c, expected_band=nearest_band(c), settle_us=0.5)
+    bench.plant.dll_lock_s = 4e-6
+    flag_ns = await lor_sequence(bench, check, outage_us=1.0)
+    if flag_ns is not None:
+        lor_ps = bench.rises("lor")[-1]
+        bench.plant.start_reference()
+        restart_ps = get_sim_time("ps")
+        cleared = await bench.wait_for("lor", 0, 1.0)
+        if check(cleared is not None, "lor not cleared after the reference returned"):
+            await bench.wait_us(3.0)
+            await check_waiting(bench, check, "3 us after lor fell")
+            relocked = await bench.wait_for("lock", 1, 4.0 + LOCK_LIMIT_US)
+            back = [t for t in bench.dll_rises if t > restart_ps]
+            if check(relocked is not None and back, "no relock after the DLL locked again"):
+                cocotb.log.info("lor cleared %.3f us, DLL back %.3f us, pump on %.3f us, lock %.3f us "
+                                "after the reference returned", (cleared - restart_ps) / 1e6,
+                                (back[0] - restart_ps) / 1e6,
+                                (pump_starts(bench, lor_ps)[0] - restart_ps) / 1e6,
+                                (relocked - restart_ps) / 1e6)
+                check(pump_starts(bench, lor_ps)[0] > back[0], "pump enabled before the DLL locked again")
+                await bench.wait_us(0.5)
+                check(bench.select() == (0, 1), "PLL clock not selected after relock")
+    check(bench.value("fail") == 0, "fail raised")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def dll_never_locks(dut):
+    # The start waits 1000 cycles for the line, about 10 us, then fails.
+    c = corner("tt")
+    bench, check = await fail_case(dut, c, limit_us=12.0, dll_lock_s=math.inf)
+    failed = bench.rises("fail")
+    if failed:
+        at = bench.us_since_release(failed[0])
+        check(9.5 <= at <= 11.0, f"fail after {at:.2f} us, not after the 10 us wait")
+    check(not bench.closes, "pump enabled without the DLL")
+    status = await bench.read(STATUS)
+    check(not status >> DLL_BIT & 1, f"status {status:#x} shows the DLL locked")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def dll_loss_in_lock(dut):
+    # The flag drops for 0.5 us in lock: lock and the pump go at once, and
+    # the sequence starts again from its wait.
+    c = corner("tt")
+    bench, check = await lock_case(dut, c, expected_band=nearest_band(c), settle_us=0.5)
+    bench.dll_drop = True
+    dropped_ps = get_sim_time("ps")
+    await bench.wait_us(0.1)
+    check(bench.value("lock") == 0, "lock held 0.1 us after the DLL dropped")
+    check(bench.select() == (0, 0), f"select {bench.select()} 0.1 us after the DLL dropped")
+    await check_waiting(bench, check, "with the DLL dropped")
+    await bench.wait_us(0.4)
+    bench.dll_drop = False
+    relocked = await bench.wait_for("lock", 1, LOCK_LIMIT_US)
+    if check(relocked is not None, "no relock after the DLL returned"):
+        cocotb.log.info("relock %.2f us after the DLL dropped", (relocked - dropped_ps) / 1e6)
+        await bench.wait_us(0.5)
+        check(bench.select() == (0, 1), "PLL clock not selected after relock")
+    check(len(bench.closes) == 2, f"{len(bench.closes)} loop closes, not two")
+    check(bench.value("fail") == 0, "fail raised")
+    check.done()
+
+
+# ----------------------------------------------------------------------
 # Dead logic clock
 # ----------------------------------------------------------------------
 @cocotb.test(timeout_time=100, timeout_unit="us")
@@ -793,6 +913,7 @@ async def registers(dut):
         await bench.wait_us(0.1)
         status = await bench.read(STATUS)
         check(status & 0x7 == 0x1, f"status {status:#x} in lock")
+        check(status >> DLL_BIT & 1, f"status {status:#x} in lock lacks the DLL's locked bit")
         check(status >> 8 & 0xF == LOCKED, f"state {status >> 8 & 0xF} in lock")
         check(status >> 4 & 0x7 == bench.value("band"), "status band differs from the port")
         count = await bench.read(COUNT)

@@ -340,7 +340,7 @@ def settle_deck(corner, files, run, options):
 * detector, interpolator, pump, filter
 Xbias    vdd 0 nbias pbias vpark                               bias
 Xrefbuf  vdd 0 ref ref_buf                                     refbuf
-Xpfd     vdd 0 ref_buf fb up dn                                pfd
+Xpfd     vdd 0 ref_buf fb pump_en up dn                        pfd
 Xinterp  vdd 0 nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3     interp
 Xptrim   vdd 0 nbias trim0 trim1 ntrim                         pump_trim
 Xpump    vdd 0 ntrim up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park vctrl vpark pump

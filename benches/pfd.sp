@@ -1,10 +1,12 @@
-pfd gain and reset width at -200, 0 and +200 ps offset, skew with the IP drivers
+pfd gain and reset width at -200, 0 and +200 ps offset, skew with the IP drivers, idle with en low
 
 * ----------------------------------------------------------------------
 * pfd.sp  Detector reset width, gain and input skew at 400 MHz
 * ----------------------------------------------------------------------
 
 Vdd   vdd  0  {vdd}
+Ven   en   0  {vdd}
+Voff  off  0  0
 
 * clock sources
 * Feedback takes the same buffer and RC as the reference, so the offset
@@ -19,7 +21,7 @@ CF_m200    fb_m200  0  100f
 XBR_m200   ref_buf_m200  ref_src  vdd 0 sg13g2_buf_4
 RR_m200    ref_buf_m200  ref_m200  100
 CR_m200    ref_m200  0  100f
-XDUT_m200  vdd 0 ref_m200 fb_m200 up_m200 dn_m200 pfd
+XDUT_m200  vdd 0 ref_m200 fb_m200 en up_m200 dn_m200 pfd
 * interp input load
 XLA_up_m200  la_up_m200  up_m200  vdd 0 sg13g2_inv_1
 XLB_up_m200  lb_up_m200  up_m200  vdd 0 sg13g2_buf_2
@@ -36,7 +38,7 @@ CF_zero    fb_zero  0  100f
 XBR_zero   ref_buf_zero  ref_src  vdd 0 sg13g2_buf_4
 RR_zero    ref_buf_zero  ref_zero  100
 CR_zero    ref_zero  0  100f
-XDUT_zero  vdd 0 ref_zero fb_zero up_zero dn_zero pfd
+XDUT_zero  vdd 0 ref_zero fb_zero en up_zero dn_zero pfd
 * interp input load
 XLA_up_zero  la_up_zero  up_zero  vdd 0 sg13g2_inv_1
 XLB_up_zero  lb_up_zero  up_zero  vdd 0 sg13g2_buf_2
@@ -53,7 +55,7 @@ CF_p200    fb_p200  0  100f
 XBR_p200   ref_buf_p200  ref_src  vdd 0 sg13g2_buf_4
 RR_p200    ref_buf_p200  ref_p200  100
 CR_p200    ref_p200  0  100f
-XDUT_p200  vdd 0 ref_p200 fb_p200 up_p200 dn_p200 pfd
+XDUT_p200  vdd 0 ref_p200 fb_p200 en up_p200 dn_p200 pfd
 * interp input load
 XLA_up_p200  la_up_p200  up_p200  vdd 0 sg13g2_inv_1
 XLB_up_p200  lb_up_p200  up_p200  vdd 0 sg13g2_buf_2
@@ -61,6 +63,24 @@ CL_up_p200   up_p200  0  5f
 XLA_dn_p200  la_dn_p200  dn_p200  vdd 0 sg13g2_inv_1
 XLB_dn_p200  lb_dn_p200  dn_p200  vdd 0 sg13g2_buf_2
 CL_dn_p200   dn_p200  0  5f
+
+* en low
+* fb 200 ps early on its own drivers, so the detector is clocked every
+* period and any pulse it lets through shows on up_off or dn_off.
+XBF_off    fb_buf_off  fb_src_m200  vdd 0 sg13g2_buf_4
+RF_off     fb_buf_off  fb_off  100
+CF_off     fb_off  0  100f
+XBR_off    ref_buf_off  ref_src  vdd 0 sg13g2_buf_4
+RR_off     ref_buf_off  ref_off  100
+CR_off     ref_off  0  100f
+XDUT_off   vdd 0 ref_off fb_off off up_off dn_off pfd
+* interp input load
+XLA_up_off  la_up_off  up_off  vdd 0 sg13g2_inv_1
+XLB_up_off  lb_up_off  up_off  vdd 0 sg13g2_buf_2
+CL_up_off   up_off  0  5f
+XLA_dn_off  la_dn_off  dn_off  vdd 0 sg13g2_inv_1
+XLB_dn_off  lb_dn_off  dn_off  vdd 0 sg13g2_buf_2
+CL_dn_off   dn_off  0  5f
 
 * IP drivers
 * ref through refbuf and fb from tspc_div2, with the loads of the top
@@ -84,7 +104,7 @@ XDIV_ip    vdd 0 clk_ip fb_ip tspc_div2
 * output buffer and wire load on fb
 XLA_fb_ip   la_fb_ip  fb_ip  vdd 0 sg13g2_buf_1
 CL_fb_ip    fb_ip  0  10f
-XDUT_ip    vdd 0 ref_ip fb_ip up_ip dn_ip pfd
+XDUT_ip    vdd 0 ref_ip fb_ip en up_ip dn_ip pfd
 * interp input load
 XLA_up_ip  la_up_ip  up_ip  vdd 0 sg13g2_inv_1
 XLB_up_ip  lb_up_ip  up_ip  vdd 0 sg13g2_buf_2
@@ -147,6 +167,31 @@ let offset_ip = (tfb_ip - tref_ip) * 1e12
 let skew = (wup_ip - wdn_ip) * 1e12 - offset_ip
 echo "offset_ps = $&offset_ip"
 echo "skew_ps = $&skew"
+
+* pulses with en low
+* Every rising crossing of up_off or dn_off counts, from the first
+* reference edge on. The flip-flops start from an unknown state, so the
+* count begins after the first edge has clocked en in.
+meas tran tref_off when v(ref_off)=$&half rise=1
+let up_high = v(up_off) gt half
+let dn_high = v(dn_off) gt half
+let count = 0
+let index = 1
+let points = length(time)
+while index < points
+  if time[index] gt tref_off
+    if up_high[index] gt up_high[index - 1]
+      let count = count + 1
+    end
+    if dn_high[index] gt dn_high[index - 1]
+      let count = count + 1
+    end
+  end
+  let index = index + 1
+end
+meas tran up_off_max max v(up_off) from=$&tref_off to=9n
+meas tran dn_off_max max v(dn_off) from=$&tref_off to=9n
+echo "pulses_disabled = $&count"
 .endc
 
 .end

@@ -55,7 +55,7 @@ xlf    nc3 fb vdd 0  sg13g2_buf_1
 cwf    fb 0  10f
 
 * detector
-xpfd   vdd 0 ref_buf fb up dn  pfd
+xpfd   vdd 0 ref_buf fb pump_en up dn  pfd
 {loop}
 .options method=trap
 .control

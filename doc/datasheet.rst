@@ -61,7 +61,11 @@ spice/kaiden_clock.spice and the logic is rtl/kaiden_ctrl.sv.
 
 Between the logic and the analog top level run band[2:0], pump_en, park,
 trim0, trim1, sel0, sel1 and lor, and back vwin_low and vwin_high (the
-window comparator on vctrl) and clk (fb divided by 4).
+window comparator on vctrl), locked (the delay-locked line's flag, the
+logic's dll_locked) and clk (fb divided by 4). The delay-locked line is
+not in the analog top level yet, so spice/kaiden_clock.spice has no locked
+port, and the logic bench takes the flag from its plant model
+(signoff/pending, case_sl3_tap_hold).
 
 2.1 Timing
 ----------
@@ -111,19 +115,26 @@ both outputs) or stop. In automatic mode the logic runs the sequence
 below.
 
 1. Reset holds band 4, park, the pump off and both outputs stopped.
-2. 32 logic cycles after the clock starts, the band search sets each band
+2. The logic waits at least 256 cycles (2.56 us) for vctrl to park, and
+   until the delay-locked line that holds the interpolator's taps reports
+   lock. A line that has not locked 10 us into the wait ends in fail.
+3. The band search sets each band
    bit from the top, waits 16 cycles and counts reference cycles over 64
    (256 expected, 0.4% a count), then counts the neighbouring band on the
    other side and keeps the nearer count.
-3. The pump trim is set from that count. Two counts or more fast adds a
+4. The pump trim is set from that count. Two counts or more fast adds a
    fifth of the pump current, and two counts or more slow takes a fifth away.
-4. The loop closes. Lock is declared when the count error summed over the
+5. The loop closes. Lock is declared when the count error summed over the
    last three windows is within one count and vwin flags neither rail. The
    outputs then switch to the PLL clock.
-5. Loss of reference raises lor, parks the pump and stops both outputs. The
-   logic searches and relocks when the reference has counted again for 16
-   cycles. A loop that has not locked 5 us after closing is searched once
-   more and then ends in fail.
+6. Loss of reference raises lor, parks the pump and stops both outputs. The
+   delay-locked line is held in reset while lor is high. When the reference
+   has counted again for 16 cycles, the logic goes back to the wait of
+   step 2 and then searches and relocks. A loop that has not locked 5 us
+   after closing is searched once more and then ends in fail.
+7. A fall of the line's locked flag is handled as a loss of lock: lock
+   drops, the pump parks, the outputs stop and the logic goes back to the
+   wait of step 2.
 
 3.2 Output select
 -----------------
@@ -237,6 +248,12 @@ given below.
      - RO
      - 0
      - sequencer state, see the table below
+   * - 0x0C
+     - dll_locked
+     - 12
+     - RO
+     - 0
+     - locked flag of the delay-locked line, synchronised into pclk from the pin
    * - 0x10
      - count
      - 9:0
@@ -252,7 +269,7 @@ given below.
 
 Status words cross from clk into pclk, so they lag the logic by up to about
 six pclk cycles. With clk dead they keep their reset values, apart from
-fail and clk_fail. The sequencer states are coded as follows.
+fail, clk_fail and dll_locked. The sequencer states are coded as follows.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +280,7 @@ fail and clk_fail. The sequencer states are coded as follows.
      - Activity
    * - 0
      - START
-     - wait of 256 cycles after release or before a second search, while vctrl parks
+     - wait of at least 256 cycles, while vctrl parks, and for the delay-locked line, before every search
    * - 1
      - SETTLE
      - 16 cycles on a new band before its count
@@ -1162,6 +1179,13 @@ outputs stop, and the loop searches and relocks when the reference
 returns.
 
 .. image:: plots/loss_of_reference.png
+
+The plot predates the wait for the delay-locked line. The return from a
+loss of reference now passes through the start wait of 2.56 us and waits for
+the line's locked flag, so the relock after a 1 us outage comes 8.50 us
+after the reference returns instead of 5.93 us (logic bench at tt,
+2026-12-22, build/signoff/logic_dll), while the lor delay is unchanged at
+106 ns.
 
 10 Power
 ========

@@ -485,7 +485,11 @@ later steps are pending and listed in signoff/pending.
      - serious
      - Window held through the three-window check; bounded relocks; the
        line reset while lor is high, with a locked flag.
-     - pending, with the lock detector (case_np5_close_vco).
+     - The wait for the line's locked flag at every start, the return
+       from a loss of reference included, is built and kept by the logic
+       bench's dll cases (doc/notes/logic-dll-wait.rst); the window and
+       relock rules are pending, with the lock detector
+       (case_np5_close_vco).
    * - NP-6
      - A 64-cycle count cannot resolve the gain, and the lock budget
        leaves 1.55 us.

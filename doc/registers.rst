@@ -50,6 +50,10 @@ ref is a SystemVerilog keyword.
      - in
      - 1 each
      - window comparator flags on vctrl, asynchronous
+   * - dll_locked
+     - in
+     - 1
+     - locked flag of the interpolator's delay-locked line (locked at the analog top level), asynchronous
    * - pclk, psel, penable, pwrite
      - in
      - 1 each
@@ -143,8 +147,14 @@ outmux, which clears the reference-side enables.
 3 Sequence
 ==========
 
-After reset release the sequencer waits 32 clk cycles and then searches the
-band. Each search step sets a band, waits 16 cycles and counts reference
+After reset release the sequencer waits in START for at least 256 clk
+cycles (2.56 us), while vctrl parks, and until the delay-locked line that
+holds the interpolator's taps reports lock on dll_locked. The line is held
+in reset while lor is high and locks within about 0.1 to 0.2 us of lor
+falling, so it is normally locked long before the 256 cycles have passed.
+When dll_locked is still low 1000 cycles (10 us) after START was entered,
+the sequence ends in fail. The pump stays parked through the whole wait.
+The sequencer then searches the band. Each search step sets a band, waits 16 cycles and counts reference
 cycles over a window of 64 cycles. The count is 256 when the VCO runs at
 6.4 GHz, and each count is 0.4% of frequency. Three binary steps set the
 band bits from the top, keeping a bit when the count is 256 or more. A
@@ -177,7 +187,17 @@ The reference watch compares the synchronised count on every cycle. When it
 has not advanced for 8 cycles, lor rises and, on the same clock edge, the
 pump is parked and lock cleared, with sel0 falling one cycle later. This is
 about 105 ns after the last reference edge. When the count has advanced on
-16 consecutive cycles, lor falls and the search starts again.
+16 consecutive cycles, lor falls and the sequencer returns to START. The
+return therefore waits 256 cycles for vctrl to park again and waits for
+dll_locked, because the line was held in reset through lor and saw no
+reference edges during the outage.
+
+A fall of dll_locked outside START, NO_REF and FAILED is treated as a loss
+of lock, because the interpolator's taps are no longer held and the loop
+would run on open-loop tap delays. On the next clk edge after the
+synchroniser, lock is cleared, the pump is parked and the sequencer returns
+to START, where it waits for the flag again under the same 10 us bound.
+sel0 falls one cycle later. This does not count as a failed attempt.
 
 The watchdog counts pclk cycles from reset release. When the clk domain has
 not come out of reset within 5 us, it raises fail and the clock fail status
@@ -266,6 +286,12 @@ given below.
      - RO
      - 0
      - sequencer state, see the table below
+   * - 0x0C
+     - dll_locked
+     - 12
+     - RO
+     - 0
+     - locked flag of the delay-locked line, synchronised into pclk from the pin
    * - 0x10
      - count
      - 9:0
@@ -281,7 +307,9 @@ given below.
 
 Status words cross from clk into pclk, so they lag the logic by up to about
 six pclk cycles. With clk dead they keep their reset values, apart from
-fail and clk_fail. The sequencer states are coded as follows.
+fail, clk_fail and dll_locked. The dll_locked bit is synchronised from the
+pin straight into pclk, so it can differ from the sequencer's own view for
+a few cycles around a change. The sequencer states are coded as follows.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +320,7 @@ fail and clk_fail. The sequencer states are coded as follows.
      - Activity
    * - 0
      - START
-     - wait of 256 cycles after release or before a second search, while vctrl parks
+     - wait of at least 256 cycles, while vctrl parks, and for dll_locked, after release, before a second search, after a loss of reference and after a loss of dll_locked
    * - 1
      - SETTLE
      - 16 cycles on a new band before its count
@@ -327,7 +355,12 @@ three corners of tests/cases/model_corners.json. Cases with the filter
 preset at vpark see the counts of the band table exactly, so their expected
 band is known. The figures come from a run of benches/logic.py on
 2026-12-21 with the provisional parameters from the vco bench tables of the
-CI run of 5dbadbc (model, not transistors).
+CI run of 5dbadbc (model, not transistors). The four dll cases and the
+figures of loss_of_reference come from the logic bench run by signoff sim
+at tt on 2026-12-22 with tests/cases/model_corners.json (build/signoff/logic_dll).
+The loop model gives dll_locked 200 ns after lor falls or the reference
+returns, whichever is later, and holds it low while lor is high or the
+reference is stopped.
 
 .. list-table::
    :header-rows: 1
@@ -364,14 +397,33 @@ CI run of 5dbadbc (model, not transistors).
    * - loss_of_lock
      - pump dead in lock and the VCO 0.5% off, lock and PLL select drop,
        then fail
-     - pass
+     - fail, lock declared again on the free-running VCO (listed as pending)
    * - no_band
      - every band at least 5% slow, fail reported in the status register
      - pass
    * - loss_of_reference
      - reference stopped high in lock, lor, stop select and parked pump
        within 200 ns, relock when the reference returns
-     - pass, lor 104 ns
+     - pass, lor 106 ns, relock 8.50 us after the reference returns
+   * - dll_slow_start
+     - tt, the line locks 5 us after power-up, START held with the pump
+       parked and the status DLL bit clear at 4 us, pump enabled only after
+       dll_locked, lock within 10 us of it
+     - pass, dll_locked 4.90 us, pump 8.11 us, lock 10.67 us after release
+   * - dll_relock_after_outage
+     - tt, 1 us reference outage in lock with the line taking 4 us to relock,
+       START held with the pump parked 3 us after lor falls, pump enabled
+       only after dll_locked returns, relock
+     - pass, dll_locked 4.18 us, pump 7.38 us, lock 9.94 us after the
+       reference returns
+   * - dll_never_locks
+     - tt, dll_locked never rises, fail after the 10 us wait with no loop
+       close, no lock and the DLL bit clear
+     - pass, fail 10.12 us after release
+   * - dll_loss_in_lock
+     - tt, dll_locked low for 0.5 us in lock, lock and PLL select gone and
+       the pump parked within 0.1 us, relock from START
+     - pass, relock 8.34 us after the drop
    * - dead_clock
      - no clk, fail from the watchdog at 5 us, bypass and status over APB
      - pass

@@ -62,13 +62,17 @@ foreach clock {clk pclk} {
   set_output_delay -clock $clock -min 0.0 -add_delay [get_ports {fail trim[*]}]
 }
 
-# rst_n reaches only the reset synchronisers and the window flags only
-# the first flops of their synchroniser. All three are asynchronous, so
-# the zero input delays only start the paths, which keep a 2 ns bound
-# from the pin and no hold check.
+# rst_n reaches only the reset synchronisers, the window flags and
+# dll_locked only the first flops of their synchronisers (dll_locked one
+# in clk and one in pclk). All four are asynchronous, so the zero input
+# delays only start the paths, which keep a 2 ns bound from the pin and
+# no hold check.
 set_input_delay -clock clk 0.0 [get_ports {vwin_low vwin_high}]
+foreach clock {clk pclk} {
+  set_input_delay -clock $clock 0.0 -add_delay [get_ports dll_locked]
+}
 foreach clock {clk ref_clk pclk} {
   set_input_delay -clock $clock 0.0 -add_delay [get_ports rst_n]
 }
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports {rst_n vwin_low vwin_high}]
-set_false_path -hold -from [get_ports {rst_n vwin_low vwin_high}]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports {rst_n vwin_low vwin_high dll_locked}]
+set_false_path -hold -from [get_ports {rst_n vwin_low vwin_high dll_locked}]

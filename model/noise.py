@@ -446,7 +446,7 @@ Xfbdrv   fbdrv fbsrc vddb 0 sg13g2_buf_4
 Rfb      fbdrv fbin 100
 Cfb      fbin 0 100f
 Xfbbuf   vdd 0 fbin fb refbuf
-Xpfd     vdd 0 ref_buf fb up dn pfd
+Xpfd     vdd 0 ref_buf fb vdd up dn pfd
 Xlup     vdd 0 up nup interp_slow
 Xldn     vdd 0 dn ndn interp_slow
 CWup     up 0 4f

@@ -32,6 +32,7 @@ CORNER_KEYS = ("vdd", "vpark", "vwin_low", "vwin_high", "clamp_low", "clamp_high
                "icp", "icp_trim", "filter", "delay_s", "tap_delays_s", "park_r")
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 TABLE_STEP = 1e-3           # V, grid of the tuning table
+DLL_LOCK_S = 200e-9         # delay-locked line, lor low and edges present to locked
 
 
 # ----------------------------------------------------------------------
@@ -95,12 +96,14 @@ def discrete_filter(corner, h, park):
 class Plant:
     """Loop around the logic, advanced one reference period at a time.
 
-    Inputs set by the caller: band, pump_en, park, trim, frequency_offset
+    Inputs set by the caller: band, pump_en, park, trim, lor, frequency_offset
     (Hz added to every band), and the reference through stop_reference,
-    start_reference and shift_reference.
+    start_reference and shift_reference. dll_locked is the delay-locked
+    line's flag, which rises dll_lock_s after lor falls or the reference
+    returns, whichever comes later.
     """
 
-    def __init__(self, corner, start_vctrl=0.0, f_ref=F_REF):
+    def __init__(self, corner, start_vctrl=0.0, f_ref=F_REF, dll_lock_s=DLL_LOCK_S):
         check_corner(corner)
         self.corner = corner
         self.period = 1 / f_ref
@@ -124,7 +127,9 @@ class Plant:
         self.pump_en = False
         self.park = True
         self.trim = 0
+        self.lor = False
         self.frequency_offset = 0.0
+        self.dll_lock_s = float(dll_lock_s)
 
         # state
         self.time = 0.0
@@ -144,6 +149,7 @@ class Plant:
         self.last_ref_edge = None
         self.last_error = 0.0           # fb less ref at the last detector pulse, s
         self.charge = 0.0               # net pump charge delivered so far, C
+        self.dll_since = 0.0            # start of the line's lock, None while held off
 
     # ------------------------------------------------------------------
     # Read-outs
@@ -163,6 +169,10 @@ class Plant:
     @property
     def vwin_high(self):
         return self.vctrl > self.corner["vwin_high"]
+
+    @property
+    def dll_locked(self):
+        return self.dll_since is not None and self.time - self.dll_since >= self.dll_lock_s - 1e-15
 
     def clamped(self, v):
         return min(max(v, self.corner["clamp_low"]), self.corner["clamp_high"])
@@ -297,6 +307,12 @@ class Plant:
 
         self.vco_phase = phase_end
         self.time = end
+
+        # delay-locked line, reset by lor and lost without edges
+        if self.lor or not self.ref_running:
+            self.dll_since = None
+        elif self.dll_since is None:
+            self.dll_since = end
         return [(t, name, level) for t, name, level in events if name != "fb"]
 
     def run_period(self):

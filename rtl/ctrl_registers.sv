@@ -31,6 +31,7 @@ module ctrl_registers #(
   input  logic                  lor,
   input  logic                  fail,
   input  logic                  clk_fail,
+  input  logic                  dll_locked,
   input  logic [2:0]            band,
   input  logic [3:0]            state,
   input  logic [COUNT_BITS-1:0] last_count,
@@ -91,7 +92,7 @@ module ctrl_registers #(
         ADDR_MODE:   prdata[1:0]             = mode;
         ADDR_BAND:   prdata[3:0]             = {override_en, override_band};
         ADDR_TRIM:   prdata[2:0]             = {trim_override, trim_value};
-        ADDR_STATUS: prdata[11:0]            = {state, 1'b0, band, clk_fail, fail | clk_fail, lor, lock};
+        ADDR_STATUS: prdata[12:0]            = {dll_locked, state, 1'b0, band, clk_fail, fail | clk_fail, lor, lock};
         ADDR_COUNT:  prdata[COUNT_BITS-1:0]  = last_count;
         ADDR_RAIL:   prdata[7:0]             = rail_steps;
         default: ;

@@ -12,6 +12,7 @@ module ctrl_sequencer #(
   input  logic [COUNT_BITS-1:0] ref_count,
   input  logic                  vwin_low,
   input  logic                  vwin_high,
+  input  logic                  dll_locked,
   input  logic [1:0]            mode,
   input  logic                  override_en,
   input  logic [2:0]            override_band,
@@ -34,6 +35,7 @@ module ctrl_sequencer #(
   // Timing and thresholds, in cycles of clk and counts of the reference
   // ----------------------------------------------------------------------
   localparam int START_CYCLES   = 256;   // vctrl parks from 0 V through about 0.8 us
+  localparam int DLL_CYCLES     = 1000;  // 10 us, far beyond the line's 0.1 to 0.2 us lock
   localparam int SETTLE_CYCLES  = 16;
   localparam int WINDOW_CYCLES  = 64;
   localparam int TIMEOUT_CYCLES = 500;
@@ -193,18 +195,30 @@ module ctrl_sequencer #(
       pump_en <= 1'b0;
       park    <= 1'b1;
       lock    <= 1'b0;
+    end else if (!dll_locked && state != START && state != NO_REF && state != FAILED) begin
+      // The taps are not held once the line drops its locked flag, so the
+      // loop opens and the start waits for the flag again.
+      state   <= START;
+      timer   <= '0;
+      pump_en <= 1'b0;
+      park    <= 1'b1;
+      lock    <= 1'b0;
     end else begin
       timer <= timer + 1'b1;
 
       case (state)
+        // park wait, then the line's lock
         START:
-          if (timer == 10'(START_CYCLES - 1)) begin
+          if (timer >= 10'(START_CYCLES - 1) && dll_locked) begin
             state       <= SETTLE;
             timer       <= '0;
             step        <= '0;
             trial       <= 3'd4;
             result      <= 3'd0;
             band_search <= 3'd4;
+          end else if (timer == 10'(DLL_CYCLES - 1)) begin
+            state <= FAILED;
+            fail  <= 1'b1;
           end
 
         SETTLE:
@@ -350,15 +364,13 @@ module ctrl_sequencer #(
           end
         end
 
+        // The line was held in reset through lor and saw no edges, and
+        // vctrl has left its lock point, so the return starts from the wait.
         NO_REF:
           if (!lor) begin
-            state       <= SETTLE;
-            timer       <= '0;
-            step        <= '0;
-            trial       <= 3'd4;
-            result      <= 3'd0;
-            band_search <= 3'd4;
-            retried     <= 1'b0;
+            state   <= START;
+            timer   <= '0;
+            retried <= 1'b0;
           end
 
         default: ;

@@ -12,6 +12,7 @@ module kaiden_ctrl #(
   input  logic        ref_clk,
   input  logic        vwin_low,
   input  logic        vwin_high,
+  input  logic        dll_locked,
 
   input  logic        pclk,
   input  logic        psel,
@@ -65,6 +66,7 @@ module kaiden_ctrl #(
   logic [COUNT_BITS-1:0] ref_count;
   logic                  vwin_low_sync;
   logic                  vwin_high_sync;
+  logic                  dll_locked_sync;
   logic [1:0]            mode;
   logic                  override_en;
   logic [2:0]            override_band;
@@ -83,6 +85,10 @@ module kaiden_ctrl #(
   ctrl_sync #(.WIDTH(2)) vwin_sync (
     .clk(clk), .rst_n(clk_rst_n),
     .d({vwin_high, vwin_low}), .q({vwin_high_sync, vwin_low_sync})
+  );
+
+  ctrl_sync dll_sync (
+    .clk(clk), .rst_n(clk_rst_n), .d(dll_locked), .q(dll_locked_sync)
   );
 
   ctrl_sync_bus #(.WIDTH(6), .RESET(6'b00_0_100)) control_sync (
@@ -107,6 +113,7 @@ module kaiden_ctrl #(
     .ref_count     (ref_count),
     .vwin_low      (vwin_low_sync),
     .vwin_high     (vwin_high_sync),
+    .dll_locked    (dll_locked_sync),
     .mode          (mode_sync),
     .override_en   (override_en_sync),
     .override_band (override_band_sync),
@@ -128,6 +135,7 @@ module kaiden_ctrl #(
   // Crossings into pclk
   // ----------------------------------------------------------------------
   logic                  alive_sync;
+  logic                  dll_status;
   logic                  lock_sync;
   logic                  lor_sync;
   logic                  fail_sync;
@@ -138,6 +146,11 @@ module kaiden_ctrl #(
 
   ctrl_sync alive_crossing (
     .clk(pclk), .rst_n(pclk_rst_n), .d(alive), .q(alive_sync)
+  );
+
+  // Taken from the pin, so the status shows the line's flag without clk.
+  ctrl_sync dll_crossing (
+    .clk(pclk), .rst_n(pclk_rst_n), .d(dll_locked), .q(dll_status)
   );
 
   ctrl_sync_bus #(.WIDTH(STATUS_BITS), .RESET({3'b000, 3'd4, 4'd0, {COUNT_BITS{1'b0}}, 8'd0})) status_sync (
@@ -180,6 +193,7 @@ module kaiden_ctrl #(
     .lor           (lor_sync),
     .fail          (fail_sync),
     .clk_fail      (clk_fail),
+    .dll_locked    (dll_status),
     .band          (band_sync),
     .state         (state_sync),
     .last_count    (last_count_sync),

@@ -16,7 +16,7 @@ Xbias    vdd vss nbias pbias vpark                                  bias
 * Detector, interpolator and pump
 * ----------------------------------------------------------------------
 Xrefbuf  vdd vss ref ref_buf                                        refbuf
-Xpfd     vdd vss ref_buf fb up dn                                   pfd
+Xpfd     vdd vss ref_buf fb pump_en up dn                           pfd
 Xinterp  vdd vss nbias up dn up0 up1 up2 up3 dn0 dn1 dn2 dn3        interp
 Xptrim   vdd vss nbias trim0 trim1 ntrim                            pump_trim
 Xpump    vdd vss ntrim up0 up1 up2 up3 dn0 dn1 dn2 dn3 pump_en park

@@ -2,7 +2,7 @@
 * pfd.spice  Tri-state phase-frequency detector, buffered clock inputs
 * ----------------------------------------------------------------------
 
-.subckt pfd vdd vss ref fb up dn
+.subckt pfd vdd vss ref fb en up dn
 
 * clock input buffers
 * ref_buf and fb reach the detector with different edges (refbuf against
@@ -20,9 +20,10 @@ XN2F  fb_c      fb_m   vss  vss  sg13_lv_nmos w=0.15u l=0.13u  ; same as XN2R
 XP2F  fb_c      fb_m   vdd  vdd  sg13_lv_pmos w=0.3u  l=0.13u  ; same as XP2R
 
 * state flip-flops
-XTIE  one       vdd    vss                     sg13g2_tiehi
-XFFU  upq  ref_c  one  reset_b  vdd vss        sg13g2_dfrbpq_2  ; fastest reset to Q of the kit set
-XFFD  dnq  fb_c   one  reset_b  vdd vss        sg13g2_dfrbpq_2  ; same as XFFU
+* D follows en (pump_en), so while the pump is off the detector stays idle
+* and no pulse is left in the interpolator lines when the pump starts.
+XFFU  upq  ref_c  en   reset_b  vdd vss        sg13g2_dfrbpq_2  ; fastest reset to Q of the kit set
+XFFD  dnq  fb_c   en   reset_b  vdd vss        sg13g2_dfrbpq_2  ; same as XFFU
 
 * reset NAND
 * Two series stacks with their inputs in opposite order, so upq and dnq

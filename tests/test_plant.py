@@ -165,6 +165,48 @@ def test_flags_follow_vctrl_against_the_thresholds():
 
 
 # ----------------------------------------------------------------------
+# Delay-locked line flag
+# ----------------------------------------------------------------------
+def test_dll_locks_its_lock_time_after_power_up_and_after_lor():
+    p = plant.Plant(corner())
+    p.run(0.95 * plant.DLL_LOCK_S)
+    assert not p.dll_locked
+    p.run(1.05 * plant.DLL_LOCK_S)
+    assert p.dll_locked
+
+    p.lor = True
+    p.run(p.time + 20e-9)
+    assert not p.dll_locked
+    p.lor = False
+    fall = p.time
+    p.run(fall + 0.95 * plant.DLL_LOCK_S)
+    assert not p.dll_locked
+    p.run(fall + 1.05 * plant.DLL_LOCK_S)
+    assert p.dll_locked
+
+
+def test_dll_is_lost_while_the_reference_is_stopped():
+    p = plant.Plant(corner())
+    p.run(2 * plant.DLL_LOCK_S)
+    p.stop_reference(high=True)
+    p.run(p.time + 10e-9)
+    assert not p.ref_running and not p.dll_locked
+    p.run(p.time + 2 * plant.DLL_LOCK_S)
+    assert not p.dll_locked
+    p.start_reference()
+    p.run(p.time + 0.9 * plant.DLL_LOCK_S)
+    assert not p.dll_locked
+    p.run(p.time + 0.2 * plant.DLL_LOCK_S)
+    assert p.dll_locked
+
+
+def test_dll_that_never_locks():
+    p = plant.Plant(corner(), dll_lock_s=math.inf)
+    p.run(2e-6)
+    assert not p.dll_locked
+
+
+# ----------------------------------------------------------------------
 # Parameter file
 # ----------------------------------------------------------------------
 def test_every_committed_corner_loads():

@@ -36,9 +36,10 @@ C {lab_pin.sym} -100 0 0 0 {name=l3 lab=ref}
 C {lab_pin.sym} 100 0 0 1 {name=l4 lab=ref_buf}
 C {pfd.sym} 500 0 0 0 {name=Xpfd}
 C {lab_pin.sym} 540 -40 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 540 60 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 540 80 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 400 0 0 0 {name=l7 lab=ref_buf}
 C {lab_pin.sym} 400 20 0 0 {name=l8 lab=fb}
+C {lab_pin.sym} 400 40 0 0 {name=l8a lab=pump_en}
 C {lab_pin.sym} 600 0 0 1 {name=l9 lab=up}
 C {lab_pin.sym} 600 20 0 1 {name=l10 lab=dn}
 C {interp.sym} 1000 0 0 0 {name=Xinterp}
