@@ -387,7 +387,10 @@ later steps are pending and listed in signoff/pending.
      - Detector held in reset, or UP and DN gated at the interpolator's
        input, while pump_en is low; the cycles bench moves the reference
        without losing an edge.
-     - pending, with the delay-locked interpolator (case_sl1_pump_start).
+     - The detector's flip-flops take D from pump_en, so the detector is
+       idle while the pump is off (pfd bench row pfd_disabled). The
+       cycles bench's move of the reference and its second transient are
+       pending, with the delay-locked interpolator (case_sl1_pump_start).
    * - SL-2
      - Lock is judged on frequency alone, so a free-running VCO within a
        count of the target is declared locked.
@@ -399,7 +402,10 @@ later steps are pending and listed in signoff/pending.
        803 ps against 625 ps, and its worth falls to 9 dB at ff_cold.
      - serious
      - Delay-locked line on a replica of the tap stages.
-     - pending, with the delay-locked interpolator (case_sl3_tap_hold).
+     - pending (case_sl3_tap_hold). A line on starved stages, held by a
+       delay-locked loop on a replica, holds the taps at 603 to 645 ps
+       on a working copy, but its lock from reset makes the interp,
+       spur and settle benches two to seven times longer.
    * - SL-4
      - The CML dividers' current follows the VCO swing: the chain stops at
        6.65 GHz at ss_hot, the tails reach triode at ff_cold and div2q
