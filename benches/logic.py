@@ -22,7 +22,7 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 RESET_BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 TOP = "kaiden_ctrl"
 PCLK_HZ = 100_000_000
-OUTPUT_BITS = 45            # every output bit of kaiden_ctrl
+OUTPUT_BITS = 51            # every output bit of kaiden_ctrl
 JOBS = 1                    # signoff counts a command bench as one process
 
 CASES = [
@@ -36,7 +36,10 @@ CASES = [
     "no_band",
     "loss_of_reference",
     "dll_slow_start", "dll_relock_after_outage", "dll_never_locks", "dll_loss_in_lock",
-    "dead_clock",
+    "dead_clock", "clock_stop_after_lock",
+    "kept_band_tt", "kept_band_ss_hot", "rail_step_parks",
+    "amplitude_stuck_low", "amplitude_stuck_high", "amplitude_floor",
+    "lock_cycles",
     "rail_during_pull_in",
     "drift_after_lock", "drift_rail_step",
     "bypass_and_stop",
@@ -165,6 +168,9 @@ def bench(cases=CASES, jobs=JOBS):
 # ----------------------------------------------------------------------
 # Entries for the model bench
 # ----------------------------------------------------------------------
+ENTRY_FIGURES = {"lock": ("lock_time_us",), "lor": ("lor_flag_ns",), "band": ("band", "amp_code")}
+
+
 def entry(kind, args):
     # A folder of its own, so that several entries can run side by side.
     work = Path(tempfile.mkdtemp(prefix=f"entry_{kind}_{args.corner}_", dir=work_folder()))
@@ -187,15 +193,15 @@ def entry(kind, args):
         print(f"entry_{kind} failed: {message}", file=sys.stderr)
         return 1
     figures = json.loads(result.read_text())
-    name = "lock_time_us" if kind == "lock" else "lor_flag_ns"
-    print(f"{name} = {figures[name]}")
+    for name in ENTRY_FIGURES[kind]:
+        print(f"{name} = {figures[name]}")
     return 0
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command")
-    for kind in ("lock", "lor"):
+    for kind in ENTRY_FIGURES:
         command = commands.add_parser(kind)
         command.add_argument("--params", required=True)
         command.add_argument("--corner", required=True)

@@ -12,6 +12,7 @@ module logic_reset_tb;
   logic        vwin_low = 1'b0;
   logic        vwin_high = 1'b0;
   logic        dll_locked = 1'b0;
+  logic        swing_high = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
@@ -21,6 +22,7 @@ module logic_reset_tb;
   logic [31:0] prdata;
   logic        pready;
   logic [2:0]  band;
+  logic [5:0]  amp;
   logic        pump_en, park, sel0, sel1, lor, lock, fail;
   logic [1:0]  trim;
 
@@ -29,14 +31,14 @@ module logic_reset_tb;
   // ----------------------------------------------------------------------
   // Output watch
   // ----------------------------------------------------------------------
-  localparam int BITS = 32 + 1 + 3 + 7 + 2;
+  localparam int BITS = 32 + 1 + 3 + 6 + 7 + 2;
 
   logic [BITS-1:0] outputs;
   logic [BITS-1:0] seen_unknown = '0;
   logic            watching = 1'b0;
   int              samples = 0;
 
-  assign outputs = {prdata, pready, band, pump_en, park, sel0, sel1, lor, lock, fail, trim};
+  assign outputs = {prdata, pready, band, amp, pump_en, park, sel0, sel1, lor, lock, fail, trim};
 
   always #0.25 if (watching) begin
     samples = samples + 1;
@@ -100,6 +102,15 @@ module logic_reset_tb;
     #50;
     rst_n = 1'b1;
     #500;
+    apb_read(8'h18);
+
+    // clk stops, the watchdog fails and holds the clk domain in reset
+    run_clk = 1'b0;
+    #5500;
+    run_clk = 1'b1;
+    #200;
+    apb_read(8'h0C);
+    apb_read(8'h18);
 
     $display("samples = %0d", samples);
     $display("unknown_outputs = %0d", $countones(seen_unknown));

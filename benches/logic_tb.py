@@ -30,14 +30,20 @@ LOCK_LIMIT_US = 10.0
 LOR_LIMIT_NS = 200.0
 WATCHDOG_US = 5.0
 DLL_BIT = 12                # status bit of the synchronised dll_locked
+CLK_FAIL_BIT = 3
+START_CODE = 40
+FLOOR_CODE = 12
+TOP_CODE = 63
+KEPT_CYCLES = 17            # band final before park falls
 
 # ----------------------------------------------------------------------
 # Register map
 # ----------------------------------------------------------------------
-MODE, BAND, TRIM, STATUS, COUNT, RAIL = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+MODE, BAND, TRIM, STATUS, COUNT, RAIL, AMP = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
 AUTOMATIC, BYPASS, STOP = 0, 1, 2
-START, SETTLE, COUNTING, DECIDE, PULL_IN, LOCKED, NO_REF, FAILED = range(8)
+START, SETTLE, COUNTING, DECIDE, PULL_IN, LOCKED, NO_REF, FAILED, KEPT_BAND, AMPLITUDE = range(10)
 WATCHED = ("lock", "lor", "fail", "sel0", "sel1", "park", "pump_en", "band")
+RECORDED = WATCHED + ("amp", "clk")
 
 
 def unsigned(value):
@@ -123,13 +129,14 @@ class Bench:
         self.clock_alive = clock_alive
         self.force_low = False
         self.force_high = False
+        self.force_swing = None
         self.dll_drop = False
         self.dll_rises = []
         self.close_phase = None
         self.closes = []
         self.origin_ps = 0
         self.release_ps = 0
-        self.changes = {name: [] for name in WATCHED}
+        self.changes = {name: [] for name in RECORDED}
         self.vctrl_low = self.plant.vctrl
         self.vctrl_high = self.plant.vctrl
         self.pump_was_on = False
@@ -140,13 +147,13 @@ class Bench:
     async def start(self, release=True):
         d = self.dut
         d.rst_n.value = 0
-        for name in ("clk", "ref_clk", "vwin_low", "vwin_high", "dll_locked", "psel", "penable",
-                     "pwrite", "paddr", "pwdata"):
+        for name in ("clk", "ref_clk", "vwin_low", "vwin_high", "dll_locked", "swing_high", "psel",
+                     "penable", "pwrite", "paddr", "pwdata"):
             getattr(d, name).value = 0
         cocotb.start_soon(Clock(d.pclk, PCLK_NS, "ns").start())
         await Timer(1, "ns")
         self.origin_ps = get_sim_time("ps")
-        for name in WATCHED:
+        for name in RECORDED:
             cocotb.start_soon(self.watch(name))
         cocotb.start_soon(self.drive())
         if release:
@@ -161,6 +168,7 @@ class Bench:
         d, p = self.dut, self.plant
         while True:
             p.band = unsigned(d.band.value)
+            p.amp = unsigned(d.amp.value)
             p.pump_en = bool(unsigned(d.pump_en.value))
             p.park = bool(unsigned(d.park.value))
             p.trim = unsigned(d.trim.value)
@@ -181,6 +189,7 @@ class Bench:
             self.vctrl_high = max(self.vctrl_high, p.vctrl)
             d.vwin_low.value = int(p.vwin_low or self.force_low)
             d.vwin_high.value = int(p.vwin_high or self.force_high)
+            d.swing_high.value = int(p.swing_high if self.force_swing is None else self.force_swing)
             dll = int(p.dll_locked and not self.dll_drop)
             if dll and not unsigned(d.dll_locked.value):
                 self.dll_rises.append(get_sim_time("ps"))
@@ -255,6 +264,15 @@ class Bench:
     def rises(self, name):
         return [t for t, v in self.changes[name] if v == 1]
 
+    def falls(self, name):
+        return [t for t, v in self.changes[name] if v == 0]
+
+    def clk_edges(self, after_ps, until_ps):
+        return sum(after_ps < t <= until_ps for t in self.rises("clk"))
+
+    def codes(self):
+        return [v for _, v in self.changes["amp"]]
+
     def select(self):
         return (self.value("sel1"), self.value("sel0"))
 
@@ -312,10 +330,12 @@ async def lock_case(dut, c, start_vctrl=0.0, expected_band=None, limit_us=LOCK_L
     return bench, check
 
 
-async def fail_case(dut, c, limit_us, start_vctrl=0.0, dll_lock_s=plant_model.DLL_LOCK_S):
+async def fail_case(dut, c, limit_us, start_vctrl=0.0, dll_lock_s=plant_model.DLL_LOCK_S, setup=None):
     """Reset and expect fail with no lock and the outputs stopped."""
     check = Checks(dut)
     bench = Bench(dut, c, start_vctrl, dll_lock_s=dll_lock_s)
+    if setup:
+        setup(bench)
     await bench.start()
     failed = await bench.wait_for("fail", 1, limit_us)
     if check(failed is not None, f"no fail within {limit_us} us"):
@@ -717,6 +737,141 @@ async def dll_loss_in_lock(dut):
 
 
 # ----------------------------------------------------------------------
+# Kept band and amplitude code
+# ----------------------------------------------------------------------
+def check_close(bench, check, close_ps, kept):
+    """Band final for KEPT_CYCLES before park falls, and the kept band's own code."""
+    changes = [t for t, _ in bench.changes["band"] if t <= close_ps]
+    final_ps = changes[-1] if changes else bench.release_ps
+    cycles = bench.clk_edges(final_ps, close_ps)
+    code = bench.value("amp")
+    expected = plant_model.amp_code(bench.corner, kept)
+    cocotb.log.info("band %d final %d cycles before park fell, code %d (plant %s)",
+                    kept, cycles, code, expected)
+    check(cycles >= KEPT_CYCLES, f"band final {cycles} cycles before park fell, under {KEPT_CYCLES}")
+    return code, expected
+
+
+async def kept_band_case(dut, name, place, last_counted, kept):
+    """The last band counted is not the one kept, and the kept one is set before close."""
+    c = corner(name)
+    if place:
+        place(c)
+    cocotb.log.info("counts at vpark: %s", " ".join(f"{count_of(f):.2f}" for f in c["band_hz"]))
+    bench, check = await lock_case(dut, c, start_vctrl=c["vpark"], expected_band=kept)
+    close_ps = bench.falls("park")[0] if bench.falls("park") else None
+    if check(close_ps is not None, "park never fell"):
+        bands = [v for t, v in bench.changes["band"] if t <= close_ps]
+        check(bands[-2:] == [last_counted, kept],
+              f"bands {bands} before close, not {last_counted} counted last and {kept} kept")
+        code, expected = check_close(bench, check, close_ps, kept)
+        check(code == expected, f"code {code} at close, the plant's code of band {kept} is {expected}")
+        wrong = plant_model.amp_code(c, last_counted)
+        check(wrong != expected, f"bands {last_counted} and {kept} share code {wrong}, the case cannot tell them")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def kept_band_tt(dut):
+    # At tt the table of the clock-path review counts band 4 85.3 MHz slow
+    # and band 5 36.5 MHz fast, so band 4 is counted last and band 5 kept.
+    counts = (count_of(TARGET_HZ - 85.3e6), count_of(TARGET_HZ + 36.5e6))
+    await kept_band_case(dut, "tt", lambda c: place_pair(c, 4, *counts), last_counted=4, kept=5)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def kept_band_ss_hot(dut):
+    # band 5 counts 257.2 and its neighbour step counts band 6 last
+    await kept_band_case(dut, "ss_hot", None, last_counted=6, kept=5)
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def rail_step_parks(dut):
+    # 2% of drift after lock moves band 3's lock point from 0.66 to 0.94 V,
+    # and band 4 holds it at 0.70 V, so the band steps exactly once. The
+    # step parks, settles the new band and finds its code before the loop
+    # closes again.
+    c = corner("tt")
+    drift = -0.02 * TARGET_HZ
+    bench = Bench(dut, c)
+    p = bench.plant
+    p.frequency_offset = -drift
+    await bench.start()
+    check = Checks(dut)
+    locked = await bench.wait_for("lock", 1, LOCK_LIMIT_US + 0.5)
+    if check(locked is not None, "no lock at the cold end"):
+        first = bench.value("band")
+        for step in range(1, 301):
+            p.frequency_offset = -drift * (1 - step / 300)
+            await bench.wait_us(0.01)
+        relocked = await bench.wait_for("lock", 1, LOCK_LIMIT_US)
+        if check(relocked is not None, "no lock after the band step"):
+            steps = [t for t, _ in bench.changes["band"] if t > locked]
+            check(len(steps) == 1, f"{len(steps)} band changes after lock, not one")
+            parked = [t for t in bench.rises("park") if t > locked]
+            stopped = [t for t in bench.falls("pump_en") if t > locked]
+            if check(steps and parked and stopped, "band step without park and pump off"):
+                check(parked[0] <= steps[0] and stopped[0] <= steps[0],
+                      "band changed before park rose and the pump stopped")
+                close_ps = [t for t in bench.falls("park") if t > steps[0]]
+                if check(close_ps, "park never fell after the band step"):
+                    kept = bench.value("band")
+                    check(kept == first + 1, f"band {kept} after the step from {first}")
+                    code, expected = check_close(bench, check, close_ps[0], kept)
+                    check(code == expected, f"code {code} after the step, the plant's is {expected}")
+            check(await bench.read(RAIL) == 1, "rail step count not one")
+    check(bench.value("fail") == 0, "fail raised")
+    check.done()
+
+
+async def amplitude_fail(dut, setup, end_code):
+    c = corner("tt")
+    bench, check = await fail_case(dut, c, limit_us=15.0, start_vctrl=c["vpark"], setup=setup)
+    codes = bench.codes()
+    cocotb.log.info("codes %s", codes)
+    check(end_code in codes, f"search never reached code {end_code}")
+    check(all(FLOOR_CODE <= code <= TOP_CODE for code in codes), "code outside the floor and top")
+    check(not bench.closes, "loop closed with the comparator stuck")
+    check(bench.value("amp") == START_CODE, f"code {bench.value('amp')} after fail, not the start code")
+    return bench, check
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def amplitude_stuck_low(dut):
+    def stuck(bench):
+        bench.force_swing = False
+    _, check = await amplitude_fail(dut, stuck, TOP_CODE)
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def amplitude_stuck_high(dut):
+    def stuck(bench):
+        bench.force_swing = True
+    _, check = await amplitude_fail(dut, stuck, FLOOR_CODE)
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def amplitude_floor(dut):
+    # A tank four times too strong reads high down to the floor, and below
+    # the floor fb would stop, so the search must end there with clk alive.
+    def strong(bench):
+        bench.plant.swing_scale = 4.0
+        bench.plant.stop_code = FLOOR_CODE
+    bench, check = await amplitude_fail(dut, strong, FLOOR_CODE)
+    check(min(bench.codes()) == FLOOR_CODE, f"code went below the floor to {min(bench.codes())}")
+    failed = bench.rises("fail")
+    if failed:
+        await bench.wait_us(1.0)
+        edges = bench.clk_edges(failed[0], get_sim_time("ps"))
+        check(edges >= 90, f"{edges} clk edges in the 1 us after fail, clk stopped")
+        status = await bench.read(STATUS)
+        check(not status >> CLK_FAIL_BIT & 1, f"status {status:#x} shows the clock fail")
+    check.done()
+
+
+# ----------------------------------------------------------------------
 # Dead logic clock
 # ----------------------------------------------------------------------
 @cocotb.test(timeout_time=100, timeout_unit="us")
@@ -724,8 +879,8 @@ async def dead_clock(dut):
     check = Checks(dut)
     bench = Bench(dut, corner("tt"), clock_alive=False)
     await bench.start()
-    check((bench.value("band"), bench.value("park"), bench.value("pump_en")) == (4, 1, 0),
-          "reset outputs not held without clk")
+    check((bench.value("band"), bench.value("park"), bench.value("pump_en"), bench.value("amp"))
+          == (4, 1, 0, START_CODE), "reset outputs not held without clk")
     failed = await bench.wait_for("fail", 1, WATCHDOG_US + 1.0)
     if check(failed is not None, "watchdog did not raise fail"):
         at = bench.us_since_release(failed)
@@ -737,6 +892,87 @@ async def dead_clock(dut):
     await bench.wait_us(0.05)
     check(bench.select() == (1, 0), f"select {bench.select()} in bypass without clk")
     check(await bench.read(MODE) == BYPASS, "mode not read back without clk")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def clock_stop_after_lock(dut):
+    # The tank stops in lock, and with it fb and clk. Once the watchdog
+    # fails, the tank starts again at the start code, and the clk domain
+    # must stay in reset.
+    c = corner("tt")
+    bench, check = await lock_case(dut, c, settle_us=0.5)
+    reset_values = {"lock": 0, "sel0": 0, "park": 1, "pump_en": 0, "band": 4, "amp": START_CODE}
+    if bench.value("lock") == 1:
+        bench.plant.stop_code = plant_model.CODES + 1
+        failed = await bench.wait_for("fail", 1, WATCHDOG_US + 1.0)
+        last_ps = bench.rises("clk")[-1]
+        if check(failed is not None, "no fail after clk stopped"):
+            # The heartbeat's last toggle can come up to three cycles before the last edge.
+            at = (failed - last_ps) / 1e6
+            cocotb.log.info("watchdog fail %.3f us after the last clk edge", at)
+            check(WATCHDOG_US - 0.05 <= at <= WATCHDOG_US + 0.1, f"fail {at:.3f} us after clk stopped")
+            amp_ps = [t for t, v in bench.changes["amp"] if v == START_CODE and t >= failed]
+            check(amp_ps and amp_ps[0] == failed, "code not back to the start code with fail")
+            await bench.wait_us(0.05)
+            outputs = {name: bench.value(name) for name in reset_values}
+            check(outputs == reset_values, f"outputs {outputs} after the clock fail")
+            bench.plant.stop_code = plant_model.STOP_CODE
+            await bench.wait_us(1.0)
+            check(bench.clk_edges(failed, get_sim_time("ps")) >= 90, "tank not started again at the start code")
+            outputs = {name: bench.value(name) for name in reset_values}
+            check(outputs == reset_values, f"outputs {outputs} with clk back, the clk domain left reset")
+            check(bench.value("fail") == 1, "fail cleared without reset")
+            check(not [t for t in bench.rises("pump_en") if t > failed], "pump enabled after the clock fail")
+            status = await bench.read(STATUS)
+            check(status & 0xC == 0xC, f"status {status:#x} lacks fail and the clock fail bit")
+            check(await bench.read(AMP) >> 8 & 0x3F == START_CODE, "code register not at the start code")
+    check.done()
+
+
+# Section 3.4 of the plan budgets lock from reset by step, in cycles of clk.
+PLAN_CYCLES = (
+    ("clock start and synchronisers", 12),
+    ("start wait", 40),
+    ("band search", 320),
+    ("kept band settled", 17),
+    ("amplitude code", 40),
+    ("loop gain counted", 204),
+    ("C1 parked, loop closed", 1),
+    ("pull-in and lock windows", 256),
+)
+
+
+async def count_states(dut, cycles, first):
+    while True:
+        await RisingEdge(dut.clk)
+        if unsigned(dut.sequencer.rst_n.value):
+            first.append(get_sim_time("ps"))
+            state = unsigned(dut.sequencer.state_code.value)
+            cycles[state] = cycles.get(state, 0) + 1
+            if state == LOCKED:
+                return
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def lock_cycles(dut):
+    c = corner("ss_hot")
+    cycles, counted = {}, []
+    cocotb.start_soon(count_states(dut, cycles, counted))
+    bench, check = await lock_case(dut, c, expected_band=nearest_band(c), settle_us=0.1)
+    locked = bench.rises("lock")
+    if locked and counted:
+        # clock start in 10 ns cycles from release to the first cycle out of reset
+        start = round((counted[0] - bench.release_ps) / 10e3)
+        measured = (start, cycles.get(START, 0),
+                    cycles.get(SETTLE, 0) + cycles.get(COUNTING, 0) + cycles.get(DECIDE, 0),
+                    cycles.get(KEPT_BAND, 0), cycles.get(AMPLITUDE, 0), None, None, cycles.get(PULL_IN, 0))
+        cocotb.log.info("%-32s %6s %8s", "step", "plan", "measured")
+        for (step, plan), value in zip(PLAN_CYCLES, measured):
+            cocotb.log.info("%-32s %6d %8s", step, plan, "not built" if value is None else value)
+        cocotb.log.info("%-32s %6d %8d", "total", sum(plan for _, plan in PLAN_CYCLES),
+                        sum(value or 0 for value in measured))
+        cocotb.log.info("lock %.3f us after release", bench.us_since_release(locked[0]))
     check.done()
 
 
@@ -752,7 +988,7 @@ async def rail_during_pull_in(dut):
     c = corner("tt")
     bench = Bench(dut, c)
     await bench.start()
-    closed = await bench.wait_for("pump_en", 1, 6.0)
+    closed = await bench.wait_for("pump_en", 1, 7.0)
     if check(closed is not None, "loop never closed"):
         for start_us, end_us, side in ((0.1, 0.5, "high"), (0.8, 1.2, "low"), (2.3, 2.8, "high")):
             await bench.wait_us(start_us - (get_sim_time("ps") - closed) / 1e6)
@@ -905,6 +1141,21 @@ async def registers(dut):
     status = await bench.read(STATUS)
     check(status >> 4 & 0x7 == 6, f"status band {status >> 4 & 7} under override 6")
     await bench.write(BAND, 0x4)
+
+    # amplitude override reaches the port and the code field
+    code = await bench.read(AMP)
+    check(code == START_CODE << 8 | START_CODE, f"amplitude register {code:#x} after reset")
+    for value in (0x7F, 0x00, 0x55, 0x2A):
+        await bench.write(AMP, value | 0xFFFFFF80)
+        read = await bench.read(AMP) & 0x7F
+        check(read == value, f"amplitude register reads {read:#x} after writing {value:#x}")
+    await bench.write(AMP, 0x40 | 21)
+    await bench.wait_us(0.05)
+    check(bench.value("amp") == 21, f"amp port {bench.value('amp')} under override 21")
+    check(await bench.read(AMP) >> 8 & 0x3F == 21, "code field not 21 under override")
+    await bench.write(AMP, START_CODE)
+    await bench.wait_us(0.02)
+    check(bench.value("amp") == START_CODE, f"amp port {bench.value('amp')} after the override")
     await bench.write(TRIM, 0x2)
 
     # the logic then locks; status, count and state follow
@@ -918,6 +1169,9 @@ async def registers(dut):
         check(status >> 4 & 0x7 == bench.value("band"), "status band differs from the port")
         count = await bench.read(COUNT)
         check(abs(count - TARGET_COUNT) <= 1, f"last count {count} in lock")
+        code = await bench.read(AMP) >> 8 & 0x3F
+        check(code == bench.value("amp") == plant_model.amp_code(c, bench.value("band")),
+              f"code field {code}, port {bench.value('amp')} in lock")
     check.done()
 
 
@@ -959,3 +1213,18 @@ async def entry_lor(dut):
     if flag_ns is None:
         raise AssertionError("no lor")
     report(lor_flag_ns=round(flag_ns, 2))
+
+
+# The filter starts at vpark, so the counts are those of the band table.
+@cocotb.test(timeout_time=100, timeout_unit="us", skip=os.environ.get("LOGIC_ENTRY") != "band")
+async def entry_band(dut):
+    c = entry_corner()
+    bench = Bench(dut, c, start_vctrl=c["vpark"])
+    await bench.start()
+    closed = await bench.wait_for("pump_en", 1, 40.0)
+    if closed is None:
+        raise AssertionError("loop not closed within 40 us")
+    await bench.wait_us(0.1)
+    if bench.value("fail"):
+        raise AssertionError("fail raised before the loop closed")
+    report(band=bench.value("band"), amp_code=bench.value("amp"))

@@ -13,15 +13,17 @@ The control logic (rtl/kaiden_ctrl.sv) runs in three clock domains. The
 sequencer runs on clk, the feedback clock divided by 4 (100 MHz in lock),
 so it keeps running when the reference stops. The reference domain holds
 only a free-running 10-bit Gray counter clocked by the reference. The APB
-slave, the mode register and the band override live in the pclk domain and
-answer with pready high at once, so bypass and status work when clk is dead.
+slave, the mode register and the band and amplitude overrides live in the
+pclk domain and answer with pready high at once, so bypass and status work
+when clk is dead.
 
 Every crossing is a two-flop synchroniser. The Gray count is sampled into
 clk. Flags cross alone, and multi-bit registers and status words cross as
 words that are taken only once two successive synchronised samples agree.
 The asynchronous reset rst_n is released through its own synchroniser in
 each domain, so every output holds its reset value from the assertion of
-rst_n on, with no clock running.
+rst_n on, with no clock running. The clk domain is also reset by the
+watchdog's clock fail, which holds until rst_n.
 
 The ports are listed below. The reference input is named ref_clk because
 ref is a SystemVerilog keyword.
@@ -54,6 +56,10 @@ ref is a SystemVerilog keyword.
      - in
      - 1
      - locked flag of the interpolator's delay-locked line (locked at the analog top level), asynchronous
+   * - swing_high
+     - in
+     - 1
+     - VCO swing comparator, high when the swing a side is above its set point, asynchronous
    * - pclk, psel, penable, pwrite
      - in
      - 1 each
@@ -70,6 +76,10 @@ ref is a SystemVerilog keyword.
      - out
      - 3
      - VCO capacitor bank code, a set bit raises the frequency
+   * - amp
+     - out
+     - 6
+     - VCO tail current code, a higher code gives more current and more swing
    * - pump_en, park
      - out
      - 1 each
@@ -100,6 +110,9 @@ sequencer acts after release.
    * - band
      - 4
      - middle of the bank
+   * - amp
+     - START_CODE (40)
+     - a tail that starts the tank at every corner
    * - park, pump_en
      - 1, 0
      - vctrl held at vpark
@@ -164,6 +177,35 @@ the lower band is kept, because the tuning curve is steeper above vpark
 and the same frequency error then needs less control voltage. A band more
 than 4 counts from 256 ends the sequence in fail.
 
+The kept band is set with park still high and pump_en low, and the band
+output follows one cycle later. The sequencer waits 17 cycles in
+KEPT_BAND, so the VCO has run in the kept band for 16 cycles before its
+amplitude is read. The amplitude code is then searched in that band
+(AMPLITUDE), and only when the search ends is the loop closed. The band
+output is therefore final for at least 17 cycles before park falls, and
+the tail code is the one of the band the loop locks in.
+
+The amplitude search starts from the present code and moves it one step
+at a time. Each read of swing_high comes 10 cycles after the last code
+change, which covers the comparator and its two-flop synchroniser. When
+the first read is high, the code steps down until a code reads low and
+then steps back up by one. When it is low, the code steps up until a code
+reads high. The code kept is thus the lowest code that reads high, with the
+code below it read low. The comparator's set point is placed half a
+nominal step below the target swing, so the upper code of the pair is the
+nearer one. AMPLITUDE lasts 2 + 10 r cycles for r reads of the comparator,
+at least two.
+
+The code never goes below FLOOR_CODE, at which fb must still run in band 0
+at ss, -40 C, 1.14 V, because clk is fb divided by 4. A comparator still
+high at FLOOR_CODE or still low at code 63 ends the sequence in fail.
+Every START, the return after a loss of reference included, sets the code
+back to START_CODE, so the band search counts at that code. FAILED does
+the same, because a comparator stuck low would otherwise leave the tail at
+full scale. START_CODE (40) and FLOOR_CODE (12) are parameters of
+kaiden_ctrl and are provisional until the code-set tail's own bench
+measures them.
+
 The loop is then closed (park low, pump_en high) and the count runs in
 back-to-back windows of 64 cycles. The first window after closing is
 discarded. Lock is declared at the end of a window when the count errors of
@@ -174,9 +216,11 @@ loop goes back to waiting for lock.
 A vwin flag acts only once it has been set for 64 consecutive cycles,
 counted from the end of the first window. Before lock it ends the attempt.
 In lock it steps the band by one towards the flagged side (up for
-vwin_high), clears lock so that the outputs stop, counts the event in the
-rail step register and waits for lock again. A step beyond band 0 or 7
-ends in fail.
+vwin_high), clears lock so that the outputs stop, and counts the event in
+the rail step register. The pump is parked on the same edge, and the new
+band goes through KEPT_BAND and AMPLITUDE as after a search before the
+loop closes and waits for lock again. A step beyond band 0 or 7 ends in
+fail.
 
 An attempt that has not locked 500 cycles (5 us) after closing, or that
 ended on a rail flag, parks the pump and searches once more from the start
@@ -199,9 +243,16 @@ synchroniser, lock is cleared, the pump is parked and the sequencer returns
 to START, where it waits for the flag again under the same 10 us bound.
 sel0 falls one cycle later. This does not count as a failed attempt.
 
-The watchdog counts pclk cycles from reset release. When the clk domain has
-not come out of reset within 5 us, it raises fail and the clock fail status
-bit. Its count is set by the parameter PCLK_HZ (100 MHz by default).
+A heartbeat in the clk domain toggles every fourth clk cycle and is
+synchronised into pclk. The watchdog counts pclk cycles while the
+heartbeat keeps its level, from reset release on and at all times after,
+and after 5 us it raises fail and the clock fail status bit. This covers
+a clk that never starts as well as one that stops later with the tank.
+The clock fail returns amp to START_CODE at once from the pclk domain, and
+holds the clk domain in reset until rst_n, so band, park, pump_en, sel0
+and the automatic trim return to their reset values while fail stays
+high. The count is set by the parameter PCLK_HZ (100 MHz by default), and
+pclk must run at 30 MHz or more to see every level of the heartbeat.
 
 4 Register map
 ==============
@@ -267,13 +318,13 @@ given below.
      - 2
      - RO
      - 0
-     - sequence ended in fail, or clk never started
+     - sequence ended in fail, or clk_fail
    * - 0x0C
      - clk_fail
      - 3
      - RO
      - 0
-     - clk did not start within 5 us of reset release
+     - clk did not run for 5 us, from reset release or at any later time
    * - 0x0C
      - band
      - 6:4
@@ -304,10 +355,28 @@ given below.
      - RO
      - 0
      - band steps made on a rail flag after lock, saturating at 255
-
+   * - 0x18
+     - amp_value
+     - 5:0
+     - RW
+     - 40
+     - amplitude code driven while amp_override is set
+   * - 0x18
+     - amp_override
+     - 6
+     - RW
+     - 0
+     - amp port follows amp_value, and the sequence runs on unchanged
+   * - 0x18
+     - amp
+     - 13:8
+     - RO
+     - 40
+     - amplitude code at the port
 Status words cross from clk into pclk, so they lag the logic by up to about
 six pclk cycles. With clk dead they keep their reset values, apart from
-fail, clk_fail and dll_locked. The dll_locked bit is synchronised from the
+fail, clk_fail and dll_locked. The amp field shows the override and the
+clock fail's start code at once, because both are applied in pclk. The dll_locked bit is synchronised from the
 pin straight into pclk, so it can differ from the sequencer's own view for
 a few cycles around a change. The sequencer states are coded as follows.
 
@@ -341,7 +410,13 @@ a few cycles around a change. The sequencer states are coded as follows.
      - reference lost, pump parked
    * - 7
      - FAILED
-     - sequence ended, pump parked, outputs stopped
+     - sequence ended, pump parked, outputs stopped, amp at START_CODE
+   * - 8
+     - KEPT_BAND
+     - 17 cycles on the kept band with park high before its amplitude search
+   * - 9
+     - AMPLITUDE
+     - amplitude code search in the kept band, park high
 
 The trim port drives pump_trim, whose legs set the pump current (trim0 for
 1.2 times, trim1 for 0.8 times).
@@ -360,7 +435,13 @@ figures of loss_of_reference come from the logic bench run by signoff sim
 at tt on 2026-12-22 with tests/cases/model_corners.json (build/signoff/logic_dll).
 The loop model gives dll_locked 200 ns after lor falls or the reference
 returns, whichever is later, and holds it low while lor is high or the
-reference is stopped.
+reference is stopped. It also gives swing_high from a tail current set by
+amp into a tank resistance that grows as the square of the band's
+frequency, so the kept band's code is 39 to 44 at the three corners and
+neighbouring bands differ by 2 or 3 codes, and it stops fb and clk below a
+stop code. Every result marked 8439abe comes from benches/logic.py run at
+that commit on 2026-12-22, which also reran every older case with the
+amplitude search in the sequence.
 
 .. list-table::
    :header-rows: 1
@@ -372,7 +453,7 @@ reference is stopped.
    * - lock_tt, lock_ss_hot, lock_ff_cold
      - from reset with vctrl at 0 V, band of the table, lock within 10 us,
        PLL clock selected, VCO within 100 ppm
-     - pass, lock 6.07 to 6.12 us
+     - pass, lock 8.76, 9.14 and 9.16 us (8439abe)
    * - worst_residual_tt, _ss_hot, _ff_cold
      - from 0 V, bands placed for equal count errors on both sides
      - pass
@@ -404,18 +485,18 @@ reference is stopped.
    * - loss_of_reference
      - reference stopped high in lock, lor, stop select and parked pump
        within 200 ns, relock when the reference returns
-     - pass, lor 106 ns, relock 8.50 us after the reference returns
+     - pass, lor 111 ns, relock 8.90 us after the reference returns (8439abe)
    * - dll_slow_start
      - tt, the line locks 5 us after power-up, START held with the pump
        parked and the status DLL bit clear at 4 us, pump enabled only after
        dll_locked, lock within 10 us of it
-     - pass, dll_locked 4.90 us, pump 8.11 us, lock 10.67 us after release
+     - pass, dll_locked 4.90 us, pump 8.50 us, lock 11.06 us after release (8439abe)
    * - dll_relock_after_outage
      - tt, 1 us reference outage in lock with the line taking 4 us to relock,
        START held with the pump parked 3 us after lor falls, pump enabled
        only after dll_locked returns, relock
-     - pass, dll_locked 4.18 us, pump 7.38 us, lock 9.94 us after the
-       reference returns
+     - pass, dll_locked 4.18 us, pump 7.78 us, lock 10.34 us after the
+       reference returns (8439abe)
    * - dll_never_locks
      - tt, dll_locked never rises, fail after the 10 us wait with no loop
        close, no lock and the DLL bit clear
@@ -423,15 +504,49 @@ reference is stopped.
    * - dll_loss_in_lock
      - tt, dll_locked low for 0.5 us in lock, lock and PLL select gone and
        the pump parked within 0.1 us, relock from START
-     - pass, relock 8.34 us after the drop
+     - pass, relock 8.73 us after the drop (8439abe)
    * - dead_clock
-     - no clk, fail from the watchdog at 5 us, bypass and status over APB
-     - pass
+     - no clk, reset outputs and the start code held, fail from the
+       watchdog at 5 us, bypass and status over APB
+     - pass, fail 5.02 us after release (8439abe)
+   * - clock_stop_after_lock
+     - tt, the tank stops in lock, fail within 5 to 5.1 us of the last clk
+       edge, amp back to the start code with fail, reset values on every
+       clk-domain output, and still so 1 us after the tank runs again
+     - pass, fail 5.01 us after the last edge (8439abe)
+   * - kept_band_tt
+     - tt with band 4 85.3 MHz slow and band 5 36.5 MHz fast (the tuning
+       table of the clock-path review, TL-2), band 4 counted last and band
+       5 kept, band final 17 cycles or more before park falls, the plant's
+       code of band 5 at close
+     - pass, 48 cycles, code 39 (8439abe)
+   * - kept_band_ss_hot
+     - ss_hot as in the parameter file, band 6 counted last and band 5
+       kept, with the same checks
+     - pass, 68 cycles, code 44 (8439abe)
+   * - rail_step_parks
+     - tt, 2% drift after lock, one band step from 3 to 4 with park high
+       and the pump off before the band changes, band final 17 cycles or
+       more before park falls, the plant's code of band 4, relock
+     - pass, 58 cycles, code 41 (8439abe)
+   * - amplitude_stuck_low, amplitude_stuck_high
+     - tt, swing_high held low or high, the code walks to 63 or to the
+       floor 12 and the sequence fails without a close, amp back to the
+       start code
+     - pass, fail 8.39 and 8.89 us after release (8439abe)
+   * - amplitude_floor
+     - tt, a tank four times too strong whose fb stops below code 12, fail
+       at the floor with clk running on and no clock fail
+     - pass (8439abe)
+   * - lock_cycles
+     - ss_hot from reset, clk cycles in each state against the plan's lock
+       budget, lock within 10 us
+     - pass, see the table below (8439abe)
    * - rail_during_pull_in
      - flags of 0.4 to 0.5 us in the first window, after it, and across the
        first end of window at which lock could be declared, one close only
        and lock after the last flag
-     - pass, lock 3.2 us after close
+     - pass, lock 3.2 us after close, 9.40 us after release (8439abe)
    * - drift_after_lock
      - ss_hot, highest lock point at the cold end, drift_hz of the
        parameter file over 3 us, no band step
@@ -446,10 +561,63 @@ reference is stopped.
      - rst_n asserted 1.5 us after release, reset values at once, relock
      - pass
    * - registers
-     - reset values, every writable bit, read-only registers, band override
+     - reset values, every writable bit, read-only registers, band and
+       amplitude overrides, the code in lock against the plant's
      - pass
    * - reset_unknown
-     - plain Icarus testbench, 45 output bits sampled every 0.25 ns from the
+     - plain Icarus testbench, 51 output bits sampled every 0.25 ns from the
        reset edge on, with no clock, each clock alone, release without clk,
-       and a second reset in mid-search
-     - pass, no unknown bit
+       a second reset in mid-search, and clk stopped until the watchdog
+       fails and started again
+     - pass, no unknown bit (8439abe)
+
+The case lock_cycles gives the cycles of each state of a lock from reset at
+ss_hot (8439abe) against the plan's budget. The clock start counts only
+the reset synchronisers, because the plant's clk runs from the start. The
+start wait is still 256 cycles, and the gain count and the park at the
+predicted lock point are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Step
+     - Plan
+     - RTL
+     - State
+   * - clock start and synchronisers
+     - 12
+     - 2
+     -
+   * - start wait
+     - 40
+     - 256
+     - START
+   * - band search
+     - 320
+     - 321
+     - SETTLE, COUNT, DECIDE
+   * - kept band settled
+     - 17
+     - 17
+     - KEPT_BAND
+   * - amplitude code (4 steps at ss_hot)
+     - 40
+     - 52
+     - AMPLITUDE
+   * - loop gain counted
+     - 204
+     - not built
+     -
+   * - C1 parked at the lock point
+     - 1
+     - not built
+     -
+   * - pull-in and lock windows
+     - 256
+     - 256
+     - PULL_IN
+   * - total, lock 9.14 us after release
+     - 890
+     - 904
+     -

@@ -29,6 +29,10 @@ set_timing_derate -late  1.05
 # and word synchronisers that pass a word after two equal samples.
 set_clock_groups -asynchronous -name apb_crossings -group {pclk} -group {clk ref_clk}
 
+# The watchdog's fail, a pclk flop, asserts the clk domain's reset through
+# its synchroniser. The release comes from rst_n alone, so the pclk to clk
+# reset path needs no recovery check, and the group above removes it.
+
 # The Gray count crosses from ref_clk into clk. Its bits must arrive within
 # one reference period of each other, so the crossing keeps a bound of one
 # period with the clock latency left out, and has no hold check.
@@ -51,28 +55,28 @@ set_input_delay  -clock pclk -min 0.5 $apb_inputs
 set_output_delay -clock pclk -max 3.0 $apb_outputs
 set_output_delay -clock pclk -min 0.0 $apb_outputs
 
-# Analog controls, against the clock that launches them. fail and trim
-# each come from a clk flop and a pclk flop.
+# Analog controls, against the clock that launches them. fail, trim and
+# amp each come from clk flops and pclk flops.
 set_output_delay -clock clk  -max 2.0 $clk_outputs
 set_output_delay -clock clk  -min 0.0 $clk_outputs
 set_output_delay -clock pclk -max 2.0 [get_ports sel1]
 set_output_delay -clock pclk -min 0.0 [get_ports sel1]
 foreach clock {clk pclk} {
-  set_output_delay -clock $clock -max 2.0 -add_delay [get_ports {fail trim[*]}]
-  set_output_delay -clock $clock -min 0.0 -add_delay [get_ports {fail trim[*]}]
+  set_output_delay -clock $clock -max 2.0 -add_delay [get_ports {fail trim[*] amp[*]}]
+  set_output_delay -clock $clock -min 0.0 -add_delay [get_ports {fail trim[*] amp[*]}]
 }
 
-# rst_n reaches only the reset synchronisers, the window flags and
-# dll_locked only the first flops of their synchronisers (dll_locked one
-# in clk and one in pclk). All four are asynchronous, so the zero input
+# rst_n reaches only the reset synchronisers, the window flags, swing_high
+# and dll_locked only the first flops of their synchronisers (dll_locked
+# one in clk and one in pclk). All five are asynchronous, so the zero input
 # delays only start the paths, which keep a 2 ns bound from the pin and
 # no hold check.
-set_input_delay -clock clk 0.0 [get_ports {vwin_low vwin_high}]
+set_input_delay -clock clk 0.0 [get_ports {vwin_low vwin_high swing_high}]
 foreach clock {clk pclk} {
   set_input_delay -clock $clock 0.0 -add_delay [get_ports dll_locked]
 }
 foreach clock {clk ref_clk pclk} {
   set_input_delay -clock $clock 0.0 -add_delay [get_ports rst_n]
 }
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports {rst_n vwin_low vwin_high dll_locked}]
-set_false_path -hold -from [get_ports {rst_n vwin_low vwin_high dll_locked}]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports {rst_n vwin_low vwin_high swing_high dll_locked}]
+set_false_path -hold -from [get_ports {rst_n vwin_low vwin_high swing_high dll_locked}]

@@ -4,7 +4,9 @@
 `timescale 1ns / 1ps
 
 module ctrl_registers #(
-  parameter int COUNT_BITS = 10
+  parameter int COUNT_BITS = 10,
+  parameter int CODE_BITS  = 6,
+  parameter int START_CODE = 40
 ) (
   input  logic                  pclk,
   input  logic                  rst_n,
@@ -24,6 +26,8 @@ module ctrl_registers #(
   output logic [2:0]            override_band,
   output logic                  trim_override,
   output logic [1:0]            trim_value,
+  output logic                  amp_override,
+  output logic [CODE_BITS-1:0]  amp_value,
   output logic                  sel1,
 
   // status, already in the pclk domain
@@ -35,7 +39,8 @@ module ctrl_registers #(
   input  logic [2:0]            band,
   input  logic [3:0]            state,
   input  logic [COUNT_BITS-1:0] last_count,
-  input  logic [7:0]            rail_steps
+  input  logic [7:0]            rail_steps,
+  input  logic [CODE_BITS-1:0]  amp
 );
 
   // ----------------------------------------------------------------------
@@ -47,6 +52,7 @@ module ctrl_registers #(
   localparam logic [7:0] ADDR_STATUS = 8'h0C;
   localparam logic [7:0] ADDR_COUNT  = 8'h10;
   localparam logic [7:0] ADDR_RAIL   = 8'h14;
+  localparam logic [7:0] ADDR_AMP    = 8'h18;
 
   localparam logic [1:0] MODE_BYPASS = 2'd1;
 
@@ -65,11 +71,14 @@ module ctrl_registers #(
       override_band <= 3'd4;
       trim_override <= 1'b0;
       trim_value    <= 2'b00;
+      amp_override  <= 1'b0;
+      amp_value     <= CODE_BITS'(START_CODE);
     end else if (write) begin
       case (paddr)
         ADDR_MODE: mode <= pwdata[1:0];
         ADDR_BAND: {override_en, override_band} <= pwdata[3:0];
         ADDR_TRIM: {trim_override, trim_value} <= pwdata[2:0];
+        ADDR_AMP:  {amp_override, amp_value} <= pwdata[CODE_BITS:0];
         default: ;
       endcase
     end
@@ -95,6 +104,7 @@ module ctrl_registers #(
         ADDR_STATUS: prdata[12:0]            = {dll_locked, state, 1'b0, band, clk_fail, fail | clk_fail, lor, lock};
         ADDR_COUNT:  prdata[COUNT_BITS-1:0]  = last_count;
         ADDR_RAIL:   prdata[7:0]             = rail_steps;
+        ADDR_AMP:    prdata[CODE_BITS+8:0]   = {amp, 1'b0, amp_override, amp_value};
         default: ;
       endcase
   end

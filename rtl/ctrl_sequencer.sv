@@ -4,7 +4,11 @@
 `timescale 1ns / 1ps
 
 module ctrl_sequencer #(
-  parameter int COUNT_BITS = 10
+  parameter int COUNT_BITS  = 10,
+  parameter int CODE_BITS   = 6,
+  parameter int START_CODE  = 40,
+  parameter int FLOOR_CODE  = 12,
+  parameter int STEP_CYCLES = 10
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -16,8 +20,10 @@ module ctrl_sequencer #(
   input  logic [1:0]            mode,
   input  logic                  override_en,
   input  logic [2:0]            override_band,
+  input  logic                  swing_high,
 
   output logic [2:0]            band,
+  output logic [CODE_BITS-1:0]  amp,
   output logic                  pump_en,
   output logic                  park,
   output logic                  sel0,
@@ -28,7 +34,7 @@ module ctrl_sequencer #(
   output logic [COUNT_BITS-1:0] last_count,
   output logic [7:0]            rail_steps,
   output logic [1:0]            trim_auto,
-  output logic                  alive
+  output logic                  heartbeat
 );
 
   // ----------------------------------------------------------------------
@@ -37,6 +43,7 @@ module ctrl_sequencer #(
   localparam int START_CYCLES   = 256;   // vctrl parks from 0 V through about 0.8 us
   localparam int DLL_CYCLES     = 1000;  // 10 us, far beyond the line's 0.1 to 0.2 us lock
   localparam int SETTLE_CYCLES  = 16;
+  localparam int KEPT_CYCLES    = 17;
   localparam int WINDOW_CYCLES  = 64;
   localparam int TIMEOUT_CYCLES = 500;
   localparam int STALL_CYCLES   = 8;
@@ -51,14 +58,16 @@ module ctrl_sequencer #(
   localparam logic [1:0] MODE_AUTOMATIC = 2'd0;
 
   typedef enum logic [3:0] {
-    START   = 4'd0,
-    SETTLE  = 4'd1,
-    COUNT   = 4'd2,
-    DECIDE  = 4'd3,
-    PULL_IN = 4'd4,
-    LOCKED  = 4'd5,
-    NO_REF  = 4'd6,
-    FAILED  = 4'd7
+    START     = 4'd0,
+    SETTLE    = 4'd1,
+    COUNT     = 4'd2,
+    DECIDE    = 4'd3,
+    PULL_IN   = 4'd4,
+    LOCKED    = 4'd5,
+    NO_REF    = 4'd6,
+    FAILED    = 4'd7,
+    KEPT_BAND = 4'd8,
+    AMPLITUDE = 4'd9
   } state_t;
 
   localparam int SW = COUNT_BITS + 3;   // signed count errors and sums
@@ -162,6 +171,31 @@ module ctrl_sequencer #(
       else if (lor && moving && advance == 5'(RESUME_CYCLES - 1))
         lor <= 1'b0;
     end
+
+  // ----------------------------------------------------------------------
+  // Amplitude code
+  // ----------------------------------------------------------------------
+  logic amp_done;
+  logic amp_failed;
+
+  // Every start counts its bands at the start code, and a failed sequence
+  // leaves it too, because a comparator stuck low would otherwise hold the
+  // tail at full scale.
+  ctrl_amplitude #(
+    .CODE_BITS   (CODE_BITS),
+    .START_CODE  (START_CODE),
+    .FLOOR_CODE  (FLOOR_CODE),
+    .STEP_CYCLES (STEP_CYCLES)
+  ) amplitude (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .restart    (state == START || state == FAILED),
+    .search     (state == AMPLITUDE),
+    .swing_high (swing_high),
+    .code       (amp),
+    .done       (amp_done),
+    .failed     (amp_failed)
+  );
 
   // ----------------------------------------------------------------------
   // Sequencer
@@ -273,13 +307,33 @@ module ctrl_sequencer #(
         // so the pump current is trimmed up, and down for a slow band.
         DECIDE:
           if (best_distance <= DW'(TOLERANCE)) begin
-            band_search  <= take_high ? result + 1'b1 : result;
+            band_search <= take_high ? result + 1'b1 : result;
             if (chosen_error >= SW'(TRIM_COUNTS))
               trim_auto <= 2'b01;
             else if (chosen_error <= -SW'(TRIM_COUNTS))
               trim_auto <= 2'b10;
             else
               trim_auto <= 2'b00;
+            state <= KEPT_BAND;
+            timer <= '0;
+          end else begin
+            state <= FAILED;
+            fail  <= 1'b1;
+          end
+
+        // The band output follows band_search one cycle later, so it is
+        // final for KEPT_CYCLES - 1 cycles before the amplitude search.
+        KEPT_BAND:
+          if (timer == 10'(KEPT_CYCLES - 1)) begin
+            state <= AMPLITUDE;
+            timer <= '0;
+          end
+
+        AMPLITUDE:
+          if (amp_failed) begin
+            state <= FAILED;
+            fail  <= 1'b1;
+          end else if (amp_done) begin
             state        <= PULL_IN;
             park         <= 1'b0;
             pump_en      <= 1'b1;
@@ -288,9 +342,6 @@ module ctrl_sequencer #(
             windows      <= '0;
             rail_run     <= '0;
             window_start <= ref_count;
-          end else begin
-            state <= FAILED;
-            fail  <= 1'b1;
           end
 
         // loop closed, windows back to back from the close
@@ -320,12 +371,10 @@ module ctrl_sequencer #(
               end else begin
                 band_search <= up ? band_search + 1'b1 : band_search - 1'b1;
                 rail_steps  <= (rail_steps == 8'hFF) ? rail_steps : rail_steps + 1'b1;
-                state       <= PULL_IN;
+                state       <= KEPT_BAND;
                 timer       <= '0;
-                close_timer <= '0;
-                windows     <= '0;
-                rail_run    <= '0;
-                window_start <= ref_count;
+                park        <= 1'b1;
+                pump_en     <= 1'b0;
               end
               lock <= 1'b0;
             end else begin
@@ -380,16 +429,22 @@ module ctrl_sequencer #(
   // ----------------------------------------------------------------------
   // Outputs
   // ----------------------------------------------------------------------
+  logic [2:0] beat;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      band  <= 3'd4;
-      sel0  <= 1'b0;
-      alive <= 1'b0;
+      band <= 3'd4;
+      sel0 <= 1'b0;
+      beat <= '0;
     end else begin
-      band  <= override_en ? override_band : band_search;
-      sel0  <= lock && !lor && !lor_set && (mode == MODE_AUTOMATIC);
-      alive <= 1'b1;
+      band <= override_en ? override_band : band_search;
+      sel0 <= lock && !lor && !lor_set && (mode == MODE_AUTOMATIC);
+      beat <= beat + 1'b1;
     end
+
+  // The heartbeat toggles every fourth cycle, so that pclk down to 30 MHz
+  // still sees every level of it.
+  assign heartbeat = beat[2];
 
   assign state_code = state;
 

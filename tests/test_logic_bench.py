@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------
 # test_logic_bench.py  Tests of the logic bench's placements and parsers
 # ----------------------------------------------------------------------
+import re
+import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -13,6 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import logic  # noqa: E402
 import logic_tb as tb  # noqa: E402
+import plant  # noqa: E402
 
 TARGET = 6.4e9
 
@@ -135,3 +138,28 @@ def test_reset_test_that_cannot_build_gives_none(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module kaiden_ctrl(; endmodule\n")
     assert logic.reset_test(tmp_path, [broken]) is None
+
+
+# ----------------------------------------------------------------------
+# Band entry
+# ----------------------------------------------------------------------
+def band_entry(corner_name, params=ROOT / "tests" / "cases" / "model_corners.json"):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "band", "--params", str(params),
+                           "--corner", corner_name], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_band_entry_prints_the_kept_band_and_its_code():
+    # tt counts 257.8 in band 4 and 252.7 in band 5 at vpark, ss_hot 257.2 in band 5
+    corners = plant.load_corners(ROOT / "tests" / "cases" / "model_corners.json")
+    for corner_name, band in (("tt", 4), ("ss_hot", 5)):
+        ran = band_entry(corner_name)
+        assert ran.returncode == 0, ran.stderr
+        assert re.findall(r"^band = (\d+)$", ran.stdout, re.M) == [str(band)]
+        code = plant.amp_code(corners[corner_name], band)
+        assert re.findall(r"^amp_code = (\d+)$", ran.stdout, re.M) == [str(code)]
+
+
+def test_band_entry_fails_on_an_unknown_corner():
+    ran = band_entry("nowhere")
+    assert ran.returncode != 0
+    assert "band =" not in ran.stdout
