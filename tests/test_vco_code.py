@@ -1,0 +1,275 @@
+# ----------------------------------------------------------------------
+# test_vco_code.py  Known answers for the amplitude code bench
+# ----------------------------------------------------------------------
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import vco_code as vc  # noqa: E402
+
+
+def tank(side, frequency=6.4e9, stop=8e-9, steps_per_cycle=50, vdd=1.2, phase=0.3):
+    t = np.arange(0.0, stop, 1.0 / (frequency * steps_per_cycle))
+    wave = side * np.sin(2 * np.pi * frequency * t + phase)
+    return {"time": t, "v(tank_p)": vdd + wave, "v(tank_n)": vdd - wave}
+
+
+# ----------------------------------------------------------------------
+# Swing and comparator
+# ----------------------------------------------------------------------
+
+def test_side_swing_known():
+    assert vc.side_swing(tank(0.275), 2e-9, 8e-9) == pytest.approx(0.275, rel=2e-4)
+
+
+def test_side_swing_coarse_samples():
+    # 12 samples a cycle leave the raw peak 3% low; the interpolation must not
+    data = tank(0.275, steps_per_cycle=12)
+    assert vc.side_swing(data, 2e-9, 8e-9) == pytest.approx(0.275, rel=2e-3)
+
+
+def test_side_swing_resolves_a_step():
+    low = vc.side_swing(tank(0.2700), 2e-9, 8e-9)
+    high = vc.side_swing(tank(0.2727), 2e-9, 8e-9)
+    assert 100 * (high - low) / low == pytest.approx(1.0, abs=0.05)
+
+
+def test_side_swing_window_only():
+    data = tank(0.3)
+    late = data["time"] >= 4e-9
+    data["v(tank_p)"][late] = 1.2 + 0.5 * (data["v(tank_p)"][late] - 1.2)
+    data["v(tank_n)"][late] = 1.2 + 0.5 * (data["v(tank_n)"][late] - 1.2)
+    assert vc.side_swing(data, 4.5e-9, 8e-9) == pytest.approx(0.15, rel=1e-3)
+    assert vc.side_swing(data, 0.5e-9, 3.5e-9) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_dead_tank_refused():
+    with pytest.raises(vc.CodeError, match="no oscillation"):
+        vc.side_swing(tank(0.02), 2e-9, 8e-9)
+
+
+def test_missing_tank_refused():
+    data = tank(0.275)
+    del data["v(tank_n)"]
+    with pytest.raises(vc.CodeError, match="tank_n"):
+        vc.side_swing(data, 2e-9, 8e-9)
+
+
+def comparator(level, vdd=1.2):
+    t = np.linspace(0, 10e-9, 101)
+    return {"time": t, "v(swing_high)": np.full_like(t, level)}
+
+
+def test_comparator_levels():
+    assert vc.comparator_state(comparator(1.19), 5e-9, 10e-9, 1.2) == (1, False)
+    assert vc.comparator_state(comparator(0.01), 5e-9, 10e-9, 1.2) == (0, False)
+
+
+def test_comparator_between_rails_marked():
+    assert vc.comparator_state(comparator(0.7), 5e-9, 10e-9, 1.2) == (1, True)
+    assert vc.comparator_state(comparator(0.5), 5e-9, 10e-9, 1.2) == (0, True)
+
+
+def test_comparator_late_edge_by_mean():
+    data = comparator(0.0)
+    data["v(swing_high)"][-5:] = 1.2
+    assert vc.comparator_state(data, 5e-9, 10e-9, 1.2) == (0, False)
+    data = comparator(1.2)
+    data["v(swing_high)"][-5:] = 0.0
+    assert vc.comparator_state(data, 5e-9, 10e-9, 1.2) == (1, False)
+
+
+def test_comparator_missing_refused():
+    with pytest.raises(vc.CodeError, match="swing_high"):
+        vc.comparator_state({"time": np.linspace(0, 1e-8, 11)}, 5e-9, 10e-9, 1.2)
+
+
+def sweep(flip_at, levels=np.linspace(-0.05, 0.05, 201), vdd=1.2):
+    return {"v(xvtail.sense)": 0.7 + levels, "v(xvtail.ref)": np.full_like(levels, 0.7),
+            "v(swing_high)": np.where(levels > flip_at, vdd, 0.0)}
+
+
+def test_dc_offset_sign():
+    assert vc.dc_offset(sweep(-0.004), 1.2) == pytest.approx(-0.004, abs=6e-4)
+    assert vc.dc_offset(sweep(0.003), 1.2) == pytest.approx(0.003, abs=6e-4)
+
+
+def test_read_sweep(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep v(xvtail.sense) v(swing_high)\n 1.2 0.69 0\n 1.21 0.70 0\n 1.22 0.71 1.2\n")
+    data = vc.read_sweep(path)
+    assert list(data) == ["v-sweep", "v(xvtail.sense)", "v(swing_high)"]
+    assert data["v(swing_high)"][2] == pytest.approx(1.2)
+    path.write_text(" v-sweep v(swing_high)\n 1.2 0\n 1.21 nan\n 1.22 1\n")
+    with pytest.raises(vc.CodeError):
+        vc.read_sweep(path)
+    with pytest.raises(vc.CodeError, match="no such"):
+        vc.read_sweep(tmp_path / "missing.txt")
+
+
+def test_dc_offset_needs_one_edge():
+    with pytest.raises(vc.CodeError, match="not once"):
+        vc.dc_offset(sweep(0.2), 1.2)
+    data = sweep(-0.01)
+    data["v(swing_high)"][150:] = 0.0
+    data["v(swing_high)"][180:] = 1.2
+    with pytest.raises(vc.CodeError, match="not once"):
+        vc.dc_offset(data, 1.2)
+
+
+# ----------------------------------------------------------------------
+# Flip code and steps
+# ----------------------------------------------------------------------
+
+def test_flip_code_lowest_high():
+    assert vc.flip_code({20: 0, 21: 0, 22: 1, 23: 1}) == 22
+    assert vc.flip_code({23: 1, 22: 1, 21: 0, 20: 0}) == 22
+
+
+def test_flip_code_needs_both_sides():
+    with pytest.raises(vc.CodeError, match="already reads high"):
+        vc.flip_code({20: 1, 21: 1})
+    with pytest.raises(vc.CodeError, match="no code"):
+        vc.flip_code({20: 0, 21: 0})
+    with pytest.raises(vc.CodeError, match="no code read"):
+        vc.flip_code({})
+
+
+def test_flip_code_not_monotonic_refused():
+    with pytest.raises(vc.CodeError, match="not monotonic"):
+        vc.flip_code({20: 0, 21: 1, 22: 0, 23: 1})
+
+
+def test_largest_step_known():
+    swings = {10: 0.2500, 11: 0.2540, 12: 0.2550}
+    assert vc.largest_step_pct(swings) == pytest.approx(1.6, rel=1e-6)
+    swings = {10: 0.2500, 11: 0.2510, 12: 0.2560}
+    assert vc.largest_step_pct(swings) == pytest.approx(100 * 0.005 / 0.251, rel=1e-6)
+
+
+def test_largest_step_keeps_a_fall():
+    # a fall of 3% outweighs a rise of 2%, and keeps its sign
+    swings = {10: 0.2500, 11: 0.2550, 12: 0.24735}
+    assert vc.largest_step_pct(swings) == pytest.approx(-3.0, rel=1e-3)
+
+
+def test_largest_step_dead_tank_refused():
+    with pytest.raises(vc.CodeError, match="no oscillation at code 10"):
+        vc.largest_step_pct({10: 0.0, 11: 0.25})
+
+
+def test_largest_step_gap_refused():
+    with pytest.raises(vc.CodeError, match="not adjacent"):
+        vc.largest_step_pct({10: 0.25, 12: 0.26})
+    with pytest.raises(vc.CodeError, match="fewer than two"):
+        vc.largest_step_pct({10: 0.25})
+
+
+def test_predicted_flip_interpolates():
+    readings = {0: -60.0, 16: -20.0, 32: 20.0, 48: 60.0}
+    assert vc.predicted_flip(readings) == pytest.approx(24.0)
+    assert vc.predicted_flip({0: -10.0, 8: 30.0}) == pytest.approx(2.0)
+
+
+def test_predicted_flip_with_offset():
+    readings = {0: -60.0, 16: -20.0, 32: 20.0, 48: 60.0}
+    assert vc.predicted_flip(readings, -4.0) == pytest.approx(22.4)
+    assert vc.predicted_flip(readings, 4.0) == pytest.approx(25.6)
+
+
+def test_predicted_flip_no_crossing_refused():
+    with pytest.raises(vc.CodeError, match="does not cross"):
+        vc.predicted_flip({0: 5.0, 8: 30.0})
+    with pytest.raises(vc.CodeError, match="does not cross"):
+        vc.predicted_flip({0: -50.0, 8: -30.0})
+
+
+def test_fine_codes_clipped():
+    assert vc.fine_codes(24.0) == [21, 22, 23, 24, 25, 26]
+    assert vc.fine_codes(23.2) == [21, 22, 23, 24, 25, 26]
+    assert vc.fine_codes(1.5) == [0, 1, 2, 3, 4]
+    assert vc.fine_codes(62.5) == [60, 61, 62, 63]
+
+
+def test_code_bits():
+    assert vc.code_bits(37) == [1, 0, 1, 0, 0, 1]
+    with pytest.raises(vc.CodeError):
+        vc.code_bits(64)
+    with pytest.raises(vc.CodeError):
+        vc.code_bits(-1)
+
+
+# ----------------------------------------------------------------------
+# Drift and band
+# ----------------------------------------------------------------------
+
+def test_drift_rate_sign_and_size():
+    t = np.linspace(0, 2e-6, 201)
+    rising = {"time": t, "v(nbias_vco)": 0.5 + 3.0 * t}
+    falling = {"time": t, "v(nbias_vco)": 0.5 - 3.0 * t}
+    assert vc.drift_rate(rising) == pytest.approx(3.0, rel=1e-6)
+    assert vc.drift_rate(falling) == pytest.approx(-3.0, rel=1e-6)
+
+
+def test_drift_rate_ignores_settling():
+    t = np.linspace(0, 2e-6, 201)
+    data = {"time": t, "v(nbias_vco)": 0.5 - 0.01 * np.exp(-t / 20e-9)}
+    assert abs(vc.drift_rate(data)) < 1e-6
+
+
+def test_drift_missing_refused():
+    with pytest.raises(vc.CodeError, match="nbias_vco"):
+        vc.drift_rate({"time": np.linspace(0, 2e-6, 5)})
+
+
+TUNING = Path(__file__).resolve().parents[1] / "benches" / "vco_tuning.json"
+
+
+def tuning(tmp_path, bands, digest=None):
+    """The project's table with the given band in each named record, and optionally a
+    source digest that no longer matches."""
+    table = json.loads(TUNING.read_text())
+    for record in table["corners"]:
+        record["band"] = bands.get(record["corner"], record["band"])
+    if digest:
+        table["sources"][next(iter(table["sources"]))] = digest
+    path = tmp_path / "tuning.json"
+    path.write_text(json.dumps(table))
+    return path, {record["corner"]: record for record in table["corners"]}
+
+
+def key_of(record, **changes):
+    key = {field: record[field] for field in ("process", "temp", "vdd", "res", "cap", "coil_q")}
+    return {**key, **changes}
+
+
+def test_table_band_is_the_preset(tmp_path):
+    path, records = tuning(tmp_path, {"tt": 3, "ss_hot": 6})
+    assert vc.table_band(key_of(records["tt"]), path) == (3, "tt")
+    assert vc.table_band(key_of(records["ss_hot"]), path) == (6, "ss_hot")
+
+
+def test_table_band_at_a_crossing(tmp_path):
+    path, records = tuning(tmp_path, {"ss_hot": 6})
+    assert vc.table_band(key_of(records["ss_hot"], temp=-40.0), path) == (6, "ss_hot")
+    with pytest.raises(vc.CodeError, match="no preset of process sf"):
+        vc.table_band(key_of(records["tt"], process="sf"), path)
+
+
+def test_table_band_ignores_the_fingerprint(tmp_path):
+    path, records = tuning(tmp_path, {"tt": 2}, digest="0" * 64)
+    assert vc.table_band(key_of(records["tt"]), path) == (2, "tt")
+
+
+def test_table_band_refused(tmp_path):
+    for band in (8, -1, 4.0, "4", None):
+        path, records = tuning(tmp_path, {"tt": band})
+        with pytest.raises(vc.CodeError, match="unreadable"):
+            vc.table_band(key_of(records["tt"]), path)
+    path.write_text("{")
+    with pytest.raises(vc.CodeError, match="unreadable"):
+        vc.table_band(key_of(records["tt"]), path)
