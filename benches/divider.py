@@ -13,11 +13,13 @@ import argparse
 import json
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import divider_measure as measure  # noqa: E402
 import drive  # noqa: E402
+import vco_table  # noqa: E402
 import waves  # noqa: E402
 
 # ----------------------------------------------------------------------
@@ -64,7 +66,7 @@ def failed_stage(block, wave, start, vdd):
 
 def measure_vco(corner):
     """Drive of the VCO at 6.4 GHz with the chain as its load: (ok, swing, common, ohm, margin)."""
-    band, vtune, hold, source = drive.nominal_tuning(corner)
+    band, vtune, hold, record, source = drive.nominal_tuning(corner)
 
     # div2q's stacked devices, each finger of the extracted layout on its own
     stacked = drive.stacked_devices(corner.netlist.read_text())
@@ -73,7 +75,11 @@ def measure_vco(corner):
     text = drive.deck(corner, f"divider bench, VCO band {band} at {vtune:.4f} V",
                       drive.oscillator_drive(band, vtune, corner.vdd, hold) + Q_LOAD, VCO_SETTLE + COUNT,
                       drive.TARGET_HZ, "divider_vco.dat", vectors)
-    wave = drive.run(corner, "divider_vco", text, "divider_vco.dat")
+    # The preset check runs beside the VCO run, one ngspice process each.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        checked = pool.submit(drive.preset_swing, corner, band, vtune, hold)
+        wave = drive.run(corner, "divider_vco", text, "divider_vco.dat")
+        preset_swing, tail = checked.result()
     t = wave["time"]
     hz = waves.frequency(t, measure.differential(wave, "v(tank_p)", "v(tank_n)"), 0.0, VCO_SETTLE)
     swing = measure.side_swing(wave, VCO_SETTLE)
@@ -82,7 +88,8 @@ def measure_vco(corner):
     margin = measure.margin_mv(wave, stacked, VCO_SETTLE)
     log(f"VCO band {band}, vtune {vtune:.4f} V, tail {hold:.5f} V {source}, {hz / 1e9:.3f} GHz, "
         f"{swing:.3f} V a side around {common:.3f} V")
-    drive.check_tuned(hz)
+    log(f"preset check: {preset_swing:.4f} V a side, its tail ends at {tail:.5f} V")
+    drive.check_preset(corner, record, hz, swing, preset_swing)
     log(f"VCO-driven chain {'divides' if failed is None else 'fails at ' + failed}")
     ohm = drive.tank_ohm(corner, band, vtune) / 2
     log(f"tank resistance {ohm:.1f} ohm a side")
@@ -148,14 +155,22 @@ def edge_of_range(source, direction, limit):
 # Ranges
 # ----------------------------------------------------------------------
 
-def vco_drive(corner_name, path=None):
-    """(swing, common, ohm) of the VCO at the corner, from the recorded drive file."""
-    path = path or DIV2Q_DRIVE
+def vco_drive(corner_name, path=None, root=None):
+    """(swing, common, ohm) of the VCO at the corner, from the recorded drive file, whose
+    fingerprint must match the sources it lists."""
+    path = Path(path or DIV2Q_DRIVE)
     try:
-        record = json.loads(Path(path).read_text())
+        record = json.loads(path.read_text())
+        if not isinstance(record.get("sources"), dict) or not isinstance(record.get("fingerprint"), str):
+            raise drive.DriveError(f"{path.name} carries no fingerprint of its sources; rerun "
+                                   "scripts/div2q_drive.py from divider runs after make vco-tuning")
+        vco_table.check_fingerprint(record, path.name, root)
         values = record["corners"][corner_name]
-        return values["vco_swing_v"], values["vco_common_v"], values["source_ohm"]
-    except (OSError, ValueError, KeyError) as error:
+        return (float(values["vco_swing_v"]), float(values["vco_common_v"]),
+                float(values["source_ohm"]))
+    except vco_table.TableError as error:
+        raise drive.DriveError(f"{error}; then rerun scripts/div2q_drive.py") from None
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise drive.DriveError(f"{path}: no VCO drive for {corner_name} ({error})") from None
 
 

@@ -14,20 +14,21 @@ from pathlib import Path
 import numpy as np
 
 import vco_measure
+import vco_table
 import waves
 
 TARGET_HZ     = 6.4e9
-NOMINAL_BAND  = 4
 STEPS_A_CYCLE = 50
+CAL_CHAINS    = 4               # calibration decks run at once off the table
 
 # held tail gate of each band calibrated by tuning(), V
 CALIBRATED = {}
 
 # The iq bench's samples and the divider bench run the VCO at the nominal
-# devices' tuning from this table, so that no run repeats the calibration
-# and tuning sweep. A sample keeps the mismatch of its own VCO. The
-# frequency check catches a table left behind by a changed VCO.
-TUNING       = Path(__file__).with_name("vco_tuning.json")
+# devices' presets from this table, so that no run repeats the calibration
+# and tuning sweep. A sample keeps the mismatch of its own VCO.
+TUNING       = vco_table.TABLE
+PLANT        = vco_table.ROOT / "tests" / "cases" / "model_corners.json"
 HZ_TOLERANCE = 0.01
 
 # div2q's stacked devices: the tail under each latch, the clock pair on it
@@ -274,95 +275,135 @@ def run(corner, name, text, output):
 # Band and vtune for the target
 # ----------------------------------------------------------------------
 
-def tuning(corner, target=TARGET_HZ):
-    """(band, vtune) that put the VCO with div2q on the target at this corner.
+def tuning(corner, band, target=TARGET_HZ):
+    """vtune that puts the VCO with div2q on the target in band at this corner.
 
-    Each band tried is calibrated at vpark with park high, and its
-    held tail bias is kept in CALIBRATED for oscillator_drive()."""
+    The band is calibrated at vpark with park high, and its held tail
+    bias is kept in CALIBRATED for oscillator_drive()."""
     low, high = vco_measure.control_range(corner.vdd)
     points = [low, corner.vdd / 2, high]
-    band, tried = NOMINAL_BAND, set()
-    while True:
-        tried.add(band)
-        try:
-            calibrated, _ = vco_measure.calibrate([band], corner.vdd / 2, corner.directory,
-                                                  corner.header, corner.netlist, corner.vdd,
-                                                  stem=f"vco_cal{band}", preset=True)
-            CALIBRATED[band] = calibrated[0]["hold"]
-            rows = vco_measure.sweep_rows(band, points, corner.directory, corner.header,
-                                          corner.netlist, corner.vdd, CALIBRATED[band])
-            vtune, hz = vco_measure.curve(rows, band)
-        except (vco_measure.MeasureError, waves.WaveError) as error:
-            raise DriveError(f"VCO sweep of band {band}: {error}") from None
-        if hz.min() <= target <= hz.max():
-            if not np.all(np.diff(hz) > 0):
-                raise DriveError(f"band {band} is not monotonic in vtune")
-            return band, float(np.interp(target, hz, vtune))
-        step = 1 if hz.max() < target else -1
-        if band + step in tried or not 0 <= band + step <= 7:
-            raise DriveError(f"no band reaches {target / 1e9:g} GHz at {corner.name}")
-        band += step
-
-
-def corner_key(environ=os.environ):
-    """Process, temperature and supply of the corner that signoff runs."""
-    names = ("SIGNOFF_PROCESS", "SIGNOFF_TEMP", "SIGNOFF_VDD")
-    missing = [name for name in names if not environ.get(name)]
-    if missing:
-        raise DriveError(f"not run by signoff: {', '.join(missing)} unset")
     try:
-        return {"process": environ["SIGNOFF_PROCESS"], "temp": float(environ["SIGNOFF_TEMP"]),
-                "vdd": float(environ["SIGNOFF_VDD"])}
-    except ValueError:
-        raise DriveError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
+        calibrated, _ = vco_measure.calibrate([band], corner.vdd / 2, corner.directory,
+                                              corner.header, corner.netlist, corner.vdd,
+                                              stem=f"vco_cal{band}", preset=True)
+        CALIBRATED[band] = calibrated[0]["hold"]
+        rows = vco_measure.sweep_rows(band, points, corner.directory, corner.header,
+                                      corner.netlist, corner.vdd, CALIBRATED[band])
+        vtune, hz = vco_measure.curve(rows, band)
+    except (vco_measure.MeasureError, waves.WaveError) as error:
+        raise DriveError(f"VCO sweep of band {band}: {error}") from None
+    if not hz.min() <= target <= hz.max():
+        raise DriveError(f"band {band} does not reach {target / 1e9:g} GHz at {corner.name} "
+                         f"({hz.min() / 1e9:.4f} to {hz.max() / 1e9:.4f} GHz)")
+    if not np.all(np.diff(hz) > 0):
+        raise DriveError(f"band {band} is not monotonic in vtune")
+    return float(np.interp(target, hz, vtune))
 
 
-def table_record(key, path=TUNING):
-    """The table's record of the corner, or None when the table has no record of it.
-    Its band, vtune and tail bias are checked; other fields are the reader's."""
+def band_in_run(corner):
+    """The band that the logic keeps on every band calibrated at vpark in this run."""
     try:
-        records = json.loads(Path(path).read_text())["corners"]
-        for record in records:
-            if (record["process"] == key["process"] and abs(record["temp"] - key["temp"]) < 1e-6
-                    and abs(record["vdd"] - key["vdd"]) < 1e-6):
-                band, vtune, hold = int(record["band"]), float(record["vtune"]), float(record["hold"])
-                if not 0 <= band <= 7 or not 0 < vtune < key["vdd"] or not 0 < hold < key["vdd"]:
-                    raise DriveError(f"{path}: record out of range: {record}")
-                return record
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise DriveError(f"{path}: unreadable tuning table ({error})") from None
-    return None
+        rows, _ = vco_measure.calibrate_bands(list(range(vco_table.BANDS)), corner.vdd / 2,
+                                              corner.directory, corner.header, corner.netlist,
+                                              corner.vdd, chains=CAL_CHAINS, stem="drive_cal",
+                                              preset=True)
+    except (vco_measure.MeasureError, waves.WaveError) as error:
+        raise DriveError(f"VCO calibration at vpark: {error}") from None
+    return logic_band_of(corner, [rows[band]["hz"] for band in range(vco_table.BANDS)])
 
 
-def table_tuning(key, path=TUNING):
-    """(band, vtune, hold) of the nominal VCO at the corner from the table, or None
-    when the table has no record of that corner."""
-    record = table_record(key, path)
-    if record is None:
-        return None
-    return int(record["band"]), float(record["vtune"]), float(record["hold"])
+def logic_band_of(corner, band_hz):
+    """The band that the logic keeps on these band frequencies at vpark.
+
+    The rest of the plant comes from the committed model parameters of the
+    sign-off corner, because the search counts with the filter parked at
+    vpark and so reads the band frequencies alone."""
+    try:
+        base = json.loads(PLANT.read_text())["corners"][corner.name]
+    except (OSError, ValueError, KeyError) as error:
+        raise DriveError(f"{PLANT.name}: no plant for {corner.name} ({error})") from None
+    params = corner.directory / "band_params.json"
+    params.write_text(json.dumps({"corners": {corner.name: dict(base, band_hz=band_hz)}}, indent=1) + "\n")
+    try:
+        return vco_table.logic_band(params, corner.name)
+    except vco_table.TableError as error:
+        raise DriveError(str(error)) from None
 
 
 def nominal_tuning(corner, environ=os.environ):
-    """(band, vtune, hold, source) for 6.4 GHz at the corner: from the table, or tuned and
-    calibrated here when the table lacks the corner or KAIDEN_VCO_TUNING is "measure".
-    The tuning used is written to the corner's folder, where scripts/vco_tuning.py reads it."""
-    key = corner_key(environ)
-    tuned = None if environ.get("KAIDEN_VCO_TUNING") == "measure" else table_tuning(key)
-    if tuned is None:
-        band, vtune = tuning(corner)
-        hold, source = CALIBRATED[band], "tuned in this run"
+    """(band, vtune, hold, record, source) for 6.4 GHz at the corner.
+
+    record is the table's checked preset of the point, or None when the
+    point is tuned here: with KAIDEN_VCO_TUNING set to "measure" (the band
+    then from KAIDEN_VCO_BAND when given) or when the table lacks the point.
+    What is used goes to the corner's folder, where scripts/vco_tuning.py
+    reads it."""
+    try:
+        key = vco_table.corner_key(environ)
+        measure = environ.get("KAIDEN_VCO_TUNING") == "measure"
+        record = None if measure else vco_table.preset(key)
+    except vco_table.TableError as error:
+        raise DriveError(str(error)) from None
+    if record is None:
+        given = environ.get("KAIDEN_VCO_BAND", "") if measure else ""
+        if given:
+            if not given.isdigit() or not 0 <= int(given) < vco_table.BANDS:
+                raise DriveError(f"KAIDEN_VCO_BAND is {given!r}, not a band")
+            band, source = int(given), "band given, tuned in this run"
+        else:
+            band, source = band_in_run(corner), "band from the logic, tuned in this run"
+        vtune = tuning(corner, band)
+        hold = CALIBRATED[band]
     else:
-        (band, vtune, hold), source = tuned, f"from {TUNING.name}"
-    record = dict(key, band=band, vtune=round(vtune, 4), hold=round(hold, 5))
-    (corner.directory / TUNING.name).write_text(json.dumps(record) + "\n")
-    return band, vtune, hold, source
+        band, vtune, hold = record["band"], float(record["vtune"]), float(record[vco_table.TAIL])
+        source = f"from {TUNING.name}"
+    used = dict(key, band=band, vtune=round(vtune, 4))
+    used[vco_table.TAIL] = round(hold, 5)
+    (corner.directory / TUNING.name).write_text(json.dumps(used) + "\n")
+    return band, vtune, hold, record, source
+
+
+def preset_swing(corner, band, vtune, hold):
+    """(swing a side, tail at the end) of the VCO in band at vtune, calibrating for
+    CHECK_TIME from the tail hold. A tail that the amplitude loop would not keep moves,
+    and the swing with it."""
+    try:
+        rows, _ = vco_measure.calibrate([band], vtune, corner.directory, corner.header,
+                                        corner.netlist, corner.vdd, stem="vco_check", start=hold)
+    except (vco_measure.MeasureError, waves.WaveError) as error:
+        raise DriveError(f"preset check of band {band}: {error}") from None
+    return rows[0]["swing"] / 2, rows[0]["hold"]
+
+
+def check_preset(corner, record, hz, swing, check_swing=None):
+    """The held VCO's frequency and swing a side in this run, and the swing of the preset
+    check when it ran, against the table. The state found is added to the corner's record
+    of the tuning."""
+    path = corner.directory / TUNING.name
+    try:
+        used = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise DriveError(f"{path}: no tuning record ({error})") from None
+    used.update(swing=round(swing, 5), hz=round(hz, 1))
+    if check_swing is not None:
+        used.update(check_swing=round(check_swing, 5))
+    path.write_text(json.dumps(used) + "\n")
+    if record is None:
+        check_tuned(hz)
+        return
+    try:
+        vco_table.check_hz(hz, float(record["hz"]), HZ_TOLERANCE)
+        vco_table.check_swing(swing, float(record["swing"]), "the held VCO")
+        if check_swing is not None:
+            vco_table.check_swing(check_swing, float(record["check_swing"]), "the preset check")
+    except vco_table.TableError as error:
+        raise DriveError(str(error)) from None
 
 
 def check_tuned(hz):
     if abs(hz / TARGET_HZ - 1) > HZ_TOLERANCE:
         raise DriveError(f"the VCO runs at {hz / 1e9:.4f} GHz, over {HZ_TOLERANCE:.0%} from "
-                         f"{TARGET_HZ / 1e9:g} GHz; regenerate {TUNING.name} with make vco-tuning")
+                         f"{TARGET_HZ / 1e9:g} GHz")
 
 
 def tank_ohm(corner, band, vtune):

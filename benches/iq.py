@@ -12,6 +12,7 @@ one transient, and the VCO's frequency in it."""
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -177,20 +178,33 @@ def output_error(wave, vdd, names=("clk_i", "clk_q")):
 def main():
     try:
         corner = drive.Corner()
-        band, vtune, hold, source = drive.nominal_tuning(corner)
+        band, vtune, hold, record, source = drive.nominal_tuning(corner)
 
         text = deck(corner, drive.oscillator_drive(band, vtune, corner.vdd, hold),
                     f"iq bench, VCO band {band} at {vtune:.4f} V", "iq.dat")
-        wave = drive.run(corner, "iq", text, "iq.dat")
+
+        # The preset check runs beside the iq run, one ngspice process each,
+        # with nominal devices only: a sample's own detector and amplifier
+        # offsets move its set point by up to about 10% of the swing.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            checked = None if os.environ.get("SIGNOFF_SEED") else pool.submit(
+                drive.preset_swing, corner, band, vtune, hold)
+            wave = drive.run(corner, "iq", text, "iq.dat")
+            check_swing, tail = checked.result() if checked else (None, None)
         hz = vco_hz(wave)
-        drive.check_tuned(hz)
+        swing = measure.side_swing(wave, SETTLE)
+        print(f"iq: VCO band {band}, vtune {vtune:.4f} V, tail {hold:.5f} V {source}; held "
+              f"{hz / 1e9:.4f} GHz, {swing:.4f} V a side", file=sys.stderr)
+        if checked:
+            print(f"iq: preset check {check_swing:.4f} V a side, its tail ends at {tail:.5f} V",
+                  file=sys.stderr)
+        drive.check_preset(corner, record, hz, swing, check_swing)
         error = div2q_error(wave)
         pll_error = output_error(wave, corner.vdd, ("clk_i_pll", "clk_q_pll"))
         out_error = output_error(wave, corner.vdd)
     except (drive.DriveError, waves.WaveError) as failure:
         print(f"iq: {failure}", file=sys.stderr)
         return 1
-    print(f"iq: VCO band {band}, vtune {vtune:.4f} V, tail {hold:.5f} V, {source}", file=sys.stderr)
     print(f"vco_ghz = {hz / 1e9:.4f}")
     print(f"error_deg = {error:.4f}")
     print(f"pll_error_deg = {pll_error:.4f}")

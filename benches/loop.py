@@ -38,6 +38,7 @@ import pll  # noqa: E402
 import spur  # noqa: E402
 import spur_measure  # noqa: E402
 import vco_measure  # noqa: E402
+import vco_table  # noqa: E402
 import waves  # noqa: E402
 
 # ----------------------------------------------------------------------
@@ -209,46 +210,67 @@ BAND_TOLERANCE = 0.003
 
 
 def band_calibration(corner, environ=os.environ, path=None, measure=False):
-    """(band frequencies at vpark, {band: held tail gate}, source) for the corner: from
-    benches/vco_tuning.json, or calibrated here when measure is set, the table lacks
-    them or KAIDEN_VCO_TUNING is "measure". What was used is written to vco_bands.json
+    """Every band at vpark for the corner, and the table's preset of the point:
+    (band frequencies, {band: held tail gate}, swings a side, preset or None, source).
+
+    The bands come from benches/vco_tuning.json, whose fingerprint is checked,
+    or are calibrated here when measure is set, the table lacks the point or
+    KAIDEN_VCO_TUNING is "measure". What was used is written to vco_bands.json
     in the corner's folder, where scripts/vco_tuning.py reads it."""
     record = None
     if not measure and environ.get("KAIDEN_VCO_TUNING") != "measure":
         try:
-            record = drive.table_record(drive.corner_key(environ), path or drive.TUNING)
-        except drive.DriveError as error:
+            record = vco_table.preset(vco_table.corner_key(environ), path)
+        except vco_table.TableError as error:
             raise BenchError(str(error)) from None
-    if record is not None and "band_hz" in record:
-        try:
-            bands = [float(hz) for hz in record["band_hz"]]
-            holds = dict(enumerate(float(volts) for volts in record["band_hold"]))
-        except (KeyError, TypeError, ValueError):
-            raise BenchError(f"{drive.TUNING.name}: unreadable band record {record}") from None
-        if len(bands) != 8 or len(holds) != 8 or not all(0 < volts < corner.vdd for volts in holds.values()):
-            raise BenchError(f"{drive.TUNING.name}: band record out of range {record}")
-        source = f"from {drive.TUNING.name}"
+    if record is not None:
+        bands = [float(hz) for hz in record["band_hz"]]
+        holds = dict(enumerate(float(volts) for volts in record[f"band_{vco_table.TAIL}"]))
+        swings = [float(volts) for volts in record["band_swing"]]
+        source = f"from {vco_table.TABLE.name}"
     else:
-        bands, holds = model_fit.band_frequencies(corner, corner.vdd / 2)
+        bands, holds, swings = model_fit.band_frequencies(corner, corner.vdd / 2)
         source = "calibrated in this run"
-    used = {"band_hz": [round(hz, 1) for hz in bands], "band_hold": [round(holds[band], 7) for band in range(8)]}
+    used = {"band_hz": [round(hz, 1) for hz in bands],
+            "band_hold": [round(holds[band], 7) for band in range(8)],
+            "band_swing": [round(volts, 5) for volts in swings]}
     (Path(corner.directory) / "vco_bands.json").write_text(json.dumps(used) + "\n")
-    return bands, holds, source
+    return bands, holds, swings, record, source
 
 
 def check_band(listed_hz, swept_hz):
     """The band's frequency at vpark as calibrated against the bench's own held sweep."""
-    if abs(swept_hz / listed_hz - 1) > BAND_TOLERANCE:
-        raise BenchError(f"the band runs at {swept_hz / 1e9:.4f} GHz at vpark against "
-                         f"{listed_hz / 1e9:.4f} GHz calibrated, over {BAND_TOLERANCE:.1%} apart; "
-                         "regenerate benches/vco_tuning.json with make vco-tuning")
+    try:
+        vco_table.check_hz(swept_hz, listed_hz, BAND_TOLERANCE, "the band at vpark")
+    except vco_table.TableError as error:
+        raise BenchError(str(error)) from None
+
+
+def check_swing(listed, checked):
+    """The swing a side of the preset check in the table against the bench's own."""
+    try:
+        vco_table.check_swing(checked, listed, "the preset check")
+    except vco_table.TableError as error:
+        raise BenchError(str(error)) from None
+
+
+def check_table(environ=os.environ):
+    """Fail at once on a stale or garbled preset table, before any deck starts."""
+    if environ.get("KAIDEN_VCO_TUNING") == "measure":
+        return
+    try:
+        vco_table.preset(vco_table.corner_key(environ))
+    except vco_table.TableError as error:
+        raise BenchError(str(error)) from None
 
 
 def vco_curve(corner, stand_ins):
     """(band, vtune points, frequencies, held tail bias) near 6.4 GHz at this corner.
 
-    Every band's frequency and held tail at vpark come from band_calibration(), and
-    the curve of the band the search leaves is taken with its tail held, as in lock."""
+    The band is the table's preset, which the logic's search keeps, or the
+    logic's choice on every band calibrated here off the table. Its curve is
+    taken with its tail held, as in lock. Its frequency at vpark and the
+    swing of its preset check are checked against the table."""
     low, high = RANGE_MARGIN, corner.vdd - RANGE_MARGIN
     cells = subcircuits(corner.netlist.read_text())
     if cells.get("vco", ("", 0))[1] == 0:
@@ -258,15 +280,36 @@ def vco_curve(corner, stand_ins):
         vtune = np.linspace(low, high, 5)
         return NOMINAL_BAND, vtune, VCO_TARGET + 380e6 * (vtune - corner.vdd / 2), None
 
-    bands, holds, source = band_calibration(corner)
-    band = pll.search_band({"band_hz": bands})
-    print(f"note: band {band} is nearest {VCO_TARGET / 1e9:g} GHz at vpark, as the band search leaves it "
-          f"({' '.join(f'{hz / 1e9:.4f}' for hz in bands)} GHz, {source})")
-    try:
-        vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5),
-                                                   holds[band], decks=SWEEP_DECKS)
-    except (vco_measure.MeasureError, waves.WaveError) as error:
-        raise BenchError(f"VCO sweep of band {band}: {error}") from None
+    bands, holds, _, record, source = band_calibration(corner)
+    if record is not None:
+        band = int(record["band"])
+    else:
+        try:
+            band = drive.logic_band_of(corner, bands)
+        except drive.DriveError as error:
+            raise BenchError(str(error)) from None
+    print(f"note: band {band} is the band the logic keeps "
+          f"({' '.join(f'{hz / 1e9:.4f}' for hz in bands)} GHz at vpark, {source})")
+
+    # The preset check runs beside the sweep decks, one ngspice process more.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        checked = None if record is None else pool.submit(
+            drive.preset_swing, corner, band, float(record["vtune"]), float(record[vco_table.TAIL]))
+        try:
+            vtune, frequency = vco_measure.sweep_band(corner, band, np.linspace(low, high, 5),
+                                                       holds[band], decks=SWEEP_DECKS)
+        except (vco_measure.MeasureError, waves.WaveError) as error:
+            raise BenchError(f"VCO sweep of band {band}: {error}") from None
+        try:
+            found = checked and checked.result()
+        except drive.DriveError as error:
+            raise BenchError(str(error)) from None
+    if found:
+        swing, tail = found
+        print(f"note: preset check at vtune {float(record['vtune']):.4f} V: {swing:.4f} V a side "
+              f"against {float(record['check_swing']):.4f} V in the table, its tail ends at "
+              f"{tail:.5f} V")
+        check_swing(float(record["check_swing"]), swing)
     check_band(bands[band], float(np.interp(corner.vdd / 2, vtune, frequency)))
     if not frequency.min() <= VCO_TARGET <= frequency.max():
         raise BenchError(f"band {band} does not reach {VCO_TARGET / 1e9:g} GHz at {corner.name}")
@@ -400,6 +443,7 @@ def nodeset_from(path):
 
 
 def settle(corner, options):
+    check_table()
     files = support_file(corner, SETTLE_BLOCKS, options.stand_ins, extra=["fb_model"])
 
     # Start the feedback edge SETTLE_ERROR after the reference edge at
@@ -622,6 +666,7 @@ rusage all
 
 
 def cycles(corner, options):
+    check_table()
     stand_ins = options.stand_ins
     band, vtune, frequency, hold = vco_curve(corner, stand_ins)
     vlock, _ = lock_point(vtune, frequency)
@@ -847,7 +892,7 @@ def fit_corner(corner, stand_ins=False, calibration=None):
               "vwin_low": VWIN_MARGIN, "vwin_high": corner.vdd - VWIN_MARGIN}
 
     # oscillator: each band at vpark, the chosen band's curve, drift
-    fitted["band_hz"], holds = calibration or model_fit.band_frequencies(corner, vpark)
+    fitted["band_hz"], holds = calibration or model_fit.band_frequencies(corner, vpark)[:2]
     band = pll.search_band(fitted)
     points = sorted({round(low, 4), round(high, 4)} |
                     {round(vpark + offset, 4) for offset in CURVE_OFFSETS})
@@ -898,23 +943,44 @@ def fit_blocks(corner, fitted, vlock):
 
 
 def model(corner, options):
-    # The noise decks hold the VCO in the band the search leaves, with the
-    # tail at its calibration, so they start once every band is calibrated
-    # and then run beside the rest of the fit, one ngspice process each way.
-    # The model calibrates every band itself, and what it finds is the
-    # table's record of the bands for the settle and cycles benches.
-    bands, holds, _ = band_calibration(corner, measure=True)
+    # Every band at vpark comes from the checked table, as in the settle and
+    # cycles benches, and this run measures the preset's swing and the kept
+    # band's frequency at vpark against it. make vco-tuning runs this bench
+    # with KAIDEN_VCO_TUNING=measure, and then every band is calibrated here
+    # and written for the table.
+    check_table()
+    bands, holds, _, record, source = band_calibration(corner)
     calibration = bands, holds
     band = pll.search_band({"band_hz": bands})
     hold = holds[band]
-    print(f"note: noise decks in band {band}, tail gate held at {hold:.4f} V")
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    print(f"note: bands at vpark {source}; noise decks in band {band}, tail gate held at {hold:.4f} V")
+    with ThreadPoolExecutor(max_workers=2) as pool:
         measured = pool.submit(noise.measure, corner, corner.directory / "noise", band=band, hold=hold)
-        model_figures(corner, options, measured, calibration)
+        checked = None if record is None else pool.submit(
+            drive.preset_swing, corner, int(record["band"]), float(record["vtune"]),
+            float(record[vco_table.TAIL]))
+
+        def check_preset(fitted):
+            curve_hz = float(np.interp(corner.vdd / 2, fitted["curve_vctrl"], fitted["curve_hz"]))
+            check_band(bands[fitted["curve_band"]], curve_hz)
+            if checked is None:
+                return
+            try:
+                swing, tail = checked.result()
+            except drive.DriveError as error:
+                raise BenchError(str(error)) from None
+            print(f"note: preset check at vtune {float(record['vtune']):.4f} V: {swing:.4f} V a side "
+                  f"against {float(record['check_swing']):.4f} V in the table, its tail ends at "
+                  f"{tail:.5f} V")
+            check_swing(float(record["check_swing"]), swing)
+
+        model_figures(corner, options, measured, calibration, check_preset)
 
 
-def model_figures(corner, options, measured, calibration=None):
+def model_figures(corner, options, measured, calibration=None, check=None):
     fitted = fit_corner(corner, options.stand_ins, calibration)
+    if check is not None:
+        check(fitted)
     record = corner.directory / "model_corner.json"
     record.write_text(json.dumps({"corner": corner.name, "values": fitted}, indent=1) + "\n")
 

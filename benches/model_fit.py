@@ -72,8 +72,9 @@ CAL_CHAINS = 4               # calibration decks run at once, two bands each
 
 
 def band_frequencies(corner, vpark):
-    """Frequency of each band at vpark, Hz, and its held tail bias {band: V}, from calibration
-    decks that step the band bits with park high, the hold node preset below oscillation."""
+    """Frequency of each band at vpark, Hz, its held tail bias {band: V} and its swing a
+    side, V, from calibration decks that step the band bits with park high, the hold
+    node preset below oscillation."""
     bands = list(range(8))
     try:
         rows, _ = vco_measure.calibrate_bands(bands, vpark, corner.directory, corner.header,
@@ -83,7 +84,8 @@ def band_frequencies(corner, vpark):
         raise FitError(f"VCO calibration at vpark: {error}") from None
     if sorted(rows) != bands:
         raise FitError(f"calibration gave bands {sorted(rows)}, not 0 to 7")
-    return [float(rows[band]["hz"]) for band in bands], {band: rows[band]["hold"] for band in bands}
+    return ([float(rows[band]["hz"]) for band in bands], {band: rows[band]["hold"] for band in bands},
+            [float(rows[band]["swing"]) / 2 for band in bands])
 
 
 def point(corner, band, vtune, hold):

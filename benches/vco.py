@@ -19,9 +19,10 @@ DRIFT_BAND   = 4
 SWING_TARGET = 0.275           # V a side, the calibrated swing at tt, mean of the bands
 PUSH_STEP    = 0.01            # tail gate either side of its held value, V
 
-# Each chain calibrates from power-up in its first band and comes back to
-# it at the end, because the tank at ss_hot starts only near 40 ns.
-START_CHAINS = ([7, 6, 5, 4, 7], [0, 1, 2, 3, 0])
+# Each chain calibrates from power-up in its first band, steps to its
+# neighbour and comes back, because the tank at ss_hot starts only near
+# 40 ns. A band is read at the end of its last window, once settled.
+START_CHAINS = ([7, 6, 7], [5, 4, 5], [3, 2, 3], [1, 0, 1])
 
 
 def main():
@@ -34,7 +35,7 @@ def main():
     vpark = vdd / 2
     started = time.time()
 
-    # calibration at vpark with park high, two chains from power-up
+    # calibration at vpark with park high, four chains from power-up
     with ThreadPoolExecutor(max_workers=len(START_CHAINS)) as pool:
         runs = [pool.submit(vm.calibrate, chain, vpark, folder, header, netlist, vdd,
                             f"vco_cal_{index}", True) for index, chain in enumerate(START_CHAINS)]

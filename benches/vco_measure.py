@@ -22,12 +22,24 @@ SETTLE_TIME     = 3e-9
 MIN_SWING       = 0.1                   # differential peak below this is no oscillation, V
 
 # amplitude calibration
-CAL_START       = 50e-9                 # first band, from an empty hold node
+CAL_START       = 60e-9                 # first band, from an empty hold node
 CAL_PRESET      = 0.3                   # hold node preset below oscillation at every corner, V
-CAL_PRESET_RUN  = 30e-9                 # first band, from the preset
-CAL_STEP        = 15e-9                 # each further band
+CAL_PRESET_RUN  = 75e-9                 # first band, from the preset
+CAL_STEP        = 40e-9                 # each further band, a neighbour of the one before
 CAL_READ        = 3e-9                  # end of each band window that is read
+CAL_EARLIER     = 6e-9                  # the settling window ends this much before the read
+CAL_MOVES       = 0.2e-3                # most the tail may move between the two windows, V
 CAL_KICK        = "pulse(0 20u 0 10p 10p 50p 2n)"
+
+# The amplitude loop settles with a time constant of about 9 ns at ss_hot
+# and then creeps, so 40 ns after a band step the tail there still moves
+# 0.07 to 0.13 mV in 6 ns. A read that moves more than CAL_MOVES is
+# refused; two calibrations of one band then agree within 0.5 mV.
+
+# preset check: the preset band at its vtune from the table's tail, held
+# while the tank starts and then calibrating
+CHECK_TIME      = 30e-9
+CHECK_HELD      = 5e-9
 
 VCO_PORTS = ("vdd", "vss", "nbias", "tank_p", "tank_n", "vtune", "band0", "band1", "band2")
 BIAS_PORTS = ("vdd", "vss", "nbias", "park", "tank_p", "tank_n", "nbias_vco")
@@ -140,14 +152,17 @@ def held_vco(hold):
     ]
 
 
-def calibrating_vco(start=0.0):
-    """The VCO and its bias block calibrating with park high, the hold node starting at start."""
+def calibrating_vco(start=0.0, held=0.0):
+    """The VCO and its bias block calibrating with park high, the hold node starting at start,
+    held there for the first held seconds."""
+    park = "{vdd}" if held <= 0 else f"pwl(0 0 {held:.4g} 0 {held + 50e-12:.4g} {{vdd}})"
     return [
-        "* park high from reset, hold node empty at power-up or preset below oscillation",
-        "vpark_set park 0 {vdd}",
+        "* park high from reset, hold node empty at power-up, preset below oscillation",
+        "* or at the tail to be checked",
+        f"vpark_set park 0 {park}",
         "xvbias vdd 0 nbias park tank_p tank_n nbias_vco vco_bias",
         "xvco   vdd_vco 0 nbias_vco tank_p tank_n vtune band0 band1 band2 vco",
-        f".ic v(nbias_vco)={start:g}",
+        f".ic v(nbias_vco)={start:.5f}",
     ]
 
 
@@ -237,21 +252,29 @@ def band_schedule(bands, vdd, first=CAL_START):
     return pwls, ends
 
 
-def write_calibration_deck(path, bands, vtune, vdd, header, netlist, groups, output, preset=False):
-    """A deck that calibrates in the first band, from power-up or from the preset, and then
-    steps through the others."""
-    pwls, ends = band_schedule(bands, vdd, CAL_PRESET_RUN if preset else CAL_START)
+def write_calibration_deck(path, bands, vtune, vdd, header, netlist, groups, output, preset=False,
+                           start=None):
+    """A deck that calibrates in the first band, from power-up, from the preset or from a
+    tail start given in volts, and then steps through the others."""
+    held = 0.0
+    if start is None:
+        first, level = (CAL_PRESET_RUN, CAL_PRESET) if preset else (CAL_START, 0.0)
+        kick = ["* small kicks every 2 ns stand in for the noise that starts the tank",
+                f"ikick tank_n tank_p {CAL_KICK}"]
+    else:
+        first, level, held = CHECK_TIME, start, CHECK_HELD
+        kick = ["* one charge pulse starts the tank near its swing, as in the held runs",
+                "ikick tank_n tank_p pwl(0 0 10p 2m 60p 2m 70p 0)"]
+    pwls, ends = band_schedule(bands, vdd, first)
     probes = ["v(tank_p)", "v(tank_n)", "i(vsupply_vco)", "v(nbias_vco)"]
     probes += [probe for probe in stress_probes(groups) if probe not in probes]
     step = 1.0 / (NOMINAL_HZ * 1.1 * STEPS_PER_CYCLE)
     lines = bench_top(f"kaiden-clock vco calibration, bands {' '.join(map(str, bands))}",
                       header, netlist)
-    lines += band_sources([f"pwl({pwl})" for pwl in pwls]) + \
-        calibrating_vco(CAL_PRESET if preset else 0.0) + [
+    lines += band_sources([f"pwl({pwl})" for pwl in pwls]) + calibrating_vco(level, held) + [
         f"vtune_set vtune_s 0 {vtune:.4f}",
         "",
-        "* small kicks every 2 ns stand in for the noise that starts the tank",
-        f"ikick tank_n tank_p {CAL_KICK}",
+        *kick,
         "",
     ]
     lines += control_lines(step, ends[-1], [([], output, probes)])
@@ -400,28 +423,45 @@ def window_figures(data, start, stop, vdd):
     return hz, swing, float(np.mean(part["v(nbias_vco)"])), supply_power(part, vdd, start)
 
 
-def calibrate(bands, vtune, workdir, header, netlist, vdd, stem="vco_cal", keep_stress=False,
-              preset=False):
-    """Calibrate the amplitude in bands[0], then in each further band in turn. The hold
-    node starts empty as at power-up, or with preset at CAL_PRESET to save run time.
+def settled_hold(data, band, end, vdd):
+    """Mean tail gate over the window that ends at end, once it has stopped moving."""
+    _, _, earlier, _ = window_figures(data, end - CAL_EARLIER - CAL_READ, end - CAL_EARLIER, vdd)
+    _, _, hold, _ = window_figures(data, end - CAL_READ, end, vdd)
+    if abs(hold - earlier) > CAL_MOVES:
+        raise MeasureError(f"band {band} still moves {(hold - earlier) * 1e3:+.2f} mV in the "
+                           f"{CAL_EARLIER * 1e9:g} ns before its read at {end * 1e9:g} ns, "
+                           f"over {CAL_MOVES * 1e3:g} mV, so its calibration has not settled")
+    return hold
 
-    Returns rows (band, vtune, hz, swing, hold) read at the end of each band window, and,
-    with keep_stress, the worst device voltage over the whole run from t = 0."""
+
+def calibrate(bands, vtune, workdir, header, netlist, vdd, stem="vco_cal", keep_stress=False,
+              preset=False, start=None):
+    """Calibrate the amplitude in bands[0], then in each further band in turn. The hold
+    node starts empty as at power-up, with preset at CAL_PRESET to save run time, or at
+    start volts for a check of a preset tail.
+
+    Returns rows (band, vtune, hz, swing, hold) read at the end of each band's last window,
+    a band's reads refused while its tail still moves, and, with keep_stress, the worst
+    device voltage over the whole run from t = 0."""
     workdir = Path(workdir)
     groups = stress_groups(Path(netlist).read_text(errors="replace"))
     deck = workdir / f"{stem}.sp"
     output = workdir / f"{stem}.txt"
     output.unlink(missing_ok=True)
     ends = write_calibration_deck(deck, bands, vtune, vdd, header, netlist,
-                                  groups if keep_stress else [], output.name, preset)
+                                  groups if keep_stress else [], output.name, preset, start)
     run_deck(workdir, deck, f"calibration of bands {bands}")
     try:
         data = waves.read(output)
     except waves.WaveError as error:
         raise MeasureError(f"calibration of bands {bands}: {error}") from None
     rows = []
-    for band, end in zip(bands, ends):
-        hz, swing, hold, power = window_figures(data, end - CAL_READ, end, vdd)
+    for index, (band, end) in enumerate(zip(bands, ends)):
+        if band in bands[index + 1:]:
+            continue
+        hz, swing, _, power = window_figures(data, end - CAL_READ, end, vdd)
+        hold = settled_hold(data, band, end, vdd) if start is None else \
+            window_figures(data, end - CAL_READ, end, vdd)[2]
         rows.append({"band": band, "vtune": vtune, "hz": hz, "swing": swing, "hold": hold,
                      "power_w": power})
     stress = None
@@ -432,10 +472,12 @@ def calibrate(bands, vtune, workdir, header, netlist, vdd, stem="vco_cal", keep_
 
 def calibrate_bands(bands, vtune, workdir, header, netlist, vdd, chains=2, stem="vco_cal",
                     keep_stress=False, preset=False):
-    """calibrate() over bands split into chains run at once.
+    """calibrate() over bands split into chains of neighbours, run at once.
 
     Returns ({band: row}, worst stress or None)."""
-    shares = [list(bands)[index::chains] for index in range(chains) if list(bands)[index::chains]]
+    bands = sorted(bands)
+    size = -(-len(bands) // chains)
+    shares = [bands[start:start + size] for start in range(0, len(bands), size)]
     with ThreadPoolExecutor(max_workers=len(shares)) as pool:
         runs = [pool.submit(calibrate, share, vtune, workdir, header, netlist, vdd,
                             f"{stem}_{index}", keep_stress, preset)

@@ -11,6 +11,14 @@ current i and the park source are held, so
 with A from the third-order filter and, while park is high, a conductance
 1 / park_r from vctrl to vpark. The VCO advances its phase by f(band,
 v_tune) h, fb rises every 16 VCO cycles and clk toggles every 32.
+
+The tail current is set by the amplitude code, and the swing a side is
+
+    swing = 2/pi (vdd / 1.2) (i_base + code i_step) R(band),   R = Q w L
+
+with the coil's Q taken in proportion to f, so R grows as f squared. The
+comparator reads high above a set point half a code below the swing that
+code 40 gives at tt and 6.4 GHz, and below stop_code the tank stops.
 """
 
 import json
@@ -33,6 +41,17 @@ CORNER_KEYS = ("vdd", "vpark", "vwin_low", "vwin_high", "clamp_low", "clamp_high
 FILTER_KEYS = ("r1", "c1", "c2", "r3", "c3")
 TABLE_STEP = 1e-3           # V, grid of the tuning table
 DLL_LOCK_S = 200e-9         # delay-locked line, lor low and edges present to locked
+
+# tank and tail DAC
+F_TARGET = N_FB * F_REF
+COIL_H = 1e-9
+COIL_Q = 10.0               # at F_TARGET
+VDD_NOMINAL = 1.2
+TAIL_BASE_A = 750e-6
+TAIL_STEP_A = 25e-6         # 1.4% of the tail at code 40
+TARGET_CODE = 40            # code of the target swing at tt and F_TARGET
+CODES = 64
+STOP_CODE = 8               # the tank stops below this code
 
 
 # ----------------------------------------------------------------------
@@ -91,16 +110,39 @@ def discrete_filter(corner, h, park):
 
 
 # ----------------------------------------------------------------------
+# Swing comparator
+# ----------------------------------------------------------------------
+def tank_resistance(f):
+    return COIL_Q * 2 * math.pi * F_TARGET * COIL_H * (f / F_TARGET) ** 2
+
+
+def swing(corner, band, code, scale=1.0):
+    """Swing a side in V at the band's frequency at vpark."""
+    tail = corner["vdd"] / VDD_NOMINAL * (TAIL_BASE_A + code * TAIL_STEP_A)
+    return scale * 2 / math.pi * tail * tank_resistance(corner["band_hz"][band])
+
+
+SWING_SET_V = 2 / math.pi * (TAIL_BASE_A + (TARGET_CODE - 0.5) * TAIL_STEP_A) * tank_resistance(F_TARGET)
+
+
+def amp_code(corner, band, scale=1.0):
+    """Lowest code that reads high in the band, or None when none does."""
+    high = [code for code in range(CODES) if swing(corner, band, code, scale) > SWING_SET_V]
+    return high[0] if high else None
+
+
+# ----------------------------------------------------------------------
 # Plant
 # ----------------------------------------------------------------------
 class Plant:
     """Loop around the logic, advanced one reference period at a time.
 
-    Inputs set by the caller: band, pump_en, park, trim, lor, frequency_offset
-    (Hz added to every band), and the reference through stop_reference,
-    start_reference and shift_reference. dll_locked is the delay-locked
-    line's flag, which rises dll_lock_s after lor falls or the reference
-    returns, whichever comes later.
+    Inputs set by the caller: band, amp, pump_en, park, trim, lor,
+    frequency_offset (Hz added to every band), and the reference through
+    stop_reference, start_reference and shift_reference. dll_locked is the
+    delay-locked line's flag, which rises dll_lock_s after lor falls or the
+    reference returns, whichever comes later. swing_high is the comparator,
+    and swing_scale and stop_code change the tank for a case.
     """
 
     def __init__(self, corner, start_vctrl=0.0, f_ref=F_REF, dll_lock_s=DLL_LOCK_S):
@@ -124,12 +166,15 @@ class Plant:
 
         # inputs
         self.band = 4
+        self.amp = TARGET_CODE
         self.pump_en = False
         self.park = True
         self.trim = 0
         self.lor = False
         self.frequency_offset = 0.0
         self.dll_lock_s = float(dll_lock_s)
+        self.swing_scale = 1.0
+        self.stop_code = STOP_CODE
 
         # state
         self.time = 0.0
@@ -173,6 +218,18 @@ class Plant:
     @property
     def dll_locked(self):
         return self.dll_since is not None and self.time - self.dll_since >= self.dll_lock_s - 1e-15
+
+    @property
+    def swing(self):
+        return swing(self.corner, self.band, self.amp, self.swing_scale)
+
+    @property
+    def swing_high(self):
+        return self.swing > SWING_SET_V
+
+    @property
+    def running(self):
+        return self.amp >= self.stop_code
 
     def clamped(self, v):
         return min(max(v, self.corner["clamp_low"]), self.corner["clamp_high"])
@@ -255,7 +312,7 @@ class Plant:
     def substep(self):
         """Advance by one sub-step and return the edges of ref, fb and clk in it."""
         start, end = self.time, self.time + self.h
-        f = self.frequency()
+        f = self.frequency() if self.running else 0.0
 
         # feedback and logic clock edges
         events = []

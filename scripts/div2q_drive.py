@@ -12,6 +12,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import vco_table  # noqa: E402
+
 NAMES = ("vco_swing_v", "vco_common_v", "source_ohm")
 
 
@@ -41,7 +44,14 @@ def main(argv=None):
     except (OSError, ValueError) as error:
         print(f"div2q_drive: {error}", file=sys.stderr)
         return 1
-    record = {"written_by": "scripts/div2q_drive.py", "run": options.run, "corners": drive}
+    try:
+        sources = vco_table.digests(vco_table.SOURCES)
+    except vco_table.TableError as error:
+        print(f"div2q_drive: {error}", file=sys.stderr)
+        return 1
+    record = {"written_by": "scripts/div2q_drive.py, generated; rerun it after make vco-tuning",
+              "run": options.run, "sources": sources,
+              "fingerprint": vco_table.fingerprint(sources), "corners": drive}
     Path(options.out).write_text(json.dumps(record, indent=1) + "\n")
     return 0
 

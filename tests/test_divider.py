@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import divider  # noqa: E402
 import drive  # noqa: E402
+import vco_table  # noqa: E402
 import waves  # noqa: E402
 from test_divider_measure import LONG, VDD, chain_wave  # noqa: E402
 
@@ -80,7 +81,10 @@ def test_div2q_mode_ignores_a_stopped_cml_divider():
 # ----------------------------------------------------------------------
 
 def drive_file(path, corners):
-    path.write_text(json.dumps({"run": "a test", "corners": corners}))
+    """A drive record fingerprinted over the project's sources as they stand."""
+    listed = vco_table.digests(vco_table.SOURCES)
+    path.write_text(json.dumps({"run": "a test", "sources": listed,
+                                "fingerprint": vco_table.fingerprint(listed), "corners": corners}))
     return path
 
 

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------
 # test_iq.py  Known answers for the iq bench figures
 # ----------------------------------------------------------------------
-import json
 import sys
 from pathlib import Path
 
@@ -148,59 +147,6 @@ def test_q_load_missing_netlist_fails(tmp_path):
 # ----------------------------------------------------------------------
 # VCO tuning and frequency
 # ----------------------------------------------------------------------
-
-TT = {"process": "tt", "temp": 27.0, "vdd": 1.2}
-SS = {"process": "ss", "temp": 105.0, "vdd": 1.14}
-
-
-def write_table(path, *records):
-    path.write_text(json.dumps({"generated_by": "test", "corners": list(records)}))
-    return path
-
-
-def test_table_finds_its_corner(tmp_path):
-    table = write_table(tmp_path / "t.json", dict(TT, band=4, vtune=0.75, hold=0.61),
-                        dict(SS, band=5, vtune=0.64, hold=0.66))
-    assert drive.table_tuning(SS, table) == (5, 0.64, 0.66)
-    assert drive.table_tuning(TT, table) == (4, 0.75, 0.61)
-
-
-def test_table_misses_another_temperature(tmp_path):
-    table = write_table(tmp_path / "t.json", dict(SS, band=5, vtune=0.64, hold=0.66))
-    assert drive.table_tuning(dict(SS, temp=-40.0), table) is None
-    assert drive.table_tuning(dict(SS, vdd=1.26), table) is None
-
-
-@pytest.mark.parametrize("text", ["", "{", '{"corners": [{"process": "tt"}]}', '{"rows": []}'])
-def test_table_garbled_fails(tmp_path, text):
-    path = tmp_path / "t.json"
-    path.write_text(text)
-    with pytest.raises(drive.DriveError):
-        drive.table_tuning(TT, path)
-
-
-def test_table_missing_fails(tmp_path):
-    with pytest.raises(drive.DriveError):
-        drive.table_tuning(TT, tmp_path / "none.json")
-
-
-def test_table_out_of_range_fails(tmp_path):
-    table = write_table(tmp_path / "t.json", dict(TT, band=9, vtune=0.75, hold=0.61))
-    with pytest.raises(drive.DriveError):
-        drive.table_tuning(TT, table)
-
-
-def test_corner_key_needs_signoff():
-    with pytest.raises(drive.DriveError):
-        drive.corner_key({"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2"})
-    assert drive.corner_key({"SIGNOFF_PROCESS": "tt", "SIGNOFF_TEMP": "27",
-                          "SIGNOFF_VDD": "1.2"}) == TT
-
-
-def test_committed_table_covers_the_corners():
-    for key in (TT, SS, {"process": "ff", "temp": -40.0, "vdd": 1.26}):
-        assert drive.table_tuning(key) is not None
-
 
 @pytest.mark.parametrize("hz", [6.4e9, 6.35e9, 3.2e9])
 def test_vco_hz_known(hz):

@@ -251,3 +251,58 @@ def test_kvco_spread_known_both_orders():
         vm.kvco_spread([400e6], -400e6)
     with pytest.raises(vm.MeasureError, match="no Kvco"):
         vm.kvco_spread([], 400e6)
+
+
+# ----------------------------------------------------------------------
+# Settled reads of a calibration chain
+# ----------------------------------------------------------------------
+
+def settling(tau, step=20e-3, stop=100e-9, final=0.5077):
+    """A calibration record whose tail steps by step at 40 ns and settles with time constant tau."""
+    data = tank(6.4e9, amplitude=0.25, stop=stop)
+    t = data["time"]
+    data["v(nbias_vco)"] = final + np.where(t < 40e-9, 0.0, step * np.exp(-(t - 40e-9) / tau))
+    data["i(vsupply_vco)"] = np.full_like(t, -2e-3)
+    return data
+
+
+@pytest.mark.parametrize("step", [20e-3, -20e-3])
+def test_settled_read_known(step):
+    hold = vm.settled_hold(settling(4e-9, step), 5, 100e-9, 1.2)
+    assert hold == pytest.approx(0.5077, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("step", [20e-3, -20e-3])
+def test_read_that_still_moves_is_refused(step):
+    # 9 ns at ss_hot: after 40 ns the tail still moves about 0.2 mV over 6 ns
+    with pytest.raises(vm.MeasureError, match="still moves"):
+        vm.settled_hold(settling(9e-9, step), 5, 80e-9, 1.2)
+
+
+def test_chains_hold_neighbours(monkeypatch):
+    given = []
+
+    def calibrate(share, vtune, *arguments):
+        given.append(list(share))
+        return [{"band": band, "hold": 0.5 - 0.004 * band} for band in share], None
+
+    monkeypatch.setattr(vm, "calibrate", calibrate)
+    rows, _ = vm.calibrate_bands([7, 0, 3, 4, 1, 2, 6, 5], 0.6, ".", "h", "n", 1.2, chains=4)
+    assert sorted(given) == [[0, 1], [2, 3], [4, 5], [6, 7]]
+    assert sorted(rows) == list(range(8))
+
+
+def test_only_the_last_visit_is_read(tmp_path, monkeypatch):
+    # The first window of [7, 6, 7] has not settled and must not be read.
+    ends = [vm.CAL_START, vm.CAL_START + vm.CAL_STEP, vm.CAL_START + 2 * vm.CAL_STEP]
+    data = tank(6.4e9, amplitude=0.25, stop=ends[-1] + 1e-12)
+    t = data["time"]
+    data["v(nbias_vco)"] = np.where(t < ends[0], 0.3 + t * 1e6, 0.49)
+    data["i(vsupply_vco)"] = np.full_like(t, -2e-3)
+    monkeypatch.setattr(vm, "stress_groups", lambda text: [])
+    monkeypatch.setattr(vm, "run_deck", lambda *arguments: None)
+    monkeypatch.setattr(vm.waves, "read", lambda path: data)
+    (tmp_path / "n.spice").write_text("")
+    rows, _ = vm.calibrate([7, 6, 7], 0.6, tmp_path, "h", tmp_path / "n.spice", 1.2)
+    assert [row["band"] for row in rows] == [6, 7]
+    assert rows[1]["hold"] == pytest.approx(0.49)
