@@ -5,11 +5,17 @@ PYTHON        ?= build/venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
 SIGNOFF_JOBS  ?= $(shell nproc)
 
+# The vco, model, settle and cycles benches run up to four ngspice decks
+# each, so the IP's sign-off runs three benches for every eight cores; at
+# eight benches at a time the vco and divider benches passed their
+# 15-minute limits in the clean-clone run of dc542ad.
+PLL_JOBS      ?= $(shell jobs=$$(( $$(nproc) * 3 / 8 )); [ $$jobs -ge 1 ] && echo $$jobs || echo 1)
+
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))
 
 .PHONY: all venv test signoff pending results plots crossings vco-tuning clean logic-build logic flow layout layout-plot \
-	lock-transistors xschem
+	lock-transistors vco-tail xschem
 
 all: test
 
@@ -84,7 +90,7 @@ xschem: venv
 signoff: venv layout
 	status=0; \
 	signoff run signoff/div2q.toml -j $(SIGNOFF_JOBS) || status=1; \
-	signoff run signoff/pll.toml -j $(SIGNOFF_JOBS) || status=1; \
+	signoff run signoff/pll.toml -j $(PLL_JOBS) || status=1; \
 	exit $$status
 
 pending:
@@ -113,10 +119,13 @@ crossings:
 	  grep -E "^row " build/signoff/crossing_$$name.log || true; \
 	done
 
-# The VCO's tuning for 6.4 GHz and every band's calibration at vpark at
-# each corner with nominal devices, written to benches/vco_tuning.json;
-# rerun whenever the VCO, its bias or div2q changes.
-vco-tuning: venv layout
+# The VCO presets at each corner with nominal devices (every band's
+# calibration at vpark, the logic's band, vtune and tail for 6.4 GHz in
+# it), written with the fingerprint of their sources to
+# benches/vco_tuning.json; the benches that read it fail once a listed
+# source changes. The corners run one after another, at most four decks
+# at once.
+vco-tuning: venv layout logic-build
 	$(PYTHON) scripts/vco_tuning.py
 
 # The whole loop on transistors at typical from a preset phase error until
@@ -126,6 +135,13 @@ lock-transistors: venv layout
 	status=0; signoff sim benches/lock_transistors.toml transistors --corner tt --samples 0 -j 1 \
 		--out build/lock-transistors > build/lock-transistors.log 2>&1 || status=$$?; \
 	cat build/lock-transistors.log; exit $$status
+
+# The code-set VCO tail cell (spice/vco_tail.spice), kept out of the IP and
+# of CI: its vco_code bench at tt, about ten minutes, log in build/vco-tail.log.
+vco-tail: venv layout
+	status=0; signoff sim benches/vco_tail.toml vco_code --corner tt --samples 0 -j 1 \
+		--out build/vco-tail > build/vco-tail.log 2>&1 || status=$$?; \
+	cat build/vco-tail.log; exit $$status
 
 clean:
 	rm -rf build

@@ -59,10 +59,13 @@ spice/kaiden_clock.spice and the logic is rtl/kaiden_ctrl.sv.
      - out
      - status flags
 
-Between the logic and the analog top level run band[2:0], pump_en, park,
-trim0, trim1, sel0, sel1 and lor, and back vwin_low and vwin_high (the
-window comparator on vctrl), locked (the delay-locked line's flag, the
-logic's dll_locked) and clk (fb divided by 4). The delay-locked line is
+Between the logic and the analog top level run band[2:0], amp[5:0] (the
+VCO tail code), pump_en, park, trim0, trim1, sel0, sel1 and lor, and back
+vwin_low and vwin_high (the window comparator on vctrl), swing_high (the
+VCO swing comparator), locked (the delay-locked line's flag, the logic's
+dll_locked) and clk (fb divided by 4). The code-set tail and its
+comparator are not in the analog top level yet, so the logic bench takes
+swing_high from its plant model. The delay-locked line is
 not in the analog top level yet, so spice/kaiden_clock.spice has no locked
 port, and the logic bench takes the flag from its plant model
 (signoff/pending, case_sl3_tap_hold).
@@ -114,17 +117,21 @@ The mode register selects automatic operation, bypass (the reference at
 both outputs) or stop. In automatic mode the logic runs the sequence
 below.
 
-1. Reset holds band 4, park, the pump off and both outputs stopped.
+1. Reset holds band 4, the amplitude start code, park, the pump off and
+   both outputs stopped.
 2. The logic waits at least 256 cycles (2.56 us) for vctrl to park, and
    until the delay-locked line that holds the interpolator's taps reports
    lock. A line that has not locked 10 us into the wait ends in fail.
 3. The band search sets each band
    bit from the top, waits 16 cycles and counts reference cycles over 64
    (256 expected, 0.4% a count), then counts the neighbouring band on the
-   other side and keeps the nearer count.
+   other side and keeps the nearer count. The search runs at the
+   amplitude start code.
 4. The pump trim is set from that count. Two counts or more fast adds a
    fifth of the pump current, and two counts or more slow takes a fifth away.
-5. The loop closes. Lock is declared when the count error summed over the
+5. The kept band is set with the pump still parked, the VCO settles in it
+   for 16 cycles, and the amplitude code is searched in that band one step
+   at a time on the swing comparator. The loop then closes. Lock is declared when the count error summed over the
    last three windows is within one count and vwin flags neither rail. The
    outputs then switch to the PLL clock.
 6. Loss of reference raises lor, parks the pump and stops both outputs. The
@@ -135,6 +142,9 @@ below.
 7. A fall of the line's locked flag is handled as a loss of lock: lock
    drops, the pump parks, the outputs stop and the logic goes back to the
    wait of step 2.
+8. A clk that stops for 5 us at any time raises fail, returns the
+   amplitude code to its start code and holds the logic's clk domain in
+   reset until rst_n.
 
 3.2 Output select
 -----------------
@@ -229,13 +239,13 @@ given below.
      - 2
      - RO
      - 0
-     - sequence ended in fail, or clk never started
+     - sequence ended in fail, or clk_fail
    * - 0x0C
      - clk_fail
      - 3
      - RO
      - 0
-     - clk did not start within 5 us of reset release
+     - clk did not run for 5 us, from reset release or at any later time
    * - 0x0C
      - band
      - 6:4
@@ -266,6 +276,24 @@ given below.
      - RO
      - 0
      - band steps made on a rail flag after lock, saturating at 255
+   * - 0x18
+     - amp_value
+     - 5:0
+     - RW
+     - 40
+     - amplitude code driven while amp_override is set
+   * - 0x18
+     - amp_override
+     - 6
+     - RW
+     - 0
+     - amp port follows amp_value, and the sequence runs on unchanged
+   * - 0x18
+     - amp
+     - 13:8
+     - RO
+     - 40
+     - amplitude code at the port
 
 Status words cross from clk into pclk, so they lag the logic by up to about
 six pclk cycles. With clk dead they keep their reset values, apart from
@@ -301,7 +329,13 @@ fail, clk_fail and dll_locked. The sequencer states are coded as follows.
      - reference lost, pump parked
    * - 7
      - FAILED
-     - sequence ended, pump parked, outputs stopped
+     - sequence ended, pump parked, outputs stopped, amp at the start code
+   * - 8
+     - KEPT_BAND
+     - 17 cycles on the kept band with park high
+   * - 9
+     - AMPLITUDE
+     - amplitude code search in the kept band, park high
 
 doc/registers.rst gives the crossings between the domains, the sequence in
 full and the logic bench's cases.

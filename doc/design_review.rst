@@ -507,3 +507,149 @@ later steps are pending and listed in signoff/pending.
      - serious
      - Count around the predicted lock point, with the amplitude held.
      - pending, with the loop-gain calibration (case_np7_gain_point).
+
+6 Findings of the review of the clock path and of its plan
+==========================================================
+
+The clock path was reviewed at 3513c9d with runs of its own at points off
+the sign-off corners (TL), and the plan of the next five steps was read
+against it (PR). The table gives each finding and its cover. Findings of
+later steps are pending and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - TL-1
+     - The held VCO tail droops until the tank stops within
+       milliseconds of lock, and the logic's clock stops with it.
+     - serious
+     - The amplitude kept as a code by the logic, set on the tail by a
+       static current DAC, and found on a swing comparator while
+       parked.
+     - The logic keeps the code (ctrl_amplitude, logic cases
+       amplitude_stuck_low, amplitude_stuck_high, amplitude_floor;
+       doc/notes/logic-amplitude-code.rst). The code-set tail is
+       pending (vco_hold in signoff/pending).
+   * - TL-2
+     - The analog calibration closes on the last band counted, not
+       the band kept.
+     - serious
+     - The kept band set with park high, the VCO settled and the code
+       found in that band before the loop closes; a rail step does the
+       same.
+     - Logic cases kept_band_tt and kept_band_ss_hot (both orders of
+       the last two counts, band final for at least 17 cycles before
+       park falls, the kept code the kept band's) and rail_step_parks.
+   * - TL-3
+     - At tt the iq and divider benches run a band the loop does not
+       lock in.
+     - measurement
+     - The preset band is the band the logic's search keeps.
+     - make vco-tuning takes each corner's band from the logic's band
+       entry on the model bench's fitted plant (band 5 at tt, vtune
+       0.498 V), and a unit test runs the logic on the table's band
+       frequencies at each corner (doc/notes/vco-presets.rst).
+   * - TL-4
+     - The ss_hot presets are read before the amplitude loop has
+       settled.
+     - measurement
+     - A calibration is read only once settled.
+     - The first band of a chain gets 75 ns and each further band
+       40 ns, and a read whose tail moved over 0.2 mV in 6 ns is
+       refused; unit tests hold the table's tails monotonic in band and
+       two calibrations of one band within 0.5 mV.
+   * - TL-5
+     - Nothing checks the tail state that the table carries, and the
+       table cannot serve off its corners.
+     - measurement
+     - A fingerprint of the sources and the state each preset gives,
+       both checked in every run that reads the table.
+     - The table carries a fingerprint of its sources and each
+       preset's swing a side and frequency. The iq, divider, model,
+       settle and cycles benches check the fingerprint before any deck
+       and the swing (3%) and frequency in their own run. With XRT 10%
+       longer on a scratch copy the iq, divider, settle and cycles
+       benches stopped on the fingerprint, and with that check bypassed,
+       on the swing (doc/notes/vco-presets.rst). tests/cases/div2q_drive.json
+       carries the same fingerprint.
+   * - TL-6
+     - A met row (lock_corners) was moved to the pending list.
+     - process
+     - A met row is never listed again; the cause of the rise found.
+     - The settle bench at ss_hot on the four landed steps and reruns of
+       their settling decks (doc/notes/lock-corners-rise.rst): about
+       4 ps of the rise is the pump's net current at a lower lock
+       point, the rest solver error at the default tolerance. The row
+       stays in signoff/pending until the delay-locked interpolator
+       step, which must bring it back under its limit.
+   * - TL-7
+     - The delay-locked line stays out of the IP for its simulation
+       time.
+     - serious
+     - Loop benches start the line from a checked preset.
+     - pending, with the delay-locked interpolator (case_sl3_tap_hold).
+   * - TL-8
+     - The outputs are 15 to 18 deg out of quadrature under mismatch.
+     - serious
+     - An I/Q calibration on a detector read with I and Q exchanged.
+     - pending, with the outputs over the whole range
+       (pll:spec:iq_outputs).
+   * - TL-9
+     - Off the corners the VCO's rows miss at slow and cold, and the
+       model has no operating point there.
+     - serious
+     - Loop-gain calibration; the code's set point and range cover the
+       crossing.
+     - pending, with the loop-gain calibration (crossings,
+       case_sl6_bandwidth_grid).
+   * - TL-10
+     - At ss, -40 C, 1.14 V the outputs stop.
+     - serious
+     - Mend the converter and mux at that point; crossing rows in CI.
+     - pending, with the outputs over the whole range (crossings).
+   * - PR-1
+     - The amplitude search can stop the logic's own clock, and the
+       watchdog watches only the first start.
+     - serious
+     - A floor code, a start code applied by reset, searches from the
+       present code, a heartbeat watched on pclk at all times whose
+       fail returns the start code.
+     - Logic cases amplitude_floor, clock_stop_after_lock and
+       dead_clock; the floor and start codes are provisional until the
+       code-set tail's bench measures them (vco_hold).
+   * - PR-2
+     - An I/Q calibration run while the outputs are not the PLL clock
+       cannot see the muxes.
+     - serious
+     - The detector senses behind the muxes in PLL mode.
+     - pending, with the outputs over the whole range (iq_loop).
+   * - PR-3
+     - Lock from reset misses 10 us once every step is counted.
+     - serious
+     - Section 3.4 rebudgeted with a parked gain count, C1 parked at the
+       lock point and a shorter start wait.
+     - The logic case lock_cycles prints each state's cycles against
+       the budget; the gain count, the C1 park and the shorter start
+       wait are pending, with the loop-gain calibration
+       (case_np6_gain_count).
+   * - PR-4
+     - The amplitude code cannot be short, safe and fine at once as
+       planned.
+     - serious
+     - Steps of at most 2%, the comparator read on both sides, searches
+       from the present code, a set point that does not follow vdd.
+     - The logic's search reads both sides and moves one step at a
+       time; the step and set point wait for the code-set tail
+       (vco_hold).
+   * - PR-5
+     - Benching the line's lock and relock separately breaks the
+       minute budget.
+     - moderate
+     - The interp bench runs only the relock from lor.
+     - pending, with the delay-locked interpolator (case_sl3_tap_hold).

@@ -173,3 +173,74 @@ there. The clean-clone CI run of 0c1648f printed 307.0 minutes (290.8
 and 16.2), about a tenth less than the release run at the same load. The
 sum that .ci/run prints at the end of each step is given in the README
 with the run that printed it.
+
+4 Decks at once
+---------------
+
+Some benches run several ngspice processes at once, so that their
+minutes stay short. Each counts as one bench in the minutes above but
+takes as many cores while its decks overlap. The table below gives the
+most decks each runs at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Bench
+     - Decks
+     - What runs at once
+   * - vco
+     - 4
+     - four calibration chains from power-up ([7, 6, 7], [5, 4, 5],
+       [3, 2, 3], [1, 0, 1]); then two held sweeps, then the two pushing
+       runs
+   * - model
+     - 2
+     - the noise decks beside the fit, the preset check beside them,
+       and the lock run beside the pump, filter and park runs; four
+       calibration chains of neighbouring bands only when make
+       vco-tuning runs it
+   * - settle
+     - 4
+     - the start run beside the two held sweeps of the preset band and the
+       preset check; then the lock run beside the settling run
+   * - cycles
+     - 3
+     - the two held sweeps of the preset band and the preset check
+   * - iq, divider
+     - 2
+     - the preset check beside the iq run or the divider's VCO run
+   * - spur
+     - 2
+     - the tap 0 run beside the nominal lock run
+
+A calibration chain now gives the first band 75 ns from the preset (60 ns
+from power-up) and every further band 40 ns, against 30 ns (50 ns) and
+15 ns before, because a band's read is refused until its tail has
+settled (doc/notes/vco-presets.rst). The vco bench's chains are twice as
+many and about a quarter longer. Its calibration took 6.8 minutes at
+ss_hot among about nine ngspice processes on the machine, and the bench
+passed its 8-minute limit there (signoff sim vco, 2026-12-23, working
+copy), so its limit is now 15 minutes, the budget of a block bench. The
+model bench's decks were about 2.5 times longer, and it took 9.3 minutes
+at tt in the first make vco-tuning (2026-12-23, commit 5c602ad), close to
+its 10 minutes. It now takes every band at vpark from the checked table,
+as the settle and cycles benches do, and calibrates only for make
+vco-tuning: it took 5.7 minutes at tt (signoff sim model, 2026-12-23,
+working copy, among about nine ngspice processes).
+
+The clean-clone CI run of dc542ad ran the IP's benches eight at a time as
+before. The first benches to start (vco, divider, iq, model and spur at
+every corner) ran up to 35 ngspice processes on eight cores, and the vco
+and divider benches passed their 15-minute limits at every corner (14.2
+to 14.9 minutes by their folders, against 8.2 minutes for the vco bench
+at ss_hot and 10.3 minutes for the divider bench at ff_cold among about
+five other processes). The run was stopped there. The IP's sign-off now
+runs three benches for every eight cores (PLL_JOBS in the Makefile), so
+the vco bench's three corners share the machine as the first step, and
+the whole CI run is longer in wall time. A calibration that settles in
+fewer nanoseconds is the lasting cut, and a machine with two cores would
+need it before its one bench at a time fits.
+The vco bench at its three corners at once, as the first step of that
+schedule, took 11.1 to 11.6 minutes with every row met (signoff sim vco,
+2026-12-23, commit 5152064, nothing else on the machine).

@@ -26,14 +26,15 @@ out_error_deg      I/Q error at clk_i and clk_q from 24 ns on, rising edges
 Every sample runs the VCO at the band, vtune and held tail voltage that
 the nominal devices need for 6.4 GHz at the corner, from the table
 benches/vco_tuning.json, which scripts/vco_tuning.py (make vco-tuning) writes
-from one iq run a corner with the VCO tuned and calibrated in the run. Each
-sample keeps the mismatch of its own VCO, which moves the I/Q phase, but no
-longer repeats the calibration and the three-point tuning sweep, which took
-about 50 to 100 s of each sample. The bench prints the frequency of the
-tank in the run (vco_ghz) and fails when it is more than 1% from 6.4 GHz,
-so a table left behind by a changed VCO, bias or div2q is caught. A corner
-that the table does not hold, such as a crossing, is tuned in the run as
-before.
+from one iq run a corner with the VCO tuned and calibrated in the run, in
+the band the logic keeps. Each sample keeps the mismatch of its own VCO,
+which moves the I/Q phase, but no longer repeats the calibration and the
+three-point tuning sweep, which took about 50 to 100 s of each sample.
+The bench checks the table's fingerprint before it starts, and fails
+when the tank in the run (vco_ghz) is more than 1% from the table's
+frequency or when the preset check beside the run swings more than 3%
+from the table's swing (doc/notes/vco-presets.rst). A point that the
+table does not hold, such as a crossing, is tuned in the run.
 
 The converters and muxes take their supply from a source that rises in 200
 ps at zero, as in the cml2cmos bench. On a supply that is up from the

@@ -12,16 +12,16 @@ Kvco held flat over the corners") it gave 11.5 ps at ss_hot against the
 schematic, the clean-clone CI runs of f545e89 and 09b6a06). tt and ff_cold
 stay at 2.92 and 1.40 ps.
 
-Cause. The run ends near -8.5 ps with a wander of about 2 ps from cycle to
-cycle, and the last cycle read -11.5 ps. About -7.3 ps of the end error is
-static: the pump's net current at ss_hot (0.394 uA against 134.4 uA over
-the 2.5 ns period, row static_offset) must be balanced by a phase error.
-Kvco at the ss_hot lock point rose from 483 to 496 MHz/V with the new
-curve, which changed the settling path and the wander at the end of the
-run. The row sat within 1.7 ps of its limit before the change.
+Cause. The explanation first given here, 7.3 ps of static error from
+the pump's net current and the Kvco change, compared a net current read
+at vpark with one read at the lock point, and it does not hold. Reruns of
+the four landed steps (note "Loop: rise of lock_corners at ss_hot over
+four landed steps") show about 4 ps of real rise, because the lock point
+moved to 0.623 V where the net current is larger, and the rest as solver
+error of the settling run at ngspice's default truncation tolerance,
+read before the run has settled.
 
-Fix. Not made yet. The static offset's shorter detector reset (lock
-detector step) removes most of the end error, and the taps held by the
-delay-locked line (delay-locked interpolator step) set the interpolator's
-packets at 625 ps in place of about 765 ps at ss_hot, which shapes the
-wander. The row stands in signoff/pending until then.
+Fix. Not made. That note gives the design fix (the pump's net current at
+the lock point) and the bench fix (the settling run at a tighter
+tolerance, with its length counted with the net current). The row stands
+in signoff/pending until then.

@@ -47,9 +47,12 @@ because a step that toggles two band bits makes the loop ring for about
 0 at ss_hot read 0.284 V against 0.249 to 0.257 V in the other bands
 (run vco_ss1), because the tank there starts only near 30 ns, and with
 50 ns it still read 0.269 V against 0.248 to 0.256 V (run vco_ss4). The
-bench now gives the first band 50 ns and every further band 15 ns, reads
-the last 3 ns of each window, and ends each chain with a second visit to
-its first band, whose reading is kept.
+bench then gave the first band 50 ns and every further band 15 ns, read
+the last 3 ns of each window, and ended each chain with a second visit to
+its first band, whose reading was kept. Those 15 ns were too short at
+ss_hot, where the second band of every chain read high. The bands are
+now read only once settled, as the note on the checked VCO presets
+describes.
 
 The bench judges the swing against 0.275 V a side, the mean over the
 eight bands at tt in run vco_tt3, written into the bench as a constant so

@@ -191,7 +191,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 |---|---|---|
 | vco | bias, vco_bias, vco, div2q | every band calibrated at vpark with park high from power-up: calibrated swing a side against 0.275 V, device voltage in start-up; then with the tail held as in lock: band set range, overlap, Kvco at vpark and vpark +/- 0.25 V and its spread, device voltage at the range ends of bands 0 and 7, droop of the hold, drift of band 4 at vpark from -40 to 105 C |
 | divider | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, tspc_div2 | the calibrated VCO's swing, common mode and tank resistance at the corner; range from 6.4 GHz down and up in which every stage from div2q to fb divides, driven by the VCO at 6.4 GHz and by a source of its measured drive elsewhere; stacked-device margin of div2q's tails, clock, data and hold pairs |
-| iq | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, outmux_enable, outmux | one transient a sample under mismatch, the VCO at the nominal devices' 6.4 GHz tuning and held tail from benches/vco_tuning.json (make vco-tuning writes it; a corner it lacks is tuned in the run): I/Q phase error at div2q's outputs, at the converters' outputs and at clk_i and clk_q with both muxes in PLL mode and the IP's output loads |
+| iq | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, outmux_enable, outmux | one transient a sample under mismatch, the VCO at the nominal devices' preset for 6.4 GHz (band, vtune and held tail) from benches/vco_tuning.json, in the band the logic keeps (make vco-tuning writes the table; a point it lacks is tuned in the run); the table's fingerprint, the VCO's frequency (1%) and the swing a side of a preset check beside the run (3%) are checked against the table: I/Q phase error at div2q's outputs, at the converters' outputs and at clk_i and clk_q with both muxes in PLL mode and the IP's output loads |
 | cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
 | tspc | tspc_div2, cml2cmos | highest input frequency divided |
 | pfd | pfd, refbuf, tspc_div2 | reset overlap, gain sign, skew between the two clock paths with ref through refbuf and fb from tspc_div2 |
@@ -200,15 +200,15 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
 | spur | bias, refbuf, pfd, interp, pump_trim, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers; with nominal devices, the same run with all four pump units on tap 0 for comparison |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
-| model | every block, in short runs at the corner | the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source and the phase noise by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus, the control-voltage budget |
-| settle | transistor detector, interpolator, pump_trim, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in the band the search leaves (the bands at vpark from benches/vco_tuning.json, checked within 0.3% against the bench's own held sweep), for as long as the loop fitted at the corner needs to settle within 3 ps, plus ten cycles; the largest gap between that fitted model's step response and the run, in percent of the start error |
-| cycles | whole transistor deck, in the band the search leaves as in the settle bench | edge count and correction charge over ten reference cycles started in lock, power in all and by block from a sense source on each block's supply, duty and I/Q at clk_i and clk_q |
+| model | every block, in short runs at the corner | every band at vpark from benches/vco_tuning.json (its fingerprint, the kept band's frequency at vpark within 0.3% of the bench's own held sweep and the swing a side of a preset check within 3% are checked; `make vco-tuning` runs it with every band calibrated in the run); the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source and the phase noise by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus, the control-voltage budget |
+| settle | transistor detector, interpolator, pump_trim, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in the table's preset band, the band the logic keeps (the bands at vpark from benches/vco_tuning.json, its fingerprint checked, the band's frequency checked within 0.3% against the bench's own held sweep and the swing a side of a preset check within 3%), for as long as the loop fitted at the corner needs to settle within 3 ps, plus ten cycles; the largest gap between that fitted model's step response and the run, in percent of the start error |
+| cycles | whole transistor deck, in the table's preset band with the settle bench's checks | edge count and correction charge over ten reference cycles started in lock, power in all and by block from a sense source on each block's supply, duty and I/Q at clk_i and clk_q |
 | outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
 | logic | control logic in Icarus around the loop model (model/plant.py), no corner of its own | cocotb cases at the three corners of tests/cases/model_corners.json and a reset test for unknown outputs, giving failures and unknown_outputs |
 | flow | control logic through OpenROAD-flow-scripts (flow/), no corner of its own | worst setup and hold slack of the routed logic, each corner timed alone with a 5% derate, DRC and antenna violations left by routing, cell area, and power at typical with an input activity of 0.1 |
-| div2q (signoff/div2q.toml) | the extracted div2q alone, with the schematics of bias, cml_div2 and cml2cmos as its bias and loads | highest frequency that div2q halves into I and Q, driven by a source of the VCO's swing, common mode and tank resistance at the corner (tests/cases/div2q_drive.json, written by scripts/div2q_drive.py from the divider bench of a named run), swept upward from 6.4 GHz to 8.4 GHz; the kit's DRC, LVS against spice/div2q.spice, area and wiring capacitance |
+| div2q (signoff/div2q.toml) | the extracted div2q alone, with the schematics of bias, cml_div2 and cml2cmos as its bias and loads | highest frequency that div2q halves into I and Q, driven by a source of the VCO's swing, common mode and tank resistance at the corner (tests/cases/div2q_drive.json, written by scripts/div2q_drive.py from the divider bench of a named run, with the same fingerprint as the VCO presets, checked before the run), swept upward from 6.4 GHz to 8.4 GHz; the kit's DRC, LVS against spice/div2q.spice, area and wiring capacitance |
 
-The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about four and a half hours a simulated microsecond (doc/notes/lock-transistors.rst). The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its clock device's drain in layout/div2q.tcl, which LVS of the drawn div2q must catch.
+The settling run keeps its oscillator and dividers behavioural because a closed loop on transistors runs for about four and a half hours a simulated microsecond (doc/notes/lock-transistors.rst). The behavioural part emits only the 400 MHz feedback edges, so the run's steps follow the detector. The run's length comes from the cycle-by-cycle step response of the loop fitted at the corner (doc/notes/settle-length.rst). The logic bench closes the loop around a time-domain model of the detector, pump, filter and VCO stepped eight times a reference period, and also serves the model bench with the lock time and loss-of-reference delay of one corner (`benches/logic.py lock` and `benches/logic.py lor`) and gives the band and amplitude code that the logic keeps on a corner's plant (`benches/logic.py band`). `make logic-build` builds the logic with Icarus and yosys and fails on any warning not explained in rtl/explained_warnings.txt. Measurement scripts in benches/ have unit tests in tests/. The planted faults in tests/faults/ cross UP and DN at the pump, which must fail the pump_up row; draw R1 of the filter at twice its length, which must fail the bandwidth row of the model; give a band tie to the upper band in the search, which must fail logic_failures; and leave out the via from each data pair's source bus to its clock device's drain in layout/div2q.tcl, which LVS of the drawn div2q must catch.
 
 ## 5 Use
 
@@ -223,8 +223,9 @@ The commands below run from the project's root on a fresh machine. `make test` i
 | `make xschem` | netlists xschem/kaiden_clock.sch with xschem and compares it with spice/kaiden_clock.spice |
 | `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
 | `make lock-transistors` | runs the whole loop on transistors at tt from a 50 ps phase step for 220 reference cycles, outside CI (about three hours); `build/venv/bin/python scripts/plots.py --transistors FOLDER --name NAME` draws doc/plots/lock_transistors.png from it |
+| `make vco-tail` | runs the bench of the code-set VCO tail (cell vco_tail, not yet in the IP) at tt from benches/vco_tail.toml, outside CI (doc/notes/vco-amplitude-code.rst) |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
-| `make vco-tuning` | tunes the VCO to 6.4 GHz and calibrates every band at vpark at each corner with nominal devices (one iq and one model run a corner) and writes benches/vco_tuning.json, which the iq bench's samples, the divider bench and the settle and cycles benches use; rerun it after any change to the VCO, its bias or div2q, or those benches fail on their frequency checks |
+| `make vco-tuning` | calibrates every band at vpark (model bench), takes the band the logic keeps on the fitted plant (`benches/logic.py band`), tunes the VCO to 6.4 GHz in that band (iq bench) at each corner with nominal devices, one corner after another, and writes benches/vco_tuning.json with the fingerprint of its sources, which the iq bench's samples and the divider, model, settle and cycles benches check and use; rerun it after any change to a listed source, or those benches fail on the fingerprint (doc/notes/vco-presets.rst) |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
 
 The sign-off needs the `signoff` command, which is installed on the design machines with ngspice and the IHP SG13G2 PDK under $PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) installs the packages it needs, builds the logic, runs `make test`, runs `make signoff`, prints each bench's minutes at each corner and their sum, and prints signoff/pending. Besides ngspice and `signoff`, it needs Icarus Verilog (iverilog, vvp), yosys, Magic, xschem, OpenROAD and tclsh on the PATH, OpenROAD-flow-scripts in $FLOW_HOME, and a Python with the klayout module in $PYTHON_EXE for the layout build.
