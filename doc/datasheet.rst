@@ -371,25 +371,25 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - vco_high
      - >= 6.56
-     - 6.816
-     - 0.256
+     - 6.815
+     - 0.255
      - GHz
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - vco_overlap
      - >= 33.34
-     - 40.29
-     - 6.95
+     - 40.43
+     - 7.09
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - divider_low
      - <= 5.9
      - 5.4
@@ -398,7 +398,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - divider_high
      - >= 6.9
      - 7.4
@@ -407,124 +407,124 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - iq_phase
      - >= -2.5 and <= 2.5
-     - 2.995
-     - -0.495
+     - 3.002
+     - -0.502
      - deg
      - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - spur
      - <= -45
-     - -95.81
+     - -95.82
      - 50.8
      - dBc
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - spur_stretch (stretch)
      - <= -48
-     - -95.81
+     - -95.82
      - 47.8
      - dBc
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - spur_mismatch
      - <= -45
-     - -89.33
-     - 44.3
+     - -88.94
+     - 43.9
      - dBc
-     - tt sample 1
+     - tt sample 5
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - bandwidth
      - >= 2.5 and <= 5
-     - 4.566
-     - 0.434
+     - 2.916
+     - 0.416
      - MHz
-     - ff_cold
+     - ss_hot
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - peaking
      - <= 1.5
-     - 0.903
-     - 0.597
+     - 0.901
+     - 0.599
      - dB
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - lock_time
      - <= 10
-     - 8.374
-     - 1.63
+     - 9.168
+     - 0.832
      - us
      - ss_hot
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - lor_flag
      - <= 200
-     - 109.3
-     - 90.7
+     - 108.5
+     - 91.5
      - ns
-     - tt
+     - ss_hot
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - jitter
      - <= 1.5
-     - 0.2765
-     - 1.22
+     - 0.2703
+     - 1.23
      - ps
      - tt
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - jitter_stretch (stretch)
      - <= 1.1
-     - 0.2765
-     - 0.824
+     - 0.2703
+     - 0.83
      - ps
      - tt
      - model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - power
      - <= 36
-     - 26.72
-     - 9.28
+     - 26.66
+     - 9.34
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - lock_typical
      - <= 10
-     - 2.915
-     - 7.08
+     - 2.525
+     - 7.47
      - ps
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - lock_corners
      - <= 10
-     - 11.5
-     - -1.5
+     - 8.645
+     - 1.36
      - ps
      - ss_hot
      - schematic, div2q extracted
-     - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - yes
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - lock_count
      - <= 0
      - 0
@@ -533,25 +533,25 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - lock_sign
      - >= 0.5 and <= 2
-     - 0.943
-     - 0.443
+     - 1.004
+     - 0.504
      -
-     - tt
+     - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - model_agreement
      - <= 20
-     - 9.73
-     - 10.3
+     - 11.54
+     - 8.46
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - stop_pulse
      - >= 125
      - 146
@@ -560,7 +560,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - logic_failures
      - <= 0
      - 1
@@ -569,7 +569,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - logic_unknown
      - <= 0
      - 0
@@ -578,25 +578,25 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - setup_slack
      - >= 0
-     - 0.3488
-     - 0.349
+     - 0.358
+     - 0.358
      - ns
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - hold_slack
      - >= 0
-     - 0.1113
-     - 0.111
+     - 0.1136
+     - 0.114
      - ns
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - route_violations
      - <= 0
      - 0
@@ -605,7 +605,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - bias_vpark
      - >= -20 and <= 20
      - -0.0006265
@@ -614,7 +614,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - bias_start
      - <= 250
      - 126.8
@@ -623,7 +623,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - vwin_low
      - >= 0.32 and <= 0.38
      - 0.3737
@@ -632,7 +632,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - vwin_high
      - >= 0.32 and <= 0.38
      - 0.3731
@@ -641,7 +641,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - interp_width
      - <= 100
      - 36.86
@@ -650,7 +650,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - interp_tap_min
      - >= 406
      - 419.2
@@ -659,7 +659,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - interp_tap_max
      - <= 844
      - 802.9
@@ -668,7 +668,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - interp_updn_skew
      - <= 5
      - 10.65
@@ -677,7 +677,7 @@ in signoff/pending with their reasons.
      - tt sample 2
      - schematic
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - pfd_reset
      - >= 150
      - 202.6
@@ -686,16 +686,16 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - pfd_skew
      - >= -3 and <= 3
-     - -0.7438
+     - -0.7433
      - 2.26
      - ps
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - pfd_gain
      - >= 1
      - 1
@@ -704,7 +704,16 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
+   * - pfd_disabled
+     - <= 0
+     - 0
+     - 0
+     -
+     - tt
+     - schematic
+     - yes
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - pump_up
      - >= 128 and <= 192
      - 144.4
@@ -713,7 +722,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - pump_dn
      - >= 128 and <= 192
      - 143.8
@@ -722,7 +731,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - pump_match
      - <= 2
      - 1.908
@@ -731,7 +740,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - clamp_low
      - >= 0.25
      - 0.1259
@@ -740,7 +749,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - clamp_high
      - >= 0.25
      - 0.1319
@@ -749,7 +758,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - park
      - <= 5
      - 1.463
@@ -758,7 +767,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - static_offset
      - >= -0.3 and <= 0.3
      - 0.4233
@@ -767,7 +776,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - spur_corners
      - <= -45
      - -97.44
@@ -776,43 +785,43 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - device_voltage
      - <= 1.6
-     - 1.578
-     - 0.0216
+     - 1.583
+     - 0.0169
      - V
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - vco_swing
      - >= -15 and <= 15
-     - -11.6
-     - 3.4
+     - -10.49
+     - 4.51
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - vco_kvco_flat
      - >= -20 and <= 20
-     - -8.76
-     - 11.2
+     - -8.4
+     - 11.6
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - divider_margin
      - >= 0
-     - -169.8
-     - -170
+     - -168.9
+     - -169
      - mV
      - ss_hot
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - tspc_f_max
      - >= 1
      - 3.6
@@ -821,7 +830,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - cml2cmos_duty
      - >= 47 and <= 53
      - 52.47
@@ -830,7 +839,7 @@ in signoff/pending with their reasons.
      - tt sample 4
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - cml2cmos_iq
      - >= -1 and <= 1
      - -5.76
@@ -839,7 +848,7 @@ in signoff/pending with their reasons.
      - tt, 3sigma of 10 samples
      - schematic
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - outmux_duty
      - >= 47 and <= 53
      - 50.95
@@ -848,7 +857,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - outmux_order
      - >= 0 and <= 117
      - 81.52
@@ -857,7 +866,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - outmux_bypass_skew
      - <= 78
      - 5.95
@@ -866,7 +875,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - iq_outputs
      - >= -2.5 and <= 2.5
      - 18.43
@@ -875,7 +884,7 @@ in signoff/pending with their reasons.
      - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - duty_clk_i
      - >= 47 and <= 53
      - 50.99
@@ -884,52 +893,52 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - duty_clk_q
      - >= 47 and <= 53
-     - 50.98
-     - 2.02
+     - 50.97
+     - 2.03
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - iq_clk
      - >= -2.5 and <= 2.5
-     - -0.42
+     - -0.419
      - 2.08
      - deg
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - analog_power
      - <= 30
-     - 26.72
-     - 3.28
+     - 26.66
+     - 3.34
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - div2q_power
      - <= 7
-     - 6.89
-     - 0.11
+     - 6.881
+     - 0.119
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - logic_power
      - <= 4.5
-     - 3.918
-     - 0.582
+     - 4.278
+     - 0.222
      - mW
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
    * - lor_stop
      - <= 2
      - 1.51
@@ -938,7 +947,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of f545e89 on 2026-12-22
+     - clean-clone CI run of 642fcf3 on 2026-12-23
 
 .. end of results
 

@@ -233,3 +233,20 @@ points) read 7.74 ps and still drifted by 1.5 ps over its last 15 cycles,
 and trtol=3 (58,032 points) read 5.97 ps, so an intermediate tolerance is
 not yet a dependable fix. Neither fix has been made, so the row stays
 missed at ss_hot. tt and ff_cold were not rerun.
+
+Run with the checked presets
+----------------------------
+
+The clean-clone CI run of 642fcf3 (2026-12-23) took its band frequencies
+and held tails from the regenerated tuning table, whose calibrations are
+read once settled and whose band is the one the logic's search keeps. At
+ss_hot the settle bench locked in band 5 at 0.6304 V with Kvco 502 MHz/V
+and a net pump current of 0.379 uA, and read 8.645 ps, so lock_corners
+was met at every corner (2.525 ps at tt, 1.419 ps at ff_cold) and the row
+came off signoff/pending. Neither fix above was made, so the figure still
+carries the solver error at the default tolerance and the 7 to 8 ps of
+wander. The deck is deterministic, so a landing that leaves the settle
+bench's inputs as they are reads the same figure, but any change to its
+deck or presets can move it by several picoseconds. The wander of at
+most 0.5 ps over the last ten cycles is a row of the delay-locked
+interpolator step.
