@@ -963,7 +963,7 @@ delays, ripple and net current of a lock run of the transistor detector,
 interpolator and pump. The band search can leave its band up to half a
 band step and one count from the target at vpark, so each figure is given
 at the lowest, middle and highest lock point, with the pump trim that the
-logic sets there. The table below gives them from the clean-clone CI run of f545e89 on 2026-12-22.
+logic sets there. The table below gives them from the clean-clone CI run of 642fcf3 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -977,33 +977,34 @@ logic sets there. The table below gives them from the clean-clone CI run of f545
      - Peaking (dB)
    * - tt
      - lowest, middle, highest
-     - 0.400, 0.518, 0.775
-     - 409, 436, 528
-     - 196, 167, 137
-     - 3.80, 3.42, 3.40
-     - 0.74, 0.80, 0.80
+     - 0.399, 0.515, 0.774
+     - 406, 434, 532
+     - 196, 196, 137
+     - 3.77, 4.06, 3.42
+     - 0.75, 0.71, 0.80
    * - ss_hot
      - lowest, middle, highest
-     - 0.350, 0.644, 0.754
-     - 366, 492, 527
+     - 0.350, 0.644, 0.751
+     - 352, 499, 541
      - 158, 135, 111
-     - 3.04, 3.55, 3.09
-     - 0.75, 0.68, 0.74
+     - 2.92, 3.61, 3.18
+     - 0.77, 0.67, 0.73
    * - ff_cold
      - lowest, middle, highest
-     - 0.432, 0.678, 0.795
-     - 411, 422, 468
+     - 0.432, 0.674, 0.797
+     - 411, 420, 470
      - 261, 223, 184
-     - 4.57, 3.96, 3.60
-     - 0.76, 0.84, 0.90
+     - 4.56, 3.94, 3.62
+     - 0.76, 0.85, 0.90
 
 The middle point is the corner's own lock point. The lowest point at
 ss_hot is held at the low vwin flag, where lock is still declared. The
 control-voltage budget (the furthest lock point, the band's drift over
 -40 to 105 C, and the tolerances of vpark and of the vwin flags) closes at
-no corner: 0.294 V below vpark and 0.258 V above are needed against
-0.250 V at tt, 0.351 V and 0.286 V against 0.220 V at ss_hot, and 0.307 V
-below against 0.280 V at ff_cold, where the side above closes (0.266 V).
+no corner in the same run: 0.300 V below vpark and 0.260 V above are
+needed against 0.250 V at tt, 0.380 V and 0.291 V against 0.220 V at
+ss_hot, and 0.307 V below against 0.280 V at ff_cold, where the side above
+closes (0.268 V).
 Where it does not close, a rail flag that persists
 a whole window after lock steps the band towards the centre with the
 outputs stopped, and the logic relocks; the logic bench's drift cases run
@@ -1022,15 +1023,18 @@ three lock points of each corner is drawn below.
 
 The settling run on the transistor detector, interpolator and pump, with
 the phase-domain oscillator fitted to the corner's VCO, is drawn below with
-the fitted model's step response. The runs end 2.92 ps off at tt,
-11.5 ps at ss_hot and 1.40 ps at ff_cold (peak of the last ten cycles),
+the fitted model's step response. The runs end 2.53 ps off at tt,
+8.65 ps at ss_hot and 1.42 ps at ff_cold (peak of the last ten cycles),
 and the model fitted at each corner (the same block runs, with the pump's
-net current at zero phase error) stays within 9.7%, 9.2% and 8.7% of the
-start error of the run over
-the whole settling window (the clean-clone CI run of f545e89 on 2026-12-22, limit 20%). At ss_hot the run ends near -8.5 ps, of
-which about -7.3 ps is the static error of the pump's net current
-(lock_corners and static_offset in signoff/pending). The VCO runs of
-both benches carry the extracted div2q as the tank's load.
+net current at zero phase error) stays within 11.5%, 9.9% and 8.1% of the
+start error of the run over the whole settling window (the clean-clone CI
+run of 642fcf3 on 2026-12-23, limit 20%). lock_corners is met at every
+corner. The figure at ss_hot still carries the static error of the pump's
+net current at the lock point (0.379 uA in the same run) and the solver
+error of the settling run at ngspice's default tolerance, which can move
+it by several picoseconds with any change to the deck or its presets
+(doc/notes/lock-corners-rise.rst).
+The VCO runs of both benches carry the extracted div2q as the tank's load.
 
 .. image:: plots/lock_tt.png
 
@@ -1045,8 +1049,8 @@ cycles bench runs the whole transistor deck with the extracted div2q for
 ten reference cycles, started in lock with a 50 ps phase error. It keeps
 the feedback count (count_error 0 at every corner) and its pump charge
 corrects the error with the right sign, with correction ratios of
-0.94 at tt, 1.06 at ss_hot and 1.40 at ff_cold
-(the clean-clone CI run of f545e89 on 2026-12-22).
+1.14 at tt, 1.00 at ss_hot and 1.46 at ff_cold
+(the clean-clone CI run of 642fcf3 on 2026-12-23).
 
 The whole loop was also run on transistors at tt by `make
 lock-transistors`, outside CI, to see it settle. Every block is a
@@ -1105,7 +1109,7 @@ from .noise at frozen bias points and simulated sensitivities, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's sensitivity comes from small charge kicks at several
 phases of its cycle in one transient. The table below gives the estimate
-by source at the corner's own lock point, in fs rms, from the clean-clone CI run of f545e89 on 2026-12-22.
+by source at the corner's own lock point, in fs rms, from the clean-clone CI run of 642fcf3 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -1115,45 +1119,46 @@ by source at the corner's own lock point, in fs rms, from the clean-clone CI run
      - ss_hot
      - ff_cold
    * - reference path
-     - 51
-     - 82
-     - 32
+     - 51.9
+     - 82.6
+     - 31.5
    * - detector, interpolator and pump
-     - 216
-     - 341
-     - 132
+     - 209.1
+     - 341.8
+     - 131.5
    * - pump bias
-     - 8
-     - 15
-     - 5
+     - 7.8
+     - 15.6
+     - 4.5
    * - filter resistors
-     - 80
-     - 128
-     - 60
+     - 74.4
+     - 128.5
+     - 59.8
    * - VCO
-     - 107
-     - 163
-     - 66
+     - 107.5
+     - 148.8
+     - 66.6
    * - VCO tail bias
-     - 30
-     - 43
-     - 9
+     - 28.8
+     - 41.0
+     - 10.0
    * - feedback dividers
-     - 67
-     - 104
-     - 49
+     - 70.4
+     - 104.7
+     - 48.2
    * - cml2cmos and outmux
-     - 61
-     - 99
-     - 31
+     - 60.8
+     - 96.7
+     - 31.5
    * - total
-     - 276
-     - 434
-     - 172
+     - 270.3
+     - 429.6
+     - 172.4
 
-The total at tt, 0.28 ps, meets the 1.5 ps limit and the 1.1 ps stretch
-row. The VCO tail takes nbias through its own filter (vco_bias), which
-brought its row at tt from 195 fs to 30 fs with the tail held.
+The total at tt, 0.27 ps, meets the 1.5 ps limit and the 1.1 ps stretch
+row. The VCO tail takes nbias through its own filter (vco_bias). Its row
+at tt was 195 fs on the shared nbias (doc/notes/jitter-estimate.rst) and
+is 28.8 fs in this run with the tail held.
 
 The phase noise at the 3.2 GHz output by source at tt, from the same
 estimate, is drawn below. The in-band floor comes from the detector,
@@ -1167,15 +1172,16 @@ interpolator and pump.
 The reference spur at 400 MHz offset is computed from the pump current of
 a lock run through the filter's transimpedance and the Kvco of each lock
 point, scaled by the trimmed pump current, and divided by 2 for the
-3.2 GHz output. The worst lock point gives -110.5 dBc at tt, -106.1 dBc at ss_hot and -95.8 dBc at ff_cold (the clean-clone CI run of f545e89 on 2026-12-22),
-against the -45 dBc limit and the -48 dBc stretch row.
+3.2 GHz output. The worst lock point gives -109.93 dBc at tt, -105.95 dBc
+at ss_hot and -95.82 dBc at ff_cold (the clean-clone CI run of 642fcf3
+on 2026-12-23), against the -45 dBc limit and the -48 dBc stretch row.
 
 The spur bench also runs the same detector, pump and filter with all four
 pump units switched by tap 0 of the interpolator, so that the same charge
 arrives in one packet with the same total pump current and bandwidth. The
 comparison below, at vctrl = vdd/2 with nominal devices, is the one that
 "Integrated Phase Locked Loop and ILFD with VCO for Robotics Transmitter"
-(its abstract) makes for its four-stage interpolator (the clean-clone CI run of f545e89 on 2026-12-22).
+(its abstract) makes for its four-stage interpolator (the clean-clone CI run of 642fcf3 on 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -1192,9 +1198,9 @@ comparison below, at vctrl = vdd/2 with nominal devices, is the one that
      - -94.2
    * - ss_hot
      - 0.191
-     - 0.810
+     - 0.858
      - -106.7
-     - -94.2
+     - -93.7
    * - ff_cold
      - 0.357
      - 0.977
@@ -1202,7 +1208,7 @@ comparison below, at vctrl = vdd/2 with nominal devices, is the one that
      - -88.7
 
 Spreading the charge over four taps lowers the spur by 20.7 dB at tt,
-12.5 dB at ss_hot and 8.8 dB at ff_cold, against the 6 dB that the paper
+13.0 dB at ss_hot and 8.8 dB at ff_cold, against the 6 dB that the paper
 reports for its own interpolator. The gain is smaller at the corners
 because the taps' pulses no longer cancel as well when their widths and
 delays move (interp_updn_skew in signoff/pending).
@@ -1214,21 +1220,24 @@ From reset, with vctrl at 0 V, the logic waits 2.56 us for vctrl to park,
 searches the band in four counted steps, closes the loop and declares lock
 after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
-or late, lock comes after 8.33 to 8.37 us (limit 10 us), and the
-loss-of-reference flag rises 107 to 109 ns after the last reference edge
-(limit 200 ns), both in the clean-clone CI run of f545e89 on 2026-12-22. The waveforms below come from the
-logic bench's loss-of-reference case at tt: lor rises, the pump parks, both
-outputs stop, and the loop searches and relocks when the reference
-returns.
+or late, lock comes after 8.76 to 9.17 us (limit 10 us), and the
+loss-of-reference flag rises 105.3 to 108.5 ns after the last reference
+edge (limit 200 ns), both in the clean-clone CI run of 642fcf3 on
+2026-12-23. The waveforms below come from the logic bench's
+loss-of-reference case at tt in the same run, whose record is sampled
+every 5 ns. The reference stops at 9.785 us, lock drops, the pump parks
+and both outputs stop within 30 ns, and lor rises at 9.895 us. The
+reference returns at 10.900 us and lor clears at 11.070 us. The logic
+then waits, searches and closes the loop again at 17.235 us, and the
+record ends at 17.775 us, before lock is declared.
 
 .. image:: plots/loss_of_reference.png
 
-The plot predates the wait for the delay-locked line. The return from a
-loss of reference now passes through the start wait of 2.56 us and waits for
-the line's locked flag, so the relock after a 1 us outage comes 8.50 us
-after the reference returns instead of 5.93 us (logic bench at tt,
-2026-12-22, build/signoff/logic_dll), while the lor delay is unchanged at
-106 ns.
+The return from a loss of reference passes through the start wait of
+2.56 us and waits for the line's locked flag, so the relock after a 1 us
+outage comes 8.50 us after the reference returns instead of 5.93 us
+(logic bench at tt, 2026-12-22, build/signoff/logic_dll), while the lor
+delay is unchanged at 106 ns.
 
 10 Power
 ========
@@ -1239,7 +1248,7 @@ zero-volt source on each block's supply gives its share. The coil's centre
 tap feeds the oscillator core, so the coil counts with the VCO. The
 logic's power comes from the flow bench at typical (1.2 V, 25 C) with
 every input toggling 0.1 times a cycle of its clock. The table below gives
-both (the clean-clone CI run of f545e89 on 2026-12-22), in mW.
+both (the clean-clone CI run of 642fcf3 on 2026-12-23), in mW.
 
 .. list-table::
    :header-rows: 1
@@ -1261,40 +1270,40 @@ both (the clean-clone CI run of f545e89 on 2026-12-22), in mW.
      - 0.136
      - 0.178
    * - interp
-     - 1.862
-     - 1.636
+     - 1.849
+     - 1.562
      - 2.140
    * - pump_trim
      - 0.084
      - 0.064
      - 0.111
    * - pump
-     - 0.902
-     - 0.680
-     - 1.184
+     - 0.899
+     - 0.665
+     - 1.182
    * - vwin
      - 0.115
      - 0.091
      - 0.150
    * - vco_bias, amplitude calibration
      - 0.517
-     - 0.394
+     - 0.393
      - 0.678
    * - vco and coil
-     - 3.285
-     - 3.288
-     - 3.521
+     - 3.253
+     - 3.168
+     - 3.516
    * - div2q
-     - 6.890
-     - 5.464
-     - 9.023
+     - 6.881
+     - 5.446
+     - 9.022
    * - cml_div2 to 1.6 GHz
      - 1.774
      - 1.377
      - 2.369
    * - cml_load on Q
      - 1.794
-     - 1.404
+     - 1.403
      - 2.391
    * - cml_div2 to 800 MHz
      - 1.778
@@ -1319,23 +1328,23 @@ both (the clean-clone CI run of f545e89 on 2026-12-22), in mW.
    * - outmux, I and Q
      - 2.070
      - 1.746
-     - 2.364
+     - 2.365
    * - analog IP
-     - 26.722
-     - 21.828
-     - 33.644
+     - 26.665
+     - 21.598
+     - 33.636
    * - control logic, routed
-     - 3.918
+     - 4.278
      - not run
      - not run
    * - total
-     - 30.64
+     - 30.94
      - -
      - -
 
 The analog IP draws 26.7 mW at tt against its 30 mW budget, and with the
-logic the IP draws 30.6 mW against the 36 mW limit. div2q draws
-6.89 mW against its 7 mW budget now that its latches take their current
+logic the IP draws 30.9 mW against the 36 mW limit. div2q draws
+6.88 mW against its 7 mW budget now that its latches take their current
 from tail sources, and cml_load, the copy of the first cml_div2's clock
 input that loads Q as that divider loads I, costs 1.79 mW.
 
@@ -1357,8 +1366,8 @@ the IP. Every bench of the IP that holds div2q simulates its extraction.
 The drawn block covers 51.2 um x 99.95 um, 5117 um² (its bounding box),
 and carries 379.5 fF of extracted wiring capacitance, 23.9 to 24.0 fF on
 each output (extraction of the redrawn block, 2026-12-22). The table below
-gives its figures on the extracted layout in the clean-clone CI run of f545e89 on 2026-12-22,
-each as tt, ss_hot, ff_cold.
+gives its figures on the extracted layout in the clean-clone CI run of
+642fcf3 on 2026-12-23, each as tt, ss_hot, ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -1377,10 +1386,10 @@ each as tt, ss_hot, ff_cold.
      - 7.4, 7.4, 7.4 (top of the sweep)
    * - I/Q phase error, mean -/+ 3 sigma of 10 samples (deg)
      - within 2.5
-     - -1.06 / 1.50, -2.24 / 2.99, -0.86 / 1.19
+     - -1.08 / 1.52, -2.25 / 3.00, -0.86 / 1.19
    * - stacked-device margin (mV)
      - 0 or more
-     - -115.2, -169.8, -81.4
+     - -110.1, -168.9, -81.4
 
 The I/Q error at ss_hot and the stacked-device margin are not met and
 stand in signoff/pending.
@@ -1388,8 +1397,9 @@ stand in signoff/pending.
 .. image:: plots/div2q_layout.png
    :width: 60%
 
-The routed control logic covers 38,235 um² of standard cells in a
-299 um square core at 50% utilisation (flow bench, the clean-clone CI run of f545e89 on 2026-12-22). The other
+The routed control logic covers 43,092 um² of standard cells, 56% of its
+core, in a die of 315.75 um x 315.75 um (flow bench, the clean-clone CI
+run of 642fcf3 on 2026-12-23). The other
 analog blocks are not drawn, so no total area of the IP is given.
 
 12 Control logic implementation
@@ -1401,7 +1411,8 @@ configuration in flow/config.mk and the constraints in
 flow/constraint.sdc. The flow repairs at the slow and fast corners, and
 the flow bench then times the routed design once for each corner with
 that corner's Liberty alone and the 5% derate. The table below gives its
-figures (the clean-clone CI run of f545e89 on 2026-12-22).
+figures (the clean-clone CI run of 642fcf3 on 2026-12-23, from the flow
+bench's notes and its flow log).
 
 .. list-table::
    :header-rows: 1
@@ -1409,13 +1420,13 @@ figures (the clean-clone CI run of f545e89 on 2026-12-22).
    * - Figure
      - Value
    * - worst setup slack (slow corner)
-     - 0.349 ns
+     - 0.358 ns
    * - setup slack at the fast corner
-     - 1.542 ns
+     - 1.553 ns
    * - worst hold slack (fast corner)
-     - 0.111 ns
+     - 0.114 ns
    * - hold slack at the slow corner
-     - 0.180 ns
+     - 0.163 ns
    * - DRC violations after detailed routing
      - 0
    * - antenna violations
@@ -1423,15 +1434,16 @@ figures (the clean-clone CI run of f545e89 on 2026-12-22).
    * - slew, capacitance and fanout violations
      - 0 at each corner
    * - cells without fillers
-     - 2,277 (2,139 after synthesis, 348 flip-flops)
+     - 2,547 (2,386 after synthesis; 348 flip-flops in the release run of
+       8a3a653, a count this run does not print)
    * - cell area
-     - 38,235 um²
-   * - core
-     - 299 um x 299 um, 50% utilisation
+     - 43,092 um²
+   * - die
+     - 315.75 um x 315.75 um, core set for 50% utilisation, 56% after routing
    * - power at typical
-     - 3.92 mW, inputs toggling 0.1 times a clock cycle
+     - 4.28 mW, inputs toggling 0.1 times a clock cycle
    * - flow run time
-     - 4.5 minutes on two threads
+     - 6.3 minutes on two threads
 
 Both corners are timed on the flow's one extraction at nominal RC.
 doc/notes/logic-flow.rst gives the settings that the kit needed.
@@ -1441,18 +1453,22 @@ doc/notes/logic-flow.rst gives the settings that the kit needed.
 
 CI runs `make test`, then `signoff run` on signoff/div2q.toml and
 signoff/pll.toml, from a clean clone. The figures of sections 4 to 12
-come from the clean-clone CI run of f545e89 on 2026-12-22, except the
-whole loop on transistors of section 6, and that run took 2508 s on 8 cores with 11.9 bench minutes for div2q and 253.3 for the IP
-(scripts/bench_minutes.py), 265.2 in all against 260 for this step and
-200 planned (doc/notes/bench-minutes.rst, bench_minutes in
-signoff/pending). The iq bench took 76.9 of those minutes over its 30
-samples, settle 11.2 to 13.8 minutes a corner and cycles 10.2 to 12.2.
+come from the clean-clone CI run of 642fcf3 on 2026-12-23, except the
+whole loop on transistors of section 6 and the figures that name another
+run. That run took 4568 s on 8 cores, with div2q's benches eight at a time
+and the IP's three at a time (PLL_JOBS in the Makefile), and printed 15.1
+bench minutes for div2q and 193.6 for the IP (scripts/bench_minutes.py),
+208.7 in all against 260 for this step and 200 planned
+(doc/notes/bench-minutes.rst, bench_minutes in signoff/pending). The iq
+bench took about 61 of those minutes over its 30 samples, settle 6.9 to
+9.3 minutes a corner and cycles 7.2 to 7.8.
 
 In that run signoff/div2q.toml ended SIGNOFF PASS. signoff/pll.toml ended
-SIGNOFF FAIL on one row that was not yet listed: lock_corners read
-11.5 ps at ss_hot with the flatter varactor, against 8.26 ps before, and
-it is now in signoff/pending with its cause. Every other failure was
-listed. The rows not met are listed with their reasons in the README
+SIGNOFF FAIL only because the pending row lock_corners had nothing failing
+under it. The row was met at every corner (8.645 ps at ss_hot against
+10 ps), and it has since come off signoff/pending. Every failed row was
+listed, and the faults check stayed open on logic_tie_upper_band, which is
+listed too. The rows not met are listed with their reasons in the README
 (section 2.1) and in signoff/pending. Of them, only the clamp rows carry
 the records of three attempts that let a row stand at a release, so no
 release is cut.

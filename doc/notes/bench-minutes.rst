@@ -9,12 +9,14 @@ Bench minutes by bench and corner
 --------
 
 CI runs every bench of signoff/pll.toml and signoff/div2q.toml at the three
-corners, eight at a time on this machine, and .ci/run prints each bench's
-minutes at each corner and their sum (scripts/bench_minutes.py). The sum is
-held at 200 minutes, because a later machine may have two cores and CI
-stops at 120 minutes. The steps towards it are 260 at the end of the
-clock-path work, then 230, 215 and 200 after the delay-locked
-interpolator, the loop-gain calibration and the lock detector.
+corners and .ci/run prints each bench's minutes at each corner and their
+sum (scripts/bench_minutes.py). On this machine of eight cores div2q's
+benches run eight at a time, and the IP's three at a time from commit
+642fcf3 on (section 5). The sum is held at 200 minutes, because a later
+machine may have two cores and CI stops at 120 minutes. The steps towards
+it are 260 at the end of the clock-path work, then 230, 215 and 200 after
+the delay-locked interpolator, the loop-gain calibration and the lock
+detector.
 
 A bench run alone on its core is about 1.5 times faster than the same run
 among eight (250.2 bench minutes with eight at a time against 168.2 on two
@@ -23,72 +25,96 @@ specification, budgets). A sum S printed on this
 machine therefore gives about S / 1.5 / 2 minutes of bench time on two
 cores, plus about 10 minutes for the install, the logic build, the unit
 tests, the layout and the fault runs' start-up. A sum of 260 gives about 97
-minutes on two cores and a sum of 200 about 77, against CI's 120.
+minutes on two cores and a sum of 200 about 77, against CI's 120. The
+factor was measured with eight benches at a time, so it does not carry
+over to a sum printed at three at a time, and no run on two cores has been
+made since.
 
 2 Minutes by bench
 ------------------
 
 The table below gives each bench's minutes in the release run of 8a3a653
-(eight at a time, 326.9 minutes for the IP and 16.1 for div2q), the plan at
-the end of the clock-path work, and the plan once the four next steps have
-landed. Ranges are over the three corners. The release run's minutes of
-the short deck benches were not printed one by one; their total is the
-run's sum less the benches that were.
+(eight at a time, 326.9 minutes for the IP and 16.1 for div2q), in the
+clean-clone CI run of 642fcf3 on 2026-12-23 (the IP's benches three at a
+time, 193.6 minutes for the IP and 15.1 for div2q), the plan at the end of
+the clock-path work, and the plan once the four next steps have landed.
+Ranges are over the three corners. The release run's minutes of the short
+deck benches were not printed one by one; their total is the run's sum
+less the benches that were. The minutes of the run of 642fcf3 are sums of
+the figures that .ci/run printed for each of a bench's folders, each
+rounded to 0.1 minute, so the IP's rows add to 193.2 against the printed
+193.6.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 18 18
+   :widths: 14 22 22 14 14
 
    * - Bench
      - Release run of 8a3a653
+     - CI run of 642fcf3
      - Clock path
      - After four steps
    * - settle
      - 62.8 (22.9, 16.5, 23.4)
+     - 25.0 (6.9 to 9.3 a corner)
      - 60
      - 42 (14 a corner)
    * - cycles
      - 51 (15.0 to 19.1 a corner)
+     - 22.3 (7.2 to 7.8 a corner)
      - 33 (11 a corner)
      - 21 (7 a corner)
    * - model
      - 18.6 (5.9 to 6.5 a corner)
+     - 5.5 (1.8 to 1.9 a corner)
      - 16
      - 18 (6 a corner, gain counts added)
    * - vco
      - 30 (9.7 to 10.6 a corner)
+     - 25.7 (8.3 to 8.8 a corner)
      - 21 (7 a corner)
      - 12 (4 a corner)
    * - divider
      - 32 (10.0 to 11.2 a corner)
+     - 18.3 (5.7 to 6.4 a corner)
      - 18 (6 a corner)
      - 9 (3 a corner)
    * - iq
      - 54 (1.3 to 2.3 a sample, 30 samples)
+     - 60.7 (1.7 to 2.4 a sample, 30 samples)
      - 33 (1.1 a sample, outputs added)
      - 21 (0.7 a sample)
    * - spur
      - 37 (3.6 to 3.7 a corner, 2.8 to 3.8 a sample, 8 samples)
+     - 10.4 (0.9 to 1.0 a corner and a sample, 8 samples)
      - 25
      - 15
    * - flow
      - 9.6
+     - 6.3
      - 9.6
      - 9.6
-   * - short decks (bias, refbuf, vwin, pfd, interp, pump, clamp, tspc, cml2cmos, outmux) and logic
+   * - short decks (bias, refbuf, vwin, pfd, interp, pump, clamp,
+       tspc, cml2cmos, outmux) and logic
      - about 32
+     - 19.0 (outmux 8.5, pfd 2.4, clamp 2.3, pump 1.5, tspc 1.3,
+       interp 1.2, cml2cmos 1.0, logic 0.8, bias and vwin 0.0,
+       refbuf not run)
      - 30
      - 30
    * - dll and lockdet (new)
      - none
      - none
+     - none
      - 10
    * - div2q (its own configuration)
      - 16.1
+     - 15.1
      - 14
      - 12
    * - Sum
      - 343.1
+     - 208.7 printed (208.3 from the rows)
      - 259.6
      - 199.6
 
@@ -180,11 +206,16 @@ with the run that printed it.
 Some benches run several ngspice processes at once, so that their
 minutes stay short. Each counts as one bench in the minutes above but
 takes as many cores while its decks overlap. The table below gives the
-most decks each runs at once.
+most decks each runs at once in the sign-off, as read from the thread
+pools in benches/vco.py, benches/loop.py (settle, cycles and model),
+benches/iq.py, benches/divider.py and benches/spur.py and in the helpers
+they call (benches/vco_measure.py, benches/drive.py, benches/model_fit.py
+and model/noise.py, whose decks run one after another). The short deck
+benches run one deck each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 60
+   :widths: 16 14 60
 
    * - Bench
      - Decks
@@ -192,27 +223,53 @@ most decks each runs at once.
    * - vco
      - 4
      - four calibration chains from power-up ([7, 6, 7], [5, 4, 5],
-       [3, 2, 3], [1, 0, 1]); then two held sweeps, then the two pushing
-       runs
-   * - model
-     - 2
-     - the noise decks beside the fit, the preset check beside them,
-       and the lock run beside the pump, filter and park runs; four
-       calibration chains of neighbouring bands only when make
-       vco-tuning runs it
+       [3, 2, 3], [1, 0, 1]); then the nine held sweeps two at a time,
+       then the two pushing runs; the droop and drift runs alone
    * - settle
      - 4
      - the start run beside the two held sweeps of the preset band and the
-       preset check; then the lock run beside the settling run
+       preset check; then the lock run beside the pump and filter runs and
+       the settling run
+   * - model
+     - 3
+     - a noise deck (they run one after another) and the preset check
+       beside the tuning curve or a drift run; then a noise deck beside
+       the lock run and a pump, filter or park run; then three Icarus runs
+       of the logic (lock from reset twice, loss of reference) beside any
+       noise deck still running
    * - cycles
      - 3
-     - the two held sweeps of the preset band and the preset check
-   * - iq, divider
+     - the two held sweeps of the preset band and the preset check; then
+       the whole deck alone
+   * - divider
      - 2
-     - the preset check beside the iq run or the divider's VCO run
+     - the preset check beside the VCO run; the source runs one at a time
+   * - iq
+     - 1 (2 with nominal devices)
+     - the preset check beside the iq run only with nominal devices
+       (SIGNOFF_SEED unset), so each of the 30 mismatch samples of the
+       sign-off runs alone
    * - spur
-     - 2
-     - the tap 0 run beside the nominal lock run
+     - 2 (1 under mismatch)
+     - the tap 0 run beside the nominal lock run, each after its own
+       alignment run; the eight samples at tt have no tap 0 run
+   * - flow
+     - none
+     - OpenROAD on two threads (NUM_CORES=2 in flow/flow.tcl), and the
+       timing of each corner on one
+   * - logic
+     - none
+     - the cases in one Icarus process (JOBS = 1 in benches/logic.py)
+
+The table before this check gave the model bench two decks and the iq
+bench two, and left out the divider's source runs, the flow and logic
+benches and the samples of iq and spur. The run of 642fcf3 agrees with
+the samples' rows, because its iq samples print no preset check and its
+spur samples leave no tap 0 files. A bench that takes its VCO preset
+from benches/vco_tuning.json calibrates every band itself, four chains at
+once, when the table lacks its point or KAIDEN_VCO_TUNING is measure. The
+model bench then runs the four chains before its other decks. Every bench
+of the run of 642fcf3 read its preset from the table.
 
 A calibration chain now gives the first band 75 ns from the preset (60 ns
 from power-up) and every further band 40 ns, against 30 ns (50 ns) and
@@ -244,3 +301,57 @@ need it before its one bench at a time fits.
 The vco bench at its three corners at once, as the first step of that
 schedule, took 11.1 to 11.6 minutes with every row met (signoff sim vco,
 2026-12-23, commit 5152064, nothing else on the machine).
+
+5 Three benches for every eight cores
+-------------------------------------
+
+From commit 642fcf3 on, the IP's sign-off runs three benches for every
+eight cores (PLL_JOBS in the Makefile, signoff run with -j 3 on this
+machine), and div2q's still runs eight at a time. The clean-clone CI run
+of 642fcf3 on 2026-12-23 was the first full run with it. The table below
+sets its minutes, summed as in section 2, against the last runs that ran
+the IP's benches eight at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Figure
+     - Eight at a time
+     - Three at a time, CI run of 642fcf3
+   * - settle, a corner
+     - 11.2 to 13.8 (CI run of f545e89)
+     - 6.9 to 9.3
+   * - cycles, a corner
+     - 10.2 to 12.2 (CI run of f545e89)
+     - 7.2 to 7.8
+   * - iq, 30 samples
+     - 76.9 (CI run of f545e89)
+     - 60.7
+   * - vco, a corner
+     - 14.2 to 14.9 by its folders, over its 15-minute limit (CI run of
+       dc542ad, stopped)
+     - 8.3 to 8.8
+   * - divider, a corner
+     - 14.2 to 14.9 by its folders, over its 15-minute limit (CI run of
+       dc542ad, stopped)
+     - 5.7 to 6.4
+   * - IP, sum
+     - 253.3 (CI run of f545e89), 215.7 (CI run of e81e32d)
+     - 193.6
+   * - div2q, sum (eight at a time in every run)
+     - 11.9 (CI run of f545e89), 11.6 (CI run of e81e32d)
+     - 15.1
+   * - wall time of the CI run
+     - 2508 s (CI run of f545e89), 2230 s (CI run of e81e32d)
+     - 4568 s
+
+Every bench in the table took fewer minutes at three at a time, and the
+vco and divider benches met their 15-minute limits at every corner. The
+wall time grew by 2338 s against the run of e81e32d and by 2060 s against
+that of f545e89, because fewer benches share the cores at once. The design
+and the benches also changed between the runs of f545e89 and e81e32d and
+this one (the checked presets and the calibration read once settled,
+commit 6fe85df, among them), so the figures do not separate the schedule
+from those changes. div2q's benches ran eight at a time in every run above
+and took 3.5 minutes more than in the run of e81e32d.

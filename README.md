@@ -97,32 +97,31 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending. The table above comes from the clean-clone CI run of f545e89 on 2026-12-22. The settling run (transistor detector, interpolator, pump and filter, phase-domain oscillator and dividers fitted at the corner) starts at least 100 ps off in the band the search leaves and ends 2.92 ps off at tt, 11.5 ps at ss_hot and 1.40 ps at ff_cold, and the model fitted at the same corner follows it within 9.7%, 9.2% and 8.7% of the start error. At ss_hot about 7.3 ps of the end error is the static error of the pump's net current, so lock_corners is listed with static_offset. On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 0.94 at tt, 1.06 at ss_hot, 1.40 at ff_cold), and the analog IP draws 26.7 mW at tt, of which div2q takes 6.9 mW. The model gives 3.04 to 4.57 MHz of bandwidth and at most 0.90 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.8 dBc at worst with nominal devices and -89.3 dBc at worst over eight mismatch samples at tt, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 8.37 us at worst, and the loss-of-reference flag within 110 ns (doc/plots/loss_of_reference.png). The routed control logic draws 3.92 mW at typical, so the IP draws 30.6 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point.
+Every row that a run gives is met but those listed in signoff/pending. The table above comes from the clean-clone CI run of 642fcf3 on 2026-12-23, and so does every figure of this paragraph. The settling run (transistor detector, interpolator, pump and filter, phase-domain oscillator and dividers fitted at the corner) starts at least 100 ps off in the band the search leaves and ends 2.53 ps off at tt, 8.65 ps at ss_hot and 1.42 ps at ff_cold, and the model fitted at the same corner follows it within 11.5%, 9.9% and 8.1% of the start error. These peaks are the lock_corners figures, so the row is met at every corner, but the one at ss_hot still carries the solver error of the settling run at ngspice's default tolerance, so a change to the deck or its presets can move it by several picoseconds (doc/notes/lock-corners-rise.rst). On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 1.14 at tt, 1.00 at ss_hot, 1.46 at ff_cold), and the analog IP draws 26.7 mW at tt, of which div2q takes 6.9 mW. The model gives 2.92 to 4.56 MHz of bandwidth and at most 0.90 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.8 dBc at worst with nominal devices and -88.9 dBc at worst over eight mismatch samples at tt, 0.27 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 9.17 us at worst, and the loss-of-reference flag within 108.5 ns (doc/plots/loss_of_reference.png). The routed control logic draws 4.28 mW at typical, so the IP draws 30.9 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point.
 
-The clock path holds its swing over corners. The VCO's tail is set by an amplitude calibration while the loop is parked and held from loop close, so the swing a side at vpark lies within -11.6% to +8.8% of 0.275 V over every band and corner and no device passes 1.58 V, start-up included. The varactor's longer upper segment and lower middle tap hold Kvco within -8.8% to +8.0% of its value at vpark over vpark -/+ 0.25 V at every corner with the tail held (doc/notes/vco-kvco-flat.rst). div2q and cml_div2 take their current from tail sources, and the whole chain divides from 5.4 to 7.4 GHz, the ends of the sweep, at every corner behind the calibrated VCO on the extracted div2q. The redrawn div2q holds iq_phase within 1.50 deg at tt and 1.19 deg at ff_cold, but reaches 2.99 deg at ss_hot. The outputs' I/Q phase under mismatch (iq_outputs) misses by far: the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg. Two I/Q loops across the converters were built and taken out, the first because its own detector left 1.65 deg of sigma and the third, with a chopped detector sensing behind the muxes, because its two chop phases integrate with unequal gain and it hardly trimmed (doc/notes/iq-loop-first-attempt.rst, doc/notes/iq-loop-chopped.rst). The stacked devices of the real-tail latches still reach triode at the clock peak (divider_margin).
+The clock path holds its swing over corners in the same run. The VCO's tail is set by an amplitude calibration while the loop is parked and held from loop close, so the swing a side at vpark lies within -10.5% to +8.6% of 0.275 V over every band and corner, and the highest device voltage is 1.583 V, in start-up at ff_cold. The varactor's longer upper segment and lower middle tap hold Kvco within -8.4% to +8.0% of its value at vpark over vpark -/+ 0.25 V at every corner with the tail held (doc/notes/vco-kvco-flat.rst). div2q and cml_div2 take their current from tail sources, and the whole chain divides from 5.4 to 7.4 GHz, the ends of the sweep, at every corner behind the calibrated VCO on the extracted div2q. The redrawn div2q holds iq_phase within 1.52 deg at tt and 1.19 deg at ff_cold, but reaches 3.00 deg at ss_hot. The outputs' I/Q phase under mismatch (iq_outputs) misses by far: the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg (doc/notes/iq-outputs.rst). Two I/Q loops across the converters were built and taken out, the first because its own detector left 1.65 deg of sigma and the third, with a chopped detector sensing behind the muxes, because its two chop phases integrate with unequal gain and it hardly trimmed (doc/notes/iq-loop-first-attempt.rst, doc/notes/iq-loop-chopped.rst). The stacked devices of the real-tail latches still reach triode at the clock peak (divider_margin).
 
 The whole loop on transistors at tt was run by `make lock-transistors` outside CI from a 50 ps phase step (run of 5bdec6f, measured again from its record after the bench's log check tripped on the deck title). It kept the feedback count and brought the error from a peak of 63.2 ps down to 16.4 ps after 87 cycles, still falling, so it had not settled within 5 ps when it ended (doc/plots/lock_transistors.png, doc/notes/lock-transistors.rst). It stays listed as loop_transistors_tt, and a run of 220 cycles is next.
 
-The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the clean-clone CI run of f545e89.
+The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the clean-clone CI run of 642fcf3.
 
 ### 2.1 Open rows
 
-The rows below are missed in the clean-clone CI run of f545e89 on 2026-12-22 (2508 s on 8 cores, 253.3 bench minutes for the IP and 11.9 for div2q; div2q ended SIGNOFF PASS, and pll failed only on lock_corners at ss_hot, which was not yet listed and now is). Each is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
+The rows below are missed in the clean-clone CI run of 642fcf3 on 2026-12-23. It took 4568 s on 8 cores with the IP's benches three at a time (PLL_JOBS in the Makefile) and printed 193.6 bench minutes for the IP and 15.1 for div2q, 208.7 in all. div2q ended SIGNOFF PASS. pll ended SIGNOFF FAIL only because the pending row lock_corners had nothing failing under it, since the row was met (8.645 ps at ss_hot), and the row has since come off signoff/pending. Each row below is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
 
 | Row | Figure in the run | Reason | Attempts |
 |---|---|---|---|
-| lock_corners | 11.5 ps at ss_hot (at most 10); met at tt and ff_cold | about 7.3 ps is the static error of the pump's net current at ss_hot | none yet |
-| iq_phase | 2.99 deg at ss_hot (within 2.5); met at tt and ff_cold | div2q's latch offset against its clock steering at ss_hot | three on the real-tail circuit, one drawing |
+| iq_phase | 3.00 deg at ss_hot (within 2.5); met at tt and ff_cold | div2q's latch offset against its clock steering at ss_hot | three on the real-tail circuit, one drawing |
 | iq_outputs | 18.4 deg at ss_hot (within 2.5) | the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg | three (an I/Q loop across the converters, a larger first inverter, a chopped loop behind the muxes) |
 | cml2cmos_iq | -5.76 deg at tt, 3 sigma (within 1) | the converters' own mismatch; both loops' detectors kept 1.35 to 1.65 deg of sigma of their own | three recorded, a loop with equal gain in both chop phases is next |
-| divider_margin | -169.8 mV at ss_hot (at least 0) | the real-tail latch's stack leaves the clock pair and tail about 0.3 V at 1.14 V | three on the real tail |
+| divider_margin | -168.9 mV at ss_hot (at least 0) | the real-tail latch's stack leaves the clock pair and tail about 0.3 V at 1.14 V | three on the real tail |
 | static_offset | +0.423 uA at ss_hot, -0.344 uA at ff_cold (within 0.3) | the switches' channel charge split follows process and temperature | three |
 | interp_updn_skew | 10.65 ps at tt sample 2 (at most 5) | mismatch along each delay line | two |
 | clamp_low, clamp_high | 0.126 V and 0.132 V at ff_cold (at least 0.25) | a one-pole clamp that keeps pump_match holds about 0.12 V | three, out of reach |
 | logic_failures | 1 failed case (loss_of_lock) | a free-running VCO within a count of the target is declared locked | none on the logic |
 | faults: logic_tie_upper_band | cannot be judged | logic_failures already fails without the fault | waits for loss_of_lock |
 
-The project's own rows that stay open (bench_minutes, iq_target, iq_loop, loop_transistors_tt, vco_hold, crossings and the review cases of the next steps) are also in signoff/pending.
+The project's own rows that stay open (bench_minutes, iq_target, iq_loop, loop_transistors_tt, vco_hold, vco_code_rows, crossings and the review cases of the next steps) are also in signoff/pending.
 
 div2q is drawn, and every bench of signoff/pll.toml that holds it (vco, divider, iq, model, settle, cycles) simulates its extracted netlist; the other blocks are schematics with their junction areas, and the top-level wires around them keep their estimated loads. The drawn block is signed off on its own by signoff/div2q.toml (section 3.1).
 
@@ -165,16 +164,16 @@ Each differential pair is one multi-finger device whose even strips are the shar
 
 The drawn div2q covers 51.2 um x 99.95 um, 5117 um² (its bounding box, 6667 um² in the first drawing), and carries 379.5 fF of extracted wiring capacitance in all, with 23.94 and 24.04 fF on i_p and i_n, 23.88 and 23.97 fF on q_p and q_n, and 27.0 and 27.5 fF on the clock gates (extraction of the redrawn block, 2026-12-22). The first drawing had 27 to 28 fF on each Q output against 23 to 24 fF on I. 
 
-The table below gives its figures on the extracted layout in the clean-clone CI run of f545e89 on 2026-12-22 (signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain, I/Q and margin), each as tt, ss_hot, ff_cold.
+The table below gives its figures on the extracted layout in the clean-clone CI run of 642fcf3 on 2026-12-23 (signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain, I/Q and margin), each as tt, ss_hot, ff_cold.
 
 | Figure | Limit | Extracted layout |
 |---|---|---|
 | div2q alone, highest frequency halved into I and Q (GHz) | >= 6.9 | 8.4 or more at each corner (the top of the sweep) |
 | whole chain, lowest frequency divided (GHz) | <= 5.9 | 5.4, 5.4, 5.4 (the bottom of the sweep) |
 | whole chain, highest frequency divided (GHz) | >= 6.9 | 7.4, 7.4, 7.4 (the top of the sweep) |
-| I/Q phase error, mean -/+ 3 sigma of 10 samples (deg) | within 2.5 | -1.06 / 1.50, -2.24 / 2.99, -0.86 / 1.19 |
-| stacked-device margin (mV) | >= 0 | -115.2, -169.8, -81.4 |
-| div2q power at tt, in lock (mW) | <= 7 | 6.89 |
+| I/Q phase error, mean -/+ 3 sigma of 10 samples (deg) | within 2.5 | -1.08 / 1.52, -2.25 / 3.00, -0.86 / 1.19 |
+| stacked-device margin (mV) | >= 0 | -110.1, -168.9, -81.4 |
+| div2q power at tt, in lock (mW) | <= 7 | 6.88 |
 
 The I/Q error at ss_hot and the stacked-device margin stay in signoff/pending.
 
