@@ -5,8 +5,8 @@ PYTHON        ?= build/venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
 SIGNOFF_JOBS  ?= $(shell nproc)
 
-# The vco, model, settle and cycles benches run up to four ngspice decks
-# each, so the IP's sign-off runs three benches for every eight cores; at
+# The vco bench runs up to four ngspice decks at once and the model bench
+# up to three, so the IP's sign-off runs three benches for every eight cores; at
 # eight benches at a time the vco and divider benches passed their
 # 15-minute limits in the clean-clone run of dc542ad.
 PLL_JOBS      ?= $(shell jobs=$$(( $$(nproc) * 3 / 8 )); [ $$jobs -ge 1 ] && echo $$jobs || echo 1)

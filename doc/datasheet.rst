@@ -1458,7 +1458,7 @@ whole loop on transistors of section 6 and the figures that name another
 run. That run took 4568 s on 8 cores, with div2q's benches eight at a time
 and the IP's three at a time (PLL_JOBS in the Makefile), and printed 15.1
 bench minutes for div2q and 193.6 for the IP (scripts/bench_minutes.py),
-208.7 in all against 260 for this step and 200 planned
+208.7 in all against 235 for this step and 200 planned
 (doc/notes/bench-minutes.rst, bench_minutes in signoff/pending). The iq
 bench took about 61 of those minutes over its 30 samples, settle 6.9 to
 9.3 minutes a corner and cycles 7.2 to 7.8.
