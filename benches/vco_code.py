@@ -23,8 +23,8 @@ import waves  # noqa: E402
 # ----------------------------------------------------------------------
 BITS          = 6
 TOP_CODE      = 2**BITS - 1
-FLOOR_CODE    = 12
-START_CODE    = 20
+FLOOR_CODE    = 0
+START_CODE    = 27
 SWING_TARGET  = 0.275          # V a side, the swing at tt
 NOMINAL_HZ    = 6.4e9
 

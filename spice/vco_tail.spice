@@ -23,51 +23,61 @@ XMSN  nset   nset   vss    vss  sg13_lv_nmos w=4u l=1u          ; the XRS curren
 XCN   nset   vss    cap_cmim w=10u l=10u                        ; 150 fF
 
 * ----------------------------------------------------------------------
-* Tail current DAC
+* DAC reference
 * ----------------------------------------------------------------------
 
-* The units copy iref through a local diode of their own length, because
-* a unit longer than the bias block's diode spread 22% more over the
-* corners. Each unit passes a PMOS switch that works as a cascode, so it
-* conducts at ss, -40 C and 1.14 V, where an NMOS switch with its source
-* on the diode node did not.
-XMRI  pdio   nbias  vss    vss  sg13_lv_nmos w=2u l=0.5u        ; iref
-XMPS  pdio   pdio   vdd    vdd  sg13_lv_pmos w=8u l=1u          ; 8 units, so a unit is iref/8
+* The DAC copies an NMOS Vgs over XRR rather than iref. It rises at slow
+* devices as the tank's need does, so the calibrated code spreads over
+* about 1.5 times the current across the corners against 2.2 for iref.
+* XMRA carries iref, and the loop through XMRC and XMRE puts its Vgs
+* across XRR. XMRE is one of the DAC's units, so the units copy the XRR
+* current.
+XMRP  x      pbias  vdd    vdd  sg13_lv_pmos w=4u l=0.5u        ; iref, as the bias block's diode
+XMRA  x      s      vss    vss  sg13_lv_nmos w=2u l=2u          ; strong inversion, so its Vgs follows the process
+XRR   s      vss    vss    rppd w=1u l=50u b=0                  ; 13 kohm, 45 uA at tt
+XCX   x      vss    cap_cmim w=20u l=20u                        ; 0.6 pF, the loop's dominant pole
+XMRC  y      x      vss    vss  sg13_lv_nmos w=2u l=1u          ; second stage of the loop
+XMRD  y      y      vdd    vdd  sg13_lv_pmos w=1u l=2u m=4      ; 4 units, loads XMRC
+XMRE  s      y      vdd    vdd  sg13_lv_pmos w=1u l=2u m=26     ; 26 units, a unit carries 1.7 uA at tt
 
-* The unit gates never move with the code, so they sit behind a filter
-* that takes the diode's noise off them above 1.6 MHz.
-XRP   pdio   pset   vss    rppd w=0.5u l=96u b=0                ; 50 kohm
-XCS   pset   vdd    cap_cmim w=36u l=36u                        ; 2 pF, 1.6 MHz with XRP
+* The unit gates sit behind a small resistor and a large MOS capacitor.
+* A larger resistor adds more thermal noise on the gates than it removes.
+XRP   y      pset   vss    rppd w=1u l=7.7u b=0                 ; 2 kohm
+XCS   vdd    pset   vdd    vdd  sg13_lv_pmos w=10u l=10u m=20   ; about 30 pF in inversion, 2.4 MHz with XRP
 
-XMB   dac    pset   vdd    vdd  sg13_lv_pmos w=1u l=1u m=40     ; base, one step is 1/40 of it
-XMU0  u0     pset   vdd    vdd  sg13_lv_pmos w=1u l=1u m=1      ; 1 um2, DNL about 0.3 unit at the MSB
-XMU1  u1     pset   vdd    vdd  sg13_lv_pmos w=1u l=1u m=2      ; 2 units, binary weight
-XMU2  u2     pset   vdd    vdd  sg13_lv_pmos w=1u l=1u m=4      ; 4 units
-XMU3  u3     pset   vdd    vdd  sg13_lv_pmos w=1u l=1u m=8      ; 8 units
-XMU4  u4     pset   vdd    vdd  sg13_lv_pmos w=1u l=1u m=16     ; 16 units
-XMU5  u5     pset   vdd    vdd  sg13_lv_pmos w=1u l=1u m=32     ; 32 units, the MSB
+* ----------------------------------------------------------------------
+* Tail current DAC
+* ----------------------------------------------------------------------
+XMB   dac    pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=85     ; base, code 0 still divides at ss, -40 C, 1.14 V
+XMU0  u0     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=1      ; 2 um long units, low gm for low noise
+XMU1  u1     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=2      ; binary weight
+XMU2  u2     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=4
+XMU3  u3     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=8
+XMU4  u4     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=16
+XMU5  u5     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=32     ; the MSB
 
 * switches, on with their gate low
-XIA0  ab0    amp0   vdd    vss  sg13g2_inv_1                    ; kit inverter, drives one small switch
-XIA1  ab1    amp1   vdd    vss  sg13g2_inv_1                    ; kit inverter
-XIA2  ab2    amp2   vdd    vss  sg13g2_inv_1                    ; kit inverter
-XIA3  ab3    amp3   vdd    vss  sg13g2_inv_1                    ; kit inverter
-XIA4  ab4    amp4   vdd    vss  sg13g2_inv_1                    ; kit inverter
-XIA5  ab5    amp5   vdd    vss  sg13g2_inv_1                    ; kit inverter, drives the widest switch
-XMS0  dac    ab0    u0     vdd  sg13_lv_pmos w=1u l=0.13u       ; 1 um, one unit drops little across it
-XMS1  dac    ab1    u1     vdd  sg13_lv_pmos w=1u l=0.13u       ; 1 um, two units
-XMS2  dac    ab2    u2     vdd  sg13_lv_pmos w=1u l=0.13u       ; 1 um, four units
-XMS3  dac    ab3    u3     vdd  sg13_lv_pmos w=2u l=0.13u       ; twice the width for eight units
-XMS4  dac    ab4    u4     vdd  sg13_lv_pmos w=4u l=0.13u       ; four times the width for sixteen units
-XMS5  dac    ab5    u5     vdd  sg13_lv_pmos w=8u l=0.13u       ; wide, keeps u5 low enough for the unit's Vsd
+XIA0  ab0    amp0   vdd    vss  sg13g2_inv_1
+XIA1  ab1    amp1   vdd    vss  sg13g2_inv_1
+XIA2  ab2    amp2   vdd    vss  sg13g2_inv_1
+XIA3  ab3    amp3   vdd    vss  sg13g2_inv_1
+XIA4  ab4    amp4   vdd    vss  sg13g2_inv_1
+XIA5  ab5    amp5   vdd    vss  sg13g2_inv_1
+XMS0  dac    ab0    u0     vdd  sg13_lv_pmos w=1u l=0.13u       ; works as a cascode of its units
+XMS1  dac    ab1    u1     vdd  sg13_lv_pmos w=1u l=0.13u
+XMS2  dac    ab2    u2     vdd  sg13_lv_pmos w=1u l=0.13u
+XMS3  dac    ab3    u3     vdd  sg13_lv_pmos w=2u l=0.13u       ; width grows with the units behind it
+XMS4  dac    ab4    u4     vdd  sg13_lv_pmos w=4u l=0.13u
+XMS5  dac    ab5    u5     vdd  sg13_lv_pmos w=8u l=0.13u
 
-* diode of the tail, 9 of its 112 units
-XMDD  dac    dac    vss    vss  sg13_lv_nmos w=2u l=0.5u m=9    ; 9 tail units, the tail carries 12.4 times the DAC current
+* diode of the tail
+XMDD  dac    dac    vss    vss  sg13_lv_nmos w=2u l=0.5u m=9    ; 9 of the tail's 112 units
 
-* The filter takes the DAC's noise off the tail above 8 MHz and settles
-* within 100 ns of a code step.
-XRF   dac    nbias_vco vss rppd w=1u l=19u b=0                  ; 5 kohm
-XCF   nbias_vco vss cap_cmim w=36u l=36u                        ; 2 pF beside 1.7 pF of tail gate
+* The tail gate filter must settle within a search step (100 ns), so its
+* pole stays near 10 MHz. A small resistor on a large capacitor keeps its
+* own noise low.
+XRF   dac    nbias_vco vss rppd w=1u l=3.85u b=0                ; 1 kohm
+XCF   nbias_vco vss cap_cmim w=82u l=82u                        ; 10 pF, tau about 17 ns with the diode
 
 * ----------------------------------------------------------------------
 * Peak detector and replica
