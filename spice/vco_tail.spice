@@ -28,7 +28,7 @@ XCN   nset   vss    cap_cmim w=10u l=10u                        ; 150 fF
 
 * The DAC copies an NMOS Vgs over XRR rather than iref. It rises at slow
 * devices as the tank's need does, so the calibrated code spreads over
-* about 1.5 times the current across the corners against 2.2 for iref.
+* about 1.5 times the current across the corners against 2.0 for iref.
 * XMRA carries iref, and the loop through XMRC and XMRE puts its Vgs
 * across XRR. XMRE is one of the DAC's units, so the units copy the XRR
 * current.
@@ -51,24 +51,24 @@ XCS   vdd    pset   vdd    vdd  sg13_lv_pmos w=10u l=10u m=20   ; about 30 pF in
 XMB   dac    pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=85     ; base, code 0 still divides at ss, -40 C, 1.14 V
 XMU0  u0     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=1      ; 2 um long units, low gm for low noise
 XMU1  u1     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=2      ; binary weight
-XMU2  u2     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=4
-XMU3  u3     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=8
-XMU4  u4     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=16
+XMU2  u2     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=4      ; binary weight
+XMU3  u3     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=8      ; binary weight
+XMU4  u4     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=16     ; binary weight
 XMU5  u5     pset   vdd    vdd  sg13_lv_pmos w=1u l=2u m=32     ; the MSB
 
 * switches, on with their gate low
-XIA0  ab0    amp0   vdd    vss  sg13g2_inv_1
-XIA1  ab1    amp1   vdd    vss  sg13g2_inv_1
-XIA2  ab2    amp2   vdd    vss  sg13g2_inv_1
-XIA3  ab3    amp3   vdd    vss  sg13g2_inv_1
-XIA4  ab4    amp4   vdd    vss  sg13g2_inv_1
-XIA5  ab5    amp5   vdd    vss  sg13g2_inv_1
-XMS0  dac    ab0    u0     vdd  sg13_lv_pmos w=1u l=0.13u       ; works as a cascode of its units
-XMS1  dac    ab1    u1     vdd  sg13_lv_pmos w=1u l=0.13u
-XMS2  dac    ab2    u2     vdd  sg13_lv_pmos w=1u l=0.13u
-XMS3  dac    ab3    u3     vdd  sg13_lv_pmos w=2u l=0.13u       ; width grows with the units behind it
-XMS4  dac    ab4    u4     vdd  sg13_lv_pmos w=4u l=0.13u
-XMS5  dac    ab5    u5     vdd  sg13_lv_pmos w=8u l=0.13u
+XIA0  ab0    amp0   vdd    vss  sg13g2_inv_1                    ; kit inverter, drives one small switch
+XIA1  ab1    amp1   vdd    vss  sg13g2_inv_1                    ; kit inverter
+XIA2  ab2    amp2   vdd    vss  sg13g2_inv_1                    ; kit inverter
+XIA3  ab3    amp3   vdd    vss  sg13g2_inv_1                    ; kit inverter
+XIA4  ab4    amp4   vdd    vss  sg13g2_inv_1                    ; kit inverter
+XIA5  ab5    amp5   vdd    vss  sg13g2_inv_1                    ; kit inverter, drives the widest switch
+XMS0  dac    ab0    u0     vdd  sg13_lv_pmos w=1u l=0.13u       ; 1 um, works as a cascode of its unit
+XMS1  dac    ab1    u1     vdd  sg13_lv_pmos w=1u l=0.13u       ; 1 um, two units
+XMS2  dac    ab2    u2     vdd  sg13_lv_pmos w=1u l=0.13u       ; 1 um, four units
+XMS3  dac    ab3    u3     vdd  sg13_lv_pmos w=2u l=0.13u       ; twice the width for eight units
+XMS4  dac    ab4    u4     vdd  sg13_lv_pmos w=4u l=0.13u       ; four times the width for sixteen units
+XMS5  dac    ab5    u5     vdd  sg13_lv_pmos w=8u l=0.13u       ; wide, keeps 0.42 V on the MSB units at ss, -40 C
 
 * diode of the tail
 XMDD  dac    dac    vss    vss  sg13_lv_nmos w=2u l=0.5u m=9    ; 9 of the tail's 112 units
@@ -77,7 +77,7 @@ XMDD  dac    dac    vss    vss  sg13_lv_nmos w=2u l=0.5u m=9    ; 9 of the tail'
 * pole stays near 10 MHz. A small resistor on a large capacitor keeps its
 * own noise low.
 XRF   dac    nbias_vco vss rppd w=1u l=3.85u b=0                ; 1 kohm
-XCF   nbias_vco vss cap_cmim w=82u l=82u                        ; 10 pF, tau about 17 ns with the diode
+XCF   nbias_vco vss cap_cmim w=82u l=82u                        ; 10 pF, a code step reaches 94% in 30 ns
 
 * ----------------------------------------------------------------------
 * Peak detector and replica

@@ -10,50 +10,70 @@ vco_tail: the VCO amplitude set by a code
 
 The cell vco_tail sets the VCO tail gate by a static current DAC, and a
 comparator tells the logic whether the swing a side is above its set
-point. No capacitor holds the amplitude: the logic keeps a 6-bit code,
+point. No capacitor holds the amplitude. The logic keeps a 6-bit code,
 and the gate follows the DAC with the code held (see the note on the
-droop of the held VCO tail for the analog hold it would replace). The
-cell's ports are given in the table below.
+droop of the held VCO tail for the analog hold it replaces). The ports
+are those of the first attempt and are given in the table below.
 
 ============== ========= ==================================================
 Port           Direction Function
 ============== ========= ==================================================
 vdd, vss       supply
-nbias          input     iref gate line (NMOS) from bias
-pbias          input     iref gate line (PMOS) from bias, for the set point
+nbias          input     iref gate line (NMOS) from bias, for the OTA tail
+pbias          input     iref gate line (PMOS) from bias, for the reference
 tank_p, tank_n input     tank nodes, read by the peak detector
 amp0 .. amp5   input     amplitude code, CMOS levels, static between steps
 swing_high     output    high when the swing a side is above the set point
 nbias_vco      output    VCO tail gate
 ============== ========= ==================================================
 
-1.1 Current DAC
+1.1 DAC reference
+~~~~~~~~~~~~~~~~~
+
+The DAC does not copy iref. It copies the current that the Vgs of an
+NMOS device in strong inversion (XMRA, 2 um by 2 um, carrying iref)
+drives through an rppd (XRR, 13 kohm). A two-stage loop holds that Vgs
+across XRR: XMRA's drain drives XMRC, which sets the gate line y of the
+PMOS device XMRE through the diode XMRD, and XMRE feeds XRR. XMRE is
+made of 26 DAC units, so every unit of the DAC copies 1/26 of the XRR
+current, 1.73 uA at tt. The Vgs rises at slow devices, where the tank
+needs more current, and it follows vdd only through iref in XMRA (4% for
+10% of supply at ss_hot). XCX on XMRA's drain is
+the loop's dominant pole. The loop needs no start-up circuit, because
+iref pulls XMRA's drain up until XMRC conducts.
+
+The unit gates sit behind XRP (2 kohm) and XCS, a PMOS capacitor of
+about 30 pF to vdd, so the gate line's noise is filtered above about
+2.4 MHz.
+
+1.2 Current DAC
 ~~~~~~~~~~~~~~~
 
-An NMOS copy of nbias feeds a local PMOS diode of eight units, so one
-unit carries iref/8 (2.5 uA at tt). A base of 40 units is always on, and
-the six code bits switch binary groups of 1 to 32 units. The units
-source straight into a diode of the tail (9 of its 112 devices), so the
-tail carries 12.4 times the DAC current:
+A base of 85 units is always on, and the six code bits switch binary
+groups of 1 to 32 units, all 1 um wide and 2 um long. The units source
+into a diode of 9 tail units (XMDD), and the tail carries about 13 times
+the DAC current:
 
-   I_tail = 12.4 x (40 + code) x iref / 8
+   I_DAC = (85 + code) x I_XRR / 26
 
-A higher code therefore gives more tail current, and one step is 1/40 of
-the base. Each unit's PMOS switch is on with its gate low, behind a kit
-inverter on each bit, and works as a cascode of the unit. The unit gates
-sit behind 50 kohm and 2 pF, and the tail gate behind 5 kohm and 2 pF
-(8 MHz), which still settles within 100 ns of a code step.
+A higher code gives more tail current, and one code step is 1/(85 +
+code) of the DAC current, from 1.2% at code 0 to 0.7% at code 63. Each
+unit's PMOS switch is on with its gate low, behind a kit inverter on
+each bit, and works as a cascode of its units. The tail gate sits behind
+XRF (1 kohm) and XCF (10 pF), so a code step settles well within one
+search step of 100 ns (section 7).
 
-1.2 Set point and comparator
+1.3 Set point and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Two source followers (XMDP, XMDN) charge det to one follower drop below
-the upper tank peak, and a replica follower with its gate at vdd gives
-ref. The set point current flows through XRT, so sense = det - I_set x
-R_T, and the comparator flips where sense crosses ref.
+The comparator is that of the first attempt. Two source followers
+(XMDP, XMDN) charge det to one follower drop below the upper tank peak,
+and a replica follower with its gate at vdd gives ref. The set point
+current flows through XRT, so sense = det - I_set x R_T, and the
+comparator flips where sense crosses ref.
 
 The set point current is the Vgs of an NMOS diode over an rppd, taken
-as the difference of two copies of iref: iref splits between the diode
+as the difference of two copies of iref. iref splits between the diode
 and XRS across it, and a copy of the diode's share taken from a second
 iref leaves the XRS current. The Vgs moves by about 1% for 5% of supply,
 so the set point does not follow vdd. It rises at slow and cold devices,
@@ -61,10 +81,7 @@ where the follower reads the swing low, and falls at fast and hot ones.
 
 The comparator is a symmetric OTA (20 uA a side) followed by three kit
 inverters, and swing_high is high when sense is above ref. XRT
-(13.3 kohm) was sized for a flip half a step below 0.275 V a side at tt,
-so that the lowest code reading high is the code nearer the target. At
-tt in band 5 the flip fell between 0.2724 V (code 23, low) and 0.2769 V (code 24,
-high), and code 24 is the nearer one.
+(13.3 kohm) places the flip just below 0.275 V a side at tt.
 
 2 Status
 --------
@@ -75,11 +92,8 @@ with its parked calibration and its park port, and the sign-off
 configuration does not hold vco_tail. Its own configuration
 (benches/vco_tail.toml) lies outside signoff/, so CI's sign-off does not
 read it, and make vco-tail runs its vco_code bench at tt. The vco_floor
-bench in the same configuration is run with signoff sim by name. From
-this configuration only vco_code at tt has been run. The other figures
-below come from runs made while the cell was still vco_bias in the
-sign-off configuration. The two testbenches are listed in the table
-below.
+bench in the same configuration is run with signoff sim by name. The two
+testbenches are listed in the table below.
 
 ========= ================================ ===========================================
 Bench     Cells                            Figures
@@ -95,16 +109,20 @@ vco_floor bias, vco_tail, vco, div2q,      the chain from div2q to fb driven by 
           tspc_div2
 ========= ================================ ===========================================
 
-The cell is not ready for the IP, for these reasons:
+The flip code now falls between 8 and 53 at the three corners and the
+three crossings in their preset bands (6 to 59 with the neighbouring
+bands at the two ends), with a step of at most 1.19%, and the base alone
+runs the divider chain at ss, -40 C, 1.14 V in band 0. These faults
+remain:
 
-- At ff_cold the floor code (12) lies above the flip code (4), so a
-  search that stops at the floor leaves the swing 18% above its target
+- The swing at the flip code is 9.8% low at ff, 105 C, 1.14 V and 5.6%
+  high at ss, 105 C, 1.26 V, from the comparator, which is unchanged
+  (section 5).
+- The search walks from the start code to the flip one step at a time,
+  up to 26 steps at the points run, against the lock budget's four steps
   (section 6).
-- The step between adjacent codes exceeds 2% at ff_cold (2.47%), at ff,
-  105 C, 1.14 V (2.07%) and at low codes, 2.8% a code from code 0 to 12
-  at tt (section 4).
-- Below 10 MHz the tail current noise is 4 to 13 times that of the held
-  tail (section 7).
+- The logic's parameters are still the provisional START_CODE 40 and
+  FLOOR_CODE 12. This cell needs 27 and 0 (section 6).
 
 3 Sizes
 -------
@@ -115,218 +133,350 @@ the device in the netlist as well.
 ============================= =================================================
 Devices                       Reason
 ============================= =================================================
-DAC units, 1 um / 1 um        1 um2 each, so the MSB group against the 31 units
-                              below it has a DNL of about 0.3 unit (1 sigma)
-Local diode XMPS, 8 units     the units' own length; a unit longer than the
-                              bias block's diode spread 22% more over corners
-Base XMB, 40 units            one step is 2.5% of the base current, and the
-                              range (40 to 103 units, 2.6 times) spans the
-                              corners' need (section 6)
-Switches, PMOS, gate low = on the switch works as a cascode of its unit, so it
-                              conducts at ss, -40 C, 1.14 V
-Tail diode XMDD, 9 units      12.4 times the DAC current into the tail, so the
-                              DAC draws under 0.35 mA at the top code
-XRF 5 kohm, XCF 2 pF          8 MHz on the tail gate, settles in 100 ns
-XRP 50 kohm, XCS 2 pF         1.6 MHz on the unit gates, which never move
-Followers 8 um / 0.13 um      kept from the calibration loop: near weak
-                              inversion at the peak
-Set point diode, XRS          the nbias diode's density, half of iref in each
-XRT 13.3 kohm                 flip between 0.272 and 0.277 V a side at tt
-OTA 20 uA a side, 1 um loads  answers one code step within about 20 ns
+XMRA, 2 um / 2 um, at iref    strong inversion, so its Vgs rises at slow
+                              devices; in the loop the spread of section 4
+                              was 1.49, against 1.55 for 1 um / 0.5 um
+XRR 13 kohm                   45 uA at tt; the share of XRR's own noise in
+                              the tail falls as the square root of this current
+XMRE, 26 units                the units copy 1/26 of the XRR current
+XMRD 4 units, XMRC            loop gain stage, 7 uA at tt
+XCX 0.6 pF                    dominant pole; a 2 uA step into XRR settles with
+                              a single overshoot (5% at tt) at tt, ss, -40 C
+                              and ff_cold
+Units 1 um / 2 um             low gm for the current, so their own noise and
+                              the gate line's noise reach the tail less
+Base XMB, 85 units            flip codes between 8 and 53 (section 5), and
+                              code 0 still runs fb at ss, -40 C, 1.14 V
+XRP 2 kohm, XCS 30 pF         2.4 MHz on the unit gates; the resistor's own
+                              noise grows with its value (section 7)
+Switches, PMOS, gate low = on cascodes of their units, kept from the first
+                              attempt
+Tail diode XMDD, 9 units      kept from the first attempt
+XRF 1 kohm, XCF 10 pF         settles within a 100 ns search step, with a
+                              fifth of the first attempt's resistor noise
+Comparator and set point      unchanged from the first attempt
 ============================= =================================================
 
-4 Flip code, step and swing
+4 Choice of the reference
+-------------------------
+
+The tail current that gives 0.275 V a side was measured at each corner
+and crossing by driving the tail gate from an ideal current into a diode
+of 9 tail units, with the vco_code deck otherwise unchanged (preset
+band, vpark, 20 ns from the operating point with a charge kick, swing
+over the last 4 ns). The same ideal drive ran the vco_floor deck in band
+0 and the vco_code start-up deck. These were direct ngspice runs of
+2026-12-23 on branch tail2 at 642fcf3 with the models and netlists that
+signoff sim writes. The table below gives the current into the diode
+and the tail current at 0.275 V a side, interpolated between runs 40 or
+60 uA apart.
+
+================= ==== ================ =========== ============
+Point             Band Diode current    Tail (mA)   Relative to
+                       (uA)                         tt
+================= ==== ================ =========== ============
+tt                5    194.0            2.65        1.000
+ss_hot            5    232.6            2.99        1.199
+ff_cold           4    169.7            2.49        0.875
+ss, -40 C, 1.14   5    216.8            2.78        1.118
+ff, 105 C, 1.14   4    198.9            2.76        1.025
+ss, 105 C, 1.26   5    222.5            2.96        1.147
+================= ==== ================ =========== ============
+
+The tail current the tank needs spreads by 1.20 from ff_cold to ss_hot,
+the ratio of their coil Q. The diode current spreads by 1.37, because
+the ratio of tail to diode current runs from 12.8 at ss, -40 C, 1.14 V
+to 14.7 at ff_cold. In band 0 the ideal current gave these limits:
+
+- ss, -40 C, 1.14 V: 100 uA failed at div2q's I, and 110 and 125 uA
+  divided to fb (0.087 and 0.113 V a side).
+- ss_hot: 140 uA failed at the cml_div2 to 1.6 GHz (0.100 V a side), and
+  160 uA divided to fb (0.136 V a side).
+
+From rest in band 7 at ff_cold, 220 uA gave 1.580 V on xvco.xm1 and
+240 uA gave 1.603 V.
+
+A reference fits when the need divided by the reference current, which
+is where the flip falls in units of the DAC, varies little from point to
+point. Candidate references were run in operating-point decks beside
+the bias block at the six points (direct ngspice runs, 2026-12-23,
+branch tail2 at 642fcf3). The table below gives that ratio against its
+value at tt, and its spread, the largest over the smallest.
+
+================================= ======= ======= ======= ======= ======= ======
+Reference                         ss_hot  ff_cold ss,     ff,     ss,     Spread
+                                                  -40 C,  105 C,  105 C,
+                                                  1.14 V  1.14 V  1.26 V
+================================= ======= ======= ======= ======= ======= ======
+iref, NMOS copy from nbias        1.458   0.717   1.313   0.992   1.238   2.04
+NMOS diode 1/0.5 beside 46 kohm   1.323   0.801   1.109   1.073   1.213   1.65
+NMOS diode 1/2 beside 46 kohm     1.310   0.808   1.206   0.980   1.181   1.62
+NMOS diode 1/2 beside 94 kohm     1.270   0.828   1.226   0.947   1.156   1.53
+PMOS diode 1/0.5 beside 46 kohm   1.370   0.779   1.225   1.012   1.228   1.76
+PTAT, weak inversion, 10/1, K=8   1.269   0.822   1.423   0.863   1.112   1.73
+PTAT, weak inversion, 40/1, K=8   1.241   0.841   1.586   0.840   1.104   1.89
+Vgs of 2/2 at iref held across    1.250   0.838   1.219   0.926   1.150   1.49
+13 kohm by a loop (chosen)
+A current equal at every point    1.199   0.875   1.118   1.025   1.147   1.37
+================================= ======= ======= ======= ======= ======= ======
+
+Sizes are W/L in um. The diodes beside a resistor carry iref less the
+resistor's current, and their resistor current is the candidate. The
+PTAT references are self-biased beta multipliers with a start-up leg.
+They rise at hot as the tank's need does, but they fall by 17 to 27%
+from ss_hot to ss, -40 C, 1.14 V, where the need falls by 7%. A mix of
+half PTAT and half Vgs would reach 1.56. An NMOS source follower that put the
+Vgs across the resistor left its drain 8 to 59 mV above its source at
+ss, -40 C, 1.14 V, under the unit diode, so the output was taken by the
+loop of section 1.1 instead. The chosen row is the unit current of the
+final cell at DC.
+
+With a spread of 1.49 and the step at most 1.8% of swing, 6 bits hold
+the range: a base of 85 units puts the lowest flip near code 8 with a
+step of 1.1% of current, and the highest near code 54.
+
+5 Flip code, step and swing
 ---------------------------
 
-The vco_code bench takes the corner's preset band (field band) from the
-tuning table, the band that the logic's search keeps, through the
-table's checked reader (see the note on the checked VCO presets of the
-loop benches). At a crossing it takes the record of the same process.
-The table's fingerprint is not checked, because the presets follow
-vco_bias, which this cell replaces, and only their band is used. Each
-code runs 20 ns from its operating point with a charge kick, and the
-swing a side, the comparator's output and sense - ref are read over the
-last 4 ns. Six codes across the range locate the flip, six codes around
-it are read, and the two codes either side of the flip are read again
-after 50 ns, because the comparator answers the overdrive of one step
-slowly. The flip code is the lowest code that reads high, the step is
-the largest change of swing between adjacent codes read, in percent, and
-the comparator offset is sense - ref where it flips with the tank held
-at DC. The table below gives each run, all with the schematic and the
-extracted div2q. The runs named vco_code (signoff sim vco_code,
-2026-12-22 and 23, working copy of commit 8795997 and later) were made
-while the cell was still vco_bias in the sign-off configuration, and
-took the band nearest 6.4 GHz at vpark. That is also the preset band of
-the present table at the three corners. The runs named make vco-tail
-read the preset band. The first of them was made before the presets were
-regenerated, when the preset band at tt was 4, and the second repeats
-the figures of run vco_code tt in band 5.
+The vco_code bench takes the corner's preset band from the tuning table
+and, at a crossing, the record of the same process. Each code runs 20 ns
+from its operating point with a charge kick, and the swing a side, the
+comparator's output and sense - ref are read over the last 4 ns. The
+flip code is the lowest code that reads high, and the step is the
+largest change of swing between adjacent codes read around it. Every
+run below is signoff sim benches/vco_tail.toml vco_code of 2026-12-23 on
+branch tail2 at 6b925d5 (tt, ss_hot and ff_cold were started on the
+working copy before that commit, with the same netlist and bench).
 
-================= ==== ===== ======== ========= ======== ========== =================
-Corner            Band Flip  Step (%) Swing (V) Swing    Offset     Run
+================= ==== ===== ======== ========= ======== ========== ============================
+Point             Band Flip  Step (%) Swing (V) Swing    Offset     Run
                                                 vs 0.275 (mV)
-================= ==== ===== ======== ========= ======== ========== =================
-tt                5    24    1.80     0.2769    +0.7%    -4.60      vco_code tt
-tt                4    26    1.73     0.2776    +1.0%    -4.60      make vco-tail, 2026-12-23, branch h2 at 6a7c9f1
-tt                5    24    1.80     0.2769    +0.7%    -4.60      make vco-tail, 2026-12-23, branch h2 at 6319040
-ss_hot            5    55    1.22     0.2730    -0.7%    -4.15      vco_code ss_hot
-ff_cold           4    4     2.47     0.2802    +1.9%    -4.82      vco_code ff_cold
-ss, -40 C, 1.14   5    51    1.30     0.2780    +1.1%    -2.64      vco_code ss_hot at temp=-40
-ff, 105 C, 1.14   4    14    2.07     0.2503    -9.0%    -7.98      vco_code ff_cold at temp=105, vdd=1.14
-ss, 105 C, 1.26   5    44    1.30     0.2915    +6.0%    -4.85      vco_code ss_hot at vdd=1.26
-================= ==== ===== ======== ========= ======== ========== =================
+================= ==== ===== ======== ========= ======== ========== ============================
+tt                5    27    0.97     0.2737    -0.5%    -4.60      --corner tt
+ss_hot            5    53    0.82     0.2709    -1.5%    -4.15      --corner ss_hot
+ff_cold           4    10    1.08     0.2767    +0.6%    -4.82      --corner ff_cold
+ss, -40 C, 1.14   5    52    0.84     0.2747    -0.1%    -2.64      --corner ss_hot --at temp=-40
+ff, 105 C, 1.14   4    8     1.18     0.2482    -9.8%    -7.98      --corner ff_cold --at temp=105 --at vdd=1.14
+ss, 105 C, 1.26   5    51    0.79     0.2904    +5.6%    -4.85      --corner ss_hot --at vdd=1.26
+================= ==== ===== ======== ========= ======== ========== ============================
 
-The flip lies between codes 4 and 55, so the range holds it with two
-codes to spare on each side at these corners and crossings (but see
-section 5 for the floor). The step around the flip is under 2% except at
-ff_cold and at ff, 105 C, 1.14 V, where the flip falls at a low code and
-one step is 2.1 to 2.5% of the swing. The swing at the flip code stays
-within 2% of 0.275 V at the three corners and at ss, -40 C, 1.14 V. It
-is 9% low at ff, 105 C, 1.14 V, where the set point's Vgs is 14% below
-its tt value and the comparator's offset is largest, and 6% high at ss,
-105 C, 1.26 V. In band 4 at tt the flip fell between 0.2733 V (code 25,
-low) and 0.2776 V (code 26, high), so there the lowest code that reads
-high is not the code nearer 0.275 V. Only one band was read at each
-corner, so the other bands are not covered by these runs.
+The flip lies between codes 8 and 53, so at least 8 codes are spare at
+the bottom and 10 at the top. The step around the flip is at most 1.18%.
+The bench's coarse codes give the step at low codes as well: from code 0
+to 12 the swing rose by 1.1 to 1.5% a code on average at the six points,
+the most at ss_hot, where code 0 gives 0.149 V a side. At ff_cold the
+flip fell between 0.2739 V (code 9, low) and 0.2767 V (code 10, high),
+so there the code below the flip is the nearer one, by 0.1% of swing.
 
-The swing grows faster than the tail current below about 0.25 V a side,
-where the pair does not switch fully: at tt from code 0 to 12 the tail
-rose by 27% and the swing by 36% (coarse codes of run vco_code tt). The
-step therefore exceeds 2% at low codes, 2.8% a code between codes 0
-and 12 at tt (2.7% in band 4 and 2.6% in band 5, coarse codes of the two
-runs make vco-tail). At ss_hot code 0 does not oscillate within 20 ns.
+The swing at the flip code is within 2% of 0.275 V at the three corners
+and at ss, -40 C, 1.14 V. It is 9.8% low at ff, 105 C, 1.14 V (9.0% in
+the first attempt) and 5.6% high at ss, 105 C, 1.26 V (6.0%). Both come
+from the comparator, which was not changed in this attempt. Its offset
+is largest at ff, 105 C, 1.14 V, and its set point current rises by 4%
+from 1.14 to 1.26 V at ss, 105 C (operating points of section 4), where
+the swing at the flip rises by 7%. Mixes of its set point current with
+iref, with the DAC's reference or with a PTAT current were worked out
+from the operating points of section 4: the best left up to 7% at some
+point and gave up the 2% now met at the three corners, so none was built.
 
-5 Floor and start codes
+The preset band is read at each point by the bench. The neighbouring
+band on the side that moves the flip outward was run at the two ends of
+the range by calling the bench's own procedure by hand with the band
+forced, on the netlists of the runs above (2026-12-23, branch tail2 at
+6b925d5). The table below gives them.
+
+================= ==== ===== ======== ========= ======== ==========
+Point             Band Flip  Step (%) Swing (V) Swing    Offset
+                                                vs 0.275 (mV)
+================= ==== ===== ======== ========= ======== ==========
+ss_hot            4    59    0.78     0.2723    -1.0%    -4.15
+ff, 105 C, 1.14   5    6     1.19     0.2483    -9.7%    -7.98
+================= ==== ===== ======== ========= ======== ==========
+
+In these bands the flip keeps 4 codes spare at the top and 6 at the
+bottom. Bands further out were not read.
+
+Under the kit's mismatch models for MOS and rppd at tt (fixed seeds 11
+to 15, operating points of the DAC into its diode, direct ngspice runs,
+2026-12-23, branch tail2 at 6b925d5), the DAC current at code 0 moved by
+-0.5 to +1.3% from 148.2 uA, and the step from code 31 to 32 was 0.95 to
+1.17 units (0.82 to 0.99% of the current) against 0.99 without mismatch,
+so the code stays monotonic with a step under 1% there. The comparator
+is unchanged, so its offset under mismatch is that of the first attempt:
+the samples of its note moved the flip by about -8 to +5% of swing at
+tt. Carried over to the other points by their step, that is up to
+about 10 codes down and 6 codes up. A sample 8% low at ff, 105 C,
+1.14 V would put the flip near code 1, leaving one code spare, and one
+5% high at ss_hot near code 59. No mismatch run was made at those
+points.
+
+6 Floor and start codes
 -----------------------
 
-The vco_floor bench drives the chain from div2q through both cml_div2,
-the cml2cmos and tspc_div2 to fb with the VCO in band 0 at vpark,
-started by small kicks, and reads every stage over 10 ns after 12 ns.
-At ss, -40 C, 1.14 V (signoff sim vco_floor --corner ss_hot --at
-temp=-40, 2026-12-23, working copy) code 4 gave 0.059 V a side and
-div2q's Q did not divide, while codes 8, 12 and 16 gave 0.101, 0.114 and
-0.127 V a side and divided to fb. FLOOR_CODE is 12, four codes (8% of
-the tail current) above the lowest code seen to divide there.
+FLOOR_CODE is 0. At ss, -40 C, 1.14 V in band 0 code 0 gave 0.127 V a
+side and divided to fb (signoff sim benches/vco_tail.toml vco_floor
+--corner ss_hot --at temp=-40, 2026-12-23, branch tail2 at 6b925d5).
+Code 0 carries 136.5 uA into the diode there (operating point, tank at
+vdd), 24% above the 110 uA that divided with the ideal drive (section 4)
+and 37% above the 100 uA that failed.
 
-The same bench at ss_hot in band 0 (signoff sim vco_floor --corner
-ss_hot, 2026-12-23, working copy) found no oscillation at code 12 and
-0.088 V a side at code 16, where div2q's I did not divide. Codes 20 and
-24 gave 0.114 and 0.130 V a side and divided to fb. The floor therefore
-keeps fb running in band 0 at ss, -40 C, 1.14 V only. At ss_hot the
-search does not come near it (the flip is at code 55), but a floor that
-also covers ss_hot in band 0 would be 24.
+START_CODE is 27. At ss_hot in band 0 codes 0, 8, 16 and 27 all divided
+to fb, code 27 with 0.171 V a side and code 0 with 0.105 V (signoff sim
+vco_floor at ss_hot with codes 0, 8, 16 and 27 given to the bench's
+--floor option from a scratch configuration, 2026-12-23, branch tail2 at
+6b925d5). Code 27 carries 187 uA into the diode there, 17% above the
+160 uA that divided with the ideal drive and 34% above the 140 uA that
+failed. From rest in band 7 at ff_cold the bench's start-up deck, run by
+hand on the netlist of the vco_code ff_cold run (2026-12-23, branch
+tail2 at 6b925d5), gave the device voltages in the table below.
 
-START_CODE is 20, the lowest code that divided at ss_hot in band 0, with
-no margin. From rest with small kicks, code 24 at ff_cold gave 1.616 V on
-xvco.xm1 in band 7 and 1.595 V in band 4 (0.392 and 0.376 V a side after
-40 ns; the bench's start-up deck run by hand, 2026-12-23, working copy),
-so 24 is over the 1.60 V limit in band 7. Code 20 is the only code near
-both ends, and section 6 gives the cause. At ff_cold in band 7 it gives
-1.598 V, 2 mV inside the limit.
+======= ================== ====================== ==================
+Code    Device voltage (V) Swing a side at 40 ns  Device
+======= ================== ====================== ==================
+27      1.553              0.338                  xvco.xm1
+36      1.571              0.358                  xvco.xm1
+45      1.589              0.376                  xvco.xm1
+======= ================== ====================== ==================
 
-The vco_code bench starts the tank from rest at the start code in the
-band it reads, because the DAC's gate line settles over about 0.5 us
-from power-up, before the tank can start. Its runs above took the start
-code of their day, as the table below gives.
+The start code therefore stays 47 mV under 1.60 V at ff_cold in band 7,
+and codes up to about 50 would stay under it. The vco_code runs of
+section 5 start the tank from rest at code 27 in their own band and
+gave the figures below.
 
-================= ===== ==================== ====================== =================
-Corner            Code  Device voltage (V)   Swing a side at 40 ns  Run
-================= ===== ==================== ====================== =================
-tt                0     1.346                0.161                  vco_code tt
-ss_hot            8     1.235                0.103                  vco_code ss_hot
-ff_cold           8     1.524                0.301                  vco_code ff_cold
-ss, -40 C, 1.14   8     1.254                0.129                  vco_code ss_hot at temp=-40
-ff, 105 C, 1.14   20    1.385                0.275                  vco_code ff_cold at temp=105, vdd=1.14
-ss, 105 C, 1.26   20    1.437                0.200                  vco_code ss_hot at vdd=1.26
-ff_cold, band 7   20    1.598                0.375                  start-up deck by hand
-ff_cold, band 7   24    1.616                0.392                  start-up deck by hand
-ff_cold, band 4   24    1.595                0.376                  start-up deck by hand
-tt, band 4        20    1.415                0.249                  make vco-tail, 2026-12-23, branch h2 at 6a7c9f1
-tt, band 5        20    1.423                0.256                  make vco-tail, 2026-12-23, branch h2 at 6319040
-================= ===== ==================== ====================== =================
+================= ==== ================== ======================
+Point             Band Device voltage (V) Swing a side at 40 ns
+================= ==== ================== ======================
+tt                5    1.432              0.273
+ss_hot            5    1.323              0.213
+ff_cold           4    1.532              0.321
+ss, -40 C, 1.14   5    1.320              0.217
+ff, 105 C, 1.14   4    1.398              0.295
+ss, 105 C, 1.26   5    1.462              0.235
+================= ==== ================== ======================
 
-6 Range against the corners
----------------------------
-
-The DAC follows iref, which rises by 41% from ss_hot to ff_cold (vdd/4
-over rppd, with the resistor at wcs and 105 C against bcs and -40 C),
-while the tank needs less current at ff_cold (coil Q 12 against 10). At
-code 0 the tail carried 1.33 mA at ss_hot and 2.33 mA at ff_cold, and
-the flip moved from code 55 to code 4. The two flips lie 2.2 times apart
-in DAC current ((40 + 55) / (40 + 4)). A base of 40 units spans 2.6
-times from code 0 to code 63 and holds both, but one step is then 2.3%
-of the current at ff_cold's flip.
-
-The floor and the start code meet the same spread from the other side.
-The floor must run the divider at ss, -40 C, 1.14 V in band 0, and at
-ff_cold code 12 already gives 0.326 V a side (+18%, coarse codes of run
-vco_code ff_cold), so a search that stops at the floor leaves ff_cold
-outside the +/-15% window of vco_swing, and the flip at ff_cold (code 4)
-lies below the floor. This is not met. A DAC current that tracks the
-tank's need rather than iref would close it, and three references were
-tried on the working copy (operating points and staircase runs,
-2026-12-22, not benches): a PMOS Vsg over rppd and an NMOS Vgs in strong
-inversion over rppd both spread by 1.42 to 1.46 from ss_hot to ff_cold,
-as iref does, because the rppd alone moves by 1.32 between those
-corners. None was kept, and the DAC takes iref, which also keeps its
-noise lowest.
+The logic searches from the start code one step at a time. From code 27
+the search reaches the flip in 26 steps at ss_hot and 19 at ff, 105 C,
+1.14 V, about 2.6 us at 100 ns a step, while the lock budget of the
+architecture allows four steps (0.4 us). Even a reference that gave
+the same current at every point would leave a need that spreads by
+1.37, and at steps of about 2% the flips would then span about 16 codes,
+so the farthest flip lies at least 8 steps from any start code. The
+budget, not the cell, has to change. The logic's parameters START_CODE
+(40) and FLOOR_CODE (12) must become 27 and 0 for this cell. A start at
+40 would still divide at ss_hot and, by interpolation between codes 36
+and 45, give about 1.58 V at ff_cold in band 7, but a floor of 12 would
+stop the search above the flip at ff_cold (10) and at ff, 105 C, 1.14 V
+(8).
 
 7 Drift, noise and power
 ------------------------
 
 With the code held the tail gate is the DAC's diode node behind XRF, so
-leakage into it only shifts it by microvolts and nothing drifts. The
-bench runs the block and the VCO with the tank at vdd for 2 us at the
-flip code from the operating point and fits the gate after 0.5 us: the
-slope is under 1e-8 mV/us at every corner run, against 0.047 to
-0.311 mV/us for the held tail.
+nothing drifts. The bench runs the block and the VCO with the tank at
+vdd for 2 us at the flip code from the operating point and fits the gate
+after 0.5 us. The slope was at most 2.0e-8 mV/us in magnitude at the
+six points of section 5 (2.0e-8 at ss, 105 C, 1.26 V, under 3.2e-9
+elsewhere), against 0.047 to 0.311 mV/us for the held tail.
 
 The tail current noise was taken from a .noise of the current into the
-core (tank at vdd through the coil, no oscillation), with the new block
-at the bench's flip code and with the old block held by park low at the
-tuning table's hold value (direct ngspice runs, 2026-12-23, working
-copy). The table below gives the noise in pA/sqrt(Hz) and the rms over
-1 to 100 MHz.
+core (tank at vdd through the coil, no oscillation, preset band) with
+the block at the flip code of section 5, in a deck that reproduces the
+first attempt's figures at tt to the digit (direct ngspice runs,
+2026-12-23, branch tail2 at 6b925d5). The table below gives the noise in
+pA/sqrt(Hz) and the rms over 1 to 100 MHz, beside the first attempt and
+the old block held (both from section 8).
 
-======== ================== ================== ================== ==========
-Corner   1 MHz new / old    10 MHz new / old   100 MHz new / old  rms (uA)
-                                                                  new / old
-======== ================== ================== ================== ==========
-tt       692 / 59           169 / 35           28 / 33            1.08 / 0.34
-ss_hot   786 / 63           159 / 44           26 / 42            1.08 / 0.43
-ff_cold  607 / 60           175 / 30           30 / 28            1.07 / 0.29
-======== ================== ================== ================== ==========
+======== ==== ================== ================== ================== ==================
+Corner   Code 1 MHz              10 MHz             100 MHz            rms (uA)
+              new / first / held new / first / held new / first / held new / first / held
+======== ==== ================== ================== ================== ==================
+tt       27   323 / 692 / 59     106 / 169 / 35     21 / 28 / 33       0.67 / 1.08 / 0.34
+ss_hot   53   405 / 786 / 63     99 / 159 / 44      21 / 26 / 42       0.73 / 1.08 / 0.43
+ff_cold  10   275 / 607 / 60     110 / 175 / 30     22 / 30 / 28       0.66 / 1.07 / 0.29
+======== ==== ================== ================== ================== ==================
 
-The held tail carried only its own devices' noise. The DAC adds the
-noise of iref, of the local diode and of its units, multiplied by about
-100 from iref to the tail, and the thermal noise of XRF and XRP below
-their poles. Below 10 MHz the new tail is 4 to 13 times noisier, which
-must go into the jitter estimate by source; the loop suppresses the
-VCO's own noise there. Moving the filters' resistors out raised the
-noise at 10 MHz to 282 pA/sqrt(Hz) at tt, so they were kept.
+The new tail is 1.6 to 2.2 times quieter than the first attempt's below
+10 MHz and about a third quieter in rms, but still 4.6 to 6.4 times noisier
+than the held tail at 1 MHz and 2.2 to 3.7 times at 10 MHz, which must
+go into the jitter estimate by source. Above the filters it is quieter
+than the held tail. The shares of the devices were read from the same
+deck at 1 and 10 MHz at tt. At 1 MHz the largest come from XMRE (the
+loop's output device, whose noise the units copy), the tail diode XMDD,
+iref's noise through XMRP, XRF and XRP, and at 10 MHz from XRF, XMDD
+and the base units. In the first attempt the largest at 1 MHz came from
+XRP (50 kohm) and from iref's own devices in the bias block and XMRI,
+which its DAC copied into the tail with a gain of about 130, and at
+10 MHz from XRF (5 kohm). The new reference passes iref's noise on only
+through XMRA's Vgs.
 
-The comparator's offset under mismatch was taken from five fixed seeds
-(11 to 15) of the kit's mismatch models for MOS and rppd at tt, with the
-bench's DC deck run by hand (2026-12-23, working copy). The comparator
-alone flips at sense - ref of -4.85, -4.40, -3.08, -9.06 and -4.02 mV
-against -4.60 mV without mismatch. With the followers, the set point
-current and XRT, the DC tank level at the flip moved by -8.0, -11.5,
-+5.0, -12.5 and +7.0 mV from 1.358 V. Near the flip sense - ref moves by
-0.56 mV for 1 mV of swing a side, so these samples would move the flip
-by about -22 to +13 mV of swing (-8 to +5%). The signoff mismatch
-samples were not used, because they run only for rows that hold
-samples, and the vco_code bench has no row.
+A code step from 26 to 27 with the block and the VCO at DC (tank at
+vdd) moved the tail gate to 79% of its change within 20 ns and 94% within
+30 ns, overshot by 9% of the step at 75 ns and came back within 1.3% by
+300 ns at tt. At ss_hot and ff_cold it stayed within 5% of the step from
+155 and 171 ns on. From a supply ramp of 1 us the tail gate came within
+0.1% of its value 1.6 to 2.1 us after the ramp began at the three
+corners (direct ngspice runs, 2026-12-23, branch tail2 at 6b925d5).
 
-The block draws 332 uA at tt (code 24), 347 uA at ss_hot (code 55) and
-333 uA at ff_cold (code 4), against 363, 293 and 442 uA for the old
-block held, from the same runs. The DAC carries about half of it.
+The block draws 342 uA at tt (code 27), 345 uA at ss_hot (53), 357 uA
+at ff_cold (10), 330 uA at ss, -40 C, 1.14 V (52), 320 uA at ff, 105 C,
+1.14 V (8) and 387 uA at ss, 105 C, 1.26 V (51), from its own supply with
+the tank at vdd (operating points, 2026-12-23, branch tail2 at 6b925d5).
+The first attempt drew 332, 347 and 333 uA at the three corners, and the
+old block held 363, 293 and 442 uA. The DAC carries about 60% of it.
 
-8 Failures met
+8 First attempt
+---------------
+
+The first attempt (commit 5fc71a1) copied iref into a local PMOS diode
+of eight units, so one unit carried iref/8, with a base of 40 units of
+1 um by 1 um. Its unit gates sat behind 50 kohm and 2 pF and its tail
+gate behind 5 kohm and 2 pF. The comparator was the one kept here. It
+was replaced for three reasons:
+
+- iref rises by 41% from ss_hot to ff_cold, and the chain to the tail
+  spread further, so the flip code ran from 55 (ss_hot) to 4 (ff_cold).
+  The floor code (12) lay above ff_cold's flip, so a search stopping at
+  the floor left ff_cold 18% high.
+- One step was 1/40 of the base, 2.47% of swing at ff_cold, 2.07% at
+  ff, 105 C, 1.14 V and 2.8% a code at low codes.
+- The tail noise below 10 MHz was 4 to 13 times the held tail's.
+
+Its figures, all from vco_code runs with the schematic and the extracted
+div2q (signoff sim vco_code, 2026-12-22 and 23, working copy of 8795997
+and later, and make vco-tail, 2026-12-23, branch h2), are given in the
+table below.
+
+================= ==== ===== ======== ========= ======== ========== ============
+Point             Band Flip  Step (%) Swing (V) Swing    Offset     Start code
+                                                vs 0.275 (mV)       device (V)
+================= ==== ===== ======== ========= ======== ========== ============
+tt                5    24    1.80     0.2769    +0.7%    -4.60      1.346 (0)
+ss_hot            5    55    1.22     0.2730    -0.7%    -4.15      1.235 (8)
+ff_cold           4    4     2.47     0.2802    +1.9%    -4.82      1.524 (8)
+ss, -40 C, 1.14   5    51    1.30     0.2780    +1.1%    -2.64      1.254 (8)
+ff, 105 C, 1.14   4    14    2.07     0.2503    -9.0%    -7.98      1.385 (20)
+ss, 105 C, 1.26   5    44    1.30     0.2915    +6.0%    -4.85      1.437 (20)
+================= ==== ===== ======== ========= ======== ========== ============
+
+At ss, -40 C, 1.14 V in band 0 its code 4 did not divide and codes 8, 12
+and 16 did (vco_floor, 2026-12-23, working copy), so its FLOOR_CODE was
+12. At ss_hot in band 0 code 16 did not divide and codes 20 and 24 did,
+and from rest at ff_cold in band 7 code 20 gave 1.598 V and code 24
+1.616 V (start-up deck by hand), so its START_CODE was 20, 2 mV inside
+the limit. Its block held its tail gate drift under 1e-8 mV/us. Its
+noise, with the held tail's, is in the table of section 7. Two other
+references were tried for it on operating points and dropped: a PMOS Vsg
+over rppd and an NMOS Vgs in strong inversion over rppd spread by 1.42
+to 1.46 from ss_hot to ff_cold, as iref does. Those two were read as
+the reference current alone, not against the tank's need as in section 4.
+
+9 Failures met
 --------------
 
-The design failures below were met on the working copy on 2026-12-22
-and 23, in direct ngspice runs of staircase and operating-point decks
-and in vco_code runs that were stopped or failed.
+The design failures below were met on 2026-12-22 and 23, in direct
+ngspice runs of staircase, operating-point and noise decks and in
+vco_code runs that were stopped or failed. The first six belong to the
+first attempt.
 
 ================================ =========================================== ==============================================
 Failure                          Cause                                       Fix
@@ -346,4 +496,18 @@ Code 24 at tt read low after     2 um mirrors on 10 uA a side slewed the     20 
 16 ns with 2 mV of overdrive     output node for tens of ns                  reads the two codes at the flip again at 50 ns
 Flip predicted from sense - ref  The comparator's offset                     The bench measures the offset at DC first and
 missed the window at tt                                                      predicts the flip from sense - ref against it
+Flip code from 55 to 4 over the  The DAC copied iref (vdd/4 over rppd),      DAC reference from an NMOS Vgs over rppd held by
+corners, floor above ff_cold's   which falls at ss_hot where the tank needs  a loop, spread 1.49 against the tank's need
+flip                             more current
+Vgs across the resistor by an    The unit diode's Vsg and the Vgs left no    Two-stage loop whose output device drives the
+NMOS follower: 8 to 59 mV of     room for the follower at 1.14 V             resistor directly, 0.56 V of Vsd there
+Vds on the follower at ss, -40
+C, 1.14 V
+Loop reference with 1 um units:  XMRE's noise, copied by the units, and      Units 2 um long, twice the reference current,
+tail noise 560 and 346           the thermal noise of XRF (5 kohm) and of    XRF 1 kohm on 10 pF, XRP 2 kohm on 30 pF
+pA/sqrt(Hz) at 1 and 10 MHz at   XRP (2 kohm on 0.6 pF), multiplied by the
+tt, worse than the first attempt devices' transconductance
+at 10 MHz
+XRP at 1 kohm on 2 pF: 209       The unit gates' pole moved to about 30 MHz  A 30 pF PMOS capacitor on the unit gates
+pA/sqrt(Hz) at 10 MHz at tt      and stopped filtering XMRE's noise
 ================================ =========================================== ==============================================
