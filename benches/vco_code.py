@@ -305,6 +305,24 @@ def chain_drive(band, code, vdd):
     return "\n".join(lines)
 
 
+def floor_verdict(wave, start, stop, vdd):
+    """(divides, swing a side, first failing stage) of a chain run read from start to stop."""
+    try:
+        failed = divider_measure.first_failure(wave, start, vdd)
+    except waves.WaveError as error:
+        raise CodeError(str(error)) from None
+
+    # A free-running divider kicks a small copy of its own clock back into a tank that
+    # does not oscillate, and the chain's count then passes, so the tank must swing.
+    try:
+        swing = side_swing(wave, start, stop)
+    except CodeError as error:
+        if "no oscillation" not in str(error) and "fewer than three" not in str(error):
+            raise
+        return False, 0.0, "tank, no oscillation"
+    return failed is None, swing, failed
+
+
 def floor_run(corner, code, band=FLOOR_BAND):
     """(divides, swing a side, first failing stage) of the chain to fb at the code."""
     stem = f"vco_code_floor{code}"
@@ -315,12 +333,7 @@ def floor_run(corner, code, band=FLOOR_BAND):
         wave = drive.run(corner, stem, text, f"{stem}.dat")
     except drive.DriveError as error:
         raise CodeError(str(error)) from None
-    failed = divider_measure.first_failure(wave, FLOOR_SETTLE, corner.vdd)
-    try:
-        swing = side_swing(wave, FLOOR_SETTLE, FLOOR_SETTLE + FLOOR_COUNT)
-    except CodeError:
-        swing = 0.0
-    return failed is None, swing, failed
+    return floor_verdict(wave, FLOOR_SETTLE, FLOOR_SETTLE + FLOOR_COUNT, corner.vdd)
 
 
 def floor_check(corner, codes):

@@ -226,6 +226,52 @@ def test_drift_missing_refused():
         vc.drift_rate({"time": np.linspace(0, 2e-6, 5)})
 
 
+# ----------------------------------------------------------------------
+# Divider chain at the floor code
+# ----------------------------------------------------------------------
+
+def chain(side, vdd=1.2, frequency=6.4e9, stop=22e-9):
+    """A tank of the given swing a side and every stage to fb dividing it."""
+    data = tank(side, frequency=frequency, stop=stop, vdd=vdd)
+    t = data["time"]
+
+    def sine(ratio, shift=0.0):
+        return np.sin(2 * np.pi * frequency / ratio * t + 0.1 + shift)
+
+    for name, ratio, shift in (("i", 2, 0.0), ("q", 2, np.pi / 2), ("d4", 4, 0.0), ("d8", 8, 0.0)):
+        data[f"v({name}_p)"] = 0.9 + 0.15 * sine(ratio, shift)
+        data[f"v({name}_n)"] = 0.9 - 0.15 * sine(ratio, shift)
+    data["v(d8)"] = np.where(sine(8) >= 0, vdd, 0.0)
+    data["v(fb)"] = np.where(sine(16) >= 0, vdd, 0.0)
+    return data
+
+
+def test_floor_verdict_divides():
+    divides, swing, failed = vc.floor_verdict(chain(0.12), 12e-9, 22e-9, 1.2)
+    assert (divides, failed) == (True, None)
+    assert swing == pytest.approx(0.12, rel=2e-3)
+
+
+def test_floor_verdict_dead_tank_fails():
+    # the chain's count passes on a 4 mV tank, as a free-running divider leaves it
+    assert vc.floor_verdict(chain(0.004), 12e-9, 22e-9, 1.2) == (False, 0.0, "tank, no oscillation")
+
+
+def test_floor_verdict_stuck_stage():
+    data = chain(0.12)
+    data["v(fb)"] = np.full_like(data["time"], 1.2)
+    divides, swing, failed = vc.floor_verdict(data, 12e-9, 22e-9, 1.2)
+    assert (divides, failed) == (False, "tspc_div2")
+    assert swing == pytest.approx(0.12, rel=2e-3)
+
+
+def test_floor_verdict_missing_stage_refused():
+    data = chain(0.12)
+    del data["v(fb)"]
+    with pytest.raises(vc.CodeError, match="fb"):
+        vc.floor_verdict(data, 12e-9, 22e-9, 1.2)
+
+
 TUNING = Path(__file__).resolve().parents[1] / "benches" / "vco_tuning.json"
 
 
