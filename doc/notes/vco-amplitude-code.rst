@@ -105,8 +105,8 @@ vco_code  bias, vco_tail, vco, div2q       preset band at vpark: swing a side at
                                            tail gate drift with the code held, device
                                            voltage from rest at the start code
 vco_floor bias, vco_tail, vco, div2q,      the chain from div2q to fb driven by the
-          cml_div2, cml_load, cml2cmos,    VCO in band 0 at the floor code
-          tspc_div2
+          cml_div2, cml_load, cml2cmos,    VCO in band 0 at the floor code, with the
+          tspc_div2                        tank swinging at least 0.05 V a side
 ========= ================================ ===========================================
 
 The flip code now falls between 8 and 53 at the three corners and the
@@ -189,7 +189,9 @@ the ratio of tail to diode current runs from 12.8 at ss, -40 C, 1.14 V
 to 14.7 at ff_cold. In band 0 the ideal current gave these limits:
 
 - ss, -40 C, 1.14 V: 100 uA failed at div2q's I, and 110 and 125 uA
-  divided to fb (0.087 and 0.113 V a side).
+  divided to fb (0.087 and 0.113 V a side). At 90 uA the tank did not
+  oscillate (8 mV peak to peak) while the chain's count passed, which
+  led to the bench change of section 9.
 - ss_hot: 140 uA failed at the cml_div2 to 1.6 GHz (0.100 V a side), and
   160 uA divided to fb (0.136 V a side).
 
@@ -315,7 +317,8 @@ points.
 
 FLOOR_CODE is 0. At ss, -40 C, 1.14 V in band 0 code 0 gave 0.127 V a
 side and divided to fb (signoff sim benches/vco_tail.toml vco_floor
---corner ss_hot --at temp=-40, 2026-12-23, branch tail2 at 6b925d5).
+--corner ss_hot --at temp=-40, 2026-12-23, branch tail2 at 6b925d5 and
+again at f4b289c, with the same figures).
 Code 0 carries 136.5 uA into the diode there (operating point, tank at
 vdd), 24% above the 110 uA that divided with the ideal drive (section 4)
 and 37% above the 100 uA that failed.
@@ -324,7 +327,7 @@ START_CODE is 27. At ss_hot in band 0 codes 0, 8, 16 and 27 all divided
 to fb, code 27 with 0.171 V a side and code 0 with 0.105 V (signoff sim
 vco_floor at ss_hot with codes 0, 8, 16 and 27 given to the bench's
 --floor option from a scratch configuration, 2026-12-23, branch tail2 at
-6b925d5). Code 27 carries 187 uA into the diode there, 17% above the
+6b925d5 and again at f4b289c, with the same figures). Code 27 carries 187 uA into the diode there, 17% above the
 160 uA that divided with the ideal drive and 34% above the 140 uA that
 failed. From rest in band 7 at ff_cold the bench's start-up deck, run by
 hand on the netlist of the vco_code ff_cold run (2026-12-23, branch
@@ -473,8 +476,8 @@ the reference current alone, not against the tank's need as in section 4.
 9 Failures met
 --------------
 
-The design failures below were met on 2026-12-22 and 23, in direct
-ngspice runs of staircase, operating-point and noise decks and in
+The failures below were met on 2026-12-22 and 23, in direct ngspice
+runs of staircase, operating-point, noise and floor decks and in
 vco_code runs that were stopped or failed. The first six belong to the
 first attempt.
 
@@ -510,4 +513,9 @@ tt, worse than the first attempt devices' transconductance
 at 10 MHz
 XRP at 1 kohm on 2 pF: 209       The unit gates' pole moved to about 30 MHz  A 30 pF PMOS capacitor on the unit gates
 pA/sqrt(Hz) at 10 MHz at tt      and stopped filtering XMRE's noise
+vco_floor counted the chain as   The free-running divider kicked a small     The bench also requires the tank to swing
+dividing at 90 uA of ideal tail  copy of its own clock into the tank, and    (0.05 V a side at least), with known-answer
+drive at ss, -40 C, 1.14 V in    the chain's count does not check the        tests
+band 0, with the tank at 8 mV    clock's swing
+peak to peak
 ================================ =========================================== ==============================================
