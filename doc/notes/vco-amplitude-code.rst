@@ -119,8 +119,8 @@ remain:
   high at ss, 105 C, 1.26 V, from the comparator, which is unchanged
   (section 5).
 - The search walks from the start code to the flip one step at a time,
-  up to 26 steps at the points run, against the lock budget's four steps
-  (section 6).
+  up to 26 steps in the preset bands and 32 at ss_hot in band 4, against
+  the lock budget's four steps (section 6).
 - The logic's parameters are still the provisional START_CODE 40 and
   FLOOR_CODE 12. This cell needs 27 and 0 (section 6).
 
@@ -134,26 +134,27 @@ the device in the netlist as well.
 Devices                       Reason
 ============================= =================================================
 XMRA, 2 um / 2 um, at iref    strong inversion, so its Vgs rises at slow
-                              devices; in the loop the spread of section 4
+                              devices. In the loop the spread of section 4
                               was 1.49, against 1.55 for 1 um / 0.5 um
-XRR 13 kohm                   45 uA at tt; the share of XRR's own noise in
+XRR 13 kohm                   45 uA at tt. The share of XRR's own noise in
                               the tail falls as the square root of this current
 XMRE, 26 units                the units copy 1/26 of the XRR current
 XMRD 4 units, XMRC            loop gain stage, 7 uA at tt
-XCX 0.6 pF                    dominant pole; a 2 uA step into XRR settles with
+XCX 0.6 pF                    dominant pole. A 2 uA step into XRR settles with
                               a single overshoot (5% at tt) at tt, ss, -40 C
                               and ff_cold
 Units 1 um / 2 um             low gm for the current, so their own noise and
                               the gate line's noise reach the tail less
 Base XMB, 85 units            flip codes between 8 and 53 (section 5), and
                               code 0 still runs fb at ss, -40 C, 1.14 V
-XRP 2 kohm, XCS 30 pF         2.4 MHz on the unit gates; the resistor's own
+XRP 2 kohm, XCS 30 pF         2.4 MHz on the unit gates. The resistor's own
                               noise grows with its value (section 7)
 Switches, PMOS, gate low = on cascodes of their units, kept from the first
                               attempt
 Tail diode XMDD, 9 units      kept from the first attempt
 XRF 1 kohm, XCF 10 pF         settles within a 100 ns search step, with a
                               fifth of the first attempt's resistor noise
+                              power
 Comparator and set point      unchanged from the first attempt
 ============================= =================================================
 
@@ -359,8 +360,9 @@ ss, 105 C, 1.26   5    1.462              0.235
 
 The logic searches from the start code one step at a time. From code 27
 the search reaches the flip in 26 steps at ss_hot and 19 at ff, 105 C,
-1.14 V, about 2.6 us at 100 ns a step, while the lock budget of the
-architecture allows four steps (0.4 us). Even a reference that gave
+1.14 V in their preset bands, and in 32 at ss_hot in band 4, up to
+3.2 us at 100 ns a step, while the lock budget of the architecture
+allows four steps (0.4 us). Even a reference that gave
 the same current at every point would leave a need that spreads by
 1.37, and at steps of about 2% the flips would then span about 16 codes,
 so the farthest flip lies at least 8 steps from any start code. The
