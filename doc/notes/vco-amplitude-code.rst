@@ -305,8 +305,8 @@ to 15, operating points of the DAC into its diode, direct ngspice runs,
 -0.5 to +1.3% from 148.2 uA, and the step from code 31 to 32 was 0.95 to
 1.17 units (0.82 to 0.99% of the current) against 0.99 without mismatch,
 so the code stays monotonic with a step under 1% there. The comparator
-is unchanged, so its offset under mismatch is that of the first attempt:
-the samples of its note moved the flip by about -8 to +5% of swing at
+is unchanged, so its offset under mismatch is that of the first attempt,
+whose samples (section 8) moved the flip by about -8 to +5% of swing at
 tt. Carried over to the other points by their step, that is up to
 about 10 codes down and 6 codes up. A sample 8% low at ff, 105 C,
 1.14 V would put the flip near code 1, leaving one code spare, and one
@@ -474,6 +474,16 @@ references were tried for it on operating points and dropped: a PMOS Vsg
 over rppd and an NMOS Vgs in strong inversion over rppd spread by 1.42
 to 1.46 from ss_hot to ff_cold, as iref does. Those two were read as
 the reference current alone, not against the tank's need as in section 4.
+
+The comparator's offset under mismatch was taken for the first attempt
+from five fixed seeds (11 to 15) of the kit's mismatch models for MOS
+and rppd at tt, with the bench's DC deck run by hand (2026-12-23,
+working copy). The comparator alone flipped at sense - ref of -4.85,
+-4.40, -3.08, -9.06 and -4.02 mV against -4.60 mV without mismatch. With
+the followers, the set point current and XRT, the DC tank level at the
+flip moved by -8.0, -11.5, +5.0, -12.5 and +7.0 mV from 1.358 V. Near the
+flip sense - ref moves by 0.56 mV for 1 mV of swing a side, so these
+samples would move the flip by about -22 to +13 mV of swing (-8 to +5%).
 
 9 Failures met
 --------------
