@@ -203,8 +203,9 @@ Every START, the return after a loss of reference included, sets the code
 back to START_CODE, so the band search counts at that code. FAILED does
 the same, because a comparator stuck low would otherwise leave the tail at
 full scale. START_CODE (40) and FLOOR_CODE (12) are parameters of
-kaiden_ctrl and are provisional until the code-set tail's own bench
-measures them.
+kaiden_ctrl and are provisional. The second code-set tail measured 27 and
+0, which the logic takes when that cell enters the IP together with a
+shorter search step, because from 27 its search takes up to 26 steps.
 
 The loop is then closed (park low, pump_en high) and the count runs in
 back-to-back windows of 64 cycles. The first window after closing is

@@ -28,8 +28,10 @@ that stops takes the logic's clock with it. A comparator that never
 changes sign, high at FLOOR_CODE or low at code 63, ends the sequence in
 FAILED, and FAILED returns the code to START_CODE so that a comparator
 stuck low cannot leave the tail at full scale. START_CODE (40) and
-FLOOR_CODE (12) are parameters of kaiden_ctrl and stay provisional until
-the code-set tail's own bench measures them.
+FLOOR_CODE (12) are parameters of kaiden_ctrl and stay provisional. The
+second code-set tail measured 27 and 0 on its own bench (see the note on
+the VCO amplitude set by a code), and section 5 gives why the logic does
+not take them yet.
 
 2 Kept band before the close
 ----------------------------
@@ -138,3 +140,23 @@ with no route violation, and draws 4.28 mW at typical against the row's
 f33af05, 2026-12-22). The pclk to clk reset path of the watchdog is left
 untimed by the asynchronous clock groups of flow/constraint.sdc, because
 its release comes from rst_n alone.
+
+8 Codes of the second code-set tail
+-----------------------------------
+
+The second code-set tail flips at code 27 at tt, 53 at ss_hot and 10 at
+ff_cold in the preset bands, and at 8 to 52 at the crossings, so a
+search from code 27 takes up to 26 steps there and 32 at ss_hot in
+band 4 (vco_code runs of 2026-12-23). At 10 cycles of clk a step this is
+up to 2.6 us, against 0.57 us that section 3.4 of the plan gives the kept
+band and the code together. The plant's tank model still gives about
+four steps from START_CODE 40 at the corners, so lock_time (8.76 to
+9.17 us in the clean-clone CI run of 642fcf3) counts those four.
+Moving START_CODE to 27 on the present plant adds about 13 to 17 steps,
+and moving the plant to the cell's flips adds up to 22, and either puts
+lock_time over 10 us at ss_hot. The codes, the plant and a shorter step
+therefore change together when the cell enters the IP. A shorter step
+must still let the comparator answer a one-step move downwards, where the
+peak detector's node discharges only through the set point current, and
+the search has not yet been run against the cell.
+
