@@ -149,12 +149,14 @@ ff_cold in the preset bands, and at 8 to 52 at the crossings, so a
 search from code 27 takes up to 26 steps there and 32 at ss_hot in
 band 4 (vco_code runs of 2026-12-23). At 10 cycles of clk a step this is
 up to 2.6 us, against 0.57 us that section 3.4 of the plan gives the kept
-band and the code together. The plant's tank model still gives about
-four steps from START_CODE 40 at the corners, so lock_time (8.76 to
-9.17 us in the clean-clone CI run of 642fcf3) counts those four.
-Moving START_CODE to 27 on the present plant adds about 13 to 17 steps,
-and moving the plant to the cell's flips adds up to 22, and either puts
-lock_time over 10 us at ss_hot. The codes, the plant and a shorter step
+band and the code together. The plant's tank model flips at codes 38,
+44 and 36 in the kept bands of tt, ss_hot and ff_cold (amp_code of
+model/plant.py on tests/cases/model_corners.json), two to four steps from
+START_CODE 40, so lock_time (8.76 to 9.17 us in the clean-clone CI run of
+642fcf3) counts those. Moving START_CODE to 27 on the present plant adds
+5 to 13 steps, and moving the plant to the cell's flips as well adds up
+to 22, and either puts lock_time over 10 us at ss_hot (13 steps are
+1.3 us). The codes, the plant and a shorter step
 therefore change together when the cell enters the IP. A shorter step
 must still let the comparator answer a one-step move downwards, where the
 peak detector's node discharges only through the set point current, and
