@@ -255,14 +255,6 @@ def oscillator(band, vdd):
     ]
 
 
-def control(step, stop, runs):
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for before, output, vectors in runs:
-        lines += before + [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                           f"wrdata {output} {' '.join(vectors)}", "destroy all"]
-    return lines + [".endc", ".end", ""]
-
-
 def code_deck(corner, band, codes, stem, run=CODE_RUN):
     """One band at vpark, one run a static code, each from its operating point with a kick."""
     step = 1.0 / (NOMINAL_HZ * 1.1 * STEPS_A_CYCLE)
@@ -274,7 +266,7 @@ def code_deck(corner, band, codes, stem, run=CODE_RUN):
         alters = [f"alter vamp{bit} dc = {0.0 if value else corner.vdd:g}"
                   for bit, value in enumerate(code_bits(code))]
         runs.append((alters, f"{stem}_{index}.txt", VECTORS))
-    return "\n".join(lines + control(step, run, runs))
+    return "\n".join(lines + vm.control_lines(step, run, runs))
 
 
 def startup_deck(corner, band, code, vectors, output):
@@ -286,7 +278,7 @@ def startup_deck(corner, band, code, vectors, output):
     lines += code_sources(code, corner.vdd) + oscillator(band, corner.vdd)
     lines += ["* small kicks every 2 ns stand in for the noise that starts the tank",
               f"ikick tank_n tank_p {vm.CAL_KICK}", ""]
-    return "\n".join(lines + control(step, STARTUP_RUN, [([], output, vectors)]))
+    return "\n".join(lines + vm.control_lines(step, STARTUP_RUN, [([], output, vectors)]))
 
 
 def chain_drive(band, code, vdd):
