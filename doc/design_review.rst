@@ -534,8 +534,10 @@ later steps are pending and listed in signoff/pending.
        parked.
      - The logic keeps the code (ctrl_amplitude, logic cases
        amplitude_stuck_low, amplitude_stuck_high, amplitude_floor;
-       doc/notes/logic-amplitude-code.rst). The code-set tail is
-       pending (vco_hold in signoff/pending).
+       doc/notes/logic-amplitude-code.rst). The code-set tail, in its
+       second attempt, steps the swing by 0.82 to 1.08% at the three
+       corners (doc/notes/vco-amplitude-code.rst) but is not in the IP
+       yet (vco_hold in signoff/pending).
    * - TL-2
      - The analog calibration closes on the last band counted, not
        the band kept.
@@ -585,9 +587,11 @@ later steps are pending and listed in signoff/pending.
      - The settle bench at ss_hot on the four landed steps and reruns of
        their settling decks (doc/notes/lock-corners-rise.rst): about
        4 ps of the rise is the pump's net current at a lower lock
-       point, the rest solver error at the default tolerance. The row
-       stays in signoff/pending until the delay-locked interpolator
-       step, which must bring it back under its limit.
+       point, the rest solver error at the default tolerance. With the
+       checked presets the row read 8.645 ps at ss_hot in the
+       clean-clone CI run of 642fcf3, met at every corner, and came off
+       signoff/pending; the wander it still carries is a row of the
+       delay-locked interpolator step.
    * - TL-7
      - The delay-locked line stays out of the IP for its simulation
        time.
@@ -645,8 +649,10 @@ later steps are pending and listed in signoff/pending.
      - Steps of at most 2%, the comparator read on both sides, searches
        from the present code, a set point that does not follow vdd.
      - The logic's search reads both sides and moves one step at a
-       time; the step and set point wait for the code-set tail
-       (vco_hold).
+       time. The second code-set tail steps by at most 1.18% at the
+       corners and crossings run, with its set point 9.8% low at ff,
+       105 C, 1.14 V, and its search of up to 26 steps does not fit the
+       lock budget yet (vco_hold).
    * - PR-5
      - Benching the line's lock and relock separately breaks the
        minute budget.
