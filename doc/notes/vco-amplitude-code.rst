@@ -531,3 +531,47 @@ drive at ss, -40 C, 1.14 V in    the chain's count does not check the        tes
 band 0, with the tank at 8 mV    clock's swing
 peak to peak
 ================================ =========================================== ==============================================
+
+10 The logic's search on the cell
+---------------------------------
+
+The amp_search bench (benches/amp_search.py) runs the logic's own
+search on the cell. Icarus compiles ctrl_sync and ctrl_amplitude from
+rtl/ behind a small wrapper (benches/amp_search.sv) with the cell's start
+and floor codes, and ngspice runs it through its d_cosim model beside
+the cell, the VCO, div2q and the coil in the preset band at vpark. The
+logic's clock is an ideal 100 MHz, its code drives amp[5:0] through kit
+inverters, and swing_high reaches its synchroniser through a bridge at
+mid-rail. The reset is held for 60 ns while the tail and tank settle at
+the start code. The deck stops eight clocks after done or failed, and
+the bench reads the codes from amp[5:0], drops codes held for less than
+0.5 ns (the bits' inverters pass through mixed codes for some 20 ps),
+and reads the swing over the last 4 ns.
+
+The runs in the table below used the RTL's STEP_CYCLES of 10. The tt
+run is signoff sim benches/vco_tail.toml amp_search --corner tt; the
+ss_hot and ff_cold runs are the same bench started four codes from the
+flip with --start, run by hand on the netlists that signoff sim writes
+for the configuration's cells (2026-12-23, at 036f27c with the bench
+added). Each search ends on the flip code of section 5.
+
+======== ==== ===== ==== ===== ====================== ========== =========
+Corner   Band Start Kept Steps Release to done (us)   Swing a    Wall time
+                                                      side (V)   (s)
+======== ==== ===== ==== ===== ====================== ========== =========
+tt       5    27    27   2     0.206                  0.2725     949
+ss_hot   5    49    53   4     0.506                  0.2699     1741
+ff_cold  4    14    10   6     0.606                  0.2753     2221
+======== ==== ===== ==== ===== ====================== ========== =========
+
+At tt the first read at code 27 was high, code 26 read low and the logic
+went back to 27. At ss_hot it stepped up until code 53 read high, and at
+ff_cold it stepped down until code 9 read low and kept 10. The swing at
+the kept code lies within 1.9% of 0.275 V.
+
+ngspice sets trtol to 1 while XSPICE devices are present, and with five
+to eight runs sharing the machine's eight cores these decks took 2.7 to
+3.0 s of wall time a ns of tank time. A whole search from code 27 at
+ss_hot (26 steps, 2.7 us) would take over two hours, so the vco bench
+can afford the co-simulated search only from a preset code of the
+checked table, as at tt, where it takes two reads.

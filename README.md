@@ -223,7 +223,7 @@ The commands below run from the project's root on a fresh machine. `make test` i
 | `make xschem` | netlists xschem/kaiden_clock.sch with xschem and compares it with spice/kaiden_clock.spice |
 | `make signoff` | builds the layout, then runs `signoff run signoff/div2q.toml` and `signoff run signoff/pll.toml` over every bench and corner |
 | `make lock-transistors` | runs the whole loop on transistors at tt from a 50 ps phase step for 220 reference cycles, outside CI (about three hours); `build/venv/bin/python scripts/plots.py --transistors FOLDER --name NAME` draws doc/plots/lock_transistors.png from it |
-| `make vco-tail` | runs the bench of the code-set VCO tail (cell vco_tail, not yet in the IP) at tt from benches/vco_tail.toml, outside CI (doc/notes/vco-amplitude-code.rst) |
+| `make vco-tail` | runs the bench of the code-set VCO tail (cell vco_tail, not yet in the IP) at tt from benches/vco_tail.toml, outside CI; the same file's amp_search bench runs the logic's search co-simulated with the cell (doc/notes/vco-amplitude-code.rst) |
 | `make crossings` | runs each block's shortest bench at the corner crossings outside CI (doc/notes/crossings.rst) |
 | `make vco-tuning` | calibrates every band at vpark (model bench), takes the band the logic keeps on the fitted plant (`benches/logic.py band`), tunes the VCO to 6.4 GHz in that band (iq bench) at each corner with nominal devices, one corner after another, and writes benches/vco_tuning.json with the fingerprint of its sources, which the iq bench's samples and the divider, model, settle and cycles benches check and use; rerun it after any change to a listed source, or those benches fail on the fingerprint (doc/notes/vco-presets.rst) |
 | `make results RUN_NAME=...`, `make plots RUN_NAME=...` | the README and datasheet tables and the plots from a finished run |
