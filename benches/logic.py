@@ -38,7 +38,7 @@ CASES = [
     "dll_slow_start", "dll_relock_after_outage", "dll_never_locks", "dll_loss_in_lock",
     "dead_clock", "clock_stop_after_lock",
     "kept_band_tt", "kept_band_ss_hot", "rail_step_parks",
-    "amplitude_stuck_low", "amplitude_stuck_high", "amplitude_floor",
+    "amplitude_stuck_low", "amplitude_stuck_high", "amplitude_floor", "amplitude_longest_search",
     "lock_cycles",
     "rail_during_pull_in",
     "drift_after_lock", "drift_rail_step",

@@ -31,8 +31,8 @@ LOR_LIMIT_NS = 200.0
 WATCHDOG_US = 5.0
 DLL_BIT = 12                # status bit of the synchronised dll_locked
 CLK_FAIL_BIT = 3
-START_CODE = 40
-FLOOR_CODE = 12
+START_CODE = 27
+FLOOR_CODE = 0
 TOP_CODE = 63
 KEPT_CYCLES = 17            # band final before park falls
 
@@ -306,10 +306,12 @@ def report(**figures):
 # Shared sequences
 # ----------------------------------------------------------------------
 async def lock_case(dut, c, start_vctrl=0.0, expected_band=None, limit_us=LOCK_LIMIT_US,
-                    settle_us=1.0, check=None, dll_lock_s=plant_model.DLL_LOCK_S):
+                    settle_us=1.0, check=None, dll_lock_s=plant_model.DLL_LOCK_S, setup=None):
     """Reset, search and lock, then check the locked state; returns the bench."""
     check = check or Checks(dut)
     bench = Bench(dut, c, start_vctrl, dll_lock_s=dll_lock_s)
+    if setup:
+        setup(bench)
     await bench.start()
     locked = await bench.wait_for("lock", 1, limit_us + 0.5)
     if check(locked is not None, f"no lock within {limit_us} us"):
@@ -868,6 +870,27 @@ async def amplitude_floor(dut):
         check(edges >= 90, f"{edges} clk edges in the 1 us after fail, clk stopped")
         status = await bench.read(STATUS)
         check(not status >> CLK_FAIL_BIT & 1, f"status {status:#x} shows the clock fail")
+    check.done()
+
+
+@cocotb.test(timeout_time=100, timeout_unit="us")
+async def amplitude_longest_search(dut):
+    # The code-set tail flips 26 codes above the start code at ss_hot in
+    # its preset band and 32 in band 4. With the tank weakened until the
+    # kept band flips 32 codes up, lock must still come within the limit.
+    c = corner("ss_hot")
+    band = nearest_band(c)
+    target = START_CODE + 32
+    scale = plant_model.SWING_SET_V / plant_model.swing(c, band, target - 0.5)
+
+    def weak(bench):
+        bench.plant.swing_scale = scale
+
+    bench, check = await lock_case(dut, c, expected_band=band, settle_us=0.1, setup=weak)
+    codes = bench.codes()
+    check(bench.value("amp") == target, f"code {bench.value('amp')} kept, not {target}")
+    check(all(abs(after - before) <= 1 for before, after in zip(codes, codes[1:])),
+          "the search moved more than one step at a time")
     check.done()
 
 

@@ -12,13 +12,14 @@ with A from the third-order filter and, while park is high, a conductance
 1 / park_r from vctrl to vpark. The VCO advances its phase by f(band,
 v_tune) h, fb rises every 16 VCO cycles and clk toggles every 32.
 
-The tail current is set by the amplitude code, and the swing a side is
+The tail current is set by the amplitude code as in the code-set tail,
+a base of 85 units and one unit a code, and the swing a side is
 
-    swing = 2/pi (vdd / 1.2) (i_base + code i_step) R(band),   R = Q w L
+    swing = 2/pi (vdd / 1.2) (85 + code) i_unit R(band),   R = Q w L
 
 with the coil's Q taken in proportion to f, so R grows as f squared. The
 comparator reads high above a set point half a code below the swing that
-code 40 gives at tt and 6.4 GHz, and below stop_code the tank stops.
+code 27 gives at tt and 6.4 GHz, and below stop_code the tank stops.
 """
 
 import json
@@ -47,11 +48,11 @@ F_TARGET = N_FB * F_REF
 COIL_H = 1e-9
 COIL_Q = 10.0               # at F_TARGET
 VDD_NOMINAL = 1.2
-TAIL_BASE_A = 750e-6
-TAIL_STEP_A = 25e-6         # 1.4% of the tail at code 40
-TARGET_CODE = 40            # code of the target swing at tt and F_TARGET
+TAIL_BASE_UNITS = 85
+TAIL_UNIT_A = 23.7e-6       # 2.65 mA at code 27
+TARGET_CODE = 27            # code of the target swing at tt and F_TARGET
 CODES = 64
-STOP_CODE = 8               # the tank stops below this code
+STOP_CODE = 0               # the tank stops below this code, so never by default
 
 
 # ----------------------------------------------------------------------
@@ -118,11 +119,11 @@ def tank_resistance(f):
 
 def swing(corner, band, code, scale=1.0):
     """Swing a side in V at the band's frequency at vpark."""
-    tail = corner["vdd"] / VDD_NOMINAL * (TAIL_BASE_A + code * TAIL_STEP_A)
+    tail = corner["vdd"] / VDD_NOMINAL * (TAIL_BASE_UNITS + code) * TAIL_UNIT_A
     return scale * 2 / math.pi * tail * tank_resistance(corner["band_hz"][band])
 
 
-SWING_SET_V = 2 / math.pi * (TAIL_BASE_A + (TARGET_CODE - 0.5) * TAIL_STEP_A) * tank_resistance(F_TARGET)
+SWING_SET_V = 2 / math.pi * (TAIL_BASE_UNITS + TARGET_CODE - 0.5) * TAIL_UNIT_A * tank_resistance(F_TARGET)
 
 
 def amp_code(corner, band, scale=1.0):

@@ -9,8 +9,8 @@
 // codes around it the upper one is the nearer to the target.
 module ctrl_amplitude #(
   parameter int CODE_BITS   = 6,
-  parameter int START_CODE  = 40,
-  parameter int FLOOR_CODE  = 12,
+  parameter int START_CODE  = 27,
+  parameter int FLOOR_CODE  = 0,
   parameter int STEP_CYCLES = 10
 ) (
   input  logic                 clk,

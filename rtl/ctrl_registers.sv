@@ -6,7 +6,7 @@
 module ctrl_registers #(
   parameter int COUNT_BITS = 10,
   parameter int CODE_BITS  = 6,
-  parameter int START_CODE = 40
+  parameter int START_CODE = 27
 ) (
   input  logic                  pclk,
   input  logic                  rst_n,

@@ -6,8 +6,8 @@
 module ctrl_sequencer #(
   parameter int COUNT_BITS  = 10,
   parameter int CODE_BITS   = 6,
-  parameter int START_CODE  = 40,
-  parameter int FLOOR_CODE  = 12,
+  parameter int START_CODE  = 27,
+  parameter int FLOOR_CODE  = 0,
   parameter int STEP_CYCLES = 10
 ) (
   input  logic                  clk,

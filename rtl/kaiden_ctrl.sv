@@ -6,9 +6,9 @@
 // ref is a SystemVerilog keyword, so the reference port is named ref_clk.
 module kaiden_ctrl #(
   parameter longint PCLK_HZ    = 100_000_000,
-  // Provisional until the code-set tail's own bench measures them.
-  parameter int     START_CODE = 40,
-  parameter int     FLOOR_CODE = 12
+  // codes of the code-set VCO tail
+  parameter int     START_CODE = 27,
+  parameter int     FLOOR_CODE = 0
 ) (
   input  logic        rst_n,
   input  logic        clk,

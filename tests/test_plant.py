@@ -170,18 +170,18 @@ def test_flags_follow_vctrl_against_the_thresholds():
 def test_swing_at_the_target_by_hand():
     c = corner()
     c["band_hz"][4] = TARGET
-    # 2/pi x (750 + 40 x 25) uA x 10 x 2 pi 6.4 GHz x 1 nH
-    assert plant.swing(c, 4, 40) == pytest.approx(0.4480, rel=1e-3)
-    assert plant.amp_code(c, 4) == 40
+    # 2/pi x (85 + 27) x 23.7 uA x 10 x 2 pi 6.4 GHz x 1 nH
+    assert plant.swing(c, 4, 27) == pytest.approx(0.6795, rel=1e-3)
+    assert plant.amp_code(c, 4) == 27
 
 
 def test_swing_step_vdd_and_tank_resistance():
     c = corner()
-    step = plant.swing(c, 4, 41) - plant.swing(c, 4, 40)
-    assert step / plant.swing(c, 4, 40) == pytest.approx(25 / 1750, rel=1e-9)
-    assert step / plant.swing(c, 4, 40) < 0.02
+    step = plant.swing(c, 4, 28) - plant.swing(c, 4, 27)
+    assert step / plant.swing(c, 4, 27) == pytest.approx(1 / 112, rel=1e-9)
+    assert step / plant.swing(c, 4, 27) < 0.02
     low = dict(c, vdd=1.14)
-    assert plant.swing(low, 4, 40) / plant.swing(c, 4, 40) == pytest.approx(0.95, rel=1e-9)
+    assert plant.swing(low, 4, 27) / plant.swing(c, 4, 27) == pytest.approx(0.95, rel=1e-9)
     assert plant.tank_resistance(2 * TARGET) == pytest.approx(4 * plant.tank_resistance(TARGET))
 
 
@@ -191,7 +191,7 @@ def test_codes_near_the_start_and_apart_in_neighbouring_bands(name):
     codes = [plant.amp_code(c, band) for band in range(8)]
     assert all(high < low for low, high in zip(codes, codes[1:]))
     band = min(range(8), key=lambda b: abs(c["band_hz"][b] - TARGET))
-    assert abs(codes[band] - plant.TARGET_CODE) <= 6
+    assert abs(codes[band] - plant.TARGET_CODE) <= 8
     assert codes[band] - codes[band + 1] >= 2 and codes[band - 1] - codes[band] >= 2
 
 
@@ -216,11 +216,12 @@ def test_comparator_reads_high_from_the_calibrated_code():
 def test_tank_stops_below_the_stop_code():
     c = corner()
     p = plant.Plant(c, start_vctrl=c["vpark"])
-    p.amp = plant.STOP_CODE
+    p.amp = 0
     assert rising(p.run(1e-6), "clk")
-    p.amp = plant.STOP_CODE - 1
+    p.stop_code = 8
+    p.amp = 7
     assert not rising(p.run(2e-6), "clk")
-    p.amp = plant.STOP_CODE
+    p.amp = 8
     assert rising(p.run(3e-6), "clk")
 
 
