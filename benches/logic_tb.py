@@ -468,6 +468,13 @@ async def band_tie(dut):
     def tie(c):
         c["band_hz"][3] = TARGET_HZ * TARGET_COUNT / 258
         c["band_hz"][4] = TARGET_HZ * TARGET_COUNT / 254
+        # The other bands stay in order and at least 4 counts further off than
+        # the tie, whatever the fit: a band 5 of the fitted table 1.5 counts
+        # off would otherwise be the nearest, above band 4.
+        for band in range(5, 8):
+            c["band_hz"][band] = max(c["band_hz"][band], TARGET_HZ * TARGET_COUNT / (254 - 4 * (band - 4)))
+        for band in range(0, 3):
+            c["band_hz"][band] = min(c["band_hz"][band], TARGET_HZ * TARGET_COUNT / (258 + 4 * (3 - band)))
     await placed_lock(dut, "tt", tie)
 
 

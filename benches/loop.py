@@ -939,7 +939,77 @@ def fit_blocks(corner, fitted, vlock):
     parts, misfit = model_fit.filter_parts(corner, nominal)
     fitted["filter"] = dict(zip(("r1", "c1", "c2", "r3", "c3"), parts))
     fitted["park_r"] = model_fit.park_resistance(corner)
+    fitted["park_slew"], times = park_driver(corner)
+    print(f"note: park driver within {PARK_BAND * 1e3:g} mV of vpark {times[0] * 1e9:.1f} ns after "
+          f"park from 0 V and {times[1] * 1e9:.1f} ns from vdd: "
+          f"{fitted['park_slew'] / 1e6:.2f} V/us in the plant")
     return currents, misfit
+
+
+# The pump's park driver holds vctrl at vpark through an amplifier, so the
+# path is no resistance: its saturated currents at vpark -/+ 0.1 V give
+# park_r, while from a rail it settles in the time its amplifier takes to
+# slew. The plant takes that time as a slew of vctrl towards vpark.
+PARK_BAND = 0.025            # V, a count of the band search at 1 GHz/V
+PARK_RUN = 600e-9
+PARK_RISE = 10e-9
+
+PARK_DRIVER_DECK = """park driver from 0 V and from vdd on the filter
+.include {header}
+.include {netlist}
+vdd    vdd  0  {vdd}
+xbias  vdd 0 nbias pbias vpark  bias
+vpe    pump_en 0  0
+vtr    trim 0  0
+xtrim  vdd 0 nbias trim trim ntrim  pump_trim
+vpa    park 0  pwl(0 0 {rise} 0 {rise_end} {vdd})
+xlow   vdd 0 ntrim trim trim trim trim trim trim trim trim pump_en park vctrl_l vpark  pump
+xlpfl  vctrl_l vtune_l 0  lpf
+xhigh  vdd 0 ntrim trim trim trim trim trim trim trim trim pump_en park vctrl_h vpark  pump
+xlpfh  vctrl_h vtune_h 0  lpf
+.ic v(vctrl_l)=0 v(vtune_l)=0 v(xlpfl.zero)=0 v(vctrl_h)={vdd} v(vtune_h)={vdd} v(xlpfh.zero)={vdd}
+.options method=trap
+.control
+set num_threads=1
+tran 0.1n {run} 0 0.5n
+let vpark0 = v(vpark)[0]
+let late = time - {rise}
+let a = vecmax(late * (abs(v(vctrl_l) - vpark0) gt {band}))
+let b = vecmax(late * (abs(v(vtune_l) - vpark0) gt {band}))
+let t_low = (a + b + abs(a - b)) / 2
+let a = vecmax(late * (abs(v(vctrl_h) - vpark0) gt {band}))
+let b = vecmax(late * (abs(v(vtune_h) - vpark0) gt {band}))
+let t_high = (a + b + abs(a - b)) / 2
+echo "park_low_s = $&t_low"
+echo "park_high_s = $&t_high"
+echo "park_vpark = $&vpark0"
+.endc
+.end
+"""
+
+
+def park_slew(low_s, high_s, vpark, vdd, run=PARK_RUN - PARK_RISE):
+    """Slew of vctrl towards vpark, V/s, from the settling times from 0 V and from vdd.
+
+    The slower of the two sides is taken, so the plant parks no sooner than
+    the driver from either rail."""
+    for name, value in (("from 0 V", low_s), ("from vdd", high_s)):
+        if not 0 < value < 0.98 * run:
+            raise BenchError(f"the park driver did not settle {name} within {run * 1e9:.0f} ns "
+                             f"({value * 1e9:.1f} ns)")
+    if not 0 < vpark < vdd:
+        raise BenchError(f"vpark {vpark:.4f} V lies outside 0 to {vdd:.3f} V")
+    return min(vpark / low_s, (vdd - vpark) / high_s)
+
+
+def park_driver(corner):
+    """Slew of the park driver, V/s, and its settling times (from 0 V, from vdd), s."""
+    text = model_fit.run_deck(corner, "model_park_driver", PARK_DRIVER_DECK.format(
+        header=corner.header, netlist=corner.netlist, vdd=corner.vdd, rise=PARK_RISE,
+        rise_end=PARK_RISE + 50e-12, run=PARK_RUN, band=PARK_BAND))
+    values = model_fit.log_values(text, ["park_low_s", "park_high_s", "park_vpark"])
+    times = (values["park_low_s"], values["park_high_s"])
+    return park_slew(*times, values["park_vpark"], corner.vdd), times
 
 
 def model(corner, options):

@@ -119,9 +119,11 @@ below.
 
 1. Reset holds band 4, the amplitude start code, park, the pump off and
    both outputs stopped.
-2. The logic waits at least 256 cycles (2.56 us) for vctrl to park, and
+2. The logic waits at least 40 cycles (0.4 us) for vctrl to park, and
    until the delay-locked line that holds the interpolator's taps reports
-   lock. A line that has not locked 10 us into the wait ends in fail.
+   lock. The pump's park driver holds vctrl at vpark, so vtune lies within
+   a count of vpark 106 ns after park at worst (park_settle, signoff sim
+   pump at ss_hot with temp=-40, 2026-12-23, branch park). A line that has not locked 10 us into the wait ends in fail.
 3. The band search sets each band
    bit from the top, waits 16 cycles and counts reference cycles over 64
    (256 expected, 0.4% a count), then counts the neighbouring band on the
@@ -308,7 +310,7 @@ fail, clk_fail and dll_locked. The sequencer states are coded as follows.
      - Activity
    * - 0
      - START
-     - wait of at least 256 cycles, while vctrl parks, and for the delay-locked line, before every search
+     - wait of at least 40 cycles, while vctrl parks, and for the delay-locked line, before every search
    * - 1
      - SETTLE
      - 16 cycles on a new band before its count
@@ -1216,16 +1218,19 @@ delays move (interp_updn_skew in signoff/pending).
 9 Lock and loss of reference
 ============================
 
-From reset, with vctrl at 0 V, the logic waits 2.56 us for vctrl to park,
+From reset, with vctrl at 0 V, the logic waits 0.4 us for vctrl to park,
 searches the band in four counted steps, closes the loop and declares lock
 after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
-or late, lock comes after 8.76 to 9.17 us (limit 10 us), and the
-loss-of-reference flag rises 105.3 to 108.5 ns after the last reference
-edge (limit 200 ns), both in the clean-clone CI run of 642fcf3 on
-2026-12-23. The waveforms below come from the logic bench's
-loss-of-reference case at tt in the same run, whose record is sampled
-every 5 ns. The reference stops at 9.785 us, lock drops, the pump parks
+or late, lock comes after 6.55 us at tt, 6.96 us at ss_hot and 6.87 us at
+ff_cold (limit 10 us), and the loss-of-reference flag rises 104.0 to
+107.8 ns after the last reference edge (limit 200 ns), both with the park
+driver (signoff sim model at tt, ss_hot and ff_cold, 2026-12-23, branch
+park). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
+wait of 2.56 us that the bias block's divider needed, gave 8.76 to
+9.17 us. The waveforms below come from the logic bench's
+loss-of-reference case at tt in that CI run, whose record is sampled
+every 5 ns, so its relock still follows the wait of 2.56 us. The reference stops at 9.785 us, lock drops, the pump parks
 and both outputs stop within 30 ns, and lor rises at 9.895 us. The
 reference returns at 10.900 us and lor clears at 11.070 us. The logic
 then waits, searches and closes the loop again at 17.235 us, and the
@@ -1233,11 +1238,13 @@ record ends at 17.775 us, before lock is declared.
 
 .. image:: plots/loss_of_reference.png
 
-The return from a loss of reference passes through the start wait of
-2.56 us and waits for the line's locked flag, so the relock after a 1 us
-outage comes 8.50 us after the reference returns instead of 5.93 us
-(logic bench at tt, 2026-12-22, build/signoff/logic_dll), while the lor
-delay is unchanged at 106 ns.
+The return from a loss of reference passes through the start wait and
+waits for the line's locked flag. With the wait at 2.56 us the relock
+after a 1 us outage came 8.50 us after the reference returned instead of
+5.93 us (logic bench at tt, 2026-12-22, build/signoff/logic_dll), while the
+lor delay was unchanged at 106 ns. The wait is now 0.4 us, because the
+pump's park driver holds vctrl at vpark within tens of nanoseconds
+(doc/notes/park-driver.rst).
 
 10 Power
 ========
@@ -1347,6 +1354,15 @@ logic the IP draws 30.9 mW against the 36 mW limit. div2q draws
 6.88 mW against its 7 mW budget now that its latches take their current
 from tail sources, and cml_load, the copy of the first cml_div2's clock
 input that loads Q as that divider loads I, costs 1.79 mW.
+
+The pump's park driver is off while park is low, so the pump's figure in
+lock stands: with park low and vctrl at vdd/2 the pump draws the same
+0.609 mW at tt, 0.443 mW at ss_hot and 0.863 mW at ff_cold with the
+driver as without it (operating points of the pump with the bias block,
+pump_trim and the filter, 2026-12-23, branch park). While park is high,
+from reset through the band and amplitude searches, the driver adds
+0.48 mW at tt, 0.35 mW at ss_hot and 0.66 mW at ff_cold
+(doc/notes/park-driver.rst).
 
 
 11 Area and layout

@@ -160,11 +160,14 @@ outmux, which clears the reference-side enables.
 3 Sequence
 ==========
 
-After reset release the sequencer waits in START for at least 256 clk
-cycles (2.56 us), while vctrl parks, and until the delay-locked line that
-holds the interpolator's taps reports lock on dll_locked. The line is held
-in reset while lor is high and locks within about 0.1 to 0.2 us of lor
-falling, so it is normally locked long before the 256 cycles have passed.
+After reset release the sequencer waits in START for at least 40 clk
+cycles (0.4 us), while vctrl parks, and until the delay-locked line that
+holds the interpolator's taps reports lock on dll_locked. The pump's park
+driver holds vctrl at vpark, so vtune lies within a count of vpark
+within 200 ns of park at every corner (park_settle of the pump bench,
+doc/notes/park-driver.rst). The line is held in reset while lor is high
+and locks within about 0.1 to 0.2 us of lor falling, so it is normally
+locked within the 40 cycles.
 When dll_locked is still low 1000 cycles (10 us) after START was entered,
 the sequence ends in fail. The pump stays parked through the whole wait.
 The sequencer then searches the band. Each search step sets a band, waits 16 cycles and counts reference
@@ -233,7 +236,7 @@ has not advanced for 8 cycles, lor rises and, on the same clock edge, the
 pump is parked and lock cleared, with sel0 falling one cycle later. This is
 about 105 ns after the last reference edge. When the count has advanced on
 16 consecutive cycles, lor falls and the sequencer returns to START. The
-return therefore waits 256 cycles for vctrl to park again and waits for
+return therefore waits 40 cycles for vctrl to park again and waits for
 dll_locked, because the line was held in reset through lor and saw no
 reference edges during the outage.
 
@@ -390,7 +393,7 @@ a few cycles around a change. The sequencer states are coded as follows.
      - Activity
    * - 0
      - START
-     - wait of at least 256 cycles, while vctrl parks, and for dll_locked, after release, before a second search, after a loss of reference and after a loss of dll_locked
+     - wait of at least 40 cycles, while vctrl parks, and for dll_locked, after release, before a second search, after a loss of reference and after a loss of dll_locked
    * - 1
      - SETTLE
      - 16 cycles on a new band before its count
@@ -443,6 +446,23 @@ neighbouring bands differ by 2 or 3 codes, and it stops fb and clk below a
 stop code. Every result marked 8439abe comes from benches/logic.py run at
 that commit on 2026-12-22, which also reran every older case with the
 amplitude search in the sequence.
+
+On 2026-12-23 (branch park) the park driver cut the start wait to 40
+cycles, and tests/cases/model_corners.json was fitted again by signoff sim
+model at tt, ss_hot and ff_cold on the netlists of that day (the file
+before came from 2026-12-21). With it every case passes but
+drift_after_lock, and loss_of_lock, which failed on the older file,
+passes. drift_after_lock fails because the refitted drift of band 4 at
+ss_hot is +33.2 MHz from -40 to 105 C with the tail held, against -8.4 MHz
+in the older file. From the lowest lock point at the cold end (0.406 V)
+the drift takes vctrl below the low vwin flag, and the band steps once. It
+fails the same way with the 256-cycle wait and the old park path, so it
+follows the fit, not the driver. The control-voltage budget at ss_hot does
+not close in the model bench either, with 0.380 V needed below vpark
+against 0.220 V (doc/notes/logic-drift-refit.rst). band_tie now also
+places the bands beside the tie at least 4 counts further off, because the
+refitted band 5 at tt counts 254.5 once band 4 is placed at 254, above
+band 4 and nearer the target than the tie.
 
 .. list-table::
    :header-rows: 1
@@ -572,11 +592,14 @@ amplitude search in the sequence.
        fails and started again
      - pass, no unknown bit (8439abe)
 
-The case lock_cycles gives the cycles of each state of a lock from reset at
-ss_hot (8439abe) against the plan's budget. The clock start counts only
-the reset synchronisers, because the plant's clk runs from the start. The
-start wait is still 256 cycles, and the gain count and the park at the
-predicted lock point are not built yet.
+The case lock_cycles gives the cycles of each state of a lock from reset
+at ss_hot against the plan's budget, from benches/logic.py on 2026-12-23
+(branch park) with the park driver, its 40-cycle start wait and the
+parameter file that the model bench fitted with it (at 8439abe the wait
+was 256 cycles, 904 cycles in all and lock 9.14 us after release). The
+clock start counts only the reset synchronisers, because the plant's clk
+runs from the start. The gain count and the park at the predicted lock
+point are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -588,11 +611,11 @@ predicted lock point are not built yet.
      - State
    * - clock start and synchronisers
      - 12
-     - 2
+     - 3
      -
    * - start wait
      - 40
-     - 256
+     - 40
      - START
    * - band search
      - 320
@@ -618,7 +641,7 @@ predicted lock point are not built yet.
      - 256
      - 256
      - PULL_IN
-   * - total, lock 9.14 us after release
+   * - total, lock 6.90 us after release
      - 890
-     - 904
+     - 689
      -

@@ -9,7 +9,10 @@ current i and the park source are held, so
     x[k+1] = Ad x[k] + Bd (i, vpark),   (Ad, Bd) from expm([[A, B], [0, 0]] h)
 
 with A from the third-order filter and, while park is high, a conductance
-1 / park_r from vctrl to vpark. The VCO advances its phase by f(band,
+1 / park_r from vctrl to vpark. A corner that gives park_slew (V/s) parks
+through the pump's park driver instead: vctrl moves towards vpark at most
+park_slew h a sub-step and is then held there, and the zero node and vtune
+follow it through R1 C1 and R3 C3. The VCO advances its phase by f(band,
 v_tune) h, fb rises every 16 VCO cycles and clk toggles every 32.
 
 The tail current is set by the amplitude code, and the swing a side is
@@ -82,6 +85,8 @@ def check_corner(corner, name="corner"):
     for key in ("icp", "delay_s", "park_r"):
         if not corner[key] > 0:
             raise ValueError(f"{name}: {key} must be positive")
+    if "park_slew" in corner and not corner["park_slew"] > 0:
+        raise ValueError(f"{name}: park_slew must be positive")
     if sorted(corner["icp_trim"]) != ["down", "none", "up"] or \
             not 0 < corner["icp_trim"]["down"] < corner["icp_trim"]["none"] < corner["icp_trim"]["up"]:
         raise ValueError(f"{name}: icp_trim needs down < none < up, all positive")
@@ -153,6 +158,10 @@ class Plant:
         self.vpark = float(corner["vpark"])
 
         self.filters = {park: discrete_filter(corner, self.h, park) for park in (False, True)}
+        # the park driver, when the corner gives its slew
+        self.park_step = corner["park_slew"] * self.h if "park_slew" in corner else None
+        r1, c1, _, r3, c3 = filter_parts(corner)
+        self.follow = (math.exp(-self.h / (r1 * c1)), math.exp(-self.h / (r3 * c3)))
         # Charge reaches the filter at the interpolator's mean tap delay.
         self.delay = max(1, round(float(np.mean(corner["tap_delays_s"])) / self.h))
         self.pipeline = [0.0] * self.delay
@@ -358,8 +367,11 @@ class Plant:
         self.charge += current * self.h
 
         # filter, with the clamps on vctrl
-        a, b = self.filters[bool(self.park)]
-        self.state = a @ self.state + b @ np.array([current, self.vpark])
+        if self.park and self.park_step is not None:
+            self.state = self.driven(self.state)
+        else:
+            a, b = self.filters[bool(self.park)]
+            self.state = a @ self.state + b @ np.array([current, self.vpark])
         self.state[1] = self.clamped(self.state[1])
 
         self.vco_phase = phase_end
@@ -371,6 +383,17 @@ class Plant:
         elif self.dll_since is None:
             self.dll_since = end
         return [(t, name, level) for t, name, level in events if name != "fb"]
+
+    def driven(self, state):
+        """Filter state after a sub-step with vctrl driven towards vpark by the park driver.
+
+        The pump is off while park is high, so the driver alone sets vctrl;
+        the zero node and vtune follow the mean of vctrl over the sub-step."""
+        start = state[1]
+        end = start + min(max(self.vpark - start, -self.park_step), self.park_step)
+        mean = (start + end) / 2
+        return np.array([mean + (state[0] - mean) * self.follow[0], end,
+                         mean + (state[2] - mean) * self.follow[1]])
 
     def run_period(self):
         """Advance by one reference period, returning the ref and clk edges in it."""

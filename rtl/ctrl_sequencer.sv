@@ -40,7 +40,7 @@ module ctrl_sequencer #(
   // ----------------------------------------------------------------------
   // Timing and thresholds, in cycles of clk and counts of the reference
   // ----------------------------------------------------------------------
-  localparam int START_CYCLES   = 256;   // vctrl parks from 0 V through about 0.8 us
+  localparam int START_CYCLES   = 40;    // the pump's park driver parks vtune within 200 ns (park_settle)
   localparam int DLL_CYCLES     = 1000;  // 10 us, far beyond the line's 0.1 to 0.2 us lock
   localparam int SETTLE_CYCLES  = 16;
   localparam int KEPT_CYCLES    = 17;

@@ -6,24 +6,26 @@
 * Rail-to-rail input OTA
 * ----------------------------------------------------------------------
 * An NMOS-pair and a PMOS-pair five-transistor stage sum into out, so one
-* pair or the other has gain across the whole control range.
-.subckt pump_ota vdd vss nbias pbl inp inn out units=1
+* pair or the other has gain across the whole control range. The pairs and
+* their loads have the length lo, 0.5 um unless an instance asks for more
+* gain; the tails stay at the bias diodes' length.
+.subckt pump_ota vdd vss nbias pbl inp inn out units=1 lo=0.5u
 
 * nmos pair
-XN1   n1   inp  tn   vss  sg13_lv_nmos w=2u  l=0.5u m={units}      $ strong inversion widens the output range
-XN2   out  inn  tn   vss  sg13_lv_nmos w=2u  l=0.5u m={units}
-XNT   tn   nbias vss vss  sg13_lv_nmos w=2u  l=0.5u m={units}      $ 20 uA a unit
-XL1   n1   n1   vdd  vdd  sg13_lv_pmos w=4u  l=0.5u m={units}
-XL2   out  n1   vdd  vdd  sg13_lv_pmos w=4u  l=0.5u m={units}
+XN1   n1   inp  tn   vss  sg13_lv_nmos w=2u  l={lo} m={units}      $ strong inversion widens the output range
+XN2   out  inn  tn   vss  sg13_lv_nmos w=2u  l={lo} m={units}
+XNT   tn   nbias vss vss  sg13_lv_nmos w=2u  l=0.5u m={units}      $ 20 uA a unit, as the nbias diode
+XL1   n1   n1   vdd  vdd  sg13_lv_pmos w=4u  l={lo} m={units}
+XL2   out  n1   vdd  vdd  sg13_lv_pmos w=4u  l={lo} m={units}
 
 * pmos pair
 * The bulk is tied to the common source to drop the body effect, which
 * keeps the pair on higher into mid-rail at 1.14 V.
-XP3   p3   inp  tp   tp   sg13_lv_pmos w=4u  l=0.5u m={units}      $ strong inversion widens the output range
-XP4   out  inn  tp   tp   sg13_lv_pmos w=4u  l=0.5u m={units}
-XPT   tp   pbl  vdd  vdd  sg13_lv_pmos w=4u  l=0.5u m={units}      $ 20 uA a unit
-XM3   p3   p3   vss  vss  sg13_lv_nmos w=2u  l=0.5u m={units}
-XM4   out  p3   vss  vss  sg13_lv_nmos w=2u  l=0.5u m={units}
+XP3   p3   inp  tp   tp   sg13_lv_pmos w=4u  l={lo} m={units}      $ strong inversion widens the output range
+XP4   out  inn  tp   tp   sg13_lv_pmos w=4u  l={lo} m={units}
+XPT   tp   pbl  vdd  vdd  sg13_lv_pmos w=4u  l=0.5u m={units}      $ 20 uA a unit, as the pbl diode
+XM3   p3   p3   vss  vss  sg13_lv_nmos w=2u  l={lo} m={units}
+XM4   out  p3   vss  vss  sg13_lv_nmos w=2u  l={lo} m={units}
 .ends pump_ota
 
 * ----------------------------------------------------------------------
@@ -164,8 +166,39 @@ XRH   ghi   ghi   rhi  vdd  sg13_lv_pmos w=8u l=0.13u m=2  $ half of XKH, at hal
 XSH   vdd   rhi   vss  rppd w=0.5u l=8.5u b=0              $ about 0.09 V, high hold near vdd - 0.12 V
 
 * ----------------------------------------------------------------------
-* Park switch
+* Park driver
 * ----------------------------------------------------------------------
-XKN   vctrl park  vpark vss  sg13_lv_nmos w=4u l=0.2u    $ about 1 kohm, small beside R1 of the filter
-XKP   vctrl parkb vpark vdd  sg13_lv_pmos w=8u l=0.2u
+* While park is high XAP, XMP and XMN hold vctrl at vpark with the park
+* switch inside their loop, so neither the switch nor the bias block's
+* 5 kohm divider sits between vpark and the filter. With park low the bias
+* gates, XMS and the switches take the driver off vctrl and off the supply.
+
+* bias gates
+XGN   nbp   park  nbias vss  sg13_lv_nmos w=1u l=0.13u      $ passes nbias, only gates to charge
+XGNO  nbp   parkb vss   vss  sg13_lv_nmos w=1u l=0.13u
+XGP   pbp   parkb pbl   vdd  sg13_lv_pmos w=2u l=0.13u      $ passes pbl, only gates to charge
+XGPO  pbp   park  vdd   vdd  sg13_lv_pmos w=1u l=0.13u
+
+* vctrl sense
+* XAP reads vctrl through a switch of its own, so its input pairs are off
+* vctrl in lock. Capacitance there moves the steering switches' charge
+* split and so the static offset.
+XSN   vs    park  vctrl vss  sg13_lv_nmos w=2u l=0.13u      $ vs follows vctrl at ss and -40 C, 1 um rang there
+XSP   vs    parkb vctrl vdd  sg13_lv_pmos w=2u l=0.13u
+XHN   vs    parkb vpark vss  sg13_lv_nmos w=0.5u l=0.13u    $ holds XAP's input with park low
+XHP   vs    park  vpark vdd  sg13_lv_pmos w=0.5u l=0.13u
+
+* amplifier
+XAP   vdd vss nbp pbp vs vpark pg  pump_ota units=2 lo=2u   $ 40 uA a pair, 2 um pairs and loads for half the offset spread of 0.5 um
+XMS   sm    parkb vdd   vdd  sg13_lv_pmos w=8u l=0.13u m=4  $ opens XMP with park low, as a pull-up on pg would feed XAP's PMOS pair
+XMP   vpd   pg    sm    vdd  sg13_lv_pmos w=8u l=0.5u m=5   $ about 1 mA at full drive, puts pg near XAP's balance point
+XMN   vpd   nbp   vss   vss  sg13_lv_nmos w=2u l=0.5u m=16  $ 320 uA, sinks C1's charge from vdd with XMP still on
+XRZ   pg    pz    vss   rppd w=1u l=3.6u b=0               $ about 1 kohm, zero of XCC in the left half plane
+XCC   pz    vpd   cap_cmim w=36.5u l=36.5u                  $ 2 pF, 1 pF rang at ss and -40 C
+
+* park switch
+* Inside the loop its resistance costs only vpd headroom, and it is no
+* wider than the old park switch, which keeps the static offset.
+XKN   vctrl park  vpd   vss  sg13_lv_nmos w=4u l=0.13u      $ 170 uA with vpd below vdd - 0.3 V
+XKP   vctrl parkb vpd   vdd  sg13_lv_pmos w=8u l=0.13u      $ twice XKN, channel charges nearly cancel as park falls
 .ends pump

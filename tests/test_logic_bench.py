@@ -56,6 +56,8 @@ def test_place_pair_sets_both_counts_and_keeps_the_order():
 
 def test_nearest_band_either_order_and_tie():
     c = tb.corner("tt")
+    # every band 4 counts from the next, so only bands 3 and 4 can be nearest
+    c["band_hz"] = [TARGET * 256 / count for count in (270, 266, 262, 258, 254, 250, 246, 242)]
     c["band_hz"][3] = TARGET * 256 / 258
     c["band_hz"][4] = TARGET * 256 / 255
     assert tb.nearest_band(c) == 4
@@ -149,9 +151,9 @@ def band_entry(corner_name, params=ROOT / "tests" / "cases" / "model_corners.jso
 
 
 def test_band_entry_prints_the_kept_band_and_its_code():
-    # tt counts 257.8 in band 4 and 252.7 in band 5 at vpark, ss_hot 257.2 in band 5
+    # tt counts 259.4 in band 4 and 254.5 in band 5 at vpark, ss_hot 257.4 in band 5
     corners = plant.load_corners(ROOT / "tests" / "cases" / "model_corners.json")
-    for corner_name, band in (("tt", 4), ("ss_hot", 5)):
+    for corner_name, band in (("tt", 5), ("ss_hot", 5)):
         ran = band_entry(corner_name)
         assert ran.returncode == 0, ran.stderr
         assert re.findall(r"^band = (\d+)$", ran.stdout, re.M) == [str(band)]

@@ -117,6 +117,7 @@ def test_clk_is_the_vco_over_64():
 # ----------------------------------------------------------------------
 def test_park_charges_a_single_capacitor_with_park_r_c2():
     c = corner()
+    c.pop("park_slew", None)
     c["filter"] = {"r1": 1e3, "c1": 1e-18, "c2": 100e-12, "r3": 1e3, "c3": 1e-18}
     c["clamp_low"] = 0.0
     p = plant.Plant(c, start_vctrl=0.0)
@@ -127,6 +128,7 @@ def test_park_charges_a_single_capacitor_with_park_r_c2():
 
 def test_park_settles_with_the_slow_filter_mode():
     c = corner()
+    c.pop("park_slew", None)
     p = plant.Plant(c, start_vctrl=c["vpark"] - 0.3)
     r1, c1 = c["filter"]["r1"], c["filter"]["c1"]
     p.run(3e-6)
@@ -137,6 +139,49 @@ def test_park_settles_with_the_slow_filter_mode():
     assert rate == pytest.approx(1 / ((c["park_r"] + r1) * c1), rel=0.05)
     p.run(20e-6)
     assert p.vctrl == pytest.approx(c["vpark"], abs=1e-3)
+
+
+def test_park_driver_slews_to_vpark_and_holds_it():
+    c = corner()
+    c["park_slew"] = 10e6
+    c["clamp_low"] = 0.0
+    p = plant.Plant(c, start_vctrl=0.0)
+    p.run(30e-9)
+    assert p.vctrl == pytest.approx(0.3, abs=0.01)
+    p.run(c["vpark"] / c["park_slew"] + 10e-9)
+    assert p.vctrl == c["vpark"]
+    r3, c3 = c["filter"]["r3"], c["filter"]["c3"]
+    assert p.vtune == pytest.approx(c["vpark"], abs=1e-3 + c["park_slew"] * r3 * c3)
+
+
+def test_park_driver_comes_down_from_the_high_clamp_and_charges_c1():
+    c = corner()
+    c["park_slew"] = 5e6
+    p = plant.Plant(c, start_vctrl=c["clamp_high"])
+    p.run((c["clamp_high"] - c["vpark"]) / c["park_slew"] + 5e-9)
+    assert p.vctrl == c["vpark"]
+    r1, c1 = c["filter"]["r1"], c["filter"]["c1"]
+    # the zero node follows through R1 C1 alone, with vctrl held
+    zero = p.state[0] - c["vpark"]
+    p.run(p.time + r1 * c1)
+    assert p.state[0] - c["vpark"] == pytest.approx(zero * math.exp(-1), rel=0.02)
+
+
+def test_park_driver_leaves_the_closed_loop_alone():
+    c = corner()
+    c["park_slew"] = 10e6
+    p = locked_plant(c)
+    before = p.vctrl
+    p.run(p.time + 100 / plant.F_REF)
+    assert p.vctrl == pytest.approx(before, abs=2e-3)
+
+
+@pytest.mark.parametrize("slew", [0.0, -1e6])
+def test_park_slew_must_be_positive(slew):
+    c = corner()
+    c["park_slew"] = slew
+    with pytest.raises(ValueError, match="park_slew"):
+        plant.check_corner(c)
 
 
 def test_stopped_reference_drives_vctrl_to_the_low_clamp():

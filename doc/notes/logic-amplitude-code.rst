@@ -86,7 +86,10 @@ ff_cold, against 8.37 to 8.48 us on the landed RTL (logic bench, 8439abe,
 the delay-locked line locked at 4.90 us, still within 10 us of the line's
 lock, which is its check. The start wait of 256 cycles is the largest
 step left against the plan's budget of 40, and the margin to 10 us at
-ss_hot is 0.86 us.
+ss_hot is 0.86 us. The park driver has since cut the wait to the plan's
+40 cycles, and lock from reset comes at 6.55 to 6.96 us (signoff sim
+model at tt, ss_hot and ff_cold, 2026-12-23, branch park;
+doc/notes/park-driver.rst).
 
 4 Clock watchdog
 ----------------

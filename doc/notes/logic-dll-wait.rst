@@ -13,7 +13,8 @@ have covered the relock after an outage (the review of the built
 specification and of the next plan, NP-5).
 
 The sequencer now takes dll_locked through a two-flop synchroniser, leaves
-START only when the 256 cycles have passed and the flag is high, and
+START only when the start wait has passed (256 cycles then, 40 since the
+park driver, doc/notes/park-driver.rst) and the flag is high, and
 returns from NO_REF to START. The return therefore also waits for vctrl to
 park again, which NP-6 of the same review asks for. A line that has not
 locked 1000 cycles (10 us) after START was entered ends the sequence in
@@ -33,3 +34,7 @@ returns, against 5.93 us before, because of the start wait (logic bench at
 tt, 2026-12-22). The routed logic's worst setup slack fell from 0.349 ns
 to 0.287 ns and hold slack is 0.108 ns (flow bench, 2026-12-22,
 build/signoff/flow_dll).
+
+With the start wait at 40 cycles (0.4 us) the nominal 200 ns lock of the
+line still falls within the wait, and the four dll cases pass
+(benches/logic.py, 2026-12-23, branch park; doc/notes/park-driver.rst).

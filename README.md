@@ -135,7 +135,7 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | refbuf | vdd vss ref ref_buf | two-inverter reference buffer |
 | pfd | vdd vss ref fb up dn | tri-state detector of two kit flip-flops, an inverter pair on each clock input, symmetric reset NAND without added delay |
 | interp | vdd vss nbias up dn up0..up3 dn0..dn3 | four taps a quarter reference period apart, chains of plain inverters |
-| pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps that steer the units' own tail currents, park switch |
+| pump | vdd vss nbias up0..up3 dn0..dn3 pump_en park vctrl vpark | four 40 uA current-steering units, replica servo, dump buffer, vctrl clamps that steer the units' own tail currents, park driver (a two-stage amplifier holding vctrl at vpark through the park switch while park is high, off while it is low) |
 | pump_trim | vdd vss nbias trim0 trim1 ntrim | the pump's bias at 0.8, 1 or 1.2 of the unit current, set by the logic from the count of the band it keeps |
 | lpf | vctrl vtune vss | passive third-order filter, R1 3.58 kohm, C1 136.6 pF, C2 0.68 pF, R3 1.42 kohm, C3 1 pF |
 | vwin | vdd vss nbias vctrl low high | window comparator, flags below 0.35 V and above vdd - 0.35 V |
@@ -196,7 +196,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | tspc | tspc_div2, cml2cmos | highest input frequency divided |
 | pfd | pfd, refbuf, tspc_div2 | reset overlap, gain sign, skew between the two clock paths with ref through refbuf and fb from tspc_div2 |
 | interp | interp | per-tap pulse transfer for 0.3 to 1 ns pulses, tap spacing |
-| pump | pump | up and down current and match over the control range |
+| pump | pump, bias, pump_trim, lpf | up and down current and match over the control range; park settling time of vctrl and vtune on the filter from 0 V and from vdd |
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
 | spur | bias, refbuf, pfd, interp, pump_trim, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers; with nominal devices, the same run with all four pump units on tap 0 for comparison |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
