@@ -625,8 +625,8 @@ later steps are pending and listed in signoff/pending.
        present code, a heartbeat watched on pclk at all times whose
        fail returns the start code.
      - Logic cases amplitude_floor, clock_stop_after_lock and
-       dead_clock; the floor and start codes are provisional until the
-       code-set tail's bench measures them (vco_hold).
+       dead_clock; the floor and start codes are the code-set tail's 0
+       and 27, and the tail is not in the IP yet (vco_hold).
    * - PR-2
      - An I/Q calibration run while the outputs are not the PLL clock
        cannot see the muxes.

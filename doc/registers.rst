@@ -111,7 +111,7 @@ sequencer acts after release.
      - 4
      - middle of the bank
    * - amp
-     - START_CODE (40)
+     - START_CODE (27)
      - a tail that starts the tank at every corner
    * - park, pump_en
      - 1, 0
@@ -205,10 +205,9 @@ high at FLOOR_CODE or still low at code 63 ends the sequence in fail.
 Every START, the return after a loss of reference included, sets the code
 back to START_CODE, so the band search counts at that code. FAILED does
 the same, because a comparator stuck low would otherwise leave the tail at
-full scale. START_CODE (40) and FLOOR_CODE (12) are parameters of
-kaiden_ctrl and are provisional. The second code-set tail measured 27 and
-0, which the logic takes when that cell enters the IP together with a
-shorter search step, because from 27 its search takes up to 26 steps.
+full scale. START_CODE (27) and FLOOR_CODE (0) are parameters of
+kaiden_ctrl and are the codes of the second code-set tail, which is not in
+the IP yet (see the note on the VCO amplitude set by a code).
 
 The loop is then closed (park low, pump_en high) and the count runs in
 back-to-back windows of 64 cycles. The first window after closing is
@@ -363,7 +362,7 @@ given below.
      - amp_value
      - 5:0
      - RW
-     - 40
+     - 27
      - amplitude code driven while amp_override is set
    * - 0x18
      - amp_override
@@ -375,7 +374,7 @@ given below.
      - amp
      - 13:8
      - RO
-     - 40
+     - 27
      - amplitude code at the port
 Status words cross from clk into pclk, so they lag the logic by up to about
 six pclk cycles. With clk dead they keep their reset values, apart from

@@ -27,11 +27,11 @@ never goes below FLOOR_CODE, because clk is fb divided by 4 and a tank
 that stops takes the logic's clock with it. A comparator that never
 changes sign, high at FLOOR_CODE or low at code 63, ends the sequence in
 FAILED, and FAILED returns the code to START_CODE so that a comparator
-stuck low cannot leave the tail at full scale. START_CODE (40) and
-FLOOR_CODE (12) are parameters of kaiden_ctrl and stay provisional. The
-second code-set tail measured 27 and 0 on its own bench (see the note on
-the VCO amplitude set by a code), and section 5 gives why the logic does
-not take them yet.
+stuck low cannot leave the tail at full scale. START_CODE (27) and
+FLOOR_CODE (0) are parameters of kaiden_ctrl, the codes that the second
+code-set tail measured on its own bench (see the note on the VCO
+amplitude set by a code). That cell is not in the IP yet, so the codes
+drive nothing on the analog top level.
 
 2 Kept band before the close
 ----------------------------
@@ -115,12 +115,14 @@ no clk at all in dead_clock (logic bench, 8439abe, 2026-12-22).
 
 The loop model takes the swing a side as 2/pi of the tail current into
 the tank resistance Q w L, with Q taken in proportion to f, so the
-resistance grows as f squared and neighbouring bands differ by 2 or 3
-codes. The tail is a base of 750 uA and 25 uA a code, scaled by vdd over
-1.2 V, and the set point is half a code below the swing of code 40 at tt
-and 6.4 GHz. These values are placeholders of the same kind as the codes
-and are replaced by the tail's bench figures when it exists. Below a stop
-code (8, or a case's own) the tank stops, and with it fb and clk.
+resistance grows as f squared and neighbouring bands differ by 3 to 5
+codes. The tail follows the code-set tail's DAC, 85 base units and one
+unit a code (23.7 uA of tail a unit), scaled by vdd over 1.2 V, and the
+set point is half a code below the swing of code 27 at tt and 6.4 GHz.
+The cell's own spread over process and temperature is not in the model
+(section 8). The tank runs down to code 0, as the cell does at the floor,
+and a case can set a stop code below which the tank stops, and with it fb
+and clk.
 
 6 Changes to existing cases
 ---------------------------
@@ -150,18 +152,32 @@ its release comes from rst_n alone.
 The second code-set tail flips at code 27 at tt, 53 at ss_hot and 10 at
 ff_cold in the preset bands, and at 8 to 52 at the crossings, so a
 search from code 27 takes up to 26 steps there and 32 at ss_hot in
-band 4 (vco_code runs of 2026-12-23). At 10 cycles of clk a step this is
-up to 2.6 us, against 0.57 us that section 3.4 of the plan gives the kept
-band and the code together. The plant's tank model flips at codes 38,
-44 and 36 in the kept bands of tt, ss_hot and ff_cold (amp_code of
-model/plant.py on tests/cases/model_corners.json), two to four steps from
-START_CODE 40, so lock_time (8.76 to 9.17 us in the clean-clone CI run of
-642fcf3) counts those. Moving START_CODE to 27 on the present plant adds
-5 to 13 steps, and moving the plant to the cell's flips as well adds up
-to 22, and either puts lock_time over 10 us at ss_hot (13 steps are
-1.3 us). The codes, the plant and a shorter step
-therefore change together when the cell enters the IP. A shorter step
-must still let the comparator answer a one-step move downwards, where the
-peak detector's node discharges only through the set point current, and
-the search has not yet been run against the cell.
+band 4 (vco_code runs of 2026-12-23). The logic's own search, run on the
+cell through ngspice's d_cosim, ends on those codes (amp_search bench,
+2026-12-23). The logic now takes the cell's START_CODE 27 and FLOOR_CODE
+0, and the plant's tank follows the cell's DAC: 85 base units and one unit
+a code, with the flip at code 27 at tt and 6.4 GHz. The plant's corners
+differ only in supply, frequency and band, so it flips at codes 26, 34
+and 22 in the bands nearest 6.4 GHz at tt, ss_hot and ff_cold (amp_code of
+model/plant.py on tests/cases/model_corners.json), not at the cell's 53
+and 10.
+
+The park driver cut the start wait from 256 to 40 cycles, which pays for
+the longer search. The table below gives the logic bench's figures for
+the search at 10 cycles of clk a step (benches/logic.py, 2026-12-23, at
+760fd4d with the codes and the plant above). amplitude_longest_search
+weakens the tank at ss_hot until the kept band flips 32 codes above the
+start code, as the cell does at ss_hot in band 4.
+
+========================= ===== ==========
+Case                      Reads Lock (us)
+========================= ===== ==========
+lock_cycles (ss_hot)      8     7.197
+amplitude_longest_search  33    9.710
+========================= ===== ==========
+
+lock_cycles counted 82 cycles in AMPLITUDE, the 2 + 10 r of section 3.
+The longest search leaves 0.29 us of the 10 us. A shorter step, which the
+comparator's answer to a one-step move downwards must allow, is the
+margin still open.
 
