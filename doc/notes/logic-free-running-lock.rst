@@ -28,3 +28,10 @@ at vpark lies within a count of 256 with the pump still dead, and declares
 lock again instead of raising fail. The case stays in the logic bench as a
 listed miss. A lock rule that also needs the detector to be quiet, or a
 check that vctrl moves when the loop closes, is the next step.
+
+With the file fitted again on the netlists of 2026-12-23 (signoff sim model
+at tt, ss_hot and ff_cold, with the park driver) the loss_of_lock case
+passes, because no band then lies within a count of 256 at vpark after
+the pump dies (benches/logic.py, 2026-12-23). The limit itself is
+unchanged: a band that happens to free-run within a count still passes,
+which the lock detector of the trusted-lock step addresses.
