@@ -31,7 +31,6 @@ check that vctrl moves when the loop closes, is the next step.
 
 With the file fitted again on the netlists of 2026-12-23 (signoff sim model
 at tt, ss_hot and ff_cold, with the park driver) the loss_of_lock case
-passes, because no band then lies within a count of 256 at vpark after
-the pump dies (benches/logic.py, 2026-12-23). The limit itself is
-unchanged: a band that happens to free-run within a count still passes,
-which the lock detector of the trusted-lock step addresses.
+passes (benches/logic.py, 2026-12-23). Which band the second search finds
+on that file was not examined. The limit itself is unchanged, because a
+band that happens to free-run within a count still passes the count.
