@@ -44,6 +44,27 @@ FLOOR_BAND    = 0
 FLOOR_SETTLE  = 12e-9
 FLOOR_COUNT   = 10e-9
 
+# code steps in a running tank, timed as ctrl_amplitude steps the code
+# Flip codes of the vco_code runs by process, temperature and supply, each in the band
+# that table_band gives there. At ff 105 C 1.14 V code 8 sits on the threshold and reads
+# low once the tank has settled, so the running tank flips at 9 there.
+FLIP_CODES    = {("tt", 27.0, 1.20): 27, ("ss", 105.0, 1.14): 53, ("ff", -40.0, 1.26): 10,
+                 ("ss", -40.0, 1.14): 52, ("ff", 105.0, 1.14): 9, ("ss", 105.0, 1.26): 51}
+AWAY_CODES    = 4              # a search run starts this many codes from the flip
+CLOCK         = 10e-9          # logic clock period
+SYNC_FLOPS    = 2              # swing_high's synchroniser
+STEP_CYCLES   = 8              # clocks a step, as in ctrl_amplitude
+READ_MARGIN   = 10e-9          # least time from the comparator's last flip to its sample
+STEP_SETTLE   = 80e-9          # from the operating point to the first code edge
+STEP_OBSERVE  = 200e-9         # after the edge of a single step
+EDGE          = 50e-12         # code edge at the inverter inputs
+SETTLE_SHARE  = 0.1            # of the step, for the settling times
+FINAL_WINDOW  = 20e-9          # end of a run taken as the final value
+SMOOTH_SPAN   = 4e-9           # moving mean on the analog nodes, about 26 tank cycles
+STEP_LANES    = 3
+STEP_VECTORS  = ["v(tank_p)", "v(tank_n)", "v(nbias_vco)", "v(swing_high)", "v(xvtail.sense)",
+                 "v(xvtail.ref)"]
+
 CODE_PORTS = ("vdd", "vss", "nbias", "pbias", "tank_p", "tank_n") + tuple(f"amp{bit}" for bit in range(BITS)) + \
              ("swing_high", "nbias_vco")
 CODE_NETS = dict(zip(CODE_PORTS, ("vdd", "0", "nbias", "pbias", "tank_p", "tank_n")
@@ -71,18 +92,25 @@ def code_bits(code):
     return [(int(code) >> bit) & 1 for bit in range(BITS)]
 
 
-def peak_values(t, v, kind):
-    """Interpolated local maxima (kind "max") or minima ("min") of a sampled wave."""
+def peak_points(t, v, kind):
+    """(times, values) of the interpolated local maxima (kind "max") or minima ("min")."""
     v = np.asarray(v, float) if kind == "max" else -np.asarray(v, float)
     t = np.asarray(t, float)
     inner = np.nonzero((v[1:-1] > v[:-2]) & (v[1:-1] >= v[2:]))[0] + 1
-    values = []
+    times, values = [], []
     for index in inner:
         a, b, c = v[index - 1], v[index], v[index + 1]
         bend = a - 2 * b + c
+        shift = 0.5 * (a - c) / bend if bend < 0 else 0.0
+        times.append(t[index] + shift * 0.5 * (t[index + 1] - t[index - 1]))
         values.append(b - 0.125 * (a - c) ** 2 / bend if bend < 0 else b)
     values = np.array(values)
-    return values if kind == "max" else -values
+    return np.array(times), (values if kind == "max" else -values)
+
+
+def peak_values(t, v, kind):
+    """Interpolated local maxima (kind "max") or minima ("min") of a sampled wave."""
+    return peak_points(t, v, kind)[1]
 
 
 def side_swing(data, start, stop):
@@ -200,6 +228,136 @@ def table_band(key, path=None):
     return chosen["band"], chosen["corner"]
 
 
+def known_flip(key):
+    """Flip code of FLIP_CODES at the point of a corner key, or None."""
+    return FLIP_CODES.get((key["process"], round(float(key["temp"]), 3), round(float(key["vdd"]), 3)))
+
+
+def smooth(t, v, span=SMOOTH_SPAN):
+    """(times, values) of v resampled evenly at its median time step and averaged over span,
+    each mean placed at the middle of its span, so the ends lose half a span."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or t.shape != v.shape:
+        raise CodeError("smoothing needs equal arrays of two points or more")
+    step = float(np.median(np.diff(t)))
+    even = np.arange(t[0], t[-1], step)
+    values = np.interp(even, t, v)
+    count = max(1, int(round(span / step)))
+    if count > values.size:
+        raise CodeError(f"a run of {t[-1] - t[0]:g} s is shorter than the span of {span:g} s")
+    kernel = np.ones(count) / count
+    return np.convolve(even, kernel, mode="valid"), np.convolve(values, kernel, mode="valid")
+
+
+def swing_envelope(data, span=SMOOTH_SPAN):
+    """(times, swing a side) cycle by cycle from the peaks of tank_p - tank_n, each a quarter
+    of a peak less the trough around it, averaged over span."""
+    for name in ("time", "v(tank_p)", "v(tank_n)"):
+        if name not in data:
+            raise CodeError(f"waveform lacks {name}")
+    t = np.asarray(data["time"], float)
+    diff = data["v(tank_p)"] - data["v(tank_n)"]
+    high_t, high_v = peak_points(t, diff, "max")
+    low_t, low_v = peak_points(t, diff, "min")
+    if high_t.size < 8 or low_t.size < 8:
+        raise CodeError("fewer than eight tank cycles, so no envelope")
+    keep = (high_t >= low_t[0]) & (high_t <= low_t[-1])
+    times = high_t[keep]
+    swing = 0.25 * (high_v[keep] - np.interp(times, low_t, low_v))
+    count = max(1, int(round(span / float(np.median(np.diff(times))))))
+    kernel = np.ones(count) / count
+    return np.convolve(times, kernel, mode="valid"), np.convolve(swing, kernel, mode="valid")
+
+
+def settle_time(t, v, edge, share=SETTLE_SHARE, window=FINAL_WINDOW):
+    """(seconds from edge until v stays within share of the step of its final value, step),
+    where the step runs from the mean over window before the edge to the mean over the
+    last window of the run. None in place of the seconds when v is still moving at the end:
+    the window before the last must hold the final value to half the share."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    before = v[(t >= edge - window) & (t < edge)]
+    final_from = t[-1] - window
+    final = v[t >= final_from]
+    previous = v[(t >= final_from - window) & (t < final_from)]
+    if before.size < 3 or final.size < 3 or previous.size < 3 or final_from - window <= edge:
+        raise CodeError(f"too few samples around the edge at {edge:g} s or at the end")
+    level = float(np.mean(final))
+    step = level - float(np.mean(before))
+    if abs(float(np.mean(previous)) - level) > 0.5 * share * abs(step):
+        return None, step
+    outside = (t >= edge) & (np.abs(v - level) > share * abs(step))
+    return (float(t[outside][-1]) - edge if np.any(outside) else 0.0), step
+
+
+def last_crossing(t, v, level, start, stop):
+    """Time of the last crossing of level by v, either way, within [start, stop], or None."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    span = (t >= start) & (t <= stop)
+    if np.count_nonzero(span) < 2:
+        raise CodeError(f"too few samples from {start:g} to {stop:g} s")
+    times = np.concatenate([waves.crossings(t[span], v[span], level, "rise"),
+                            waves.crossings(t[span], v[span], level, "fall")])
+    return float(times.max()) if times.size else None
+
+
+def threshold_time(t, v, level, edge, share=SETTLE_SHARE, window=FINAL_WINDOW):
+    """Seconds from edge to the first crossing of level by v, or None when v does not end
+    past level by share of its step, because the crossing of a level that v settles
+    onto is lost in its ripple."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    before = v[(t >= edge - window) & (t < edge)]
+    final = v[t >= t[-1] - window]
+    if before.size < 3 or final.size < 3:
+        raise CodeError(f"too few samples around the edge at {edge:g} s or at the end")
+    start, end = float(np.mean(before)), float(np.mean(final))
+    if (start - level) * (end - level) >= 0 or abs(end - level) < share * abs(end - start):
+        return None
+    after = t >= edge
+    times = waves.crossings(t[after], v[after], level, "rise" if end > start else "fall")
+    return float(times[0]) - edge if times.size else None
+
+
+def search_schedule(flip, direction, cycles=STEP_CYCLES, start=STEP_SETTLE, clock=CLOCK):
+    """[(edge, code), ...] of the logic's search from AWAY_CODES off the flip, the first code
+    from the operating point and each next one cycles clocks after the last: down to the code
+    below the flip, whose low read ends the search (the step back to the flip is not read),
+    or up to the flip."""
+    if direction == "down":
+        codes = list(range(flip + AWAY_CODES, flip - 2, -1))
+    elif direction == "up":
+        codes = list(range(flip - AWAY_CODES, flip + 1))
+    else:
+        raise CodeError(f"direction {direction!r} is not down or up")
+    for code in codes:
+        code_bits(code)
+    return [(0.0, codes[0])] + [(start + index * cycles * clock, code)
+                                 for index, code in enumerate(codes[1:])]
+
+
+def schedule_reads(t, level, schedule, flip, vdd, cycles=STEP_CYCLES, clock=CLOCK, flops=SYNC_FLOPS):
+    """[(code, read, expected, margin)] for every code of a schedule [(edge, code), ...] after
+    the first. The code flop changes the code on a clock edge, the logic acts on the read
+    cycles clocks later, and the read is the synchroniser's second flop, so its first flop
+    samples swing_high (cycles - flops) clocks after the code edge. expected is 1 from the
+    flip code up. margin is the time from swing_high's last mid-rail crossing in the step
+    (from its edge to the next code edge, or to the end of the run) to the sample, or from
+    the edge when it does not cross; it is negative when swing_high still moves after the
+    sample."""
+    t, level = np.asarray(t, float), np.asarray(level, float)
+    if len(schedule) < 2:
+        raise CodeError("a schedule needs two codes or more")
+    reads = []
+    for index, (edge, code) in enumerate(schedule[1:], start=1):
+        sample = edge + (cycles - flops) * clock
+        end = schedule[index + 1][0] if index + 1 < len(schedule) else t[-1]
+        if sample > t[-1]:
+            raise CodeError(f"the run ends before the sample of code {code}")
+        value = int(float(np.interp(sample, t, level)) > vdd / 2)
+        crossing = last_crossing(t, level, vdd / 2, edge, end)
+        reads.append((code, value, int(code >= flip), sample - (edge if crossing is None else crossing)))
+    return reads
+
+
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
@@ -267,6 +425,32 @@ def code_deck(corner, band, codes, stem, run=CODE_RUN):
                   for bit, value in enumerate(code_bits(code))]
         runs.append((alters, f"{stem}_{index}.txt", VECTORS))
     return "\n".join(lines + vm.control_lines(step, run, runs))
+
+
+def schedule_sources(schedule, vdd, edge=EDGE):
+    """amp[5:0] from kit inverters whose inputs follow a schedule [(time, code), ...]."""
+    lines = ["* amp[5:0] from kit inverters, stepped as the logic steps them"]
+    for bit in range(BITS):
+        levels = [(when, 0.0 if code_bits(code)[bit] else vdd) for when, code in schedule]
+        points = [(0.0, levels[0][1])]
+        for when, level in levels[1:]:
+            if level != points[-1][1]:
+                points += [(when, points[-1][1]), (when + edge, level)]
+        text = " ".join(f"{when:.6g} {level:g}" for when, level in points)
+        lines += [f"vamp{bit} amp{bit}_b 0 {f'pwl({text})' if len(points) > 1 else f'{points[0][1]:g}'}",
+                  f"xamp{bit} amp{bit} amp{bit}_b vdd 0 sg13g2_inv_1"]
+    return lines + [""]
+
+
+def step_deck(corner, band, schedule, stop, output):
+    """One band at vpark, the codes of a schedule in a running tank, from the operating point
+    of the first code with a kick."""
+    step = 1.0 / (NOMINAL_HZ * 1.1 * STEPS_A_CYCLE)
+    codes = " ".join(str(code) for _, code in schedule)
+    lines = top(f"kaiden-clock vco amplitude code steps {codes}, band {band}", corner)
+    lines += schedule_sources(schedule, corner.vdd) + oscillator(band, corner.vdd)
+    lines += ["* a charge kick of about 0.3 V starts the tank near its swing", f"ikick tank_n tank_p {KICK}", ""]
+    return "\n".join(lines + vm.control_lines(step, stop, [([], output, STEP_VECTORS)]))
 
 
 def startup_deck(corner, band, code, vectors, output):
@@ -496,6 +680,120 @@ def read_codes(corner, band, codes, stem, run=CODE_RUN):
     return results
 
 
+def run_schedule(corner, band, schedule, stop, stem):
+    output = corner.directory / f"{stem}.txt"
+    output.unlink(missing_ok=True)
+    run_deck(corner, stem, step_deck(corner, band, schedule, stop, output.name))
+    data = read(output)
+    missing = [name for name in STEP_VECTORS if name not in data]
+    if missing:
+        raise CodeError(f"{stem}: waveform lacks {', '.join(missing)}")
+    return data
+
+
+def single_step(corner, band, start, end, flip, offset, stem):
+    """Figures of one code step in a running tank, in seconds from the code edge: swing_high's
+    last mid-rail crossing (output), the first crossing of the comparator's offset by
+    sense - ref (input, see threshold_time), and the settling of the tail gate, the swing and
+    sense - ref with their steps. A settling time is None where the node still moves at the
+    end of the run."""
+    edge = STEP_SETTLE
+    data = run_schedule(corner, band, [(0.0, start), (edge, end)], edge + STEP_OBSERVE, stem)
+    t, vdd = data["time"], corner.vdd
+    level = data["v(swing_high)"]
+    before = int(float(np.mean(level[(t >= edge - FINAL_WINDOW) & (t < edge)])) > vdd / 2)
+    after = int(float(np.mean(level[t >= t[-1] - FINAL_WINDOW])) > vdd / 2)
+    output = last_crossing(t, level, vdd / 2, edge, t[-1])
+    sense_t, sense = smooth(t, data["v(xvtail.sense)"] - data["v(xvtail.ref)"])
+    found = {"start": start, "end": end, "reads": (before, after),
+             "expected": (int(start >= flip), int(end >= flip)),
+             "output_s": None if output is None else output - edge}
+    found["input_s"] = threshold_time(sense_t, sense, offset, edge)
+    found["tail_s"], found["tail_step"] = settle_time(*smooth(t, data["v(nbias_vco)"]), edge)
+    found["swing_s"], found["swing_step"] = settle_time(*swing_envelope(data), edge)
+    found["sense_s"], found["sense_step"] = settle_time(sense_t, sense, edge)
+    return found
+
+
+def search_run(corner, band, flip, direction, cycles, stem):
+    schedule = search_schedule(flip, direction, cycles)
+    stop = schedule[-1][0] + cycles * CLOCK + FINAL_WINDOW
+    data = run_schedule(corner, band, schedule, stop, stem)
+    return schedule_reads(data["time"], data["v(swing_high)"], schedule, flip, corner.vdd, cycles)
+
+
+def nanoseconds(seconds, width=0):
+    return f"{'-':>{width}s}" if seconds is None else f"{seconds * 1e9:{width}.1f}"
+
+
+def step_check(corner, band, flip, part, cycles, lanes):
+    """Single steps across the flip and the logic's search at cycles a step; prints the
+    figures and returns 1 when a code reads wrong or a read has less than READ_MARGIN."""
+    singles = {"flip_down": (flip, flip - 1), "flip_up": (flip - 1, flip)}
+    for start, end in singles.values():
+        code_bits(start), code_bits(end)
+    faults = []
+    offset = comparator_offset(corner) if part in ("all", "single") else None
+    with ThreadPoolExecutor(max_workers=lanes) as pool:
+        steps = {name: pool.submit(single_step, corner, band, start, end, flip, offset, f"vco_step_{name}")
+                 for name, (start, end) in singles.items()} if part in ("all", "single") else {}
+        searches = {direction: pool.submit(search_run, corner, band, flip, direction, cycles,
+                                           f"vco_step_search_{direction}")
+                    for direction in ("down", "up")} if part in ("all", "sequence") else {}
+
+        if steps:
+            print(f"* comparator offset {offset * 1e3:.2f} mV; times in ns from the code edge, "
+                  f"settled to {100 * SETTLE_SHARE:.0f}% of the step")
+            print("* step       codes  reads  output  input  tail  tail_mv  swing  swing_mv  sense  sense_mv")
+        needed = []
+        for name, future in steps.items():
+            found = future.result()
+            reads = found["reads"]
+            print(f"* {name:9s}  {found['start']:2d}>{found['end']:2d}  {reads[0]}>{reads[1]}  "
+                  f"{nanoseconds(found['output_s'], 6)}  {nanoseconds(found['input_s'], 5)}  "
+                  f"{nanoseconds(found['tail_s'], 4)}  {found['tail_step'] * 1e3:7.3f}  "
+                  f"{nanoseconds(found['swing_s'], 5)}  {found['swing_step'] * 1e3:8.3f}  "
+                  f"{nanoseconds(found['sense_s'], 5)}  {found['sense_step'] * 1e3:8.3f}")
+            if reads != found["expected"] or found["output_s"] is None:
+                faults.append(f"{name} reads {reads[0]}>{reads[1]}, not "
+                              f"{found['expected'][0]}>{found['expected'][1]}")
+                continue
+            needed.append(SYNC_FLOPS + int(np.ceil((found["output_s"] + READ_MARGIN) / CLOCK - 1e-9)))
+            for figure in ("output", "input", "tail", "swing", "sense"):
+                if found[f"{figure}_s"] is not None:
+                    print(f"{name}_{figure}_ns = {found[f'{figure}_s'] * 1e9:.1f}")
+                elif figure == "input":
+                    log(f"{name}: sense - ref does not cross the comparator's offset by "
+                        f"{100 * SETTLE_SHARE:.0f}% of its step, so no input time")
+                else:
+                    log(f"{name}: no {figure} time, still moving at the end of the run")
+            if found["input_s"] is not None:
+                print(f"{name}_comparator_ns = {(found['output_s'] - found['input_s']) * 1e9:.1f}")
+        if needed:
+            print(f"single_cycles = {max(needed)}")
+
+        margins = []
+        for direction, future in searches.items():
+            reads = future.result()
+            print(f"* search {direction} at {cycles} clocks a step, sampled {cycles - SYNC_FLOPS} "
+                  f"clocks after each edge: code, read, expected, margin ns")
+            for code, value, expected, margin in reads:
+                print(f"*   {code:2d}  {value}  {expected}  {margin * 1e9:6.1f}")
+                if value != expected:
+                    faults.append(f"search {direction}: code {code} reads {value}, not {expected}")
+                elif margin < READ_MARGIN:
+                    faults.append(f"search {direction}: code {code} read {margin * 1e9:.1f} ns after "
+                                  f"swing_high last flipped, under {READ_MARGIN * 1e9:.0f} ns")
+            margins.append(min(read[3] for read in reads))
+            print(f"search_{direction}_margin_ns = {margins[-1] * 1e9:.1f}")
+        if margins:
+            print(f"margin_ns = {min(margins) * 1e9:.1f}")
+    for text in faults:
+        log(text)
+    print(f"faults = {len(faults)}")
+    return 1 if faults else 0
+
+
 def startup(corner, band, code):
     """Worst device voltage of vco and vco_tail from power-up at the code: (volts, device)."""
     groups = stress_groups(corner.netlist.read_text(errors="replace"))
@@ -534,6 +832,15 @@ def main(argv=None):
     parser.add_argument("--floor", nargs="*", type=int, default=None, metavar="CODE",
                         help="run only the divider chain to fb in band 0 at these codes "
                              "(default: the floor code)")
+    parser.add_argument("--step", nargs="?", const="all", choices=("all", "single", "sequence"),
+                        help="run only code steps in a running tank about the flip: single steps "
+                             "across it, the search at --cycles a step, or all (default)")
+    parser.add_argument("--flip", type=int, default=None,
+                        help="flip code for --step (default: the point's from FLIP_CODES)")
+    parser.add_argument("--cycles", type=int, default=STEP_CYCLES,
+                        help=f"clocks a step of the search for --step (default {STEP_CYCLES})")
+    parser.add_argument("--lanes", type=int, default=STEP_LANES,
+                        help=f"ngspice runs at once for --step (default {STEP_LANES})")
     options = parser.parse_args(argv)
 
     began = time.monotonic()
@@ -546,6 +853,17 @@ def main(argv=None):
         raise CodeError(str(error)) from None
     band, record = table_band(key)
     log(f"band {band}, preset in the tuning table's {record} record")
+    if options.step is not None:
+        flip = options.flip if options.flip is not None else known_flip(key)
+        if flip is None:
+            raise CodeError(f"no flip code known at {key['process']}, {key['temp']:g} C, "
+                            f"{key['vdd']:g} V, so give --flip")
+        if options.cycles <= SYNC_FLOPS or options.lanes < 1:
+            raise CodeError(f"--cycles must exceed {SYNC_FLOPS} and --lanes be 1 or more")
+        log(f"flip code {flip}, search at {options.cycles} clocks a step")
+        status = step_check(corner, band, flip, options.step, options.cycles, options.lanes)
+        log(f"wall time {time.monotonic() - began:.0f} s")
+        return status
 
     # comparator offset at DC, coarse codes, then the codes around the predicted flip
     comparator_mv = 1e3 * comparator_offset(corner)

@@ -185,16 +185,19 @@ amplitude is read. The amplitude code is then searched in that band
 output is therefore final for at least 17 cycles before park falls, and
 the tail code is the one of the band the loop locks in.
 
-The amplitude search starts from the present code and moves it one step
-at a time. Each read of swing_high comes 10 cycles after the last code
-change, which covers the comparator and its two-flop synchroniser. When
-the first read is high, the code steps down until a code reads low and
-then steps back up by one. When it is low, the code steps up until a code
-reads high. The code kept is thus the lowest code that reads high, with the
-code below it read low. The comparator's set point is placed half a
-nominal step below the target swing, so the upper code of the pair is the
-nearer one. AMPLITUDE lasts 2 + 10 r cycles for r reads of the comparator,
-at least two.
+The amplitude search starts from the present code and moves it one step at
+a time. Each read of swing_high comes 8 cycles after the last code change,
+which covers the settling of the tail, the comparator and its two-flop
+synchroniser. The first flop thus samples the comparator 60 ns after the
+code changes, and the slowest answer of the code-set tail came 44 ns after
+the change (see the note on the VCO amplitude set by a code, section 6.1).
+When the first read is high, the code steps down until a code reads low
+and then steps back up by one. When it is low, the code steps up until a
+code reads high. The code kept is thus the lowest code that reads high,
+with the code below it read low. The comparator's set point is placed half
+a nominal step below the target swing, so the upper code of the pair is
+the nearer one. AMPLITUDE lasts 2 + 8 r cycles for r reads of the
+comparator, at least two.
 
 The code never goes below FLOOR_CODE, at which fb must still run in band 0
 at ss, -40 C, 1.14 V, because clk is fb divided by 4. A comparator still
@@ -204,8 +207,8 @@ back to START_CODE, so the band search counts at that code. FAILED does
 the same, because a comparator stuck low would otherwise leave the tail at
 full scale. START_CODE (40) and FLOOR_CODE (12) are parameters of
 kaiden_ctrl and are provisional. The second code-set tail measured 27 and
-0, which the logic takes when that cell enters the IP together with a
-shorter search step, because from 27 its search takes up to 26 steps.
+0, which the logic takes when that cell enters the IP. From 27 its search
+takes up to 26 steps in the preset bands, 2.1 us at 8 cycles a step.
 
 The loop is then closed (park low, pump_en high) and the count runs in
 back-to-back windows of 64 cycles. The first window after closing is
@@ -440,9 +443,9 @@ reference is stopped. It also gives swing_high from a tail current set by
 amp into a tank resistance that grows as the square of the band's
 frequency, so the kept band's code is 39 to 44 at the three corners and
 neighbouring bands differ by 2 or 3 codes, and it stops fb and clk below a
-stop code. Every result marked 8439abe comes from benches/logic.py run at
-that commit on 2026-12-22, which also reran every older case with the
-amplitude search in the sequence.
+stop code. Every result marked steptime comes from benches/logic.py run on
+2026-12-23 on branch steptime (working copy of 036f27c), with the search
+step of 8 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -454,7 +457,7 @@ amplitude search in the sequence.
    * - lock_tt, lock_ss_hot, lock_ff_cold
      - from reset with vctrl at 0 V, band of the table, lock within 10 us,
        PLL clock selected, VCO within 100 ppm
-     - pass, lock 8.76, 9.14 and 9.16 us (8439abe)
+     - pass, lock 8.72, 9.04 and 9.04 us (steptime)
    * - worst_residual_tt, _ss_hot, _ff_cold
      - from 0 V, bands placed for equal count errors on both sides
      - pass
@@ -486,18 +489,18 @@ amplitude search in the sequence.
    * - loss_of_reference
      - reference stopped high in lock, lor, stop select and parked pump
        within 200 ns, relock when the reference returns
-     - pass, lor 111 ns, relock 8.90 us after the reference returns (8439abe)
+     - pass, lor 111 ns, relock 8.86 us after the reference returns (steptime)
    * - dll_slow_start
      - tt, the line locks 5 us after power-up, START held with the pump
        parked and the status DLL bit clear at 4 us, pump enabled only after
        dll_locked, lock within 10 us of it
-     - pass, dll_locked 4.90 us, pump 8.50 us, lock 11.06 us after release (8439abe)
+     - pass, dll_locked 4.90 us, pump 8.46 us, lock 11.02 us after release (steptime)
    * - dll_relock_after_outage
      - tt, 1 us reference outage in lock with the line taking 4 us to relock,
        START held with the pump parked 3 us after lor falls, pump enabled
        only after dll_locked returns, relock
-     - pass, dll_locked 4.18 us, pump 7.78 us, lock 10.34 us after the
-       reference returns (8439abe)
+     - pass, dll_locked 4.18 us, pump 7.74 us, lock 10.29 us after the
+       reference returns (steptime)
    * - dll_never_locks
      - tt, dll_locked never rises, fail after the 10 us wait with no loop
        close, no lock and the DLL bit clear
@@ -505,49 +508,49 @@ amplitude search in the sequence.
    * - dll_loss_in_lock
      - tt, dll_locked low for 0.5 us in lock, lock and PLL select gone and
        the pump parked within 0.1 us, relock from START
-     - pass, relock 8.73 us after the drop (8439abe)
+     - pass, relock 8.69 us after the drop (steptime)
    * - dead_clock
      - no clk, reset outputs and the start code held, fail from the
        watchdog at 5 us, bypass and status over APB
-     - pass, fail 5.02 us after release (8439abe)
+     - pass, fail 5.02 us after release (steptime)
    * - clock_stop_after_lock
      - tt, the tank stops in lock, fail within 5 to 5.1 us of the last clk
        edge, amp back to the start code with fail, reset values on every
        clk-domain output, and still so 1 us after the tank runs again
-     - pass, fail 5.01 us after the last edge (8439abe)
+     - pass, fail 5.01 us after the last edge (steptime)
    * - kept_band_tt
      - tt with band 4 85.3 MHz slow and band 5 36.5 MHz fast (the tuning
        table of the clock-path review, TL-2), band 4 counted last and band
        5 kept, band final 17 cycles or more before park falls, the plant's
        code of band 5 at close
-     - pass, 48 cycles, code 39 (8439abe)
+     - pass, 42 cycles, code 39 (steptime)
    * - kept_band_ss_hot
      - ss_hot as in the parameter file, band 6 counted last and band 5
        kept, with the same checks
-     - pass, 68 cycles, code 44 (8439abe)
+     - pass, 58 cycles, code 44 (steptime)
    * - rail_step_parks
      - tt, 2% drift after lock, one band step from 3 to 4 with park high
        and the pump off before the band changes, band final 17 cycles or
        more before park falls, the plant's code of band 4, relock
-     - pass, 58 cycles, code 41 (8439abe)
+     - pass, 50 cycles, code 41 (steptime)
    * - amplitude_stuck_low, amplitude_stuck_high
      - tt, swing_high held low or high, the code walks to 63 or to the
        floor 12 and the sequence fails without a close, amp back to the
        start code
-     - pass, fail 8.39 and 8.89 us after release (8439abe)
+     - pass, fail 7.90 and 8.31 us after release (steptime)
    * - amplitude_floor
      - tt, a tank four times too strong whose fb stops below code 12, fail
        at the floor with clk running on and no clock fail
-     - pass (8439abe)
+     - pass (steptime)
    * - lock_cycles
      - ss_hot from reset, clk cycles in each state against the plan's lock
        budget, lock within 10 us
-     - pass, see the table below (8439abe)
+     - pass, see the table below (steptime)
    * - rail_during_pull_in
      - flags of 0.4 to 0.5 us in the first window, after it, and across the
        first end of window at which lock could be declared, one close only
        and lock after the last flag
-     - pass, lock 3.2 us after close, 9.40 us after release (8439abe)
+     - pass, lock 3.2 us after close, 9.36 us after release (steptime)
    * - drift_after_lock
      - ss_hot, highest lock point at the cold end, drift_hz of the
        parameter file over 3 us, no band step
@@ -570,10 +573,10 @@ amplitude search in the sequence.
        reset edge on, with no clock, each clock alone, release without clk,
        a second reset in mid-search, and clk stopped until the watchdog
        fails and started again
-     - pass, no unknown bit (8439abe)
+     - pass, no unknown bit (steptime)
 
 The case lock_cycles gives the cycles of each state of a lock from reset at
-ss_hot (8439abe) against the plan's budget. The clock start counts only
+ss_hot (steptime) against the plan's budget. The clock start counts only
 the reset synchronisers, because the plant's clk runs from the start. The
 start wait is still 256 cycles, and the gain count and the park at the
 predicted lock point are not built yet.
@@ -604,7 +607,7 @@ predicted lock point are not built yet.
      - KEPT_BAND
    * - amplitude code (4 steps at ss_hot)
      - 40
-     - 52
+     - 42
      - AMPLITUDE
    * - loop gain counted
      - 204
@@ -618,7 +621,7 @@ predicted lock point are not built yet.
      - 256
      - 256
      - PULL_IN
-   * - total, lock 9.14 us after release
+   * - total, lock 9.04 us after release
      - 890
-     - 904
+     - 894
      -

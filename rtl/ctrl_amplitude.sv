@@ -11,7 +11,7 @@ module ctrl_amplitude #(
   parameter int CODE_BITS   = 6,
   parameter int START_CODE  = 40,
   parameter int FLOOR_CODE  = 12,
-  parameter int STEP_CYCLES = 10
+  parameter int STEP_CYCLES = 8
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -40,6 +40,8 @@ module ctrl_amplitude #(
   logic                 read;
 
   // The comparator passes two flops after the code, and the wait covers them.
+  // Its first flop samples STEP_CYCLES - 2 cycles after the code edge, and
+  // the code-set tail's search bench needs 8 cycles at ss_hot.
   assign read = (wait_count == WAIT_BITS'(STEP_CYCLES - 1));
 
   always_ff @(posedge clk or negedge rst_n)

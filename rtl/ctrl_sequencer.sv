@@ -8,7 +8,7 @@ module ctrl_sequencer #(
   parameter int CODE_BITS   = 6,
   parameter int START_CODE  = 40,
   parameter int FLOOR_CODE  = 12,
-  parameter int STEP_CYCLES = 10
+  parameter int STEP_CYCLES = 8
 ) (
   input  logic                  clk,
   input  logic                  rst_n,

@@ -132,7 +132,7 @@ module kaiden_ctrl #(
     .CODE_BITS   (CODE_BITS),
     .START_CODE  (START_CODE),
     .FLOOR_CODE  (FLOOR_CODE),
-    .STEP_CYCLES (10)
+    .STEP_CYCLES (8)
   ) sequencer (
     .clk           (clk),
     .rst_n         (clk_rst_n),

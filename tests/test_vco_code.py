@@ -204,6 +204,227 @@ def test_code_bits():
 
 
 # ----------------------------------------------------------------------
+# Code steps in a running tank
+# ----------------------------------------------------------------------
+
+def exponential(edge=80e-9, tau=12e-9, start=0.60, step=-2e-3, stop=280e-9, dt=0.1e-9):
+    t = np.arange(0.0, stop, dt)
+    return t, start + step * (1 - np.exp(-np.clip(t - edge, 0.0, None) / tau))
+
+
+def test_settle_time_known():
+    # within 10% of the step after tau ln 10, either way
+    seconds, step = vc.settle_time(*exponential(), 80e-9)
+    assert seconds == pytest.approx(12e-9 * np.log(10), rel=0.01)
+    assert step == pytest.approx(-2e-3, rel=1e-3)
+    seconds, step = vc.settle_time(*exponential(edge=100e-9, tau=24e-9, step=2e-3), 100e-9)
+    assert seconds == pytest.approx(24e-9 * np.log(10), rel=0.01)
+    assert step == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_settle_time_counts_an_overshoot():
+    t, v = exponential()
+    v = v - 0.5e-3 * np.exp(-((t - 150e-9) / 5e-9) ** 2)
+    assert vc.settle_time(t, v, 80e-9)[0] > 150e-9 - 80e-9
+
+
+def test_settle_time_still_moving_is_none():
+    assert vc.settle_time(*exponential(tau=200e-9), 80e-9)[0] is None
+    t, v = exponential()
+    assert vc.settle_time(t, v + np.where(t > 250e-9, 1e-3, 0.0), 80e-9)[0] is None
+
+
+def test_settle_time_short_run_refused():
+    t, v = exponential()
+    with pytest.raises(vc.CodeError, match="too few"):
+        vc.settle_time(t[t >= 80e-9], v[t >= 80e-9], 80e-9)
+    with pytest.raises(vc.CodeError, match="too few"):
+        vc.settle_time(t[t < 110e-9], v[t < 110e-9], 80e-9)
+
+
+def test_smooth_removes_ripple_on_uneven_samples():
+    # tank ripple at 6.1 to 6.7 GHz and its second harmonic, on a time axis with a
+    # breakpoint's finer samples in it
+    t = np.sort(np.concatenate([np.arange(0.0, 40e-9, 2.84e-12), np.linspace(20e-9, 20.1e-9, 40)]))
+    for hz in (6.1e9, 6.4e9, 6.7e9):
+        v = 0.6 + 1e-3 * np.sin(2 * np.pi * hz * t) + 0.5e-3 * np.sin(4 * np.pi * hz * t + 1)
+        times, values = vc.smooth(t, v, 4e-9)
+        assert np.max(np.abs(values - 0.6)) < 2e-5
+        assert times[0] == pytest.approx(2e-9, abs=0.01e-9)
+        assert np.all(np.diff(times) > 0)
+
+
+def test_smooth_keeps_the_step_in_place():
+    t, v = exponential(tau=15e-9)
+    times, values = vc.smooth(t, v, 4e-9)
+    assert vc.settle_time(times, values, 80e-9)[0] == pytest.approx(15e-9 * np.log(10), abs=0.3e-9)
+
+
+def test_smooth_short_run_refused():
+    with pytest.raises(vc.CodeError, match="shorter"):
+        vc.smooth(np.arange(0.0, 2e-9, 0.1e-9), np.zeros(20), 4e-9)
+
+
+def stepped_tank(low=0.2700, high=0.2727, edge=80e-9, tau=15e-9, stop=200e-9, frequency=6.4e9):
+    t = np.arange(0.0, stop, 1.0 / (frequency * 50))
+    side = low + (high - low) * (1 - np.exp(-np.clip(t - edge, 0.0, None) / tau))
+    wave = side * np.sin(2 * np.pi * frequency * t + 0.3)
+    return {"time": t, "v(tank_p)": 1.2 + wave, "v(tank_n)": 1.2 - wave}
+
+
+def test_swing_envelope_settles_as_the_tank():
+    times, swing = vc.swing_envelope(stepped_tank())
+    assert swing[times < 70e-9].mean() == pytest.approx(0.2700, rel=2e-4)
+    seconds, step = vc.settle_time(times, swing, 80e-9)
+    assert step == pytest.approx(0.0027, rel=0.02)
+    assert seconds == pytest.approx(15e-9 * np.log(10), abs=1e-9)
+    times, swing = vc.swing_envelope(stepped_tank(low=0.2727, high=0.2700, tau=30e-9, stop=300e-9))
+    seconds, step = vc.settle_time(times, swing, 80e-9)
+    assert step == pytest.approx(-0.0027, rel=0.02)
+    assert seconds == pytest.approx(30e-9 * np.log(10), abs=1e-9)
+
+
+def test_swing_envelope_missing_refused():
+    data = stepped_tank()
+    del data["v(tank_p)"]
+    with pytest.raises(vc.CodeError, match="tank_p"):
+        vc.swing_envelope(data)
+
+
+def swing_high(edges, stop=280e-9, start=1, vdd=1.2):
+    """swing_high from its start level, toggled at each of the given times."""
+    t = np.arange(0.0, stop, 0.1e-9)
+    level = np.full_like(t, float(start))
+    for when in edges:
+        level = np.where(t >= when, 1.0 - level, level)
+    return t, vdd * level
+
+
+def test_last_crossing():
+    t, level = swing_high([90e-9, 95e-9, 117e-9])
+    assert vc.last_crossing(t, level, 0.6, 80e-9, t[-1]) == pytest.approx(117e-9, abs=0.1e-9)
+    assert vc.last_crossing(t, level, 0.6, 80e-9, 100e-9) == pytest.approx(95e-9, abs=0.1e-9)
+    assert vc.last_crossing(t, level, 0.6, 120e-9, t[-1]) is None
+    with pytest.raises(vc.CodeError, match="too few"):
+        vc.last_crossing(t, level, 0.6, 300e-9, 310e-9)
+
+
+def test_threshold_time_first_crossing():
+    # a step of -2 mV from 0.600 V through 0.599 V: tau ln 2 after the edge, either way
+    t, v = exponential()
+    assert vc.threshold_time(t, v, 0.599, 80e-9) == pytest.approx(12e-9 * np.log(2), rel=0.01)
+    t, v = exponential(start=0.598, step=2e-3, tau=20e-9)
+    assert vc.threshold_time(t, v, 0.5995, 80e-9) == pytest.approx(20e-9 * np.log(4), rel=0.01)
+    # ripple that crosses the level again later does not move the first crossing
+    t, v = exponential()
+    v = v + 0.3e-3 * np.exp(-((t - 150e-9) / 3e-9) ** 2)
+    assert vc.threshold_time(t, v, 0.599, 80e-9) == pytest.approx(12e-9 * np.log(2), rel=0.01)
+
+
+def test_threshold_time_level_at_the_end_is_none():
+    # a level that the step ends on, or short of, or one already passed gives no time
+    t, v = exponential()
+    assert vc.threshold_time(t, v, 0.5981, 80e-9) is None
+    assert vc.threshold_time(t, v, 0.5975, 80e-9) is None
+    assert vc.threshold_time(t, v, 0.6005, 80e-9) is None
+    with pytest.raises(vc.CodeError, match="too few"):
+        vc.threshold_time(t[t >= 80e-9], v[t >= 80e-9], 0.599, 80e-9)
+
+
+def test_search_schedule_down_ends_below_the_flip():
+    # the logic steps back to the flip without reading it, so the run ends below it
+    down = vc.search_schedule(27, "down", cycles=6)
+    assert [code for _, code in down] == [31, 30, 29, 28, 27, 26]
+    assert [edge for edge, _ in down] == pytest.approx([0.0, 80e-9, 140e-9, 200e-9, 260e-9, 320e-9])
+
+
+def test_search_schedule_up_ends_at_the_flip():
+    up = vc.search_schedule(10, "up", cycles=8)
+    assert [code for _, code in up] == [6, 7, 8, 9, 10]
+    assert up[-1][0] == pytest.approx(80e-9 + 3 * 80e-9)
+
+
+def test_search_schedule_refused():
+    with pytest.raises(vc.CodeError, match="sideways"):
+        vc.search_schedule(27, "sideways")
+    with pytest.raises(vc.CodeError, match="outside"):
+        vc.search_schedule(61, "down")
+    with pytest.raises(vc.CodeError, match="outside"):
+        vc.search_schedule(2, "up")
+
+
+def test_schedule_sources_bits_and_edges():
+    lines = vc.schedule_sources([(0.0, 27), (80e-9, 26)], 1.2)
+    assert "vamp0 amp0_b 0 pwl(0 0 8e-08 0 8.005e-08 1.2)" in lines
+    assert "vamp1 amp1_b 0 0" in lines
+    assert "vamp2 amp2_b 0 1.2" in lines
+    assert "vamp4 amp4_b 0 0" in lines
+    assert "vamp5 amp5_b 0 1.2" in lines
+    assert lines.count("xamp3 amp3 amp3_b vdd 0 sg13g2_inv_1") == 1
+
+
+def test_schedule_reads_sample_two_flops_early():
+    # at 6 clocks a step the first flop samples 4 clocks, 40 ns, after each code edge
+    schedule = vc.search_schedule(27, "down", cycles=6)
+    low_at = schedule[5][0] + 25e-9
+    t, level = swing_high([low_at], stop=schedule[-1][0] + 80e-9)
+    reads = vc.schedule_reads(t, level, schedule, 27, 1.2, cycles=6)
+    assert [read[:3] for read in reads] == [(30, 1, 1), (29, 1, 1), (28, 1, 1), (27, 1, 1), (26, 0, 0)]
+    assert reads[0][3] == pytest.approx(40e-9, abs=0.2e-9)
+    assert reads[4][3] == pytest.approx(15e-9, abs=0.2e-9)
+    # at 10 clocks the same flip is read 80 ns after the edge
+    schedule = vc.search_schedule(27, "down", cycles=10)
+    t, level = swing_high([schedule[5][0] + 25e-9], stop=schedule[-1][0] + 120e-9)
+    assert vc.schedule_reads(t, level, schedule, 27, 1.2, cycles=10)[4][3] == pytest.approx(55e-9, abs=0.2e-9)
+
+
+def test_schedule_reads_up_search():
+    schedule = vc.search_schedule(10, "up", cycles=5)
+    t, level = swing_high([schedule[-1][0] + 18e-9], stop=schedule[-1][0] + 70e-9, start=0)
+    reads = vc.schedule_reads(t, level, schedule, 10, 1.2, cycles=5)
+    assert [read[:3] for read in reads] == [(7, 0, 0), (8, 0, 0), (9, 0, 0), (10, 1, 1)]
+    assert reads[-1][3] == pytest.approx(12e-9, abs=0.2e-9)
+
+
+def test_schedule_reads_late_comparator_reads_wrong():
+    schedule = vc.search_schedule(27, "down", cycles=6)
+    t, level = swing_high([schedule[5][0] + 45e-9], stop=schedule[-1][0] + 80e-9)
+    reads = vc.schedule_reads(t, level, schedule, 27, 1.2, cycles=6)
+    assert reads[4][:3] == (26, 1, 0)
+    assert reads[4][3] == pytest.approx(-5e-9, abs=0.2e-9)
+
+
+def test_schedule_reads_flip_after_the_sample_counts_within_the_step():
+    # a flip back after the sample but before the next code edge leaves a negative margin
+    schedule = vc.search_schedule(27, "down", cycles=6)
+    t, level = swing_high([schedule[2][0] + 45e-9, schedule[2][0] + 50e-9], stop=schedule[-1][0] + 80e-9)
+    reads = vc.schedule_reads(t, level, schedule, 27, 1.2, cycles=6)
+    assert reads[1][:3] == (29, 1, 1)
+    assert reads[1][3] == pytest.approx(-10e-9, abs=0.2e-9)
+    assert reads[0][3] == pytest.approx(40e-9, abs=0.2e-9)
+
+
+def test_schedule_reads_refused():
+    schedule = vc.search_schedule(27, "up", cycles=6)
+    t, level = swing_high([], stop=schedule[-1][0] + 20e-9, start=0)
+    with pytest.raises(vc.CodeError, match="ends before"):
+        vc.schedule_reads(t, level, schedule, 27, 1.2, cycles=6)
+    with pytest.raises(vc.CodeError, match="two codes"):
+        vc.schedule_reads(t, level, schedule[:1], 27, 1.2)
+
+
+def test_known_flip_at_the_six_points():
+    records = {record["corner"]: record for record in json.loads(TUNING.read_text())["corners"]}
+    assert vc.known_flip(key_of(records["tt"])) == 27
+    assert vc.known_flip(key_of(records["ss_hot"])) == 53
+    assert vc.known_flip(key_of(records["ff_cold"])) == 10
+    assert vc.known_flip(key_of(records["ss_hot"], temp=-40.0)) == 52
+    assert vc.known_flip(key_of(records["ff_cold"], temp=105.0, vdd=1.14)) == 9
+    assert vc.known_flip(key_of(records["ss_hot"], vdd=1.26)) == 51
+    assert vc.known_flip(key_of(records["tt"], vdd=1.26)) is None
+
+
+# ----------------------------------------------------------------------
 # Drift and band
 # ----------------------------------------------------------------------
 

@@ -145,20 +145,22 @@ its release comes from rst_n alone.
 -----------------------------------
 
 The second code-set tail flips at code 27 at tt, 53 at ss_hot and 10 at
-ff_cold in the preset bands, and at 8 to 52 at the crossings, so a
-search from code 27 takes up to 26 steps there and 32 at ss_hot in
-band 4 (vco_code runs of 2026-12-23). At 10 cycles of clk a step this is
-up to 2.6 us, against 0.57 us that section 3.4 of the plan gives the kept
-band and the code together. The plant's tank model flips at codes 38,
-44 and 36 in the kept bands of tt, ss_hot and ff_cold (amp_code of
+ff_cold in the preset bands, and at 8 to 52 at the crossings, so a search
+from code 27 takes up to 26 steps there and 32 at ss_hot in band 4
+(vco_code runs of 2026-12-23). At 8 cycles of clk a step this is up to
+2.1 us, against 0.57 us that section 3.4 of the plan gives the kept band
+and the code together. The plant's tank model flips at codes 38, 44 and
+36 in the kept bands of tt, ss_hot and ff_cold (amp_code of
 model/plant.py on tests/cases/model_corners.json), two to four steps from
 START_CODE 40, so lock_time (8.76 to 9.17 us in the clean-clone CI run of
 642fcf3) counts those. Moving START_CODE to 27 on the present plant adds
 5 to 13 steps, and moving the plant to the cell's flips as well adds up
 to 22, and either puts lock_time over 10 us at ss_hot (13 steps are
-1.3 us). The codes, the plant and a shorter step
-therefore change together when the cell enters the IP. A shorter step
-must still let the comparator answer a one-step move downwards, where the
-peak detector's node discharges only through the set point current, and
-the search has not yet been run against the cell.
+1.04 us). The codes and the plant therefore change together when the cell
+enters the IP. The step was shortened from 10 to 8 cycles after the
+search was run against the cell in a running tank. At 8 cycles every read
+came at least 18 ns after the comparator settled at tt, ss_hot and
+ff_cold, while at 7 cycles the one-step move down to code 52 at ss_hot
+was read with 8.6 ns to spare (see the note on the VCO amplitude set by a
+code, section 6.1).
 

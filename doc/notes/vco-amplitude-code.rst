@@ -60,8 +60,8 @@ A higher code gives more tail current, and one code step is 1/(85 +
 code) of the DAC current, from 1.2% at code 0 to 0.7% at code 63. Each
 unit's PMOS switch is on with its gate low, behind a kit inverter on
 each bit, and works as a cascode of its units. The tail gate sits behind
-XRF (1 kohm) and XCF (10 pF), so a code step settles well within one
-search step of 100 ns (section 7).
+XRF (1 kohm) and XCF (10 pF), which with the diode give a code step a
+time constant of 11 to 16 ns and set the search step (section 6.1).
 
 1.3 Set point and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -91,23 +91,33 @@ outside CI. The top level and every sign-off bench still use vco_bias
 with its parked calibration and its park port, and the sign-off
 configuration does not hold vco_tail. Its own configuration
 (benches/vco_tail.toml) lies outside signoff/, so CI's sign-off does not
-read it, and make vco-tail runs its vco_code bench at tt. The vco_floor
-bench in the same configuration is run with signoff sim by name. The two
-testbenches are listed in the table below.
+read it, and make vco-tail runs its vco_code bench at tt. The vco_floor,
+vco_step and vco_search benches in the same configuration are run with
+signoff sim by name. The four testbenches are listed in the table below.
 
-========= ================================ ===========================================
-Bench     Cells                            Figures
-========= ================================ ===========================================
-vco_code  bias, vco_tail, vco, div2q       preset band at vpark: swing a side at each
-                                           static code around the comparator's flip,
-                                           flip code, largest step, swing at the flip
-                                           against 0.275 V, comparator offset at DC,
-                                           tail gate drift with the code held, device
-                                           voltage from rest at the start code
-vco_floor bias, vco_tail, vco, div2q,      the chain from div2q to fb driven by the
-          cml_div2, cml_load, cml2cmos,    VCO in band 0 at the floor code, with the
-          tspc_div2                        tank swinging at least 0.05 V a side
-========= ================================ ===========================================
+========== ================================ ===========================================
+Bench      Cells                            Figures
+========== ================================ ===========================================
+vco_code   bias, vco_tail, vco, div2q       preset band at vpark: swing a side at each
+                                            static code around the comparator's flip,
+                                            flip code, largest step, swing at the flip
+                                            against 0.275 V, comparator offset at DC,
+                                            tail gate drift with the code held, device
+                                            voltage from rest at the start code
+vco_floor  bias, vco_tail, vco, div2q,      the chain from div2q to fb driven by the
+           cml_div2, cml_load, cml2cmos,    VCO in band 0 at the floor code, with the
+           tspc_div2                        tank swinging at least 0.05 V a side
+vco_step   bias, vco_tail, vco, div2q       preset band at vpark, tank running: one
+                                            code step each way across the flip, with
+                                            the times of swing_high and of sense - ref
+                                            through the comparator's offset, and the
+                                            settling of the tail gate, swing and sense
+vco_search bias, vco_tail, vco, div2q       the logic's search from four codes either
+                                            side of the flip at step_cycles a step (8
+                                            unless -D gives another), each read taken
+                                            as the synchroniser's first flop takes it,
+                                            failing below 10 ns of margin
+========== ================================ ===========================================
 
 The flip code now falls between 8 and 53 at the three corners and the
 three crossings in their preset bands (6 to 59 with the neighbouring
@@ -115,12 +125,13 @@ bands at the two ends), with a step of at most 1.19%, and the base alone
 runs the divider chain at ss, -40 C, 1.14 V in band 0. These faults
 remain:
 
-- The swing at the flip code is 9.8% low at ff, 105 C, 1.14 V and 5.6%
-  high at ss, 105 C, 1.26 V, from the comparator, which is unchanged
-  (section 5).
+- The swing at the flip code is 9.8% low at ff, 105 C, 1.14 V (9.0% at
+  code 9, where the running tank flips, section 6.1) and 5.6% high at
+  ss, 105 C, 1.26 V, from the comparator, which is unchanged (section 5).
 - The search walks from the start code to the flip one step at a time,
-  up to 26 steps in the preset bands and 32 at ss_hot in band 4, against
-  the lock budget's four steps (section 6).
+  up to 26 steps in the preset bands and 32 at ss_hot in band 4. At the
+  logic's 80 ns a step that is 2.1 and 2.6 us, against the 0.4 us of the
+  lock budget (sections 6 and 6.1).
 - The logic's parameters are still the provisional START_CODE 40 and
   FLOOR_CODE 12. This cell needs 27 and 0 (section 6).
 
@@ -152,9 +163,9 @@ XRP 2 kohm, XCS 30 pF         2.4 MHz on the unit gates. The resistor's own
 Switches, PMOS, gate low = on cascodes of their units, kept from the first
                               attempt
 Tail diode XMDD, 9 units      kept from the first attempt
-XRF 1 kohm, XCF 10 pF         settles within a 100 ns search step, with a
-                              fifth of the first attempt's resistor noise
-                              power
+XRF 1 kohm, XCF 10 pF         a code step within 10% in 27 to 41 ns, inside
+                              the 80 ns search step, with a fifth of the
+                              first attempt's resistor noise power
 Comparator and set point      unchanged from the first attempt
 ============================= =================================================
 
@@ -361,8 +372,8 @@ ss, 105 C, 1.26   5    1.462              0.235
 The logic searches from the start code one step at a time. From code 27
 the search reaches the flip in 26 steps at ss_hot and 19 at ff, 105 C,
 1.14 V in their preset bands, and in 32 at ss_hot in band 4, up to
-3.2 us at 100 ns a step, while the lock budget of the architecture
-allows four steps (0.4 us). Even a reference that gave
+2.6 us at 80 ns a step (section 6.1), while the lock budget of the
+architecture allows 0.4 us for the code. Even a reference that gave
 the same current at every point would leave a need that spreads by
 1.37, and at steps of about 2% the flips would then span about 16 codes,
 so the farthest flip lies at least 8 steps from any start code. The
@@ -372,6 +383,134 @@ budget, not the cell, has to change. The logic's parameters START_CODE
 and 45, give about 1.58 V at ff_cold in band 7, but a floor of 12 would
 stop the search above the flip at ff_cold (10) and at ff, 105 C, 1.14 V
 (8).
+
+6.1 Step time
+~~~~~~~~~~~~~
+
+The logic changes the code from a flop on a clock edge and acts on the
+comparator STEP_CYCLES cycles of 10 ns later, through a two-flop
+synchroniser, so the first flop samples swing_high STEP_CYCLES - 2
+cycles after the code changes. Two benches time this in a running tank
+in the preset band at vpark, with the code bits driven by kit inverters.
+vco_step starts from the operating point at one code with a charge
+kick, steps the code across the flip after 80 ns and runs 200 ns more.
+vco_search walks the code as the logic does, from four codes above the
+flip down to the code below it, and from four codes below up to the
+flip, one code every STEP_CYCLES cycles, and samples swing_high where the
+first flop would. The margin of a read is the time from swing_high's last
+crossing of mid-rail within the step to the sample.
+
+The table below gives the single steps, in ns from the code edge. Input
+is the time at which sense - ref, averaged over 4 ns, first crosses the
+comparator's offset at DC, and comparator is the time from there to the
+fall or rise of swing_high. Tail and swing are the times after which the
+tail gate and the swing a side stay within 10% of their step. Threshold
+is the height of the comparator's offset above sense - ref at the lower
+code, in percent of the step between the two codes. Each point is
+signoff sim benches/vco_tail.toml vco_step (2026-12-23, branch steptime,
+working copy of 036f27c), with --corner tt, ss_hot, ff_cold, and
+ff_cold --at temp=105 --at vdd=1.14 for the crossing.
+
+================= ======= ========== ===== ========== ==== ===== =========
+Point             Step    swing_high Input Comparator Tail Swing Threshold
+                          (ns)       (ns)  (ns)       (ns) (ns)  (%)
+================= ======= ========== ===== ========== ==== ===== =========
+tt                27 > 26 18.4       14.4  3.9        35.2 35.8  47
+tt                26 > 27 21.9       12.0  10.0       34.2 33.5  47
+ss_hot            53 > 52 43.8       41.4  2.4        41.4 42.7  12
+ss_hot            52 > 53 12.2       3.4   8.8        40.3 39.4  9
+ff_cold           10 > 9  24.2       15.3  8.9        29.8 30.3  39
+ff_cold           9 > 10  9.8        6.9   2.9        27.0 27.1  39
+ff, 105 C, 1.14   9 > 8   50.9                        33.7 34.3  0
+ff, 105 C, 1.14   8 > 9   5.3                         32.6 32.9  0
+================= ======= ========== ===== ========== ==== ===== =========
+
+The tail gate follows a code step with a single time constant of 11 to
+16 ns (13 ns at tt, fitted to the runs above), which is XCF times XRF and
+the diode's 1/gm, and the swing and sense - ref follow it within 1 to
+3 ns. The comparator adds 2.4 to 10.0 ns. A read across the flip is
+therefore slow when the threshold lies close to the code the step goes
+to. At ss_hot it lies 9 to 12% of a step above code 52, so the step from
+53 to 52 crosses it only at 41 ns, near the tail's 90% point, and
+swing_high falls at 44 ns. At ff, 105 C, 1.14 V code 8 sits on the
+threshold itself (sense - ref within 0.03 mV of the offset), so no input
+time is given there. Code 8 reads low once the tank has settled, and the
+flip in a running tank is 9 there, at 0.2502 V a side (9.0% low), not
+the 8 of section 5. The confirming read of vco_code at 50 ns came while
+swing_high was still high from the start at the operating point, where
+the tail gate starts about half a step to a step above its running
+value.
+
+The search at a few step lengths gave the least margins in the table
+below, in ns, with the code read across the flip. The codes away from the
+flip read right with the whole time to the sample at every point. Each
+row is signoff sim benches/vco_tail.toml vco_search -D step_cycles=N
+(2026-12-23, branch steptime, working copy of 036f27c). The row of the
+crossing came from a scratch configuration that gave the bench the flip
+code 9, which FLIP_CODES now holds.
+
+================= ====== ====== ============ ============ ======
+Point             Cycles Sample Down: code,  Up: code,    Result
+                         (ns)   margin (ns)  margin (ns)
+================= ====== ====== ============ ============ ======
+tt                6      40     26, 22.3     27, 18.5     pass
+tt                8      60     26, 42.4     27, 38.4     pass
+ss_hot            7      50     52, 8.6      53, 37.5     fail
+ss_hot            8      60     52, 18.4     53, 47.5     pass
+ff_cold           6      40     9, 16.6      10, 30.4     pass
+ff_cold           8      60     9, 36.4      10, 50.4     pass
+ff, 105 C, 1.14   8      60     8, 12.7      9, 55.5      pass
+================= ====== ====== ============ ============ ======
+
+Eight cycles (80 ns) is therefore the shortest step at which every read
+was right with at least 10 ns to spare at the three corners and at ff,
+105 C, 1.14 V, and STEP_CYCLES is 8. Six cycles would serve tt and
+ff_cold. At ff, 105 C, 1.14 V, where code 8 sits on the threshold, the
+single step from a settled code 9 read code 8 low only at 50.9 ns, which
+would leave 9.1 ns at 8 cycles. The search from code 27 then takes up to
+2.1 us in the preset bands (26 steps) and 2.6 us at ss_hot in band 4 (32
+steps).
+
+The tail filter sets the step. Of the 44 ns of the slowest read, 41 ns
+pass before the comparator's input reaches its threshold and 2.4 ns in
+the comparator, and the comparator's largest delay, 10.0 ns at tt, is
+under a third of the tail's 34 ns there. The table below gives the tail
+gate's step from code 26 to 27 and the tail current noise at tt with XRF
+and XCF changed, in direct ngspice runs of 2026-12-23 on the netlist of
+the vco_step tt run (branch steptime), with the tank held at vdd. The
+step comes 100 ns after the operating point, and the noise deck gives
+the figures of section 7 for the cell as it is. The cell itself was not
+changed.
+
+======================= ==== ============ =============== ========
+Tail gate filter        Tau  Within 10%   Noise at 1, 10, rms 1 to
+                        (ns) of step (ns) 100 MHz (pA/    100 MHz
+                                          sqrt(Hz))       (uA)
+======================= ==== ============ =============== ========
+XRF 1 kohm, XCF 10 pF   14.5 34           323, 106, 21    0.67
+XRF 1 kohm, XCF 5 pF    7.4  18           325, 134, 28    0.82
+XRF 0.5 kohm, XCF 10 pF 9.4  23           317, 113, 23    0.71
+XRF 0.5 kohm, XCF 5 pF  4.8  12           318, 130, 32    0.84
+======================= ==== ============ =============== ========
+
+With the cell's filter this deck settles within 5% of the step in 42 ns
+and overshoots by 1%, less than the deck of section 7 gave.
+
+Scaled by the time constant, the slowest read at ss_hot would come at
+about 24 ns with XCF at 5 pF and at about 29 ns with XRF at 0.5 kohm, so
+either would allow 6 cycles, the second with about 11 ns to spare.
+Halving XCF costs 26% more tail noise at 10 MHz and 21% more rms over 1
+to 100 MHz, and halving XRF 7% and 5%, with the noise at 1 MHz within
+2%. Two cycles a step save 0.5 us over 26 steps, which is not enough to
+bring the search within the budget.
+
+The read time across the flip depends on where the comparator's
+threshold falls within the step, and under mismatch of the comparator
+(section 5) it can fall anywhere. A threshold closer to a code than at
+ss_hot gives a later read than 44 ns, and a read taken too early is
+wrong by one code. The search then keeps the code next to the flip on
+the side it came from, whose swing lies within one step of the set
+point.
 
 7 Drift, noise and power
 ------------------------
