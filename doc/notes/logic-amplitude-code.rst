@@ -56,8 +56,8 @@ close.
 --------
 
 Each step of the sequence costs the cycles of clk given below. A search
-with r reads of the comparator takes 2 + 10 r cycles, the first read at
-the present code, so a code 4 steps from the start costs 52 cycles.
+with r reads of the comparator takes 2 + 8 r cycles, the first read at
+the present code, so a code 4 steps from the start costs 42 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -70,26 +70,27 @@ the present code, so a code 4 steps from the start costs 52 cycles.
      - 17
      - band output final for 16 cycles before the first read
    * - first read of the comparator
-     - 11
+     - 9
      - entry and STEP_CYCLES
    * - each further read
-     - 10
+     - 8
      - STEP_CYCLES, comparator and synchroniser
    * - loop close after the last read
      - 1
      - done flag to the sequencer
 
-With the plant's codes (39 to 44 in the kept bands of the three corners),
-lock from reset came at 8.76 us at tt, 9.14 us at ss_hot and 9.16 us at
+With the first plant's codes (39 to 44 in the kept bands of the three
+corners) and 10 cycles a step, lock from reset came at 8.76 us at tt, 9.14 us at ss_hot and 9.16 us at
 ff_cold, against 8.37 to 8.48 us on the landed RTL (logic bench, 8439abe,
 2026-12-22). The case dll_slow_start now locks 11.06 us after release with
 the delay-locked line locked at 4.90 us, still within 10 us of the line's
 lock, which is its check. The start wait of 256 cycles is the largest
 step left against the plan's budget of 40, and the margin to 10 us at
 ss_hot is 0.86 us. The park driver has since cut the wait to the plan's
-40 cycles, and lock from reset comes at 6.55 to 6.96 us (signoff sim
-model at tt, ss_hot and ff_cold, 2026-12-23, branch park;
-doc/notes/park-driver.rst).
+40 cycles, and lock from reset came at 6.55 to 6.96 us with the first
+plant's codes (signoff sim model at tt, ss_hot and ff_cold, 2026-12-23,
+branch park; doc/notes/park-driver.rst). Section 8 gives the figures with
+the code-set tail's codes and 8 cycles a step.
 
 4 Clock watchdog
 ----------------
@@ -163,21 +164,23 @@ model/plant.py on tests/cases/model_corners.json), not at the cell's 53
 and 10.
 
 The park driver cut the start wait from 256 to 40 cycles, which pays for
-the longer search. The table below gives the logic bench's figures for
-the search at 10 cycles of clk a step (benches/logic.py, 2026-12-23, at
-760fd4d with the codes and the plant above). amplitude_longest_search
-weakens the tank at ss_hot until the kept band flips 32 codes above the
-start code, as the cell does at ss_hot in band 4.
+the longer search, and the step is 8 cycles of clk. At 8 cycles every
+read of the cell's search in a running tank came at least 18 ns after the
+comparator had settled at tt, ss_hot and ff_cold, while at 7 cycles the
+one-step move down to code 52 at ss_hot left 8.6 ns (see the note on the
+VCO amplitude set by a code, section 6.1). The table below gives the
+logic bench's figures (benches/logic.py, 2026-12-23, on the merge of the
+park driver, the codes and plant above and the 8-cycle step).
+amplitude_longest_search weakens the tank at ss_hot until the kept band
+flips 32 codes above the start code, as the cell does at ss_hot in band 4.
 
 ========================= ===== ==========
 Case                      Reads Lock (us)
 ========================= ===== ==========
-lock_cycles (ss_hot)      8     7.197
-amplitude_longest_search  33    9.710
+lock_cycles (ss_hot)      8     7.035
+amplitude_longest_search  33    9.047
 ========================= ===== ==========
 
-lock_cycles counted 82 cycles in AMPLITUDE, the 2 + 10 r of section 3.
-The longest search leaves 0.29 us of the 10 us. A shorter step, which the
-comparator's answer to a one-step move downwards must allow, is the
-margin still open.
+lock_cycles counted 66 cycles in AMPLITUDE, the 2 + 8 r of section 3, and
+703 in all. The longest search leaves 0.95 us of the 10 us.
 
