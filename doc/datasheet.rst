@@ -1226,7 +1226,11 @@ or late, lock comes after 6.55 us at tt, 6.96 us at ss_hot and 6.87 us at
 ff_cold (limit 10 us), and the loss-of-reference flag rises 104.0 to
 107.8 ns after the last reference edge (limit 200 ns), both with the park
 driver (signoff sim model at tt, ss_hot and ff_cold, 2026-12-23, branch
-park). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
+park). With the code-set tail's start and floor codes and 8 cycles a
+search step as well, the logic bench's lock cases lock at 6.62 us at tt,
+7.04 us at ss_hot and 6.91 us at ff_cold, and the longest search that
+tail can need, 32 steps at ss_hot in band 4, at 9.05 us (benches/logic.py,
+2026-12-23). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
 wait of 2.56 us that the bias block's divider needed, gave 8.76 to
 9.17 us. The waveforms below come from the logic bench's
 loss-of-reference case at tt in that CI run, whose record is sampled
