@@ -536,8 +536,10 @@ later steps are pending and listed in signoff/pending.
        amplitude_stuck_low, amplitude_stuck_high, amplitude_floor;
        doc/notes/logic-amplitude-code.rst). The code-set tail, in its
        second attempt, steps the swing by 0.82 to 1.08% at the three
-       corners (doc/notes/vco-amplitude-code.rst) but is not in the IP
-       yet (vco_hold in signoff/pending).
+       corners, and the logic's own search run on it through d_cosim
+       keeps its flip codes (amp_search bench,
+       doc/notes/vco-amplitude-code.rst), but it is not in the IP yet
+       (vco_hold in signoff/pending).
    * - TL-2
      - The analog calibration closes on the last band counted, not
        the band kept.
@@ -639,9 +641,10 @@ later steps are pending and listed in signoff/pending.
      - Section 3.4 rebudgeted with a parked gain count, C1 parked at the
        lock point and a shorter start wait.
      - The logic case lock_cycles prints each state's cycles against
-       the budget; the gain count, the C1 park and the shorter start
-       wait are pending, with the loop-gain calibration
-       (case_np6_gain_count).
+       the budget. The pump's park driver cut the start wait to the
+       plan's 40 cycles (pump bench row park_settle,
+       doc/notes/park-driver.rst). The gain count and the C1 park are
+       pending, with the loop-gain calibration (case_np6_gain_count).
    * - PR-4
      - The amplitude code cannot be short, safe and fine at once as
        planned.
@@ -649,10 +652,12 @@ later steps are pending and listed in signoff/pending.
      - Steps of at most 2%, the comparator read on both sides, searches
        from the present code, a set point that does not follow vdd.
      - The logic's search reads both sides and moves one step at a
-       time. The second code-set tail steps by at most 1.18% at the
-       corners and crossings run, with its set point 9.8% low at ff,
-       105 C, 1.14 V, and its search of up to 26 steps does not fit the
-       lock budget yet (vco_hold).
+       time, 8 cycles a step. The second code-set tail steps by at most
+       1.18% at the corners and crossings run, with its set point 9.8%
+       low at ff, 105 C, 1.14 V. Its search of up to 32 steps does not
+       fit the plan's four, but with the shorter start wait lock from
+       reset holds (logic case amplitude_longest_search, 9.05 us). The
+       tail is not in the IP yet (vco_hold).
    * - PR-5
      - Benching the line's lock and relock separately breaks the
        minute budget.
