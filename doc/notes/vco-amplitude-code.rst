@@ -92,8 +92,9 @@ with its parked calibration and its park port, and the sign-off
 configuration does not hold vco_tail. Its own configuration
 (benches/vco_tail.toml) lies outside signoff/, so CI's sign-off does not
 read it, and make vco-tail runs its vco_code bench at tt. The vco_floor,
-vco_step and vco_search benches in the same configuration are run with
-signoff sim by name. The four testbenches are listed in the table below.
+vco_step, vco_search and amp_search benches in the same configuration are
+run with signoff sim by name. The five testbenches are listed in the table
+below.
 
 ========== ================================ ===========================================
 Bench      Cells                            Figures
@@ -117,6 +118,10 @@ vco_search bias, vco_tail, vco, div2q       the logic's search from four codes e
                                             unless -D gives another), each read taken
                                             as the synchroniser's first flop takes it,
                                             failing below 10 ns of margin
+amp_search bias, vco_tail, vco, div2q       the logic's own synchroniser and search
+                                            (RTL through d_cosim) from the start code
+                                            in the preset band: kept code, steps, time
+                                            and the swing at the kept code (section 10)
 ========== ================================ ===========================================
 
 The flip code now falls between 8 and 53 at the three corners and the
@@ -131,9 +136,10 @@ remain:
 - The search walks from the start code to the flip one step at a time,
   up to 26 steps in the preset bands and 32 at ss_hot in band 4. At the
   logic's 80 ns a step that is 2.1 and 2.6 us, against the 0.4 us of the
-  lock budget (sections 6 and 6.1).
-- The logic's parameters are still the provisional START_CODE 40 and
-  FLOOR_CODE 12. This cell needs 27 and 0 (section 6).
+  plan's lock budget (sections 6 and 6.1). The logic now takes this
+  cell's codes 27 and 0, and with the park driver's shorter start wait
+  lock from reset holds with the longest search (see the note on the
+  logic's amplitude code, section 8).
 
 3 Sizes
 -------
