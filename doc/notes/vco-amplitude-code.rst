@@ -383,12 +383,11 @@ architecture allows 0.4 us for the code. Even a reference that gave
 the same current at every point would leave a need that spreads by
 1.37, and at steps of about 2% the flips would then span about 16 codes,
 so the farthest flip lies at least 8 steps from any start code. The
-budget, not the cell, has to change. The logic's parameters START_CODE
-(40) and FLOOR_CODE (12) must become 27 and 0 for this cell. A start at
-40 would still divide at ss_hot and, by interpolation between codes 36
-and 45, give about 1.58 V at ff_cold in band 7, but a floor of 12 would
-stop the search above the flip at ff_cold (10) and at ff, 105 C, 1.14 V
-(8).
+budget, not the cell, has to change, and the park driver's shorter start
+wait now pays for the longer search. The logic's START_CODE and
+FLOOR_CODE are this cell's 27 and 0. The earlier provisional floor of 12
+would have stopped the search above the flip at ff_cold (10) and at ff,
+105 C, 1.14 V (8 or 9).
 
 6.1 Step time
 ~~~~~~~~~~~~~
