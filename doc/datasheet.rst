@@ -119,7 +119,7 @@ below.
 
 1. Reset holds band 4, the amplitude start code, park, the pump off and
    both outputs stopped.
-2. The logic waits at least 40 cycles (0.4 us) for vctrl to park, and
+2. The logic waits at least 48 cycles (0.48 us) for vctrl to park, and
    until the delay-locked line that holds the interpolator's taps reports
    lock. The pump's park driver holds vctrl at vpark, so vtune lies within
    a count of vpark 106 ns after park at worst (park_settle, signoff sim
@@ -310,7 +310,7 @@ fail, clk_fail and dll_locked. The sequencer states are coded as follows.
      - Activity
    * - 0
      - START
-     - wait of at least 40 cycles, while vctrl parks, and for the delay-locked line, before every search
+     - wait of at least 48 cycles, while vctrl parks, and for the delay-locked line, before every search
    * - 1
      - SETTLE
      - 16 cycles on a new band before its count
@@ -1218,7 +1218,7 @@ delays move (interp_updn_skew in signoff/pending).
 9 Lock and loss of reference
 ============================
 
-From reset, with vctrl at 0 V, the logic waits 0.4 us for vctrl to park,
+From reset, with vctrl at 0 V, the logic waits 0.48 us for vctrl to park,
 searches the band in four counted steps, closes the loop and declares lock
 after three windows. With the logic in Icarus around the model of each
 corner, at the worst search residual and with the loop closing 1 ns early
@@ -1227,10 +1227,10 @@ ff_cold (limit 10 us), and the loss-of-reference flag rises 104.0 to
 107.8 ns after the last reference edge (limit 200 ns), both with the park
 driver (signoff sim model at tt, ss_hot and ff_cold, 2026-12-23, branch
 park). With the code-set tail's start and floor codes and 8 cycles a
-search step as well, the logic bench's lock cases lock at 6.62 us at tt,
-7.04 us at ss_hot and 6.91 us at ff_cold, and the longest search that
-tail can need, 32 steps at ss_hot in band 4, at 9.05 us (benches/logic.py,
-2026-12-23). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
+search step as well, and the start wait at 48 cycles, the logic bench's
+lock cases lock at 6.70 us at tt, 7.12 us at ss_hot and 6.99 us at
+ff_cold, and the longest search that tail can need, 32 steps at ss_hot
+in band 4, at 9.13 us (benches/logic.py, 2026-12-23). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
 wait of 2.56 us that the bias block's divider needed, gave 8.76 to
 9.17 us. The waveforms below come from the logic bench's
 loss-of-reference case at tt in that CI run, whose record is sampled
@@ -1246,7 +1246,7 @@ The return from a loss of reference passes through the start wait and
 waits for the line's locked flag. With the wait at 2.56 us the relock
 after a 1 us outage came 8.50 us after the reference returned instead of
 5.93 us (logic bench at tt, 2026-12-22, build/signoff/logic_dll), while the
-lor delay was unchanged at 106 ns. The wait is now 0.4 us, because the
+lor delay was unchanged at 106 ns. The wait is now 0.48 us, because the
 pump's park driver holds vctrl at vpark within tens of nanoseconds
 (doc/notes/park-driver.rst).
 

@@ -642,7 +642,8 @@ later steps are pending and listed in signoff/pending.
        lock point and a shorter start wait.
      - The logic case lock_cycles prints each state's cycles against
        the budget. The pump's park driver cut the start wait to the
-       plan's 40 cycles (pump bench row park_settle,
+       plan's 40 cycles, then 48 for the logic's power estimate (pump
+       bench row park_settle,
        doc/notes/park-driver.rst). The gain count and the C1 park are
        pending, with the loop-gain calibration (case_np6_gain_count).
    * - PR-4
@@ -656,7 +657,7 @@ later steps are pending and listed in signoff/pending.
        1.18% at the corners and crossings run, with its set point 9.8%
        low at ff, 105 C, 1.14 V. Its search of up to 32 steps does not
        fit the plan's four, but with the shorter start wait lock from
-       reset holds (logic case amplitude_longest_search, 9.05 us). The
+       reset holds (logic case amplitude_longest_search, 9.13 us). The
        tail is not in the IP yet (vco_hold).
    * - PR-5
      - Benching the line's lock and relock separately breaks the

@@ -160,14 +160,14 @@ outmux, which clears the reference-side enables.
 3 Sequence
 ==========
 
-After reset release the sequencer waits in START for at least 40 clk
-cycles (0.4 us), while vctrl parks, and until the delay-locked line that
+After reset release the sequencer waits in START for at least 48 clk
+cycles (0.48 us), while vctrl parks, and until the delay-locked line that
 holds the interpolator's taps reports lock on dll_locked. The pump's park
 driver holds vctrl at vpark, so vtune lies within a count of vpark
 within 200 ns of park at every corner (park_settle of the pump bench,
 doc/notes/park-driver.rst). The line is held in reset while lor is high
 and locks within about 0.1 to 0.2 us of lor falling, so it is normally
-locked within the 40 cycles.
+locked within the 48 cycles.
 When dll_locked is still low 1000 cycles (10 us) after START was entered,
 the sequence ends in fail. The pump stays parked through the whole wait.
 The sequencer then searches the band. Each search step sets a band, waits 16 cycles and counts reference
@@ -239,7 +239,7 @@ has not advanced for 8 cycles, lor rises and, on the same clock edge, the
 pump is parked and lock cleared, with sel0 falling one cycle later. This is
 about 105 ns after the last reference edge. When the count has advanced on
 16 consecutive cycles, lor falls and the sequencer returns to START. The
-return therefore waits 40 cycles for vctrl to park again and waits for
+return therefore waits 48 cycles for vctrl to park again and waits for
 dll_locked, because the line was held in reset through lor and saw no
 reference edges during the outage.
 
@@ -396,7 +396,7 @@ a few cycles around a change. The sequencer states are coded as follows.
      - Activity
    * - 0
      - START
-     - wait of at least 40 cycles, while vctrl parks, and for dll_locked, after release, before a second search, after a loss of reference and after a loss of dll_locked
+     - wait of at least 48 cycles, while vctrl parks, and for dll_locked, after release, before a second search, after a loss of reference and after a loss of dll_locked
    * - 1
      - SETTLE
      - 16 cycles on a new band before its count
@@ -447,7 +447,7 @@ amp into a tank resistance that grows as the square of the band's
 frequency, so the kept band's code is 22 to 34 at the three corners and
 neighbouring bands differ by 3 to 5 codes, and it stops fb and clk below a
 case's stop code. Every result marked 12-23 comes from benches/logic.py run on
-2026-12-23 on the merge of the park driver (40-cycle start wait, refitted
+2026-12-23 on the merge of the park driver (48-cycle start wait, refitted
 parameter file), the code-set tail's start and floor codes (27 and 0, with
 the plant's tank following the cell's DAC) and 8 cycles a search step.
 
@@ -478,7 +478,7 @@ band 4 and nearer the target than the tie.
    * - lock_tt, lock_ss_hot, lock_ff_cold
      - from reset with vctrl at 0 V, band of the table, lock within 10 us,
        PLL clock selected, VCO within 100 ppm
-     - pass, lock 6.62, 7.04 and 6.91 us (12-23)
+     - pass, lock 6.70, 7.12 and 6.99 us (12-23)
    * - worst_residual_tt, _ss_hot, _ff_cold
      - from 0 V, bands placed for equal count errors on both sides
      - pass
@@ -512,7 +512,7 @@ band 4 and nearer the target than the tie.
    * - loss_of_reference
      - reference stopped high in lock, lor, stop select and parked pump
        within 200 ns, relock when the reference returns
-     - pass, lor 108 ns, relock 6.78 us after the reference returns (12-23)
+     - pass, lor 108 ns, relock 6.85 us after the reference returns (12-23)
    * - dll_slow_start
      - tt, the line locks 5 us after power-up, START held with the pump
        parked and the status DLL bit clear at 4 us, pump enabled only after
@@ -560,7 +560,7 @@ band 4 and nearer the target than the tie.
      - tt, swing_high held low or high, the code walks to 63 or to the
        floor 0 and the sequence fails without a close, amp back to the
        start code
-     - pass, fail 6.76 and 6.05 us after release (12-23)
+     - pass, fail 6.84 and 6.13 us after release (12-23)
    * - amplitude_floor
      - tt, a tank four times too strong whose fb would stop below the floor
        code 0, fail at the floor with clk running on and no clock fail
@@ -569,7 +569,7 @@ band 4 and nearer the target than the tie.
      - ss_hot, a tank weakened until the kept band flips 32 codes above the
        start code, as the code-set tail at ss_hot in band 4, one step at a
        time, lock within 10 us
-     - pass, code 59, lock 9.05 us after release (12-23)
+     - pass, code 59, lock 9.13 us after release (12-23)
    * - lock_cycles
      - ss_hot from reset, clk cycles in each state against the plan's lock
        budget, lock within 10 us
@@ -578,7 +578,7 @@ band 4 and nearer the target than the tie.
      - flags of 0.4 to 0.5 us in the first window, after it, and across the
        first end of window at which lock could be declared, one close only
        and lock after the last flag
-     - pass, lock 3.2 us after close, 7.26 us after release (12-23)
+     - pass, lock 3.2 us after close, 7.34 us after release (12-23)
    * - drift_after_lock
      - ss_hot, highest lock point at the cold end, drift_hz of the
        parameter file over 3 us, no band step
@@ -606,7 +606,7 @@ band 4 and nearer the target than the tie.
 
 The case lock_cycles gives the cycles of each state of a lock from reset
 at ss_hot against the plan's budget, from benches/logic.py on 2026-12-23
-with the park driver's 40-cycle start wait, the code-set tail's start and
+with the park driver's 48-cycle start wait, the code-set tail's start and
 floor codes and 8 cycles a search step, on the parameter file that the
 model bench fitted with the driver (at 8439abe the wait was 256 cycles,
 904 cycles in all and lock 9.14 us after release). The clock start counts
@@ -627,7 +627,7 @@ The gain count and the park at the predicted lock point are not built yet.
      -
    * - start wait
      - 40
-     - 40
+     - 48
      - START
    * - band search
      - 320
@@ -653,7 +653,7 @@ The gain count and the park at the predicted lock point are not built yet.
      - 256
      - 256
      - PULL_IN
-   * - total, lock 7.04 us after release
+   * - total, lock 7.12 us after release
      - 890
-     - 703
+     - 711
      -

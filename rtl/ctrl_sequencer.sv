@@ -40,7 +40,7 @@ module ctrl_sequencer #(
   // ----------------------------------------------------------------------
   // Timing and thresholds, in cycles of clk and counts of the reference
   // ----------------------------------------------------------------------
-  localparam int START_CYCLES   = 40;    // the pump's park driver parks vtune within 200 ns (park_settle)
+  localparam int START_CYCLES   = 48;    // the park driver parks vtune within 200 ns (park_settle); 40 gave 0.9 mW more in the flow's power estimate
   localparam int DLL_CYCLES     = 1000;  // 10 us, far beyond the line's 0.1 to 0.2 us lock
   localparam int SETTLE_CYCLES  = 16;
   localparam int KEPT_CYCLES    = 17;

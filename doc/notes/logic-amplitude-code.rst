@@ -87,7 +87,7 @@ the delay-locked line locked at 4.90 us, still within 10 us of the line's
 lock, which is its check. The start wait of 256 cycles is the largest
 step left against the plan's budget of 40, and the margin to 10 us at
 ss_hot is 0.86 us. The park driver has since cut the wait to the plan's
-40 cycles, and lock from reset came at 6.55 to 6.96 us with the first
+40 cycles, then 48 for the reason of section 8, and lock from reset came at 6.55 to 6.96 us with the first
 plant's codes (signoff sim model at tt, ss_hot and ff_cold, 2026-12-23,
 branch park; doc/notes/park-driver.rst). Section 8 gives the figures with
 the code-set tail's codes and 8 cycles a step.
@@ -163,7 +163,7 @@ and 22 in the bands nearest 6.4 GHz at tt, ss_hot and ff_cold (amp_code of
 model/plant.py on tests/cases/model_corners.json), not at the cell's 53
 and 10.
 
-The park driver cut the start wait from 256 to 40 cycles, which pays for
+The park driver cut the start wait from 256 to 48 cycles, which pays for
 the longer search, and the step is 8 cycles of clk. At 8 cycles every
 read of the cell's search in a running tank came at least 18 ns after the
 comparator had settled at tt, ss_hot and ff_cold, while at 7 cycles the
@@ -177,10 +177,18 @@ flips 32 codes above the start code, as the cell does at ss_hot in band 4.
 ========================= ===== ==========
 Case                      Reads Lock (us)
 ========================= ===== ==========
-lock_cycles (ss_hot)      8     7.035
-amplitude_longest_search  33    9.047
+lock_cycles (ss_hot)      8     7.117
+amplitude_longest_search  33    9.130
 ========================= ===== ==========
 
 lock_cycles counted 66 cycles in AMPLITUDE, the 2 + 8 r of section 3, and
-703 in all. The longest search leaves 0.95 us of the 10 us.
+711 in all. The longest search leaves 0.87 us of the 10 us.
+
+The start wait is 48 cycles rather than the plan's 40. With 40 the routed
+logic's power estimate read 5.19 mW against 4.29 mW with 48 and 4.27 mW
+with 64 (flow bench at tt, 2026-12-23), over logic_power's 4.5 mW, while
+the timing and cell count hardly moved. The flow's estimate propagates a
+fixed input activity through the netlist, and the comparator that
+START's count of 40 gave raised the combinational share from 0.17 to
+0.81 mW. The 8 cycles cost 0.08 us of lock time.
 

@@ -38,3 +38,6 @@ build/signoff/flow_dll).
 With the start wait at 40 cycles (0.4 us) the nominal 200 ns lock of the
 line still falls within the wait, and the four dll cases pass
 (benches/logic.py, 2026-12-23, branch park; doc/notes/park-driver.rst).
+The wait is now 48 cycles (see the note on the logic's amplitude code,
+section 8), and the four cases pass with it as well (benches/logic.py,
+2026-12-23).

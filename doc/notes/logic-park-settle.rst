@@ -30,8 +30,11 @@ of vpark (a count at 1 GHz/V) 33 to 106 ns after park, and from vdd 28 to
 3.45 us at tt to the same 25 mV, because the filter's current also pulls
 vpark itself down by up to 0.32 V through the divider's source resistance.
 
-The sequencer's wait is now the plan's 40 cycles (0.4 us), and lock from
-reset comes 2.2 us sooner (signoff sim model, 2026-12-23, branch park).
+The sequencer's wait was cut to the plan's 40 cycles (0.4 us), and lock
+from reset came 2.2 us sooner (signoff sim model, 2026-12-23, branch
+park). It is now 48 cycles, because 40 raised the routed logic's power
+estimate over its limit (see the note on the logic's amplitude code,
+section 8).
 The model bench's park path, the slope of the driver's saturated currents
 at vpark -/+ 0.1 V, is 163 to 350 ohm against 5.0 to 6.9 kohm before. As a
 conductance in the plant it would leave vctrl 30 to 46 mV off while C1

@@ -83,7 +83,7 @@ in one and at vdd in the other. The figure is the last time at which vctrl
 or vtune lies more than 25 mV from the unloaded vpark. 25 mV is a count of
 the band search (25 MHz at 6.4 GHz) at 1 GHz/V, tighter than every
 corner's Kvco near vpark (406 to 541 MHz/V over the lock points in the
-model bench). The limit is 200 ns, half the new start wait of 40 cycles.
+model bench). The limit is 200 ns, under half the start wait of 48 cycles.
 The table below gives the settling times and the park row by corner.
 
 .. list-table:: signoff sim pump and clamp, 2026-12-23, branch park
@@ -187,9 +187,11 @@ run as the pump bench, and is 10.3 V/us at tt, 5.6 V/us at ss_hot and 19.3
 V/us at ff_cold. The driver's offset of a few millivolts is left out. A
 corner without park_slew keeps the conductance (tests/test_plant.py).
 
-The sequencer's start wait (rtl/ctrl_sequencer.sv, START_CYCLES) is now
-the plan's 40 cycles (0.4 us), 3.8 times the slowest park_settle (105.6 ns
-at ss -40 C). Lock from reset comes at 6.55 us at tt, 6.96 us at ss_hot
+The sequencer's start wait (rtl/ctrl_sequencer.sv, START_CYCLES) was cut
+to the plan's 40 cycles (0.4 us), 3.8 times the slowest park_settle
+(105.6 ns at ss -40 C), and is now 48 cycles for the routed logic's power
+estimate (see the note on the logic's amplitude code, section 8). The
+figures of this section were taken with 40. Lock from reset comes at 6.55 us at tt, 6.96 us at ss_hot
 and 6.87 us at ff_cold (signoff sim model, 2026-12-23, branch park),
 against 8.76 to 9.17 us before. The logic bench's lock_cycles case at
 ss_hot counts 3 cycles of clock start, 40 of start wait, 321 of band
