@@ -6,20 +6,52 @@
 + nbias_vco
 
 * ----------------------------------------------------------------------
-* Set point current
+* Set point reference
 * ----------------------------------------------------------------------
 
-* iref from pbias splits between a diode and XRS across it, so XRS
-* carries the diode's Vgs over an rppd. A copy of the diode's share taken
-* from a second iref leaves that current for the detector. The Vgs barely
-* moves with the supply, so the set point does not follow vdd, and it
-* rises at slow and cold devices, where the follower reads the swing low.
-XMSA  vset   pbias  vdd    vdd  sg13_lv_pmos w=4u l=0.5u        ; iref
-XMSG  vset   vset   vss    vss  sg13_lv_nmos w=1u l=0.5u        ; half of the nbias diode, same density at tt
-XRS   vset   vss    vss    rppd w=0.5u l=89u b=0                ; 46.5 kohm, half of iref at tt
-XMSB  nset   pbias  vdd    vdd  sg13_lv_pmos w=4u l=0.5u        ; iref
-XMSM  nset   vset   vss    vss  sg13_lv_nmos w=1u l=0.5u        ; takes the diode's share
-XMSN  nset   nset   vss    vss  sg13_lv_nmos w=4u l=1u          ; the XRS current
+* The set point current is a bandgap voltage over an rppd, so I_set x R_T
+* is a resistor ratio times that voltage and follows vdd and the MOS
+* corner only through the loop's small errors. ea and eb are held equal,
+* so XRG0 carries the Vbe difference of XQGA and XQGB and the XRGA and
+* XRGB pairs carry Vbe. The OTA compares taps at 0.35 of ea and eb, which
+* keeps its PMOS pair and tail out of the rail at ss, -40 C, 1.14 V.
+XMGA  ea     g      vdd    vdd  sg13_lv_pmos w=4u l=2u m=2      ; 2 units, wide for 0.26 V of Vsd at ss, -40 C, 1.14 V
+XMGB  eb     g      vdd    vdd  sg13_lv_pmos w=4u l=2u m=2      ; matches XMGA
+XMGO  vcas   g      vdd    vdd  sg13_lv_pmos w=4u l=2u m=3      ; 3 units, about 12 uA of set point current at tt
+XQGA  vss    vss    ea     pnpMPA                               ; one emitter
+XQGB  vss    vss    e8     pnpMPA m=8                           ; eight emitters, 54 mV of Vbe difference at tt
+XRG0  eb     e8     vss    rppd w=0.5u l=44u b=0                ; 23 kohm, PTAT share, the set point falls 2 to 3% from -40 to 105 C
+XRGA1 ea     ta     vss    rppd w=0.5u l=187u b=0               ; 98 kohm
+XRGA2 ta     vss    vss    rppd w=0.5u l=101u b=0               ; 53 kohm, tap at 0.35 of ea
+XRGB1 eb     tb     vss    rppd w=0.5u l=187u b=0               ; matches XRGA1
+XRGB2 tb     vss    vss    rppd w=0.5u l=101u b=0               ; matches XRGA2
+
+* OTA, then a common-source stage into the diode that sets g. Its tail is
+* a unit of the reference itself, so the OTA's balance and offset do not
+* move with iref, which follows vdd.
+XMGT  gt     g      vdd    vdd  sg13_lv_pmos w=4u l=2u          ; one unit, about 4 uA
+XMGP  xm     ta     gt     vdd  sg13_lv_pmos w=16u l=2u         ; large, its offset reaches the set point 2.9 times
+XMGQ  o      tb     gt     vdd  sg13_lv_pmos w=16u l=2u         ; matches XMGP
+XMGM  xm     xm     vss    vss  sg13_lv_nmos w=4u l=2u          ; mirror load, large for matching
+XMGN  o      xm     vss    vss  sg13_lv_nmos w=4u l=2u          ; matches XMGM
+XCG   o      vss    cap_cmim w=26u l=26u                        ; 1 pF, the loop's dominant pole
+XMGS  g      o      vss    vss  sg13_lv_nmos w=8u l=2u          ; twice XMGN for one unit, so o rests at the mirror's diode level
+XMGD  g      g      vdd    vdd  sg13_lv_pmos w=4u l=2u          ; one unit, sets g
+
+* start-up
+* XMGW pulls g down while ea is low, and XMGI lifts ea a little, so the
+* loop leaves the state in which the emitters are off and the resistors
+* alone hold ea equal to eb. Without XMGI that state took 4 us to leave.
+XMGU  st     vss    vdd    vdd  sg13_lv_pmos w=0.5u l=10u       ; weak pull-up
+XMGV  st     ea     vss    vss  sg13_lv_nmos w=1u l=1u          ; holds st low once ea is up
+XMGW  g      st     vss    vss  sg13_lv_nmos w=1u l=1u          ; kick
+XMGI  ea     pbias  vdd    vdd  sg13_lv_pmos w=0.5u l=10u       ; about 0.1 uA, 1% of XMGA
+
+* Cascoded sink mirror. Without the cascodes the set point current rose
+* 4 to 5% from 1.14 to 1.26 V with the sense node's level.
+XRSC  vcas   nset   vss    rppd w=0.5u l=27.5u b=0              ; 14 kohm, 0.18 V of drain room under the cascodes
+XMSK  nset   vcas   msn    vss  sg13_lv_nmos w=4u l=0.5u        ; cascode of the diode
+XMSN  msn    nset   vss    vss  sg13_lv_nmos w=8u l=4u          ; diode, large, as XMDS and XMRS
 XCN   nset   vss    cap_cmim w=10u l=10u                        ; 150 fF
 
 * ----------------------------------------------------------------------
@@ -89,26 +121,30 @@ XCF   nbias_vco vss cap_cmim w=82u l=82u                        ; 10 pF, a code 
 XMDP  vdd    tank_p det    vss  sg13_lv_nmos w=8u l=0.13u ng=4  ; wide, so the drop at the peak stays near its DC value
 XMDN  vdd    tank_n det    vss  sg13_lv_nmos w=8u l=0.13u ng=4  ; matches XMDP
 XCD   det    vss    cap_cmim w=12u l=12u                        ; 216 fF
-XRT   det    sense  vss    rppd w=1u l=51.2u b=0                ; 13.3 kohm, flip between 0.272 and 0.277 V a side at tt
+XRT   det    sense  vss    rppd w=1u l=51.6u b=0                ; 13.4 kohm, 162 mV of set point, crossings within 1% of 0.275 V a side
 XCT   det    sense  cap_cmim w=14u l=14u                        ; 294 fF, passes the peak to the comparator
-XMDS  sense  nset   vss    vss  sg13_lv_nmos w=4u l=1u          ; set point current, long for matching
+XMDK  sense  vcas   mds    vss  sg13_lv_nmos w=4u l=0.5u        ; cascode, as XMSK
+XMDS  mds    nset   vss    vss  sg13_lv_nmos w=8u l=4u          ; set point current, 32 um2 for matching to XMSN
 
 * replica follower at the tank's common mode, same current density
 XMR   vdd    vdd    ref    vss  sg13_lv_nmos w=8u l=0.13u ng=4  ; same size as the followers, so ref tracks their drop
-XMRS  ref    nset   vss    vss  sg13_lv_nmos w=4u l=1u          ; matches XMDS, same current density
+XMRK  ref    vcas   mrs    vss  sg13_lv_nmos w=4u l=0.5u        ; matches XMDK
+XMRS  mrs    nset   vss    vss  sg13_lv_nmos w=8u l=4u          ; matches XMDS, same current density
 XCR   ref    vss    cap_cmim w=12u l=12u                        ; 216 fF, as XCD, so ref and det see the same ripple
 
 * ----------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------
 
-* Symmetric OTA without feedback, then three kit inverters for the gain
-* that brings a 1 mV input to a rail. ota falls and swing_high rises when
-* sense is above ref. The output node slews from a rail at the small
-* overdrive of one code step, so the OTA carries 20 uA a side into 1 um
-* mirrors to answer within about 20 ns; 2 um mirrors on 10 uA took over
-* 60 ns.
-XMCT  tc     nbias  vss    vss  sg13_lv_nmos w=4u l=0.5u        ; 2 x iref
+* Symmetric OTA without feedback, then a common-source stage and two kit
+* inverters for the gain that brings a 1 mV input to a rail. ota falls and
+* swing_high rises when sense is above ref. The output node slews from a
+* rail at the small overdrive of one code step, so the OTA carries 27.5 uA
+* a side into 1 um mirrors; 2 um mirrors on 10 uA took over 60 ns.
+* XMCI trips near the Vgs of XMCG, so XMCH and XMCE sit at the Vds of
+* their diodes at the flip. A kit inverter there tripped near vdd/2 and
+* left an offset of -2.6 to -8.0 mV that moved with vdd and the corner.
+XMCT  tc     nbias  vss    vss  sg13_lv_nmos w=5.5u l=0.5u      ; 2.75 x iref, answers a code step as fast as with the inverter
 XMCA  xa     sense  tc     vss  sg13_lv_nmos w=16u l=0.5u       ; long for low offset
 XMCB  xb     ref    tc     vss  sg13_lv_nmos w=16u l=0.5u       ; matches XMCA
 XMCC  xa     xa     vdd    vdd  sg13_lv_pmos w=8u l=1u          ; 1 um mirror, fast enough for one code step
@@ -117,7 +153,8 @@ XMCE  ota    xb     vdd    vdd  sg13_lv_pmos w=8u l=1u          ; matches XMCC
 XMCF  xc     xa     vdd    vdd  sg13_lv_pmos w=8u l=1u          ; matches XMCC
 XMCG  xc     xc     vss    vss  sg13_lv_nmos w=4u l=1u          ; long for low offset in the second mirror
 XMCH  ota    xc     vss    vss  sg13_lv_nmos w=4u l=1u          ; matches XMCG
-XIC1  oa1    ota    vdd    vss  sg13g2_inv_1                    ; kit inverter, gain from the OTA output to a rail
+XMCI  oa1    ota    vss    vss  sg13_lv_nmos w=1u l=0.5u        ; short and small, to load ota little
+XMCJ  oa1    pbias  vdd    vdd  sg13_lv_pmos w=2.75u l=0.5u     ; half of a side's current, trips XMCI near XMCG's Vgs
 XIC2  oa2    oa1    vdd    vss  sg13g2_inv_1                    ; kit inverter
 XIC3  swing_high oa2 vdd   vss  sg13g2_inv_1                    ; kit inverter, drives the synchroniser input
 .ends vco_tail
