@@ -15,7 +15,7 @@
 * so XRG0 carries the Vbe difference of XQGA and XQGB and the XRGA and
 * XRGB pairs carry Vbe. The OTA compares taps at 0.35 of ea and eb, which
 * keeps its PMOS pair and tail out of the rail at ss, -40 C, 1.14 V.
-XMGA  ea     g      vdd    vdd  sg13_lv_pmos w=4u l=2u m=2      ; 2 units, wide for 0.26 V of Vsd at ss, -40 C, 1.14 V
+XMGA  ea     g      vdd    vdd  sg13_lv_pmos w=4u l=2u m=2      ; 2 units, wide for 0.28 V of Vsd at ss, -40 C, 1.14 V
 XMGB  eb     g      vdd    vdd  sg13_lv_pmos w=4u l=2u m=2      ; matches XMGA
 XMGO  vcas   g      vdd    vdd  sg13_lv_pmos w=4u l=2u m=3      ; 3 units, about 12 uA of set point current at tt
 XQGA  vss    vss    ea     pnpMPA                               ; one emitter
@@ -30,7 +30,7 @@ XRGB2 tb     vss    vss    rppd w=0.5u l=101u b=0               ; matches XRGA2
 * a unit of the reference itself, so the OTA's balance and offset do not
 * move with iref, which follows vdd.
 XMGT  gt     g      vdd    vdd  sg13_lv_pmos w=4u l=2u          ; one unit, about 4 uA
-XMGP  xm     ta     gt     vdd  sg13_lv_pmos w=16u l=2u         ; large, its offset reaches the set point 2.9 times
+XMGP  xm     ta     gt     vdd  sg13_lv_pmos w=16u l=2u         ; large, 1 mV of offset moves the flip by 2%
 XMGQ  o      tb     gt     vdd  sg13_lv_pmos w=16u l=2u         ; matches XMGP
 XMGM  xm     xm     vss    vss  sg13_lv_nmos w=4u l=2u          ; mirror load, large for matching
 XMGN  o      xm     vss    vss  sg13_lv_nmos w=4u l=2u          ; matches XMGM
@@ -48,7 +48,7 @@ XMGW  g      st     vss    vss  sg13_lv_nmos w=1u l=1u          ; kick
 XMGI  ea     pbias  vdd    vdd  sg13_lv_pmos w=0.5u l=10u       ; about 0.1 uA, 1% of XMGA
 
 * Cascoded sink mirror. Without the cascodes the set point current rose
-* 4 to 5% from 1.14 to 1.26 V with the sense node's level.
+* 4 to 6% from 1.14 to 1.26 V with the sense node's level.
 XRSC  vcas   nset   vss    rppd w=0.5u l=27.5u b=0              ; 14 kohm, 0.18 V of drain room under the cascodes
 XMSK  nset   vcas   msn    vss  sg13_lv_nmos w=4u l=0.5u        ; cascode of the diode
 XMSN  msn    nset   vss    vss  sg13_lv_nmos w=8u l=4u          ; diode, large, as XMDS and XMRS

@@ -66,22 +66,52 @@ search step of 100 ns (section 7).
 1.3 Set point and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparator is that of the first attempt. Two source followers
-(XMDP, XMDN) charge det to one follower drop below the upper tank peak,
-and a replica follower with its gate at vdd gives ref. The set point
-current flows through XRT, so sense = det - I_set x R_T, and the
-comparator flips where sense crosses ref.
+Two source followers (XMDP, XMDN) charge det to one follower drop below
+the upper tank peak, and a replica follower with its gate at vdd gives
+ref. The set point current I_set flows through XRT, so sense = det -
+I_set x R_T, and the comparator flips where sense crosses ref. With A
+the swing a side, the flip lies where
 
-The set point current is the Vgs of an NMOS diode over an rppd, taken
-as the difference of two copies of iref. iref splits between the diode
-and XRS across it, and a copy of the diode's share taken from a second
-iref leaves the XRS current. The Vgs moves by about 1% for 5% of supply,
-so the set point does not follow vdd. It rises at slow and cold devices,
-where the follower reads the swing low, and falls at fast and hot ones.
+   I_set x R_T + V_os = A + E - F
 
-The comparator is a symmetric OTA (20 uA a side) followed by three kit
-inverters, and swing_high is high when sense is above ref. XRT
-(13.3 kohm) places the flip just below 0.275 V a side at tt.
+in which V_os is the comparator's offset, E is the upper peak of a tank
+node less vdd + A, and F is the followers' drop at the peak less the
+replica's drop. E and F belong to the tank and the detector. At 0.275 V
+a side, E - F lies between -110 and -115 mV at the six points of
+section 5, and near there A + E - F grows by 0.58 mV for 1 mV of swing.
+
+The set point current is a bandgap current. XMGA and XMGB feed two
+vertical PNP devices of the kit, XQGA with one emitter and XQGB with
+eight behind XRG0, and an OTA holds their emitter nodes ea and eb equal.
+XRG0 then carries the Vbe difference of the two, and the pairs XRGA and
+XRGB carry Vbe. XMGO copies the sum, 1.5 times a branch, into a
+cascoded NMOS mirror that sinks it from sense and from ref. R_T, XRG0
+and the Vbe resistors are all rppd, so I_set x R_T is a ratio of
+resistors times a bandgap voltage. It rose by 0.9% from 1.14 to 1.26 V
+at ss, 105 C (8% for the previous set point), and it differs by 1.3%
+between ss and ff at 105 C, 1.14 V (section 5.1). The share of XRG0
+makes it fall by 2 to 3% from -40 to 105 C, as A + E - F at 0.275 V
+does.
+
+The OTA compares taps at 0.35 of ea and eb, so that its PMOS pair and
+tail fit under vdd at ss, -40 C, 1.14 V, where the emitters sit at
+0.86 V. It drives XMGS into the diode XMGD, which sets the gate line g
+of the PMOS units. Its tail is a unit on g, so its balance does not
+follow iref, which is vdd/4 over rppd. An offset of 1 mV at the taps
+moves the set point by 3.1 mV and the flip by 2% of swing (operating
+points at tt and ss_hot), so the pair and the mirrors are large. XMGW pulls g down while ea is low after power-up. XMGI
+lifts ea by about 0.1 uA from pbias, so the loop leaves the state in
+which both emitters are off and the resistors alone hold ea equal to
+eb. From a supply ramp of 1 us, ea came within 2 mV of its final value
+1.4 to 2.2 us after the ramp began at the six points.
+
+The comparator is a symmetric OTA (27.5 uA a side) followed by a
+common-source stage (XMCI, loaded by XMCJ at half of a side's current)
+and two kit inverters, and swing_high is high when sense is above ref.
+XMCI trips near the Vgs of the mirror diode XMCG, so the output mirrors
+XMCE and XMCH work at the Vds of their diodes at the flip and the offset
+stays between -0.6 and -1.4 mV. XRT (13.4 kohm) places the crossing just
+below 0.275 V a side.
 
 2 Status
 --------
@@ -109,20 +139,21 @@ vco_floor bias, vco_tail, vco, div2q,      the chain from div2q to fb driven by 
           tspc_div2                        tank swinging at least 0.05 V a side
 ========= ================================ ===========================================
 
-The flip code now falls between 8 and 53 at the three corners and the
-three crossings in their preset bands (6 to 59 with the neighbouring
-bands at the two ends), with a step of at most 1.19%, and the base alone
-runs the divider chain at ss, -40 C, 1.14 V in band 0. These faults
-remain:
+The flip code now falls between 10 and 54 at the three corners and the
+three crossings in their preset bands (10 to 59 with the neighbouring
+bands at the two ends), with a step of at most 1.08%, and the swing at
+the flip code lies within 0.7% of 0.275 V a side at all six points
+(section 5). The base alone runs the divider chain at ss, -40 C, 1.14 V
+in band 0. These faults remain:
 
-- The swing at the flip code is 9.8% low at ff, 105 C, 1.14 V and 5.6%
-  high at ss, 105 C, 1.26 V, from the comparator, which is unchanged
-  (section 5).
 - The search walks from the start code to the flip one step at a time,
-  up to 26 steps in the preset bands and 32 at ss_hot in band 4, against
+  up to 27 steps in the preset bands and 32 at ss_hot in band 4, against
   the lock budget's four steps (section 6).
 - The logic's parameters are still the provisional START_CODE 40 and
   FLOOR_CODE 12. This cell needs 27 and 0 (section 6).
+- The flip under mismatch is known from five samples at tt only, which
+  moved it by +0.6 to +2.8% of swing (section 5.1). A sample 2.8% high
+  at ss_hot in band 4 would put the flip near code 62 or 63.
 
 3 Sizes
 -------
@@ -155,7 +186,34 @@ Tail diode XMDD, 9 units      kept from the first attempt
 XRF 1 kohm, XCF 10 pF         settles within a 100 ns search step, with a
                               fifth of the first attempt's resistor noise
                               power
-Comparator and set point      unchanged from the first attempt
+XQGA, XQGB, 1 and 8 emitters  54 mV of Vbe difference at tt
+XRG0 23 kohm                  PTAT share, so the set point falls by 2 to 3%
+                              from -40 to 105 C, as A + E - F does
+XRGA, XRGB 151 kohm, tap 0.35 Vbe share 5 uA at tt. The taps at 0.23 to
+                              0.30 V leave the OTA's PMOS pair and tail room
+                              at ss, -40 C, 1.14 V
+XMGA, XMGB 2 units, XMGO 3    units 4 um / 2 um, wide for 0.28 V of Vsd at
+                              ss, -40 C, 1.14 V. I_set is about 12 uA at tt,
+                              as before, so the followers keep their drop
+OTA pair 16 um / 2 um,        1 mV of offset at the taps moves the flip by
+mirrors 4 um / 2 um           2% of swing
+XMGS, twice XMGN              one unit at the mirror diode's level, so the
+                              OTA's output rests where its loads match
+XCG 1 pF                      dominant pole of the loop
+XMGI, 0.5 um / 10 um          about 0.1 uA into ea, so the loop leaves the
+                              state with both emitters off within 2.2 us of a
+                              1 us supply ramp
+Sinks 8 um / 4 um, cascodes   the sink current follows neither the level of
+4 um / 0.5 um, XRSC 14 kohm   sense nor that of ref. 32 um2 a device for
+                              matching, 0.18 V of drain room under the
+                              cascodes
+XRT 13.4 kohm                 crossing just below 0.275 V a side
+XMCI 1 um / 0.5 um, XMCJ      trips near XMCG's Vgs, so the offset stays
+at half a side's current      between -0.6 and -1.4 mV. Small, so it loads
+                              ota little
+XMCT 5.5 um / 0.5 um          2.75 iref, 27.5 uA a side, so a one-code step
+                              is answered within 6.6 ns (section 5.2)
+OTA pair, mirrors, followers  unchanged from the first attempt
 ============================= =================================================
 
 4 Choice of the reference
@@ -248,70 +306,134 @@ comparator's output and sense - ref are read over the last 4 ns. The
 flip code is the lowest code that reads high, and the step is the
 largest change of swing between adjacent codes read around it. Every
 run below is signoff sim benches/vco_tail.toml vco_code of 2026-12-23 on
-branch tail2 at 6b925d5 (tt, ss_hot and ff_cold were started on the
-working copy before that commit, with the same netlist and bench).
+branch setpoint, started on the working copy with the netlist of
+4d6d40d.
 
 ================= ==== ===== ======== ========= ======== ========== ============================
 Point             Band Flip  Step (%) Swing (V) Swing    Offset     Run
                                                 vs 0.275 (mV)
 ================= ==== ===== ======== ========= ======== ========== ============================
-tt                5    27    0.97     0.2737    -0.5%    -4.60      --corner tt
-ss_hot            5    53    0.82     0.2709    -1.5%    -4.15      --corner ss_hot
-ff_cold           4    10    1.08     0.2767    +0.6%    -4.82      --corner ff_cold
-ss, -40 C, 1.14   5    52    0.84     0.2747    -0.1%    -2.64      --corner ss_hot --at temp=-40
-ff, 105 C, 1.14   4    8     1.18     0.2482    -9.8%    -7.98      --corner ff_cold --at temp=105 --at vdd=1.14
-ss, 105 C, 1.26   5    51    0.79     0.2904    +5.6%    -4.85      --corner ss_hot --at vdd=1.26
+tt                5    27    0.97     0.2738    -0.5%    -1.00      --corner tt
+ss_hot            5    54    0.81     0.2731    -0.7%    -1.14      --corner ss_hot
+ff_cold           4    10    1.08     0.2767    +0.6%    -0.61      --corner ff_cold
+ss, -40 C, 1.14   5    52    0.84     0.2747    -0.1%    -1.38      --corner ss_hot --at temp=-40
+ff, 105 C, 1.14   4    19    0.91     0.2767    +0.6%    -0.88      --corner ff_cold --at temp=105 --at vdd=1.14
+ss, 105 C, 1.26   5    44    0.86     0.2747    -0.1%    -1.14      --corner ss_hot --at vdd=1.26
 ================= ==== ===== ======== ========= ======== ========== ============================
 
-The flip lies between codes 8 and 53, so at least 8 codes are spare at
-the bottom and 10 at the top. The step around the flip is at most 1.18%.
-The bench's coarse codes give the step at low codes as well: from code 0
-to 12 the swing rose by 1.1 to 1.5% a code on average at the six points,
-the most at ss_hot, where code 0 gives 0.149 V a side. At ff_cold the
-flip fell between 0.2739 V (code 9, low) and 0.2767 V (code 10, high),
-so there the code below the flip is the nearer one, by 0.1% of swing.
-
-The swing at the flip code is within 2% of 0.275 V at the three corners
-and at ss, -40 C, 1.14 V. It is 9.8% low at ff, 105 C, 1.14 V (9.0% in
-the first attempt) and 5.6% high at ss, 105 C, 1.26 V (6.0%). Both come
-from the comparator, which was not changed in this attempt. Its offset
-is largest at ff, 105 C, 1.14 V, and its set point current rises by 4%
-from 1.14 to 1.26 V at ss, 105 C (operating points of section 4), where
-the swing at the flip rises by 7%. Mixes of its set point current with
-iref, with the DAC's reference or with a PTAT current were worked out
-from the operating points of section 4: the best left up to 7% at some
-point and gave up the 2% now met at the three corners, so none was built.
+The swing at the flip code lies within 0.7% of 0.275 V at the six
+points, and the step around the flip is at most 1.08%. The flip lies
+between codes 10 and 54, so at least 10 codes are spare at the bottom
+and 9 at the top. The DAC is unchanged, so the coarse codes give the
+same swings as before: from code 0 to 12 the swing rose by 1.1 to 1.5% a
+code on average, the most at ss_hot, where code 0 gives 0.149 V a side.
+At five points the flip code read low after 20 ns and high after 50 ns,
+because sense - ref still rises by about 2 mV between 12 and 20 ns of
+the run. The bench reads the two codes at the flip again after 50 ns for
+this reason (section 9).
 
 The preset band is read at each point by the bench. The neighbouring
 band on the side that moves the flip outward was run at the two ends of
-the range by calling the bench's own procedure by hand with the band
-forced, on the netlists of the runs above (2026-12-23, branch tail2 at
-6b925d5). The table below gives them.
+the range with the bench's code deck run by hand for 50 ns a code and
+the band forced, on the netlists of the runs above (2026-12-23, branch
+setpoint at 4d6d40d). The table below gives them.
 
-================= ==== ===== ======== ========= ======== ==========
-Point             Band Flip  Step (%) Swing (V) Swing    Offset
-                                                vs 0.275 (mV)
-================= ==== ===== ======== ========= ======== ==========
-ss_hot            4    59    0.78     0.2723    -1.0%    -4.15
-ff, 105 C, 1.14   5    6     1.19     0.2483    -9.7%    -7.98
-================= ==== ===== ======== ========= ======== ==========
+================= ==== ===== ========= ======== ==========
+Point             Band Flip  Swing (V) Swing    Codes
+                                       vs 0.275 read
+================= ==== ===== ========= ======== ==========
+ss_hot            4    59    0.2717    -1.2%    58 to 63
+ff, 105 C, 1.14   5    17    0.2765    +0.5%    14 to 18
+================= ==== ===== ========= ======== ==========
 
-In these bands the flip keeps 4 codes spare at the top and 6 at the
+In these bands the flip keeps 4 codes spare at the top and 17 at the
 bottom. Bands further out were not read.
 
-Under the kit's mismatch models for MOS and rppd at tt (fixed seeds 11
-to 15, operating points of the DAC into its diode, direct ngspice runs,
-2026-12-23, branch tail2 at 6b925d5), the DAC current at code 0 moved by
--0.5 to +1.3% from 148.2 uA, and the step from code 31 to 32 was 0.95 to
-1.17 units (0.82 to 0.99% of the current) against 0.99 without mismatch,
-so the code stays monotonic with a step under 1% there. The comparator
-is unchanged, so its offset under mismatch is that of the first attempt,
-whose samples (section 8) moved the flip by about -8 to +5% of swing at
-tt. Carried over to the other points by their step, that is up to
-about 10 codes down and 6 codes up. A sample 8% low at ff, 105 C,
-1.14 V would put the flip near code 1, leaving one code spare, and one
-5% high at ss_hot near code 59. No mismatch run was made at those
-points.
+5.1 Terms of the flip
+~~~~~~~~~~~~~~~~~~~~~
+
+The terms of section 1.3 were read at each point from the bench's code
+deck run by hand at a code either side of 0.275 V a side, with det
+saved as well, and interpolated to 0.275 V (direct ngspice runs,
+2026-12-23, branch setpoint, on the netlists that signoff sim writes).
+The table below gives them in mV for the previous set point and
+comparator (at f3193aa) and the set point and offset of this cell (at
+4d6d40d). I_set x R_T is the mean of det - sense, V_os is the bench's
+offset at DC, and the swing is that at the flip code from the vco_code
+runs of each.
+
+================= ======= ====== ===== ====== ======== ======= ====== ========
+Point             Before                               This cell
+----------------- ------------------------------------ -----------------------
+\                 I_set x V_os   F     E      Swing vs I_set x V_os   Swing vs
+                  R_T                         0.275    R_T            0.275
+================= ======= ====== ===== ====== ======== ======= ====== ========
+tt                165.8   -4.60  68.1  -44.0  -0.5%    162.8   -1.00  -0.5%
+ss_hot            161.8   -4.15  68.6  -45.6  -1.5%    160.0   -1.14  -0.7%
+ff_cold           169.6   -4.82  67.3  -42.3  +0.6%    165.4   -0.61  +0.6%
+ss, -40 C, 1.14   165.9   -2.64  57.0  -54.0  -0.1%    164.7   -1.38  -0.1%
+ff, 105 C, 1.14   152.7   -7.98  79.0  -35.8  -9.8%    162.0   -0.88  +0.6%
+ss, 105 C, 1.26   174.6   -4.85  69.5  -43.7  +5.6%    161.5   -1.14  -0.1%
+================= ======= ====== ===== ====== ======== ======= ====== ========
+
+A change of 1 mV in any term moves the flip by about 1.7 mV of swing
+(0.63%). Against tt, the flip at ff, 105 C, 1.14 V was moved by the set
+point (13.1 mV lower, -8.2%), the offset (3.4 mV more negative, -2.1%),
+the followers' drop F (10.9 mV higher, +6.9%) and the tank's waveform E
+(8.2 mV higher, -5.2%). F and E nearly cancel, and the set point and the
+offset made the error. Against ss_hot, the flip at ss, 105 C, 1.26 V was
+moved by the set point (12.9 mV higher, +8.1%), while F, E and the
+offset moved it by +0.6, -1.2 and -0.4%. The previous set point was the
+difference of two copies of iref, which is vdd/4 over rppd, and its sink
+XMDS had its drain at sense, which follows vdd. Its comparator's offset
+followed the trip of a kit inverter near vdd/2. F and E are the same
+within 0.5 mV in this cell. Their sum E - F moves by 5 mV over the six
+points, and the set point's fall of 2 to 3% from -40 to 105 C takes up
+most of it.
+
+Under the kit's mismatch models for MOS, rppd and the HBT library at tt
+(fixed seeds 11 to 15, the bench's DC offset deck with the DC tank level
+at the flip read as well, direct ngspice runs, 2026-12-23, branch
+setpoint), the DC tank level at the flip moved by +3.4, +2.9, +0.9, +4.4
+and +4.5 mV from 1358.8 mV, and I_set x R_T ranged from 158.7 to
+165.2 mV against 162.0 mV. The same seeds moved the previous set point
+and comparator by +5.5, -8.0, +7.0, +18.0 and -7.5 mV from 1358.2 mV.
+Near the flip sense - ref moves by 0.58 mV for 1 mV of swing a side, so
+the five samples move the flip by about +0.6 to +2.8% of swing, against
+-5 to +11% before. Five samples are too few for a spread, and no
+mismatch run was made away from tt. Under the same models the DAC current at code 0
+moved by -0.5 to +1.3% from 148.2 uA, and the step from code 31 to 32
+was 0.95 to 1.17 units (0.82 to 0.99% of the current) against 0.99
+without mismatch (operating points of the DAC into its diode, direct
+ngspice runs, 2026-12-23, branch tail2 at 6b925d5), so the code stays
+monotonic with a step under 1% there.
+
+5.2 Comparator speed
+~~~~~~~~~~~~~~~~~~~~
+
+A one-code step at the comparator's input was run from DC: the bench's
+DC offset deck with the tank level stepped from 1.6 mV below the flip
+to 1.6 mV above it and back (0.58 times a 1% step of 0.275 V), the flip
+first found in a sweep of 10 uV steps. The table below gives the mean
+of the rising and falling delay of swing_high to mid-rail (direct
+ngspice runs, 2026-12-23, branch setpoint).
+
+================= ========== ==========
+Point             Before     This cell
+                  (ns)       (ns)
+================= ========== ==========
+tt                5.42       5.17
+ss_hot            6.95       6.57
+ff_cold           4.27       4.13
+ss, -40 C, 1.14   6.21       5.29
+ff, 105 C, 1.14   5.52       5.77
+ss, 105 C, 1.26   6.43       6.30
+================= ========== ==========
+
+The OTA's tail was raised from 40 to 55 uA for this, and the answer is
+faster than before except at ff, 105 C, 1.14 V, where it is 0.25 ns
+slower. With 20 uA a side and XMCI, the answer took up to 7.53 ns. The
+search reads the comparator 100 ns after each step.
 
 6 Floor and start codes
 -----------------------
@@ -345,7 +467,8 @@ Code    Device voltage (V) Swing a side at 40 ns  Device
 The start code therefore stays 47 mV under 1.60 V at ff_cold in band 7,
 and codes up to about 50 would stay under it. The vco_code runs of
 section 5 start the tank from rest at code 27 in their own band and
-gave the figures below.
+gave the figures below, the same to the digit as the runs with the
+previous set point.
 
 ================= ==== ================== ======================
 Point             Band Device voltage (V) Swing a side at 40 ns
@@ -359,7 +482,7 @@ ss, 105 C, 1.26   5    1.462              0.235
 ================= ==== ================== ======================
 
 The logic searches from the start code one step at a time. From code 27
-the search reaches the flip in 26 steps at ss_hot and 19 at ff, 105 C,
+the search reaches the flip in 27 steps at ss_hot and 8 at ff, 105 C,
 1.14 V in their preset bands, and in 32 at ss_hot in band 4, up to
 3.2 us at 100 ns a step, while the lock budget of the architecture
 allows four steps (0.4 us). Even a reference that gave
@@ -370,8 +493,7 @@ budget, not the cell, has to change. The logic's parameters START_CODE
 (40) and FLOOR_CODE (12) must become 27 and 0 for this cell. A start at
 40 would still divide at ss_hot and, by interpolation between codes 36
 and 45, give about 1.58 V at ff_cold in band 7, but a floor of 12 would
-stop the search above the flip at ff_cold (10) and at ff, 105 C, 1.14 V
-(8).
+stop the search above the flip at ff_cold (10).
 
 7 Drift, noise and power
 ------------------------
@@ -379,9 +501,10 @@ stop the search above the flip at ff_cold (10) and at ff, 105 C, 1.14 V
 With the code held the tail gate is the DAC's diode node behind XRF, so
 nothing drifts. The bench runs the block and the VCO with the tank at
 vdd for 2 us at the flip code from the operating point and fits the gate
-after 0.5 us. The slope was at most 2.0e-8 mV/us in magnitude at the
-six points of section 5 (2.0e-8 at ss, 105 C, 1.26 V, under 3.2e-9
-elsewhere), against 0.047 to 0.311 mV/us for the held tail.
+after 0.5 us. The slope was at most 1.5e-8 mV/us in magnitude at the
+six points of section 5 (1.5e-8 at ff, 105 C, 1.14 V, 1.0e-8 at ss,
+105 C, 1.26 V and under 5e-9 elsewhere), against 0.047 to 0.311 mV/us
+for the held tail.
 
 The tail current noise was taken from a .noise of the current into the
 core (tank at vdd through the coil, no oscillation, preset band) with
@@ -428,6 +551,14 @@ at ff_cold (10), 330 uA at ss, -40 C, 1.14 V (52), 320 uA at ff, 105 C,
 the tank at vdd (operating points, 2026-12-23, branch tail2 at 6b925d5).
 The first attempt drew 332, 347 and 333 uA at the three corners, and the
 old block held 363, 293 and 442 uA. The DAC carries about 60% of it.
+These figures were not taken again for the set point and comparator of
+section 1.3. In one operating-point deck (the block on its own supply,
+tank at vdd, code bits from sources, direct ngspice runs, 2026-12-23,
+branch setpoint), the block drew 420 uA at tt at code 27 against 383 uA
+with the previous set point and comparator, and 406 to 466 uA at the
+flip codes of section 5 against 376 to 420 uA at the previous ones. At
+the four points where the flip code moved by one code at most, the
+bandgap, its sinks and the faster comparator add 30 to 41 uA.
 
 8 First attempt
 ---------------
@@ -435,8 +566,8 @@ old block held 363, 293 and 442 uA. The DAC carries about 60% of it.
 The first attempt (commit 5fc71a1) copied iref into a local PMOS diode
 of eight units, so one unit carried iref/8, with a base of 40 units of
 1 um by 1 um. Its unit gates sat behind 50 kohm and 2 pF and its tail
-gate behind 5 kohm and 2 pF. The comparator was the one kept here. It
-was replaced for three reasons:
+gate behind 5 kohm and 2 pF. Its comparator and set point were kept
+until the change of section 1.3. It was replaced for three reasons:
 
 - iref rises by 41% from ss_hot to ff_cold, and the chain to the tail
   spread further, so the flip code ran from 55 (ss_hot) to 4 (ff_cold).
@@ -491,7 +622,9 @@ samples would move the flip by about -22 to +13 mV of swing (-8 to +5%).
 The failures below were met on 2026-12-22 and 23, in direct ngspice
 runs of staircase, operating-point, noise and floor decks and in
 vco_code runs that were stopped or failed. The first six belong to the
-first attempt.
+first attempt, and the last eight to the set point and comparator of
+this cell (direct ngspice runs of code, operating-point, DC sweep and
+supply ramp decks, 2026-12-23, branch setpoint).
 
 ================================ =========================================== ==============================================
 Failure                          Cause                                       Fix
@@ -530,6 +663,30 @@ dividing at 90 uA of ideal tail  copy of its own clock into the tank, and    (0.
 drive at ss, -40 C, 1.14 V in    the chain's count does not check the        tests
 band 0, with the tank at 8 mV    clock's swing
 peak to peak
+Swing at the flip 9.8% low at    The set point, two copies of iref (vdd/4    Set point from a bandgap current over rppd
+ff, 105 C, 1.14 V and 5.6% high  over rppd) less a diode's share, rose 8%    into cascoded sinks, and the comparator change
+at ss, 105 C, 1.26 V             from 1.14 to 1.26 V at ss, 105 C and fell   below (section 5.1)
+                                 10% from ff_cold to ff, 105 C, 1.14 V
+Comparator offset -2.6 to -8.0   The first inverter tripped near vdd/2, so   Common-source stage XMCI tripping near XMCG's
+mV over the six points           XMCE and XMCH worked away from the Vds of   Vgs; -0.6 to -1.4 mV
+                                 their diodes, by an amount that moved with
+                                 vdd, temperature and corner
+Sink current 4 to 6% higher at   Output conductance of the 4 um / 1 um sink  Cascodes on the sinks and on the diode
+1.26 than at 1.14 V with an      under the level of sense, which follows
+ideal reference current          vdd
+Bandgap set point 1.9% higher at OTA tail on pbias, so the OTA's balance     OTA tail as a unit of the reference
+1.26 than at 1.14 V at ss, 105 C and its offset followed iref
+Bandgap reference 4 us to start  A state with both emitters off, in which    XMGI, about 0.1 uA into ea
+from a 1 us supply ramp          the resistors alone hold ea equal to eb
+                                 and the loop has no gain
+One-code step answered in about  XMCI of 0.5 um / 1 um on 2.5 uA slewed its  XMCI of 1 um / 0.5 um on 10 uA
+9 ns at ss_hot, against about 7  own output
+ns with the inverter
+With that XMCI, the answer up    XMCI's gate on ota, charged by 20 uA a side OTA tail 55 uA, XMCJ with it: 4.1 to 6.6 ns
+to 14% slower than with the                                                  (section 5.2)
+inverter, 7.53 ns at ss_hot
+Set point 152 to 164 mV over     OTA of 8 um / 1 um and sinks of 4 um / 1 um OTA pair 16 um / 2 um, mirrors 4 um / 2 um,
+five mismatch samples at tt      at 2.9 times gain from the taps             sinks 8 um / 4 um
 ================================ =========================================== ==============================================
 
 10 The logic's search on the cell
@@ -549,25 +706,30 @@ the bench reads the codes from amp[5:0], drops codes held for less than
 and reads the swing over the last 4 ns.
 
 The runs in the table below used the RTL's STEP_CYCLES of 10. The tt
-run is signoff sim benches/vco_tail.toml amp_search --corner tt; the
-ss_hot and ff_cold runs are the same bench started four codes from the
-flip with --start, run by hand on the netlists that signoff sim writes
-for the configuration's cells (2026-12-23, at 036f27c with the bench
-added). Each search ends on the flip code of section 5.
+runs are signoff sim benches/vco_tail.toml amp_search --corner tt, the
+first with the previous set point and comparator (2026-12-23, at 036f27c
+with the bench added) and the second with those of section 1.3
+(2026-12-23, branch setpoint, started on the working copy with the
+netlist of 4d6d40d). The ss_hot and ff_cold runs are the same bench
+started four codes from the flip with --start, run by hand on the
+netlists that signoff sim writes for the configuration's cells, with the
+previous set point and comparator (at 036f27c). They were not run again.
+Each search ended on the flip code of its cell in the vco_code bench.
 
-======== ==== ===== ==== ===== ====================== ========== =========
-Corner   Band Start Kept Steps Release to done (us)   Swing a    Wall time
-                                                      side (V)   (s)
-======== ==== ===== ==== ===== ====================== ========== =========
-tt       5    27    27   2     0.206                  0.2725     949
-ss_hot   5    49    53   4     0.506                  0.2699     1741
-ff_cold  4    14    10   6     0.606                  0.2753     2221
-======== ==== ===== ==== ===== ====================== ========== =========
+======== ========= ==== ===== ==== ===== ==================== ========== =========
+Corner   Set point Band Start Kept Steps Release to done (us) Swing a    Wall time
+                                                              side (V)   (s)
+======== ========= ==== ===== ==== ===== ==================== ========== =========
+tt       previous  5    27    27   2     0.206                0.2725     949
+tt       bandgap   5    27    27   2     0.206                0.2724     792
+ss_hot   previous  5    49    53   4     0.506                0.2699     1741
+ff_cold  previous  4    14    10   6     0.606                0.2753     2221
+======== ========= ==== ===== ==== ===== ==================== ========== =========
 
-At tt the first read at code 27 was high, code 26 read low and the logic
-went back to 27. At ss_hot it stepped up until code 53 read high, and at
-ff_cold it stepped down until code 9 read low and kept 10. The swing at
-the kept code lies within 1.9% of 0.275 V.
+At tt, in both runs, the first read at code 27 was high, code 26 read
+low and the logic went back to 27. At ss_hot it stepped up until code 53
+read high, and at ff_cold it stepped down until code 9 read low and kept
+10. The swing at the kept code lies within 1.9% of 0.275 V.
 
 ngspice sets trtol to 1 while XSPICE devices are present, and with five
 to eight runs sharing the machine's eight cores these decks took 2.7 to
