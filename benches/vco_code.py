@@ -48,8 +48,8 @@ FLOOR_COUNT   = 10e-9
 # Flip codes of the vco_code runs by process, temperature and supply, each in the band
 # that table_band gives there. At ff 105 C 1.14 V code 8 sits on the threshold and reads
 # low once the tank has settled, so the running tank flips at 9 there.
-FLIP_CODES    = {("tt", 27.0, 1.20): 27, ("ss", 105.0, 1.14): 53, ("ff", -40.0, 1.26): 10,
-                 ("ss", -40.0, 1.14): 52, ("ff", 105.0, 1.14): 9, ("ss", 105.0, 1.26): 51}
+FLIP_CODES    = {("tt", 27.0, 1.20): 27, ("ss", 105.0, 1.14): 54, ("ff", -40.0, 1.26): 10,
+                 ("ss", -40.0, 1.14): 52, ("ff", 105.0, 1.14): 19, ("ss", 105.0, 1.26): 44}
 AWAY_CODES    = 4              # a search run starts this many codes from the flip
 CLOCK         = 10e-9          # logic clock period
 SYNC_FLOPS    = 2              # swing_high's synchroniser

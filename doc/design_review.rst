@@ -654,8 +654,9 @@ later steps are pending and listed in signoff/pending.
        from the present code, a set point that does not follow vdd.
      - The logic's search reads both sides and moves one step at a
        time, 8 cycles a step. The second code-set tail steps by at most
-       1.18% at the corners and crossings run, with its set point 9.8%
-       low at ff, 105 C, 1.14 V. Its search of up to 32 steps does not
+       1.08% at the corners and crossings, and its bandgap set point
+       holds the swing at the flip within 0.7% of 0.275 V there. Its
+       search of up to 32 steps does not
        fit the plan's four, but with the shorter start wait lock from
        reset holds (logic case amplitude_longest_search, 9.13 us). The
        tail is not in the IP yet (vco_hold).

@@ -416,11 +416,11 @@ def test_schedule_reads_refused():
 def test_known_flip_at_the_six_points():
     records = {record["corner"]: record for record in json.loads(TUNING.read_text())["corners"]}
     assert vc.known_flip(key_of(records["tt"])) == 27
-    assert vc.known_flip(key_of(records["ss_hot"])) == 53
+    assert vc.known_flip(key_of(records["ss_hot"])) == 54
     assert vc.known_flip(key_of(records["ff_cold"])) == 10
     assert vc.known_flip(key_of(records["ss_hot"], temp=-40.0)) == 52
-    assert vc.known_flip(key_of(records["ff_cold"], temp=105.0, vdd=1.14)) == 9
-    assert vc.known_flip(key_of(records["ss_hot"], vdd=1.26)) == 51
+    assert vc.known_flip(key_of(records["ff_cold"], temp=105.0, vdd=1.14)) == 19
+    assert vc.known_flip(key_of(records["ss_hot"], vdd=1.26)) == 44
     assert vc.known_flip(key_of(records["tt"], vdd=1.26)) is None
 
 

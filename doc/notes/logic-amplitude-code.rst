@@ -150,17 +150,18 @@ its release comes from rst_n alone.
 8 Codes of the second code-set tail
 -----------------------------------
 
-The second code-set tail flips at code 27 at tt, 53 at ss_hot and 10 at
-ff_cold in the preset bands, and at 8 to 52 at the crossings, so a
-search from code 27 takes up to 26 steps there and 32 at ss_hot in
-band 4 (vco_code runs of 2026-12-23). The logic's own search, run on the
-cell through ngspice's d_cosim, ends on those codes (amp_search bench,
-2026-12-23). The logic now takes the cell's START_CODE 27 and FLOOR_CODE
+The second code-set tail flips at code 27 at tt, 54 at ss_hot and 10 at
+ff_cold in the preset bands, and at 19 to 52 at the crossings, so a
+search from code 27 takes up to 27 steps there and 32 at ss_hot in
+band 4 (vco_code runs of 2026-12-23 with the bandgap set point). The
+logic's own search, run on the cell through ngspice's d_cosim, ended on
+the flip codes at the three corners with the earlier comparator and at tt
+with the new one (amp_search bench, 2026-12-23). The logic now takes the cell's START_CODE 27 and FLOOR_CODE
 0, and the plant's tank follows the cell's DAC: 85 base units and one unit
 a code, with the flip at code 27 at tt and 6.4 GHz. The plant's corners
 differ only in supply, frequency and band, so it flips at codes 26, 34
 and 22 in the bands nearest 6.4 GHz at tt, ss_hot and ff_cold (amp_code of
-model/plant.py on tests/cases/model_corners.json), not at the cell's 53
+model/plant.py on tests/cases/model_corners.json), not at the cell's 54
 and 10.
 
 The park driver cut the start wait from 256 to 48 cycles, which pays for
