@@ -8,7 +8,9 @@ module kaiden_ctrl #(
   parameter longint PCLK_HZ    = 100_000_000,
   // codes of the code-set VCO tail
   parameter int     START_CODE = 27,
-  parameter int     FLOOR_CODE = 0
+  parameter int     FLOOR_CODE = 0,
+  // clk cycles a step of the amplitude search
+  parameter int     STEP_CYCLES = 8
 ) (
   input  logic        rst_n,
   input  logic        clk,
@@ -132,7 +134,7 @@ module kaiden_ctrl #(
     .CODE_BITS   (CODE_BITS),
     .START_CODE  (START_CODE),
     .FLOOR_CODE  (FLOOR_CODE),
-    .STEP_CYCLES (8)
+    .STEP_CYCLES (STEP_CYCLES)
   ) sequencer (
     .clk           (clk),
     .rst_n         (clk_rst_n),

@@ -175,18 +175,18 @@ XSH   vdd   rhi   vss  rppd w=0.5u l=8.5u b=0              $ about 0.09 V, high 
 
 * bias gates
 XGN   nbp   park  nbias vss  sg13_lv_nmos w=1u l=0.13u      $ passes nbias, only gates to charge
-XGNO  nbp   parkb vss   vss  sg13_lv_nmos w=1u l=0.13u
+XGNO  nbp   parkb vss   vss  sg13_lv_nmos w=1u l=0.13u      $ holds the NMOS tails off with park low, gates only
 XGP   pbp   parkb pbl   vdd  sg13_lv_pmos w=2u l=0.13u      $ passes pbl, only gates to charge
-XGPO  pbp   park  vdd   vdd  sg13_lv_pmos w=1u l=0.13u
+XGPO  pbp   park  vdd   vdd  sg13_lv_pmos w=1u l=0.13u      $ holds the PMOS tails off with park low, gates only
 
 * vctrl sense
 * XAP reads vctrl through a switch of its own, so its input pairs are off
 * vctrl in lock. Capacitance there moves the steering switches' charge
 * split and so the static offset.
 XSN   vs    park  vctrl vss  sg13_lv_nmos w=2u l=0.13u      $ vs follows vctrl at ss and -40 C, 1 um rang there
-XSP   vs    parkb vctrl vdd  sg13_lv_pmos w=2u l=0.13u
-XHN   vs    parkb vpark vss  sg13_lv_nmos w=0.5u l=0.13u    $ holds XAP's input with park low
-XHP   vs    park  vpark vdd  sg13_lv_pmos w=0.5u l=0.13u
+XSP   vs    parkb vctrl vdd  sg13_lv_pmos w=2u l=0.13u      $ as XSN, so the pair passes vctrl near either rail
+XHN   vs    parkb vpark vss  sg13_lv_nmos w=0.5u l=0.13u    $ holds XAP's input with park low, minimum for a gate node
+XHP   vs    park  vpark vdd  sg13_lv_pmos w=0.5u l=0.13u    $ as XHN, minimum, holds a gate node only
 
 * amplifier
 XAP   vdd vss nbp pbp vs vpark pg  pump_ota units=2 lo=2u   $ 40 uA a pair, 2 um pairs and loads for half the offset spread of 0.5 um
