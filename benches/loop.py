@@ -967,7 +967,10 @@ xlow   vdd 0 ntrim trim trim trim trim trim trim trim trim pump_en park vctrl_l 
 xlpfl  vctrl_l vtune_l 0  lpf
 xhigh  vdd 0 ntrim trim trim trim trim trim trim trim trim pump_en park vctrl_h vpark  pump
 xlpfh  vctrl_h vtune_h 0  lpf
+* With park low the driver's pg and pz touch only gates and capacitors, so
+* the initial solution is singular there unless they are given a level.
 .ic v(vctrl_l)=0 v(vtune_l)=0 v(xlpfl.zero)=0 v(vctrl_h)={vdd} v(vtune_h)={vdd} v(xlpfh.zero)={vdd}
+.ic v(xlow.pz)={vdd} v(xhigh.pz)={vdd}
 .options method=trap
 .control
 set num_threads=1

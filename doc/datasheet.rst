@@ -1230,7 +1230,7 @@ park). With the code-set tail's start and floor codes and 8 cycles a
 search step as well, and the start wait at 48 cycles, the logic bench's
 lock cases lock at 6.70 us at tt, 7.12 us at ss_hot and 6.99 us at
 ff_cold, and the longest search that tail can need, 32 steps at ss_hot
-in band 4, at 9.13 us (benches/logic.py, 2026-12-23). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
+in band 4, at 9.13 us (benches/logic.py on the loop model, 2026-12-23). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
 wait of 2.56 us that the bias block's divider needed, gave 8.76 to
 9.17 us. The waveforms below come from the logic bench's
 loss-of-reference case at tt in that CI run, whose record is sampled

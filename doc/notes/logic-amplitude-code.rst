@@ -170,7 +170,7 @@ read of the cell's search in a running tank came at least 18 ns after the
 comparator had settled at tt, ss_hot and ff_cold, while at 7 cycles the
 one-step move down to code 52 at ss_hot left 8.6 ns (see the note on the
 VCO amplitude set by a code, section 6.1). The table below gives the
-logic bench's figures (benches/logic.py, 2026-12-23, on the merge of the
+logic bench's figures on the loop model (benches/logic.py, 2026-12-23, on the merge of the
 park driver, the codes and plant above and the 8-cycle step).
 amplitude_longest_search weakens the tank at ss_hot until the kept band
 flips 32 codes above the start code, as the cell does at ss_hot in band 4.
@@ -187,7 +187,7 @@ lock_cycles counted 66 cycles in AMPLITUDE, the 2 + 8 r of section 3, and
 
 The start wait is 48 cycles rather than the plan's 40. With 40 the routed
 logic's power estimate read 5.19 mW against 4.29 mW with 48 and 4.27 mW
-with 64 (flow bench at tt, 2026-12-23), over logic_power's 4.5 mW, while
+with 64 (flow bench at tt, routed logic, 2026-12-23), over logic_power's 4.5 mW, while
 the timing and cell count hardly moved. The flow's estimate propagates a
 fixed input activity through the netlist, and the comparator that
 START's count of 40 gave raised the combinational share from 0.17 to

@@ -198,3 +198,23 @@ ss_hot counts 3 cycles of clock start, 40 of start wait, 321 of band
 search, 17 on the kept band, 52 of amplitude code and 256 of pull-in, 689
 in all, and locks 6.90 us after release (benches/logic.py, 2026-12-23,
 branch park).
+Singular initial solution
+-------------------------
+
+With park low the driver's pg and pz (XAP's output, XMP's gate and the
+Miller network) touch only gates and capacitors. In the clean-clone CI
+run of bbd1cbd the model bench's park-driver deck printed "singular
+matrix: check node xhigh.pz" in its initial solution under the planted
+fault lpf_r1_long at ss_hot. ngspice recovered by gmin stepping and the
+deck finished, but the bench refuses any log with that warning, so the
+fault gave no bandwidth figure and the faults check failed. The deck now
+starts pz of both pumps at vdd, with XMP off, so the driver first pulls
+pg down. From 0 V it then settles in 77 ns at tt, 130 ns at ss_hot and
+45 ns at ff_cold, slower than the figures above, and the plant's slew is
+7.8, 4.4 and 14.0 V/us. Lock from reset comes at 6.60, 7.08 and 7.01 us
+with the start wait of 48 cycles (signoff sim model at the three corners,
+schematic, 2026-12-23, with the deck's pz start). The
+node still has no defined level with park low in the netlist itself, and
+every other deck that holds the pump depends on the solver's handling of
+it; a weak tie of pg with park low, which must not feed XAP's PMOS pair
+as the first pull-up did, is the fix at the circuit.

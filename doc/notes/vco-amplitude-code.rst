@@ -865,7 +865,8 @@ netlist of 4d6d40d). The ss_hot and ff_cold runs are the same bench
 started four codes from the flip with --start, run by hand on the
 netlists that signoff sim writes for the configuration's cells, with the
 previous set point and comparator (at 036f27c). They were not run again.
-Each search ended on the flip code of its cell in the vco_code bench.
+Every run simulates the cell, the VCO and the coil from their schematics
+and div2q extracted. Each search ended on the flip code of its cell in the vco_code bench.
 
 ======== ========= ==== ===== ==== ===== ==================== ========== =========
 Corner   Set point Band Start Kept Steps Release to done (us) Swing a    Wall time
