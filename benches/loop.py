@@ -862,7 +862,6 @@ def transistors_figures(corner, count, running, stop, seconds, steps):
 # ----------------------------------------------------------------------
 
 CLAMP_MARGIN   = 0.25       # V from each rail, the clamp levels of the plan
-VWIN_MARGIN    = 0.35       # V from each rail, the window flags of the plan
 DRIFT_BAND     = 4
 TRIMS          = {"up": (1, 0), "down": (0, 1)}
 CLOSE_PHASES   = (-1000, 1000)      # ps, fb less ref at loop close
@@ -887,9 +886,10 @@ def fit_corner(corner, stand_ins=False, calibration=None):
     already calibrated every band at vpark."""
     vpark = corner.vdd / 2
     low, high = RANGE_MARGIN, corner.vdd - RANGE_MARGIN
+    vwin_low, vwin_high = vco_measure.lock_range(corner.vdd)
     fitted = {"vdd": corner.vdd, "vpark": vpark,
               "clamp_low": CLAMP_MARGIN, "clamp_high": corner.vdd - CLAMP_MARGIN,
-              "vwin_low": VWIN_MARGIN, "vwin_high": corner.vdd - VWIN_MARGIN}
+              "vwin_low": vwin_low, "vwin_high": vwin_high}
 
     # oscillator: each band at vpark, the chosen band's curve, drift
     fitted["band_hz"], holds = calibration or model_fit.band_frequencies(corner, vpark)[:2]

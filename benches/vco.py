@@ -31,7 +31,8 @@ def main():
 
     header, netlist, folder, vdd = vm.environment()
     folder = Path(folder)
-    low, high = vm.control_range(vdd)
+    low, high = vm.lock_range(vdd)
+    stress_low, stress_high = vm.control_range(vdd)
     vpark = vdd / 2
     started = time.time()
 
@@ -44,10 +45,13 @@ def main():
     start_v, start_device = max((stress for _, stress in results), key=lambda item: item[0])
     hold = {band: row["hold"] for band, row in calibrated.items()}
 
-    # held sweeps: range ends of every band, the Kvco points of the band nearest 6.4 GHz
+    # held sweeps: every band at the vwin flags, bands 0 and 7 also at the
+    # control range ends for device stress, the Kvco points of the band
+    # nearest 6.4 GHz
     rows = [dict(row) for row in calibrated.values()]
     centre = min(calibrated, key=lambda band: abs(calibrated[band]["hz"] - vm.NOMINAL_HZ))
-    tasks = [(band, [low, high], band in (0, 7), f"vco_band{band}") for band in sorted(calibrated)]
+    tasks = [(band, [stress_low, low, high, stress_high] if band in (0, 7) else [low, high],
+              band in (0, 7), f"vco_band{band}") for band in sorted(calibrated)]
     tasks.append((centre, vm.kvco_points(vdd), False, f"vco_kvco{centre}"))
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(vm.sweep_rows, band, points, folder, header, netlist, vdd, hold,
@@ -62,8 +66,12 @@ def main():
         print(f"{row['band']:4d}  {row['vtune']:7.4f}  {row['hz'] / 1e9:8.5f}  "
               f"{row['swing']:7.3f}  {row['power_w'] * 1e3:8.3f}")
 
-    # band set
+    # band set between the vwin flags
     ranges = vm.band_ranges(rows, low, high)
+    print(f"* bands judged over vtune {low:.3f} to {high:.3f} V, the vwin flags")
+    print("* bands  shared_mhz  overlap_pct")
+    for lower, upper, shared, value in vm.pair_overlaps(ranges):
+        print(f"* {lower}/{upper}  {shared / 1e6:10.1f}  {value:11.2f}")
     print(f"f_low_ghz = {min(lo for lo, _ in ranges.values()) / 1e9:.4f}")
     print(f"f_high_ghz = {max(hi for _, hi in ranges.values()) / 1e9:.4f}")
     print(f"overlap_pct = {vm.overlap_pct(ranges):.2f}")

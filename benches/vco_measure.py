@@ -13,6 +13,7 @@ import numpy as np
 import waves
 
 MARGIN          = 0.3                   # control range ends, V from each rail
+LOCK_MARGIN     = 0.35                  # vwin flags, V from each rail
 KVCO_OFFSETS    = (-0.25, 0.0, 0.25)    # from vpark, V
 KVCO_STEP       = 0.05                  # either side of a Kvco point, V
 STEPS_PER_CYCLE = 50
@@ -61,6 +62,12 @@ class MeasureError(Exception):
 def control_range(vdd):
     """Lowest and highest vtune of the control range at this supply."""
     return MARGIN, vdd - MARGIN
+
+
+def lock_range(vdd):
+    """Lowest and highest vtune at which lock is held: the loop rails a
+    band outside the vwin flags, so the band rows are judged inside them."""
+    return LOCK_MARGIN, vdd - LOCK_MARGIN
 
 
 def base_points(vdd):
@@ -605,21 +612,26 @@ def band_ranges(rows, low, high):
     return ranges
 
 
-def overlap_pct(ranges):
-    """Least overlap of adjacent bands, in percent of the wider of the two."""
+def pair_overlaps(ranges):
+    """[(lower band, upper band, shared hz, overlap %)] of each adjacent pair,
+    the overlap in percent of the wider of the two."""
     bands = sorted(ranges)
     if len(bands) < 2:
         raise MeasureError("fewer than two bands, so no overlap")
-    worst = None
+    pairs = []
     for lower, upper in zip(bands[:-1], bands[1:]):
         (low_a, high_a), (low_b, high_b) = ranges[lower], ranges[upper]
         wider = max(high_a - low_a, high_b - low_b)
         if wider <= 0:
             raise MeasureError(f"bands {lower} and {upper} have no width")
         shared = min(high_a, high_b) - max(low_a, low_b)
-        value = 100.0 * shared / wider
-        worst = value if worst is None else min(worst, value)
-    return worst
+        pairs.append((lower, upper, shared, 100.0 * shared / wider))
+    return pairs
+
+
+def overlap_pct(ranges):
+    """Least overlap of adjacent bands, in percent of the wider of the two."""
+    return min(value for _, _, _, value in pair_overlaps(ranges))
 
 
 def kvco(rows, band, vtune, step=KVCO_STEP):

@@ -106,6 +106,34 @@ def test_overlap_known_both_orders():
     assert vm.overlap_pct(gap) == pytest.approx(-20.0)
 
 
+def test_pair_overlaps_known():
+    # 0/1 share 50 of the wider 100 MHz, 1/2 share 40 of the wider 100 MHz
+    ranges = {0: (6.00e9, 6.10e9), 1: (6.05e9, 6.13e9), 2: (6.09e9, 6.19e9)}
+    pairs = vm.pair_overlaps(ranges)
+    assert [(lower, upper) for lower, upper, _, _ in pairs] == [(0, 1), (1, 2)]
+    assert [shared for _, _, shared, _ in pairs] == pytest.approx([50e6, 40e6])
+    assert [value for _, _, _, value in pairs] == pytest.approx([50.0, 40.0])
+    with pytest.raises(vm.MeasureError, match="fewer than two"):
+        vm.pair_overlaps({3: (6.0e9, 6.1e9)})
+    with pytest.raises(vm.MeasureError, match="no width"):
+        vm.pair_overlaps({0: (6.0e9, 6.0e9), 1: (6.0e9, 6.0e9)})
+
+
+def test_band_ranges_inside_the_lock_range():
+    # the points 50 mV beyond each flag are left out of the band's range
+    low, high = vm.lock_range(1.14)
+    assert (low, high) == pytest.approx((0.35, 0.79))
+    assert vm.control_range(1.14) == pytest.approx((0.30, 0.84))
+    rows = rows_of(0, [(0.30, 5.90e9), (0.35, 5.92e9), (0.79, 6.06e9), (0.84, 6.09e9)])
+    rows += rows_of(1, [(0.35, 6.02e9), (0.79, 6.17e9)])
+    ranges = vm.band_ranges(rows, low, high)
+    assert ranges[0] == pytest.approx((5.92e9, 6.06e9))
+    # 40 MHz shared of the wider 150 MHz, against 70 of 190 over 0.30 to 0.84 V
+    assert vm.overlap_pct(ranges) == pytest.approx(100 * 40 / 150)
+    wide = vm.band_ranges(rows, *vm.control_range(1.14))
+    assert vm.overlap_pct(wide) == pytest.approx(100 * 70 / 190)
+
+
 def test_kvco_and_vtune_for():
     rows = rows_of(4, [(0.3, 6.2e9), (0.6, 6.32e9), (0.9, 6.44e9)])
     assert vm.kvco(rows, 4, 0.6) == pytest.approx(400e6)
