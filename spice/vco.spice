@@ -62,32 +62,36 @@ XVCN  vtune  gcn    vtune vss sg13_lv_nmos w=20u l=0.18u ng=20 rfmode=1
 * A set band bit removes its capacitors, so a higher code gives a higher
 * frequency. The bit itself biases the floating plates through the
 * resistors: high puts them at vdd and reverse-biases the open switch.
+* The step is sized against a band's tuning between the vwin flags at
+* ss_hot, where that range is narrowest and Kvco lowest: a step of about
+* 0.6 of a band leaves adjacent bands sharing 39% there. Each switch
+* scales with its capacitors, so every branch keeps the same Q.
 XIB0  en0    band0  vdd  vss  sg13g2_inv_1
 XIB1  en1    band1  vdd  vss  sg13g2_inv_1
 XIB2  en2    band2  vdd  vss  sg13g2_inv_1
 
 * bit 0, two capacitors in series because one is below the smallest MIM
-XK0P  tank_p k0p    cap_cmim w=9u l=9u                          ; 122 fF
-XK0Q  k0p    s0p    cap_cmim w=9u l=9u                          ; 61 fF in series
-XK0N  tank_n k0n    cap_cmim w=9u l=9u
-XK0M  k0n    s0n    cap_cmim w=9u l=9u
-XS0   s0p    en0    s0n  vss  sg13_lv_nmos w=27u l=0.13u ng=9    ; branch Q about 45
+XK0P  tank_p k0p    cap_cmim w=8.25u l=8.25u                    ; 103 fF
+XK0Q  k0p    s0p    cap_cmim w=8.25u l=8.25u                    ; 52 fF in series
+XK0N  tank_n k0n    cap_cmim w=8.25u l=8.25u
+XK0M  k0n    s0n    cap_cmim w=8.25u l=8.25u
+XS0   s0p    en0    s0n  vss  sg13_lv_nmos w=22.5u l=0.13u ng=9  ; branch Q about 45
 XR0P  s0p    band0  vss  rppd w=0.5u l=39u b=0                  ; 20 kohm
 XR0N  s0n    band0  vss  rppd w=0.5u l=39u b=0
 XR0K  k0p    band0  vss  rppd w=0.5u l=77u b=0                  ; 40 kohm, DC path for the series node
 XR0L  k0n    band0  vss  rppd w=0.5u l=77u b=0
 
 * bit 1
-XK1P  tank_p s1p    cap_cmim w=8.7u l=8.7u                      ; 114 fF
-XK1N  tank_n s1n    cap_cmim w=8.7u l=8.7u
-XS1   s1p    en1    s1n  vss  sg13_lv_nmos w=54u l=0.13u ng=18
+XK1P  tank_p s1p    cap_cmim w=8.08u l=8.08u                    ; 99 fF
+XK1N  tank_n s1n    cap_cmim w=8.08u l=8.08u
+XS1   s1p    en1    s1n  vss  sg13_lv_nmos w=46.8u l=0.13u ng=18
 XR1P  s1p    band1  vss  rppd w=0.5u l=39u b=0
 XR1N  s1n    band1  vss  rppd w=0.5u l=39u b=0
 
 * bit 2
-XK2P  tank_p s2p    cap_cmim w=12.2u l=12.2u                    ; 223 fF
-XK2N  tank_n s2n    cap_cmim w=12.2u l=12.2u
-XS2   s2p    en2    s2n  vss  sg13_lv_nmos w=108u l=0.13u ng=36
+XK2P  tank_p s2p    cap_cmim w=11.41u l=11.41u                  ; 197 fF
+XK2N  tank_n s2n    cap_cmim w=11.41u l=11.41u
+XS2   s2p    en2    s2n  vss  sg13_lv_nmos w=94.5u l=0.13u ng=36
 XR2P  s2p    band2  vss  rppd w=0.5u l=39u b=0
 XR2N  s2n    band2  vss  rppd w=0.5u l=39u b=0
 
