@@ -70,6 +70,16 @@ not in the analog top level yet, so spice/kaiden_clock.spice has no locked
 port, and the logic bench takes the flag from its plant model
 (signoff/pending, case_sl3_tap_hold).
 
+The IP as built does not lock from reset. The logic searches the
+amplitude code on a swing comparator and waits for the delay-locked
+line's flag, neither of which is in the analog top level yet, and with
+swing_high tied the sequence ends in fail. With swing_high held low or
+high, the logic walks the code to 63 or to 0 and raises fail 6.84 or
+6.13 us after release without closing the loop (logic bench cases
+amplitude_stuck_low and amplitude_stuck_high, 2026-12-23). Every lock
+figure of this datasheet holds with the plant's swing comparator and
+delay-locked line (signoff/pending, lock_from_reset).
+
 2.1 Timing
 ----------
 
@@ -129,8 +139,12 @@ below.
    (256 expected, 0.4% a count), then counts the neighbouring band on the
    other side and keeps the nearer count. The search runs at the
    amplitude start code.
-4. The pump trim is set from that count. Two counts or more fast adds a
-   fifth of the pump current, and two counts or more slow takes a fifth away.
+4. The pump trim is set from that count. The window is timed on fb, so a
+   slow band counts above 256. Two counts or more above 256 set trim0
+   (1.2 times the pump current), and two counts or more below set trim1
+   (0.8 times). This is the reverse of the model's rule, which trims a
+   fast band up because it locks low on its curve, where Kvco is low
+   (signoff/pending, case_sl7_trim_sign).
 5. The kept band is set with the pump still parked, the VCO settles in it
    for 16 cycles, and the amplitude code is searched in that band one step
    at a time on the swing comparator. The loop then closes. Lock is declared when the count error summed over the
@@ -952,6 +966,11 @@ in signoff/pending with their reasons.
      - clean-clone CI run of 642fcf3 on 2026-12-23
 
 .. end of results
+
+The VCO rows vco_low, vco_high and vco_overlap are judged over vctrl from
+0.35 V to vdd - 0.35 V, between the vwin flags, because lock is declared
+and held only there. Bands 0 and 7 are also run at 0.30 V and
+vdd - 0.30 V for device_voltage.
 
 5 Loop
 ======

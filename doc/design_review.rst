@@ -666,3 +666,25 @@ later steps are pending and listed in signoff/pending.
      - moderate
      - The interp bench runs only the relock from lor.
      - pending, with the delay-locked interpolator (case_sl3_tap_hold).
+
+7 Findings on the landed IP
+===========================
+
+Faults found later in runs of the landed IP are kept below with their
+cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - LI-1
+     - Between the vwin flags bands 0 and 1 overlap by 27% at ss_hot.
+     - serious
+     - Bank step cut to about 0.6 of a band.
+     - vco_overlap judged between the flags at every corner
+       (doc/notes/vco-band-overlap.rst).

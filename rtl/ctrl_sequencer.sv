@@ -303,8 +303,10 @@ module ctrl_sequencer #(
             end
           end
 
-        // A band fast at vpark locks low on its curve, where Kvco is low,
-        // so the pump current is trimmed up, and down for a slow band.
+        // The window is timed on fb, so a slow band counts above 256. Two
+        // counts or more above set trim0 (1.2 times the pump current), two
+        // or more below set trim1 (0.8 times). The model trims the other
+        // way, up for a fast band (case_sl7_trim_sign).
         DECIDE:
           if (best_distance <= DW'(TOLERANCE)) begin
             band_search <= take_high ? result + 1'b1 : result;

@@ -150,7 +150,7 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | outmux_enable | vdd vss clk_i clk_q ref sel0 sel1 lor en_q q2 en_q_in en_ref | select decoding shared by both outputs; clock enable retimed once by two static master-slave flops on clk_i (q2) and handed to Q through a pass gate on a delayed clk_q (en_q_in); reference enable from kit flops on ref, cleared under lor only on an idle reference; dummy clock loads |
 | outmux | vdd vss clk ref en_in en_ref en_out out | gate of one output with a C2MOS enable latch on the clock it gates; two instances, so Q starts and stops a quarter period after I on the same cycle |
 
-The loop is planned for 160 uA of pump current, 430 MHz/V of Kvco at 6.4 GHz (the middle lock point at tt), N = 16 and a 2.8 MHz crossover. model/loop_design.py sizes the filter from these figures for about 74 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole. Kvco rises with vctrl on every band, and the band search can leave a band up to about 1.5% off the target at vpark, so the logic trims the pump current up by a fifth when the kept band counts two or more fast and down by a fifth when it counts two or more slow (doc/notes/bandwidth-window.rst).
+The loop is planned for 160 uA of pump current, 430 MHz/V of Kvco at 6.4 GHz (the middle lock point at tt), N = 16 and a 2.8 MHz crossover. model/loop_design.py sizes the filter from these figures for about 74 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole. Kvco rises with vctrl on every band, and the band search can leave a band up to about 1.5% off the target at vpark, so the model trims the pump current up by a fifth for a band two or more counts fast, which locks low on its curve where Kvco is low, and down by a fifth for a band two or more counts slow (doc/notes/bandwidth-window.rst). The logic trims the other way. Its count window is timed on fb, so a slow band counts above 256, and it sets trim0 (1.2 times the pump current) when the kept band counts two or more above 256 and trim1 (0.8 times) when it counts two or more below. This is the reverse of the model's rule and stands in signoff/pending (case_sl7_trim_sign).
 
 The control logic (rtl/, SystemVerilog) runs at 100 MHz from fb divided by 4, with a Gray-coded reference counter and an APB register block in the pclk domain; doc/registers.rst gives its ports, sequence and registers. The phase-domain model (model/) fits the loop at each corner from block runs of the same bench: the VCO frequency of each band at vpark and the tuning curve of the band the search leaves (model/tuning.py), the pump current through pump_trim at each trim, the filter's transimpedance, the tap delays, ripple and net current of a lock run, the park path and the VCO drift over temperature (benches/model_fit.py). model/pll.py gives the lock points, bandwidth, peaking and the cycle-by-cycle step response, model/noise.py the random jitter by source, and model/plant.py the time-domain loop that the logic bench closes around.
 
@@ -189,7 +189,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 
 | Bench | Blocks | Figures |
 |---|---|---|
-| vco | bias, vco_bias, vco, div2q | every band calibrated at vpark with park high from power-up: calibrated swing a side against 0.275 V, device voltage in start-up; then with the tail held as in lock: band set range, overlap, Kvco at vpark and vpark +/- 0.25 V and its spread, device voltage at the range ends of bands 0 and 7, droop of the hold, drift of band 4 at vpark from -40 to 105 C |
+| vco | bias, vco_bias, vco, div2q | every band calibrated at vpark with park high from power-up: calibrated swing a side against 0.275 V, device voltage in start-up; then with the tail held as in lock: band set range and overlap between the vwin flags (vtune 0.35 V to vdd - 0.35 V, where lock is held), Kvco at vpark and vpark +/- 0.25 V and its spread, device voltage at vtune 0.30 V and vdd - 0.30 V in bands 0 and 7, droop of the hold, drift of band 4 at vpark from -40 to 105 C |
 | divider | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, tspc_div2 | the calibrated VCO's swing, common mode and tank resistance at the corner; range from 6.4 GHz down and up in which every stage from div2q to fb divides, driven by the VCO at 6.4 GHz and by a source of its measured drive elsewhere; stacked-device margin of div2q's tails, clock, data and hold pairs |
 | iq | bias, vco_bias, vco, div2q, cml_div2, cml_load, cml2cmos, outmux_enable, outmux | one transient a sample under mismatch, the VCO at the nominal devices' preset for 6.4 GHz (band, vtune and held tail) from benches/vco_tuning.json, in the band the logic keeps (make vco-tuning writes the table; a point it lacks is tuned in the run); the table's fingerprint, the VCO's frequency (1%) and the swing a side of a preset check beside the run (3%) are checked against the table: I/Q phase error at div2q's outputs, at the converters' outputs and at clk_i and clk_q with both muxes in PLL mode and the IP's output loads |
 | cml2cmos | cml2cmos | duty cycle and added I/Q error under mismatch |
