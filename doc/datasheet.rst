@@ -381,31 +381,31 @@ in signoff/pending with their reasons.
      - Run
    * - vco_low
      - <= 6.24
-     - 5.893
-     - 0.347
+     - 6.02
+     - 0.22
      - GHz
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - vco_high
      - >= 6.56
-     - 6.815
-     - 0.255
+     - 6.822
+     - 0.262
      - GHz
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - vco_overlap
      - >= 33.34
-     - 40.43
-     - 7.09
+     - 39.11
+     - 5.77
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - divider_low
      - <= 5.9
      - 5.4
@@ -414,7 +414,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - divider_high
      - >= 6.9
      - 7.4
@@ -423,124 +423,124 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - iq_phase
      - >= -2.5 and <= 2.5
-     - 3.002
-     - -0.502
+     - 3.021
+     - -0.521
      - deg
      - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - spur
      - <= -45
-     - -95.82
-     - 50.8
+     - -95.13
+     - 50.1
      - dBc
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - spur_stretch (stretch)
      - <= -48
-     - -95.82
-     - 47.8
+     - -95.13
+     - 47.1
      - dBc
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - spur_mismatch
      - <= -45
      - -88.94
      - 43.9
      - dBc
-     - tt sample 5
+     - tt sample 4
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - bandwidth
      - >= 2.5 and <= 5
-     - 2.916
-     - 0.416
+     - 4.5
+     - 0.5
      - MHz
-     - ss_hot
+     - ff_cold
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - peaking
      - <= 1.5
-     - 0.901
-     - 0.599
+     - 0.958
+     - 0.542
      - dB
      - ff_cold
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - lock_time
      - <= 10
-     - 9.168
-     - 0.832
+     - 7.075
+     - 2.92
      - us
      - ss_hot
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - lor_flag
      - <= 200
-     - 108.5
-     - 91.5
+     - 110.6
+     - 89.4
      - ns
      - ss_hot
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - jitter
      - <= 1.5
-     - 0.2703
-     - 1.23
+     - 0.2772
+     - 1.22
      - ps
      - tt
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - jitter_stretch (stretch)
      - <= 1.1
-     - 0.2703
-     - 0.83
+     - 0.2772
+     - 0.823
      - ps
      - tt
      - model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - power
      - <= 36
-     - 26.66
-     - 9.34
+     - 26.71
+     - 9.29
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - lock_typical
      - <= 10
-     - 2.525
-     - 7.47
+     - 3.224
+     - 6.78
      - ps
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - lock_corners
      - <= 10
-     - 8.645
-     - 1.36
+     - 6.782
+     - 3.22
      - ps
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - lock_count
      - <= 0
      - 0
@@ -549,25 +549,25 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - lock_sign
      - >= 0.5 and <= 2
-     - 1.004
-     - 0.504
+     - 0.9664
+     - 0.466
      -
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - model_agreement
      - <= 20
-     - 11.54
-     - 8.46
+     - 12.14
+     - 7.86
      - %
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - stop_pulse
      - >= 125
      - 146
@@ -576,7 +576,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - logic_failures
      - <= 0
      - 1
@@ -585,7 +585,7 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - logic_unknown
      - <= 0
      - 0
@@ -594,25 +594,25 @@ in signoff/pending with their reasons.
      - tt
      - logic bench on the model
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - setup_slack
      - >= 0
-     - 0.358
-     - 0.358
+     - 0.2787
+     - 0.279
      - ns
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - hold_slack
      - >= 0
-     - 0.1136
-     - 0.114
+     - 0.091
+     - 0.091
      - ns
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - route_violations
      - <= 0
      - 0
@@ -621,7 +621,7 @@ in signoff/pending with their reasons.
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - bias_vpark
      - >= -20 and <= 20
      - -0.0006265
@@ -630,7 +630,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - bias_start
      - <= 250
      - 126.8
@@ -639,7 +639,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - vwin_low
      - >= 0.32 and <= 0.38
      - 0.3737
@@ -648,7 +648,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - vwin_high
      - >= 0.32 and <= 0.38
      - 0.3731
@@ -657,7 +657,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - interp_width
      - <= 100
      - 36.86
@@ -666,7 +666,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - interp_tap_min
      - >= 406
      - 419.2
@@ -675,7 +675,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - interp_tap_max
      - <= 844
      - 802.9
@@ -684,7 +684,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - interp_updn_skew
      - <= 5
      - 10.65
@@ -693,7 +693,7 @@ in signoff/pending with their reasons.
      - tt sample 2
      - schematic
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - pfd_reset
      - >= 150
      - 202.6
@@ -702,7 +702,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - pfd_skew
      - >= -3 and <= 3
      - -0.7433
@@ -711,7 +711,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - pfd_gain
      - >= 1
      - 1
@@ -720,7 +720,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - pfd_disabled
      - <= 0
      - 0
@@ -729,7 +729,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - pump_up
      - >= 128 and <= 192
      - 144.4
@@ -738,7 +738,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - pump_dn
      - >= 128 and <= 192
      - 143.8
@@ -747,16 +747,16 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - pump_match
      - <= 2
      - 1.908
-     - 0.0919
+     - 0.0921
      - %
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - clamp_low
      - >= 0.25
      - 0.1259
@@ -765,7 +765,7 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - clamp_high
      - >= 0.25
      - 0.1319
@@ -774,43 +774,52 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - park
      - <= 5
-     - 1.463
-     - 3.54
+     - 3.131
+     - 1.87
      - mV
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
-   * - static_offset
-     - >= -0.3 and <= 0.3
-     - 0.4233
-     - -0.123
-     - uA
+     - clean-clone CI run of caf01e2 on 2026-12-23
+   * - park_settle
+     - <= 200
+     - 102.3
+     - 97.7
+     - ns
      - ss_hot
      - schematic
+     - yes
+     - clean-clone CI run of caf01e2 on 2026-12-23
+   * - static_offset
+     - >= -0.3 and <= 0.3
+     - -0.5287
+     - -0.229
+     - uA
+     - ff_cold
+     - schematic
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - spur_corners
      - <= -45
-     - -97.44
-     - 52.4
+     - -96.93
+     - 51.9
      - dBc
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - device_voltage
      - <= 1.6
-     - 1.583
-     - 0.0169
+     - 1.581
+     - 0.0191
      - V
      - ff_cold
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - vco_swing
      - >= -15 and <= 15
      - -10.49
@@ -819,25 +828,25 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - vco_kvco_flat
      - >= -20 and <= 20
-     - -8.4
-     - 11.6
+     - -8.95
+     - 11.1
      - %
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - divider_margin
      - >= 0
-     - -168.9
-     - -169
+     - -167.4
+     - -167
      - mV
      - ss_hot
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - tspc_f_max
      - >= 1
      - 3.6
@@ -846,7 +855,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - cml2cmos_duty
      - >= 47 and <= 53
      - 52.47
@@ -855,7 +864,7 @@ in signoff/pending with their reasons.
      - tt sample 4
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - cml2cmos_iq
      - >= -1 and <= 1
      - -5.76
@@ -864,7 +873,7 @@ in signoff/pending with their reasons.
      - tt, 3sigma of 10 samples
      - schematic
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - outmux_duty
      - >= 47 and <= 53
      - 50.95
@@ -873,7 +882,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - outmux_order
      - >= 0 and <= 117
      - 81.52
@@ -882,7 +891,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - outmux_bypass_skew
      - <= 78
      - 5.95
@@ -891,16 +900,16 @@ in signoff/pending with their reasons.
      - ff_cold
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - iq_outputs
      - >= -2.5 and <= 2.5
-     - 18.43
+     - 18.38
      - -15.9
      - deg
      - ss_hot, 3sigma of 10 samples
      - schematic, div2q extracted
      - no
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - duty_clk_i
      - >= 47 and <= 53
      - 50.99
@@ -909,7 +918,7 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - duty_clk_q
      - >= 47 and <= 53
      - 50.97
@@ -918,43 +927,43 @@ in signoff/pending with their reasons.
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - iq_clk
      - >= -2.5 and <= 2.5
-     - -0.419
+     - -0.416
      - 2.08
      - deg
      - ss_hot
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - analog_power
      - <= 30
-     - 26.66
-     - 3.34
+     - 26.71
+     - 3.29
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - div2q_power
      - <= 7
-     - 6.881
-     - 0.119
+     - 6.898
+     - 0.102
      - mW
      - tt
      - schematic, div2q extracted
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - logic_power
      - <= 4.5
-     - 4.278
-     - 0.222
+     - 4.293
+     - 0.207
      - mW
      - tt
      - routed logic, slow and fast
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
    * - lor_stop
      - <= 2
      - 1.51
@@ -963,7 +972,7 @@ in signoff/pending with their reasons.
      - ss_hot
      - schematic
      - yes
-     - clean-clone CI run of 642fcf3 on 2026-12-23
+     - clean-clone CI run of caf01e2 on 2026-12-23
 
 .. end of results
 
@@ -971,6 +980,10 @@ The VCO rows vco_low, vco_high and vco_overlap are judged over vctrl from
 0.35 V to vdd - 0.35 V, between the vwin flags, because lock is declared
 and held only there. Bands 0 and 7 are also run at 0.30 V and
 vdd - 0.30 V for device_voltage.
+
+lock_time holds with the logic in Icarus on the model's plant, whose
+swing comparator and delay-locked line are not in the analog top level
+yet. The IP as built does not lock from reset (section 2).
 
 5 Loop
 ======
@@ -981,10 +994,21 @@ short block runs of its own: the VCO frequency of each band at vpark and
 the tuning curve of the band the search leaves, the pump current through
 the trim block at each trim, the filter's transimpedance, and the tap
 delays, ripple and net current of a lock run of the transistor detector,
-interpolator and pump. The band search can leave its band up to half a
-band step and one count from the target at vpark, so each figure is given
-at the lowest, middle and highest lock point, with the pump trim that the
-logic sets there. The table below gives them from the clean-clone CI run of 642fcf3 on 2026-12-23.
+interpolator and pump. Bandwidth is the -3 dB frequency of the
+closed-loop transfer from reference phase to output phase
+(model/loop_design.py), about a third above the open-loop crossover,
+which the plan puts at 2.8 MHz. The band search can leave its band up to
+half a band step and one count from the target at vpark, so each figure
+is given at the lowest, middle and highest lock point, with the model's
+pump trim, the reverse of the logic's (signoff/pending,
+case_sl7_trim_sign). With the logic's trim the lowest or the highest lock
+point leaves 2.5 to 5 MHz at every corner: 5.05 MHz at tt's highest
+point, 2.10 MHz at ss_hot's lowest and 5.23 MHz at ff_cold's highest
+(model/pll.py's loop figures on the run's fitted corners with the two
+trims exchanged, computed outside the bench). The bandwidth also leaves
+2.5 to 5 MHz between the sign-off corners (signoff/pending,
+case_sl6_bandwidth_grid). The table below gives the figures from the
+clean-clone CI run of caf01e2 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -998,34 +1022,34 @@ logic sets there. The table below gives them from the clean-clone CI run of 642f
      - Peaking (dB)
    * - tt
      - lowest, middle, highest
-     - 0.399, 0.515, 0.774
-     - 406, 434, 532
-     - 196, 196, 137
-     - 3.77, 4.06, 3.42
-     - 0.75, 0.71, 0.80
+     - 0.417, 0.609, 0.760
+     - 402, 452, 513
+     - 200, 170, 140
+     - 3.81, 3.64, 3.38
+     - 0.74, 0.76, 0.81
    * - ss_hot
      - lowest, middle, highest
-     - 0.350, 0.644, 0.751
-     - 352, 499, 541
-     - 158, 135, 111
-     - 2.92, 3.61, 3.18
-     - 0.77, 0.67, 0.73
+     - 0.369, 0.505, 0.729
+     - 374, 451, 550
+     - 155, 132, 108
+     - 3.05, 3.14, 3.15
+     - 0.75, 0.73, 0.73
    * - ff_cold
      - lowest, middle, highest
-     - 0.432, 0.674, 0.797
-     - 411, 420, 470
-     - 261, 223, 184
-     - 4.56, 3.94, 3.62
-     - 0.76, 0.85, 0.90
+     - 0.450, 0.721, 0.789
+     - 404, 431, 461
+     - 263, 185, 185
+     - 4.50, 3.33, 3.57
+     - 0.77, 0.96, 0.91
 
-The middle point is the corner's own lock point. The lowest point at
-ss_hot is held at the low vwin flag, where lock is still declared. The
-control-voltage budget (the furthest lock point, the band's drift over
--40 to 105 C, and the tolerances of vpark and of the vwin flags) closes at
-no corner in the same run: 0.300 V below vpark and 0.260 V above are
-needed against 0.250 V at tt, 0.380 V and 0.291 V against 0.220 V at
-ss_hot, and 0.307 V below against 0.280 V at ff_cold, where the side above
-closes (0.268 V).
+The middle point is the corner's own lock point. Every lock point lies
+between the vwin flags, where lock is held, and the lowest, at ss_hot,
+sits at 0.369 V. The control-voltage budget (the furthest lock point, the
+band's drift over -40 to 105 C, and the tolerances of vpark and of the
+vwin flags) closes at no corner in the same run: 0.288 V below vpark and
+0.252 V above are needed against 0.250 V at tt, 0.360 V and 0.275 V
+against 0.220 V at ss_hot, and 0.291 V below against 0.280 V at ff_cold,
+where the side above closes (0.262 V).
 Where it does not close, a rail flag that persists
 a whole window after lock steps the band towards the centre with the
 outputs stopped, and the logic relocks; the logic bench's drift cases run
@@ -1044,14 +1068,14 @@ three lock points of each corner is drawn below.
 
 The settling run on the transistor detector, interpolator and pump, with
 the phase-domain oscillator fitted to the corner's VCO, is drawn below with
-the fitted model's step response. The runs end 2.53 ps off at tt,
-8.65 ps at ss_hot and 1.42 ps at ff_cold (peak of the last ten cycles),
+the fitted model's step response. The runs end 3.22 ps off at tt,
+6.78 ps at ss_hot and 1.14 ps at ff_cold (peak of the last ten cycles),
 and the model fitted at each corner (the same block runs, with the pump's
-net current at zero phase error) stays within 11.5%, 9.9% and 8.1% of the
+net current at zero phase error) stays within 12.1%, 9.7% and 8.6% of the
 start error of the run over the whole settling window (the clean-clone CI
-run of 642fcf3 on 2026-12-23, limit 20%). lock_corners is met at every
+run of caf01e2 on 2026-12-23, limit 20%). lock_corners is met at every
 corner. The figure at ss_hot still carries the static error of the pump's
-net current at the lock point (0.379 uA in the same run) and the solver
+net current at the lock point (0.359 uA in the same run) and the solver
 error of the settling run at ngspice's default tolerance, which can move
 it by several picoseconds with any change to the deck or its presets
 (doc/notes/lock-corners-rise.rst).
@@ -1070,8 +1094,8 @@ cycles bench runs the whole transistor deck with the extracted div2q for
 ten reference cycles, started in lock with a 50 ps phase error. It keeps
 the feedback count (count_error 0 at every corner) and its pump charge
 corrects the error with the right sign, with correction ratios of
-1.14 at tt, 1.00 at ss_hot and 1.46 at ff_cold
-(the clean-clone CI run of 642fcf3 on 2026-12-23).
+1.22 at tt, 0.97 at ss_hot and 1.46 at ff_cold
+(the clean-clone CI run of caf01e2 on 2026-12-23).
 
 The whole loop was also run on transistors at tt by `make
 lock-transistors`, outside CI, to see it settle. Every block is a
@@ -1130,7 +1154,7 @@ from .noise at frozen bias points and simulated sensitivities, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient. The VCO's sensitivity comes from small charge kicks at several
 phases of its cycle in one transient. The table below gives the estimate
-by source at the corner's own lock point, in fs rms, from the clean-clone CI run of 642fcf3 on 2026-12-23.
+by source at the corner's own lock point, in fs rms, from the clean-clone CI run of caf01e2 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -1140,46 +1164,46 @@ by source at the corner's own lock point, in fs rms, from the clean-clone CI run
      - ss_hot
      - ff_cold
    * - reference path
-     - 51.9
-     - 82.6
-     - 31.5
+     - 51.4
+     - 81.4
+     - 31.0
    * - detector, interpolator and pump
-     - 209.1
-     - 341.8
-     - 131.5
+     - 216.5
+     - 336.8
+     - 140.0
    * - pump bias
-     - 7.8
-     - 15.6
-     - 4.5
+     - 8.2
+     - 14.2
+     - 4.6
    * - filter resistors
-     - 74.4
-     - 128.5
-     - 59.8
+     - 81.0
+     - 122.9
+     - 66.1
    * - VCO
-     - 107.5
-     - 148.8
-     - 66.6
+     - 107.7
+     - 151.8
+     - 95.6
    * - VCO tail bias
-     - 28.8
-     - 41.0
-     - 10.0
+     - 27.0
+     - 45.0
+     - 9.9
    * - feedback dividers
-     - 70.4
-     - 104.7
-     - 48.2
+     - 68.5
+     - 100.9
+     - 46.5
    * - cml2cmos and outmux
-     - 60.8
-     - 96.7
-     - 31.5
+     - 60.4
+     - 95.7
+     - 30.5
    * - total
-     - 270.3
-     - 429.6
-     - 172.4
+     - 277.2
+     - 424.0
+     - 193.1
 
-The total at tt, 0.27 ps, meets the 1.5 ps limit and the 1.1 ps stretch
+The total at tt, 0.28 ps, meets the 1.5 ps limit and the 1.1 ps stretch
 row. The VCO tail takes nbias through its own filter (vco_bias). Its row
 at tt was 195 fs on the shared nbias (doc/notes/jitter-estimate.rst) and
-is 28.8 fs in this run with the tail held.
+is 27.0 fs in this run with the tail held.
 
 The phase noise at the 3.2 GHz output by source at tt, from the same
 estimate, is drawn below. The in-band floor comes from the detector,
@@ -1193,8 +1217,8 @@ interpolator and pump.
 The reference spur at 400 MHz offset is computed from the pump current of
 a lock run through the filter's transimpedance and the Kvco of each lock
 point, scaled by the trimmed pump current, and divided by 2 for the
-3.2 GHz output. The worst lock point gives -109.93 dBc at tt, -105.95 dBc
-at ss_hot and -95.82 dBc at ff_cold (the clean-clone CI run of 642fcf3
+3.2 GHz output. The worst lock point gives -113.21 dBc at tt, -105.34 dBc
+at ss_hot and -95.13 dBc at ff_cold (the clean-clone CI run of caf01e2
 on 2026-12-23), against the -45 dBc limit and the -48 dBc stretch row.
 
 The spur bench also runs the same detector, pump and filter with all four
@@ -1202,7 +1226,7 @@ pump units switched by tap 0 of the interpolator, so that the same charge
 arrives in one packet with the same total pump current and bandwidth. The
 comparison below, at vctrl = vdd/2 with nominal devices, is the one that
 "Integrated Phase Locked Loop and ILFD with VCO for Robotics Transmitter"
-(its abstract) makes for its four-stage interpolator (the clean-clone CI run of 642fcf3 on 2026-12-23).
+(its abstract) makes for its four-stage interpolator (the clean-clone CI run of caf01e2 on 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -1213,23 +1237,23 @@ comparison below, at vctrl = vdd/2 with nominal devices, is the one that
      - Spur, interpolated (dBc)
      - Spur, tap 0 alone (dBc)
    * - tt
-     - 0.060
-     - 0.648
+     - 0.059
+     - 0.647
      - -114.9
      - -94.2
    * - ss_hot
      - 0.191
-     - 0.858
-     - -106.7
+     - 0.856
+     - -106.8
      - -93.7
    * - ff_cold
-     - 0.357
-     - 0.977
-     - -97.4
+     - 0.378
+     - 0.975
+     - -96.9
      - -88.7
 
 Spreading the charge over four taps lowers the spur by 20.7 dB at tt,
-13.0 dB at ss_hot and 8.8 dB at ff_cold, against the 6 dB that the paper
+13.1 dB at ss_hot and 8.2 dB at ff_cold, against the 6 dB that the paper
 reports for its own interpolator. The gain is smaller at the corners
 because the taps' pulses no longer cancel as well when their widths and
 delays move (interp_updn_skew in signoff/pending).
@@ -1237,37 +1261,36 @@ delays move (interp_updn_skew in signoff/pending).
 9 Lock and loss of reference
 ============================
 
+The figures of this section hold with the logic on the plant's swing
+comparator and delay-locked line. The IP as built does not lock from
+reset, because neither is in the analog top level yet (section 2).
+
 From reset, with vctrl at 0 V, the logic waits 0.48 us for vctrl to park,
-searches the band in four counted steps, closes the loop and declares lock
-after three windows. With the logic in Icarus around the model of each
-corner, at the worst search residual and with the loop closing 1 ns early
-or late, lock comes after 6.55 us at tt, 6.96 us at ss_hot and 6.87 us at
-ff_cold (limit 10 us), and the loss-of-reference flag rises 104.0 to
-107.8 ns after the last reference edge (limit 200 ns), both with the park
-driver (signoff sim model at tt, ss_hot and ff_cold, 2026-12-23, branch
-park). With the code-set tail's start and floor codes and 8 cycles a
-search step as well, and the start wait at 48 cycles, the logic bench's
-lock cases lock at 6.70 us at tt, 7.12 us at ss_hot and 6.99 us at
-ff_cold, and the longest search that tail can need, 32 steps at ss_hot
-in band 4, at 9.13 us (benches/logic.py on the loop model, 2026-12-23). The clean-clone CI run of 642fcf3 on 2026-12-23, with the
-wait of 2.56 us that the bias block's divider needed, gave 8.76 to
-9.17 us. The waveforms below come from the logic bench's
-loss-of-reference case at tt in that CI run, whose record is sampled
-every 5 ns, so its relock still follows the wait of 2.56 us. The reference stops at 9.785 us, lock drops, the pump parks
-and both outputs stop within 30 ns, and lor rises at 9.895 us. The
-reference returns at 10.900 us and lor clears at 11.070 us. The logic
-then waits, searches and closes the loop again at 17.235 us, and the
-record ends at 17.775 us, before lock is declared.
+searches the band in four counted steps, finds the amplitude code in the
+kept band, closes the loop and declares lock after three windows. With
+the logic in Icarus around the model of each corner, at the worst search
+residual and with the loop closing 1 ns early or late, lock comes after
+6.61 us at tt, 7.08 us at ss_hot and 6.98 us at ff_cold (limit 10 us),
+and the loss-of-reference flag rises 108.6 to 110.6 ns after the last
+reference edge (limit 200 ns) (the clean-clone CI run of caf01e2 on
+2026-12-23). The logic bench's lock cases, on the corners of
+tests/cases/model_corners.json, lock at 6.70 us at tt, 7.12 us at ss_hot
+and 6.99 us at ff_cold, and the longest search that the code-set tail can
+need, 32 steps at ss_hot in band 4, at 9.13 us (same run). The waveforms
+below come from the logic bench's loss-of-reference case at tt in that
+run, whose record is sampled every 5 ns. The reference stops at
+7.705 us, lock drops, the pump parks and both outputs stop within 40 ns,
+and lor rises at 7.815 us. The reference returns at 8.815 us and lor
+clears at 8.985 us. The logic then waits, searches and closes the loop
+again at 13.105 us, and declares lock and selects the PLL clock at
+15.665 us, 6.85 us after the reference returned.
 
 .. image:: plots/loss_of_reference.png
 
-The return from a loss of reference passes through the start wait and
-waits for the line's locked flag. With the wait at 2.56 us the relock
-after a 1 us outage came 8.50 us after the reference returned instead of
-5.93 us (logic bench at tt, 2026-12-22, build/signoff/logic_dll), while the
-lor delay was unchanged at 106 ns. The wait is now 0.48 us, because the
-pump's park driver holds vctrl at vpark within tens of nanoseconds
-(doc/notes/park-driver.rst).
+The return from a loss of reference passes through the start wait of
+0.48 us and waits for the line's locked flag. The wait is that short
+because the pump's park driver holds vctrl at vpark within tens of
+nanoseconds (doc/notes/park-driver.rst).
 
 10 Power
 ========
@@ -1278,7 +1301,7 @@ zero-volt source on each block's supply gives its share. The coil's centre
 tap feeds the oscillator core, so the coil counts with the VCO. The
 logic's power comes from the flow bench at typical (1.2 V, 25 C) with
 every input toggling 0.1 times a cycle of its clock. The table below gives
-both (the clean-clone CI run of 642fcf3 on 2026-12-23), in mW.
+both (the clean-clone CI run of caf01e2 on 2026-12-23), in mW.
 
 .. list-table::
    :header-rows: 1
@@ -1300,39 +1323,39 @@ both (the clean-clone CI run of 642fcf3 on 2026-12-23), in mW.
      - 0.136
      - 0.178
    * - interp
-     - 1.849
+     - 1.848
      - 1.562
-     - 2.140
+     - 2.141
    * - pump_trim
      - 0.084
      - 0.064
      - 0.111
    * - pump
-     - 0.899
-     - 0.665
-     - 1.182
+     - 0.890
+     - 0.687
+     - 1.156
    * - vwin
-     - 0.115
-     - 0.091
-     - 0.150
+     - 0.116
+     - 0.090
+     - 0.151
    * - vco_bias, amplitude calibration
      - 0.517
-     - 0.393
+     - 0.392
      - 0.678
    * - vco and coil
-     - 3.253
-     - 3.168
-     - 3.516
+     - 3.288
+     - 3.122
+     - 3.573
    * - div2q
-     - 6.881
-     - 5.446
-     - 9.022
+     - 6.898
+     - 5.431
+     - 9.045
    * - cml_div2 to 1.6 GHz
-     - 1.774
+     - 1.775
      - 1.377
-     - 2.369
+     - 2.370
    * - cml_load on Q
-     - 1.794
+     - 1.795
      - 1.403
      - 2.391
    * - cml_div2 to 800 MHz
@@ -1348,9 +1371,9 @@ both (the clean-clone CI run of 642fcf3 on 2026-12-23), in mW.
      - 0.038
      - 0.049
    * - cml2cmos, I and Q
-     - 3.555
-     - 2.608
-     - 4.689
+     - 3.554
+     - 2.606
+     - 4.690
    * - outmux_enable
      - 0.384
      - 0.333
@@ -1358,23 +1381,23 @@ both (the clean-clone CI run of 642fcf3 on 2026-12-23), in mW.
    * - outmux, I and Q
      - 2.070
      - 1.746
-     - 2.365
+     - 2.367
    * - analog IP
-     - 26.665
-     - 21.598
-     - 33.636
+     - 26.708
+     - 21.555
+     - 33.697
    * - control logic, routed
-     - 4.278
+     - 4.294
      - not run
      - not run
    * - total
-     - 30.94
+     - 31.00
      - -
      - -
 
 The analog IP draws 26.7 mW at tt against its 30 mW budget, and with the
-logic the IP draws 30.9 mW against the 36 mW limit. div2q draws
-6.88 mW against its 7 mW budget now that its latches take their current
+logic the IP draws 31.0 mW against the 36 mW limit. div2q draws
+6.90 mW against its 7 mW budget now that its latches take their current
 from tail sources, and cml_load, the copy of the first cml_div2's clock
 input that loads Q as that divider loads I, costs 1.79 mW.
 
@@ -1406,7 +1429,7 @@ The drawn block covers 51.2 um x 99.95 um, 5117 um² (its bounding box),
 and carries 379.5 fF of extracted wiring capacitance, 23.9 to 24.0 fF on
 each output (extraction of the redrawn block, 2026-12-22). The table below
 gives its figures on the extracted layout in the clean-clone CI run of
-642fcf3 on 2026-12-23, each as tt, ss_hot, ff_cold.
+caf01e2 on 2026-12-23, each as tt, ss_hot, ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -1425,10 +1448,10 @@ gives its figures on the extracted layout in the clean-clone CI run of
      - 7.4, 7.4, 7.4 (top of the sweep)
    * - I/Q phase error, mean -/+ 3 sigma of 10 samples (deg)
      - within 2.5
-     - -1.08 / 1.52, -2.25 / 3.00, -0.86 / 1.19
+     - -1.08 / 1.52, -2.26 / 3.02, -0.85 / 1.19
    * - stacked-device margin (mV)
      - 0 or more
-     - -110.1, -168.9, -81.4
+     - -110.0, -167.4, -82.1
 
 The I/Q error at ss_hot and the stacked-device margin are not met and
 stand in signoff/pending.
@@ -1436,9 +1459,9 @@ stand in signoff/pending.
 .. image:: plots/div2q_layout.png
    :width: 60%
 
-The routed control logic covers 43,092 um² of standard cells, 56% of its
-core, in a die of 315.75 um x 315.75 um (flow bench, the clean-clone CI
-run of 642fcf3 on 2026-12-23). The other
+The routed control logic covers 43,377 um² of standard cells, 55% of its
+core, in a die of 317.06 um x 317.06 um (flow bench, the clean-clone CI
+run of caf01e2 on 2026-12-23). The other
 analog blocks are not drawn, so no total area of the IP is given.
 
 12 Control logic implementation
@@ -1450,7 +1473,7 @@ configuration in flow/config.mk and the constraints in
 flow/constraint.sdc. The flow repairs at the slow and fast corners, and
 the flow bench then times the routed design once for each corner with
 that corner's Liberty alone and the 5% derate. The table below gives its
-figures (the clean-clone CI run of 642fcf3 on 2026-12-23, from the flow
+figures (the clean-clone CI run of caf01e2 on 2026-12-23, from the flow
 bench's notes and its flow log).
 
 .. list-table::
@@ -1459,13 +1482,13 @@ bench's notes and its flow log).
    * - Figure
      - Value
    * - worst setup slack (slow corner)
-     - 0.358 ns
+     - 0.279 ns
    * - setup slack at the fast corner
-     - 1.553 ns
+     - 1.512 ns
    * - worst hold slack (fast corner)
-     - 0.114 ns
+     - 0.091 ns
    * - hold slack at the slow corner
-     - 0.163 ns
+     - 0.146 ns
    * - DRC violations after detailed routing
      - 0
    * - antenna violations
@@ -1473,16 +1496,16 @@ bench's notes and its flow log).
    * - slew, capacitance and fanout violations
      - 0 at each corner
    * - cells without fillers
-     - 2,547 (2,386 after synthesis; 348 flip-flops in the release run of
+     - 2,572 (2,395 after synthesis; 348 flip-flops in the release run of
        8a3a653, a count this run does not print)
    * - cell area
-     - 43,092 um²
+     - 43,377 um²
    * - die
-     - 315.75 um x 315.75 um, core set for 50% utilisation, 56% after routing
+     - 317.06 um x 317.06 um, core set for 50% utilisation, 55% after routing
    * - power at typical
-     - 4.28 mW, inputs toggling 0.1 times a clock cycle
+     - 4.29 mW, inputs toggling 0.1 times a clock cycle
    * - flow run time
-     - 6.3 minutes on two threads
+     - 5.3 minutes on two threads
 
 Both corners are timed on the flow's one extraction at nominal RC.
 doc/notes/logic-flow.rst gives the settings that the kit needed.
@@ -1492,33 +1515,22 @@ doc/notes/logic-flow.rst gives the settings that the kit needed.
 
 CI runs `make test`, then `signoff run` on signoff/div2q.toml and
 signoff/pll.toml, from a clean clone. The figures of sections 4 to 12
-come from the clean-clone CI run of 642fcf3 on 2026-12-23, except the
+come from the clean-clone CI run of caf01e2 on 2026-12-23, except the
 whole loop on transistors of section 6 and the figures that name another
-run. That run took 4568 s on 8 cores, with div2q's benches eight at a time
-and the IP's three at a time (PLL_JOBS in the Makefile), and printed 15.1
-bench minutes for div2q and 193.6 for the IP (scripts/bench_minutes.py),
-208.7 in all against 235 for this step and 200 planned
-(doc/notes/bench-minutes.rst, bench_minutes in signoff/pending). The iq
-bench took about 61 of those minutes over its 30 samples, settle 6.9 to
-9.3 minutes a corner and cycles 7.2 to 7.8.
+run. That run took 4792 s on 8 cores, with div2q's benches eight at a time
+and the IP's three at a time (PLL_JOBS in the Makefile), and printed 13.6
+bench minutes for div2q and 201.8 for the IP (scripts/bench_minutes.py),
+215.4 in all against 200 planned (doc/notes/bench-minutes.rst,
+bench_minutes in signoff/pending). The iq bench took about 63 of those
+minutes over its 30 samples, settle 30.5 minutes over the three corners
+and cycles 25.1.
 
-In that run signoff/div2q.toml ended SIGNOFF PASS. signoff/pll.toml ended
-SIGNOFF FAIL only because the pending row lock_corners had nothing failing
-under it. The row was met at every corner (8.645 ps at ss_hot against
-10 ps), and it has since come off signoff/pending. Every failed row was
-listed, and the faults check stayed open on logic_tie_upper_band, which is
-listed too. The rows not met are listed with their reasons in the README
-(section 2.1) and in signoff/pending. Of them, only the clamp rows carry
-the records of three attempts that let a row stand at a release, so no
-release is cut.
-
-The clean-clone CI run of 1d61606 on 2026-12-22, with the settle and cycles
-benches reading the band calibration from the same table and every figure
-unchanged, took 2327 s and printed 226.3 bench minutes for the IP and
-12.8 for div2q, 239.1 in all. It ended SIGNOFF PASS for div2q and SIGNOFF
-OPEN for the IP. The run of e81e32d, at the same design, took 2230 s and
-printed 215.7 and 11.6 bench minutes, 227.3 in all, with the same
-verdicts.
+In that run signoff/div2q.toml ended SIGNOFF PASS and signoff/pll.toml
+SIGNOFF OPEN. Every failed row was listed, and the faults check stayed
+open on logic_tie_upper_band, which is listed too. The rows not met are
+listed with their reasons in the README (section 2.1) and in
+signoff/pending. Of them, only the clamp rows carry the records of three
+attempts that let a row stand at a release, so no release is cut.
 
 
 14 Design files

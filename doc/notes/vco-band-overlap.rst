@@ -84,3 +84,22 @@ start-up at ff_cold. At the crossings the Kvco spread (-53.0% and
 +50.5%) and the swing at ss, -40 C (-15.8%) are as before and stay
 listed under crossings. The unchanged VCO was run with the new bench
 only at ss_hot.
+
+5. Loop
+-------
+
+The smaller step also narrows the search residual, so the model's lowest
+and highest lock points sit +1.21% and -1.20% from the target at tt,
++1.35% and -1.28% at ss_hot, and +1.12% and -1.07% at ff_cold. Every lock
+point now lies between the flags, the lowest at ss_hot at 0.369 V, where
+before it was clipped to the flag. The model gives 3.05 to 4.50 MHz of
+bandwidth and at most 0.96 dB of peaking over the three lock points of
+every corner, lock_corners reads 6.78 ps at ss_hot, and the logic keeps
+band 4 at tt, 5 at ss_hot and 3 at ff_cold (clean-clone CI run of
+caf01e2 on 2026-12-23). The settle bench took 9.6 to 10.6 minutes a
+corner in that run, against 6.9 to 9.3 before.
+
+The logic bench's corners in tests/cases/model_corners.json are still the
+fits of the earlier bank. Fitted again on this bank, three logic cases
+lose the situation that their setups build, so that refit stands in
+signoff/pending (logic_corners_refit).

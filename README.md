@@ -29,99 +29,100 @@ The table below holds every row of signoff/pll.toml with its limit, its worst fi
 
 | Row | Limit | Figure | Margin | Unit | Corner | Source | Met | Run |
 |---|---|---|---|---|---|---|---|---|
-| vco_low | <= 6.24 | 5.893 | 0.347 | GHz | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| vco_high | >= 6.56 | 6.815 | 0.255 | GHz | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| vco_overlap | >= 33.34 | 40.43 | 7.09 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| divider_low | <= 5.9 | 5.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| divider_high | >= 6.9 | 7.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| iq_phase | >= -2.5 and <= 2.5 | 3.002 | -0.502 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| spur | <= -45 | -95.82 | 50.8 | dBc | ff_cold | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| spur_stretch (stretch) | <= -48 | -95.82 | 47.8 | dBc | ff_cold | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| spur_mismatch | <= -45 | -88.94 | 43.9 | dBc | tt sample 5 | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| bandwidth | >= 2.5 and <= 5 | 2.916 | 0.416 | MHz | ss_hot | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| peaking | <= 1.5 | 0.901 | 0.599 | dB | ff_cold | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| lock_time | <= 10 | 9.168 | 0.832 | us | ss_hot | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| lor_flag | <= 200 | 108.5 | 91.5 | ns | ss_hot | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| jitter | <= 1.5 | 0.2703 | 1.23 | ps | tt | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| jitter_stretch (stretch) | <= 1.1 | 0.2703 | 0.83 | ps | tt | model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| power | <= 36 | 26.66 | 9.34 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| lock_typical | <= 10 | 2.525 | 7.47 | ps | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| lock_corners | <= 10 | 8.645 | 1.36 | ps | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| lock_count | <= 0 | 0 | 0 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| lock_sign | >= 0.5 and <= 2 | 1.004 | 0.504 |  | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| model_agreement | <= 20 | 11.54 | 8.46 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| stop_pulse | >= 125 | 146 | 21 | ps | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| logic_failures | <= 0 | 1 | -1 |  | tt | logic bench on the model | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| logic_unknown | <= 0 | 0 | 0 |  | tt | logic bench on the model | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| setup_slack | >= 0 | 0.358 | 0.358 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| hold_slack | >= 0 | 0.1136 | 0.114 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| route_violations | <= 0 | 0 | 0 |  | tt | routed logic, slow and fast | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| bias_vpark | >= -20 and <= 20 | -0.0006265 | 20 | mV | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| bias_start | <= 250 | 126.8 | 123 | ns | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | 0.00635 | V | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | 0.00694 | V | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| interp_width | <= 100 | 36.86 | 63.1 | ps | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| interp_tap_min | >= 406 | 419.2 | 13.2 | ps | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| interp_tap_max | <= 844 | 802.9 | 41.1 | ps | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| interp_updn_skew | <= 5 | 10.65 | -5.65 | ps | tt sample 2 | schematic | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| pfd_reset | >= 150 | 202.6 | 52.6 | ps | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| pfd_skew | >= -3 and <= 3 | -0.7433 | 2.26 | ps | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| pfd_gain | >= 1 | 1 | 0 |  | tt | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| pfd_disabled | <= 0 | 0 | 0 |  | tt | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| pump_up | >= 128 and <= 192 | 144.4 | 16.4 | uA | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| pump_dn | >= 128 and <= 192 | 143.8 | 15.8 | uA | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| pump_match | <= 2 | 1.908 | 0.0919 | % | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| clamp_low | >= 0.25 | 0.1259 | -0.124 | V | ff_cold | schematic | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| clamp_high | >= 0.25 | 0.1319 | -0.118 | V | ff_cold | schematic | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| park | <= 5 | 1.463 | 3.54 | mV | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| static_offset | >= -0.3 and <= 0.3 | 0.4233 | -0.123 | uA | ss_hot | schematic | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| spur_corners | <= -45 | -97.44 | 52.4 | dBc | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| device_voltage | <= 1.6 | 1.583 | 0.0169 | V | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| vco_swing | >= -15 and <= 15 | -10.49 | 4.51 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| vco_kvco_flat | >= -20 and <= 20 | -8.4 | 11.6 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| divider_margin | >= 0 | -168.9 | -169 | mV | ss_hot | schematic, div2q extracted | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| tspc_f_max | >= 1 | 3.6 | 2.6 | GHz | tt | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| cml2cmos_duty | >= 47 and <= 53 | 52.47 | 0.533 | % | tt sample 4 | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| cml2cmos_iq | >= -1 and <= 1 | -5.76 | -4.76 | deg | tt, 3sigma of 10 samples | schematic | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| outmux_duty | >= 47 and <= 53 | 50.95 | 2.05 | % | tt | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| outmux_order | >= 0 and <= 117 | 81.52 | 35.5 | ps | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| outmux_bypass_skew | <= 78 | 5.95 | 72 | ps | ff_cold | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| iq_outputs | >= -2.5 and <= 2.5 | 18.43 | -15.9 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| duty_clk_i | >= 47 and <= 53 | 50.99 | 2.01 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| duty_clk_q | >= 47 and <= 53 | 50.97 | 2.03 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| iq_clk | >= -2.5 and <= 2.5 | -0.419 | 2.08 | deg | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| analog_power | <= 30 | 26.66 | 3.34 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| div2q_power | <= 7 | 6.881 | 0.119 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| logic_power | <= 4.5 | 4.278 | 0.222 | mW | tt | routed logic, slow and fast | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
-| lor_stop | <= 2 | 1.51 | 0.49 | ns | ss_hot | schematic | yes | clean-clone CI run of 642fcf3 on 2026-12-23 |
+| vco_low | <= 6.24 | 6.02 | 0.22 | GHz | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| vco_high | >= 6.56 | 6.822 | 0.262 | GHz | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| vco_overlap | >= 33.34 | 39.11 | 5.77 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| divider_low | <= 5.9 | 5.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| divider_high | >= 6.9 | 7.4 | 0.5 | GHz | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| iq_phase | >= -2.5 and <= 2.5 | 3.021 | -0.521 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| spur | <= -45 | -95.13 | 50.1 | dBc | ff_cold | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| spur_stretch (stretch) | <= -48 | -95.13 | 47.1 | dBc | ff_cold | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| spur_mismatch | <= -45 | -88.94 | 43.9 | dBc | tt sample 4 | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| bandwidth | >= 2.5 and <= 5 | 4.5 | 0.5 | MHz | ff_cold | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| peaking | <= 1.5 | 0.958 | 0.542 | dB | ff_cold | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| lock_time | <= 10 | 7.075 | 2.92 | us | ss_hot | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| lor_flag | <= 200 | 110.6 | 89.4 | ns | ss_hot | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| jitter | <= 1.5 | 0.2772 | 1.22 | ps | tt | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| jitter_stretch (stretch) | <= 1.1 | 0.2772 | 0.823 | ps | tt | model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| power | <= 36 | 26.71 | 9.29 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| lock_typical | <= 10 | 3.224 | 6.78 | ps | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| lock_corners | <= 10 | 6.782 | 3.22 | ps | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| lock_count | <= 0 | 0 | 0 |  | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| lock_sign | >= 0.5 and <= 2 | 0.9664 | 0.466 |  | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| model_agreement | <= 20 | 12.14 | 7.86 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| stop_pulse | >= 125 | 146 | 21 | ps | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| logic_failures | <= 0 | 1 | -1 |  | tt | logic bench on the model | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| logic_unknown | <= 0 | 0 | 0 |  | tt | logic bench on the model | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| setup_slack | >= 0 | 0.2787 | 0.279 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| hold_slack | >= 0 | 0.091 | 0.091 | ns | tt | routed logic, slow and fast | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| route_violations | <= 0 | 0 | 0 |  | tt | routed logic, slow and fast | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| bias_vpark | >= -20 and <= 20 | -0.0006265 | 20 | mV | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| bias_start | <= 250 | 126.8 | 123 | ns | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| vwin_low | >= 0.32 and <= 0.38 | 0.3737 | 0.00635 | V | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| vwin_high | >= 0.32 and <= 0.38 | 0.3731 | 0.00694 | V | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| interp_width | <= 100 | 36.86 | 63.1 | ps | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| interp_tap_min | >= 406 | 419.2 | 13.2 | ps | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| interp_tap_max | <= 844 | 802.9 | 41.1 | ps | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| interp_updn_skew | <= 5 | 10.65 | -5.65 | ps | tt sample 2 | schematic | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| pfd_reset | >= 150 | 202.6 | 52.6 | ps | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| pfd_skew | >= -3 and <= 3 | -0.7433 | 2.26 | ps | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| pfd_gain | >= 1 | 1 | 0 |  | tt | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| pfd_disabled | <= 0 | 0 | 0 |  | tt | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| pump_up | >= 128 and <= 192 | 144.4 | 16.4 | uA | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| pump_dn | >= 128 and <= 192 | 143.8 | 15.8 | uA | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| pump_match | <= 2 | 1.908 | 0.0921 | % | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| clamp_low | >= 0.25 | 0.1259 | -0.124 | V | ff_cold | schematic | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| clamp_high | >= 0.25 | 0.1319 | -0.118 | V | ff_cold | schematic | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| park | <= 5 | 3.131 | 1.87 | mV | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| park_settle | <= 200 | 102.3 | 97.7 | ns | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| static_offset | >= -0.3 and <= 0.3 | -0.5287 | -0.229 | uA | ff_cold | schematic | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| spur_corners | <= -45 | -96.93 | 51.9 | dBc | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| device_voltage | <= 1.6 | 1.581 | 0.0191 | V | ff_cold | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| vco_swing | >= -15 and <= 15 | -10.49 | 4.51 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| vco_kvco_flat | >= -20 and <= 20 | -8.95 | 11.1 | % | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| divider_margin | >= 0 | -167.4 | -167 | mV | ss_hot | schematic, div2q extracted | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| tspc_f_max | >= 1 | 3.6 | 2.6 | GHz | tt | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| cml2cmos_duty | >= 47 and <= 53 | 52.47 | 0.533 | % | tt sample 4 | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| cml2cmos_iq | >= -1 and <= 1 | -5.76 | -4.76 | deg | tt, 3sigma of 10 samples | schematic | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| outmux_duty | >= 47 and <= 53 | 50.95 | 2.05 | % | tt | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| outmux_order | >= 0 and <= 117 | 81.52 | 35.5 | ps | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| outmux_bypass_skew | <= 78 | 5.95 | 72 | ps | ff_cold | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| iq_outputs | >= -2.5 and <= 2.5 | 18.38 | -15.9 | deg | ss_hot, 3sigma of 10 samples | schematic, div2q extracted | no | clean-clone CI run of caf01e2 on 2026-12-23 |
+| duty_clk_i | >= 47 and <= 53 | 50.99 | 2.01 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| duty_clk_q | >= 47 and <= 53 | 50.97 | 2.03 | % | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| iq_clk | >= -2.5 and <= 2.5 | -0.416 | 2.08 | deg | ss_hot | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| analog_power | <= 30 | 26.71 | 3.29 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| div2q_power | <= 7 | 6.898 | 0.102 | mW | tt | schematic, div2q extracted | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| logic_power | <= 4.5 | 4.293 | 0.207 | mW | tt | routed logic, slow and fast | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
+| lor_stop | <= 2 | 1.51 | 0.49 | ns | ss_hot | schematic | yes | clean-clone CI run of caf01e2 on 2026-12-23 |
 
 <!-- end of results -->
 
-Every row that a run gives is met but those listed in signoff/pending. The table above comes from the clean-clone CI run of 642fcf3 on 2026-12-23, and so does every figure of this paragraph. The settling run (transistor detector, interpolator, pump and filter, phase-domain oscillator and dividers fitted at the corner) starts at least 100 ps off in the band the search leaves and ends 2.53 ps off at tt, 8.65 ps at ss_hot and 1.42 ps at ff_cold, and the model fitted at the same corner follows it within 11.5%, 9.9% and 8.1% of the start error. These peaks are the lock_corners figures, so the row is met at every corner, but the one at ss_hot still carries the solver error of the settling run at ngspice's default tolerance, so a change to the deck or its presets can move it by several picoseconds (doc/notes/lock-corners-rise.rst). On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 1.14 at tt, 1.00 at ss_hot, 1.46 at ff_cold), and the analog IP draws 26.7 mW at tt, of which div2q takes 6.9 mW. The model gives 2.92 to 4.56 MHz of bandwidth and at most 0.90 dB of peaking over the three lock points of every corner (doc/plots/transfer.png), a spur of -95.8 dBc at worst with nominal devices and -88.9 dBc at worst over eight mismatch samples at tt, 0.27 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), lock from reset in 9.17 us at worst, and the loss-of-reference flag within 108.5 ns (doc/plots/loss_of_reference.png). The routed control logic draws 4.28 mW at typical, so the IP draws 30.9 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point.
+Every row that a run gives is met but those listed in signoff/pending. The table above comes from the clean-clone CI run of caf01e2 on 2026-12-23, and so does every figure of this paragraph. The settling run (transistor detector, interpolator, pump and filter, phase-domain oscillator and dividers fitted at the corner) starts at least 100 ps off in the band the search leaves and ends 3.22 ps off at tt, 6.78 ps at ss_hot and 1.14 ps at ff_cold, and the model fitted at the same corner follows it within 12.1%, 9.7% and 8.6% of the start error. These peaks are the lock_corners figures, so the row is met at every corner, but the one at ss_hot still carries the solver error of the settling run at ngspice's default tolerance, so a change to the deck or its presets can move it by several picoseconds (doc/notes/lock-corners-rise.rst). On the whole transistor deck, started in lock, the loop keeps the feedback count over ten reference cycles and corrects an injected 50 ps error with the right sign at every corner (correction ratio 1.22 at tt, 0.97 at ss_hot, 1.46 at ff_cold), and the analog IP draws 26.7 mW at tt, of which div2q takes 6.9 mW. The model gives 3.05 to 4.50 MHz of bandwidth and at most 0.96 dB of peaking over the three lock points of every corner with the model's pump trim (doc/plots/transfer.png). That trim is the reverse of the logic's (signoff/pending, case_sl7_trim_sign), and with the logic's trim the lowest or the highest lock point leaves 2.5 to 5 MHz at every corner (5.05 MHz at tt's highest point, 2.10 MHz at ss_hot's lowest and 5.23 MHz at ff_cold's highest, model/pll.py's loop figures on the run's fitted corners with the two trims exchanged, computed outside the bench). The bandwidth also leaves 2.5 to 5 MHz between the sign-off corners (signoff/pending, case_sl6_bandwidth_grid). The model further gives a spur of -95.1 dBc at worst with nominal devices and -88.9 dBc at worst over eight mismatch samples at tt, 0.28 ps of random jitter at tt (an estimate from .noise and the impulse sensitivity, doc/plots/phase_noise.png), and the loss-of-reference flag within 110.6 ns (doc/plots/loss_of_reference.png). With the logic in Icarus on the plant's swing comparator and delay-locked line, lock from reset comes within 7.08 us at worst (lock_time). The IP as built does not lock from reset. The logic searches the amplitude code on a swing comparator and waits for the delay-locked line's flag, neither of which is in the analog top level yet, and with swing_high tied the sequence ends in fail (logic bench cases amplitude_stuck_low and amplitude_stuck_high, signoff/pending lock_from_reset). The routed control logic draws 4.29 mW at typical, so the IP draws 31.0 mW at tt with its logic. doc/datasheet.rst gives these by corner, block and lock point.
 
-The clock path holds its swing over corners in the same run. The VCO's tail is set by an amplitude calibration while the loop is parked and held from loop close, so the swing a side at vpark lies within -10.5% to +8.6% of 0.275 V over every band and corner, and the highest device voltage is 1.583 V, in start-up at ff_cold. The varactor's longer upper segment and lower middle tap hold Kvco within -8.4% to +8.0% of its value at vpark over vpark -/+ 0.25 V at every corner with the tail held (doc/notes/vco-kvco-flat.rst). div2q and cml_div2 take their current from tail sources, and the whole chain divides from 5.4 to 7.4 GHz, the ends of the sweep, at every corner behind the calibrated VCO on the extracted div2q. The redrawn div2q holds iq_phase within 1.52 deg at tt and 1.19 deg at ff_cold, but reaches 3.00 deg at ss_hot. The outputs' I/Q phase under mismatch (iq_outputs) misses by far: the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg (doc/notes/iq-outputs.rst). Two I/Q loops across the converters were built and taken out, the first because its own detector left 1.65 deg of sigma and the third, with a chopped detector sensing behind the muxes, because its two chop phases integrate with unequal gain and it hardly trimmed (doc/notes/iq-loop-first-attempt.rst, doc/notes/iq-loop-chopped.rst). The stacked devices of the real-tail latches still reach triode at the clock peak (divider_margin).
+The clock path holds its swing over corners in the same run. The VCO's tail is set by an amplitude calibration while the loop is parked and held from loop close, so the swing a side at vpark lies within -10.5% to +8.5% of 0.275 V over every band and corner, and the highest device voltage is 1.581 V, in start-up at ff_cold. The varactor's longer upper segment and lower middle tap hold Kvco within -9.0% to +8.4% of its value at vpark over vpark -/+ 0.25 V at every corner with the tail held (doc/notes/vco-kvco-flat.rst). Between the vwin flags (vctrl 0.35 V to vdd - 0.35 V), where lock is held and the VCO rows are judged, the bands cover 5.84 to 6.82 GHz at ss_hot and 6.02 to 6.93 GHz at ff_cold, and adjacent bands share 39.1% of a band at worst, at ss_hot, since the bank's step was cut to about 0.6 of a band (doc/notes/vco-band-overlap.rst). div2q and cml_div2 take their current from tail sources, and the whole chain divides from 5.4 to 7.4 GHz, the ends of the sweep, at every corner behind the calibrated VCO on the extracted div2q. The redrawn div2q holds iq_phase within 1.52 deg at tt and 1.19 deg at ff_cold, but reaches 3.02 deg at ss_hot. The outputs' I/Q phase under mismatch (iq_outputs) misses by far: the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg (doc/notes/iq-outputs.rst). Two I/Q loops across the converters were built and taken out, the first because its own detector left 1.65 deg of sigma and the third, with a chopped detector sensing behind the muxes, because its two chop phases integrate with unequal gain and it hardly trimmed (doc/notes/iq-loop-first-attempt.rst, doc/notes/iq-loop-chopped.rst). The stacked devices of the real-tail latches still reach triode at the clock peak (divider_margin).
 
 The whole loop on transistors at tt was run by `make lock-transistors` outside CI from a 50 ps phase step (run of 5bdec6f, measured again from its record after the bench's log check tripped on the deck title). It kept the feedback count and brought the error from a peak of 63.2 ps down to 16.4 ps after 87 cycles, still falling, so it had not settled within 5 ps when it ended (doc/plots/lock_transistors.png, doc/notes/lock-transistors.rst). It stays listed as loop_transistors_tt, and a run of 220 cycles is next.
 
-The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the clean-clone CI run of 642fcf3.
+The rows still missed are listed in section 2.1. The tuning curves, the settling transient, the loop transfer, the phase noise and the loss-of-reference waveforms in doc/plots/ are drawn by scripts/plots.py from the clean-clone CI run of caf01e2.
 
 ### 2.1 Open rows
 
-The rows below are missed in the clean-clone CI run of 642fcf3 on 2026-12-23. It took 4568 s on 8 cores with the IP's benches three at a time (PLL_JOBS in the Makefile) and printed 193.6 bench minutes for the IP and 15.1 for div2q, 208.7 in all. div2q ended SIGNOFF PASS. pll ended SIGNOFF FAIL only because the pending row lock_corners had nothing failing under it, since the row was met (8.645 ps at ss_hot), and the row has since come off signoff/pending. Each row below is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
+The rows below are missed in the clean-clone CI run of caf01e2 on 2026-12-23. It took 4792 s on 8 cores with the IP's benches three at a time (PLL_JOBS in the Makefile) and printed 201.8 bench minutes for the IP and 13.6 for div2q, 215.4 in all. div2q ended SIGNOFF PASS and pll SIGNOFF OPEN, with every failing item on signoff/pending. Each row below is in signoff/pending with its best figure and attempts. A row may stand at a release only with the records of three attempts that show it out of reach, so no release is cut.
 
 | Row | Figure in the run | Reason | Attempts |
 |---|---|---|---|
-| iq_phase | 3.00 deg at ss_hot (within 2.5); met at tt and ff_cold | div2q's latch offset against its clock steering at ss_hot | three on the real-tail circuit, one drawing |
+| iq_phase | 3.02 deg at ss_hot (within 2.5); met at tt and ff_cold | div2q's latch offset against its clock steering at ss_hot | three on the real-tail circuit, one drawing |
 | iq_outputs | 18.4 deg at ss_hot (within 2.5) | the converters give 2.2 to 2.6 deg of sigma and the muxes add 2 to 3 deg | three (an I/Q loop across the converters, a larger first inverter, a chopped loop behind the muxes) |
 | cml2cmos_iq | -5.76 deg at tt, 3 sigma (within 1) | the converters' own mismatch; both loops' detectors kept 1.35 to 1.65 deg of sigma of their own | three recorded, a loop with equal gain in both chop phases is next |
-| divider_margin | -168.9 mV at ss_hot (at least 0) | the real-tail latch's stack leaves the clock pair and tail about 0.3 V at 1.14 V | three on the real tail |
-| static_offset | +0.423 uA at ss_hot, -0.344 uA at ff_cold (within 0.3) | the switches' channel charge split follows process and temperature | three |
+| divider_margin | -167.4 mV at ss_hot (at least 0) | the real-tail latch's stack leaves the clock pair and tail about 0.3 V at 1.14 V | three on the real tail |
+| static_offset | +0.427 uA at ss_hot, -0.529 uA at ff_cold (within 0.3) | the switches' channel charge split follows process and temperature | three |
 | interp_updn_skew | 10.65 ps at tt sample 2 (at most 5) | mismatch along each delay line | two |
 | clamp_low, clamp_high | 0.126 V and 0.132 V at ff_cold (at least 0.25) | a one-pole clamp that keeps pump_match holds about 0.12 V | three, out of reach |
-| logic_failures | 1 failed case (loss_of_lock) | a free-running VCO within a count of the target is declared locked | none on the logic |
-| faults: logic_tie_upper_band | cannot be judged | logic_failures already fails without the fault | waits for loss_of_lock |
+| logic_failures | 1 failed case (drift_after_lock) | band 4's drift over temperature at ss_hot takes vctrl from the lowest lock point below the low vwin flag, so the band steps | none on the logic |
+| faults: logic_tie_upper_band | cannot be judged | logic_failures already fails without the fault | waits for drift_after_lock |
 
-The project's own rows that stay open (bench_minutes, iq_target, iq_loop, loop_transistors_tt, vco_hold, vco_code_rows, crossings and the review cases of the next steps) are also in signoff/pending.
+The project's own rows that stay open (bench_minutes, iq_target, iq_loop, loop_transistors_tt, vco_hold, lock_from_reset, vco_code_rows, logic_corners_refit, crossings and the review cases of the next steps) are also in signoff/pending.
 
 div2q is drawn, and every bench of signoff/pll.toml that holds it (vco, divider, iq, model, settle, cycles) simulates its extracted netlist; the other blocks are schematics with their junction areas, and the top-level wires around them keep their estimated loads. The drawn block is signed off on its own by signoff/div2q.toml (section 3.1).
 
@@ -150,7 +151,7 @@ Every analog block is one subcircuit in spice/, with the reason for each size be
 | outmux_enable | vdd vss clk_i clk_q ref sel0 sel1 lor en_q q2 en_q_in en_ref | select decoding shared by both outputs; clock enable retimed once by two static master-slave flops on clk_i (q2) and handed to Q through a pass gate on a delayed clk_q (en_q_in); reference enable from kit flops on ref, cleared under lor only on an idle reference; dummy clock loads |
 | outmux | vdd vss clk ref en_in en_ref en_out out | gate of one output with a C2MOS enable latch on the clock it gates; two instances, so Q starts and stops a quarter period after I on the same cycle |
 
-The loop is planned for 160 uA of pump current, 430 MHz/V of Kvco at 6.4 GHz (the middle lock point at tt), N = 16 and a 2.8 MHz crossover. model/loop_design.py sizes the filter from these figures for about 74 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole. Kvco rises with vctrl on every band, and the band search can leave a band up to about 1.5% off the target at vpark, so the model trims the pump current up by a fifth for a band two or more counts fast, which locks low on its curve where Kvco is low, and down by a fifth for a band two or more counts slow (doc/notes/bandwidth-window.rst). The logic trims the other way. Its count window is timed on fb, so a slow band counts above 256, and it sets trim0 (1.2 times the pump current) when the kept band counts two or more above 256 and trim1 (0.8 times) when it counts two or more below. This is the reverse of the model's rule and stands in signoff/pending (case_sl7_trim_sign).
+The loop is planned for 160 uA of pump current, 430 MHz/V of Kvco at 6.4 GHz (the middle lock point at tt), N = 16 and a 2.8 MHz open-loop crossover. The bandwidth that the rows judge is the -3 dB frequency of the closed-loop transfer from reference phase to output phase (model/loop_design.py), about a third above the crossover. model/loop_design.py sizes the filter from these figures for about 74 degrees of phase margin, including 2.2 ns of sampling and interpolator delay and the third pole. Kvco rises with vctrl on every band, and the band search can leave a band up to about 1.5% off the target at vpark, so the model trims the pump current up by a fifth for a band two or more counts fast, which locks low on its curve where Kvco is low, and down by a fifth for a band two or more counts slow (doc/notes/bandwidth-window.rst). The logic trims the other way. Its count window is timed on fb, so a slow band counts above 256, and it sets trim0 (1.2 times the pump current) when the kept band counts two or more above 256 and trim1 (0.8 times) when it counts two or more below. This is the reverse of the model's rule and stands in signoff/pending (case_sl7_trim_sign).
 
 The control logic (rtl/, SystemVerilog) runs at 100 MHz from fb divided by 4, with a Gray-coded reference counter and an APB register block in the pclk domain; doc/registers.rst gives its ports, sequence and registers. The phase-domain model (model/) fits the loop at each corner from block runs of the same bench: the VCO frequency of each band at vpark and the tuning curve of the band the search leaves (model/tuning.py), the pump current through pump_trim at each trim, the filter's transimpedance, the tap delays, ripple and net current of a lock run, the park path and the VCO drift over temperature (benches/model_fit.py). model/pll.py gives the lock points, bandwidth, peaking and the cycle-by-cycle step response, model/noise.py the random jitter by source, and model/plant.py the time-domain loop that the logic bench closes around.
 
@@ -164,15 +165,15 @@ Each differential pair is one multi-finger device whose even strips are the shar
 
 The drawn div2q covers 51.2 um x 99.95 um, 5117 um² (its bounding box, 6667 um² in the first drawing), and carries 379.5 fF of extracted wiring capacitance in all, with 23.94 and 24.04 fF on i_p and i_n, 23.88 and 23.97 fF on q_p and q_n, and 27.0 and 27.5 fF on the clock gates (extraction of the redrawn block, 2026-12-22). The first drawing had 27 to 28 fF on each Q output against 23 to 24 fF on I. 
 
-The table below gives its figures on the extracted layout in the clean-clone CI run of 642fcf3 on 2026-12-23 (signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain, I/Q and margin), each as tt, ss_hot, ff_cold.
+The table below gives its figures on the extracted layout in the clean-clone CI run of caf01e2 on 2026-12-23 (signoff/div2q.toml for div2q alone, signoff/pll.toml for the chain, I/Q and margin), each as tt, ss_hot, ff_cold.
 
 | Figure | Limit | Extracted layout |
 |---|---|---|
 | div2q alone, highest frequency halved into I and Q (GHz) | >= 6.9 | 8.4 or more at each corner (the top of the sweep) |
 | whole chain, lowest frequency divided (GHz) | <= 5.9 | 5.4, 5.4, 5.4 (the bottom of the sweep) |
 | whole chain, highest frequency divided (GHz) | >= 6.9 | 7.4, 7.4, 7.4 (the top of the sweep) |
-| I/Q phase error, mean -/+ 3 sigma of 10 samples (deg) | within 2.5 | -1.08 / 1.52, -2.25 / 3.00, -0.86 / 1.19 |
-| stacked-device margin (mV) | >= 0 | -110.1, -168.9, -81.4 |
+| I/Q phase error, mean -/+ 3 sigma of 10 samples (deg) | within 2.5 | -1.08 / 1.52, -2.26 / 3.02, -0.85 / 1.19 |
+| stacked-device margin (mV) | >= 0 | -110.0, -167.4, -82.1 |
 | div2q power at tt, in lock (mW) | <= 7 | 6.88 |
 
 The I/Q error at ss_hot and the stacked-device margin stay in signoff/pending.
