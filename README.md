@@ -201,7 +201,7 @@ The benches below are run by the sign-off at tt (1.2 V, 27 C, coil_q 11), ss_hot
 | clamp | pump, lpf | vctrl clamp levels, park accuracy |
 | spur | bias, refbuf, pfd, interp, pump_trim, pump, lpf, tspc_div2 | reference spur from the pump current in lock, under mismatch; net current with ref and fb aligned at the detector pins through their own drivers; with nominal devices, the same run with all four pump units on tap 0 for comparison |
 | bias, refbuf, vwin | each block | unit current, start-up, vpark, edges, window thresholds |
-| model | every block, in short runs at the corner | every band at vpark from benches/vco_tuning.json (its fingerprint, the kept band's frequency at vpark within 0.3% of the bench's own held sweep and the swing a side of a preset check within 3% are checked; `make vco-tuning` runs it with every band calibrated in the run); the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source and the phase noise by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus, the control-voltage budget |
+| model | every block, in short runs at the corner | every band at vpark from benches/vco_tuning.json (its fingerprint, the kept band's frequency at vpark within 0.3% of the bench's own held sweep and the swing a side of a preset check within 3% are checked; `make vco-tuning` runs it with every band calibrated in the run); the loop fitted at the corner: bandwidth and peaking at the lowest, middle and highest lock point the search can leave, the spur at 400 MHz offset with the gain and trimmed pump current of each lock point, random jitter from 10 kHz to 200 MHz at 3.2 GHz by source and the phase noise by source (an estimate from .noise and the impulse sensitivity), lock time from reset at the worst residual for closing phases of both signs and the loss-of-reference flag delay with the logic in Icarus on the plant's swing comparator and delay-locked line, the control-voltage budget |
 | settle | transistor detector, interpolator, pump_trim, pump, filter, bias, refbuf, vwin; phase-domain oscillator and dividers fitted to the corner's VCO, ending in a copy of tspc_div2's output stage | peak phase error over the last ten reference cycles, from a start error of at least 100 ps (aimed at 103 ps) with the filter at its lock state, in the table's preset band, the band the logic keeps (the bands at vpark from benches/vco_tuning.json, its fingerprint checked, the band's frequency checked within 0.3% against the bench's own held sweep and the swing a side of a preset check within 3%), for as long as the loop fitted at the corner needs to settle within 3 ps, plus ten cycles; the largest gap between that fitted model's step response and the run, in percent of the start error |
 | cycles | whole transistor deck, in the table's preset band with the settle bench's checks | edge count and correction charge over ten reference cycles started in lock, power in all and by block from a sense source on each block's supply, duty and I/Q at clk_i and clk_q |
 | outmux | outmux_enable, outmux x2, cml2cmos x2 | both outputs in quadrature as in the IP: narrowest pulse, order of I and Q at clock starts and stops, skew in bypass, duty, stop on lor over select and lor changes swept in 20 to 52 ps steps of clock phase |
