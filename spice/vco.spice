@@ -82,16 +82,16 @@ XR0K  k0p    band0  vss  rppd w=0.5u l=77u b=0                  ; 40 kohm, DC pa
 XR0L  k0n    band0  vss  rppd w=0.5u l=77u b=0
 
 * bit 1
-XK1P  tank_p s1p    cap_cmim w=8.08u l=8.08u                    ; 99 fF
+XK1P  tank_p s1p    cap_cmim w=8.08u l=8.08u                    ; 99 fF, twice bit 0's step
 XK1N  tank_n s1n    cap_cmim w=8.08u l=8.08u
-XS1   s1p    en1    s1n  vss  sg13_lv_nmos w=46.8u l=0.13u ng=18
+XS1   s1p    en1    s1n  vss  sg13_lv_nmos w=46.8u l=0.13u ng=18 ; scaled with its capacitors, branch Q about 45
 XR1P  s1p    band1  vss  rppd w=0.5u l=39u b=0
 XR1N  s1n    band1  vss  rppd w=0.5u l=39u b=0
 
 * bit 2
-XK2P  tank_p s2p    cap_cmim w=11.41u l=11.41u                  ; 197 fF
+XK2P  tank_p s2p    cap_cmim w=11.41u l=11.41u                  ; 197 fF, four times bit 0's step
 XK2N  tank_n s2n    cap_cmim w=11.41u l=11.41u
-XS2   s2p    en2    s2n  vss  sg13_lv_nmos w=94.5u l=0.13u ng=36
+XS2   s2p    en2    s2n  vss  sg13_lv_nmos w=94.5u l=0.13u ng=36 ; scaled with its capacitors, branch Q about 45
 XR2P  s2p    band2  vss  rppd w=0.5u l=39u b=0
 XR2N  s2n    band2  vss  rppd w=0.5u l=39u b=0
 
