@@ -5,11 +5,11 @@ PYTHON        ?= build/venv/bin/python
 SYSTEM_PYTHON ?= /usr/bin/python3
 SIGNOFF_JOBS  ?= $(shell nproc)
 
-# The vco bench runs up to four ngspice decks at once and the model bench
-# up to three, so the IP's sign-off runs three benches for every eight cores; at
-# eight benches at a time the vco and divider benches passed their
-# 15-minute limits in the clean-clone run of dc542ad.
-PLL_JOBS      ?= $(shell jobs=$$(( $$(nproc) * 3 / 8 )); [ $$jobs -ge 1 ] && echo $$jobs || echo 1)
+# The vco and settle benches run up to four ngspice decks at once, so the
+# IP's sign-off runs one bench for every four cores and no deck waits for
+# a core. At three benches for every eight cores the decks outnumbered the
+# cores and the benches' minutes grew with the wait (doc/notes/bench-minutes.rst).
+PLL_JOBS      ?= $(shell jobs=$$(( $$(nproc) / 4 )); [ $$jobs -ge 1 ] && echo $$jobs || echo 1)
 
 RUN      ?= build/signoff/pll
 RUN_NAME ?= $(error set RUN_NAME to the name of the run in $(RUN))

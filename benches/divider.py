@@ -207,8 +207,11 @@ def chain_range(corner, mode="source", scale=1.0):
         else:
             ok, margin = source.centre()
         if ok:
-            f_low = edge_of_range(source, -1, LOWEST_GHZ)
-            f_high = edge_of_range(source, +1, HIGHEST_GHZ)
+            # the two sweeps share no deck, so they run at once
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                low = pool.submit(edge_of_range, source, -1, LOWEST_GHZ)
+                high = pool.submit(edge_of_range, source, +1, HIGHEST_GHZ)
+                f_low, f_high = low.result(), high.result()
         else:
             log("the source-driven chain does not divide at the centre, so the range is empty")
     else:

@@ -53,11 +53,21 @@ def main():
     tasks = [(band, [stress_low, low, high, stress_high] if band in (0, 7) else [low, high],
               band in (0, 7), f"vco_band{band}") for band in sorted(calibrated)]
     tasks.append((centre, vm.kvco_points(vdd), False, f"vco_kvco{centre}"))
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    tasks.sort(key=lambda task: -len(task[1]))
+
+    # the sweeps, the tail pushing runs and the droop run share no deck, so
+    # they run four at a time, as the calibration chains do
+    with ThreadPoolExecutor(max_workers=len(START_CHAINS)) as pool:
         runs = [pool.submit(vm.sweep_rows, band, points, folder, header, netlist, vdd, hold,
                             stressed, stem) for band, points, stressed, stem in tasks]
+        pushes = [pool.submit(vm.sweep_rows, centre, [vpark], folder, header, netlist, vdd,
+                              hold[centre] + sign * PUSH_STEP, False, f"vco_push{index}")
+                  for index, sign in enumerate((-1, 1))]
+        droop = pool.submit(vm.droop, folder, header, netlist, hold[centre])
         for run in runs:
             rows += run.result()
+        pushed = [run.result()[0]["hz"] for run in pushes]
+        rate = droop.result()
 
     # table for the loop benches
     vm.write_table(folder / "vco_table.csv", rows)
@@ -99,13 +109,7 @@ def main():
     print(f"device_v = {max(start_v, worst['device_v']):.4f}")
 
     # hold droop and what it does to the frequency
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(vm.sweep_rows, centre, [vpark], folder, header, netlist, vdd,
-                            hold[centre] + sign * PUSH_STEP, False, f"vco_push{index}")
-                for index, sign in enumerate((-1, 1))]
-        pushed = [run.result()[0]["hz"] for run in runs]
     pushing = (pushed[1] - pushed[0]) / (2 * PUSH_STEP)
-    rate = vm.droop(folder, header, netlist, hold[centre])
     print(f"* tail gate pushing {pushing / 1e6:.0f} MHz/V in band {centre} at vpark")
     print(f"droop_mv_us = {rate * 1e3 / 1e6:.4f}")
     print(f"droop_khz_us = {rate * pushing / 1e3 / 1e6:.2f}")

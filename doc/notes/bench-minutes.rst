@@ -11,8 +11,8 @@ Bench minutes by bench and corner
 CI runs every bench of signoff/pll.toml and signoff/div2q.toml at the three
 corners and .ci/run prints each bench's minutes at each corner and their
 sum (scripts/bench_minutes.py). On this machine of eight cores div2q's
-benches run eight at a time, and the IP's three at a time from commit
-642fcf3 on (section 5). The sum is held at 200 minutes, because a later
+benches run eight at a time, and the IP's one for every four cores, two
+at a time (section 6). The sum is held at 200 minutes, because a later
 machine may have two cores and CI stops at 120 minutes. The steps towards
 it are 260 at the end of the clock-path work, then 230, 215 and 200 after
 the delay-locked interpolator, the loop-gain calibration and the lock
@@ -223,8 +223,8 @@ benches run one deck each.
    * - vco
      - 4
      - four calibration chains from power-up ([7, 6, 7], [5, 4, 5],
-       [3, 2, 3], [1, 0, 1]); then the nine held sweeps two at a time,
-       then the two pushing runs; the droop and drift runs alone
+       [3, 2, 3], [1, 0, 1]); then the nine held sweeps, the two pushing
+       runs and the droop run four at a time; the drift runs alone
    * - settle
      - 4
      - the start run beside the two held sweeps of the preset band and the
@@ -243,7 +243,8 @@ benches run one deck each.
        the whole deck alone
    * - divider
      - 2
-     - the preset check beside the VCO run; the source runs one at a time
+     - the preset check beside the VCO run; the source runs down from
+       6.4 GHz beside those up from it
    * - iq
      - 1 (2 with nominal devices)
      - the preset check beside the iq run only with nominal devices
@@ -355,3 +356,28 @@ this one (the checked presets and the calibration read once settled,
 commit 6fe85df, among them), so the figures do not separate the schedule
 from those changes. div2q's benches ran eight at a time in every run above
 and took 3.5 minutes more than in the run of e81e32d.
+
+6 One bench for every four cores
+--------------------------------
+
+The clean-clone CI run of caf01e2 on 2026-12-23, three benches at a
+time, printed 201.8 minutes for the IP and 13.6 for div2q, 215.4 in all,
+over the 200 of section 1. The vco and settle benches run up to four
+decks at once and the model and cycles benches three, so three benches
+at a time put up to twelve ngspice processes on eight cores, and a
+bench's minutes grew with its wait for a core. The vco bench at ss_hot
+took 4.4 minutes alone on the machine, 5.6 minutes at tt and ff_cold with
+two vco benches at once, and 6.2 to 6.8 minutes a corner in that run.
+An iq sample, a single deck, took 1.8 minutes at ss_hot alone and 1.7 to
+2.1 minutes in the run (signoff sim vco and iq, 2026-12-23).
+
+The IP's sign-off now runs one bench for every four cores (PLL_JOBS in
+the Makefile), so no deck waits for a core. Two benches also lost time
+spent one deck at a time. The divider bench runs its sweep down from
+6.4 GHz beside its sweep up, and took 3.75 minutes a corner with its
+three corners at once against 5.3 to 5.6 before. The vco bench runs its
+held sweeps, its tail pushing runs and its droop run four at a time, and
+took 3.4 minutes at ss_hot alone against 4.8 before. Both gave the same
+figures to the last digit (signoff sim divider at the three corners and
+vco at ss_hot, 2026-12-23, schematic, div2q extracted). The fewer
+benches at once lengthen CI's wall time.
