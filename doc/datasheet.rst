@@ -76,7 +76,8 @@ line's flag, neither of which is in the analog top level yet, and with
 swing_high tied the sequence ends in fail. With swing_high held low or
 high, the logic walks the code to 63 or to 0 and raises fail 6.84 or
 6.13 us after release without closing the loop (logic bench cases
-amplitude_stuck_low and amplitude_stuck_high, 2026-12-23). Every lock
+amplitude_stuck_low and amplitude_stuck_high on the loop model, the
+clean-clone CI run of caf01e2 on 2026-12-23). Every lock
 figure of this datasheet holds with the plant's swing comparator and
 delay-locked line (signoff/pending, lock_from_reset).
 
@@ -1002,13 +1003,13 @@ half a band step and one count from the target at vpark, so each figure
 is given at the lowest, middle and highest lock point, with the model's
 pump trim, the reverse of the logic's (signoff/pending,
 case_sl7_trim_sign). With the logic's trim the lowest or the highest lock
-point leaves 2.5 to 5 MHz at every corner: 5.05 MHz at tt's highest
+point leaves 2.5 to 5 MHz at every corner (model): 5.05 MHz at tt's highest
 point, 2.10 MHz at ss_hot's lowest and 5.23 MHz at ff_cold's highest
 (model/pll.py's loop figures on the run's fitted corners with the two
 trims exchanged, computed outside the bench). The bandwidth also leaves
 2.5 to 5 MHz between the sign-off corners (signoff/pending,
-case_sl6_bandwidth_grid). The table below gives the figures from the
-clean-clone CI run of caf01e2 on 2026-12-23.
+case_sl6_bandwidth_grid). The table below gives the model's figures
+from the clean-clone CI run of caf01e2 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -1272,8 +1273,8 @@ the logic in Icarus around the model of each corner, at the worst search
 residual and with the loop closing 1 ns early or late, lock comes after
 6.61 us at tt, 7.08 us at ss_hot and 6.98 us at ff_cold (limit 10 us),
 and the loss-of-reference flag rises 108.6 to 110.6 ns after the last
-reference edge (limit 200 ns) (the clean-clone CI run of caf01e2 on
-2026-12-23). The logic bench's lock cases, on the corners of
+reference edge (limit 200 ns) (model bench, the clean-clone CI run of
+caf01e2 on 2026-12-23). The logic bench's lock cases, on the corners of
 tests/cases/model_corners.json, lock at 6.70 us at tt, 7.12 us at ss_hot
 and 6.99 us at ff_cold, and the longest search that the code-set tail can
 need, 32 steps at ss_hot in band 4, at 9.13 us (same run). The waveforms

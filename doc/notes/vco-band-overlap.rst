@@ -35,7 +35,7 @@ Bands     Overlap before (%)        Overlap after (%)
 
 At 1.14 V the range between the flags is 0.44 V wide, and Kvco is lowest
 at ss_hot, so a band tuned 146 to 234 MHz there while the bank stepped
-104 to 143 MHz between adjacent codes. Counted in tank capacitance (1/f²
+104 to 143 MHz between adjacent codes (the run of section 1). Counted in tank capacitance (1/f²
 at a fixed vtune), every band spans 1.50 to 1.58 units over that range,
 and the steps were 1.05 to 1.08 units where bit 0 rises, 1.00 to 1.02
 where bit 1 rises and 0.96 where bit 2 rises. A third of a band is kept
@@ -57,14 +57,17 @@ by 0.86 (99 fF, 46.8 um) and bit 2 by 0.875 (197 fF, 94.5 um). The larger
 factors on bits 1 and 2 make the steps equal in capacitance, 0.88 to 0.91
 units at ss_hot. The fixed capacitance was left as it was, because the
 switches' smaller off capacitance lifts band 7 by about 34 MHz and so
-keeps the coverage centred between ss_hot's top and ff_cold's bottom.
+keeps the coverage centred between ss_hot's top and ff_cold's bottom
+(vco bench at ss_hot before and after, 2026-12-23, schematic).
 
 4. Runs
 -------
 
 The vco bench was run at each corner and at the three crossings of
-`make crossings` (2026-12-23, schematic, div2q extracted). The table
-below gives the least overlap and the coverage between the flags.
+`make crossings` on the netlists of commit 6f454c5 (signoff sim vco,
+2026-12-23, schematic, div2q extracted). The clean-clone CI run of
+caf01e2 gave the same figures at the three corners. The table below
+gives the least overlap and the coverage between the flags.
 
 ================================ ============ ================== ==================
 Point                            Overlap (%)  Lowest band (GHz)  Highest band (GHz)
@@ -94,10 +97,14 @@ and highest lock points sit +1.21% and -1.20% from the target at tt,
 point now lies between the flags, the lowest at ss_hot at 0.369 V, where
 before it was clipped to the flag. The model gives 3.05 to 4.50 MHz of
 bandwidth and at most 0.96 dB of peaking over the three lock points of
-every corner, lock_corners reads 6.78 ps at ss_hot, and the logic keeps
-band 4 at tt, 5 at ss_hot and 3 at ff_cold (clean-clone CI run of
-caf01e2 on 2026-12-23). The settle bench took 9.6 to 10.6 minutes a
-corner in that run, against 6.9 to 9.3 before.
+every corner (model), lock_corners reads 6.78 ps at ss_hot (settling
+run, schematic, div2q extracted), and the logic keeps band 4 at tt, 5 at
+ss_hot and 3 at ff_cold (clean-clone CI run of caf01e2 on 2026-12-23). The settle bench took 9.6 to 10.6 minutes a
+corner in that run, against 6.9 to 9.3 in the clean-clone CI run of
+642fcf3. At ss_hot its preset now locks at 0.494 V with Kvco 460 MHz/V,
+and the fitted loop needs 367 cycles to settle within 3 ps there. The
+cycles of the earlier preset were not recorded, so how much of the rise
+comes from the new lock point is not known.
 
 The logic bench's corners in tests/cases/model_corners.json are still the
 fits of the earlier bank. Fitted again on this bank, three logic cases
