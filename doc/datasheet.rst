@@ -1518,15 +1518,16 @@ CI runs `make test`, then `signoff run` on signoff/div2q.toml and
 signoff/pll.toml, from a clean clone. The figures of sections 4 to 12
 come from the clean-clone CI run of caf01e2 on 2026-12-23, except the
 whole loop on transistors of section 6 and the figures that name another
-run. That run took 4792 s on 8 cores, with div2q's benches eight at a time
-and the IP's three at a time (PLL_JOBS in the Makefile), and printed 13.6
-bench minutes for div2q and 201.8 for the IP (scripts/bench_minutes.py),
-215.4 in all against 200 planned (doc/notes/bench-minutes.rst,
-bench_minutes in signoff/pending). The iq bench took about 63 of those
-minutes over its 30 samples, settle 30.5 minutes over the three corners
-and cycles 25.1.
+run. The clean-clone CI run of 67a0bfe on the same day gave the same
+figures, with the IP's benches one for every four cores (two at a time on
+8 cores, PLL_JOBS in the Makefile) and div2q's eight at a time. It took
+6286 s and printed 11.9 bench minutes for div2q and 186.6 for the IP
+(scripts/bench_minutes.py), 198.5 in all against the 200 of the budget
+(doc/notes/bench-minutes.rst). The iq bench took 62.5 of those minutes
+over its 30 samples, settle 8.4 to 9.9 minutes a corner and cycles 7.5
+to 8.4.
 
-In that run signoff/div2q.toml ended SIGNOFF PASS and signoff/pll.toml
+In both runs signoff/div2q.toml ended SIGNOFF PASS and signoff/pll.toml
 SIGNOFF OPEN. Every failed row was listed, and the faults check stayed
 open on logic_tie_upper_band, which is listed too. The rows not met are
 listed with their reasons in the README (section 2.1) and in

@@ -379,5 +379,55 @@ three corners at once against 5.3 to 5.6 before. The vco bench runs its
 held sweeps, its tail pushing runs and its droop run four at a time, and
 took 3.4 minutes at ss_hot alone against 4.8 before. Both gave the same
 figures to the last digit (signoff sim divider at the three corners and
-vco at ss_hot, 2026-12-23, schematic, div2q extracted). The fewer
-benches at once lengthen CI's wall time.
+vco at ss_hot, 2026-12-23, schematic, div2q extracted).
+
+The clean-clone CI run of 67a0bfe on 2026-12-23 printed 186.6 minutes for
+the IP and 11.9 for div2q, 198.5 in all, within the 200, with every row's
+figure as in the run of caf01e2. The table below sets the two runs side
+by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Bench
+     - Three at a time, CI run of caf01e2
+     - Two at a time, CI run of 67a0bfe
+   * - iq, 30 samples
+     - 62.8
+     - 62.5
+   * - settle, a corner
+     - 9.6 to 10.6
+     - 8.4 to 9.9
+   * - cycles, a corner
+     - 7.4 to 9.1
+     - 7.5 to 8.4
+   * - vco, a corner
+     - 6.2 to 6.8
+     - 3.7 to 4.0
+   * - divider, a corner
+     - 5.3 to 5.6
+     - 3.0 to 3.5
+   * - model, a corner
+     - 1.7 to 1.9
+     - 2.4 to 2.5
+   * - spur, with its samples
+     - 11.6
+     - 13.9
+   * - IP, sum
+     - 201.8
+     - 186.6
+   * - div2q, sum
+     - 13.6
+     - 11.9
+   * - wall time of the CI run
+     - 4792 s
+     - 6286 s
+
+The sum is 1.5 minutes inside the budget, so a run on a busier machine
+can pass it. The wall time grew by 1494 s, because the iq bench's 30
+single-deck samples now run two at a time, and while only they run six
+of the eight cores are idle; at 6286 s
+it is 914 s inside CI's 120 minutes. An iq run that reaches its
+measurement window in fewer nanoseconds, with the converters' duty loops
+started near their settled state, is the next cut for both.
